@@ -2,7 +2,7 @@
 #   make lock-typ   the transistor loop at tt: lock and its figures
 #   make test       signoff run of the whole configuration, then the pending list
 #   make tables     the gm/ID and delay tables of sizing/
-#   make plots      the committed plots of docs/plots/
+#   make plots      the committed plots of doc/plots/
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/haakclk.toml
@@ -43,7 +43,7 @@ logic:
 plots: check-env
 	signoff sim $(CONFIG) vco --corner tt --at temp=27
 	$(PYTHON) model/plot_tuning.py build/signoff/haakclk.sim.vco/spec/vco/tt_temp_27/vco_tuning.csv \
-	  docs/plots/tuning_tt.png "vco bench, tt 27 C, commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
+	  doc/plots/tuning_tt.png "vco bench, tt 27 C, commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 	$(PYTHON) model/plot_lock.py
 
 clean:

@@ -19,7 +19,7 @@ vcm0 vcm0 0 {vdd/2}
 rcm vcm0 vcm 500
 * sources: sine waves of 2 V amplitude about vdd/2, squared by four CMOS inverters each (0.42/0.84 um,
 * then 1/2 and 2/4 um at the pin: rise 50 to 55 ps, fall 32 ps, 10-90 %, at tt). Sines have no breakpoints: square pulses with a period of tref + dx stopped
-* ngspice at 277 ns with 'timestep too small' (docs/notes/bbpd-bench-breakpoints.md).
+* ngspice at 277 ns with 'timestep too small' (doc/notes/bbpd-bench-breakpoints.md).
 * ref's rising zero crossings are at tr0 + k*tref; fb's at tr0 + x0 + 2k*(tref + dx), falling in between.
 vrefi refi 0 sin({vdd/2} 2 {1/tref} 0 0 {-360*tr0/tref})
 vfbi fbi 0 sin({vdd/2} 2 {0.5/(tref+dx)} 0 0 {-180*(tr0+x0)/(tref+dx)})

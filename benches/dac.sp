@@ -2,7 +2,7 @@ haakclk hk_dac bench: static transfer over all 1024 codes, C at the ends and mid
 * A plain ngspice deck: the models, .param vdd, the temperature and the cell come from signoff.
 * The VCO core is stood in for by one PMOS diode on each of ca and cb (pfet l=0.15 w=4x10 um: vdd - 0.74 V
 * at 50 uA, tt, runs/bbpd/pd.sp) with 200 fF of mirror gates, and 12 uA sunk from each standing in for
-* hk_v2i at rest, so C = I(diode a) / (I(diode a) + I(diode b)) includes it (docs/interfaces.md).
+* hk_v2i at rest, so C = I(diode a) / (I(diode a) + I(diode b)) includes it (doc/interfaces.md).
 * Figures: dac_dnl_lsb (worst |DNL|), dac_inl_lsb (worst |INL|, end points), dac_monotonic (1 if every
 * step is positive), dac_c_lo, dac_c_mid, dac_c_hi (C at D = 0, 512, 1023), dac_fs_ua (steered full
 * scale, 60 nominal), dac_sum_var_pct (max - min of the DAC's own I(ca) + I(cb) over all codes, in % of

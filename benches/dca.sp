@@ -6,7 +6,7 @@ haakclk dca bench (R6): duty adjuster code range, step and monotonicity; duty at
 * 1. 500 MHz, one transient: the code counts up from 62 to 193 (132 codes), two periods a code;
 *    the code changes 1.6 ns after the first period's rising input edge and H is measured on the
 *    second period, so every edge that H depends on is made with the new code (a change nearer the
-*    edges corrupted the sweep at ss: docs/notes/dca-bench-code-timing.md). The span holds the three
+*    edges corrupted the sweep at ss: doc/notes/dca-bench-code-timing.md). The span holds the three
 *    coarse transitions (63/64, 127/128, 191/192) and every carry of the fine bits in between.
 * 2. 500 MHz, codes 0, 1, 254 and 255 held static, one short transient each (the ends of the range
 *    and their steps).

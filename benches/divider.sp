@@ -49,7 +49,7 @@ vs s 0 pwl(
 + 806.25n {vdd}  826.20n {vdd}  826.25n 0  866.20n 0  866.25n {vdd}  887.45n {vdd}  887.50n 0  )
 
 * run 2: 1.2 GHz; mc2 high 14 of every 28 cycles, its edges in mid ck2-high (source edges within
-* picoseconds of each other stopped a run: docs/notes/div-bench-breakpoints.md); q2 carries about the
+* picoseconds of each other stopped a run: doc/notes/div-bench-breakpoints.md); q2 carries about the
 * counters' clock load on q (15 fF)
 vck2 ck2 0 pulse(0 {vdd} 0.5n 25p 25p {tck2/2-25p} {tck2})
 vmc2 mc2 0 pulse(0 {vdd} {9.85*tck2} 50p 50p {14*tck2-50p} {28*tck2})

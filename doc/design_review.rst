@@ -3,7 +3,7 @@ Second review of the plan: cases S1 to S4
 
 Cases found by reading the plan and the specification (nothing was simulated for them); each is
 entered as it held for the plan, in this project's words. The project's review table,
-``docs/review.md``, carries each case's test or run, its figure and its status next to the design
+``doc/design_review.rst``, carries each case's test or run, its figure and its status next to the design
 review's findings R1 to R10.
 
 S1. Band search before the VCO's bias filter has settled

@@ -6,7 +6,7 @@ loop from that warm start, hk_ctrl co-simulated.
    in that band by secant steps, and the code for N f_ref is read off them (the lock code predicted).
    The fit runs at the loop's step ceiling; its code is then checked on the whole loop deck open loop
    (up to OL_STEPS secant corrections), because the ring's simulated frequency depends on the step
-   ceiling and on the deck around it (docs/notes/loop-fit-numerics.md).
+   ceiling and on the deck around it (doc/notes/loop-fit-numerics.md).
 2. Warm start. hk_ctrl's override registers take N, that band, that code and the tracking gear
    after the acquisition schedule (GEAR[2]: a hold of 8 cycles while the proportional path pulls
    the phase in, then 32 cycles of 1/16 LSB, then tracking at k = 1, k/1024 LSB a cycle), which takes
@@ -19,7 +19,7 @@ loop from that warm start, hk_ctrl co-simulated.
    0.15 us, acquisition to 0.95 us, locked window 1.0 to 1.6 us, step at 1.6 us, stop at 1.9 us) is
    shorter than the
    architecture's (step at 3.5 us, stop by 6 us) because the whole deck runs at about 8.5 minutes a
-   simulated microsecond here, against the 3 to 4 of the plan (docs/notes/loop-run-time.md).
+   simulated microsecond here, against the 3 to 4 of the plan (doc/notes/loop-run-time.md).
 4. Figures, from the edge times in the locked window before the step:
    locked          1 when, in each of 3 windows of 0.2 us before the step, the fb count equals the
                    ref count, the mean ref-to-fb offset is within 1 ns, and the DAC code is off its
@@ -53,7 +53,7 @@ T_REF0 = 2.5e-9          # earliest first rising ref edge (the wrapper's boot en
 T_CLOSE = 150e-9         # the loop closes (hk_ctrl's CTRL written out of open loop) after the VCO has
                          # settled from its start state, open loop at the warm-start code: closing at
                          # about 2 ns left a 2.5 to 3.4 ns phase excursion that the proportional path
-                         # was still pulling in through the locked window (docs/notes/loop-warm-start.md)
+                         # was still pulling in through the locked window (doc/notes/loop-warm-start.md)
 T_FIRST = T_CLOSE + 45e-9  # the start run that finds the first fb edge after the loop closes
 T_OL_WIN = (120e-9, 200e-9)  # the open-loop check's count window: the VCO rises from its start state
                              # for about 120 ns (a 60 to 140 ns window read 1.5 MHz low at tt)
@@ -115,7 +115,7 @@ cckn ckn 0 5f
 {'' if 'hk_vco_core' in behav else vco_bench.KICK.strip()}
 * the loop deck's solver options and step ceiling: the ring's simulated frequency moves by about 1 %
 * with the ceiling (800.1 MHz at 10 ps, 812.4 at 25 ps, 808.2 at 5 ps: runs/lead/tmax), so the fit
-* takes the loop's (docs/notes/loop-fit-numerics.md); rshunt and bypass as in the loop deck (bypass
+* takes the loop's (doc/notes/loop-fit-numerics.md); rshunt and bypass as in the loop deck (bypass
 * alone moved the ring by 0.6 %)
 .options rshunt=1e12 method=trap bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10
 .control
@@ -233,24 +233,24 @@ bcode code 0 v = (64*({'+'.join(f'v(t{i})' for i in range(15))}) + {'+'.join(f'{
 * its noise; a partial start state let the multiplexers' keepers latch the ring)
 {'' if 'hk_vco_core' in behav else vco_bench.KICK.strip().replace('v(xvco.', 'v(xafe.xvco.')}
 * solver: trap; tolerances relaxed from ngspice's defaults (reltol 1e-3 -> 2e-3) cut the run on this
-* deck (docs/notes/loop-run-time.md); edges are still resolved to well under a picosecond by the
+* deck (doc/notes/loop-run-time.md); edges are still resolved to well under a picosecond by the
 * 25 ps step ceiling and the crossing interpolation. Device bypass is off: it does not conserve the
 * charge of bypassed devices, and hk_vco_core's R8-filtered node, held by gates behind 1.5 Mohm,
 * drifted by about 0.9 mV a microsecond under it even with its MIM capacitor, which moved the
-* locked loop's offset by 400 ps over its window (docs/notes/loop-vco-bias-drift.md); off costs
+* locked loop's offset by 400 ps over its window (doc/notes/loop-vco-bias-drift.md); off costs
 * about 25 % of the run.
 * rshunt (1 Tohm from every node to ground, 1.8 pA at most) lets the whole deck's operating point
 * converge: without it gmin stepping failed at ss, 125 C, and the operating point it left (vcm 0.50 V,
-* the VCO's filtered bias 1.29 V against 0.75 V) stopped the VCO (docs/notes/loop-operating-point.md)
+* the VCO's filtered bias 1.29 V against 0.75 V) stopped the VCO (doc/notes/loop-operating-point.md)
 .options rshunt=1e12 method=trap bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10
 * the output buffer's last stage held at a rail for the operating point only: at ff, -40 C its 40/16 um
-* inverter at mid-rail (0.73 A) kept gmin stepping from converging (docs/notes/loop-operating-point.md)
+* inverter at mid-rail (0.73 A) kept gmin stepping from converging (doc/notes/loop-operating-point.md)
 .ic v(xafe.xbuf.n3)={{vdd}} v(clkout)=0
 .control
 set num_threads=1
 * ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices (the bridges, d_cosim)
 * are present; xtrtol keeps the analog default: 35 % fewer iterations and 1813 -> 124 rejected
-* points a 100 ns of this deck (docs/notes/loop-run-time.md)
+* points a 100 ns of this deck (doc/notes/loop-run-time.md)
 set xtrtol=7
 save v(ref) v(fb) v(ckv) v(early) v(vp) v(vcm) i(vdd) v(code) v(prop_en)
 tran 5p {t_stop} 0 {TMAX}
@@ -339,7 +339,7 @@ def open_loop_freq(corner, band, code, behav):
 
 def check_open_loop(corner, band, code, slope, behav):
     """The fit's last secant steps, taken on the whole deck open loop: its VCO runs with the real
-    loads and the real step pattern of the deck, which the fit's VCO-only deck lacks (docs/notes/
+    loads and the real step pattern of the deck, which the fit's VCO-only deck lacks (doc/notes/
     loop-fit-numerics.md). The first correction follows the fit's local slope, later ones the secant
     of the open-loop points; up to OL_STEPS corrections, stopping within 1 LSB. The code returned is
     read off the two open-loop points that bracket the target, else the point nearest it."""

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the lock transient of a loop-bench run: docs/plots/lock_tt.png.
+"""Plot the lock transient of a loop-bench run: doc/plots/lock_tt.png.
 
 Reads the run folder's loop_waves.txt (written by model/loop_bench.py; by default the folder that
 `make lock-typ` leaves) and draws, against time: the ref-to-fb offset at each reference edge, the
@@ -22,7 +22,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DEFAULT = os.path.join(ROOT, "build/signoff/haakclk.sim.loop/spec/loop/tt_ndiv_16")
 
 
-def main(folder=DEFAULT, out=os.path.join(ROOT, "docs/plots/lock_tt.png"), label=None):
+def main(folder=DEFAULT, out=os.path.join(ROOT, "doc/plots/lock_tt.png"), label=None):
     path = os.path.join(folder, "loop_waves.txt")
     if not os.path.isfile(path):
         print(f"plot_lock: {path} not found (run `make lock-typ` first)", file=sys.stderr)

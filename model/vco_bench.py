@@ -21,7 +21,7 @@ Decks, all at the corner and temperature of $SIGNOFF_HEADER, one ngspice process
   vco_mode   the second oscillation order: bands 0, 8, 15 at codes 0, 512, 1023 started from the
              unwanted order (ring B 90 degrees ahead of ring A, built from the wanted run's own
              waveform), and band 0 at code 1023 also from ring B 20 degrees ahead (the case and
-             state that the first core held, docs/notes/vco-second-mode.md). A run is a mode error
+             state that the first core held, doc/notes/vco-second-mode.md). A run is a mode error
              unless its last periods are within 5 % of the wanted run's frequency (MODE_TOL) with
              B lagging A by 90 +- 10 degrees.
   vco_filter the R8 filter: a small .ac from ib_vco to the filtered gate in the core.
@@ -48,7 +48,7 @@ MODE_SETTLE = 3        # periods a start in the unwanted order gets to return (i
 MODE_TOL = 0.05        # a returned start is within 5 % of the wanted run: the bypassed bias lines settle
                        # over tens of ns after a start, so two starts in the same order read up to 4 %
                        # apart within these few periods (band 0, ff); every wrong state seen was >= 6 %
-                       # off in frequency or >= 11 degrees off in lag (docs/notes/vco-second-mode.md)
+                       # off in frequency or >= 11 degrees off in lag (doc/notes/vco-second-mode.md)
 RING = ["a1p", "a1n", "a2p", "a2n", "a3p", "a3n", "b1p", "b1n", "b2p", "b2n", "b3p", "b3n"]
 # the kick: every ring node at the rail it holds just after a3p rises in the wanted order (B lagging
 # A by 90 degrees; the phases of the ring's nodes in that order, runs/vco2 diffcheck.py), so the ring
@@ -73,7 +73,7 @@ def units(band):
 
 
 def dac_bits(code):
-    """Thermometer t0..t14 and binary b0..b5 of a 10-bit code (docs/interfaces.md)."""
+    """Thermometer t0..t14 and binary b0..b5 of a 10-bit code (doc/interfaces.md)."""
     t = [1 if (code >> 6) > i else 0 for i in range(15)]
     b = [(code >> k) & 1 for k in range(6)]
     return t, b

@@ -22,7 +22,7 @@
 //                              code: gear 0 (1 LSB) is left out (ACQ1 = 0), because the phase
 //                              answers a code step only after about 10 cycles (the proportional
 //                              path's time constant) and 8 cycles of 1 LSB overshot by 6 LSB
-//                              (docs/notes/loop-warm-start.md); the calibration of the next issue
+//                              (doc/notes/loop-warm-start.md); the calibration of the next issue
 //                              sets its own schedule for its larger residual.
 //                              [7:4] k (tracking gain numerator)
 //   0x7  STATUS  RO            [0] lock  [1] loss of lock (sticky)  [2] bias_en  [3] prop_en
@@ -148,7 +148,7 @@ module hk_ctrl (
         else        prop_en_q <= (state == S_RUN) && !open_loop;
     end
 
-    // early is registered one cycle after the BBPD decided (docs/interfaces.md)
+    // early is registered one cycle after the BBPD decided (doc/interfaces.md)
     always_ff @(posedge clk_ref) begin
         if (!rst_n) early_q <= 1'b0;
         else        early_q <= early;

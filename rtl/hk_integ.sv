@@ -17,7 +17,7 @@
 //   The DAC's inputs are registered (no decode glitches into the current cells):
 //             t_i <= (D[9:6] > i), i = 0..14 (unary cells, 64 LSB each);  b <= D[5:0] (binary cells)
 //   load (preset) has priority over run: acc <= {load_val, 0}, sd <= 0, D <= load_val.
-// One clock, synchronous active-low reset to mid code (C = 0.5, docs/interfaces.md).
+// One clock, synchronous active-low reset to mid code (C = 0.5, doc/interfaces.md).
 
 module hk_integ #(
     parameter logic [9:0] RESET_CODE = 10'd512

@@ -1,4 +1,4 @@
-* hk_bbpd: bang-bang phase detector of haakclk (architecture sections 3, 5; docs/interfaces.md).
+* hk_bbpd: bang-bang phase detector of haakclk (architecture sections 3, 5; doc/interfaces.md).
 * A StrongARM latch, clocked by ref's rising edge, compares fb (through one inverter, fbn) with vcm; a NOR
 * SR latch behind two buffer inverters holds the decision until the next rising edge. early = 1 when fb was already high at ref's edge
 * (fb's rising edge came first, the VCO is ahead).
@@ -10,7 +10,7 @@
 * 50 % point (the tail first has to pull its own node and x1/x2 down while the precharge devices let go);
 * fb's inverter delays fb by about that much, and the aperture offset is +7.1 ps tt, +10.1 ps ss,
 * +4.2 ps ff (benches/bbpd.sp through runs/bbpd, 2026-12-22). Without the inverter and the bridge it was
-* +48 to +79 ps; with the SR latch on op/on directly, the decision had memory (docs/notes/bbpd-aperture.md).
+* +48 to +79 ps; with the SR latch on op/on directly, the decision had memory (doc/notes/bbpd-aperture.md).
 * 28 MOSFETs: fb inverter 2, latch 12, buffers 4, SR latch 8, output inverter 2.
 .subckt hk_bbpd vdd vss ref fb vcm early
 * fb inverter, minimum size: about 17 ps from fb to fbn into the pair's gate (runs/bbpd variant l, tt);
@@ -25,7 +25,7 @@ XM2  x1   fbn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XM3  x2   vcm tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 * bridge between the pair's drains: once the latch has tipped, the winner may lose its own input device
 * (fbn still moving during the decision); the bridge lets it finish through the other one instead of
-* floating at mid-rail (seen: op held at 0.74 V, docs/notes/bbpd-aperture.md). l=0.3: weak enough
+* floating at mid-rail (seen: op held at 0.74 V, doc/notes/bbpd-aperture.md). l=0.3: weak enough
 * not to blunt the decision (l=1 moved the aperture +4 ps, variant k)
 XMB  x1   vdd x2   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 * cross-coupled NMOS on the pair's drains and cross-coupled PMOS: 1 um, half the pair, a light load on
@@ -43,7 +43,7 @@ XM11 x2   ref vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * buffers: op and on each drive one identical inverter, a load that is the same in every cycle (both
 * precharged high, both inverters' outputs low). Driving the SR latch directly loaded op and on by NAND
 * gates whose channel charge depended on the held state, and the latch repeated its last decision for
-* fb edges up to 30 ps the other side of the aperture (docs/notes/bbpd-aperture.md).
+* fb edges up to 30 ps the other side of the aperture (doc/notes/bbpd-aperture.md).
 XMA1 opn  op  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XMA2 opn  op  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMA3 onn  on  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

@@ -1,4 +1,4 @@
-* hk_bias: the bias of haakclk (architecture section 5, docs/interfaces.md).
+* hk_bias: the bias of haakclk (architecture section 5, doc/interfaces.md).
 *
 * Ports: vdd vss en ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm.
 *
@@ -13,17 +13,17 @@
 *   ss +0.04 %/K at band 8, C = 0.5, with f rising as I^0.3..0.7, runs/bias2 idealc runs), and the
 *   falling bias holds its frequency within +-0.1 %/K from -40 to 125 C (design review R5; band 8,
 *   code 512 with hk_dac and hk_v2i: worst +0.085 %/K, ff from 27 to 125 C, runs/bias2/runvco.sh).
-*   The slope is set by xma's current density; xrx sets the level (docs/notes/bias-ctat.md).
+*   The slope is set by xma's current density; xrx sets the level (doc/notes/bias-ctat.md).
 *   res_xhigh_po is not used in xrx: ngspice 45 gives the kit's xhigh_po no temperature coefficient
 *   (its body is a voltage-dependent expression that drops the model's tc1), so a tempco built on it
-*   would be a simulator artefact (docs/notes/bias-xhigh-tc.md).
+*   would be a simulator artefact (doc/notes/bias-xhigh-tc.md).
 *   All five outputs carry the same current: the loop's bandwidth is set by I_cp / (ca + cb) and
 *   R / R_deg (R7), ratios of these outputs and of res_high_po, and the VCO's mixing currents (from
 *   ib_dac and ib_v2i) and stage current (ib_vco) need the same slope for its frequency to stay flat.
 *   Loop: one high-impedance node y, held by the 1.8 pF MiM xcy; the loop's other poles (g, loaded by
 *   the output gates, and x) sit near 30 to 60 MHz: loop gain 49 to 53 dB, unity gain 9 to 23 MHz,
 *   phase margin 41 deg (ff -40 C) to 59 deg (ss 125 C) (runs/bias2/lg3.sh, broken at xpb's gate;
-*   docs/notes/bias-loop.md). y's slew into this capacitor sets the start-up time (0.98 us, ss -40 C).
+*   doc/notes/bias-loop.md). y's slew into this capacitor sets the start-up time (0.98 us, ss -40 C).
 *
 * vcm: vdd/2 within +-20 mV while it sources or sinks 100 uA, and within +-10 mV of its rest under the
 *   charge pump's pulses (80 uA for up to 1.2 ns a 20 ns cycle, returned through hk_lpf's R and C2).
@@ -36,7 +36,7 @@
 *   differ by more than that (an estimate from the pairs' area; mismatch not simulated).
 *   The amplifiers' tails and xms mirror n1 from their own drains only; with vcm held to millivolts
 *   n1 moves < 0.04 mV and the outputs' gate g < 0.01 mV under the pulses (runs/bias3).
-*   docs/notes/bias-vcm-pulses.md; the earlier dead-band buffer: docs/notes/bias-vcm.md.
+*   doc/notes/bias-vcm-pulses.md; the earlier dead-band buffer: doc/notes/bias-vcm.md.
 * en low: xpd lifts pg (the core stops), xpy pulls y low (xmc off, g rises through xpdd, every ib is
 *   zero, below 1 % within 0.22 us), xsw opens the divider, xcl lifts xmp's gate; vcm is not driven.
 *   en high: xst, a weak PMOS from vdd into n1, starts the core; it stays on (1.4 uA into n1), which
@@ -94,7 +94,7 @@ xo5 ib_dcc g vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 m=4
 
 * ---- vcm: references vdd/2 (vm) and vdd/2 + 16 mV (rh) ----
 * xhigh_po (2 kohm/sq) w = 0.35: two ~1.75 Mohm legs (l=240, 1 uA at 1.8 V, half the earlier 2 uA for
-* the keeper's power) around two ~16 kohm pieces; only ratios count (docs/notes/bias-xhigh-tc.md)
+* the keeper's power) around two ~16 kohm pieces; only ratios count (doc/notes/bias-xhigh-tc.md)
 xrd1 vdd rh vss sky130_fd_pr__res_xhigh_po w=0.35 l=240
 xrdm rh vm vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.6
 xrdn vm rl vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.6

@@ -1,5 +1,5 @@
 * hk_cp: current-steering charge pump of haakclk, the proportional path's pump (architecture sections 3, 5;
-* docs/interfaces.md). I_cp = 80 uA = 4 x ib, sourced into vp while up, sunk from vp while dn.
+* doc/interfaces.md). I_cp = 80 uA = 4 x ib, sourced into vp while up, sunk from vp while dn.
 * Both sources run all the time; each pair of switches steers its source either into vp or into vx,
 * the output of a unity-gain buffer that follows vp, so the off branch's drain sits at vp and the
 * sources' drains do not move when the switches change (no charge sharing into vp).

@@ -1,4 +1,4 @@
-* hk_dac: 10-bit current-steering integral DAC of haakclk (architecture sections 3, 5; docs/interfaces.md).
+* hk_dac: 10-bit current-steering integral DAC of haakclk (architecture sections 3, 5; doc/interfaces.md).
 * Sinks from the VCO core's mixing nodes ca and cb (each held by a PMOS diode there, at vdd - 0.6 V when hot
 * to vdd - 0.95 V at ss -40 C):
 *   8 uA fixed into each, and 60 uA steered by D = 64*(number of t high) + b: D/1023 of it to ca, the rest to cb.
@@ -10,15 +10,15 @@
 * vr = 0.8 vdd, made once here by a resistor divider. Input high: MA holds s near ca (or vdd - Vgs when ca is
 * high), above vr - Vt, so MB is off and the current goes to ca. Input low: MA is off, MB carries the current as
 * a follower with s = vr - Vgs. Only NMOS switches: the previous design's PMOS switch to cb stayed off at
-* -40 C on ss and tt, where cb sits near vdd - 0.9 V (docs/notes/dac-cold-cb.md).
-* vr sets a trade (docs/notes/dac-nmos-steering.md): s moves by dV = s(ca side) - s(cb side) between the
+* -40 C on ss and tt, where cb sits near vdd - 0.9 V (doc/notes/dac-cold-cb.md).
+* vr sets a trade (doc/notes/dac-nmos-steering.md): s moves by dV = s(ca side) - s(cb side) between the
 * states, which moves the source's current (I(ca) + I(cb) rises with the code), while MB in the ca state
 * leaks about exp(-dV / (n kT/q)) of the cell. 0.8 vdd gives dV = 0.23 V (ss -40 C) to 0.32 V (ff 125 C):
 * total-current variation at most 0.41 % (ff -40 C), MB's leak at most 0.18 % of a cell (125 C), DNL at
 * most 0.06 LSB (benches/dac.sp, six corners; runs/dac2 v5; at 0.79 vdd and 0.77 vdd the variation at ff -40 C
 * was 0.43 % and 0.45 %). Holds for ca, cb from vdd - 0.95 V to vdd - 0.6 V at -40 C and from vdd - 0.8 V up
 * at 125 C; at 125 C with ca near vdd - 0.95 V (0.3 V below where the core holds it) MB's leak reaches
-* DNL 0.5 to 0.8 LSB (docs/notes/dac-nmos-steering.md).
+* DNL 0.5 to 0.8 LSB (doc/notes/dac-nmos-steering.md).
 * Unit length 18: a unary cell's current moves 0.95 % at l=12 and 0.48 % at l=18 between Vds 0.35 and 0.7 V
 * (ss -40 C; 0.79 % and 0.65 % at ff 125 C; runs/dac2/unit.sh); l=19.9 and 20 found no operating point
 * at ss -40 C, so 18 keeps a margin from that model edge.
@@ -34,7 +34,7 @@ XMFB  cb   ib   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=136
 * vr = 0.8 vdd: one unit on top, four below, all alike (w=0.69 l=41, ~130 kOhm each at 2 kOhm/sq), so the ratio
 * is the units' match and moves with neither corner nor temperature; 2.8 uA at 1.8 V. res_xhigh_po keeps the
 * string 200 um long; the nodes sit at fixed fractions of vdd, far from the bias that gave a false DC root in
-* hk_dca (docs/notes/dca-xhigh-dc.md); every bench corner found its operating point.
+* hk_dca (doc/notes/dca-xhigh-dc.md); every bench corner found its operating point.
 XRV1  vdd  vr   vss sky130_fd_pr__res_xhigh_po w=0.69 l=41
 XRV2  vr   vr1  vss sky130_fd_pr__res_xhigh_po w=0.69 l=41
 XRV3  vr1  vr2  vss sky130_fd_pr__res_xhigh_po w=0.69 l=41

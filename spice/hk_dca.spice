@@ -19,21 +19,21 @@
 *    127 and 128 units, so the chain's own skew is small and tracks the corners.
 *    Each side's units are split equally over its two nodes (bit 0's single unit on the first):
 *    every node carries half the load, so each ramp is short enough for 800 MHz at ss (a single
-*    node per side swallowed the pulse there, docs/notes/dca-800mhz-window.md); the weights stay
+*    node per side swallowed the pulse there, doc/notes/dca-800mhz-window.md); the weights stay
 *    exact because a bit's units are spread in the same proportion over nodes of equal R.
 * 4. Each bit drives its lines through two inverters of m = 2^i unit cells: a bit is exactly 2^i
 *    copies of the unit (varactor + its share of the inverter that holds the line), so the weights
 *    are exact on the schematic and the code is monotonic by construction. The logic sees CMOS gates.
 *
 * Sizes (runs/dcc design runs: capchar3.sp, ccorner.py, vm.py, dca_sweep2.py, dca_duty.py, gen_v8.py
-* with res_high_po, 2026-12-22; docs/notes/dca-*.md):
+* with res_high_po, 2026-12-22; doc/notes/dca-*.md):
 *  - R: res_high_po 0.35 x 7 um, ~7.7 kOhm at tt with the stage pfet: ~2 ps per fF at tt; the step is
 *    ~2.6 ps (ff) to ~4.2 ps (ss) an LSB, both sides together. The ss/ff ratio (~1.6) is mostly R's
 *    corner spread (1.35). res_xhigh_po (same spread) gave a false DC solution (a node at 194 V) in one
-*    variant, so the linear res_high_po is used (docs/notes/dca-xhigh-dc.md).
+*    variant, so the linear res_high_po is used (doc/notes/dca-xhigh-dc.md).
 *  - the squaring inverters are nfet-heavy (Wn 3, Wp 0.42): switching point 0.42 to 0.44 vdd at every
 *    corner (vm.py), where a 1/0.5 inverter moved from 0.46 (ff) to 0.53 (ss) vdd and raised the
-*    ss/ff step ratio from 1.56 to 1.8 (docs/notes/dca-corner-ratio.md).
+*    ss/ff step ratio from 1.56 to 1.8 (doc/notes/dca-corner-ratio.md).
 .subckt hk_dca vdd vss ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 ck
 * ---- input ------------------------------------------------------------------------------------------
 * an drives stage l1's 8 um pfet and 2 um nfet (~15 fF): 2x the table inverter (delay.csv inv Wn 1 Wp 2,

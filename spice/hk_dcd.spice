@@ -11,13 +11,13 @@
 * - Reference: a divider of two 80 kOhm (Thevenin 40 kOhm = R1) with C1, then R2 and C2 as on the
 *   mean side. The comparator's kickback (~30 mV on each input at clk's edges with 400 fF) then lands
 *   and decays alike on both inputs, as common mode. With a plain divider and one cap the two inputs
-*   recovered differently (docs/notes/dcd-kickback.md).
+*   recovered differently (doc/notes/dcd-kickback.md).
 * - Input pair W 4 L 1: sigma(Vt) = 3.36 mV um / sqrt(W L) = 1.7 mV a device (the kit's mismatch
 *   figure), 2.4 mV for the pair, 3 sigma 7.1 mV = 0.40 % of duty; the divider's res_xhigh_po
 *   (4.64 % um / sqrt(W L): 0.52 % each at 1.41 x 56 um) adds 0.18 % of vdd, 3 sigma 0.55 % of duty;
 *   3 sigma together 0.68 %. Latch devices at L 0.3 add less (their offset is divided by the pair's gain).
 * - Latch outputs feed equal inverters before the SR latch: loading the StrongARM's outputs with the
-*   latch itself gave a 6 to 10 mV offset that followed the held state (docs/notes/dcd-latch-loading.md).
+*   latch itself gave a 6 to 10 mV offset that followed the held state (doc/notes/dcd-latch-loading.md).
 * MOS capacitors: nfet gate on the node, source, drain and body at vss; the node sits near vdd/2,
 * above threshold, so the channel is on: ~8.5 fF/um^2 (kit tox 4.15 nm).
 .subckt hk_dcd vdd vss clkout clk cmp

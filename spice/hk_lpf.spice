@@ -1,4 +1,4 @@
-* hk_lpf: loop filter of haakclk's proportional path (architecture section 3; docs/interfaces.md).
+* hk_lpf: loop filter of haakclk's proportional path (architecture section 3; doc/interfaces.md).
 * R = 5 kOhm res_high_po in parallel with C2 = 1 pF cap_mim_m3_1, between vp and vcm: the charge pump's
 * current times R is the proportional step, tau = R C2 = 5 ns puts the pole at 32 MHz.
 * R is two of the 2.5 kOhm unit resistor (w=1.41 l=9.63) that hk_v2i's degeneration repeats nine

@@ -16,12 +16,12 @@
 * rises (3.5 ns at 800 MHz), clear of the logic's update just after ref's edge when locked. p and s
 * may change at any other time: each fb period runs with the p and s latched at its ld, never a mix
 * of two settings (R10). Changes within about 5 ps of the capture can still be taken per bit
-* (runs/div aperture sweep, docs/notes/div-mixed-load.md). 108 MOSFETs.
+* (runs/div aperture sweep, doc/notes/div-mixed-load.md). 108 MOSFETs.
 *
 * Sizes: L = 0.15 um; min width (0.42 um nmos) where a node loads one or two gates, pmos 2x the
 * nmos as in the delay table's inverter (sizing/delay.csv inv: Wn 1, Wp 2 um, 34.5 ps at 5 fF tt),
 * stacks widened by their depth. q's rate is at most 600 MHz (1.2 GHz ck), so these nodes have
-* over 800 ps to settle; checked at ss 1.71 V 125 C with ck at 1.2 GHz (docs/notes/div-mixed-load.md).
+* over 800 ps to settle; checked at ss 1.71 V 125 C with ck at 1.2 GHz (doc/notes/div-mixed-load.md).
 .subckt hk_pcount vdd vss q p0 p1 ld fb
 * ---- clock: q (from hk_presc) and qn; every flop takes both -----------------------------------
 xnk1 qn q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15          $ qn: 16 min gates (~10 fF): delay.csv inv (Wn 1, Wp 2) 10 fF, 46.8 ps
@@ -104,7 +104,7 @@ xnm2 dm p1b dfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ TG dfb -> dm whi
 xpm2 dm p1i dfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $   
 * ---- feedback: dfb = not(q4 + q3*(p0b + q2b)), q2b = sl2 ------------------------------------
 * p0 = 1 gives the even length (2 x ring), p0 = 0 the odd one (2 x ring - 1); the q2b term removes
-* the lock-up cycles of the even ring (self-starting from any state: docs/notes/div-johnson-lockup.md).
+* the lock-up cycles of the even ring (self-starting from any state: doc/notes/div-johnson-lockup.md).
 * one complex gate: nmos stacks of 2 at 2x min width, pmos stacks of 3 at ~2x the nmos
 xnf1 dfb q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ q4 alone: single nmos
 xnf2 dfb q3 nf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15     $ q3 in series with (p0b || q2b): 2x for the stack
@@ -123,7 +123,7 @@ xpl2 ld q4 pl1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15      $
 * ---- latch enable en = nor(mb3, m4, q): the masters hold the next state, so m3 and not m4 says
 * the next state is the ld state; with q low this is the q-low part of the ld cycle. The masters
 * change only while q is high, so en has no glitch at either end (an enable from ld itself reopened
-* the latches after the ld cycle's last edge: docs/notes/div-mixed-load.md). The latches close on
+* the latches after the ld cycle's last edge: doc/notes/div-mixed-load.md). The latches close on
 * q's rising edge, one ck cycle before the first decision that uses p. hk_scount closes its s latch
 * with nor(ldb, q), the same q-driven pull-down at half size (one latch there, two here).
 xne1 en q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15       $ q pulls en down: the closing edge; 2x hk_scount's (two latches)

@@ -1,5 +1,5 @@
 * hk_pfd: tri-state NAND phase-frequency detector of haakclk (architecture sections 3, 5;
-* docs/interfaces.md). The conventional nine-NAND detector ("A Difference Detector PFD for Low Jitter
+* doc/interfaces.md). The conventional nine-NAND detector ("A Difference Detector PFD for Low Jitter
 * PLL", section 1, Fig. 2): per input a NAND2 edge gate, a NAND2-NAND2 latch and a NAND3 output, and a
 * NAND4 that resets both sides once both have fired. The nine-gate core acts on falling edges, so an
 * inverter on each input makes it compare the rising edges of ref and fb.

@@ -24,7 +24,7 @@ xp1  n1 a  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15      $ a: series stack o
 xp3  n2 mc n1  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15      $ mc || q: either low lets x1 rise
 xp4  n2 q  n1  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15      $ (q gates mc)
 xp2  x1 ck n2  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15      $ clock next to x1: with ck high x1 is cut off
-*   from the stack: no charge sharing into x1 (docs/notes/div-presc-charge-sharing.md)
+*   from the stack: no charge sharing into x1 (doc/notes/div-presc-charge-sharing.md)
 xn1  x1 a  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15    $ a alone pulls x1 low: half the table inverter's nmos,
 xn2  x1 mc n3  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15    $   x1 loads only y1's 1 um nmos (~2 fF); mc and q in series,
 xn3  n3 q  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15    $   the same: that fall has the ck-low half period

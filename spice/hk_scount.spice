@@ -6,7 +6,7 @@
 * cycle: the same edge, through the same kind of gate (a q-driven pull-down, here at half size: one
 * latch here, two there), on which hk_pcount's p latches close, so p and s always come from one
 * setting (R10; a flip-flop on q's falling edge here and latches there gave mixes,
-* docs/notes/div-mixed-load.md).
+* doc/notes/div-mixed-load.md).
 * mc = (latched s) and ld. hk_presc uses mc only on the ck edge that makes q fall (mc is gated by q
 * there), i.e. at the end of the ld cycle, one ck cycle after the latch closed: S = s prescaler
 * cycles of 3 right after ld, in the period that this ld belongs to. While the latch is open mc
@@ -14,7 +14,7 @@
 *
 * Sizes: L = 0.15 um; min width (0.42 um nmos, 0.84 um pmos, the table inverter's 1:2,
 * sizing/delay.csv inv Wn 1 Wp 2 um, 34.5 ps at 5 fF tt) where a node loads one or two gates;
-* series stacks widened by their depth. Checked at ss 1.71 V 125 C with ck at 1.2 GHz (docs/notes/div-mixed-load.md).
+* series stacks widened by their depth. Checked at ss 1.71 V 125 C with ck at 1.2 GHz (doc/notes/div-mixed-load.md).
 .subckt hk_scount vdd vss q ld s mc
 * ---- latch enable en = ld and not q = nor(ldb, q) ---------------------------------------------
 * closes on q's rising edge through the q pull-down, as hk_pcount's (there at 2x). It also reopens for

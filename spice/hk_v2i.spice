@@ -1,4 +1,4 @@
-* hk_v2i: V-to-I of haakclk's proportional path (architecture sections 3, 5; docs/interfaces.md).
+* hk_v2i: V-to-I of haakclk's proportional path (architecture sections 3, 5; doc/interfaces.md).
 * An NMOS pair, vp on XMA and vcm on XMB, each with its own 12 uA tail and the degeneration R_deg
 * between their sources; the drains pull current out of the VCO core's mixing nodes ca and cb (held
 * there by the core's PMOS diodes near vdd - 0.75 V). At vp = vcm 12 uA from each; vp above vcm pulls

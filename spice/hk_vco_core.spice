@@ -1,4 +1,4 @@
-* hk_vco_core: the mixing-ratio VCO of haakclk (architecture sections 2 and 5, docs/interfaces.md).
+* hk_vco_core: the mixing-ratio VCO of haakclk (architecture sections 2 and 5, doc/interfaces.md).
 *
 * Two identical three-stage pseudo-differential rings A and B. In each ring the first stage is the
 * analog multiplexer: a near half fed by the ring's own last output and starved by a mirror of ca,
@@ -9,14 +9,14 @@
 * Each mux output pair also carries a starved cross-coupled keeper (hk_vco_keep): without it the
 * mux's p and n outputs were two independent ramps, and where the near and far halves fought
 * (low bands, C >= 0.6) one ring's mux sat in a small swing and the rings held other orders
-* (B lagging A by 5, 43, 138, 175 or 339 degrees, docs/notes/vco-second-mode.md).
+* (B lagging A by 5, 43, 138, 175 or 339 degrees, doc/notes/vco-second-mode.md).
 *
 * Bias lines: a (from ca), b (from cb) and i (from ib, low-passed, R8). Each line has an NMOS band
 * mirror (a base of 5 units and segments of 1, 2, 4 switched by band0..band2) into a PMOS diode that
 * band3 narrows (x3.2), so every stage current steps with the band: 5 .. 12 units, then 16 .. 38
-* (x7.7 in all, steps of 20 % or less; docs/notes/vco-range.md, vco-bandstep.md). ca and cb are
+* (x7.7 in all, steps of 20 % or less; doc/notes/vco-range.md, vco-bandstep.md). ca and cb are
 * held by PMOS diodes (the DAC and V2I pull current out of them, 100 uA in all); they are not
-* filtered. The gate lines of line i are bypassed (docs/notes/vco-settling.md).
+* filtered. The gate lines of line i are bypassed (doc/notes/vco-settling.md).
 * Rule for the start-up sequence (case 1 of the second review of the plan, not built yet): the R8
 * filter (tau ~ 5 us) must have settled before the band search counts; with hk_seq comes a switch
 * across xri, closed from bias enable until calibration ends, and a port for it on this cell.
@@ -32,10 +32,10 @@
 * One half of a multiplexer: two inverters (op = not ip, on = not in) sharing one starving head
 * (gate pg) and one starving foot (gate ng). The mux is the ring's slow stage: its halves ramp a
 * 25 fF output so that both inputs' edges overlap and the output phase follows C (with fast
-* edges the output followed whichever input crossed first, docs/notes/vco-interpolation.md).
+* edges the output followed whichever input crossed first, doc/notes/vco-interpolation.md).
 .subckt hk_vco_half vdd vss ip in op on pg ng
 * head and foot: mirrors of the bias line's diodes (L = 0.3 both: pfet L=0.15 has gm/gds ~ 8 and
-* mirrored 85 % high, docs/notes/vco-mirrors.md); sized for ~0.6 mA at band 15 (gmid.csv pfet
+* mirrored 85 % high, doc/notes/vco-mirrors.md); sized for ~0.6 mA at band 15 (gmid.csv pfet
 * L=0.3 Vgs=1.3: 16.9 uA/um at W = 40; nfet L=0.3 Vgs=1.0: 45.8 uA/um at W = 10)
 xh vh pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3
 xf vl ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3
@@ -54,7 +54,7 @@ xn2 on in vl vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 * halves fight. Its head carries 0.3x an inverter stage's (W 12 against 40): 0.1x (W 4) let ring
 * B's mux hold a small swing at ss 125 C, band 0, C = 0.8 (B lagging A by 5 degrees at 635 MHz);
 * 0.2x (W 8) still drifted at ff 125 C, band 0, C = 0.8 and 0.9 (6 % fast, or no fixed order);
-* 0.3x returned every start at every corner (runs/vco2 q5, va, vf1; docs/notes/vco-second-mode.md).
+* 0.3x returned every start at every corner (runs/vco2 q5, va, vf1; doc/notes/vco-second-mode.md).
 .subckt hk_vco_keep vdd vss op on pg ng
 * head and foot: mirrors of line i, 0.3x a stage's (40 / 10), the same 4:1 ratio
 xh vh pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3
@@ -79,7 +79,7 @@ xn1 op ip vl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 xp2 on in vh vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
 xn2 on in vl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 * keepers: half the inverters, inside the starved rails so they scale with the band current
-* (unstarved keepers latched the ring at low current, docs/notes/vco-keepers.md)
+* (unstarved keepers latched the ring at low current, doc/notes/vco-keepers.md)
 xkp1 op on vh vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xkn1 op on vl vss sky130_fd_pr__nfet_01v8 w=1 l=0.3
 xkp2 on op vh vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
@@ -102,7 +102,7 @@ xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * Three binary segments above a base of 5 units in each line's NMOS band mirror (5..12 units),
 * and band3 removes 69 % of the width of each line's PMOS diode, so the heads and feet that mirror
 * it carry 3.2x: 5, 6, .. 12, then 16, 19.2, .. 38.4 units (x7.7; the frequency steps shrink at the
-* top, where the stages are no longer starved). Why these numbers (docs/notes/vco-range.md):
+* top, where the stages are no longer starved). Why these numbers (doc/notes/vco-range.md):
 * - a band's own span from code 0 to 1023 is smallest at band 0 and ff -40 C (1.21x: the mux's
 *   curve is flat below C = 0.5), so the step from band 0 to 1 must stay near 1.2x: a base of 3
 *   units (1.33x) left bands 0 and 1 apart (overlap -43 % at ff -40 C, signoff sim vco, b3_ff);
@@ -117,7 +117,7 @@ xdi ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
 * R8 filter: ~1.5 Mohm (res_xhigh_po, 2 kohm/sq, 203 um) with 3.4 pF of MIM (2 fF/um2, 41 x 41 um,
 * over the core's devices): ~31 kHz; the filtered node feeds gates only, so band switching (after it)
 * settles fast. MIM, not a MOS gate: linear, no active area, and the 400 um2 MOS capacitor of the
-* first cut lost charge under the simulator's device bypass (docs/notes/loop-vco-bias-drift.md)
+* first cut lost charge under the simulator's device bypass (doc/notes/loop-vco-bias-drift.md)
 xri ib nif vss sky130_fd_pr__res_xhigh_po w=0.35 l=203
 xci nif vss sky130_fd_pr__cap_mim_m3_1 w=41 l=41
 * band segments, unit W = 0.6 at L = 1 (3 uA): base 5 units, then 1, 2, 4 behind switches
@@ -150,9 +150,9 @@ xdni ngi ngi vss vss sky130_fd_pr__nfet_01v8 w=0.43 l=0.3
 * ---- lines a and b: ca, cb held by cascoded PMOS diodes; copies into NMOS diodes ----
 * ca/cb diodes: gmid.csv pfet L=0.15 Vgs=0.7: 1.37 uA/um -> 50 uA at W = 80 (weak inversion), so
 * ca stays above vdd - 0.8 V at -40 C, where hk_dac's PMOS switches need it (W = 20 left cb at
-* 0.85 V and the DAC sank 20 uA of 75 at -40 C, docs/notes/vco-ca-level.md).
+* 0.85 V and the DAC sank 20 uA of 75 at -40 C, doc/notes/vco-ca-level.md).
 * L = 0.15 keeps ca at the interface's level but has gm/gds ~ 8, so diode and copy are cascoded
-* (gate gc ~ vdd/3) to hold both drains at the same Vds (docs/notes/vco-mirrors.md)
+* (gate gc ~ vdd/3) to hold both drains at the same Vds (doc/notes/vco-mirrors.md)
 xda m1a ca vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
 xdca ca gc m1a vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
 xma m2a ca vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15

@@ -95,9 +95,9 @@ figure not met yet, and every block or fault of the specification not built yet,
 
 ## Plots
 
-- `docs/plots/tuning_tt.png`: every band's frequency against the mixing ratio C at tt, 27 °C, with
+- `doc/plots/tuning_tt.png`: every band's frequency against the mixing ratio C at tt, 27 °C, with
   the law's curve from the stage bench's delay (model/plot_tuning.py; its run is in its title).
-- `docs/plots/lock_tt.png`: the lock transient of the loop bench at tt, N = 16: the ref-to-fb offset
+- `doc/plots/lock_tt.png`: the lock transient of the loop bench at tt, N = 16: the ref-to-fb offset
   at each reference edge, the DAC code and vp (model/plot_lock.py; its run is in its title).
 
 ## Set-up
@@ -110,7 +110,7 @@ sign-off tool: it is the project's sign-off, and only a last line of `SIGNOFF PA
     make lock-typ     # the transistor loop at tt, N = 16: lock and its figures
     make test         # signoff run signoff/haakclk.toml, then the pending list (the test command of CI)
 
-Also: `make tables` (the sizing tables of `sizing/`), `make plots` (the plots of `docs/plots/`),
+Also: `make tables` (the sizing tables of `sizing/`), `make plots` (the plots of `doc/plots/`),
 `make logic` (the SystemVerilog tests alone). `.ci/run` installs what the project uses and runs
 `make test`.
 
@@ -124,5 +124,5 @@ Also: `make tables` (the sizing tables of `sizing/`), `make plots` (the plots of
 | `benches/` | plain ngspice decks: pfd, dac, bbpd, divider, dca, dcd, bias |
 | `sizing/` | gm/ID and delay sweeps and their generated tables |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
-| `docs/` | the interfaces of the blocks, the review table, design notes, plots |
+| `doc/` | the interfaces of the blocks, the review table, design notes, plots |
 | `tests/` | test inputs (`cases/`) |

@@ -26,4 +26,4 @@ limits the figure.
   as in the paper) would follow the law, but needs a load whose swing tracks the band current
   and a level that the next CMOS stage switches on; not tried in this round.
 - Run: signoff sim signoff/haakclk.toml vco --corner tt --at temp=27 (runs/vco2 b10_tt27),
-  docs/plots/tuning_tt.png.
+  doc/plots/tuning_tt.png.

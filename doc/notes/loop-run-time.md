@@ -30,7 +30,7 @@
 ## Third round: ngspice's XSPICE trtol, and a comparison that was not one
 
 - Seen: the "hk_dca replaced by a wire" deck of the second round was not a fair reference: its ring
-  had stopped after 6 ns (runs/dca2, docs/notes/dca-loop-cost.md); with the ring running, hk_dca
+  had stopped after 6 ns (runs/dca2, doc/notes/dca-loop-cost.md); with the ring running, hk_dca
   reduced to an idle inverter still needed about 1600 rejected points and 31000 iterations a 100 ns.
   The log of every loop deck says "Reducing trtol to 1 for xspice 'A' devices".
 - Cause: ngspice forces trtol (the truncation-error tolerance, default 7) down to 1 for the whole

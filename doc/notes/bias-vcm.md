@@ -14,4 +14,4 @@
 - Run: benches/bias.sp vcm_err_mv: 8.1 mV (tt), 6.9 to 10.1 mV (ss), 4.5 to 8.5 mV (ff), load
   -100 to +100 uA.
 - Later: under the charge pump's pulses this buffer let vcm wander 180 mV; replaced by a keeper with
-  no dead band (docs/notes/bias-vcm-pulses.md).
+  no dead band (doc/notes/bias-vcm-pulses.md).

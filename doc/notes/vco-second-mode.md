@@ -25,7 +25,7 @@
   ss 125 C still held states at 5, 175, 187 and 353 degrees at band 0, C = 0.8 and 0.9 (q5);
   0.2x (W 8): ss 125 C clean, ff 125 C band 0 drifted 6 % fast at C = 0.8 and held no fixed order
   at C = 0.9 (va); 0.3x (W 12): every start returned (vf1). A start input (st) was not needed.
-  Cost: the keeper makes the mux select more than mix (docs/notes/vco-law.md).
+  Cost: the keeper makes the mux select more than mix (doc/notes/vco-law.md).
 - Run: runs/vco2 modeall.sh vf1 and modeall2.sh final (ideal currents): bands 0, 8, 15 at
   C = 0.2, 0.5, 0.8, 0.9, starts with B 90, 21 and 180 degrees ahead, at tt 27 C and ss, tt, ff at
   -40 and 125 C, 36 starts each (252 for the committed core): every start back in the wanted order

@@ -8,7 +8,7 @@
 - Cause: the stand-in diodes hold ca and cb at 0.77 to 0.84 V at ss -40 C (vdd - 0.9 V); a cell's
   PMOS switch to cb has its gate at 0 and its source at cb, so 0.8 V of gate drive against a cold ss
   |Vtp| of about 0.9 V: off. The cells meant for cb then have no path, and their sources pull their
-  nodes to ground. docs/notes/vco-ca-level.md saw the same from the core's side.
+  nodes to ground. doc/notes/vco-ca-level.md saw the same from the core's side.
 - Tried: the PMOS switches' n-well tied to cb (their source) to remove the body effect
   (runs/bbpd/dac_pb.spice): tt -40 C improves (C at code 0 is 0.22, total-current variation 12 %),
   ss -40 C does not (0.47, 120 %). Not committed.
