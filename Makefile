@@ -1,18 +1,19 @@
-# haakclk: the project's commands. `make test` is the test command that CI runs.
-#   make lock-typ   the transistor loop at tt: lock and its figures
-#   make test       signoff run of the whole configuration, then the pending list
-#   make tables     the gm/ID and delay tables of sizing/
-#   make plots      the committed plots of doc/plots/
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/haakclk.toml
-REPORT := build/signoff/haakclk/report.json
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYPKGS := numpy matplotlib
 
-.PHONY: all check-env lock-typ test tables plots logic clean
+.PHONY: all deps check-env lock-typ test tables plots logic clean
 
 all: test
 
-check-env:
+# python packages that the project imports, by name from the package registry
+deps:
+	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || \
+	 $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYPKGS)
+
+check-env: deps
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set (the sky130A kit lives under it)"; exit 1; }
 	@test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "error: no sky130A kit under PDK_ROOT=$$PDK_ROOT"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
@@ -25,12 +26,19 @@ lock-typ: check-env
 	 [ $$rc -eq 0 ] || { echo "error: the loop bench failed (exit $$rc)"; exit 1; }; \
 	 echo "$$out" | grep -q "locked=1" || { echo "error: the loop did not lock at tt"; exit 1; }
 
+# every configuration in signoff/, then the pending list; the test command of CI
 test: check-env
-	@set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build-signoff.log; rc=$$?; \
-	 echo; echo "== bench times (report.json)"; $(PYTHON) tools/bench_times.py $(REPORT) || rc=1; \
-	 echo; echo "== signoff/pending: open items"; cat signoff/pending; \
-	 last=$$(tail -n 1 build-signoff.log); rm -f build-signoff.log; \
-	 case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$rc;; *) echo "error: $$last"; exit 1;; esac
+	@rc=0; for cfg in $(CONFIGS); do \
+	   name=$$(basename $$cfg .toml); log=build-signoff-$$name.log; \
+	   echo "== signoff run $$cfg"; \
+	   signoff run $$cfg 2>&1 | tee $$log; [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
+	   last=$$(tail -n 1 $$log); rm -f $$log; \
+	   case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "error: $$cfg: $$last"; rc=1;; esac; \
+	   echo; echo "== bench times of $$name (report.json)"; \
+	   $(PYTHON) tools/bench_times.py build/signoff/$$name/report.json || \
+	     { [ "$$name" != haakclk ] || rc=1; }; \
+	 done; \
+	 echo; echo "== signoff/pending: open items"; cat signoff/pending; exit $$rc
 
 tables: check-env
 	$(PYTHON) sizing/gmid.py
