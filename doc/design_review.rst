@@ -1,51 +1,215 @@
-Second review of the plan: cases S1 to S4
-=========================================
+Design review table
+===================
 
-Cases found by reading the plan and the specification (nothing was simulated for them); each is
-entered as it held for the plan, in this project's words. The project's review table,
-``doc/design_review.rst``, carries each case's test or run, its figure and its status next to the design
-review's findings R1 to R10.
+One row for each fault found by the design reviews of the plan and of the first transistor loop
+(R1 to R20), and for each case of the second review of the plan (S1 to S4). A figure names its run:
+the bench, the corner, and the commit that the clean-clone CI ran. ``signoff/pending`` lists every
+item not met yet; the rows of ``signoff/haakclk.toml`` named below are the gates.
 
-S1. Band search before the VCO's bias filter has settled
---------------------------------------------------------
-hk_vco_core's reference filter (R8, a corner of 50 kHz or less) settles with a time constant of
-3.2 us or more, but the planned sequence counts for the band search 1.4 to 2.7 us after reset,
-with the ring's bias at a third to a half of its final value. The search then keeps bands that
-are too high, and at N = 10 the low end (500 MHz) can fall out of reach. The model's oscillator
-and the warm-started loop bench both start settled, so no row would show it.
+Severity: *high*, the loop fails to lock or a row of the specification is missed; *medium*, a
+figure or a margin moves and a gate would not see it; *low*, cost or record only.
 
-Status: not built yet (hk_seq, pending). Rule, written into hk_vco_core's description and
-rtl/hk_ctrl.sv: a switch bypasses the filter's resistor until calibration ends; the model carries
-the filter and its settling.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 20 16 10
 
-S2. A small supply step read as loss of lock
---------------------------------------------
-In the tracking gear (1/1024 LSB a cycle) a step of the free-running frequency of a few LSB is held
-by the proportional path as a static phase offset of one sign for thousands of cycles, longer than
-the planned 128 equal decisions that declare loss of lock; with relock on loss, the loop would
-recalibrate a clock that never lost lock. The loop bench shows such static offsets of one sign in
-its locked window (all decisions early or all late in each 0.2 us window).
-
-Status: not built yet (hk_lock, pending). Rule: on a run of equal decisions, raise the integral
-gear until the sign changes; declare loss only on a count error, a railed DAC, or a run that
-persists in gear 1 (1/16 LSB a cycle); the rule is written in rtl/hk_ctrl.sv.
-
-S3. A second oscillation order of the coupled rings
----------------------------------------------------
-With one crossed link, two identical rings can run with ring B a quarter period behind or ahead of
-ring A; the second order has a reversed tuning law, and a core that started in it would drive both
-loop paths the wrong way.
-
-Status: fixed. Keepers on the multiplexers' outputs make the unwanted order decay, and the vco bench
-starts bands 0, 8 and 15 at codes 0, 512 and 1023 from the unwanted order and counts the runs that
-stay in it (row s3_vco_mode, figure mode_errors = 0 at every corner of the vco bench).
-
-S4. Calibration residual beyond the BBPD's correct range
---------------------------------------------------------
-A DAC MSB search that keeps the highest code reading below target can end up to 4.7 % low, three
-times the 1.6 % budget; at N = 10 the lag the proportional path then needs passes the point where the
-BBPD samples the wrong phase of fb, and the loop slips to a DAC rail instead of locking.
-
-Status: not built yet (hk_cal, pending). Rule, written in rtl/hk_ctrl.sv: after the search add half
-an MSB step to centre the residual, count the last decisions over at least 128 cycles, and test lock
-from the worst residual of each sign.
+   * - 
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - figure
+     - status
+   * - R1
+     - the transistor loop run overruns its time (35 to 50 minutes a corner from reset)
+     - medium
+     - the loop bench starts from the fit's lock at its corner through the override registers
+       and runs at most 2 µs; the start from reset runs on the model
+     - loop bench time a corner, printed by ``make test`` (tools/bench_times.py)
+     - tt 16.8 min, ss 16.4 min; ff stopped at 23 min (CI run of d9b9114)
+     - open at ff (pending rows lock, phase_error, spur)
+   * - R2
+     - prop_en drove nothing, so band search ran with the proportional loop closed
+     - high
+     - hk_pfd's en: low holds both flip-flops in reset and R returns vp to vcm; calibration runs
+       with prop_en low (hk_seq)
+     - pfd bench, row r2_en_low; the model's lock from reset (band search with prop_en low)
+     - en_low_pulses = 0 at tt, ss, ff (CI run of d9b9114)
+     - fixed
+   * - R3
+     - the lock detector could not see a frequency error, and loss of lock tripped on the bench's
+       own phase step
+     - high
+     - lock needs the fb count within 1 of the reference count in every window; loss is a count
+       error of 2 or more, a railed DAC, or the ladder's top level for 256 cycles; an fb-clocked
+       watchdog clears lock when ref stops; a new N restarts calibration
+     - logic bench (tb_hk_pll: relock after an N change, reference stop and return, 100 ps step);
+       the loop bench prints lol through its 100 ps step
+     - — (hk_lock not built yet)
+     - pending (hk_lock)
+   * - R4
+     - pull-in range smaller than the error that band search leaves (no lock at ff, N = 10)
+     - high
+     - a counter search of the DAC's 4 MSBs after the band search, then the acquisition ladder
+     - model bench: lock from reset at every corner, N = 10 and 16, residual after each search
+       step printed; rows lock_time, model_lock_resid_neg, model_lock_resid_pos
+     - — (hk_cal and the model bench not built yet)
+     - pending (hk_cal, model bench)
+   * - R5
+     - range targets at the wrong temperature ends; drift after lock uses up the DAC's range
+     - high
+     - range targets at each corner at both temperature ends; the stage bias mixes PTAT and CTAT
+     - vco bench at −40 and 125 °C (rows range_low, range_high, band_overlap); the model's
+       temperature ramp after lock
+     - range_low worst 318.2 MHz at ff 125 °C, range_high worst 1099 MHz at ss 125 °C, band_overlap worst 34.67 % at ff −40 °C (CI run of d9b9114); the ramp not run yet
+     - range met; the ramp pending (model bench)
+   * - R6
+     - the duty corrector's 6 bits fall short at 500 MHz and at ff
+     - high
+     - an 8-bit code, 2 coarse and 6 fine bits
+     - dca bench, rows r6_dca_range_lo, r6_dca_range_hi, r6_dca_step; the duty rows come with
+       the dcc bench
+     - range 332.7 / 337.5 ps (≥ 300) at ff, step 4.9 ps (≤ 6) at ss (CI run of d9b9114)
+     - fixed in hk_dca; duty rows pending (dcc bench)
+   * - R7
+     - the bang-bang gain was half its true value, and damping moved with the corner
+     - high
+     - K_bb = √(2/π)/σ_θ; ω_c a current ratio times a resistor ratio; bandwidth and peaking
+       measured on the behavioural loop with H(s) as the check
+     - model bench: jitter transfer against H(s), every corner, N = 10 and 16
+     - — (model bench not built yet)
+     - pending (model bench)
+   * - R8
+     - the jitter budget left out the bias references and underpriced the VCO
+     - high
+     - the references into the stage bias are low-passed inside hk_vco_core (corner ≤ 50 kHz);
+       each reference and control-path block is a line of the noise budget
+     - vco bench row r8_ref_filter; the model's noise budget by source and its plot
+     - filter corner worst 40.91 kHz (≤ 50) at ff 125 °C (CI run of d9b9114); budget not built yet
+     - corner met; budget pending
+   * - R9
+     - CI time (220 core-minutes)
+     - low
+     - a runs-by-minutes plan; per-run limits; the tuning-law row shares the range rows'
+       temperatures
+     - the CI log's time per bench and in all
+     - CI 24 min on 8 cores, 54.9 core-minutes (CI run of d9b9114)
+     - met
+   * - R10
+     - fractional-N cannot reuse the integral path as planned
+     - low
+     - later work (a DTC on fb, a modulator clocked by fb, a wider divider); now the counters
+       latch p and s at ld
+     - divider bench, row r10_divider
+     - div_count_errors = 0 at tt, ss, ff (CI run of d9b9114)
+     - latching fixed; fractional-N pending (later work)
+   * - R11
+     - the multiplexer's law has a knee at C = 0.5, so the loop gain moves 3 to 6× with the
+       lock point
+     - high
+     - calibration places the lock code in C 0.5 to 0.75 (the highest band reading below the
+       target at D = 512), where d ln f/dC stays within about 2×; bandwidth and peaking held at
+       both ends of that window
+     - model bench rows model_bw_c050, model_bw_c075, model_peak_c050, model_peak_c075; the vco
+       bench's slopes
+     - — (model bench not built yet)
+     - pending (hk_cal, model bench)
+   * - R12
+     - the loop bench's locked window was still the warm start: an inverted early or a dead DAC
+       would read locked = 1
+     - high
+     - the acquisition and tracking ladder; lock needs both BBPD signs in every window and the
+       ladder at its bottom level; the window begins after the ladder has settled
+     - loop bench at tt, ss, ff (both signs counted per window); the logic fault that inverts the
+       BBPD's sign
+     - tt and ss: early 0 of 10 in every window (CI run of d9b9114)
+     - open (loop bench)
+   * - R13
+     - at ss the locked loop drifts faster than the tracking gear follows
+     - medium
+     - the filter's bypass closed for the run's first 100 ns, the open-loop check after the control
+       nodes have settled; the tracking ladder follows what remains
+     - loop bench: the open-loop drift per µs with and without the bypass
+     - ss: offset 103, 110, 120 ps over 0.6 µs (CI run of d9b9114)
+     - open (loop bench)
+   * - R14
+     - early sampled on the rising edge on which the BBPD decides again (a hold race)
+     - medium
+     - early sampled on ref's falling edge, 10 ns after the decision
+     - logic bench; the flow's hold slack on that path (flow bench, later issue)
+     - — (not built yet)
+     - pending (hk_ctrl)
+   * - R15
+     - the VCO filter's resistor is missing from the noise budget
+     - medium
+     - a line of its own in the noise budget
+     - model bench: the noise budget's table by source
+     - — (noise budget not built yet)
+     - pending (model bench)
+   * - R16
+     - the loop bench at ff runs past its time, so lock, phase_error and spur have no ff figure
+     - high
+     - a loop that settles within about 1 µs allows a shorter run; where a corner still needs over
+       30 minutes, the specification's two runs serve in its place
+     - loop bench times in the CI log; the ff figures of lock, phase_error and spur
+     - ff: no figure (CI run of d9b9114)
+     - open
+   * - R17
+     - a loop-gain trim from two fb counts cannot resolve the slope
+     - medium
+     - the trim is dropped; calibration places the lock in C 0.5 to 0.75
+     - as R11
+     - — (calibration not built yet)
+     - pending (hk_cal)
+   * - R18
+     - the acquisition ladder reached about 7 LSB where calibration leaves up to 76
+     - high
+     - acquisition starts as a ramp of 1 LSB a cycle with P = 2 LSB, halving both at each reversal
+     - model bench: lock from reset with residuals of −76 and +76 LSB; row lock_time; logic bench
+     - — (not built yet)
+     - pending (hk_integ, model bench)
+   * - R19
+     - a supply step of 2 mV declared loss of lock
+     - high
+     - the tracking ladder rises to (2, 1/4); loss of lock is a count error, a railed DAC, or the
+       ladder's top level held 256 cycles
+     - logic bench: a ±5 % supply step after lock, lol stays 0
+     - — (not built yet)
+     - pending (hk_lock)
+   * - R20
+     - a 6 µs transistor loop run does not fit
+     - medium
+     - runs of at most 2 µs; the warm start presets the accumulator's fraction
+     - loop bench times in the CI log, ≤ 30 minutes a corner
+     - tt 16.8 min, ss 16.4 min for 1.9 µs (CI run of d9b9114)
+     - open
+   * - S1
+     - band search counts before the VCO's bias filter has settled
+     - high
+     - hk_seq closes the filter's bypass (hk_vco_core's port byp) from bias enable until
+       calibration ends; the model carries the filter and its settling
+     - logic bench (vco_byp through the sequence); the model's lock from reset
+     - — (hk_seq not built yet)
+     - pending (hk_seq)
+   * - S2
+     - a small supply step read as loss of lock
+     - high
+     - as R19
+     - as R19
+     - — (hk_lock not built yet)
+     - pending (hk_lock)
+   * - S3
+     - the coupled rings have a second oscillation order with reversed tuning
+     - high
+     - keepers on the multiplexers' outputs make the unwanted order decay
+     - vco bench: bands 0, 8, 15 at codes 0, 512, 1023 started in the unwanted order; row
+       s3_vco_mode
+     - mode_errors = 0 at tt, ss, ff, −40 and 125 °C (CI run of d9b9114)
+     - fixed
+   * - S4
+     - calibration can leave three times the budgeted error, where the BBPD's sign is wrong
+     - high
+     - half an MSB step added after the search; lock tested from the worst residual of each sign
+     - as R4 and R18
+     - — (hk_cal not built yet)
+     - pending (hk_cal)
