@@ -1,71 +1,79 @@
-// hk_integ: the integral path of haakclk (architecture section 3), clocked by the reference.
-//
-//   acc   : 10 integer + 12 fraction bits, unsigned, in DAC LSB; saturates at 0 and at 2^22 - 1.
-//   step  : ki in units of 2^-12 LSB, by gear:
-//             gear 0: 1 LSB      = 4096   (acquisition)
-//             gear 1: 1/16 LSB   =  256   (acquisition)
-//             gear 2: k/1024 LSB =  4*k   (tracking, k = 0..15 from the GEAR register)
-//             gear 3: 0                   (hold)
-//   each cycle with run = 1:  acc <= sat(acc - step) if dn = 1 (BBPD early: the VCO is ahead,
-//                             lower the code), else sat(acc + step)
-//   sigma-delta (first order, error feedback) on the fraction:
-//             {c, sd} <= sd + acc'.frac          (13-bit sum, c is the carry)
-//             D       <= min(acc'.int + c, 1023)
-//   acc' is the accumulator's new value, so the code follows dn on the same edge: one cycle from
-//   the registered early to the DAC, two from the BBPD's decision (hk_ctrl registers early).
-//   Over any 4096 cycles at a constant acc the mean of D is acc.int + acc.frac/4096 exactly.
-//   The DAC's inputs are registered (no decode glitches into the current cells):
-//             t_i <= (D[9:6] > i), i = 0..14 (unary cells, 64 LSB each);  b <= D[5:0] (binary cells)
-//   load (preset) has priority over run: acc <= {load_val, 0}, sd <= 0, D <= load_val.
-// One clock, synchronous active-low reset to mid code (C = 0.5, doc/interfaces.md).
-
 module hk_integ #(
     parameter logic [9:0] RESET_CODE = 10'd512
 ) (
     input  logic        clk,
-    input  logic        rst_n,     // synchronous, active low
-    input  logic        run,       // accumulate this cycle
-    input  logic        dn,        // registered BBPD early: 1 lowers the code
-    input  logic [1:0]  gear,      // 0: 1 LSB, 1: 1/16 LSB, 2: k/1024 LSB, 3: hold
-    input  logic [3:0]  k,         // tracking gain numerator
-    input  logic        load,      // preset the integer part
+    input  logic        rst_n,
+    input  logic        run,          // integral path closed
+    input  logic        dn,           // early, sampled on ref's falling edge: 1 lowers the code
+    input  logic [1:0]  start,        // GEAR[5:4]
+    input  logic [3:0]  k,
+    input  logic        restart,      // GEAR written: the ladder starts again
+    input  logic        load,
     input  logic [9:0]  load_val,
-    output logic [21:0] acc,       // accumulator (for read-back and, later, the lock detector)
-    output logic [9:0]  code,      // D, the DAC code now applied
-    output logic [14:0] t,         // thermometer MSB cells
-    output logic [5:0]  b,         // binary LSB cells
-    output logic        rail_lo,   // D = 0
-    output logic        rail_hi    // D = 1023
+    input  logic [7:0]  load_frac,
+    output logic [21:0] acc,
+    output logic [9:0]  code,
+    output logic [14:0] t,
+    output logic [5:0]  b,
+    output logic        rail_lo,
+    output logic        rail_hi,
+    output logic [2:0]  level,
+    output logic        acq,          // acquisition ladder; 0 once it has reached the bottom
+    output logic        reversal      // the sign turned this cycle
 );
+    // acc: 10 integer and 12 fraction bits, in DAC LSB; steps and P in 2^-12 LSB
     localparam int AW = 22;
     localparam logic [AW-1:0] ACC_MAX = '1;
+    localparam logic [1:0] ST_ACQ = 2'd0, ST_TRACK = 2'd1, ST_HOLD = 2'd2, ST_FLAT = 2'd3;
+    localparam logic [2:0] TOP_ACQ = 3'd7, TOP_TRACK = 3'd5;
+    localparam int DWELL = 8, RAISE = 32;
 
-    logic [12:0]   step;
-    logic [AW:0]   sum_up, sum_dn;   // one guard bit for the saturation test
-    logic [AW-1:0] acc_n;
+    // level table (s, P) in LSB:
+    //   level  s       P acquiring  P tracking
+    //   7      1       2            -
+    //   6      1/2     1            -
+    //   5      1/4     1/2          2
+    //   4      1/8     1/4          1
+    //   3      1/16    1/8          1/2
+    //   2      1/32    1/16         1/4
+    //   1      1/64    1/32         1/8
+    //   0      k/1024  0            0
+    // acquiring, P = 2s: the ramp halves at each reversal after 8 cycles at a level;
+    // tracking, P = 8s up to (2, 1/4): more damping against the 17 cycles of loop latency
+    logic [13:0] s, p;
+    always_comb begin
+        s = (level == 3'd0) ? {8'd0, k, 2'b00} : 14'(4096 >> (3'd7 - level));
+        if (level == 3'd0)  p = '0;
+        else if (acq)       p = {s[12:0], 1'b0};
+        else                p = {s[10:0], 3'b000};
+    end
+
+    logic [AW:0]   sum_up, sum_dn, x_up, x_dn;
+    logic [AW-1:0] acc_n, x;
     logic [12:0]   sd_sum;
-    logic [11:0]   sd, sd_n;
+    logic [11:0]   sd;
     logic [10:0]   d_wide;
     logic [9:0]    d_n;
     logic [14:0]   t_n;
+    logic          step_on;
 
-    assign step = (gear == 2'd0) ? 13'd4096 :
-                  (gear == 2'd1) ? 13'd256  :
-                  (gear == 2'd2) ? {7'd0, k, 2'b00} : 13'd0;
+    assign step_on = run && (start != ST_HOLD) && !restart;
+    assign sum_up  = {1'b0, acc} + {{(AW-13){1'b0}}, s};
+    assign sum_dn  = {1'b0, acc} - {{(AW-13){1'b0}}, s};
+    assign acc_n   = load     ? {load_val, load_frac, 4'd0} :
+                     !step_on ? acc :
+                     dn       ? (sum_dn[AW] ? '0 : sum_dn[AW-1:0]) :
+                                (sum_up[AW] ? ACC_MAX : sum_up[AW-1:0]);
 
-    assign sum_up = {1'b0, acc} + {{(AW-12){1'b0}}, step};
-    assign sum_dn = {1'b0, acc} - {{(AW-12){1'b0}}, step};
+    // code = sigma-delta(acc -+ P), clamped at the rails
+    assign x_up = {1'b0, acc_n} + {{(AW-13){1'b0}}, p};
+    assign x_dn = {1'b0, acc_n} - {{(AW-13){1'b0}}, p};
+    assign x    = (load || !step_on) ? acc_n :
+                  dn ? (x_dn[AW] ? '0 : x_dn[AW-1:0]) : (x_up[AW] ? ACC_MAX : x_up[AW-1:0]);
 
-    assign acc_n = load ? {load_val, 12'd0} :
-                   !run ? acc :
-                   dn   ? (sum_dn[AW] ? '0 : sum_dn[AW-1:0]) :       // borrow: clamp at the bottom
-                          (sum_up[AW] ? ACC_MAX : sum_up[AW-1:0]);   // carry: clamp at the top
-
-    // first-order sigma-delta on the new fraction; a preset restarts it from zero
-    assign sd_sum = load ? 13'd0 : ({1'b0, sd} + {1'b0, acc_n[11:0]});
-    assign sd_n   = sd_sum[11:0];
-    assign d_wide = {1'b0, acc_n[21:12]} + {10'd0, sd_sum[12]};
-    assign d_n    = d_wide[10] ? 10'd1023 : d_wide[9:0];     // D = 1024 only at the top rail
+    assign sd_sum = load ? 13'd0 : ({1'b0, sd} + {1'b0, x[11:0]});
+    assign d_wide = {1'b0, x[21:12]} + {10'd0, sd_sum[12]};
+    assign d_n    = d_wide[10] ? 10'd1023 : d_wide[9:0];
 
     for (genvar i = 0; i < 15; i++) begin : g_therm
         assign t_n[i] = (d_n[9:6] > 4'(i));
@@ -81,7 +89,7 @@ module hk_integ #(
             b    <= RESET_CODE[5:0];
         end else begin
             acc  <= acc_n;
-            sd   <= sd_n;
+            sd   <= sd_sum[11:0];
             code <= d_n;
             t    <= t_n;
             b    <= d_n[5:0];
@@ -90,4 +98,39 @@ module hk_integ #(
 
     assign rail_lo = (code == 10'd0);
     assign rail_hi = (code == 10'd1023);
+
+    // ladder
+    logic       last, seen;
+    logic [3:0] dwell;
+    logic [4:0] same;
+    logic       ladder_on, raise, drop;
+
+    assign ladder_on = step_on && (start == ST_ACQ || start == ST_TRACK);
+    assign reversal  = step_on && seen && (dn != last);
+    assign raise     = ladder_on && !reversal && (same == 5'(RAISE - 1))
+                       && (level != (acq ? TOP_ACQ : TOP_TRACK));
+    assign drop      = ladder_on && reversal && (level != 3'd0) && (!acq || dwell >= 4'(DWELL));
+
+    always_ff @(posedge clk) begin
+        if (!rst_n || !run || load || restart) begin
+            level <= (start == ST_ACQ) ? TOP_ACQ : 3'd0;
+            acq   <= (start == ST_ACQ);
+            dwell <= '0;
+            same  <= '0;
+            seen  <= 1'b0;
+            last  <= 1'b0;
+        end else if (step_on) begin
+            seen <= 1'b1;
+            last <= dn;
+            if (raise || drop) begin
+                level <= raise ? level + 3'd1 : level - 3'd1;
+                dwell <= '0;
+                same  <= '0;
+                if (drop && level == 3'd1) acq <= 1'b0;
+            end else begin
+                if (dwell != 4'(DWELL)) dwell <= dwell + 4'd1;
+                same <= reversal ? 5'd1 : (same == 5'(RAISE - 1) ? same : same + 5'd1);
+            end
+        end
+    end
 endmodule

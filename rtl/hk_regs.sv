@@ -1,11 +1,3 @@
-// hk_regs: the register block of haakclk, an APB3 slave on the reference clock.
-// The map is written at the top of hk_ctrl.sv. pready is always 1 (no wait states); a write is
-// taken in the access phase (psel & penable & pwrite) on the rising edge of clk. pslverr is raised
-// in that access phase for a refused write, which then changes nothing: NDIV outside 10..16, and
-// any write to a read-only or unused address. Reads have no side effect except CODEH, which takes a
-// snapshot of D[7:0] for the CODEL read that follows (so the two halves belong together).
-// One clock, synchronous active-low reset.
-
 module hk_regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -29,20 +21,23 @@ module hk_regs (
     output logic [9:0]  dac_ovr,
     output logic        dac_wr,     // one-cycle pulse: DACL was written, preset the accumulator
     output logic [7:0]  dcc_ovr,
-    output logic [1:0]  gear,
-    output logic        acq,        // acquisition schedule before the selected gear
+    output logic [7:0]  frac,
+    output logic        ndiv_wr,    // one-cycle pulse: NDIV was written
+    output logic [1:0]  start,
     output logic [3:0]  k,
+    output logic        gear_wr,    // one-cycle pulse: GEAR was written
     // status and read-back
     input  logic [7:0]  status,
     input  logic [3:0]  band_now,
     input  logic [9:0]  code_now,
-    input  logic [7:0]  dcc_now
+    input  logic [7:0]  dcc_now,
+    input  logic [2:0]  level
 );
     localparam logic [3:0] A_CTRL = 4'h0, A_NDIV = 4'h1, A_BAND = 4'h2, A_DACH = 4'h3,
                            A_DACL = 4'h4, A_DCC = 4'h5, A_GEAR = 4'h6, A_STATUS = 4'h7,
                            A_BANDRB = 4'h8, A_CODEH = 4'h9, A_CODEL = 4'hA, A_DCCRB = 4'hB,
-                           A_ID = 4'hF;
-    localparam logic [7:0] ID = 8'h11;          // block 1 (clock generator), revision 1
+                           A_FRAC = 4'hC, A_LADDER = 4'hD, A_ID = 4'hF;
+    localparam logic [7:0] ID = 8'h12;          // block 1 (clock generator), revision 2
 
     logic       wr, rd, refuse;
     logic [7:0] ctrl_q, codel_snap;
@@ -54,7 +49,7 @@ module hk_regs (
 
     always_comb begin
         case (paddr)
-            A_CTRL, A_BAND, A_DACH, A_DACL, A_DCC, A_GEAR: refuse = 1'b0;
+            A_CTRL, A_BAND, A_DACH, A_DACL, A_DCC, A_GEAR, A_FRAC: refuse = 1'b0;
             A_NDIV:  refuse = (pwdata < 8'd10) || (pwdata > 8'd16);
             default: refuse = 1'b1;                   // read-only and unused addresses
         endcase
@@ -71,17 +66,24 @@ module hk_regs (
             dach_q     <= 2'd2;      // DAC override 512: mid code, C = 0.5
             dacl_q     <= 8'd0;
             dcc_ovr    <= 8'd128;    // offset binary: duty left as it is
-            gear       <= 2'd2;      // tracking
-            acq        <= 1'b1;      // after the acquisition gears
-            k          <= 4'd1;      // ki = 1/1024 LSB
+            frac       <= 8'd0;
+            start      <= 2'd0;      // the acquisition ladder from its top
+            k          <= 4'd2;      // tracking step 2/1024 LSB
             dac_wr     <= 1'b0;
+            ndiv_wr    <= 1'b0;
+            gear_wr    <= 1'b0;
             codel_snap <= 8'd0;
         end else begin
-            dac_wr <= 1'b0;
+            dac_wr  <= 1'b0;
+            ndiv_wr <= 1'b0;
+            gear_wr <= 1'b0;
             if (wr && !refuse) begin
                 case (paddr)
                     A_CTRL: ctrl_q   <= {3'b000, pwdata[4:0]};
-                    A_NDIV: ndiv     <= pwdata[4:0];
+                    A_NDIV: begin
+                        ndiv    <= pwdata[4:0];
+                        ndiv_wr <= 1'b1;
+                    end
                     A_BAND: band_ovr <= pwdata[3:0];
                     A_DACH: dach_q   <= pwdata[1:0];
                     A_DACL: begin
@@ -90,10 +92,11 @@ module hk_regs (
                     end
                     A_DCC:  dcc_ovr  <= pwdata;
                     A_GEAR: begin
-                        gear <= pwdata[1:0];
-                        acq  <= pwdata[2];
-                        k    <= pwdata[7:4];
+                        k       <= pwdata[3:0];
+                        start   <= pwdata[5:4];
+                        gear_wr <= 1'b1;
                     end
+                    A_FRAC: frac     <= pwdata;
                     default: ;
                 endcase
             end
@@ -122,12 +125,14 @@ module hk_regs (
                 A_DACH:   prdata = {6'd0, dach_q};
                 A_DACL:   prdata = dacl_q;
                 A_DCC:    prdata = dcc_ovr;
-                A_GEAR:   prdata = {k, 1'b0, acq, gear};
+                A_GEAR:   prdata = {2'b00, start, k};
                 A_STATUS: prdata = status;
                 A_BANDRB: prdata = {4'h0, band_now};
                 A_CODEH:  prdata = codeh_rd;
                 A_CODEL:  prdata = codel_snap;
                 A_DCCRB:  prdata = dcc_now;
+                A_FRAC:   prdata = frac;
+                A_LADDER: prdata = {5'd0, level};
                 A_ID:     prdata = ID;
                 default:  prdata = 8'h00;
             endcase

@@ -8,9 +8,10 @@
 
     python3 model/cosim/cosim.py smoke [FOLDER]     (default $SIGNOFF_DIR/cosim-smoke, else build/cosim-smoke)
 
-regs is a dict of register values by name: NDIV (10..16), BAND (0..15), DAC (0..1023; written as DACH
-then DACL, which presets the accumulator), DCC (0..255), GEAR (gear(g, k)), CTRL (ctrl(...)). The
-writes go in that order whatever the dict's order, CTRL last, so that enable follows the presets.
+regs is a dict of register values by name: NDIV (10..16), BAND (0..15), FRAC (0..255, the accumulator's
+fraction in 1/256 LSB, taken with the next DAC write), DAC (0..1023; written as DACH then DACL, which
+presets the accumulator), DCC (0..255), GEAR (gear(start, k)), CTRL (ctrl(...)). The writes go in that
+order whatever the dict's order, CTRL last, so that enable follows the presets.
 ngspice must run with the folder as its working directory (the model line names the vvp by its
 file name): see hk_ctrl_cosim.sv for the boot and the port order.
 """
@@ -22,26 +23,29 @@ WRAPPER = os.path.join(HERE, "hk_ctrl_cosim.sv")
 VVP = "hk_ctrl_cosim.vvp"
 INIT = "hk_ctrl_init.vh"
 
-ADDR = {"CTRL": 0x0, "NDIV": 0x1, "BAND": 0x2, "DACH": 0x3, "DACL": 0x4, "DCC": 0x5, "GEAR": 0x6}
-ORDER = ("NDIV", "BAND", "DAC", "DCC", "GEAR", "CTRL")
-GEAR_1, GEAR_16, GEAR_TRACK, GEAR_HOLD = 0, 1, 2, 3     # ki = 1, 1/16, k/1024 LSB, hold
+ADDR = {"CTRL": 0x0, "NDIV": 0x1, "BAND": 0x2, "DACH": 0x3, "DACL": 0x4, "DCC": 0x5, "GEAR": 0x6,
+        "FRAC": 0xC}
+ORDER = ("NDIV", "BAND", "FRAC", "DAC", "DCC", "GEAR", "CTRL")
+START_ACQ, START_TRACK, START_HOLD, START_FLAT = 0, 1, 2, 3
 
 IN_PORTS = ["clk_ref", "rst_n", "fb", "early", "cmp"]
 OUT_PORTS = (["bias_en", "prop_en"] + ["band%d" % i for i in (3, 2, 1, 0)]
              + ["t%d" % i for i in range(14, -1, -1)] + ["b%d" % i for i in range(5, -1, -1)]
-             + ["p1", "p0", "s"] + ["d%d" % i for i in range(7, -1, -1)] + ["dcd_clk", "lock", "lol"])
+             + ["p1", "p0", "s"] + ["d%d" % i for i in range(7, -1, -1)] + ["dcd_clk", "lock", "lol", "vco_byp"]
+             + ["lvl2", "lvl1", "lvl0"])
 
 
 class CosimError(RuntimeError):
     pass
 
 
-def gear(g, k=1, acq=False):
-    """GEAR register value: g = GEAR_1, GEAR_16, GEAR_TRACK or GEAR_HOLD; k the tracking numerator (0..15);
-    acq: the acquisition schedule (hold 8 cycles, then 1/16 LSB for 32) runs before g."""
-    if g not in (0, 1, 2, 3) or not 0 <= k <= 15:
-        raise ValueError("gear %r, k %r out of range" % (g, k))
-    return (k << 4) | (int(bool(acq)) << 2) | g
+def gear(start=START_ACQ, k=2):
+    """GEAR register value: start = START_ACQ (the acquisition ladder from its top), START_TRACK (the
+    tracking ladder from its bottom: the warm start), START_HOLD (no step) or START_FLAT (tracking at
+    k/1024 LSB, no ladder rise: tests only); k the tracking numerator (0..15)."""
+    if start not in (0, 1, 2, 3) or not 0 <= k <= 15:
+        raise ValueError("start %r, k %r out of range" % (start, k))
+    return (start << 4) | k
 
 
 def ctrl(enable=True, auto_band=False, relock=False, dcc_en=False, open_loop=False):
@@ -49,7 +53,7 @@ def ctrl(enable=True, auto_band=False, relock=False, dcc_en=False, open_loop=Fal
     return int(enable) | int(auto_band) << 1 | int(relock) << 2 | int(dcc_en) << 3 | int(open_loop) << 4
 
 
-LIMITS = {"NDIV": (10, 16), "BAND": (0, 15), "DAC": (0, 1023), "DCC": (0, 255), "GEAR": (0, 255),
+LIMITS = {"NDIV": (10, 16), "BAND": (0, 15), "FRAC": (0, 255), "DAC": (0, 1023), "DCC": (0, 255), "GEAR": (0, 63),
           "CTRL": (0, 31)}
 
 
@@ -71,6 +75,8 @@ def writes(regs):
             out.append((ADDR["DACL"], v & 0xFF, "DAC %d, D[7:0]: presets the accumulator" % v))
         else:
             out.append((ADDR[name], v, ("%s 0x%02X" if name in ("GEAR", "CTRL") else "%s %d") % (name, v)))
+    if "FRAC" in regs and "DAC" not in regs:
+        raise ValueError("FRAC is taken into the accumulator only by a DAC write: give DAC too")
     return out
 
 
@@ -120,7 +126,7 @@ def compile(folder, regs=None, close_after_ps=None):
 
 def netlist(nodes=None, vdd=1.8, prefix="hk", vvp=VVP):
     """SPICE lines that put hk_ctrl into a deck: an adc_bridge on the 5 inputs, the d_cosim instance, a
-    dac_bridge on the 41 outputs. nodes maps a port name (IN_PORTS, OUT_PORTS) to the deck's analog node;
+    dac_bridge on the 45 outputs. nodes maps a port name (IN_PORTS, OUT_PORTS) to the deck's analog node;
     unmapped ports keep their own name. Every bridge and the d_cosim output have picosecond delays."""
     nodes = nodes or {}
     unknown = set(nodes) - set(IN_PORTS) - set(OUT_PORTS)
@@ -146,24 +152,54 @@ def netlist(nodes=None, vdd=1.8, prefix="hk", vvp=VVP):
 
 # ---- smoke test: smoke.sp with a known early pattern ----
 
-SMOKE_REGS = {"NDIV": 13, "BAND": 5, "DAC": 600, "DCC": 100, "GEAR": gear(GEAR_1), "CTRL": ctrl(enable=True)}
+SMOKE_REGS = {"NDIV": 13, "BAND": 5, "DAC": 600, "DCC": 100, "GEAR": gear(START_ACQ, 2),
+              "CTRL": ctrl(enable=True)}
 VDD = 1.8                                 # smoke.sp: supply, the bridges' high level
 T_REF0, T_REF = 10e-9, 20e-9              # smoke.sp: first rising ref edge, period
-T_EARLY = (0.5e-6, 1.1e-6)                # smoke.sp: early is high between these times
+T_EARLY = (0.505e-6, 1.105e-6)            # smoke.sp: early is high between these times
 T_MEAS = [5e-9, 0.1e-6, 0.5e-6, 0.8e-6, 1.1e-6, 1.2e-6, 1.6e-6, 2.0e-6]   # code_0 .. code_7
 
 
-def expected_code(t, start=600):
-    """D at time t under SMOKE_REGS: each ref edge j steps 1 LSB, down when early_q (early as sampled on
-    edge j-1; 0 from the boot before edge 0) is 1, up otherwise."""
-    code, eq = start, 0
+def ladder_codes(dn_seq, start_code, k=2, frac=0):
+    """The (code, ladder level) that hk_integ holds after successive ref edges from the acquisition ladder's top (GEAR start 0),
+    given the early samples dn_seq (one per edge): its equations, written again here."""
+    acc, sd, level, acq, dwell, same, seen, last = (start_code << 12) | (frac << 4), 0, 7, True, 0, 0, False, 0
+    out = []
+    for dn in dn_seq:
+        s = 4 * k if level == 0 else 4096 >> (7 - level)
+        p = 0 if level == 0 else (2 * s if acq else 8 * s)
+        top = (1 << 22) - 1
+        acc = min(top, max(0, acc - s if dn else acc + s))
+        x = min(top, max(0, acc - p if dn else acc + p))
+        sd += x & 4095
+        code = min(1023, (x >> 12) + (sd >> 12))
+        sd &= 4095
+        rev = seen and dn != last
+        raise_ = not rev and same == 31 and level != (7 if acq else 5)
+        drop = rev and level != 0 and (not acq or dwell >= 8)
+        seen, last = True, dn
+        if raise_ or drop:
+            if drop and level == 1:
+                acq = False
+            level += 1 if raise_ else -1
+            dwell, same = 0, 0
+        else:
+            dwell = min(8, dwell + 1)
+            same = 1 if rev else min(31, same + 1)
+        out.append((code, level))
+    return out
+
+
+def expected(t, start=600):
+    """(D, ladder level) at time t under SMOKE_REGS: the ladder from its top, early taken on the falling
+    ref edge before each rising edge (early as at the boot before the first)."""
+    edges = []
     j = 0
     while T_REF0 + j * T_REF < t:
-        tj = T_REF0 + j * T_REF
-        code = min(1023, max(0, code + (-1 if eq else 1)))
-        eq = 1 if T_EARLY[0] < tj < T_EARLY[1] else 0
+        tf = T_REF0 + j * T_REF - T_REF / 2
+        edges.append(1 if T_EARLY[0] < tf < T_EARLY[1] else 0)
         j += 1
-    return code
+    return ladder_codes(edges, start)[-1] if edges else (start, 7)
 
 
 def run_smoke(folder):
@@ -194,14 +230,14 @@ def run_smoke(folder):
         if int(boot.group(1)) * 1e-12 >= T_REF0:
             fails.append("boot ended at %s ps, after the first ref edge" % boot.group(1))
     for i, t in enumerate(T_MEAS):
-        name = "code_%d" % i
-        want = expected_code(t)
-        got = meas.get(name)
-        if got is None:
-            fails.append("%s (t = %g us) not measured" % (name, t * 1e6))
-        elif round(got) != want or abs(got - want) > 0.01:
-            fails.append("%s at %g us: %g, expected %d" % (name, t * 1e6, got, want))
-    static = {"bias_en": VDD, "prop_en": VDD, "band": 5, "div_p": 1, "div_s": VDD, "dcc": 100, "flags": 0}
+        for name, want in zip(("code_%d" % i, "lvl_%d" % i), expected(t)):
+            got = meas.get(name)
+            if got is None:
+                fails.append("%s (t = %g us) not measured" % (name, t * 1e6))
+            elif round(got) != want or abs(got - want) > 0.01:
+                fails.append("%s at %g us: %g, expected %d" % (name, t * 1e6, got, want))
+    static = {"bias_en": VDD, "prop_en": VDD, "band": 5, "div_p": 1, "div_s": VDD, "dcc": 100, "flags": 0,
+              "byp": 0}
     for name, want in static.items():
         got = meas.get("m_" + name)
         if got is None or abs(got - want) > 0.01:
@@ -225,7 +261,8 @@ def main(argv):
         print("cosim smoke: FAILED: %s" % e, file=sys.stderr)
         return 1
     for i, t in enumerate(T_MEAS):
-        print("code at %5.3f us = %s (expected %d)" % (t * 1e6, meas.get("code_%d" % i), expected_code(t)))
+        print("code at %5.3f us = %s, level %s (expected %d, %d)"
+              % ((t * 1e6, meas.get("code_%d" % i), meas.get("lvl_%d" % i)) + expected(t)))
     for f in fails:
         print("  FAIL " + f)
     print("cosim smoke: %s" % ("pass" if not fails else "FAIL (%d)" % len(fails)))

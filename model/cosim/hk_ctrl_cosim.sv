@@ -4,7 +4,10 @@
 // d_cosim maps the top module's ports in declaration order, inputs first, then outputs; a vector
 // port's most significant bit comes first. So the deck's two vectors are:
 //   in  (5):  clk_ref rst_n fb early cmp
-//   out (41): bias_en prop_en band3..band0 t14..t0 b5..b0 p1 p0 s d7..d0 dcd_clk lock lol
+//   out (45): bias_en prop_en band3..band0 t14..t0 b5..b0 p1 p0 s d7..d0 dcd_clk lock lol vco_byp
+//             lvl2..lvl0
+// lvl is the ladder level inside hk_integ (0 = tracking bottom), by a hierarchical reference: it is
+// not a port of hk_ctrl.
 //
 // Register set-up. The bench writes, into its run folder, hk_ctrl_init.vh: one line per APB write,
 //     `HK_WRITE(4'h1, 8'd16)        // NDIV 16
@@ -15,9 +18,11 @@
 //   1. two boot cycles of reset;
 //   2. the writes of hk_ctrl_init.vh, in order; a refused write (pslverr) is reported on stdout
 //      as "hk_ctrl_cosim: ERROR write ... refused" and counted;
-//   3. if CTRL was left enabled and not in open loop: GEAR is read, set to hold, the bias wait runs
-//      out on the boot clock until prop_en = 1, and GEAR is written back; so the integral path
-//      takes no step during the boot, and it starts from the preset code on the first ref edge;
+//   3. if CTRL was left enabled, without auto band and not in open loop: GEAR is read, its start
+//      set to hold, the bias wait runs out on the boot clock until prop_en = 1, and GEAR is written
+//      back; so the integral path takes no step during the boot, and it starts from the preset
+//      code, its ladder at the GEAR start, on the first ref edge. With auto band the calibration
+//      counts fb, so the bias wait and the searches run on clk_ref;
 //   A line `HK_DELAY(ps) in hk_ctrl_init.vh stops the boot clock for that long between two writes
 //   (the logic holds its state; the analog deck runs on), so that a bench can let the VCO settle
 //   open loop and then close the loop by writing CTRL (model/cosim/cosim.py, close_after_ps);
@@ -53,7 +58,9 @@ module hk_ctrl_cosim (
     output wire [7:0]  dcc,
     output wire        dcd_clk,
     output wire        lock,
-    output wire        lol
+    output wire        lol,
+    output wire        vco_byp,
+    output wire [2:0]  lvl
 );
     localparam integer BOOT_HALF = 10;      // ps: 50 GHz boot clock, only while boot = 1
     localparam integer BOOT_WAIT_MAX = 256; // boot cycles allowed for the bias wait
@@ -75,8 +82,11 @@ module hk_ctrl_cosim (
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
         .bias_en(bias_en), .prop_en(prop_en), .band(band), .dac_t(dac_t), .dac_b(dac_b),
-        .div_p(div_p), .div_s(div_s), .dcc(dcc), .dcd_clk(dcd_clk), .lock(lock), .lol(lol)
+        .div_p(div_p), .div_s(div_s), .dcc(dcc), .dcd_clk(dcd_clk), .lock(lock), .lol(lol),
+        .vco_byp(vco_byp)
     );
+
+    assign lvl = u_ctrl.u_integ.level;
 
     // APB3 write: setup phase, access phase; signals change 1 ps after an edge of clk
     task apb_write(input [3:0] a, input [7:0] d);
@@ -140,9 +150,9 @@ module hk_ctrl_cosim (
         repeat (2) @(posedge bclk);
         #1 brst_n = 1'b1;
         init_writes;
-        if (ctrl_val[0] && !ctrl_val[4]) begin
+        if (ctrl_val[0] && !ctrl_val[1] && !ctrl_val[4]) begin
             apb_read(4'h6, gear_val);
-            apb_write(4'h6, {gear_val[7:2], 2'b11});        // hold while the bias wait runs out
+            apb_write(4'h6, {gear_val[7:6], 2'b10, gear_val[3:0]});   // hold while the bias wait runs out
             n = 0;
             while (!prop_en && n < BOOT_WAIT_MAX) begin
                 @(posedge clk); #1;
@@ -151,6 +161,7 @@ module hk_ctrl_cosim (
             if (!prop_en)
                 $display("hk_ctrl_cosim: ERROR prop_en not set within %0d boot cycles", BOOT_WAIT_MAX);
             apb_write(4'h6, gear_val);
+            @(posedge clk); #1;                            // the ladder restarts on this edge
             n_writes = n_writes - 2;                       // the wrapper's own, not the bench's
         end
         @(negedge bclk);

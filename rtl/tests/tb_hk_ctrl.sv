@@ -1,7 +1,3 @@
-// Self-checking bench of hk_ctrl's registers and start-up (Icarus Verilog 13, iverilog -g2012).
-// APB3 transfers (setup, then access) on the reference clock; counts by cycles; no randomness.
-// Prints one line per check group and, last, "tb_hk_ctrl: checks = C failures = F". A run that
-// stops before that line has no result, and rtl/tests/run.py counts it as failed.
 `timescale 1ns / 1ps
 
 module tb_hk_ctrl;
@@ -18,7 +14,7 @@ module tb_hk_ctrl;
     logic [1:0]  div_p;
     logic        div_s;
     logic [7:0]  dcc;
-    logic        dcd_clk, lock, lol;
+    logic        dcd_clk, lock, lol, vco_byp;
 
     hk_ctrl dut (.*);
 
@@ -26,7 +22,7 @@ module tb_hk_ctrl;
 
     localparam logic [3:0] CTRL = 4'h0, NDIV = 4'h1, BAND = 4'h2, DACH = 4'h3, DACL = 4'h4,
                            DCC = 4'h5, GEAR = 4'h6, STATUS = 4'h7, BANDRB = 4'h8, CODEH = 4'h9,
-                           CODEL = 4'hA, DCCRB = 4'hB, ID = 4'hF;
+                           CODEL = 4'hA, DCCRB = 4'hB, FRAC = 4'hC, LADDER = 4'hD, ID = 4'hF;
 
     int checks = 0, failures = 0;
     logic err, ok;
@@ -109,17 +105,19 @@ module tb_hk_ctrl;
         expect_reg(DACH, 8'd2, "DACH reset");
         expect_reg(DACL, 8'd0, "DACL reset");
         expect_reg(DCC, 8'h80, "DCC reset");
-        expect_reg(GEAR, 8'h16, "GEAR reset");
+        expect_reg(GEAR, 8'h02, "GEAR reset");
+        expect_reg(FRAC, 8'h00, "FRAC reset");
+        expect_reg(LADDER, 8'h07, "LADDER reset: the top");
         expect_reg(STATUS, 8'h00, "STATUS reset");
         expect_reg(BANDRB, 8'd8, "BANDRB reset");
         expect_reg(CODEH, 8'd2, "CODEH reset");
         expect_reg(CODEL, 8'd0, "CODEL reset");
         expect_reg(DCCRB, 8'h80, "DCCRB reset");
-        expect_reg(ID, 8'h11, "ID");
-        for (int a = 12; a < 15; a++) expect_reg(4'(a), 8'h00, "unused address reads 0");
+        expect_reg(ID, 8'h12, "ID");
+        expect_reg(4'hE, 8'h00, "unused address reads 0");
         check("outputs after reset", bias_en === 0 && prop_en === 0 && band === 8 && dac_code() == 512
               && dac_t === 15'h00FF && div_p === 3 && div_s === 0 && dcc === 8'h80 && dcd_clk === 0
-              && lock === 0 && lol === 0 && pready === 1 && pslverr === 0 && prdata === 0);
+              && lock === 0 && lol === 0 && vco_byp === 0 && pready === 1 && pslverr === 0 && prdata === 0);
         group("reset values and outputs", c0, f0);
 
         // ---- NDIV: 10..16 accepted and decoded, everything else refused ----
@@ -146,10 +144,12 @@ module tb_hk_ctrl;
         // ---- read-only and unused addresses refuse writes and keep their value ----
         c0 = checks; f0 = failures;
         for (int a = 7; a < 16; a++) begin
+            if (a == 12) continue;
             apb_write(4'(a), 8'h5A, err);
             check($sformatf("write to read-only %h refused", a), err === 1'b1);
         end
-        expect_reg(ID, 8'h11, "ID after a write");
+        expect_reg(ID, 8'h12, "ID after a write");
+        expect_reg(LADDER, 8'h07, "LADDER after a write");
         expect_reg(STATUS, 8'h00, "STATUS after a write");
         expect_reg(BANDRB, 8'd8, "BANDRB after a write");
         expect_reg(DCCRB, 8'h80, "DCCRB after a write");
@@ -169,10 +169,14 @@ module tb_hk_ctrl;
             check($sformatf("dcc output %0d", v), err === 0 && dcc == v);
             expect_reg(DCCRB, 8'(v), "DCCRB");
         end
-        apb_write(GEAR, 8'h31, err);
-        expect_reg(GEAR, 8'h31, "GEAR 1/16 LSB, k 3");
+        apb_write(GEAR, 8'h13, err);
+        expect_reg(GEAR, 8'h13, "GEAR start 1, k 3");
         apb_write(GEAR, 8'hFE, err);
-        expect_reg(GEAR, 8'hF6, "GEAR reserved bit 3 reads 0");
+        expect_reg(GEAR, 8'h3E, "GEAR reserved bits 7:6 read 0");
+        apb_write(FRAC, 8'hA5, err);
+        check("FRAC accepted", err === 0);
+        expect_reg(FRAC, 8'hA5, "FRAC");
+        apb_write(FRAC, 8'h00, err);
         apb_write(CTRL, 8'hFF, err);
         expect_reg(CTRL, 8'h1F, "CTRL reserved bits read 0");
         apb_write(CTRL, 8'h00, err);
@@ -198,81 +202,79 @@ module tb_hk_ctrl;
         end
         group("DAC override, preset and code read-back", c0, f0);
 
-        // ---- enable: bias, 64-cycle wait, then prop_en and the integral path ----
+        // ---- enable: bias with the bypass closed, 64-cycle wait, then prop_en and the ladder ----
         c0 = checks; f0 = failures;
         dac_write(512);
-        apb_write(GEAR, 8'h10, err);                 // gear 0: 1 LSB a cycle
+        apb_write(GEAR, 8'h02, err);                 // the acquisition ladder from its top, k 2
         early = 1'b1;
-        apb_write(CTRL, 8'h01, err);                 // enable (write lands on the access edge)
-        check("bias_en on the edge after the CTRL write", bias_en === 0);
+        apb_write(CTRL, 8'h01, err);
+        check("bias_en on the edge after the CTRL write", bias_en === 0 && vco_byp === 0);
         cycle();
-        check("bias_en one cycle after enable", bias_en === 1 && prop_en === 0);
+        check("bias_en and vco_byp one cycle after enable", bias_en === 1 && vco_byp === 1 && prop_en === 0);
         n = 0;
         while (!prop_en && n < 200) begin
-            check("code holds during the bias wait", dac_code() == 512);
+            check("code holds and the bypass is closed in the bias wait", dac_code() == 512 && vco_byp === 1);
             cycle(); n++;
         end
         check($sformatf("prop_en after %0d cycles (64 to 66)", n), n >= 64 && n <= 66);
+        check("bypass open with prop_en", vco_byp === 0);
         apb_read(STATUS, rd);
-        check($sformatf("STATUS running: %h", rd), rd == 8'h3C);
+        check($sformatf("STATUS loop closed: %h", rd), rd == 8'h4C);
+        expect_reg(LADDER, 8'h07, "LADDER: the top while ramping");
         code0 = dac_code();
         repeat (10) cycle();
-        check($sformatf("early = 1 lowers the code by 1 LSB a cycle (%0d -> %0d)", code0, dac_code()),
-              dac_code() == code0 - 10);
+        check($sformatf("early = 1: 1 LSB a cycle and P = 2 down (%0d -> %0d)", code0, dac_code()),
+              dac_code() == code0 - 10 && code0 < 512 - 2);
+        code0 = dac_code();
+        // set in the cycle's first half, early is seen on the next rising edge
         early = 1'b0;
-        cycle();                                    // early_q still 1
+        cycle();
+        check($sformatf("early taken on the falling edge: a reversal at once (%0d -> %0d)", code0, dac_code()),
+              dac_code() == code0 + 5);
+        expect_reg(LADDER, 8'h06, "LADDER: one level down at a reversal");
+        // set just after the falling edge, it waits a cycle
+        @(negedge clk_ref); #1; early = 1'b1;
         code0 = dac_code();
-        cycle();                                    // early_q now 0: code starts rising
-        check("early latency: registered, then one edge", dac_code() == code0 + 1);
-        code0 = dac_code();
-        repeat (20) cycle();
-        check("early = 0 raises the code", dac_code() == code0 + 20);
-        // tracking gear: 64 cycles of k = 4 move the code 64*4/1024 = 1/4 LSB: D within one LSB
-        apb_write(GEAR, 8'h42, err);
-        dac_write(512);
-        code0 = dac_code();
-        early = 1'b1;
-        repeat (64) cycle();
-        check($sformatf("tracking moves under one LSB in 64 cycles (%0d -> %0d)", code0, dac_code()),
-              dac_code() == code0 || dac_code() == code0 - 1);
-        group("enable, bias wait, integral path follows early", c0, f0);
+        @(posedge clk_ref); #1;
+        check($sformatf("early changed after the falling edge: not yet seen (%0d -> %0d)", code0, dac_code()),
+              dac_code() > code0);
+        @(posedge clk_ref); #1;
+        check("seen one edge later", dac_code() < code0 + 1);
+        group("enable, bypass, bias wait, early on the falling edge", c0, f0);
 
-        // ---- acquisition schedule: hold 8 cycles, 1/16 LSB for 32, then tracking ----
+        // ---- GEAR starts, FRAC preset ----
         c0 = checks; f0 = failures;
-        apb_write(CTRL, 8'h00, err);
-        repeat (2) cycle();
-        apb_write(GEAR, 8'h16, err);                 // acq, tracking k = 1
-        expect_reg(GEAR, 8'h16, "GEAR acq + tracking");
-        dac_write(512);
+        apb_write(GEAR, 8'h12, err);                 // tracking from the bottom, k 2
+        expect_reg(LADDER, 8'h00, "LADDER: a GEAR write restarts the ladder at its start");
+        dac_write(600);
+        code0 = dac_code();
         early = 1'b0;
-        apb_write(CTRL, 8'h01, err);
+        repeat (31) cycle();
+        check($sformatf("tracking: 2/1024 LSB a cycle (%0d -> %0d)", code0, dac_code()), dac_code() == code0);
+        expect_reg(LADDER, 8'h01, "LADDER: one level up after 32 equal decisions");
+        apb_write(GEAR, 8'h20, err);                 // hold
+        apb_write(FRAC, 8'h80, err);
+        dac_write(600);
         n = 0;
-        while (!prop_en && n < 200) begin cycle(); n++; end
-        code0 = dac_code();
-        repeat (7) cycle();
-        check($sformatf("acq: the code holds for 8 cycles (%0d -> %0d)", code0, dac_code()), dac_code() == code0);
-        repeat (32) cycle();
-        check($sformatf("acq: 1/16 LSB a cycle for 32 cycles (%0d -> %0d)", code0, dac_code()),
-              dac_code() >= code0 + 1 && dac_code() <= code0 + 2);
-        code0 = dac_code();
-        repeat (64) cycle();
-        check($sformatf("acq: then tracking, under one LSB in 64 cycles (%0d -> %0d)", code0, dac_code()),
-              dac_code() >= code0 && dac_code() <= code0 + 1);
-        // a DAC preset while running restarts the schedule
-        dac_write(400);
-        code0 = dac_code();
-        repeat (7) cycle();
-        check($sformatf("acq: holds again after a preset (%0d -> %0d)", code0, dac_code()), dac_code() == code0);
-        repeat (32) cycle();
-        check($sformatf("acq: restarts after a preset (%0d -> %0d)", code0, dac_code()),
-              dac_code() >= code0 + 1 && dac_code() <= code0 + 2);
-        group("acquisition schedule after start and after a preset", c0, f0);
+        for (int c = 0; c < 64; c++) begin cycle(); n += dac_code(); end
+        check($sformatf("FRAC 0x80 with DAC 600: mean 600.5 (sum %0d)", n), n == 64 * 600 + 32);
+        early = 1'b1;
+        repeat (20) cycle();
+        check("hold: no step", dac_code() == 600 || dac_code() == 601);
+        apb_write(FRAC, 8'h00, err);
+        dac_write(600);
+        apb_write(GEAR, 8'h3F, err);                 // flat tracking, k 15, no rise
+        early = 1'b0;
+        repeat (200) cycle();
+        expect_reg(LADDER, 8'h00, "LADDER: flat tracking never rises");
+        check($sformatf("flat: 200 x 15/1024 LSB (%0d)", dac_code()), dac_code() == 602 || dac_code() == 603);
+        group("GEAR start modes, FRAC preset, LADDER read-back", c0, f0);
 
         // ---- open loop, then disable ----
         c0 = checks; f0 = failures;
         apb_write(CTRL, 8'h11, err);
         repeat (2) cycle();
-        check("open loop: prop_en low, bias on", prop_en === 0 && bias_en === 1);
+        check("open loop: prop_en low, bias on", prop_en === 0 && bias_en === 1 && vco_byp === 0);
         dac_write(300);
         early = 1'b0;
         repeat (50) cycle();

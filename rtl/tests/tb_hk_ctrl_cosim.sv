@@ -10,7 +10,8 @@
 
 module tb_hk_ctrl_cosim;
     reg         clk_ref = 1'b0, rst_n = 1'b1, fb = 1'b0, early = 1'b1, cmp = 1'b0;
-    wire        bias_en, prop_en, div_s, dcd_clk, lock, lol;
+    wire        bias_en, prop_en, div_s, dcd_clk, lock, lol, vco_byp;
+    wire [2:0]  lvl;
     wire [3:0]  band;
     wire [14:0] dac_t;
     wire [5:0]  dac_b;
@@ -60,18 +61,21 @@ module tb_hk_ctrl_cosim;
         check("band 3, dcc 0x55", band === 4'd3 && dcc === 8'h55);
         check($sformatf("code preset to 777 with no boot step (%0d)", code()), code() == 777);
         check("running at hand-over", bias_en === 1'b1 && prop_en === 1'b1);
-        check("GEAR restored after the bias wait", dut.u_ctrl.gear == 2'd0 && dut.u_ctrl.k == 4'd1);
-        check("lock, lol, dcd_clk low", lock === 0 && lol === 0 && dcd_clk === 0);
+        check("GEAR restored after the bias wait", dut.u_ctrl.start == 2'd0 && dut.u_ctrl.k == 4'd2);
+        check("lock, lol, dcd_clk, vco_byp low; ladder at its top", lock === 0 && lol === 0 && dcd_clk === 0
+              && vco_byp === 0 && lvl === 3'd7);
 
         ref_cycles(1);
         check("no extra edge at hand-over", edges == 1);
-        // early = 1 at t = 0 and after: 1 LSB down on every edge from the first
-        check($sformatf("first ref edge: 776 (%0d)", code()), code() == 776);
+        // early = 1 at t = 0 and after: the ladder's top, 1 LSB a cycle with P = 2, from the first edge
+        // (codes from cosim.ladder_codes)
+        check($sformatf("first ref edge: 774 (%0d)", code()), code() == 774);
         ref_cycles(9);
-        check($sformatf("ten ref edges: 767 (%0d)", code()), code() == 767 && edges == 10);
+        check($sformatf("ten ref edges: 765 (%0d)", code()), code() == 765 && edges == 10);
         early = 1'b0;
-        ref_cycles(11);                           // one more edge down, then ten up
-        check($sformatf("early = 0: back up (%0d, expected 776)", code()), code() == 776);
+        ref_cycles(11);                           // eleven edges up, the first a reversal
+        check($sformatf("early = 0: back up (%0d, expected 774), level 6 (%0d)", code(), lvl),
+              code() == 774 && lvl == 3'd6);
 
         // a reset by the bench, then the same writes on clk_ref
         rst_n = 1'b0;
@@ -90,7 +94,7 @@ module tb_hk_ctrl_cosim;
         check($sformatf("bias wait on clk_ref: %0d cycles", n), n >= 63 && n <= 66);
         code0 = code();
         ref_cycles(5);
-        check($sformatf("running again: code rises (%0d -> %0d)", code0, code()), code() == code0 + 5);
+        check($sformatf("running again: code rises (%0d -> %0d)", code0, code()), code0 == 777 && code() == 784);
 
         $display("tb_hk_ctrl_cosim: checks = %0d failures = %0d", checks, failures);
         $finish(0);

@@ -1,29 +1,27 @@
-// Self-checking bench of hk_integ (Icarus Verilog 13, iverilog -g2012).
-// Counts by clock cycles; the random stimulus uses a fixed seed. Prints one line per check group
-// and, last, "tb_hk_integ: checks = C failures = F". A run that stops before that line has no
-// result, and rtl/tests/run.py counts it as failed.
 `timescale 1ns / 1ps
 
 module tb_hk_integ;
     logic        clk = 1'b0, rst_n = 1'b0;
-    logic        run = 1'b0, dn = 1'b0, load = 1'b0;
-    logic [1:0]  gear = 2'd0;
-    logic [3:0]  k = 4'd1;
+    logic        run = 1'b0, dn = 1'b0, load = 1'b0, restart = 1'b0;
+    logic [1:0]  start = 2'd0;
+    logic [3:0]  k = 4'd2;
     logic [9:0]  load_val = '0;
+    logic [7:0]  load_frac = '0;
     logic [21:0] acc;
     logic [9:0]  code;
     logic [14:0] t;
     logic [5:0]  b;
-    logic        rail_lo, rail_hi;
+    logic        rail_lo, rail_hi, acq, reversal;
+    logic [2:0]  level;
 
     int checks = 0, failures = 0;
     localparam int ACC_MAX = (1 << 22) - 1;
 
     hk_integ dut (.*);
 
-    always #10 clk = ~clk;                 // 50 MHz; only the cycle count matters
+    always #10 clk = ~clk;
 
-    // one reference cycle: inputs change 1 ns after a rising edge and are seen at the next one
+    // inputs change 1 ns after a rising edge and are seen at the next one
     task automatic cycle();
         @(posedge clk);
         #1;
@@ -34,20 +32,14 @@ module tb_hk_integ;
         if (!ok) begin
             failures++;
             if (failures < 20)
-                $display("  FAIL %s (acc=%0d code=%0d t=%b b=%0d)", what, acc, code, t, b);
+                $display("  FAIL %s (acc=%0d code=%0d level=%0d acq=%0d)", what, acc, code, level, acq);
         end
     endtask
 
-    function automatic int step_of(input logic [1:0] g, input logic [3:0] kk);
-        case (g)
-            2'd0: return 4096;
-            2'd1: return 256;
-            2'd2: return 4 * kk;
-            default: return 0;
-        endcase
-    endfunction
+    task automatic group(input string name, input int c0, input int f0);
+        $display("%-52s checks %5d  failures %0d", name, checks - c0, failures - f0);
+    endtask
 
-    // the DAC inputs must spell the code: D = 64 * (cells on) + b, with t a thermometer
     function automatic bit dac_consistent();
         int n;
         n = 0;
@@ -56,33 +48,77 @@ module tb_hk_integ;
                && (rail_hi == (code == 1023));
     endfunction
 
-    task automatic preset(input int v);
-        load = 1'b1; load_val = 10'(v);
+    // the equations again: accumulator, P, sigma-delta and ladder
+    int r_acc, r_sd, r_code, r_level, r_dwell, r_same;
+    bit r_acq, r_seen, r_last;
+
+    function automatic int clampi(input int v);
+        return v < 0 ? 0 : v > ACC_MAX ? ACC_MAX : v;
+    endfunction
+
+    task automatic ref_restart();
+        r_level = (start == 2'd0) ? 7 : 0;
+        r_acq = (start == 2'd0);
+        r_dwell = 0; r_same = 0; r_seen = 0; r_last = 0;
+    endtask
+
+    task automatic ref_reset();
+        r_acc = 512 << 12; r_sd = 0; r_code = 512;
+        ref_restart();
+    endtask
+
+    task automatic ref_edge();
+        int s, p, x, sum;
+        bit step_on, rev, up, drop;
+        step_on = run && start != 2'd2 && !restart;
+        s = (r_level == 0) ? 4 * k : 4096 >> (7 - r_level);
+        p = (r_level == 0) ? 0 : r_acq ? 2 * s : 8 * s;
+        if (load) begin
+            r_acc = (load_val << 12) | (load_frac << 4);
+            r_sd = 0;
+            r_code = load_val;
+        end else begin
+            if (step_on) r_acc = clampi(dn ? r_acc - s : r_acc + s);
+            x = step_on ? clampi(dn ? r_acc - p : r_acc + p) : r_acc;
+            sum = r_sd + (x & 4095);
+            r_sd = sum & 4095;
+            r_code = (x >> 12) + (sum >> 12);
+            if (r_code > 1023) r_code = 1023;
+        end
+        if (!run || load || restart) begin
+            ref_restart();
+        end else if (step_on) begin
+            rev = r_seen && (dn != r_last);
+            up = (start < 2) && !rev && r_same == 31 && r_level != (r_acq ? 7 : 5);
+            drop = (start < 2) && rev && r_level != 0 && (!r_acq || r_dwell >= 8);
+            r_seen = 1; r_last = dn;
+            if (up || drop) begin
+                if (drop && r_level == 1) r_acq = 0;
+                r_level += up ? 1 : -1;
+                r_dwell = 0; r_same = 0;
+            end else begin
+                if (r_dwell != 8) r_dwell++;
+                r_same = rev ? 1 : (r_same == 31 ? 31 : r_same + 1);
+            end
+        end
+    endtask
+
+    // one edge of the design and of the equations, compared after it
+    task automatic step(input string what);
+        ref_edge();
         cycle();
+        check($sformatf("%s: acc %0d/%0d code %0d/%0d level %0d/%0d", what, acc, r_acc, code, r_code,
+                        level, r_level),
+              acc == 22'(r_acc) && code == 10'(r_code) && level == 3'(r_level) && acq == r_acq
+              && dac_consistent());
+    endtask
+
+    task automatic preset(input int v, input int f);
+        load = 1'b1; load_val = 10'(v); load_frac = 8'(f);
+        step("preset");
         load = 1'b0;
     endtask
 
-    task automatic group(input string name, input int c0, input int f0);
-        $display("%-44s checks %5d  failures %0d", name, checks - c0, failures - f0);
-    endtask
-
-    // steps of the accumulator that reach acc = ipart * 4096 + frac (frac a multiple of 4)
-    task automatic reach(input int ipart, input int frac);
-        int r;
-        preset(ipart);
-        run = 1'b1; dn = 1'b0;
-        gear = 2'd1;
-        repeat (frac / 256) cycle();
-        r = frac % 256;
-        gear = 2'd2; k = 4'd15;
-        repeat (r / 60) cycle();
-        r = r % 60;
-        k = 4'd1;
-        repeat (r / 4) cycle();
-        run = 1'b0;
-    endtask
-
-    // xorshift32: the benches' own fixed-seed generator (same sequence in every simulator)
     int unsigned rng = 32'd20240611;
     function automatic int unsigned rand32();
         rng ^= rng << 13;
@@ -91,148 +127,146 @@ module tb_hk_integ;
         return rng;
     endfunction
 
-    int c0, f0, exp_acc, sum, frac, ipart, m;
+    int c0, f0, sum, ipart, frac, n, lv0, code0;
     int unsigned st;
     bit ok;
-    logic [1:0] g;
 
     initial begin
-        // ---- reset ----
         c0 = checks; f0 = failures;
+        ref_reset();
         repeat (2) cycle();
         rst_n = 1'b1;
-        check("reset to mid code", acc == (512 << 12) && code == 512 && t == 15'h00FF && b == 0
-                                   && dac_consistent());
-        group("reset to D = 512", c0, f0);
+        check("reset to mid code, ladder at its top", acc == (512 << 12) && code == 512 && t == 15'h00FF
+              && b == 0 && level == 7 && acq && dac_consistent());
+        group("reset: D = 512, ladder at level 7", c0, f0);
 
-        // ---- accumulate up and down by ki in each gear ----
+        // acquisition: the ramp of 1 LSB with P = 2, halving at reversals after 8 cycles
         c0 = checks; f0 = failures;
-        for (int gi = 0; gi < 5; gi++) begin
-            g = (gi < 2) ? 2'(gi) : 2'd2;
-            k = (gi == 2) ? 4'd1 : (gi == 3) ? 4'd2 : 4'd15;
-            if (gi == 4) g = 2'd2;
-            gear = g;
-            preset(512);
-            exp_acc = 512 << 12;
-            run = 1'b1;
-            for (int n = 0; n < 40; n++) begin
-                dn = (n >= 20);                                  // 20 up, then 20 down
-                cycle();
-                exp_acc += dn ? -step_of(g, k) : step_of(g, k);
-                check($sformatf("gear %0d k %0d step %0d", g, k, n), acc == 22'(exp_acc));
-            end
-            check($sformatf("gear %0d k %0d back to start", g, k), acc == (512 << 12));
-            run = 1'b0;
+        start = 2'd0; preset(500, 0);
+        run = 1'b1; dn = 1'b0;
+        step("first step");
+        check($sformatf("level 7: one step of 1 LSB with P = 2 (code %0d)", code), code == 503 && acc == (501 << 12));
+        repeat (9) step("ramp up");
+        check($sformatf("ramp: 10 LSB in 10 cycles, code 512 (%0d)", code), code == 512 && level == 7);
+        dn = 1'b1; step("reversal after 10 cycles");
+        check("reversal after 8 or more cycles: level 6", level == 6 && acq);
+        dn = 1'b0; step("reversal after 1 cycle");
+        check("reversal before 8 cycles at a level: level stays 6", level == 6);
+        for (int i = 0; i < 60; i++) begin
+            dn = ((i / 9) % 2 == 0);
+            step("down the ladder");
         end
-        // hold: gear 3, and run = 0 in any gear
-        gear = 2'd3; run = 1'b1; preset(300);
-        repeat (10) begin dn = ~dn; cycle(); check("gear 3 holds", acc == (300 << 12)); end
-        gear = 2'd0; run = 1'b0;
-        repeat (10) begin dn = ~dn; cycle(); check("run = 0 holds", acc == (300 << 12)); end
-        group("+-ki in gears 1, 1/16, k/1024 (k 1, 2, 15), hold", c0, f0);
+        check($sformatf("reversals every 9 cycles reach the bottom (level %0d, acq %0d)", level, acq),
+              level == 0 && !acq);
+        group("acquisition ramp and halving", c0, f0);
 
-        // ---- saturation at both rails, in every gear: no wrap ----
+        // tracking: 32 equal decisions raise one level, up to 5; a reversal drops one
         c0 = checks; f0 = failures;
-        for (int gi = 0; gi < 3; gi++) begin
-            gear = 2'(gi); k = 4'd15; run = 1'b1;
-            preset(1022); dn = 1'b0;
-            repeat (gi == 0 ? 5 : gi == 1 ? 40 : 1200) cycle();
-            check($sformatf("gear %0d saturates at the top", gi), acc == 22'(ACC_MAX) && code == 1023
-                  && rail_hi && t == 15'h7FFF && b == 63);
-            repeat (3) begin cycle(); check("stays at the top", acc == 22'(ACC_MAX) && code == 1023); end
-            preset(1); dn = 1'b1;
-            repeat (gi == 0 ? 5 : gi == 1 ? 40 : 1200) cycle();
-            check($sformatf("gear %0d saturates at the bottom", gi), acc == 0 && code == 0 && rail_lo
-                  && t == 15'h0000 && b == 0);
-            repeat (3) begin cycle(); check("stays at the bottom", acc == 0 && code == 0); end
-            // leaving a rail: one step back in
-            dn = 1'b0; cycle();
-            check("leaves the bottom by one step", acc == 22'(step_of(2'(gi), k)));
-        end
-        run = 1'b0;
+        dn = 1'b0; step("a reversal at the bottom");
+        dn = 1'b1;
+        for (int i = 0; i < 31; i++) step("tracking, equal decisions");
+        check("31 equal decisions: still level 0", level == 0);
+        step("32nd equal decision");
+        check($sformatf("32 equal decisions: level 1 (%0d)", level), level == 1 && !acq);
+        for (int i = 0; i < 32 * 6; i++) step("tracking, a long run");
+        check($sformatf("a long run stops at level 5, (2, 1/4) (%0d)", level), level == 5);
+        code0 = code;
+        lv0 = acc;
+        step("at the top");
+        check($sformatf("level 5 steps 1/4 LSB (%0d)", lv0 - acc), lv0 - acc == 1024);
+        dn = 1'b0; step("reversal");
+        check("a reversal drops one level", level == 4);
+        dn = 1'b1; step("reversal");
+        check("each reversal drops one, with no wait", level == 3);
+        repeat (4) begin dn = ~dn; step("dither"); end
+        check("dither returns to the bottom", level == 0);
+        group("tracking ladder: raise at 32, top (2, 1/4), drop at reversal", c0, f0);
+
+        // the other starts
+        c0 = checks; f0 = failures;
+        run = 1'b0; start = 2'd1; step("stopped");
+        run = 1'b1;
+        check("start 1: bottom level, tracking", level == 0 && !acq);
+        preset(700, 0);
+        dn = 1'b0;
+        repeat (512) step("start 1, k = 2");
+        check($sformatf("start 1 climbs on a long run (%0d)", level), level == 5);
+        start = 2'd2; restart = 1'b1; step("restart into hold"); restart = 1'b0;
+        lv0 = acc;
+        repeat (50) begin dn = ~dn; step("hold"); end
+        check("start 2 holds the accumulator", acc == lv0 && level == 0);
+        start = 2'd3; k = 4'd15; restart = 1'b1; step("restart into flat"); restart = 1'b0;
+        lv0 = acc; dn = 1'b0;
+        repeat (200) step("flat");
+        check($sformatf("start 3: 15/1024 LSB a cycle, no rise (%0d, level %0d)", acc - lv0, level),
+              acc - lv0 == 200 * 60 && level == 0);
+        start = 2'd0; k = 4'd2; restart = 1'b1; step("restart into acquisition"); restart = 1'b0;
+        check("a restart puts the ladder at its start", level == 7 && acq);
+        preset(300, 0);
+        check("a preset keeps the start level", level == 7 && acq);
+        group("starts: tracking, hold, flat; restart", c0, f0);
+
+        // saturation at both rails, with P
+        c0 = checks; f0 = failures;
+        start = 2'd1; restart = 1'b1; step("restart"); restart = 1'b0;
+        preset(1020, 0); dn = 1'b0;
+        repeat (1200) step("to the top");
+        check("saturates at the top", acc == 22'(ACC_MAX) && code == 1023 && rail_hi && t == 15'h7FFF);
+        preset(3, 0); dn = 1'b1;
+        repeat (1200) step("to the bottom");
+        check("saturates at the bottom", acc == 0 && code == 0 && rail_lo && t == 0);
         group("saturation at 0 and 1023 + 4095/4096", c0, f0);
 
-        // ---- preset: exact code on the next edge, priority over run, fraction cleared ----
+        // preset with fraction, then the sigma-delta's mean over 4096 cycles (hold)
         c0 = checks; f0 = failures;
-        for (int v = 0; v < 1024; v += 31) begin
-            gear = 2'd1; run = 1'b1; dn = 1'b0;
-            repeat (3) cycle();                                  // leave some fraction behind
-            load = 1'b1; load_val = 10'(v);
-            cycle();
-            check($sformatf("preset %0d", v), acc == 22'(v << 12) && code == 10'(v) && dac_consistent());
-            load = 1'b0; run = 1'b0;
-            repeat (5) begin cycle(); check("preset holds without dither", code == 10'(v)); end
-        end
-        preset(1023);
-        check("preset 1023", acc == (1023 << 12) && code == 1023 && rail_hi);
-        group("preset (load) of the integer part", c0, f0);
-
-        // ---- sigma-delta: mean over 4096 cycles equals the fraction ----
-        c0 = checks; f0 = failures;
-        for (int n = 0; n < 24; n++) begin
+        run = 1'b1; start = 2'd2; restart = 1'b1; step("hold"); restart = 1'b0;
+        for (int i = 0; i < 20; i++) begin
             ipart = 1 + (rand32() % 1021);
-            frac  = 4 * (rand32() % 1024);
-            if (n == 0) frac = 4;
-            if (n == 1) frac = 2048;
-            if (n == 2) frac = 4092;
-            if (n == 3) frac = 0;
-            reach(ipart, frac);
-            check($sformatf("reached %0d + %0d/4096", ipart, frac), acc == 22'(ipart * 4096 + frac));
+            frac = rand32() % 256;
+            if (i == 0) frac = 1;
+            if (i == 1) frac = 255;
+            if (i == 2) frac = 0;
+            preset(ipart, frac);
+            check($sformatf("preset %0d + %0d/256: D = %0d at once", ipart, frac, code),
+                  acc == 22'((ipart << 12) | (frac << 4)) && code == 10'(ipart));
             sum = 0; ok = 1'b1;
             for (int c = 0; c < 4096; c++) begin
                 cycle();
                 sum += code;
                 ok &= (code == ipart || code == ipart + 1) && dac_consistent();
             end
-            check($sformatf("D in {%0d, %0d} and consistent", ipart, ipart + 1), ok);
-            check($sformatf("mean of D = %0d + %0d/4096 (sum %0d)", ipart, frac, sum),
-                  sum == 4096 * ipart + frac);
+            ref_reset(); r_acc = acc;
+            check($sformatf("D in {%0d, %0d}", ipart, ipart + 1), ok);
+            check($sformatf("mean of D = %0d + %0d/256 (sum %0d)", ipart, frac, sum),
+                  sum == 4096 * ipart + 16 * frac);
         end
-        // at the top rail the code is clamped, never 1024
-        gear = 2'd0; run = 1'b1; dn = 1'b0; preset(1023); repeat (2) cycle(); run = 1'b0;
-        ok = 1'b1;
-        for (int c = 0; c < 4096; c++) begin cycle(); ok &= (code == 1023) && dac_consistent(); end
-        check("top rail: D = 1023 every cycle", ok);
-        group("sigma-delta mean over 4096 cycles (24 fractions)", c0, f0);
+        group("FRAC preset and sigma-delta mean (20 fractions)", c0, f0);
 
-        // ---- thermometer decode for every MSB value ----
+        // thermometer decode
         c0 = checks; f0 = failures;
-        for (m = 0; m < 16; m++) begin
-            for (int lsb = 0; lsb < 64; lsb += 21) begin
-                preset(64 * m + lsb);
-                ok = 1'b1;
-                for (int i = 0; i < 15; i++) ok &= (t[i] == (m > i));
-                check($sformatf("MSB %0d LSB %0d: t %b b %0d", m, lsb, t, b), ok && b == 6'(lsb));
-            end
+        for (int m = 0; m < 16; m++) begin
+            preset(64 * m + 21 * (m % 3), 0);
+            ok = 1'b1;
+            for (int i = 0; i < 15; i++) ok &= (t[i] == (m > i));
+            check($sformatf("MSB %0d", m), ok && dac_consistent());
         end
-        group("thermometer t_i = (D[9:6] > i), all 16 MSB values", c0, f0);
+        group("thermometer t_i = (D[9:6] > i)", c0, f0);
 
-        // ---- random stimulus against a reference model (fixed seed) ----
+        // random stimulus against the equations
         c0 = checks; f0 = failures;
-        begin
-            int racc, rsd, rsum, rd;
-            preset(512);
-            racc = 512 << 12; rsd = 0;
-            for (int c = 0; c < 20000; c++) begin
-                st = rand32();
-                gear = 2'(st >> 3); k = 4'(st >> 5); dn = st[9]; run = (st[12:10] != 0);
-                load = (st[19:14] == 0); load_val = 10'(st >> 20);
-                cycle();
-                if (load) begin
-                    racc = load_val << 12; rsd = 0; rd = load_val;
-                end else begin
-                    if (run) racc += dn ? -step_of(gear, k) : step_of(gear, k);
-                    if (racc < 0) racc = 0;
-                    if (racc > ACC_MAX) racc = ACC_MAX;
-                    rsum = rsd + (racc & 4095);
-                    rsd = rsum & 4095;
-                    rd = (racc >> 12) + (rsum >> 12);
-                    if (rd > 1023) rd = 1023;
-                end
-                check($sformatf("random cycle %0d", c), acc == 22'(racc) && code == 10'(rd) && dac_consistent());
-            end
-            load = 1'b0; run = 1'b0;
+        rst_n = 1'b0; run = 1'b0; start = 2'd0; ref_reset(); cycle(); rst_n = 1'b1;
+        for (int c = 0; c < 20000; c++) begin
+            st = rand32();
+            if (st[2:0] == 0) dn = ~dn;               // runs of about 8
+            if (st[12:3] == 0) start = 2'(st >> 13);
+            restart = (st[22:15] == 0);
+            k = (st[26:23] == 0) ? 4'(st >> 27) : k;
+            run = !(st[31:28] == 0 && st[1]);
+            load = (st[27:18] == 1);
+            load_val = 10'(rand32()); load_frac = 8'(rand32());
+            step($sformatf("random cycle %0d", c));
         end
+        load = 1'b0; restart = 1'b0;
         group("20000 random cycles against the equations", c0, f0);
 
         $display("tb_hk_integ: checks = %0d failures = %0d", checks, failures);

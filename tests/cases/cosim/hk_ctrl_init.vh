@@ -5,5 +5,5 @@
 `HK_WRITE(4'h3, 8'h03)   // DAC 777, D[9:8]
 `HK_WRITE(4'h4, 8'h09)   // DAC 777, D[7:0]: presets the accumulator
 `HK_WRITE(4'h5, 8'h55)   // DCC 0x55
-`HK_WRITE(4'h6, 8'h10)   // GEAR: 1 LSB a cycle, k 1
+`HK_WRITE(4'h6, 8'h02)   // GEAR: the acquisition ladder from its top, k 2
 `HK_WRITE(4'h0, 8'h01)   // CTRL: enable

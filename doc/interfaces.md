@@ -83,4 +83,61 @@ directions of currents, senses, levels and the first-cut numbers each block is d
 ## Logic (hk_ctrl, clocked by ref)
 
 bias_en → hk_bias.en; prop_en → hk_pfd.en; band[3:0]; dac_t[14:0] → t0..t14; dac_b[5:0] → b0..b5;
-div_p[1:0] → p0, p1; div_s → s; dcc[7:0] → d0..d7; dcd_clk → hk_dcd.clk; lock, lol.
+div_p[1:0] → p0, p1; div_s → s; dcc[7:0] → d0..d7; dcd_clk → hk_dcd.clk; lock, lol; vco_byp → the switch
+across the VCO bias filter's resistor (1 = closed, the filter bypassed).
+
+One clock (clk_ref), synchronous active-low reset. early is sampled on clk_ref's falling edge, half a
+cycle after the BBPD decided (R14), and the accumulator and the DAC outputs follow on the next rising
+edge: one reference cycle from the decision to the DAC.
+
+### Registers (APB3, paddr[3:0], 8-bit data)
+
+pready is always 1; pslverr marks a refused write, which changes nothing. A write takes effect on the
+edge that ends its access phase; what it drives follows one edge later.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x0 | CTRL | RW | 0x0E | [0] enable [1] auto band: 1 runs calibration (band search, DAC MSB search) after the bias wait; 0 takes BAND and the DAC/FRAC preset from the registers (the benches' warm start) [2] relock on loss [3] DCC enable [4] open loop (band and DAC from the registers, proportional and integral paths off); [7:5] read 0 |
+| 0x1 | NDIV | RW | 16 | N, 10..16; any other value is refused |
+| 0x2 | BAND | RW | 8 | [3:0] band override |
+| 0x3 | DACH | RW | 0x02 | [1:0] D[9:8]; taken with the next DACL write |
+| 0x4 | DACL | RW | 0x00 | [7:0] D[7:0]; writing it presets the accumulator to {DACH, DACL} + FRAC/256 and clears the sigma-delta |
+| 0x5 | DCC | RW | 0x80 | duty-corrector code (offset binary, 128 leaves the duty as it is) |
+| 0x6 | GEAR | RW | 0x02 | [3:0] k, the tracking step k/1024 LSB; [5:4] start: 0 the acquisition ladder from its top, 1 the tracking ladder from its bottom (warm start), 2 hold, 3 tracking at k/1024 with no ladder rise (tests only); [7:6] read 0. A write restarts the ladder at its start |
+| 0x7 | STATUS | RO | | [0] lock [1] loss of lock (sticky) [2] bias_en [3] prop_en [6:4] state [7] calibration error |
+| 0x8 | BANDRB | RO | | [3:0] band applied now |
+| 0x9 | CODEH | RO | | [1:0] D[9:8] now; the read takes a snapshot of D[7:0] |
+| 0xA | CODEL | RO | | D[7:0] as of the last CODEH read |
+| 0xB | DCCRB | RO | | duty-corrector code applied now |
+| 0xC | FRAC | RW | 0x00 | the accumulator's fraction, acc[11:4] (1/256 LSB); taken with the next DACL write (write FRAC, then DACH, DACL) |
+| 0xD | LADDER | RO | | [2:0] the ladder level now (0 = tracking bottom) |
+| 0xF | ID | RO | 0x12 | block 1 (clock generator), revision 2 |
+
+Other addresses read 0; a write to a read-only or unused address is refused.
+
+STATUS state: 0 off, 1 bias wait, 2 band search, 3 DAC MSB search, 4 loop closed, 5 open loop,
+6 calibration error.
+
+### Integral path (hk_integ, architecture section 3)
+
+The accumulator acc has 10 integer and 12 fraction bits, in DAC LSB, and saturates at both ends. Each
+cycle with the loop closed, with e = +1 when early = 0 (the VCO is late) and −1 when early = 1:
+acc ← acc + e·s, and the code is D = ΣΔ(acc + e·P), a first-order sigma-delta on the fraction, clamped to
+0..1023. The DAC's inputs are registered: t_i = (D[9:6] > i), b = D[5:0].
+
+| level | s (LSB) | P acquiring | P tracking |
+|---|---|---|---|
+| 7 | 1 | 2 | |
+| 6 | 1/2 | 1 | |
+| 5 | 1/4 | 1/2 | 2 |
+| 4 | 1/8 | 1/4 | 1 |
+| 3 | 1/16 | 1/8 | 1/2 |
+| 2 | 1/32 | 1/16 | 1/4 |
+| 1 | 1/64 | 1/32 | 1/8 |
+| 0 | k/1024 | 0 | 0 |
+
+Acquiring (start 0) begins at level 7; a reversal of the sign after at least 8 cycles at a level drops
+one level. Once level 0 is reached the ladder is tracking: each reversal drops one level, and 32 equal
+decisions in a row raise one, up to level 5, (P, s) = (2, 1/4). While acquiring, 32 equal decisions
+also raise one level, up to 7. P is twice s while acquiring, a ramp that halves; tracking keeps P at 8s
+to damp the 17 cycles of the loop's latency. Levels 6 and 7 are reached only while acquiring.
