@@ -25,27 +25,23 @@ module hk_ctrl (
     output logic        lol,
     output logic        vco_byp
 );
-    localparam int BIAS_WAIT = 64;            // hk_bias settles within 1 us
+    localparam logic [2:0] S_OPEN = 3'd5, S_ERR = 3'd6;
 
-    localparam logic [2:0] S_OFF = 3'd0, S_BIAS = 3'd1, S_LOOP = 3'd4, S_OPEN = 3'd5;
-
-    logic        enable, open_loop;
+    logic        enable, auto_band, open_loop, relock;
     /* verilator lint_off UNUSEDSIGNAL */
-    logic        auto_band, relock, dcc_en, ndiv_wr, acq, reversal;
+    logic        dcc_en, reversal, rail_lo, rail_hi, cal_busy;
     logic [21:0] acc;
-    logic        rail_lo, rail_hi;
-    logic [1:0]  placeholder_q;
+    logic        cmp_q;
     /* verilator lint_on UNUSEDSIGNAL */
     logic [4:0]  ndiv;
-    logic [3:0]  band_ovr, k;
-    logic [9:0]  dac_ovr, code;
-    logic [7:0]  frac;
-    logic        dac_wr, gear_wr;
-    logic [7:0]  dcc_ovr, status;
+    logic [3:0]  band_ovr, k, cal_band;
+    logic [9:0]  dac_ovr, code, cal_code;
+    logic [7:0]  frac, dcc_ovr, status, fb_cnt;
+    logic        dac_wr, gear_wr, ndiv_wr;
     logic [1:0]  start;
     logic [2:0]  state, level;
-    logic [5:0]  wait_cnt;
-    logic        early_f, prop_en_q, bias_en_q, byp_q, run;
+    logic        early_f, acq, closed, cal_go, preset, cal_dac_phase, cal_done, cal_err, cal_load;
+    logic        loss, lol_q, rst_fb_n;
 
     hk_regs u_regs (
         .clk(clk_ref), .rst_n,
@@ -55,35 +51,20 @@ module hk_ctrl (
         .status, .band_now(band), .code_now(code), .dcc_now(dcc), .level
     );
 
-    // off -> bias wait (bypass closed) -> loop closed, or open loop
-    always_ff @(posedge clk_ref) begin
-        if (!rst_n || !enable) begin
-            state    <= S_OFF;
-            wait_cnt <= '0;
-        end else begin
-            case (state)
-                S_OFF: state <= S_BIAS;
-                S_BIAS: begin
-                    wait_cnt <= wait_cnt + 6'd1;
-                    if (wait_cnt == 6'(BIAS_WAIT - 1))
-                        state <= open_loop ? S_OPEN : S_LOOP;
-                end
-                default: state <= open_loop ? S_OPEN : S_LOOP;
-            endcase
-        end
-    end
+    hk_seq u_seq (
+        .clk(clk_ref), .rst_n,
+        .enable, .auto_band, .open_loop, .relock, .ndiv_wr, .loss,
+        .cal_dac_phase, .cal_done, .cal_err,
+        .state, .bias_en, .vco_byp, .prop_en, .cal_go, .preset, .closed
+    );
 
-    always_ff @(posedge clk_ref) begin
-        if (!rst_n) begin
-            bias_en_q <= 1'b0;
-            byp_q     <= 1'b0;
-            prop_en_q <= 1'b0;
-        end else begin
-            bias_en_q <= enable;
-            byp_q     <= enable && (state == S_OFF || state == S_BIAS);
-            prop_en_q <= (state == S_LOOP) && !open_loop;
-        end
-    end
+    hk_sync u_sync (.clk_ref, .rst_n, .fb, .rst_fb_n, .fb_cnt);
+
+    hk_cal u_cal (
+        .clk(clk_ref), .rst_n, .go(cal_go), .fb_cnt,
+        .busy(cal_busy), .dac_phase(cal_dac_phase), .done(cal_done), .err(cal_err),
+        .band(cal_band), .code(cal_code), .load(cal_load)
+    );
 
     // R14: early is taken half a cycle after the BBPD decided, away from the edge that moves it
     always_ff @(negedge clk_ref) begin
@@ -91,31 +72,37 @@ module hk_ctrl (
         else        early_f <= early;
     end
 
-    // fb and cmp wait for the fb counter and the duty counter
-    always_ff @(posedge clk_ref) begin
-        if (!rst_n) placeholder_q <= 2'b00;
-        else        placeholder_q <= {fb, cmp};
-    end
-
-    assign run = prop_en_q && state == S_LOOP && !open_loop;
-
     hk_integ u_integ (
         .clk(clk_ref), .rst_n,
-        .run, .dn(early_f), .start, .k, .restart(gear_wr),
-        .load(dac_wr || open_loop), .load_val(dac_ovr), .load_frac(frac),
+        .run(closed), .dn(early_f), .start, .k, .restart(gear_wr),
+        .load(cal_load || dac_wr || preset || state == S_OPEN),
+        .load_val(cal_load ? cal_code : dac_ovr), .load_frac(cal_load ? 8'd0 : frac),
         .acc, .code, .t(dac_t), .b(dac_b), .rail_lo, .rail_hi, .level, .acq, .reversal
     );
 
-    // div_p decodes NDIV; the counters latch it at ld
-    assign bias_en = bias_en_q;
-    assign prop_en = prop_en_q;
-    assign vco_byp = byp_q;
-    assign band    = band_ovr;
+    hk_lock u_lock (
+        .clk(clk_ref), .rst_n, .fb, .rst_fb_n, .active(closed), .fb_cnt, .dn(early_f),
+        .level, .acq, .code, .lock, .loss
+    );
+
+    // loss of lock is sticky until the sequence starts again from off
+    always_ff @(posedge clk_ref) begin
+        if (!rst_n || !enable) lol_q <= 1'b0;
+        else if (loss)         lol_q <= 1'b1;
+    end
+
+    // cmp waits for the duty counter
+    always_ff @(posedge clk_ref) begin
+        if (!rst_n) cmp_q <= 1'b0;
+        else        cmp_q <= cmp;
+    end
+
+    // band follows calibration only with auto band, closed loop; div_p decodes NDIV (latched at ld)
+    assign band    = (auto_band && !open_loop) ? cal_band : band_ovr;
     assign div_p   = 2'(ndiv[4:1] - 4'd5);
     assign div_s   = ndiv[0];
     assign dcc     = dcc_ovr;
     assign dcd_clk = 1'b0;
-    assign lock    = 1'b0;
-    assign lol     = 1'b0;
-    assign status  = {1'b0, state, prop_en, bias_en, lol, lock};
+    assign lol     = lol_q;
+    assign status  = {state == S_ERR, state, prop_en, bias_en, lol, lock};
 endmodule

@@ -157,6 +157,7 @@ module tb_hk_ctrl;
 
         // ---- read/write registers, read-back of what is applied ----
         c0 = checks; f0 = failures;
+        apb_write(CTRL, 8'h00, err);                 // auto band off: band from the register
         for (int v = 0; v < 16; v++) begin
             apb_write(BAND, 8'(v), err);
             check("BAND accepted", err === 0);

@@ -94,7 +94,7 @@ module tb_hk_ctrl_cosim;
         check($sformatf("bias wait on clk_ref: %0d cycles", n), n >= 63 && n <= 66);
         code0 = code();
         ref_cycles(5);
-        check($sformatf("running again: code rises (%0d -> %0d)", code0, code()), code0 == 777 && code() == 784);
+        check($sformatf("running again: code rises (%0d -> %0d)", code0, code()), code0 == 777 && code() == 783);    // the first edge presets
 
         $display("tb_hk_ctrl_cosim: checks = %0d failures = %0d", checks, failures);
         $finish(0);
