@@ -58,7 +58,7 @@ module hk_ctrl (
         .state, .bias_en, .vco_byp, .prop_en, .cal_go, .preset, .closed
     );
 
-    hk_sync u_sync (.clk_ref, .rst_n, .fb, .rst_fb_n, .fb_cnt);
+    hk_sync u_sync (.clk_ref, .rst_n, .fb, .arm(bias_en), .rst_fb_n, .fb_cnt);
 
     hk_cal u_cal (
         .clk(clk_ref), .rst_n, .go(cal_go), .fb_cnt,

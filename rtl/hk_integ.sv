@@ -26,7 +26,7 @@ module hk_integ #(
     localparam logic [AW-1:0] ACC_MAX = '1;
     localparam logic [1:0] ST_ACQ = 2'd0, ST_TRACK = 2'd1, ST_HOLD = 2'd2, ST_FLAT = 2'd3;
     localparam logic [2:0] TOP_ACQ = 3'd7, TOP_TRACK = 3'd5;
-    localparam int DWELL = 8, RAISE = 32;
+    localparam int DWELL = 8, RAISE = 32, HOLD = 32;
 
     // level table (s, P) in LSB:
     //   level  s       P acquiring  P tracking
@@ -39,25 +39,25 @@ module hk_integ #(
     //   1      1/64    1/32         1/8
     //   0      k/1024  0            0
     // acquiring, P = 2s: the ramp halves at each reversal after 8 cycles at a level;
-    // tracking, P = 8s up to (2, 1/4): more damping against the 17 cycles of loop latency
+    // tracking, P = 8s up to (2, 1/4): more damping against the 17 cycles of loop latency.
+    // Acquisition first holds 32 cycles while the proportional path pulls the phase within fb's
+    // high time: from a phase beyond it the BBPD's sign is the wrong one, and the ramp ran away.
     logic [13:0] s, p;
-    always_comb begin
-        s = (level == 3'd0) ? {8'd0, k, 2'b00} : 14'(4096 >> (3'd7 - level));
-        if (level == 3'd0)  p = '0;
-        else if (acq)       p = {s[12:0], 1'b0};
-        else                p = {s[10:0], 3'b000};
-    end
+    assign s = (level == 3'd0) ? {8'd0, k, 2'b00} : 14'(4096 >> (3'd7 - level));
+    assign p = (level == 3'd0) ? '0 : acq ? {s[12:0], 1'b0} : {s[10:0], 3'b000};
 
     logic [AW:0]   sum_up, sum_dn, x_up, x_dn;
     logic [AW-1:0] acc_n, x;
-    logic [12:0]   sd_sum;
-    logic [11:0]   sd;
-    logic [10:0]   d_wide;
+    logic [12:0]   sd_sum, sd2_sum;
+    logic [11:0]   sd, sd2;
+    logic          c2;
+    logic [11:0]   d_wide;
     logic [9:0]    d_n;
     logic [14:0]   t_n;
     logic          step_on;
+    logic [5:0]    settle;
 
-    assign step_on = run && (start != ST_HOLD) && !restart;
+    assign step_on = run && (start != ST_HOLD) && !restart && (settle == 6'd0);
     assign sum_up  = {1'b0, acc} + {{(AW-13){1'b0}}, s};
     assign sum_dn  = {1'b0, acc} - {{(AW-13){1'b0}}, s};
     assign acc_n   = load     ? {load_val, load_frac, 4'd0} :
@@ -65,15 +65,18 @@ module hk_integ #(
                      dn       ? (sum_dn[AW] ? '0 : sum_dn[AW-1:0]) :
                                 (sum_up[AW] ? ACC_MAX : sum_up[AW-1:0]);
 
-    // code = sigma-delta(acc -+ P), clamped at the rails
+    // code = sigma-delta(acc -+ P), clamped at the rails. The sigma-delta is MASH 1-1: a first-order
+    // one alone, at a fraction within 1/32 of an integer, gives the phase a sawtooth of 32 cycles or
+    // more, and the BBPD runs of 16 equal signs on a settled loop (doc/notes/rtl-sigma-delta-tone.md)
     assign x_up = {1'b0, acc_n} + {{(AW-13){1'b0}}, p};
     assign x_dn = {1'b0, acc_n} - {{(AW-13){1'b0}}, p};
     assign x    = (load || !step_on) ? acc_n :
                   dn ? (x_dn[AW] ? '0 : x_dn[AW-1:0]) : (x_up[AW] ? ACC_MAX : x_up[AW-1:0]);
 
-    assign sd_sum = load ? 13'd0 : ({1'b0, sd} + {1'b0, x[11:0]});
-    assign d_wide = {1'b0, x[21:12]} + {10'd0, sd_sum[12]};
-    assign d_n    = d_wide[10] ? 10'd1023 : d_wide[9:0];
+    assign sd_sum  = load ? 13'd0 : ({1'b0, sd} + {1'b0, x[11:0]});
+    assign sd2_sum = load ? 13'd0 : ({1'b0, sd2} + {1'b0, sd_sum[11:0]});
+    assign d_wide  = {2'b00, x[21:12]} + {11'd0, sd_sum[12]} + {11'd0, sd2_sum[12]} - {11'd0, c2 && !load};
+    assign d_n     = d_wide[11] ? 10'd0 : d_wide[10] ? 10'd1023 : d_wide[9:0];
 
     for (genvar i = 0; i < 15; i++) begin : g_therm
         assign t_n[i] = (d_n[9:6] > 4'(i));
@@ -83,6 +86,8 @@ module hk_integ #(
         if (!rst_n) begin
             acc  <= {RESET_CODE, 12'd0};
             sd   <= '0;
+            sd2  <= '0;
+            c2   <= 1'b0;
             code <= RESET_CODE;
             for (int i = 0; i < 15; i++)
                 t[i] <= (RESET_CODE[9:6] > i[3:0]);
@@ -90,6 +95,8 @@ module hk_integ #(
         end else begin
             acc  <= acc_n;
             sd   <= sd_sum[11:0];
+            sd2  <= sd2_sum[11:0];
+            c2   <= sd2_sum[12];
             code <= d_n;
             t    <= t_n;
             b    <= d_n[5:0];
@@ -113,12 +120,15 @@ module hk_integ #(
 
     always_ff @(posedge clk) begin
         if (!rst_n || !run || load || restart) begin
-            level <= (start == ST_ACQ) ? TOP_ACQ : 3'd0;
-            acq   <= (start == ST_ACQ);
+            level  <= (start == ST_ACQ) ? TOP_ACQ : 3'd0;
+            acq    <= (start == ST_ACQ);
+            settle <= (start == ST_ACQ) ? 6'(HOLD) : 6'd0;
             dwell <= '0;
             same  <= '0;
             seen  <= 1'b0;
             last  <= 1'b0;
+        end else if (settle != 6'd0) begin
+            if (start != ST_HOLD) settle <= settle - 6'd1;
         end else if (step_on) begin
             seen <= 1'b1;
             last <= dn;

@@ -14,15 +14,20 @@ module hk_lock (
 );
     localparam int WIN = 32, WINS = 4, MIN_SIGN = 4, MAX_RUN = 16, MARGIN = 32;
     localparam int LOSS_WIN = 64, RAIL_CYC = 16, TOP_CYC = 256;
-    localparam int WD_DEAD = 8, WD_ALIVE = 16;
+    localparam int WD_DEAD = 16, WD_ALIVE = 16;
 
-    // watchdog, in fb's domain: ref's toggle seen through two flops
-    logic       tog, t1, t2, t3, dead_fb;
-    logic [3:0] wd, alive;
+    // watchdog, in fb's domain: ref divided by 8, seen through two flops. A toggle at ref's own
+    // rate aliases: fb runs at ref's rate, and with their edges together it can read one value for
+    // many cycles (doc/notes/rtl-watchdog-alias.md)
+    logic       t1, t2, t3, dead_fb;
+    logic [2:0] div8;
+    logic [4:0] wd;
+    logic [3:0] alive;
+    wire        tog = div8[2];
 
     always_ff @(posedge clk) begin
-        if (!rst_n) tog <= 1'b0;
-        else        tog <= ~tog;
+        if (!rst_n) div8 <= '0;
+        else        div8 <= div8 + 3'd1;
     end
 
     always_ff @(posedge fb or negedge rst_fb_n) begin
@@ -32,8 +37,8 @@ module hk_lock (
         end else begin
             {t1, t2, t3} <= {tog, t1, t2};
             if (t2 != t3) wd <= '0;
-            else if (wd != 4'(WD_DEAD)) wd <= wd + 4'd1;
-            if (wd == 4'(WD_DEAD)) begin
+            else if (wd != 5'(WD_DEAD)) wd <= wd + 5'd1;
+            if (wd == 5'(WD_DEAD)) begin
                 dead_fb <= 1'b1;
                 alive   <= '0;
             end else if (dead_fb) begin

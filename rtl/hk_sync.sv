@@ -2,15 +2,18 @@ module hk_sync (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       fb,
-    output logic       rst_fb_n,     // rst_n into fb's domain: asserted at once, released on fb
+    input  logic       arm,          // bias on: fb can run
+    output logic       rst_fb_n,     // fb's domain is cleared at once while arm is low, released on fb
     output logic [7:0] fb_cnt        // fb's rising edges, binary, in clk_ref's domain
 );
     // fb's domain
     logic       r1;
     logic [7:0] bin, gray;
 
-    always_ff @(posedge fb or negedge rst_n) begin
-        if (!rst_n) {rst_fb_n, r1} <= 2'b00;
+    // cleared by a flop of clk_ref's domain, not by rst_n itself: that flop falls out of the unknown
+    // state on the first reset edge, which a reset held low from time zero never gives
+    always_ff @(posedge fb or negedge arm) begin
+        if (!arm) {rst_fb_n, r1} <= 2'b00;
         else        {rst_fb_n, r1} <= {r1, 1'b1};
     end
 

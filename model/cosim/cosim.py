@@ -113,7 +113,9 @@ def compile(folder, regs=None, close_after_ps=None):
     out = os.path.join(folder, VVP)
     if os.path.exists(out):
         os.remove(out)
-    rtl = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    # hk_ctrl and its blocks; the behavioural front end and the SoC top are not the logic's
+    rtl = sorted(f for f in glob.glob(os.path.join(ROOT, "rtl", "*.sv"))
+                 if os.path.basename(f) not in ("hk_afe_model.sv", "hk_pll.sv"))
     if not rtl:
         raise CosimError("no rtl/*.sv under %s" % ROOT)
     # the wrapper first: its `timescale 1ps/1ps then covers the rtl files, which have none
@@ -161,19 +163,33 @@ T_MEAS = [5e-9, 0.1e-6, 0.5e-6, 0.8e-6, 1.1e-6, 1.2e-6, 1.6e-6, 2.0e-6]   # code
 
 
 def ladder_codes(dn_seq, start_code, k=2, frac=0):
-    """The (code, ladder level) that hk_integ holds after successive ref edges from the acquisition ladder's top (GEAR start 0),
-    given the early samples dn_seq (one per edge): its equations, written again here."""
+    """The (code, ladder level) that hk_integ holds after successive ref edges from the acquisition ladder's top (GEAR start 0:
+    32 edges of hold, then the ramp), given the early samples dn_seq (one per edge): its equations, written again here."""
     acc, sd, level, acq, dwell, same, seen, last = (start_code << 12) | (frac << 4), 0, 7, True, 0, 0, False, 0
+    settle, sd2, c2 = 32, 0, 0
+
+    def mash(x):
+        nonlocal sd, sd2, c2
+        sd += x & 4095
+        sd2 += sd & 4095
+        code = min(1023, max(0, (x >> 12) + (sd >> 12) + (sd2 >> 12) - c2))
+        c2 = sd2 >> 12
+        sd &= 4095
+        sd2 &= 4095
+        return code
+
     out = []
     for dn in dn_seq:
+        if settle:
+            settle -= 1
+            out.append((mash(acc), level))
+            continue
         s = 4 * k if level == 0 else 4096 >> (7 - level)
         p = 0 if level == 0 else (2 * s if acq else 8 * s)
         top = (1 << 22) - 1
         acc = min(top, max(0, acc - s if dn else acc + s))
         x = min(top, max(0, acc - p if dn else acc + p))
-        sd += x & 4095
-        code = min(1023, (x >> 12) + (sd >> 12))
-        sd &= 4095
+        code = mash(x)
         rev = seen and dn != last
         raise_ = not rev and same == 31 and level != (7 if acq else 5)
         drop = rev and level != 0 and (not acq or dwell >= 8)

@@ -167,7 +167,7 @@ module hk_ctrl_cosim (
         @(negedge bclk);
         while (clk_ref !== 1'b0) @(clk_ref);
         boot = 1'b0;
-        $display("hk_ctrl_cosim: boot done at %0t ps, %0d writes, %0d refused", $time, n_writes,
+        $display("hk_ctrl_cosim: boot done at %0d ps, %0d writes, %0d refused", $time, n_writes,
                  n_refused);
     end
 
@@ -175,7 +175,7 @@ module hk_ctrl_cosim (
     always @(posedge rst_n) begin
         if (!boot) begin
             init_writes;
-            $display("hk_ctrl_cosim: writes repeated after reset at %0t ps", $time);
+            $display("hk_ctrl_cosim: writes repeated after reset at %0d ps", $time);
         end
     end
 endmodule

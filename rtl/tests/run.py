@@ -3,7 +3,8 @@
 
     python3 rtl/tests/run.py          (signoff's bench 'logic' runs it with no arguments)
 
-Each bench is compiled with all of rtl/*.sv (iverilog -g2012, its own module as the only root), and
+Each bench is compiled with all of rtl/*.sv (iverilog -g2012, its own module as the only root, HK_ROOT
+defined as the repository's folder for the files a model reads), and
 with the files and include folders its header names ('// run.py: sources PATH...', '// run.py:
 include DIR...', relative to the repository), into
 a folder under $SIGNOFF_DIR when that is set, else under build/rtl-tests, and run with vvp. A bench
@@ -39,7 +40,7 @@ def run_bench(tb, sources, work):
     for m in DIRECTIVE_RE.finditer(open(tb).read()):
         paths = [os.path.join(ROOT, p) for p in m.group(2).split()]
         (extra if m.group(1) == "sources" else incs).extend(paths)
-    cmd = (["iverilog", "-g2012", "-s", name, "-o", vvp_file] + ["-I" + d for d in incs]
+    cmd = (["iverilog", "-g2012", "-s", name, "-o", vvp_file, '-DHK_ROOT="%s"' % ROOT] + ["-I" + d for d in incs]
            + [tb] + extra + sources)
     c = subprocess.run(cmd, cwd=work, capture_output=True, text=True)
     with open(log, "w") as f:

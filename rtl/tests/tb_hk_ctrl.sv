@@ -223,6 +223,10 @@ module tb_hk_ctrl;
         check($sformatf("STATUS loop closed: %h", rd), rd == 8'h4C);
         expect_reg(LADDER, 8'h07, "LADDER: the top while ramping");
         code0 = dac_code();
+        repeat (24) cycle();
+        check($sformatf("acquisition holds 32 cycles first (%0d -> %0d)", code0, dac_code()), dac_code() == code0);
+        repeat (8) cycle();
+        code0 = dac_code();
         repeat (10) cycle();
         check($sformatf("early = 1: 1 LSB a cycle and P = 2 down (%0d -> %0d)", code0, dac_code()),
               dac_code() == code0 - 10 && code0 < 512 - 2);
@@ -234,13 +238,15 @@ module tb_hk_ctrl;
               dac_code() == code0 + 5);
         expect_reg(LADDER, 8'h06, "LADDER: one level down at a reversal");
         // set just after the falling edge, it waits a cycle
+        // (the accumulator, not the code: the sigma-delta moves the code by one either way)
         @(negedge clk_ref); #1; early = 1'b1;
-        code0 = dac_code();
+        n = dut.acc;
         @(posedge clk_ref); #1;
-        check($sformatf("early changed after the falling edge: not yet seen (%0d -> %0d)", code0, dac_code()),
-              dac_code() > code0);
+        check($sformatf("early changed after the falling edge: not yet seen (%0d -> %0d)", n, dut.acc),
+              dut.acc > n);
+        n = dut.acc;
         @(posedge clk_ref); #1;
-        check("seen one edge later", dac_code() < code0 + 1);
+        check($sformatf("seen one edge later (%0d -> %0d)", n, dut.acc), dut.acc < n);
         group("enable, bypass, bias wait, early on the falling edge", c0, f0);
 
         // ---- GEAR starts, FRAC preset ----

@@ -67,15 +67,15 @@ module tb_hk_ctrl_cosim;
 
         ref_cycles(1);
         check("no extra edge at hand-over", edges == 1);
-        // early = 1 at t = 0 and after: the ladder's top, 1 LSB a cycle with P = 2, from the first edge
+        // early = 1 at t = 0 and after: the ladder's top holds 32 edges, then 1 LSB a cycle with P = 2
         // (codes from cosim.ladder_codes)
-        check($sformatf("first ref edge: 774 (%0d)", code()), code() == 774);
-        ref_cycles(9);
-        check($sformatf("ten ref edges: 765 (%0d)", code()), code() == 765 && edges == 10);
+        check($sformatf("first ref edge: the hold, 777 (%0d)", code()), code() == 777);
+        ref_cycles(41);
+        check($sformatf("42 ref edges: 765 (%0d)", code()), code() == 765 && edges == 42);
         early = 1'b0;
         ref_cycles(11);                           // eleven edges up, the first a reversal
-        check($sformatf("early = 0: back up (%0d, expected 774), level 6 (%0d)", code(), lvl),
-              code() == 774 && lvl == 3'd6);
+        check($sformatf("early = 0: back up (%0d, expected 775), level 6 (%0d)", code(), lvl),
+              code() == 775 && lvl == 3'd6);
 
         // a reset by the bench, then the same writes on clk_ref
         rst_n = 1'b0;
@@ -93,8 +93,9 @@ module tb_hk_ctrl_cosim;
         while (!prop_en && n < 100) begin ref_cycles(1); n++; end
         check($sformatf("bias wait on clk_ref: %0d cycles", n), n >= 63 && n <= 66);
         code0 = code();
-        ref_cycles(5);
-        check($sformatf("running again: code rises (%0d -> %0d)", code0, code()), code0 == 777 && code() == 783);    // the first edge presets
+        ref_cycles(38);
+        check($sformatf("running again: the preset, the hold, then the ramp up (%0d -> %0d)", code0, code()),
+              code0 == 777 && code() == 784);
 
         $display("tb_hk_ctrl_cosim: checks = %0d failures = %0d", checks, failures);
         $finish(0);

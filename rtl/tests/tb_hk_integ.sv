@@ -49,7 +49,7 @@ module tb_hk_integ;
     endfunction
 
     // the equations again: accumulator, P, sigma-delta and ladder
-    int r_acc, r_sd, r_code, r_level, r_dwell, r_same;
+    int r_acc, r_sd, r_sd2, r_c2, r_code, r_level, r_dwell, r_same, r_settle;
     bit r_acq, r_seen, r_last;
 
     function automatic int clampi(input int v);
@@ -59,34 +59,41 @@ module tb_hk_integ;
     task automatic ref_restart();
         r_level = (start == 2'd0) ? 7 : 0;
         r_acq = (start == 2'd0);
+        r_settle = (start == 2'd0) ? 32 : 0;
         r_dwell = 0; r_same = 0; r_seen = 0; r_last = 0;
     endtask
 
     task automatic ref_reset();
-        r_acc = 512 << 12; r_sd = 0; r_code = 512;
+        r_acc = 512 << 12; r_sd = 0; r_sd2 = 0; r_c2 = 0; r_code = 512;
         ref_restart();
     endtask
 
     task automatic ref_edge();
-        int s, p, x, sum;
+        int s, p, x, sum, sum2;
         bit step_on, rev, up, drop;
-        step_on = run && start != 2'd2 && !restart;
+        step_on = run && start != 2'd2 && !restart && r_settle == 0;
         s = (r_level == 0) ? 4 * k : 4096 >> (7 - r_level);
         p = (r_level == 0) ? 0 : r_acq ? 2 * s : 8 * s;
         if (load) begin
             r_acc = (load_val << 12) | (load_frac << 4);
-            r_sd = 0;
+            r_sd = 0; r_sd2 = 0; r_c2 = 0;
             r_code = load_val;
         end else begin
             if (step_on) r_acc = clampi(dn ? r_acc - s : r_acc + s);
             x = step_on ? clampi(dn ? r_acc - p : r_acc + p) : r_acc;
             sum = r_sd + (x & 4095);
             r_sd = sum & 4095;
-            r_code = (x >> 12) + (sum >> 12);
+            sum2 = r_sd2 + r_sd;
+            r_sd2 = sum2 & 4095;
+            r_code = (x >> 12) + (sum >> 12) + (sum2 >> 12) - r_c2;
+            r_c2 = sum2 >> 12;
             if (r_code > 1023) r_code = 1023;
+            if (r_code < 0) r_code = 0;
         end
         if (!run || load || restart) begin
             ref_restart();
+        end else if (r_settle != 0) begin
+            if (start != 2'd2) r_settle--;
         end else if (step_on) begin
             rev = r_seen && (dn != r_last);
             up = (start < 2) && !rev && r_same == 31 && r_level != (r_acq ? 7 : 5);
@@ -143,7 +150,13 @@ module tb_hk_integ;
         // acquisition: the ramp of 1 LSB with P = 2, halving at reversals after 8 cycles
         c0 = checks; f0 = failures;
         start = 2'd0; preset(500, 0);
-        run = 1'b1; dn = 1'b0;
+        run = 1'b1; dn = 1'b1;
+        for (int i = 0; i < 32; i++) begin
+            dn = ~dn;
+            step("hold");
+        end
+        check($sformatf("acquisition holds 32 cycles first (%0d)", code), code == 500 && acc == (500 << 12) && level == 7);
+        dn = 1'b0;
         step("first step");
         check($sformatf("level 7: one step of 1 LSB with P = 2 (code %0d)", code), code == 503 && acc == (501 << 12));
         repeat (9) step("ramp up");
@@ -233,14 +246,14 @@ module tb_hk_integ;
             for (int c = 0; c < 4096; c++) begin
                 cycle();
                 sum += code;
-                ok &= (code == ipart || code == ipart + 1) && dac_consistent();
+                ok &= (code >= ipart - 1 && code <= ipart + 2) && dac_consistent();
             end
             ref_reset(); r_acc = acc;
-            check($sformatf("D in {%0d, %0d}", ipart, ipart + 1), ok);
+            check($sformatf("D in %0d - 1 .. %0d + 2", ipart, ipart), ok);
             check($sformatf("mean of D = %0d + %0d/256 (sum %0d)", ipart, frac, sum),
-                  sum == 4096 * ipart + 16 * frac);
+                  sum >= 4096 * ipart + 16 * frac - 1 && sum <= 4096 * ipart + 16 * frac + 1);
         end
-        group("FRAC preset and sigma-delta mean (20 fractions)", c0, f0);
+        group("FRAC preset and MASH 1-1 mean, within 1/4096 (20 fractions)", c0, f0);
 
         // thermometer decode
         c0 = checks; f0 = failures;
