@@ -108,6 +108,7 @@ module hk_lock (
                 cnt32   <= '0;
                 n_early <= '0;
                 n_late  <= '0;
+                seen    <= 1'b0;       // runs are counted within a window
                 ok_win  <= 1'b1;
                 half    <= ~half;
                 if (half) cnt64 <= '0;

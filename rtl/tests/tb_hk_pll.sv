@@ -166,6 +166,28 @@ module tb_hk_pll;
         group($sformatf("lock from reset, N = %0d, residual %s", n, how), c0, f0);
     endtask
 
+    task automatic lock_now(input int n);
+        start(n, 20000.0);
+        after_cal(n, 1'b0, 0.0, cal_code, res);
+        wait_lock(LOCK_LIMIT, c);
+        check($sformatf("N = %0d: locked before the case", n), lock === 1'b1);
+    endtask
+
+    // lol and lock watched over a count of reference cycles
+    task automatic watch(input int n, output bit lol_seen, output bit unlock_seen);
+        lol_seen = 1'b0;
+        unlock_seen = 1'b0;
+        repeat (n) begin
+            @(posedge clk_ref);
+            lol_seen |= lol;
+            unlock_seen |= !lock;
+        end
+        #1000;
+    endtask
+
+    bit lol_seen, unlock_seen;
+    int e0;
+
     initial begin
         lock_from_reset(16, 1'b0, 0.0);
         lock_from_reset(10, 1'b0, 0.0);
@@ -173,6 +195,90 @@ module tb_hk_pll;
         lock_from_reset(16, 1'b1, -76.0);
         lock_from_reset(10, 1'b1, 76.0);
         lock_from_reset(10, 1'b1, -76.0);
+
+        // a target above the top band: N = 16 on a 100 MHz reference asks 1.6 GHz
+        c0 = checks; f0 = failures;
+        start(16, 10000.0);
+        after_cal(16, 1'b0, 0.0, cal_code, res);
+        apb_read(STATUS, rd);
+        check($sformatf("STATUS %h: calibration error, state 6, no lock", rd), rd[7] && rd[6:4] == 3'd6 && !rd[0]);
+        watch(512, lol_seen, unlock_seen);
+        check("no lock after the failed calibration", !lock && unlock_seen);
+        check($sformatf("calibration stopped at the top: band %0d", dut.u_ctrl.band), dut.u_ctrl.band == 4'd15);
+        group("calibration that cannot succeed: STATUS[7], no lock", c0, f0);
+
+        // an N change while locked: calibration again, lock at the new N
+        c0 = checks; f0 = failures;
+        lock_now(16);
+        apb_write(NDIV, 8'd12, e);
+        check("NDIV 12 accepted", !e);
+        cycles(2);
+        check("lock cleared by the new N", !lock);
+        wait_lock(LOCK_LIMIT + 700, c);
+        check($sformatf("relock at N = 12 in %0d cycles", c), lock === 1'b1);
+        hold("N = 12", 256);
+        group("N change while locked: relock", c0, f0);
+
+        // the reference stops (held low): the watchdog clears lock; it returns: lock again
+        c0 = checks; f0 = failures;
+        lock_now(16);
+        @(negedge clk_ref);
+        ref_run = 1'b0;
+        e0 = fb_edges;
+        wait (fb_edges == e0 + 24);
+        check($sformatf("watchdog: lock low within 24 fb edges of ref stopping"), lock === 1'b0);
+        wait (fb_edges == e0 + 200);
+        check("lock stays low while ref is away", lock === 1'b0);
+        ref_run = 1'b1;
+        cycles(40);
+        check("loss of lock flagged when ref returns (sticky)", lol === 1'b1);
+        wait_lock(LOCK_LIMIT + 700, c);
+        check($sformatf("lock again after ref returned, %0d cycles", c), lock === 1'b1);
+        group("reference stops and returns: watchdog, relock", c0, f0);
+
+        // supply steps of +-5 % after lock (the front end's frequency moves by about 93 LSB): R19
+        c0 = checks; f0 = failures;
+        lock_now(16);
+        dut.vdd = 1.89;
+        watch(2048, lol_seen, unlock_seen);
+        check($sformatf("+5 %%: lol stays 0 over 2048 cycles, code %0d", code()), !lol_seen && lock);
+        dut.vdd = 1.8;
+        watch(2048, lol_seen, unlock_seen);
+        check($sformatf("back to 1.8 V: lol stays 0 over 2048 cycles, code %0d", code()), !lol_seen && lock);
+        dut.vdd = 1.71;
+        watch(2048, lol_seen, unlock_seen);
+        check($sformatf("-5 %%: lol stays 0 over 2048 cycles, code %0d", code()), !lol_seen && lock);
+        hold("after the supply steps", 256);
+        group("supply step +-5 % after lock: lol stays 0 (R19)", c0, f0);
+
+        // a 100 ps step of the reference's phase: R3
+        c0 = checks; f0 = failures;
+        lock_now(10);
+        @(posedge clk_ref);
+        step_ps = 100.0;
+        watch(1024, lol_seen, unlock_seen);
+        check("100 ps phase step: lol stays 0 and lock holds", !lol_seen && !unlock_seen);
+        group("100 ps reference phase step: lol stays 0 (R3)", c0, f0);
+
+        // refused writes change nothing and do not disturb the lock
+        c0 = checks; f0 = failures;
+        lock_now(14);
+        apb_write(NDIV, 8'd9, e);
+        check("NDIV 9 refused", e === 1'b1);
+        apb_write(NDIV, 8'd17, e);
+        check("NDIV 17 refused", e === 1'b1);
+        apb_write(STATUS, 8'h00, e);
+        check("STATUS write refused", e === 1'b1);
+        apb_write(4'hD, 8'h00, e);
+        check("LADDER write refused", e === 1'b1);
+        apb_write(ID, 8'h00, e);
+        check("ID write refused", e === 1'b1);
+        apb_read(NDIV, rd);
+        check($sformatf("NDIV still 14 (%0d)", rd), rd == 8'd14);
+        apb_read(ID, rd);
+        check($sformatf("ID still 0x12 (%h)", rd), rd == 8'h12);
+        hold("after refused writes", 256);
+        group("refused register writes", c0, f0);
 
         $display("tb_hk_pll: checks = %0d failures = %0d", checks, failures);
         $finish(0);
