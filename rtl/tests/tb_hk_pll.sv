@@ -62,8 +62,18 @@ module tb_hk_pll;
     endtask
 
     // fb edges against ref edges over a count of reference cycles
+    // and the phase of fb's rising edge against ref's, within half a period
     int fb_edges = 0;
-    always @(posedge dut.fb) fb_edges++;
+    real t_ref = 0.0, ph_sum = 0.0, ph;
+    int ph_n = 0;
+    always @(posedge clk_ref) t_ref = $realtime;
+    always @(posedge dut.fb) begin
+        fb_edges++;
+        ph = $realtime - t_ref;
+        if (ph > ref_per / 2.0) ph = ph - ref_per;
+        ph_sum += ph;
+        ph_n++;
+    end
 
     function automatic int code();
         return dut.u_ctrl.code;
@@ -127,6 +137,7 @@ module tb_hk_pll;
         bit lost;
         e0 = fb_edges;
         lost = 1'b0;
+        ph_sum = 0.0; ph_n = 0;
         repeat (n) begin
             @(posedge clk_ref);
             lost |= !lock || lol;
@@ -135,6 +146,9 @@ module tb_hk_pll;
         check($sformatf("%s: lock held, lol 0 for %0d cycles", what, n), !lost);
         check($sformatf("%s: %0d fb edges in %0d cycles", what, fb_edges - e0, n),
               fb_edges - e0 >= n - 1 && fb_edges - e0 <= n + 1);
+        // the specification's static phase error: a lock on fb's falling edge reads about 10 ns
+        check($sformatf("%s: fb's rising edge %.1f ps from ref's on average (100 at most)", what, ph_sum / ph_n),
+              ph_n > 0 && ph_sum / ph_n <= 100.0 && ph_sum / ph_n >= -100.0);
     endtask
 
     int c, cal_code, c0, f0;
