@@ -1,45 +1,3 @@
-// hk_ctrl_cosim: hk_ctrl inside ngspice's d_cosim (Icarus Verilog through ivlng), for the loop,
-// model and dcc benches. Simulation only; never synthesised.
-//
-// d_cosim maps the top module's ports in declaration order, inputs first, then outputs; a vector
-// port's most significant bit comes first. So the deck's two vectors are:
-//   in  (5):  clk_ref rst_n fb early cmp
-//   out (45): bias_en prop_en band3..band0 t14..t0 b5..b0 p1 p0 s d7..d0 dcd_clk lock lol vco_byp
-//             lvl2..lvl0
-// lvl is the ladder level inside hk_integ (0 = tracking bottom), by a hierarchical reference: it is
-// not a port of hk_ctrl.
-//
-// Register set-up. The bench writes, into its run folder, hk_ctrl_init.vh: one line per APB write,
-//     `HK_WRITE(4'h1, 8'd16)        // NDIV 16
-// in the order they are to be made (model/cosim/cosim.py, write_init(), does it from a dict). The
-// wrapper makes them as real APB3 transfers on hk_ctrl's port, in a boot phase at t = 0 clocked
-// by its own 50 GHz boot clock, so that a warm start (architecture R1: band, DAC and DCC codes
-// through the override registers, tracking gear) is in place before the reference's first edge:
-//   1. two boot cycles of reset;
-//   2. the writes of hk_ctrl_init.vh, in order; a refused write (pslverr) is reported on stdout
-//      as "hk_ctrl_cosim: ERROR write ... refused" and counted;
-//   3. if CTRL was left enabled, without auto band and not in open loop: GEAR is read, its start
-//      set to hold, the bias wait runs out on the boot clock until prop_en = 1, and GEAR is written
-//      back; so the integral path takes no step during the boot, and it starts from the preset
-//      code, its ladder at the GEAR start, on the first ref edge. With auto band the calibration
-//      counts fb, so the bias wait and the searches run on clk_ref;
-//   A line `HK_DELAY(ps) in hk_ctrl_init.vh stops the boot clock for that long between two writes
-//   (the logic holds its state; the analog deck runs on), so that a bench can let the VCO settle
-//   open loop and then close the loop by writing CTRL (model/cosim/cosim.py, close_after_ps);
-//   4. hand-over to clk_ref and rst_n once clk_ref is low (no extra edge). It prints
-//      "hk_ctrl_cosim: boot done at <t> ps, <n> writes, <e> refused".
-// The boot lasts 60 ps per write plus about 1.5 ns (the 64-cycle bias wait): under 3 ns for ten
-// writes. The deck's reference must stay low until then (its first rising edge at 5 ns or later),
-// and rst_n must be high when the boot ends, else the registers are reset again. Each later rising
-// edge of rst_n (a reset by the bench) is followed by the same writes, on clk_ref, as firmware would.
-//
-// Compile (into the run folder RUN, the wrapper first so that its timescale covers the rtl files;
-// the include path is the run folder, where hk_ctrl_init.vh is):
-//     iverilog -g2012 -s hk_ctrl_cosim -I RUN -o RUN/hk_ctrl_cosim.vvp \
-//         model/cosim/hk_ctrl_cosim.sv rtl/*.sv
-// and in the deck, run with RUN as ngspice's working directory:
-//     .model hk_logic d_cosim simulation="ivlng" sim_args=["hk_ctrl_cosim.vvp"] delay=10p
-// (model/cosim/cosim.py, compile(), and smoke.sp beside this file).
 `timescale 1ps / 1ps
 
 module hk_ctrl_cosim (
@@ -62,6 +20,7 @@ module hk_ctrl_cosim (
     output wire        vco_byp,
     output wire [2:0]  lvl
 );
+    // simulation only: the co-simulation wrapper of doc/interfaces.md
     localparam integer BOOT_HALF = 10;      // ps: 50 GHz boot clock, only while boot = 1
     localparam integer BOOT_WAIT_MAX = 256; // boot cycles allowed for the bias wait
 

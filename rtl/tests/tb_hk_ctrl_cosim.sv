@@ -1,9 +1,3 @@
-// Self-checking bench of the co-simulation wrapper model/cosim/hk_ctrl_cosim.sv, in Icarus alone
-// (iverilog -g2012), with the register list tests/cases/cosim/hk_ctrl_init.vh: the boot's writes
-// land before the first reference edge, a refused write is counted, the integral path takes no
-// step during the boot, the hand-over adds no clock edge, and a reset by the bench is followed by
-// the same writes on clk_ref. Counts by reference cycles; no randomness.
-// Prints "tb_hk_ctrl_cosim: checks = C failures = F" last.
 // run.py: sources model/cosim/hk_ctrl_cosim.sv
 // run.py: include tests/cases/cosim
 `timescale 1ps / 1ps

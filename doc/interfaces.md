@@ -116,14 +116,103 @@ edge that ends its access phase; what it drives follows one edge later.
 Other addresses read 0; a write to a read-only or unused address is refused.
 
 STATUS state: 0 off, 1 bias wait, 2 band search, 3 DAC MSB search, 4 loop closed, 5 open loop,
-6 calibration error.
+6 calibration error. Loss of lock (STATUS[1], lol) stays set until enable is cleared or a reset.
+
+### Sequence (hk_seq) and calibration (hk_cal)
+
+Enable → bias wait, 64 cycles, bias_en = 1 and vco_byp = 1 → with auto band: band search, then DAC
+MSB search, vco_byp still 1 and prop_en 0 → vco_byp = 0, prop_en = 1, the integral path from the GEAR
+start. Without auto band the bias wait is followed at once by the loop, the accumulator preset from
+DAC and FRAC. Open loop (CTRL[4]) goes from the bias wait to state 5 (D follows DAC and FRAC, prop_en 0);
+clearing it closes the loop with no new preset. Every output into the front end is a flop.
+
+Each search step sets its trial, waits 8 cycles, then counts fb's rising edges over 64 cycles; the
+target is 64 (f = N·f_ref). The band search, at D = 512, is binary over the 4 band bits and keeps the
+highest band that counts below 64. The DAC search, in that band, is binary over D[9:6] (D = 64·m) and
+keeps the highest m that counts below 64; the code is then 64·m + 32, half an MSB step above. m = 15
+(the target above the DAC's reach) or m = 0 (below it) ends in state 6 with STATUS[7] = 1, prop_en 0
+and no lock, until enable is cleared or NDIV is written. An accepted NDIV write, and a loss of lock with
+relock on loss (CTRL[2]), return the sequence to the bias wait, so calibration runs again.
+
+fb is counted in its own domain (hk_sync): an 8-bit Gray counter clocked by fb, read in clk_ref's domain
+through two flops and turned back to binary. The fb domain is cleared while bias_en is low.
+
+### Lock (hk_lock)
+
+The detector runs while the loop is closed, in windows of 32 cycles. A window is good when fb counted
+31 to 33 edges, the ladder was at level 0 and tracking throughout, each BBPD sign came at least 4 times,
+no run of 16 equal decisions occurred within the window, and D stayed within 32..991. lock rises at the
+end of the fourth good window in a row. Once set it holds until a loss: fb counting 62 or fewer, or 66
+or more, edges in a 64-cycle window; D at 0 or 1023 for 16 cycles; the ladder at level 7 for 256
+cycles; or the watchdog. Level 7 is the acquisition ramp's top, never reached while tracking: a ±5 %
+supply step (about 93 LSB) needs some 370 cycles at the tracking top (2, 1/4), so a 256-cycle rule
+on that level would itself declare the loss that R19 rules out.
+
+The watchdog runs on fb: it watches ref divided by 8 through two flops and, after 16 fb cycles with no
+change, clears lock at once (lock is the detector's flop and the watchdog's, no clk_ref needed). When
+ref returns, clk_ref's side sees the watchdog's flag and declares a loss.
+
+A lock on fb's falling edge reads lock = 1 too: with the BBPD's sign inverted the integral path settles
+where fb's falling edge meets ref's, some 10 ns off, held by the proportional path. The detector cannot
+tell it from the logic's inputs; the static phase error shows it (doc/notes/rtl-lock-falling-edge.md).
+
+### Co-simulation wrapper (model/cosim/hk_ctrl_cosim.sv)
+
+hk_ctrl in ngspice's d_cosim (Icarus Verilog through ivlng), for the loop, model and dcc benches.
+d_cosim maps the top module's ports in declaration order, inputs first, then outputs; a vector port's
+most significant bit first:
+
+- in (5): clk_ref rst_n fb early cmp
+- out (45): bias_en prop_en band3..band0 t14..t0 b5..b0 p1 p0 s d7..d0 dcd_clk lock lol vco_byp lvl2..lvl0
+
+lvl is hk_integ's ladder level, taken by a hierarchical reference (it is not a port of hk_ctrl).
+
+The bench writes hk_ctrl_init.vh into its run folder, one APB write a line
+(`` `HK_WRITE(4'h1, 8'd16) ``, from a dict by model/cosim/cosim.py's write_init()). The wrapper makes them
+as APB3 transfers at t = 0 on its own 50 GHz boot clock: two boot cycles of reset; the writes in order
+(a refused one is printed as "hk_ctrl_cosim: ERROR write ... refused" and counted); then, if CTRL is
+enabled without auto band and not in open loop, GEAR's start is set to hold, the bias wait runs out on
+the boot clock until prop_en = 1, GEAR is written back and one more boot edge restarts the ladder, so
+the integral path starts from the preset, its ladder at the GEAR start, on the first ref edge. With
+auto band the bias wait and the searches run on clk_ref, since calibration counts fb. A line
+`` `HK_DELAY(ps) `` stops the boot clock that long between two writes (cosim.py's close_after_ps: the
+VCO settles open loop, then a CTRL write closes the loop). Hand-over to clk_ref and rst_n happens while
+clk_ref is low; the wrapper prints "hk_ctrl_cosim: boot done at <t> ps, <n> writes, <e> refused". The
+boot takes under 3 ns for ten writes: the deck's first rising ref edge comes at 5 ns or later, with
+rst_n high. A later rising edge of rst_n is followed by the same writes, on clk_ref.
+
+vco_byp is 1 only in the bias wait and the searches; a warm start runs the bias wait on the boot clock,
+so a bench that wants the bypass closed for its first 100 ns (R13) drives the switch itself, mapping
+vco_byp elsewhere through netlist()'s nodes.
+
+Compile into the run folder RUN (cosim.py's compile(); the wrapper first, for its timescale; the
+behavioural front end and hk_pll are left out):
+
+    iverilog -g2012 -s hk_ctrl_cosim -I RUN -o RUN/hk_ctrl_cosim.vvp model/cosim/hk_ctrl_cosim.sv \
+        rtl/hk_cal.sv rtl/hk_ctrl.sv rtl/hk_integ.sv rtl/hk_lock.sv rtl/hk_regs.sv rtl/hk_seq.sv rtl/hk_sync.sv
+
+and in the deck, with RUN as ngspice's working directory:
+`.model hk_logic d_cosim simulation="ivlng" sim_args=["hk_ctrl_cosim.vvp"] delay=10p`.
+
+### SoC top and behavioural front end
+
+rtl/hk_pll.sv is the SoC-facing top: hk_ctrl and hk_afe, the analog front end of spice/hk_afe.spice
+on its ports (plus vco_byp, the bypass switch's control). For simulation hk_afe is rtl/hk_afe_model.sv
+(not synthesised): the VCO law f(band, D) is the table tests/cases/vco_table_tt.hex, made by
+rtl/tests/make_vco_table.py from the vco bench's vco_tuning.csv; the proportional path moves the code
+by ±204.6 LSB while up or dn is high (I_cp·R·dC/dvp = 0.12 of C); the supply moves it by 1033 LSB a
+volt (93 LSB for 5 %); the bias filter starts 1 % slow and settles with 3.2 µs, 50 ns while bypassed;
+each VCO half period has 0.5 ps rms of white jitter (seeded); the divider and the BBPD are ideal, with
+150 ps and 400 ps of delay. The table is read from the repository's folder (HK_ROOT, which
+rtl/tests/run.py defines); a missing table stops the simulation.
 
 ### Integral path (hk_integ, architecture section 3)
 
 The accumulator acc has 10 integer and 12 fraction bits, in DAC LSB, and saturates at both ends. Each
 cycle with the loop closed, with e = +1 when early = 0 (the VCO is late) and −1 when early = 1:
-acc ← acc + e·s, and the code is D = ΣΔ(acc + e·P), a first-order sigma-delta on the fraction, clamped to
-0..1023. The DAC's inputs are registered: t_i = (D[9:6] > i), b = D[5:0].
+acc ← acc + e·s, and the code is D = ΣΔ(acc + e·P), clamped to 0..1023. The sigma-delta is MASH 1-1 on
+the fraction: D = int + c1 + c2 − c2⁻¹, within int − 1 .. int + 2; its mean over 4096 cycles is the
+accumulator's within 1/4096 LSB (doc/notes/rtl-sigma-delta-tone.md). The DAC's inputs are registered: t_i = (D[9:6] > i), b = D[5:0].
 
 | level | s (LSB) | P acquiring | P tracking |
 |---|---|---|---|
@@ -136,8 +225,9 @@ acc ← acc + e·s, and the code is D = ΣΔ(acc + e·P), a first-order sigma-de
 | 1 | 1/64 | 1/32 | 1/8 |
 | 0 | k/1024 | 0 | 0 |
 
-Acquiring (start 0) begins at level 7; a reversal of the sign after at least 8 cycles at a level drops
-one level. Once level 0 is reached the ladder is tracking: each reversal drops one level, and 32 equal
+Acquiring (start 0) begins at level 7 with a hold of 32 cycles, in which the accumulator takes no step
+while the proportional path pulls the phase within fb's high time; then a reversal of the sign after
+at least 8 cycles at a level drops one level. Once level 0 is reached the ladder is tracking: each reversal drops one level, and 32 equal
 decisions in a row raise one, up to level 5, (P, s) = (2, 1/4). While acquiring, 32 equal decisions
 also raise one level, up to 7. P is twice s while acquiring, a ramp that halves; tracking keeps P at 8s
 to damp the 17 cycles of the loop's latency. Levels 6 and 7 are reached only while acquiring.

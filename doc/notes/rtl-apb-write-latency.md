@@ -9,6 +9,6 @@ hk_integ loads on the following edge. The start-up state likewise leaves OFF on 
 enable is stored. Both are by design: the APB decode stays out of the accumulator's and the DAC
 outputs' timing paths, and every output into the front end comes from a flop.
 
-**Fix.** The latency is kept and written in the register map at the top of hk_ctrl.sv; the bench
+**Fix.** The latency is kept and written with the register map (doc/interfaces.md); the bench
 waits one edge after the write (task `dac_write`) and checks that the code has not moved on the
 access edge itself. The co-simulation wrapper makes its writes early enough for this edge.
