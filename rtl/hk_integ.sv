@@ -24,7 +24,7 @@ module hk_integ #(
     // acc: 10 integer and 12 fraction bits, in DAC LSB; steps and P in 2^-12 LSB
     localparam int AW = 22;
     localparam logic [AW-1:0] ACC_MAX = '1;
-    localparam logic [1:0] ST_ACQ = 2'd0, ST_TRACK = 2'd1, ST_HOLD = 2'd2, ST_FLAT = 2'd3;
+    localparam logic [1:0] ST_ACQ = 2'd0, ST_TRACK = 2'd1, ST_HOLD = 2'd2;   // 3: flat tracking
     localparam logic [2:0] TOP_ACQ = 3'd7, TOP_TRACK = 3'd5;
     localparam int DWELL = 8, RAISE = 32, HOLD = 32;
 
