@@ -1,0 +1,420 @@
+"""The noise budget of haakclk (architecture sections 4 and 7; design review R8, R15): an estimate.
+
+    dx/dt = sum_j h_j(t) i_j(t)                      x: excess delay of the VCO's edges (s)
+    h_j(t) = dx / dq_j                               impulse sensitivity of ring node j (s/C)
+    S_dx/dt(f) = sum_d [ (mean_m sqrt P_d,m(f))^2 + mean_m P_d,m(f_w) - (mean_m sqrt P_d,m(f_w))^2 ]
+    P_d,m(f) = |sum_j h_j(t_m) H_d->j(t_m, f)|^2 S_d(t_m, f)
+    S_x,vco(f) = S_dx/dt(f) / (2 pi f)^2
+    G(s) = [K_p I_cp Z(s) / s + K_dac k_i K_bb / s^2] / N,  Z = R / (1 + s R C2),  K_bb = sqrt(2/pi) / sigma_theta
+    S_x,out = |1/(1+G)|^2 (S_x,vco + S_x,fm) + |G/(1+G)|^2 S_x,in + |G_I/(1+G)|^2 S_bb / K_bb^2
+    L(f) = 10 log10( (2 pi f_out)^2 S_x,out / 2 ),   sigma_x^2 = int S_x,out df, 10 kHz .. 25 MHz
+
+h_j: one transient of hk_vco_core with its bias, DAC and V2I at the lock's band and code, 48 charge
+kicks of KICK_Q, 16 phases on each of the three stages of ring A, each read from the step it leaves
+in the edge times of a3p - a3n; the n nodes and ring B take the same function of the phase from their
+own rising crossing (the rings are symmetric, B a quarter cycle behind A).
+P_d,m: .noise at M_PHASES points of one cycle, with the twelve ring nodes held at their transient
+values by sources and the output y = sum_j h_j(t_m) i(hold_j); ngspice's summary gives each device's
+share. A device keeps its sign over the cycle (its noise current always enters its node the same way),
+so its low-frequency part adds coherently over the cycle (first term: flicker, the references and the
+control path); its white part above the loop folds down from the harmonics (second term, at f_w).
+The deck carries hk_bias, hk_dac, hk_v2i and hk_lpf as in the loop, so those devices get lines of
+their own; the charge pump's noise is read with both switches on and weighted by the time they are on.
+The sigma-delta, the bang-bang dither, the divider, PFD and BBPD and the reference are lines from
+their models. Closed loop: the linear loop of architecture section 3 from the measured numbers.
+"""
+import math, os, re, sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import ROOT, BenchError, figures, need, run_ngspice  # noqa: E402
+
+RING = ["a1p", "a1n", "a2p", "a2n", "a3p", "a3n", "b1p", "b1n", "b2p", "b2n", "b3p", "b3n"]
+STAGES = ("1", "2", "3")
+KICK_Q = 1e-15           # about 2 % of a ring node's swing charge (35 fF x 1.8 V at the mux)
+KICK_W = 6e-12           # triangle base, well under a ring edge
+KICKS_PER_STAGE = 16
+KICK_GAP = 5             # cycles from one kick to the next: 2 to recover, 3 to read the step
+T_SETTLE = 30e-9         # the ring settles from the start state first (its period still creeps)
+STEPS_PER_CYCLE = 100
+M_PHASES = 12           # over a quarter cycle: the held nodes' noise repeats every quarter (two rings, p and n)
+F_MIN, F_MAX = 10e3, 25e6
+K_T = 1.380649e-23
+
+
+def kick_nodes():
+    """(stage, node) for the kicks in their order: stages 1, 2, 3 in turn on ring A's p nodes."""
+    return [s for _ in range(KICKS_PER_STAGE) for s in STAGES]
+
+
+def dac_bits(code):
+    t = [1 if (code >> 6) > i else 0 for i in range(15)]
+    b = [(code >> k) & 1 for k in range(6)]
+    return t, b
+
+
+def control_lines(band, code):
+    t, b = dac_bits(code)
+    return ("\n".join(f"vt{i} t{i} 0 {'{vdd}' if v else 0}" for i, v in enumerate(t)) + "\n"
+            + "\n".join(f"vb{k} b{k} 0 {'{vdd}' if v else 0}" for k, v in enumerate(b)) + "\n"
+            + "\n".join(f"vband{k} band{k} 0 {'{vdd}' if (band >> k) & 1 else 0}" for k in range(4)) + "\n")
+
+
+def core_lines(lpf):
+    """The VCO with its bias and control; vp at vcm (transient) or through hk_lpf (noise)."""
+    vp = "vp" if lpf else "vcm"
+    return (f"xbias vdd 0 vdd ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm hk_bias\n"
+            f"xv2i vdd 0 ib_v2i {vp} vcm ca cb hk_v2i\n"
+            + (f"xlpf vp vcm hk_lpf\n" if lpf else "")
+            + "xdac vdd 0 ib_dac " + " ".join(f"t{i}" for i in range(15)) + " "
+            + " ".join(f"b{k}" for k in range(6)) + " ca cb hk_dac\n"
+            "xvco vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck hk_vco_core\n"
+            "* the taps' loads in the loop, and the bias outputs that no block here takes\n"
+            "cck ck 0 9f\ncckp ckp 0 5f\ncckn ckn 0 5f\n"
+            "xlcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1\n"
+            "xldc ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1\n")
+
+
+KICK = (".ic " + " ".join(f"v(xvco.{n})={{vdd*{v}}}" for n, v in
+        (("a1p", 1), ("a1n", 0), ("a2p", 0), ("a2n", 1), ("a3p", 1), ("a3n", 0),
+         ("b1p", 0), ("b1n", 1), ("b2p", 1), ("b2n", 0), ("b3p", 0), ("b3n", 1))) + "\n")
+
+
+def kick_times(f_out):
+    per = 1.0 / f_out
+    n = 3 * KICKS_PER_STAGE
+    # each stage's kicks step by a sixteenth of a cycle; the three stages interleave
+    return [T_SETTLE + k * (KICK_GAP * per + per / (3 * KICKS_PER_STAGE)) for k in range(n)]
+
+
+def isf_deck(corner, band, code, f_out):
+    per = 1.0 / f_out
+    times = kick_times(f_out)
+    t_stop = times[-1] + (KICK_GAP + 1) * per
+    peak = 2 * KICK_Q / KICK_W
+    src = []
+    for s in STAGES:
+        pts = ["0 0"]
+        for t, st in zip(times, kick_nodes()):
+            if st == s:
+                pts += [f"{t:.6e} 0", f"{t + KICK_W / 2:.6e} {peak:.6e}", f"{t + KICK_W:.6e} 0"]
+        src.append(f"ik{s} 0 xvco.a{s}p pwl({' '.join(pts)})")
+    tmax = per / STEPS_PER_CYCLE
+    ring = " ".join(f"v(xvco.{n})" for n in RING)
+    return (corner.preamble(f"noise: impulse sensitivity, band {band} code {code}")
+            + "vdd vdd 0 {vdd}\n" + core_lines(False) + control_lines(band, code)
+            + "\n".join(src) + "\n" + KICK
+            + "* reltol 1e-3 left 0.3 ps of scatter on steps of 1 to 3 ps; 1e-4 leaves about 0.1 ps\n"
+            + ".options method=trap bypass=0 reltol=1e-4 vntol=1e-6 abstol=1e-12 rshunt=1e12\n"
+            + ".control\nset num_threads=1\n"
+            + f"tran {tmax:.4e} {t_stop:.6e} 0 {tmax:.4e}\n"
+            + f"wrdata isf_waves.txt {ring}\n.endc\n.end\n"), times, t_stop
+
+
+def diff_edges(t, p, n):
+    d = p - n
+    i = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    return t[i] - d[i] / (d[i + 1] - d[i]) * (t[i + 1] - t[i])
+
+
+def kick_steps(edges, times, per):
+    """The step each kick leaves in the edge times: a line of one slope through the edges of the
+    gap before the kick and of the gap after it (the ring's period still drifts slowly after its
+    start), the edges within 2 cycles of a kick left out."""
+    steps = []
+    for k, tk in enumerate(times):
+        lo = times[k - 1] + 2.2 * per if k else tk - (KICK_GAP - 2) * per
+        hi = times[k + 1] if k + 1 < len(times) else tk + (KICK_GAP + 1) * per
+        pre = edges[(edges > lo) & (edges < tk)]
+        post = edges[(edges > tk + 2.2 * per) & (edges < hi)]
+        if len(pre) < 2 or len(post) < 2:
+            raise BenchError(f"impulse sensitivity: kick {k} at {tk * 1e9:.2f} ns has {len(pre)} edges "
+                             f"before and {len(post)} after it")
+        e = np.concatenate([pre, post])
+        idx = np.rint((e - pre[0]) / per)
+        a = np.column_stack([np.ones(len(e)), idx, (e > tk).astype(float)])
+        sol, *_ = np.linalg.lstsq(a, e, rcond=None)
+        steps.append(sol[2])
+    return np.array(steps)
+
+
+def rising(t, v, level):
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+
+
+def periodic_interp(ph, val, x):
+    """Linear interpolation of samples val at phases ph (0..1) of a periodic function, at x."""
+    o = np.argsort(ph)
+    ph, val = np.asarray(ph)[o], np.asarray(val)[o]
+    ph = np.concatenate([ph[-1:] - 1, ph, ph[:1] + 1])
+    val = np.concatenate([val[-1:], val, val[:1]])
+    return np.interp(np.mod(x, 1.0), ph, val)
+
+
+class Isf:
+    """Each ring node's impulse sensitivity (s/C) as a function of time within the read cycle."""
+
+    def __init__(self, t, w, times, vdd):
+        e = diff_edges(t, w["a3p"], w["a3n"])
+        late = e[e > T_SETTLE]
+        if len(late) < 3 * KICKS_PER_STAGE * KICK_GAP:
+            raise BenchError(f"impulse sensitivity: the ring gave {len(late)} edges after the start")
+        self.per = float(np.median(np.diff(late)))
+        steps = kick_steps(e, times, self.per)
+        self.cross = {n: rising(t, w[n], vdd / 2) for n in RING}
+        self.samples = {}
+        for s in STAGES:
+            ks = [k for k, st in enumerate(kick_nodes()) if st == s]
+            ph = []
+            for k in ks:
+                c = self.cross[f"a{s}p"]
+                tc = times[k] + KICK_W / 2
+                last = c[c <= tc]
+                if len(last) == 0:
+                    raise BenchError(f"impulse sensitivity: no crossing of a{s}p before kick {k}")
+                ph.append((tc - last[-1]) / self.per)
+            self.samples[s] = (np.array(ph), steps[ks] / KICK_Q)
+        self.steps = steps
+
+    def at(self, node, tm):
+        """h of ring node at time tm, from its stage's function and the node's own rising crossing."""
+        c = self.cross[node]
+        last = c[c <= tm][-1]
+        ph, h = self.samples[node[1]]
+        return float(periodic_interp(ph, h, (tm - last) / self.per))
+
+
+CP_ON = {"tt": 182e-12, "ss": 230e-12, "ff": 148e-12}   # hk_pfd: the shorter of up and dn, both on
+
+
+def noise_deck(corner, band, code, holds, weights, ibias_cp):
+    """.noise at each phase: ring nodes held, y = sum_j h_j i(hold_j); then the charge pump alone with
+    both switches on and vp held at vcm, its output current as v(ycp)."""
+    lines = [corner.preamble(f"noise: sources at {len(holds)} points of the cycle, band {band} code {code}"),
+             "vdd vdd 0 {vdd}", core_lines(True), control_lines(band, code)]
+    for j, n in enumerate(RING):
+        lines.append(f"vh{j} xvco.{n} 0 dc {holds[0][j]:.6f}")
+        lines.append(f"vw{j} w{j} 0 dc {weights[0][j]:.6e}")
+    lines.append("by y 0 v = " + " + ".join(f"v(w{j})*i(vh{j})" for j in range(len(RING))))
+    lines.append("vin vin 0 dc 0 ac 1")
+    # the check: a unit current pulled from ca and pushed into cb, as the V2I and the DAC steer
+    lines += ["ichk1 ca 0 dc 0 ac 1", "ichk2 0 cb dc 0 ac 1"]
+    # the pump on its own: an ideal (noiseless) reference current, up and dn both on
+    lines += ["icpb vdd cib dc " + f"{ibias_cp:.4e}",
+              "xcpn vdd 0 cib vdd 0 vdd 0 cvp hk_cp",
+              "vcph cvp 0 dc {vdd/2}", "hcp ycp 0 vcph 1"]
+    lines.append(".options klu=0 rshunt=1e12")
+    ctl = [".control", "set num_threads=1", "set filetype=ascii"]
+    plot = 0
+    for m, (hv, wv) in enumerate(zip(holds, weights)):
+        if m:
+            ctl += [f"alter vh{j} dc = {v:.6f}" for j, v in enumerate(hv)]
+            ctl += [f"alter vw{j} dc = {v:.6e}" for j, v in enumerate(wv)]
+        plot += 1
+        ctl += ["noise v(y) vin dec 4 1k 1g 1", f"setplot noise{2 * plot - 1}", f"write nz_{m}.raw",
+                "ac lin 1 1k 1k", f"let chk_{m} = real(v(y))", f"print chk_{m}", "setplot const"]
+    plot += 1
+    ctl += ["noise v(ycp) vin dec 4 1k 1g 1", f"setplot noise{2 * plot - 1}", "write nz_cp.raw"]
+    ctl += [".endc", ".end"]
+    return "\n".join(lines) + "\n" + "\n".join(ctl) + "\n"
+
+
+def read_raw(path):
+    """An ngspice ascii raw file: the variables' names and an array (points x variables)."""
+    if not os.path.exists(path):
+        raise BenchError(f"{os.path.basename(path)} was not written")
+    txt = open(path).read().splitlines()
+    i = next(k for k, l in enumerate(txt) if l.startswith("Variables:"))
+    nv = int(next(l for l in txt if l.startswith("No. Variables:")).split()[-1])
+    names = [txt[i + 1 + k].split()[1] for k in range(nv)]
+    j = next(k for k, l in enumerate(txt) if l.startswith("Values:"))
+    vals = []
+    for l in txt[j + 1:]:
+        vals += [float(x) for x in l.split()[-1:]] if l.strip() else []
+    a = np.array(vals)
+    if len(a) % nv:
+        raise BenchError(f"{os.path.basename(path)}: {len(a)} values for {nv} variables")
+    return names, a.reshape(-1, nv)
+
+
+def device_spectra(names, a):
+    """{device path: PSD array} from the per-device totals of a .noise summary (sqrt units in)."""
+    on = [n for n in names if n.startswith("onoise") and n != "onoise_spectrum"]
+    total = [n for n in on if not any(n != m and (n.startswith(m + ".") or n.startswith(m + "_")) for m in on)]
+    out = {}
+    for n in total:
+        if n.startswith("onoise.m."):
+            path = n[len("onoise.m."):].rsplit(".", 1)[0]
+        else:
+            path = re.sub(r"^onoise_[a-z]\.", "", n)
+        path = path.lower()
+        out[path] = out.get(path, 0) + a[:, names.index(n)] ** 2
+    return out
+
+
+SOURCES = [("vco filter resistor (R8, R15)", lambda p: p.startswith("xvco.xri")),
+           ("vco devices", lambda p: p.startswith("xvco.")),
+           ("bias references", lambda p: p.startswith("xbias.")),
+           ("loop filter R", lambda p: p.startswith("xlpf.")),
+           ("v2i", lambda p: p.startswith("xv2i.")),
+           ("dac devices", lambda p: p.startswith("xdac."))]
+
+
+def source_of(path):
+    for name, ok in SOURCES:
+        if ok(path):
+            return name
+    return None
+
+
+def loglog(f_from, y_from, f_to):
+    y = np.maximum(np.asarray(y_from, float), 1e-300)
+    return np.exp(np.interp(np.log(f_to), np.log(f_from), np.log(y)))
+
+
+def loop_gains(loop, f):
+    """G(s), its integral part and the bang-bang gain, from the measured loop numbers."""
+    s = 2j * math.pi * f
+    z = loop["r_ohm"] / (1 + s * loop["r_ohm"] * loop["c2_f"])
+    kbb = math.sqrt(2 / math.pi) / loop["sigma_theta_s"]
+    gp = loop["kvco_hz_per_v"] * loop["icp_a"] * z / (loop["n"] * s)
+    gi = loop["kdac_hz_per_lsb"] * loop["ki_lsb"] * kbb / (loop["n"] * s * s)
+    return gp + gi, gi, kbb
+
+
+def gate_jitter(corner, n_gates=24, c_node=10e-15, t_edge=50e-12):
+    """Divider, PFD and BBPD: a white edge jitter of n_gates CMOS gates, each sqrt(2 kT/C) over its
+    slew (an estimate from the gates' node charge, not a simulation)."""
+    slew = corner.vdd / t_edge
+    return math.sqrt(n_gates * 2 * K_T * (corner.temp + 273.15) / c_node) / slew
+
+
+def budget(corner, workdir, loop):
+    """The jitter estimate and L(f) by source (architecture section 7); writes workdir/phase_noise.csv."""
+    band, code = int(loop["band"]), int(loop["code"])
+    f_out, f_ref = float(loop["f_out"]), float(loop["f_ref"])
+    # 1. impulse sensitivity
+    deck, times, t_stop = isf_deck(corner, band, code, f_out)
+    run_ngspice(corner, "noise_isf", deck)
+    t, w = read_waves(os.path.join(corner.dir, "isf_waves.txt"), RING)
+    if t[-1] < t_stop * 0.999:
+        raise BenchError(f"impulse sensitivity: the transient stopped at {t[-1] * 1e9:.1f} ns")
+    isf = Isf(t, w, times, corner.vdd)
+    f_vco = 1 / isf.per
+    # 2. the cycle's bias points: M_PHASES points of the last cycle, read after the last kick
+    c0 = isf.cross["a3p"]
+    t_a = c0[c0 < t[-1] - 1.05 * isf.per][-1]
+    tm = t_a + isf.per * np.arange(M_PHASES) / (4 * M_PHASES)
+    holds = [[float(np.interp(x, t, w[n])) for n in RING] for x in tm]
+    weights = [[isf.at(n, x) for n in RING] for x in tm]
+    ib_cp = 20e-6
+    out = run_ngspice(corner, "noise_src", noise_deck(corner, band, code, holds, weights, ib_cp))
+    chk = figures(out)
+    dfdi = -f_vco * float(np.mean([need(chk, f"chk_{m}") for m in range(M_PHASES)]))
+    spectra = []
+    for m in range(M_PHASES):
+        names, a = read_raw(os.path.join(corner.dir, f"nz_{m}.raw"))
+        fz = a[:, names.index("frequency")]
+        spectra.append(device_spectra(names, a))
+    # 3. the VCO's own devices, its references and the control path, as excess-delay noise
+    f = np.logspace(3, 8, 101)
+    sxy = {}
+    for path in spectra[0]:
+        src = source_of(path)
+        if src is None:
+            continue
+        p = np.array([sp[path] for sp in spectra])             # phases x frequencies
+        coh = np.mean(np.sqrt(p), axis=0) ** 2
+        # the white part folds down from the harmonics: read at the VCO's frequency
+        pw = np.array([loglog(fz, p[m], [f_vco])[0] for m in range(M_PHASES)])
+        fold = max(0.0, float(np.mean(pw) - np.mean(np.sqrt(pw)) ** 2))
+        sdx = loglog(fz, coh, f) + fold
+        sxy[src] = sxy.get(src, 0) + sdx / (2 * math.pi * f) ** 2
+    # the charge pump: white part gated by its on time, slow part by its square
+    names, a = read_raw(os.path.join(corner.dir, "nz_cp.raw"))
+    fc = a[:, names.index("frequency")]
+    s_cp = a[:, names.index("onoise_spectrum")] ** 2
+    d = float(loop.get("cp_on_s", CP_ON.get(corner.process, CP_ON["tt"]))) * f_ref
+    white = float(loglog(fc, s_cp, [f_vco])[0])
+    s_cp_eq = d * white + d * d * np.maximum(loglog(fc, s_cp, f) - white, 0)
+    zz = loop["r_ohm"] / abs(1 + 2j * math.pi * f * loop["r_ohm"] * loop["c2_f"])
+    sxy["charge pump"] = (loop["kvco_hz_per_v"] * zz) ** 2 * s_cp_eq / (f_out * 2 * math.pi * f) ** 2
+    # the sigma-delta's quantisation: first order, 1/12 LSB^2, held for a reference cycle
+    sf_q = (loop["kdac_hz_per_lsb"] ** 2 / 12 * 2 / f_ref * (2 * np.sin(math.pi * f / f_ref)) ** 2
+            * np.sinc(f / f_ref) ** 2)
+    sxy["sigma-delta quantisation"] = sf_q / (f_out * 2 * math.pi * f) ** 2
+    g, gi, kbb = loop_gains(loop, f)
+    vco_side = 1 / abs(1 + g) ** 2
+    s_out = {k: v * vco_side for k, v in sxy.items()}
+    # 4. the loop's input side: reference floor, divider/PFD/BBPD, bang-bang dither
+    h2 = abs(g / (1 + g)) ** 2
+    s_out["reference (-150 dBc/Hz floor)"] = h2 * 2 * 10 ** (-150 / 10) / (2 * math.pi * f_ref) ** 2
+    sig_g = gate_jitter(corner)
+    s_out["divider, pfd, bbpd"] = h2 * 2 * sig_g ** 2 / f_ref
+    s_out["bang-bang dither"] = abs(gi / (1 + g)) ** 2 * (math.pi - 2) * loop["sigma_theta_s"] ** 2 / f_ref
+    # 5. L(f) and the integral
+    order = [n for n, _ in SOURCES if n in s_out] + ["charge pump", "sigma-delta quantisation",
+             "bang-bang dither", "divider, pfd, bbpd", "reference (-150 dBc/Hz floor)"]
+    total = sum(s_out[k] for k in order)
+    fi = np.logspace(math.log10(F_MIN), math.log10(F_MAX), 400)
+    rows = []
+    for k in order:
+        var = np.trapezoid(loglog(f, s_out[k], fi), fi)
+        rows.append((k, math.sqrt(var) * 1e12))
+    jit = math.sqrt(sum(r[1] ** 2 for r in rows))
+    lz = lambda sx: 10 * np.log10((2 * math.pi * f_out) ** 2 * np.maximum(sx, 1e-300) / 2)
+    path = os.path.join(workdir, "phase_noise.csv")
+    with open(path, "w") as fh:
+        fh.write("f_hz," + ",".join(k.replace(",", ";") for k in order) + ",total\n")
+        for i, fr in enumerate(f):
+            fh.write(f"{fr:.5g}," + ",".join(f"{lz(s_out[k][i]):.2f}" for k in order) + f",{lz(total[i]):.2f}\n")
+    free = sum(sxy[k] for k in sxy if k in dict(SOURCES))
+    l1m = float(lz(np.interp(1e6, f, free)))
+    return {"jitter_ps": jit, "rows": rows, "f_vco_mhz": f_vco / 1e6, "l_vco_1mhz_dbc": l1m,
+            "isf_steps_ps": [x * 1e12 for x in isf.steps],
+            "df_di_hz_per_a": dfdi, "csv": path, "estimate": True}
+
+
+def read_waves(path, names):
+    if not os.path.exists(path):
+        raise BenchError(f"{os.path.basename(path)} was not written")
+    d = np.loadtxt(path)
+    if d.ndim != 2 or d.shape[1] != 2 * len(names) or d.shape[0] < 10:
+        raise BenchError(f"{os.path.basename(path)} holds no waveform")
+    return d[:, 0], {n: d[:, 2 * i + 1] for i, n in enumerate(names)}
+
+
+TEST_LOOP = {"f_ref": 50e6, "n": 16, "f_out": 800e6, "kvco_hz_per_v": 145e6, "icp_a": 80e-6, "r_ohm": 5e3,
+             "c2_f": 1e-12, "kdac_hz_per_lsb": 0.28e6, "ki_lsb": 2 / 1024, "sigma_theta_s": 5e-12,
+             "band": 10, "code": 560}
+
+
+def main(argv):
+    if "--self-test" not in argv:
+        print("usage: python3 model/noise.py --self-test   (under signoff's SIGNOFF_* environment)", file=sys.stderr)
+        return 2
+    from common import Corner
+    import time
+    t0 = time.time()
+    try:
+        corner = Corner()
+        r = budget(corner, corner.dir, TEST_LOOP)
+    except BenchError as e:
+        print(f"noise.py: FAILED: {e}", file=sys.stderr)
+        return 1
+    print(f"# noise budget, an estimate, {corner.name} {corner.temp:g} C, N = {TEST_LOOP['n']}, band "
+          f"{TEST_LOOP['band']} code {TEST_LOOP['code']}: VCO at {r['f_vco_mhz']:.1f} MHz, free-running "
+          f"L(1 MHz) {r['l_vco_1mhz_dbc']:.1f} dBc/Hz; df/dI(ca - cb) from the ISF "
+          f"{r['df_di_hz_per_a'] / 1e12:.2f} MHz/uA (the DAC's 0.28 MHz / 58.65 nA: 4.77 MHz/uA)")
+    for k, v in r["rows"]:
+        print(f"#   {k:34s} {v:8.3f} ps")
+    for k, s in enumerate(STAGES):
+        print(f"# kick steps, stage {s} (ps): " + " ".join(f"{x:.2f}" for x in r["isf_steps_ps"][k::3]))
+    print(f"# jitter estimate, 10 kHz to 25 MHz: {r['jitter_ps']:.3f} ps rms ({time.time() - t0:.0f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
