@@ -109,7 +109,7 @@ def isf_deck(corner, band, code, f_out):
             + ".options method=trap bypass=0 reltol=1e-4 vntol=1e-6 abstol=1e-12 rshunt=1e12\n"
             + ".control\nset num_threads=1\n"
             + f"tran {tmax:.4e} {t_stop:.6e} 0 {tmax:.4e}\n"
-            + f"wrdata isf_waves.txt {ring}\n.endc\n.end\n"), times, t_stop
+            + f"wrdata noise_isf_waves.txt {ring}\n.endc\n.end\n"), times, t_stop
 
 
 def diff_edges(t, p, n):
@@ -189,6 +189,15 @@ class Isf:
 CP_ON = {"tt": 182e-12, "ss": 230e-12, "ff": 148e-12}   # hk_pfd: the shorter of up and dn, both on
 
 
+def filter_resistor(corner):
+    """W and L of hk_vco_core's R8 filter resistor xri, from the netlist under test."""
+    txt = open(corner.netlist).read()
+    m = re.search(r"^xri\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_xhigh_po\s+w=(\S+)\s+l=(\S+)", txt, re.M | re.I)
+    if m is None:
+        raise BenchError("noise: hk_vco_core's filter resistor xri (res_xhigh_po) not found in the netlist")
+    return m.group(1), m.group(2)
+
+
 def noise_deck(corner, band, code, holds, weights, ibias_cp):
     """.noise at each phase: ring nodes held, y = sum_j h_j i(hold_j); then the charge pump alone with
     both switches on and vp held at vcm, its output current as v(ycp)."""
@@ -199,6 +208,13 @@ def noise_deck(corner, band, code, holds, weights, ibias_cp):
         lines.append(f"vw{j} w{j} 0 dc {weights[0][j]:.6e}")
     lines.append("by y 0 v = " + " + ".join(f"v(w{j})*i(vh{j})" for j in range(len(RING))))
     lines.append("vin vin 0 dc 0 ac 1")
+    # The kit's res_xhigh_po body is a voltage-dependent (behavioural) resistor, which .noise takes as
+    # noiseless: xri's 1.5 Mohm would show only its heads. Its thermal noise enters as an image: a
+    # linear resistor of the body's value, measured on a copy, whose short-circuit current is copied
+    # across xri (R15).
+    rw, rl = filter_resistor(corner)
+    lines += ["irm 0 rm dc 1u", f"xrm rm 0 0 sky130_fd_pr__res_xhigh_po w={rw} l={rl}",
+              "vimg nimg 0 dc 0", "rimg nimg 0 1.5meg", "fimg ib_vco xvco.nif vimg 1"]
     # the check: a unit current pulled from ca and pushed into cb, as the V2I and the DAC steer
     lines += ["ichk1 ca 0 dc 0 ac 1", "ichk2 0 cb dc 0 ac 1"]
     # the pump on its own: an ideal (noiseless) reference current, up and dn both on
@@ -206,17 +222,18 @@ def noise_deck(corner, band, code, holds, weights, ibias_cp):
               "xcpn vdd 0 cib vdd 0 vdd 0 cvp hk_cp",
               "vcph cvp 0 dc {vdd/2}", "hcp ycp 0 vcph 1"]
     lines.append(".options klu=0 rshunt=1e12")
-    ctl = [".control", "set num_threads=1", "set filetype=ascii"]
+    ctl = [".control", "set num_threads=1", "set filetype=ascii", "op", "let r_xri = v(rm)/1e-6",
+           "print r_xri", "alter rimg = $&r_xri", "setplot const"]
     plot = 0
     for m, (hv, wv) in enumerate(zip(holds, weights)):
         if m:
             ctl += [f"alter vh{j} dc = {v:.6f}" for j, v in enumerate(hv)]
             ctl += [f"alter vw{j} dc = {v:.6e}" for j, v in enumerate(wv)]
         plot += 1
-        ctl += ["noise v(y) vin dec 4 1k 1g 1", f"setplot noise{2 * plot - 1}", f"write nz_{m}.raw",
+        ctl += ["noise v(y) vin dec 4 1k 1g 1", f"setplot noise{2 * plot - 1}", f"write noise_{m}.raw",
                 "ac lin 1 1k 1k", f"let chk_{m} = real(v(y))", f"print chk_{m}", "setplot const"]
     plot += 1
-    ctl += ["noise v(ycp) vin dec 4 1k 1g 1", f"setplot noise{2 * plot - 1}", "write nz_cp.raw"]
+    ctl += ["noise v(ycp) vin dec 4 1k 1g 1", f"setplot noise{2 * plot - 1}", "write noise_cp.raw"]
     ctl += [".endc", ".end"]
     return "\n".join(lines) + "\n" + "\n".join(ctl) + "\n"
 
@@ -245,16 +262,19 @@ def device_spectra(names, a):
     total = [n for n in on if not any(n != m and (n.startswith(m + ".") or n.startswith(m + "_")) for m in on)]
     out = {}
     for n in total:
-        if n.startswith("onoise.m."):
-            path = n[len("onoise.m."):].rsplit(".", 1)[0]
+        rest = n[len("onoise") + 1:]
+        if rest.startswith("m."):
+            path = rest[2:].rsplit(".", 1)[0]
+        elif re.match(r"^[a-z]\.", rest):
+            path = rest[2:]
         else:
-            path = re.sub(r"^onoise_[a-z]\.", "", n)
+            path = rest
         path = path.lower()
         out[path] = out.get(path, 0) + a[:, names.index(n)] ** 2
     return out
 
 
-SOURCES = [("vco filter resistor (R8, R15)", lambda p: p.startswith("xvco.xri")),
+SOURCES = [("vco filter resistor (R15)", lambda p: p.startswith(("xvco.xri", "rimg"))),
            ("vco devices", lambda p: p.startswith("xvco.")),
            ("bias references", lambda p: p.startswith("xbias.")),
            ("loop filter R", lambda p: p.startswith("xlpf.")),
@@ -298,7 +318,7 @@ def budget(corner, workdir, loop):
     # 1. impulse sensitivity
     deck, times, t_stop = isf_deck(corner, band, code, f_out)
     run_ngspice(corner, "noise_isf", deck)
-    t, w = read_waves(os.path.join(corner.dir, "isf_waves.txt"), RING)
+    t, w = read_waves(os.path.join(corner.dir, "noise_isf_waves.txt"), RING)
     if t[-1] < t_stop * 0.999:
         raise BenchError(f"impulse sensitivity: the transient stopped at {t[-1] * 1e9:.1f} ns")
     isf = Isf(t, w, times, corner.vdd)
@@ -312,10 +332,11 @@ def budget(corner, workdir, loop):
     ib_cp = 20e-6
     out = run_ngspice(corner, "noise_src", noise_deck(corner, band, code, holds, weights, ib_cp))
     chk = figures(out)
+    r_xri = need(chk, "r_xri")
     dfdi = -f_vco * float(np.mean([need(chk, f"chk_{m}") for m in range(M_PHASES)]))
     spectra = []
     for m in range(M_PHASES):
-        names, a = read_raw(os.path.join(corner.dir, f"nz_{m}.raw"))
+        names, a = read_raw(os.path.join(corner.dir, f"noise_{m}.raw"))
         fz = a[:, names.index("frequency")]
         spectra.append(device_spectra(names, a))
     # 3. the VCO's own devices, its references and the control path, as excess-delay noise
@@ -333,7 +354,7 @@ def budget(corner, workdir, loop):
         sdx = loglog(fz, coh, f) + fold
         sxy[src] = sxy.get(src, 0) + sdx / (2 * math.pi * f) ** 2
     # the charge pump: white part gated by its on time, slow part by its square
-    names, a = read_raw(os.path.join(corner.dir, "nz_cp.raw"))
+    names, a = read_raw(os.path.join(corner.dir, "noise_cp.raw"))
     fc = a[:, names.index("frequency")]
     s_cp = a[:, names.index("onoise_spectrum")] ** 2
     d = float(loop.get("cp_on_s", CP_ON.get(corner.process, CP_ON["tt"]))) * f_ref
@@ -352,11 +373,11 @@ def budget(corner, workdir, loop):
     h2 = abs(g / (1 + g)) ** 2
     s_out["reference (-150 dBc/Hz floor)"] = h2 * 2 * 10 ** (-150 / 10) / (2 * math.pi * f_ref) ** 2
     sig_g = gate_jitter(corner)
-    s_out["divider, pfd, bbpd"] = h2 * 2 * sig_g ** 2 / f_ref
+    s_out["divider/pfd/bbpd"] = h2 * 2 * sig_g ** 2 / f_ref
     s_out["bang-bang dither"] = abs(gi / (1 + g)) ** 2 * (math.pi - 2) * loop["sigma_theta_s"] ** 2 / f_ref
     # 5. L(f) and the integral
     order = [n for n, _ in SOURCES if n in s_out] + ["charge pump", "sigma-delta quantisation",
-             "bang-bang dither", "divider, pfd, bbpd", "reference (-150 dBc/Hz floor)"]
+             "bang-bang dither", "divider/pfd/bbpd", "reference (-150 dBc/Hz floor)"]
     total = sum(s_out[k] for k in order)
     fi = np.logspace(math.log10(F_MIN), math.log10(F_MAX), 400)
     rows = []
@@ -367,14 +388,14 @@ def budget(corner, workdir, loop):
     lz = lambda sx: 10 * np.log10((2 * math.pi * f_out) ** 2 * np.maximum(sx, 1e-300) / 2)
     path = os.path.join(workdir, "phase_noise.csv")
     with open(path, "w") as fh:
-        fh.write("f_hz," + ",".join(k.replace(",", ";") for k in order) + ",total\n")
+        fh.write("f_hz," + ",".join(k for k in order) + ",total\n")
         for i, fr in enumerate(f):
             fh.write(f"{fr:.5g}," + ",".join(f"{lz(s_out[k][i]):.2f}" for k in order) + f",{lz(total[i]):.2f}\n")
     free = sum(sxy[k] for k in sxy if k in dict(SOURCES))
     l1m = float(lz(np.interp(1e6, f, free)))
     return {"jitter_ps": jit, "rows": rows, "f_vco_mhz": f_vco / 1e6, "l_vco_1mhz_dbc": l1m,
             "isf_steps_ps": [x * 1e12 for x in isf.steps],
-            "df_di_hz_per_a": dfdi, "csv": path, "estimate": True}
+            "df_di_hz_per_a": dfdi, "r_filter_ohm": r_xri, "csv": path, "estimate": True}
 
 
 def read_waves(path, names):
@@ -386,9 +407,11 @@ def read_waves(path, names):
     return d[:, 0], {n: d[:, 2 * i + 1] for i, n in enumerate(names)}
 
 
+# the self-test's loop: the first loop's numbers at tt, N = 16 (architecture section 3) at every corner,
+# and the lock points of the loop bench's fit (README's results, commit d9b9114)
 TEST_LOOP = {"f_ref": 50e6, "n": 16, "f_out": 800e6, "kvco_hz_per_v": 145e6, "icp_a": 80e-6, "r_ohm": 5e3,
-             "c2_f": 1e-12, "kdac_hz_per_lsb": 0.28e6, "ki_lsb": 2 / 1024, "sigma_theta_s": 5e-12,
-             "band": 10, "code": 560}
+             "c2_f": 1e-12, "kdac_hz_per_lsb": 0.28e6, "ki_lsb": 2 / 1024, "sigma_theta_s": 5e-12}
+TEST_LOCK = {"tt": (10, 559), "ss": (13, 473), "ff": (8, 647)}
 
 
 def main(argv):
@@ -400,12 +423,14 @@ def main(argv):
     t0 = time.time()
     try:
         corner = Corner()
-        r = budget(corner, corner.dir, TEST_LOOP)
+        loop = dict(TEST_LOOP)
+        loop["band"], loop["code"] = TEST_LOCK.get(corner.process, TEST_LOCK["tt"])
+        r = budget(corner, corner.dir, loop)
     except BenchError as e:
         print(f"noise.py: FAILED: {e}", file=sys.stderr)
         return 1
     print(f"# noise budget, an estimate, {corner.name} {corner.temp:g} C, N = {TEST_LOOP['n']}, band "
-          f"{TEST_LOOP['band']} code {TEST_LOOP['code']}: VCO at {r['f_vco_mhz']:.1f} MHz, free-running "
+          f"{loop['band']} code {loop['code']}: VCO at {r['f_vco_mhz']:.1f} MHz, free-running "
           f"L(1 MHz) {r['l_vco_1mhz_dbc']:.1f} dBc/Hz; df/dI(ca - cb) from the ISF "
           f"{r['df_di_hz_per_a'] / 1e12:.2f} MHz/uA (the DAC's 0.28 MHz / 58.65 nA: 4.77 MHz/uA)")
     for k, v in r["rows"]:

@@ -1,0 +1,58 @@
+"""L(f) by source, closed loop, from the noise budget's phase_noise.csv (model/noise.py).
+
+    python3 model/plot_noise.py PHASE_NOISE_CSV "TITLE NAMING THE RUN" [OUT_PNG]
+
+The integration band of the jitter estimate (10 kHz to 25 MHz) is shaded; the sources whose line
+stays below -170 dBc/Hz everywhere are left out of the legend's clutter and listed in the caption.
+"""
+import csv, os, sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FLOOR = -170.0
+
+
+def main(argv):
+    if len(argv) < 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    src, title = argv[1], argv[2]
+    out = argv[3] if len(argv) > 3 else os.path.join(ROOT, "doc", "plots", "phase_noise_tt.png")
+    with open(src) as fh:
+        rows = list(csv.reader(fh))
+    head, data = rows[0], np.array([[float(x) for x in r] for r in rows[1:]])
+    if data.shape[0] < 10 or head[0] != "f_hz" or head[-1] != "total":
+        print(f"plot_noise.py: {src} is not a phase_noise.csv", file=sys.stderr)
+        return 1
+    f = data[:, 0]
+    fig, ax = plt.subplots(figsize=(7.0, 4.4), dpi=90)
+    ax.axvspan(10e3, 25e6, color="0.93", lw=0)
+    low = []
+    for k, name in enumerate(head[1:-1], start=1):
+        if data[:, k].max() < FLOOR:
+            low.append(name)
+            continue
+        ax.semilogx(f, data[:, k], lw=1.1, label=name)
+    ax.semilogx(f, data[:, -1], "k", lw=2.0, label="total")
+    ax.set_xlim(f[0], f[-1])
+    top = np.ceil(data[:, -1].max() / 10) * 10 + 10
+    ax.set_ylim(top - 100, top)
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L(f), closed loop (dBc/Hz)")
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, which="major", lw=0.4, color="0.8")
+    ax.legend(fontsize=6.5, loc="lower left", ncol=2)
+    if low:
+        fig.text(0.01, 0.01, "below %g dBc/Hz throughout: %s" % (FLOOR, ", ".join(low)), fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out)
+    print(f"wrote {out} ({os.path.getsize(out) // 1024} kB)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
