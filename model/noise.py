@@ -9,10 +9,11 @@
     S_x,out = |1/(1+G)|^2 (S_x,vco + S_x,fm) + |G/(1+G)|^2 S_x,in + |G_I/(1+G)|^2 S_bb / K_bb^2
     L(f) = 10 log10( (2 pi f_out)^2 S_x,out / 2 ),   sigma_x^2 = int S_x,out df, 10 kHz .. 25 MHz
 
-h_j: one transient of hk_vco_core with its bias, DAC and V2I at the lock's band and code, 48 charge
-kicks of KICK_Q, 16 phases on each of the three stages of ring A, each read from the step it leaves
-in the edge times of a3p - a3n; the n nodes and ring B take the same function of the phase from their
-own rising crossing (the rings are symmetric, B a quarter cycle behind A).
+h_j: one transient of hk_vco_core with its bias, DAC and V2I at the lock's band and code, 39 charge
+kicks of KICK_Q, 13 on each of the three stages of ring A a golden fraction of a cycle apart, each
+read from the step it leaves in the edge times of a3p - a3n; the n nodes and ring B take the same
+function of the phase from their own rising crossing (the rings are symmetric, B a quarter cycle
+behind A).
 P_d,m: .noise at M_PHASES points of one cycle, with the twelve ring nodes held at their transient
 values by sources and the output y = sum_j h_j(t_m) i(hold_j); ngspice's summary gives each device's
 share. A device keeps its sign over the cycle (its noise current always enters its node the same way),
@@ -34,11 +35,15 @@ RING = ["a1p", "a1n", "a2p", "a2n", "a3p", "a3n", "b1p", "b1n", "b2p", "b2n", "b
 STAGES = ("1", "2", "3")
 KICK_Q = 1e-15           # about 2 % of a ring node's swing charge (35 fF x 1.8 V at the mux)
 KICK_W = 6e-12           # triangle base, well under a ring edge
-KICKS_PER_STAGE = 16
+KICKS_PER_STAGE = 13
+GOLDEN = 0.618034         # a stage's kicks step by this fraction of a cycle: spread over the cycle even
+                          # where the ring runs 1 % off the guessed period (a step of 1/16 collapsed to
+                          # 0.09 of a cycle at ff, 796 MHz against 800)
 KICK_GAP = 5             # cycles from one kick to the next: 2 to recover, 3 to read the step
-T_SETTLE = 30e-9         # the ring settles from the start state first (its period still creeps)
+T_SETTLE = 25e-9         # the ring settles from the start state first (its period still creeps)
 STEPS_PER_CYCLE = 100
-M_PHASES = 12           # over a quarter cycle: the held nodes' noise repeats every quarter (two rings, p and n)
+M_PHASES = 16            # over the whole cycle: the deck's total repeats every quarter, but each device's
+                         # own noise does not, and its coherent part needs its whole cycle
 F_MIN, F_MAX = 10e3, 25e6
 K_T = 1.380649e-23
 
@@ -84,8 +89,7 @@ KICK = (".ic " + " ".join(f"v(xvco.{n})={{vdd*{v}}}" for n, v in
 def kick_times(f_out):
     per = 1.0 / f_out
     n = 3 * KICKS_PER_STAGE
-    # each stage's kicks step by a sixteenth of a cycle; the three stages interleave
-    return [T_SETTLE + k * (KICK_GAP * per + per / (3 * KICKS_PER_STAGE)) for k in range(n)]
+    return [T_SETTLE + k * (KICK_GAP + GOLDEN / 3) * per for k in range(n)]
 
 
 def isf_deck(corner, band, code, f_out):
@@ -189,13 +193,31 @@ class Isf:
 CP_ON = {"tt": 182e-12, "ss": 230e-12, "ff": 148e-12}   # hk_pfd: the shorter of up and dn, both on
 
 
-def filter_resistor(corner):
-    """W and L of hk_vco_core's R8 filter resistor xri, from the netlist under test."""
+PLACED = {"xvco": ("hk_vco_core", "vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck"),
+          "xbias": ("hk_bias", "vdd 0 vdd ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm"),
+          "xdac": ("hk_dac", "vdd 0 ib_dac " + " ".join(f"t{i}" for i in range(15)) + " "
+                   + " ".join(f"b{k}" for k in range(6)) + " ca cb"),
+          "xv2i": ("hk_v2i", "vdd 0 ib_v2i vp vcm ca cb")}
+
+
+def xhigh_resistors(corner):
+    """Every res_xhigh_po of the noise deck's blocks: (instance path, top-level nodes a and b, w, l),
+    read from the netlist under test."""
     txt = open(corner.netlist).read()
-    m = re.search(r"^xri\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_xhigh_po\s+w=(\S+)\s+l=(\S+)", txt, re.M | re.I)
-    if m is None:
+    found = []
+    for inst, (cell, top) in PLACED.items():
+        m = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends", txt, re.M | re.S | re.I)
+        if m is None:
+            raise BenchError(f"noise: {cell} not found in the netlist")
+        ports = m.group(1).replace("\n+", " ").split()
+        net = dict(zip(ports, top.split()))
+        for r in re.finditer(r"^(x\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po\s+w=(\S+)\s+l=(\S+)",
+                             m.group(2), re.M | re.I):
+            node = lambda n: net.get(n, f"{inst}.{n}")
+            found.append((f"{inst}.{r.group(1)}".lower(), node(r.group(2)), node(r.group(3)), r.group(4), r.group(5)))
+    if not any(f[0] == "xvco.xri" for f in found):
         raise BenchError("noise: hk_vco_core's filter resistor xri (res_xhigh_po) not found in the netlist")
-    return m.group(1), m.group(2)
+    return found
 
 
 def noise_deck(corner, band, code, holds, weights, ibias_cp):
@@ -209,12 +231,14 @@ def noise_deck(corner, band, code, holds, weights, ibias_cp):
     lines.append("by y 0 v = " + " + ".join(f"v(w{j})*i(vh{j})" for j in range(len(RING))))
     lines.append("vin vin 0 dc 0 ac 1")
     # The kit's res_xhigh_po body is a voltage-dependent (behavioural) resistor, which .noise takes as
-    # noiseless: xri's 1.5 Mohm would show only its heads. Its thermal noise enters as an image: a
-    # linear resistor of the body's value, measured on a copy, whose short-circuit current is copied
-    # across xri (R15).
-    rw, rl = filter_resistor(corner)
-    lines += ["irm 0 rm dc 1u", f"xrm rm 0 0 sky130_fd_pr__res_xhigh_po w={rw} l={rl}",
-              "vimg nimg 0 dc 0", "rimg nimg 0 1.5meg", "fimg ib_vco xvco.nif vimg 1"]
+    # noiseless: xri's 1.5 Mohm would show only its heads. Each one's thermal noise enters as an image:
+    # a linear resistor of the body's value, measured on a copy at 1 uA, whose short-circuit current
+    # is copied across it (R15).
+    images = xhigh_resistors(corner)
+    for k, (path, a, b, rw, rl) in enumerate(images):
+        tag = path.replace(".", "_")
+        lines += [f"irm{k} 0 rm{k} dc 1u", f"xrm{k} rm{k} 0 0 sky130_fd_pr__res_xhigh_po w={rw} l={rl}",
+                  f"vimg{k} nimg{k} 0 dc 0", f"rimg_{tag} nimg{k} 0 1meg", f"fimg{k} {a} {b} vimg{k} 1"]
     # the check: a unit current pulled from ca and pushed into cb, as the V2I and the DAC steer
     lines += ["ichk1 ca 0 dc 0 ac 1", "ichk2 0 cb dc 0 ac 1"]
     # the pump on its own: an ideal (noiseless) reference current, up and dn both on
@@ -222,18 +246,21 @@ def noise_deck(corner, band, code, holds, weights, ibias_cp):
               "xcpn vdd 0 cib vdd 0 vdd 0 cvp hk_cp",
               "vcph cvp 0 dc {vdd/2}", "hcp ycp 0 vcph 1"]
     lines.append(".options klu=0 rshunt=1e12")
-    ctl = [".control", "set num_threads=1", "set filetype=ascii", "op", "let r_xri = v(rm)/1e-6",
-           "print r_xri", "alter rimg = $&r_xri", "setplot const"]
+    ctl = [".control", "set num_threads=1", "set filetype=ascii", "op"]
+    for k, (path, *_r) in enumerate(images):
+        tag = path.replace(".", "_")
+        ctl += [f"let r_{tag} = v(rm{k})/1e-6", f"print r_{tag}", f"alter rimg_{tag} = $&r_{tag}"]
+    ctl += ["setplot const"]
     plot = 0
     for m, (hv, wv) in enumerate(zip(holds, weights)):
         if m:
             ctl += [f"alter vh{j} dc = {v:.6f}" for j, v in enumerate(hv)]
             ctl += [f"alter vw{j} dc = {v:.6e}" for j, v in enumerate(wv)]
         plot += 1
-        ctl += ["noise v(y) vin dec 4 1k 1g 1", f"setplot noise{2 * plot - 1}", f"write noise_{m}.raw",
+        ctl += ["noise v(y) vin dec 3 1k 1g 1", f"setplot noise{2 * plot - 1}", f"write noise_{m}.raw",
                 "ac lin 1 1k 1k", f"let chk_{m} = real(v(y))", f"print chk_{m}", "setplot const"]
     plot += 1
-    ctl += ["noise v(ycp) vin dec 4 1k 1g 1", f"setplot noise{2 * plot - 1}", "write noise_cp.raw"]
+    ctl += ["noise v(ycp) vin dec 3 1k 1g 1", f"setplot noise{2 * plot - 1}", "write noise_cp.raw"]
     ctl += [".endc", ".end"]
     return "\n".join(lines) + "\n" + "\n".join(ctl) + "\n"
 
@@ -274,12 +301,12 @@ def device_spectra(names, a):
     return out
 
 
-SOURCES = [("vco filter resistor (R15)", lambda p: p.startswith(("xvco.xri", "rimg"))),
-           ("vco devices", lambda p: p.startswith("xvco.")),
-           ("bias references", lambda p: p.startswith("xbias.")),
+SOURCES = [("vco filter resistor (R15)", lambda p: p.startswith(("xvco.xri", "rimg_xvco_xri"))),
+           ("vco devices", lambda p: p.startswith(("xvco.", "rimg_xvco_"))),
+           ("bias references", lambda p: p.startswith(("xbias.", "rimg_xbias_"))),
            ("loop filter R", lambda p: p.startswith("xlpf.")),
-           ("v2i", lambda p: p.startswith("xv2i.")),
-           ("dac devices", lambda p: p.startswith("xdac."))]
+           ("v2i", lambda p: p.startswith(("xv2i.", "rimg_xv2i_"))),
+           ("dac devices", lambda p: p.startswith(("xdac.", "rimg_xdac_")))]
 
 
 def source_of(path):
@@ -326,13 +353,13 @@ def budget(corner, workdir, loop):
     # 2. the cycle's bias points: M_PHASES points of the last cycle, read after the last kick
     c0 = isf.cross["a3p"]
     t_a = c0[c0 < t[-1] - 1.05 * isf.per][-1]
-    tm = t_a + isf.per * np.arange(M_PHASES) / (4 * M_PHASES)
+    tm = t_a + isf.per * np.arange(M_PHASES) / M_PHASES
     holds = [[float(np.interp(x, t, w[n])) for n in RING] for x in tm]
     weights = [[isf.at(n, x) for n in RING] for x in tm]
     ib_cp = 20e-6
     out = run_ngspice(corner, "noise_src", noise_deck(corner, band, code, holds, weights, ib_cp))
     chk = figures(out)
-    r_xri = need(chk, "r_xri")
+    r_xri = need(chk, "r_xvco_xri")
     dfdi = -f_vco * float(np.mean([need(chk, f"chk_{m}") for m in range(M_PHASES)]))
     spectra = []
     for m in range(M_PHASES):
@@ -342,6 +369,7 @@ def budget(corner, workdir, loop):
     # 3. the VCO's own devices, its references and the control path, as excess-delay noise
     f = np.logspace(3, 8, 101)
     sxy = {}
+    dev1m = []
     for path in spectra[0]:
         src = source_of(path)
         if src is None:
@@ -352,6 +380,7 @@ def budget(corner, workdir, loop):
         pw = np.array([loglog(fz, p[m], [f_vco])[0] for m in range(M_PHASES)])
         fold = max(0.0, float(np.mean(pw) - np.mean(np.sqrt(pw)) ** 2))
         sdx = loglog(fz, coh, f) + fold
+        dev1m.append((path, float(loglog(f, sdx, [1e6])[0])))
         sxy[src] = sxy.get(src, 0) + sdx / (2 * math.pi * f) ** 2
     # the charge pump: white part gated by its on time, slow part by its square
     names, a = read_raw(os.path.join(corner.dir, "noise_cp.raw"))
@@ -393,7 +422,9 @@ def budget(corner, workdir, loop):
             fh.write(f"{fr:.5g}," + ",".join(f"{lz(s_out[k][i]):.2f}" for k in order) + f",{lz(total[i]):.2f}\n")
     free = sum(sxy[k] for k in sxy if k in dict(SOURCES))
     l1m = float(lz(np.interp(1e6, f, free)))
-    return {"jitter_ps": jit, "rows": rows, "f_vco_mhz": f_vco / 1e6, "l_vco_1mhz_dbc": l1m,
+    l_of = lambda sdx: float(10 * np.log10(f_out ** 2 * sdx / 1e12 / 2))   # free-running, at 1 MHz
+    top = [(pth, l_of(v)) for pth, v in sorted(dev1m, key=lambda x: -x[1])[:8]]
+    return {"jitter_ps": jit, "top_devices_l1mhz": top, "rows": rows, "f_vco_mhz": f_vco / 1e6, "l_vco_1mhz_dbc": l1m,
             "isf_steps_ps": [x * 1e12 for x in isf.steps],
             "df_di_hz_per_a": dfdi, "r_filter_ohm": r_xri, "csv": path, "estimate": True}
 
@@ -435,6 +466,8 @@ def main(argv):
           f"{r['df_di_hz_per_a'] / 1e12:.2f} MHz/uA (the DAC's 0.28 MHz / 58.65 nA: 4.77 MHz/uA)")
     for k, v in r["rows"]:
         print(f"#   {k:34s} {v:8.3f} ps")
+    print("# largest device lines, free-running L(1 MHz): "
+          + ", ".join(f"{p} {v:.1f}" for p, v in r["top_devices_l1mhz"]))
     for k, s in enumerate(STAGES):
         print(f"# kick steps, stage {s} (ps): " + " ".join(f"{x:.2f}" for x in r["isf_steps_ps"][k::3]))
     print(f"# jitter estimate, 10 kHz to 25 MHz: {r['jitter_ps']:.3f} ps rms ({time.time() - t0:.0f} s)")
