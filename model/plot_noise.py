@@ -29,26 +29,27 @@ def main(argv):
         print(f"plot_noise.py: {src} is not a phase_noise.csv", file=sys.stderr)
         return 1
     f = data[:, 0]
-    fig, ax = plt.subplots(figsize=(7.0, 4.4), dpi=90)
+    fig, ax = plt.subplots(figsize=(8.6, 4.4), dpi=90)
     ax.axvspan(10e3, 25e6, color="0.93", lw=0)
     low = []
+    colours = plt.cm.tab20(np.linspace(0, 1, 20))
     for k, name in enumerate(head[1:-1], start=1):
         if data[:, k].max() < FLOOR:
             low.append(name)
             continue
-        ax.semilogx(f, data[:, k], lw=1.1, label=name)
+        ax.semilogx(f, data[:, k], lw=1.1, color=colours[(2 * k) % 20 + (k // 10) % 2], label=name)
     ax.semilogx(f, data[:, -1], "k", lw=2.0, label="total")
     ax.set_xlim(f[0], f[-1])
     top = np.ceil(data[:, -1].max() / 10) * 10 + 10
     ax.set_ylim(top - 100, top)
     ax.set_xlabel("offset frequency (Hz)")
     ax.set_ylabel("L(f), closed loop (dBc/Hz)")
-    ax.set_title(title, fontsize=9)
+    fig.suptitle(title, fontsize=7.5, x=0.01, ha="left")
     ax.grid(True, which="major", lw=0.4, color="0.8")
-    ax.legend(fontsize=6.5, loc="lower left", ncol=2)
+    ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
     if low:
         fig.text(0.01, 0.01, "below %g dBc/Hz throughout: %s" % (FLOOR, ", ".join(low)), fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(out)
     print(f"wrote {out} ({os.path.getsize(out) // 1024} kB)")
     return 0

@@ -1,0 +1,19 @@
+# Noise: kicks at a fixed phase step collapsed at ff
+
+The impulse sensitivity comes from charge kicks spaced by a guessed period, 1/(N f_ref). With a
+step of 1/16 cycle between a stage's kicks, the ff run (ring at 796.4 MHz, not 800) put all
+sixteen kicks of a stage within 0.09 of a cycle: the steps ran smoothly from +0.9 to -3 ps, and
+the interpolated function was that arc stretched over the whole cycle.
+
+Cause: a kick interval of 5 guessed periods plus 1/48 is 4.998 true periods at ff; the phase
+error of 0.45 % over 5 cycles is as large as the planned step.
+
+Fix: each stage's kicks step by a golden fraction of the cycle (0.618) instead; a frequency error
+of 1 % changes that step by about 0.08 and the phases stay spread (tt, ss, ff all sample the whole
+cycle, `python3 model/noise.py --self-test` at each corner, commit f7c1231). The phases used are
+always the measured ones, from each kick's time against its node's own crossing.
+
+Known limit: 13 kicks a stage sample the inverter stages' impulse sensitivity, which is narrow
+(about a tenth of the cycle around each crossing), with one or two points per crossing; the
+multiplexer's, which carries the dominant bias-line noise, is broad and well sampled. Kicks
+triggered by the ring's own crossings at several levels would sample the crossings densely.
