@@ -18,7 +18,9 @@ P_d,m: .noise at M_PHASES points of one cycle, with the twelve ring nodes held a
 values by sources and the output y = sum_j h_j(t_m) i(hold_j); ngspice's summary gives each device's
 share. A device keeps its sign over the cycle (its noise current always enters its node the same way),
 so its low-frequency part adds coherently over the cycle (first term: flicker, the references and the
-control path); its white part above the loop folds down from the harmonics (second term, at f_w).
+control path); its white part folds down from the harmonics (second term, f_w = the VCO's frequency).
+Check: y's response to a current steered from ca to cb, over the cycle, is the VCO's df/dI, which
+the DAC's measured step per LSB gives independently (df_di_hz_per_a).
 The deck carries hk_bias, hk_dac, hk_v2i and hk_lpf as in the loop, so those devices get lines of
 their own; the charge pump's noise is read with both switches on and weighted by the time they are on.
 The sigma-delta, the bang-bang dither, the divider, PFD and BBPD and the reference are lines from
@@ -49,7 +51,7 @@ K_T = 1.380649e-23
 
 
 def kick_nodes():
-    """(stage, node) for the kicks in their order: stages 1, 2, 3 in turn on ring A's p nodes."""
+    """The stage of each kick in turn: 1, 2, 3, on ring A's p nodes."""
     return [s for _ in range(KICKS_PER_STAGE) for s in STAGES]
 
 
@@ -285,6 +287,8 @@ def read_raw(path):
 
 def device_spectra(names, a):
     """{device path: PSD array} from the per-device totals of a .noise summary (sqrt units in)."""
+    if not np.all(np.isfinite(a)):
+        raise BenchError("noise: .noise gave values that are not finite")
     on = [n for n in names if n.startswith("onoise") and n != "onoise_spectrum"]
     total = [n for n in on if not any(n != m and (n.startswith(m + ".") or n.startswith(m + "_")) for m in on)]
     out = {}
@@ -340,7 +344,9 @@ def gate_jitter(corner, n_gates=24, c_node=10e-15, t_edge=50e-12):
 
 def budget(corner, workdir, loop):
     """The jitter estimate and L(f) by source (architecture section 7); writes workdir/phase_noise.csv."""
-    band, code = int(loop["band"]), int(loop["code"])
+    band, code = int(loop["band"]), int(round(float(loop["code"])))
+    if not (0 <= band <= 15 and 0 <= code <= 1023):
+        raise BenchError(f"noise: band {band}, code {code} out of range")
     f_out, f_ref = float(loop["f_out"]), float(loop["f_ref"])
     # 1. impulse sensitivity
     deck, times, t_stop = isf_deck(corner, band, code, f_out)
