@@ -344,6 +344,12 @@ def gate_jitter(corner, n_gates=24, c_node=10e-15, t_edge=50e-12):
 
 def budget(corner, workdir, loop):
     """The jitter estimate and L(f) by source (architecture section 7); writes workdir/phase_noise.csv."""
+    keys = ("f_ref", "n", "f_out", "kvco_hz_per_v", "icp_a", "r_ohm", "c2_f", "kdac_hz_per_lsb", "ki_lsb",
+            "sigma_theta_s", "band", "code")
+    bad = [k for k in keys if k not in loop or not math.isfinite(float(loop[k]))
+           or (k not in ("band", "code") and float(loop[k]) <= 0)]
+    if bad:
+        raise BenchError("noise: the loop's numbers lack or hold no positive value for " + ", ".join(bad))
     band, code = int(loop["band"]), int(round(float(loop["code"])))
     if not (0 <= band <= 15 and 0 <= code <= 1023):
         raise BenchError(f"noise: band {band}, code {code} out of range")

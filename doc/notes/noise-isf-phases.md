@@ -17,3 +17,13 @@ Known limit: 13 kicks a stage sample the inverter stages' impulse sensitivity, w
 (about a tenth of the cycle around each crossing), with one or two points per crossing; the
 multiplexer's, which carries the dominant bias-line noise, is broad and well sampled. Kicks
 triggered by the ring's own crossings at several levels would sample the crossings densely.
+
+Check of kick size and phase count: with kicks of 2 fC instead of 1 fC and the sources read at 32
+points of the cycle instead of 16, the steps double (linear) and the tt estimate moves from 109.0 to
+107.8 ps (VCO devices 104.3 to 103.0 ps); same command, tt, commit 1633c6c with KICK_Q and M_PHASES
+changed in the driver.
+
+Kicks triggered by the ring's own crossings were tried on a small deck and dropped: a window of one
+cycle around a guessed time holds both a rising and a falling crossing of the trigger, so the
+charge of a smooth trigger function sums to zero over it, and a window shorter than a cycle needs
+the phase it was meant to find.
