@@ -31,7 +31,8 @@ import math, os, re, sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import ROOT, BenchError, figures, need, run_ngspice  # noqa: E402
+from common import BenchError, figures, need, run_ngspice  # noqa: E402
+from vco_bench import KICK  # noqa: E402  (the ring's start state)
 
 RING = ["a1p", "a1n", "a2p", "a2n", "a3p", "a3n", "b1p", "b1n", "b2p", "b2n", "b3p", "b3n"]
 STAGES = ("1", "2", "3")
@@ -81,11 +82,6 @@ def core_lines(lpf):
             "cck ck 0 9f\ncckp ckp 0 5f\ncckn ckn 0 5f\n"
             "xlcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1\n"
             "xldc ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1\n")
-
-
-KICK = (".ic " + " ".join(f"v(xvco.{n})={{vdd*{v}}}" for n, v in
-        (("a1p", 1), ("a1n", 0), ("a2p", 0), ("a2n", 1), ("a3p", 1), ("a3n", 0),
-         ("b1p", 0), ("b1n", 1), ("b2p", 1), ("b2n", 0), ("b3p", 0), ("b3n", 1))) + "\n")
 
 
 def kick_times(f_out):
