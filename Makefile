@@ -48,3 +48,21 @@ plots: check-env
 
 clean:
 	rm -rf build
+
+# the blocks' benches at the crossings of benches/crossings.toml, one signoff sim per bench and
+# crossing, two at a time; CI does not run it (doc/notes/crossings.md holds the results)
+XBENCHES := pfd dac bbpd divider dca dcd bias
+XCORNERS := ss_cold ff_hot_lv ss_rclow ff_rchigh
+XJOBS ?= 2
+XRUNS := $(foreach b,$(XBENCHES),$(foreach c,$(XCORNERS),build/crossings/$(b).$(c).log))
+
+.PHONY: crossings
+crossings: check-env
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@$(MAKE) --no-print-directory -k -j$(XJOBS) $(XRUNS); rc=$$?; \
+	 grep -h "^row \|^error\|SIGNOFF" build/crossings/*.log; exit $$rc
+
+build/crossings/%.log:
+	@b=$$(echo $* | cut -d. -f1); c=$$(echo $* | cut -d. -f2); \
+	 signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$$b.$$c > $@ 2>&1 \
+	 || { echo "error: $$b at $$c failed (exit $$?)" >> $@; exit 1; }

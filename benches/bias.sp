@@ -1,7 +1,7 @@
 haakclk hk_bias bench: output current and its temperature slope, vcm under load, start-up, power, en low
 * A plain ngspice deck: the models, .param vdd, the temperature and the cell come from signoff.
 * hk_bias by name, fed from {vdd}; each ib output into the NMOS diode of the block that takes it
-* (hk_cp's own, hk_v2i w=8 l=2 m=8, hk_dac w=0.42 l=12 m=341, hk_vco_core w=4 l=1; ib_dcc is
+* (hk_cp's own, hk_v2i w=8 l=2 m=8, hk_dac w=0.42 l=18 m=341, hk_vco_core w=4 l=1; ib_dcc is
 * spare and gets the core's diode), each through a 0 V source that reads its current; an ideal
 * current source iload on vcm (positive: vcm sources it).
 * Figures:
@@ -50,7 +50,7 @@ bdn dn 0 v = v(pat) > 0.5 ? ((time > 0.8u && time < 1.3u) ? v(a1) : v(a0)) : 0
 bupb upb 0 v = {vdd} - v(up)
 bdnb dnb 0 v = {vdd} - v(dn)
 xlv2 lv2 lv2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 m=8
-xlda lda lda 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=12 m=341
+xlda lda lda 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=341
 xlvc lvc lvc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 xldc ldc ldc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 iload vcm 0 dc 0

@@ -52,6 +52,7 @@ xie2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * en low: the core's PMOS gate to vdd, the loop's node y to vss
 xpd pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xpy y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xpg g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * ---- beta multiplier, ~3 uA a branch ----
 * M1 diode, M2 4x: gmid.csv nfet L=1.0 Vgs=0.66: 1.06 uA/um (moderate inversion; M1 carries 4.3 uA
@@ -59,38 +60,44 @@ xpy y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xm1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
 xm2 pg n1 s2 vss sky130_fd_pr__nfet_01v8 w=16 l=1
 * Rs ~26 kohm: res_high_po (325 ohm/sq) w = 1, l = 80: 2.9 uA a branch at tt 27 C (runs/bias2 op)
-xrs s2 vss vss sky130_fd_pr__res_high_po w=1 l=80
+xrs s2 vss vss sky130_fd_pr__res_high_po w=1 l=160
 * PMOS mirror: gmid.csv pfet L=1.0 Vgs=1.16: 1.3 uA/um -> 2.9 uA at W = 2.75 (|Vgs| 1.15 V)
-xm3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=1
-xm4 n1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=1
+xm3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.375 l=1
+xm4 n1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.375 l=1
 * start-up: the longest pfet whose model card is valid at every corner (l=20 fails BSIM4's check
 * at ss); 1.4 uA into n1 with en high, so the core has no zero-current state
-xst n1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
+xst n1 enb st vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
+xst2 st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
 
 * ---- Vgs/R loop: V_X = Vgs(xma) at xpa's current, across xrx ----
 * xpa: a copy of xm3, 2.9 uA into y
-xpa y pg vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=1
+xpa y pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.375 l=1
 * xma: sets the slope. w=6 l=0.5 at 2.9 uA (0.5 uA/um, weak inversion): ib -0.148 %/K at tt;
 * w=2 gave -0.122, w=3 -0.134, w=4 -0.140 %/K (benches/bias.sp, tt); l=0.5 keeps x's pole high
-xma y x vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5
+xma y x vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5
 * xmc: narrow, so the gain from y to g is low (loop gain 51 dB at tt); ~5 uA at Vgs 0.95 V
 xmc g y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 * xpdd, xpb and the outputs are one PMOS unit w=1.4 l=1 (m sets the ratio: units of unequal width
 * mirrored 20 % off here, runs/bias2 op); gmid.csv pfet L=1.0 Vgs=1.32: 3.6 uA/um, gm/ID 6, strong
 * inversion so x and g see little gain and the mirror little gm/gds error
-xpdd g g vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1
-xpb x g vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1
+xpdd g g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1
+xpb x g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1
 * R_X: res_high_po w = 0.35 (929 ohm/sq), l = 121: ~113 kohm, 5 uA: 20.0 uA out at tt 27 C
-xrx x vss vss sky130_fd_pr__res_high_po w=0.35 l=121
+xrx x vss vss sky130_fd_pr__res_high_po w=0.35 l=491
 * the loop's dominant pole: MiM 30 x 30 um, 1.8 pF (2 fF/um2) on y
-xcy y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcy yz vss sky130_fd_pr__cap_mim_m3_1 w=30 l=60
+xrzy y yz vss sky130_fd_pr__res_high_po w=1 l=30
+* start-up of y: while g is still high the follower xyf lifts y to about g - Vt, near xmc's turn-on,
+* and goes off once g falls (in operation its gate sits below y); xys opens it with en low
+xys ys enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xyf ys g y vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 
 * ---- outputs: 4 units each, 20 uA ----
-xo1 ib_cp g vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 m=4
-xo2 ib_v2i g vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 m=4
-xo3 ib_dac g vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 m=4
-xo4 ib_vco g vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 m=4
-xo5 ib_dcc g vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 m=4
+xo1 ib_cp g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 m=16
+xo2 ib_v2i g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 m=16
+xo3 ib_dac g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 m=16
+xo4 ib_vco g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 m=16
+xo5 ib_dcc g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 m=16
 
 * ---- vcm: references vdd/2 (vm) and vdd/2 + 16 mV (rh) ----
 * xhigh_po (2 kohm/sq) w = 0.35: two ~1.75 Mohm legs (l=240, 1 uA at 1.8 V, half the earlier 2 uA for
@@ -104,7 +111,7 @@ xsw rb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 
 * ---- vcm: keeper (vcm below vm pulls op down, xmp sources more) ----
 * tail: 1.5 / 4 of xm1, ~1.4 uA at tt; more tail is a faster keeper but 0.3 mW binds at ff -40 C
-xtk tk n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1
+xtk tk n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1
 * pair: gmid.csv nfet L=0.5 Vgs=0.6, weak inversion at 0.7 uA a side: gm/ID ~22
 xka mk vcm tk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 xkb op vm tk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
@@ -123,11 +130,13 @@ xmp vcm op vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 * fixed sink: 6.2 / 4 of xm1, about 7 uA at ss -40 C: the keeper's sinking range, above the 4 uA
 * average of a 1 ns phase error each cycle (w = 5 left 4.5 uA at ss -40 C and vcm went 13.5 mV
 * off, runs/bias3 p7); w = 6.5 put ff -40 C at 0.3005 mW
-xms vcm n1 vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=1
+xsr sr g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1
+xsd sr sr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+xms vcm sr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4
 
 * ---- vcm: sink backstop (vcm above rh pulls on up, xmn sinks), for DC loads past xms ----
 * tail: the narrowest nfet, ~0.4 uA; it only has to follow DC loads
-xtn tn n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+xtn tn sr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
 * pair: gmid.csv nfet L=0.5 Vgs=0.6, weak inversion
 xna mn vcm tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 xnb on rh tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
