@@ -1,47 +1,48 @@
 * hk_bias: the bias of haakclk (architecture section 5, doc/interfaces.md).
 *
-* Ports: vdd vss en ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm.
-*
 * Currents. A beta multiplier (xm1..xm4, res_high_po in xm2's source) is the core: it starts, and it
 * sets a small PTAT current that biases xma. A Vgs/R loop copies xma's gate-source voltage V_X onto
 * the res_high_po xrx: xma senses x against xpa's PTAT current, xmc and the diode xpdd turn its error
-* into the PMOS gate g, and xpb drives x. Every output is a PMOS unit of xpb's kind on g, so each ib is
-* 4 x V_X / R_X, 20 uA at tt 27 C.
+* into the PMOS gate g, and xpb drives x. Every output is 16 PMOS units of xpb's kind on g, so each ib
+* is 16 x V_X / R_X, 20 uA at tt 27 C.
 *   V_X falls with temperature (xma in weak inversion) while R_X rises (+0.05 %/K), so ib falls
-*   -0.148 %/K at every corner (benches/bias.sp: 22.0, 20.0, 17.1 uA at -40, 27, 125 C, tt). That
-*   is on purpose: at a fixed current the VCO core runs faster when hot (tt +0.06 %/K, ff +0.12 %/K,
-*   ss +0.04 %/K at band 8, C = 0.5, with f rising as I^0.3..0.7, runs/bias2 idealc runs), and the
-*   falling bias holds its frequency within +-0.1 %/K from -40 to 125 C (design review R5; band 8,
-*   code 512 with hk_dac and hk_v2i: worst +0.085 %/K, ff from 27 to 125 C, runs/bias2/runvco.sh).
-*   The slope is set by xma's current density; xrx sets the level (doc/notes/bias-ctat.md).
+*   -0.15 %/K at every corner (benches/bias.sp: 22.1, 20.0, 17.1 uA at -40, 27, 125 C, tt). That
+*   is on purpose: at a fixed current the VCO core runs faster when hot (+0.04 to +0.12 %/K at band 8,
+*   C = 0.5, f rising as I^0.3..0.7), and the falling bias holds its frequency within +-0.1 %/K from
+*   -40 to 125 C (design review R5; doc/notes/bias-ctat.md). The slope is set by xma's current
+*   density; xrx sets the level.
 *   res_xhigh_po is not used in xrx: ngspice 45 gives the kit's xhigh_po no temperature coefficient
-*   (its body is a voltage-dependent expression that drops the model's tc1), so a tempco built on it
-*   would be a simulator artefact (doc/notes/bias-xhigh-tc.md).
+*   (doc/notes/bias-xhigh-tc.md).
 *   All five outputs carry the same current: the loop's bandwidth is set by I_cp / (ca + cb) and
 *   R / R_deg (R7), ratios of these outputs and of res_high_po, and the VCO's mixing currents (from
 *   ib_dac and ib_v2i) and stage current (ib_vco) need the same slope for its frequency to stay flat.
-*   Loop: one high-impedance node y, held by the 1.8 pF MiM xcy; the loop's other poles (g, loaded by
-*   the output gates, and x) sit near 30 to 60 MHz: loop gain 49 to 53 dB, unity gain 9 to 23 MHz,
-*   phase margin 41 deg (ff -40 C) to 59 deg (ss 125 C) (runs/bias2/lg3.sh, broken at xpb's gate;
-*   doc/notes/bias-loop.md). y's slew into this capacitor sets the start-up time (0.98 us, ss -40 C).
+*   Loop: one high-impedance node y, held by the 3.6 pF MiM xcy through xrzy, whose zero (near 4.5 MHz)
+*   lifts the phase where g (83 unit gates on one diode) and x pull it down: loop gain 55 to 61 dB,
+*   unity gain 6 to 14 MHz, phase margin 64 deg (ff -40 C) to 74 deg (ss 125 C) (benches/bias_loop.py,
+*   row bias_loop_pm; doc/notes/bias-loop.md).
+*   Power: the outputs take 5 x ib of the 0.3 mW; the rest is kept to about 13 % of it at ff -40 C
+*   (1.89 V, ib 24.7 uA): xpdd and xpb one unit each (ib / 16), the core at 1.3 uA a branch, the
+*   keeper's sink from ib (doc/notes/bias-power.md).
 *
 * vcm: vdd/2 within +-20 mV while it sources or sinks 100 uA, and within +-10 mV of its rest under the
-*   charge pump's pulses (80 uA for up to 1.2 ns a 20 ns cycle, returned through hk_lpf's R and C2).
+*   charge pump's pulses (4 ib for up to 1.2 ns a 20 ns cycle, returned through hk_lpf's R and C2).
 *   A keeper holds vcm at the divider's mid-point vm with no dead band: a five-transistor amplifier
-*   drives the source xmp against a fixed sink xms (a copy of the core's n1, 7 uA at ss -40 C), so vcm
-*   sinks up to xms's current and sources up to 100 uA; a lead-lag (xrz, xcz) on xmp's gate gives the
-*   loop a high DC gain and a moderate gain near its 5 MHz crossover. A 40 pF MOS capacitor on vcm takes
-*   each pulse's charge (80 fC: 2 mV). Past xms's current (DC loads only) a sink amplifier compares vcm
+*   drives the source xmp against a fixed sink xms, so vcm sinks up to xms's current and sources up to
+*   100 uA; a lead-lag (xrz, xcz) on xmp's gate gives the loop a high DC gain and a moderate gain near
+*   its 5 MHz crossover. xms is ib / 4 (5.2 uA at ss -40 C), just above the pump's average over a
+*   1.2 ns pulse each cycle (4 ib x 0.06 = 0.24 ib), at every corner and temperature; the keeper's
+*   tail follows n1, PTAT, for its speed when hot. A 40 pF MOS capacitor on vcm takes each
+*   pulse's charge (80 fC: 2 mV). Past xms's current (DC loads only) a sink amplifier compares vcm
 *   with vm + 16 mV and drives xmn; 16 mV keeps the two loops from fighting unless their offsets
 *   differ by more than that (an estimate from the pairs' area; mismatch not simulated).
-*   The amplifiers' tails and xms mirror n1 from their own drains only; with vcm held to millivolts
-*   n1 moves < 0.04 mV and the outputs' gate g < 0.01 mV under the pulses (runs/bias3).
 *   doc/notes/bias-vcm-pulses.md; the earlier dead-band buffer: doc/notes/bias-vcm.md.
-* en low: xpd lifts pg (the core stops), xpy pulls y low (xmc off, g rises through xpdd, every ib is
-*   zero, below 1 % within 0.22 us), xsw opens the divider, xcl lifts xmp's gate; vcm is not driven.
-*   en high: xst, a weak PMOS from vdd into n1, starts the core; it stays on (1.4 uA into n1), which
-*   reaches the outputs only through xma's bias, logarithmically.
-* 35 MOSFET instances (the vcm capacitor is one, m=48).
+* en low: xpd lifts pg (the core stops), xpy pulls y low and xpg lifts g (every ib is zero within
+*   10 ns), xsw opens the divider, xcl lifts xmp's gate; vcm is not driven.
+*   en high: xst, a weak PMOS pair from vdd into n1, starts the core; it stays on (0.7 uA into n1),
+*   which reaches the outputs only through xma's bias, logarithmically. The follower xyf lifts y
+*   towards xmc's turn-on while g is still high, so y need not slew there on xpa's 1.3 uA
+*   (start-up 0.75 us at ss -40 C, doc/notes/bias-startup.md).
+* 41 MOSFET instances (the vcm capacitor is one, m=48).
 
 .subckt hk_bias vdd vss en ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm
 
@@ -49,42 +50,44 @@
 * inverter for enb: minimum devices, drives four gates
 xie1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xie2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* en low: the core's PMOS gate to vdd, the loop's node y to vss
+* en low: the core's PMOS gate to vdd, the loop's node y to vss, the outputs' gate g to vdd
 xpd pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xpy y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xpg g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
-* ---- beta multiplier, ~3 uA a branch ----
-* M1 diode, M2 4x: gmid.csv nfet L=1.0 Vgs=0.66: 1.06 uA/um (moderate inversion; M1 carries 4.3 uA
-* with the start-up current)
+* ---- beta multiplier, 1.3 uA a branch ----
+* M1 diode, M2 4x: gmid.csv nfet L=1.0, moderate inversion (M1 carries 2.0 uA with the start-up
+* current, tt 27 C)
 xm1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
 xm2 pg n1 s2 vss sky130_fd_pr__nfet_01v8 w=16 l=1
-* Rs ~26 kohm: res_high_po (325 ohm/sq) w = 1, l = 80: 2.9 uA a branch at tt 27 C (runs/bias2 op)
+* Rs ~52 kohm: res_high_po (325 ohm/sq) w = 1, l = 160: 1.34 uA a branch at tt 27 C (2.9 uA at l = 80)
 xrs s2 vss vss sky130_fd_pr__res_high_po w=1 l=160
-* PMOS mirror: gmid.csv pfet L=1.0 Vgs=1.16: 1.3 uA/um -> 2.9 uA at W = 2.75 (|Vgs| 1.15 V)
+* PMOS mirror: one unit w=1.375 each (xpa is a third), |Vgs| 1.1 V at 1.34 uA
 xm3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.375 l=1
 xm4 n1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.375 l=1
-* start-up: the longest pfet whose model card is valid at every corner (l=20 fails BSIM4's check
-* at ss); 1.4 uA into n1 with en high, so the core has no zero-current state
+* start-up: two of the longest pfet whose model card is valid at every corner (l=20 fails BSIM4's
+* check at ss), in series: 0.7 uA into n1 with en high (one gave 1.4), so the core has no
+* zero-current state
 xst n1 enb st vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
 xst2 st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
 
 * ---- Vgs/R loop: V_X = Vgs(xma) at xpa's current, across xrx ----
-* xpa: a copy of xm3, 2.9 uA into y
+* xpa: a copy of xm3, 1.34 uA into y
 xpa y pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.375 l=1
-* xma: sets the slope. w=6 l=0.5 at 2.9 uA (0.5 uA/um, weak inversion): ib -0.148 %/K at tt;
-* w=2 gave -0.122, w=3 -0.134, w=4 -0.140 %/K (benches/bias.sp, tt); l=0.5 keeps x's pole high
+* xma: sets the slope. w=3 l=0.5 at 1.34 uA (0.44 uA/um, weak inversion): ib -0.152 %/K at tt;
+* at 2.9 uA, w=2 gave -0.122, w=3 -0.134, w=4 -0.140, w=6 -0.148 %/K; l=0.5 keeps x's pole high
 xma y x vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5
-* xmc: narrow, so the gain from y to g is low (loop gain 51 dB at tt); ~5 uA at Vgs 0.95 V
+* xmc: narrow, so the gain from y to g is low; 1.26 uA (ib / 16) at Vgs 0.73 V
 xmc g y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
-* xpdd, xpb and the outputs are one PMOS unit w=1.4 l=1 (m sets the ratio: units of unequal width
-* mirrored 20 % off here, runs/bias2 op); gmid.csv pfet L=1.0 Vgs=1.32: 3.6 uA/um, gm/ID 6, strong
-* inversion so x and g see little gain and the mirror little gm/gds error
+* xpdd, xpb, xsr and the outputs are one PMOS unit w=0.7 l=1 (m sets the ratio: units of unequal
+* width mirrored 20 % off, doc/notes/bias-mirror-bins.md); 1.8 uA/um at tt, strong inversion so x and
+* g see little gain and the mirror little gm/gds error; xpdd and xpb one unit each, ib / 16, for power
 xpdd g g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1
 xpb x g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1
-* R_X: res_high_po w = 0.35 (929 ohm/sq), l = 121: ~113 kohm, 5 uA: 20.0 uA out at tt 27 C
+* R_X: res_high_po w = 0.35, l = 491: ~490 kohm at 0.615 V, 1.26 uA: 20.0 uA out at tt 27 C
 xrx x vss vss sky130_fd_pr__res_high_po w=0.35 l=491
-* the loop's dominant pole: MiM 30 x 30 um, 1.8 pF (2 fF/um2) on y
+* the loop's dominant pole: MiM 30 x 60 um, 3.6 pF (2 fF/um2) on y, through xrzy (res_high_po
+* 30 squares, ~9.8 kohm): the zero near 4.5 MHz; 1.8 pF with 5.9 kohm left 33 deg at ff -40 C
 xcy yz vss sky130_fd_pr__cap_mim_m3_1 w=30 l=60
 xrzy y yz vss sky130_fd_pr__res_high_po w=1 l=30
 * start-up of y: while g is still high the follower xyf lifts y to about g - Vt, near xmc's turn-on,
@@ -92,7 +95,7 @@ xrzy y yz vss sky130_fd_pr__res_high_po w=1 l=30
 xys ys enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xyf ys g y vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 
-* ---- outputs: 4 units each, 20 uA ----
+* ---- outputs: 16 units each, 20 uA ----
 xo1 ib_cp g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 m=16
 xo2 ib_v2i g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 m=16
 xo3 ib_dac g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 m=16
@@ -110,7 +113,8 @@ xrd2 rl rb vss sky130_fd_pr__res_xhigh_po w=0.35 l=240
 xsw rb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 
 * ---- vcm: keeper (vcm below vm pulls op down, xmp sources more) ----
-* tail: 1.5 / 4 of xm1, ~1.4 uA at tt; more tail is a faster keeper but 0.3 mW binds at ff -40 C
+* tail: 3 / 4 of xm1, 1.4 uA at tt 27 C, PTAT: from ib it fell to 0.55 uA at ss 125 C and vcm went
+* 13.4 mV off under the pulses
 xtk tk n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1
 * pair: gmid.csv nfet L=0.5 Vgs=0.6, weak inversion at 0.7 uA a side: gm/ID ~22
 xka mk vcm tk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
@@ -119,7 +123,7 @@ xkb op vm tk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 xla2 mk mk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 xlb2 op mk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 * lead-lag on op: ~1.6 Mohm (xhigh_po, value not critical) into 0.13 pF MiM; above ~0.8 MHz op sees
-* xrz alone (gain ~25, op's pole above the crossover); l = 560 or 1000 rang (runs/bias3 p8, p9)
+* xrz alone (gain ~25, op's pole above the crossover); l = 560 or 1000 rang
 xrz op z vss sky130_fd_pr__res_xhigh_po w=0.35 l=280
 xcz vdd z sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * en low: xmp's gate to vdd (the amplifier's output floats once its tail is off)
@@ -127,15 +131,15 @@ xcl op en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * source: pfet L=0.15, w=8: 100 uA at ss -40 C, 1.71 V with op 0.4 V above vss (benches/bias.sp
 * vcm_err_mv); small gate for the keeper's second pole
 xmp vcm op vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-* fixed sink: 6.2 / 4 of xm1, about 7 uA at ss -40 C: the keeper's sinking range, above the 4 uA
-* average of a 1 ns phase error each cycle (w = 5 left 4.5 uA at ss -40 C and vcm went 13.5 mV
-* off, runs/bias3 p7); w = 6.5 put ff -40 C at 0.3005 mW
+* fixed sink: ib / 4 through one unit on g (xsr, ib / 16) and an nfet diode of 1 in 4: the keeper's
+* sinking range, above the pump's average at every corner; a copy of n1 gave the same 5.3 uA at
+* ss -40 C but 8.5 uA at ff -40 C, and a pfet of l = 2.8 on g fell to 2.7 uA at ss 125 C
 xsr sr g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1
 xsd sr sr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 xms vcm sr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4
 
 * ---- vcm: sink backstop (vcm above rh pulls on up, xmn sinks), for DC loads past xms ----
-* tail: the narrowest nfet, ~0.4 uA; it only has to follow DC loads
+* tail: a narrow, long nfet on sr, 0.2 uA; it only has to follow DC loads
 xtn tn sr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
 * pair: gmid.csv nfet L=0.5 Vgs=0.6, weak inversion
 xna mn vcm tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
@@ -150,6 +154,6 @@ xmn vcm on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 xccn vcm on sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ---- vcm: charge reservoir ----
 * NMOS capacitor, 48 x (10 x 10 um) = 4800 um2, ~40 pF in inversion at vcm = 0.86 to 0.95 V (8.3 fF/um2);
-* a pulse of 80 fC moves vcm 2 mV (the 1.8 pF MiM it replaces took 40 mV; runs/bias3 b0, b1)
+* a pulse of 80 fC moves vcm 2 mV (the 1.8 pF MiM it replaced took 40 mV)
 xcv vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=48
 .ends hk_bias
