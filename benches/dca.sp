@@ -3,10 +3,10 @@ haakclk dca bench (R6): duty adjuster code range, step and monotonicity; duty at
 * hk_dca is driven by ideal complementary clocks (ckp, ckn: 50 % duty, 30 ps edges) and drives
 * hk_outbuf into 250 fF; H is the output's high time at vdd/2.
 *
-* 1. 500 MHz, one transient: the code counts up from 62 to 193 (132 codes), two periods a code;
+* 1. 500 MHz, one transient: the code counts up from 62 to 193 (132 codes), three periods a code;
 *    the code changes 1.6 ns after the first period's rising input edge and H is measured on the
-*    second period, so every edge that H depends on is made with the new code (a change nearer the
-*    edges corrupted the sweep at ss: doc/notes/dca-bench-code-timing.md). The span holds the three
+*    third period, so every edge that H depends on is made with the new code and the slow nodes
+*    have settled from the period the change cut (doc/notes/dca-bench-code-timing.md). The span holds the three
 *    coarse transitions (63/64, 127/128, 191/192) and every carry of the fine bits in between.
 * 2. 500 MHz, codes 0, 1, 254 and 255 held static, one short transient each (the ends of the range
 *    and their steps).
@@ -16,6 +16,7 @@ haakclk dca bench (R6): duty adjuster code range, step and monotonicity; duty at
 *   dca_range_hi_ps   H(255) - H(128): how far code 255 lengthens it, 500 MHz
 *   dca_step_ps       largest step H(c+1) - H(c) over the measured adjacent pairs (62..193, 0/1, 254/255)
 *   dca_step_min_ps   smallest such step
+*   dca_step_sweep_ps, dca_step_01_ps, dca_step_254_ps   the largest step of the sweep, and the two end steps
 *   dca_monotonic     1 if every measured step is positive, else 0
 *   dca_h128_ps       H at code 128, 500 MHz (1000 for no skew)
 *   duty_at_128_pct   output duty at code 128, 800 MHz
@@ -24,15 +25,15 @@ haakclk dca bench (R6): duty adjuster code range, step and monotonicity; duty at
 vsup vdd 0 {vdd}
 vp ckp 0 pulse(0 {vdd} 0.2n 30p 30p 0.97n 2n)
 vn ckn 0 pulse({vdd} 0 0.2n 30p 30p 0.97n 2n)
-* code counter from 62: slot j (code 62 + j) starts at 4 + 4j ns, its code is set at 4 + 4j + 1.6 ns
-vd0 d0 0 pulse(0 {vdd} 9.6n 20p 20p 3.98n 8n)
-vd1 d1 0 pulse({vdd} 0 13.6n 20p 20p 7.98n 16n)
-vd2 d2 0 pulse({vdd} 0 13.6n 20p 20p 15.98n 32n)
-vd3 d3 0 pulse({vdd} 0 13.6n 20p 20p 31.98n 64n)
-vd4 d4 0 pulse({vdd} 0 13.6n 20p 20p 63.98n 128n)
-vd5 d5 0 pulse({vdd} 0 13.6n 20p 20p 127.98n 256n)
-vd6 d6 0 pulse(0 {vdd} 13.6n 20p 20p 255.98n 512n)
-vd7 d7 0 pulse(0 {vdd} 269.6n 20p 20p 511.98n 1024n)
+* code counter from 62: slot j (code 62 + j) starts at 4 + 6j ns, its code is set at 4 + 6j + 1.6 ns
+vd0 d0 0 pulse(0 {vdd} 11.6n 20p 20p 5.98n 12n)
+vd1 d1 0 pulse({vdd} 0 17.6n 20p 20p 11.98n 24n)
+vd2 d2 0 pulse({vdd} 0 17.6n 20p 20p 23.98n 48n)
+vd3 d3 0 pulse({vdd} 0 17.6n 20p 20p 47.98n 96n)
+vd4 d4 0 pulse({vdd} 0 17.6n 20p 20p 95.98n 192n)
+vd5 d5 0 pulse({vdd} 0 17.6n 20p 20p 191.98n 384n)
+vd6 d6 0 pulse(0 {vdd} 17.6n 20p 20p 383.98n 768n)
+vd7 d7 0 pulse(0 {vdd} 401.6n 20p 20p 767.98n 1536n)
 xdca vdd 0 ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 ck hk_dca
 xbuf vdd 0 ck out hk_outbuf
 cload out 0 250f
@@ -46,12 +47,12 @@ let vhv = v(vdd)/2
 set vh = $&vhv
 destroy all
 * ---- 1. the counting sweep --------------------------------------------------------------------
-tran 2p 534n 0 10p
+tran 2p 800n 0 10p
 let nsw = 132
 let hs = vector(132)
 let j = 0
 while j < nsw
-  let ta = 6.2e-9 + 4e-9*j
+  let ta = 8.2e-9 + 6e-9*j
   set tas = $&ta
   meas tran trs when v(out)=$vh rise=1 from=$tas
   set trv = $&trs
@@ -150,6 +151,8 @@ set los = $&lo
 set his = $&hi
 set stepmaxs = $&stepmax
 set stepmins = $&stepmin
+set s01s = $&s01
+set s254s = $&s254
 set monos = $&mono
 * ---- 3. 800 MHz at code 128 -------------------------------------------------------------------
 alter @vd0[pulse] = [ 0 0 0 20p 20p 1n 2n ]
@@ -176,6 +179,9 @@ echo dca_range_lo_ps = $los
 echo dca_range_hi_ps = $his
 echo dca_step_ps = $stepmaxs
 echo dca_step_min_ps = $stepmins
+echo dca_step_sweep_ps = $smaxs
+echo dca_step_01_ps = $s01s
+echo dca_step_254_ps = $s254s
 echo dca_monotonic = $monos
 echo dca_h128_ps = $h128s
 echo duty_at_128_pct = $&duty

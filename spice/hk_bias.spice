@@ -18,7 +18,7 @@
 *   ib_dac and ib_v2i) and stage current (ib_vco) need the same slope for its frequency to stay flat.
 *   Loop: one high-impedance node y, held by the 3.6 pF MiM xcy through xrzy, whose zero (near 4.5 MHz)
 *   lifts the phase where g (83 unit gates on one diode) and x pull it down: loop gain 55 to 61 dB,
-*   unity gain 6 to 14 MHz, phase margin 64 deg (ff -40 C) to 74 deg (ss 125 C) (benches/bias_loop.py,
+*   unity gain 6 to 14 MHz, phase margin 63 deg (ff -40 C) to 74 deg (ss 125 C) (benches/bias_loop.py,
 *   row bias_loop_pm; doc/notes/bias-loop.md).
 *   Power: the outputs take 5 x ib of the 0.3 mW; the rest is kept to about 13 % of it at ff -40 C
 *   (1.89 V, ib 24.7 uA): xpdd and xpb one unit each (ib / 16), the core at 1.3 uA a branch, the
