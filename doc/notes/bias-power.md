@@ -18,7 +18,7 @@
   pulses; (c) the keeper's tail from ib too: 0.55 uA at ss 125 C, 13.4 mV; (d) the divider legs at
   l = 480 and three xst in series: 0.2662 mW, but vcm_pulse_mv rose to 10.6 at ss -40 C (less tail
   on n1); the divider legs alone at l = 480: 0.2693 mW, and vcm_pulse_mv 9.54 at ss -40 C (9.10
-  with l = 240: vm's higher impedance takes more of the pair's kick). Not kept.
+  with l = 240). Not kept.
 - The extra gate on g (83 units) moved the loop's second pole down; the lead-lag on y keeps its
   phase margin (doc/notes/bias-loop.md).
 - Now: 0.2699 mW at ff -40 C (10.0 % below the target), 0.2535 at ff 125 C, 0.2286 at tt -40 C.
