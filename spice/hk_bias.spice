@@ -148,8 +148,9 @@ xnb on rh tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 xla mn mn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 xlb on mn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 * sink: nfet l=0.5 w=30, 100 uA with vcm within 20 mV of vdd/2 at every corner (benches/bias.sp
-* vcm_err_mv). on cannot fall below tn, a Vgs under vcm: w=10 l=0.15 still drew 13 to 23 uA there at
-* ff 125 C, and at ss, res low, 125 C it sank while xmp sourced under the pulses (vcm 10.5 mV off)
+* vcm_err_mv). on cannot fall below tn, a Vgs under vcm, so xmn conducts when hot (20 uA at ff 125 C)
+* and adds to xms's sinking range there; w=10 l=0.15 left vcm 10.5 mV off under the pulses at ss,
+* res low, 125 C, and a pair of l=4 that turned xmn off left it 10.8 mV off at ss 125 C
 xmn vcm on vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5
 * Miller capacitor, MiM 10 x 10 um (0.2 pF): the backstop's dominant pole
 xccn vcm on sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -23,11 +23,15 @@
 - Then, for power (doc/notes/bias-power.md), xms became ib / 4 through a unit on g, which follows
   the pump's average (0.24 ib for 1.2 ns a cycle) at every corner; a copy of n1 had to be 8.5 uA
   at ff -40 C to give 5.3 uA at ss -40 C. At the crossing ss, res low, 125 C (ib 21.7 uA) vcm went
-  10.5 mV off (the old cell: 8.8 mV): the backstop's sink xmn (w=10 l=0.15) could not be turned
-  off, since its gate on cannot fall below the tail node tn, a Vgs under vcm, and xmn conducted
-  while xmp sourced (13 uA of it at ff 125 C in the old cell). xmn at w=30 l=0.5 (higher threshold,
-  less DIBL): 9.3 mV there.
-- Left: vcm does not return within 20 ns of a pulse (18 ns after it, 7 mV off at ss -40 C, a
+  10.5 mV off (the old cell: 8.8 mV, its xms from n1 larger when hot). The backstop's sink xmn
+  cannot be turned off when hot: its gate on cannot fall below the tail node tn, a Vgs under vcm,
+  so it conducts while xmp sources (13 uA at ff 125 C in the old cell, 20 uA now) and is part of
+  the sinking range there. xmn at w=30 l=0.5: 9.3 mV at that crossing. A backstop pair of l = 4,
+  which keeps on low enough to turn xmn off (4.6 uA at ff 125 C), left vcm 10.8 mV off at ss 125 C
+  and 12.4 mV at ss, res low, 125 C: the hot corners lean on that conduction. Not kept.
+- Left: the backstop conducts 20 uA against xmp at ff 125 C (within the power target: 0.2535 mW);
+  a keeper whose sink covers the hot corners by itself would let it be turned off. vcm does not
+  return within 20 ns of a pulse (18 ns after it, 7 mV off at ss -40 C, a
   keeper crossover near 5 MHz with 40 pF); a 2 ns error every cycle (8 uA) exceeds xms and meets
   the backstop at +16 mV; vcm_pulse_mv has 9 % to spare at ss -40 C.
 - Now: vcm_pulse_mv / vcm_ret_mv / ib_pulse_ppm: tt 9.0 / 6.9 / 5 (-40 C), 5.5 / 3.9 / 4 (125 C);
