@@ -41,6 +41,8 @@ aout [dup dupb ddn ddnb] [up upb dn dnb] hkb_dac
 * charge pump: I_cp = 80 uA into vp while up, out of vp while dn
 .subckt hkb_cp vdd vss ib up upb dn dnb vp
 rib ib vss 30k
+* byp (the bias filter's bypass) has no effect here: the behavioural ring has no filter
+rbyp byp vss 1g
 bcp vss vp i = 80u*(0.5+0.5*tanh(20*(v(up)-v(vdd)/2))) - 80u*(0.5+0.5*tanh(20*(v(dn)-v(vdd)/2)))
 .ends hkb_cp
 
@@ -53,6 +55,8 @@ c1 vp vcm 1p
 * V-to-I: pulls 12 uA out of each of ca and cb, and 30 uA/V more out of ca for vp above vcm (tail 24 uA)
 .subckt hkb_v2i vdd vss ib vp vcm ca cb
 rib ib vss 30k
+* byp (the bias filter's bypass) has no effect here: the behavioural ring has no filter
+rbyp byp vss 1g
 ba ca vss i = 12u + 12u*tanh(2.5*(v(vp)-v(vcm)))
 bb cb vss i = 12u - 12u*tanh(2.5*(v(vp)-v(vcm)))
 .ends hkb_v2i
@@ -60,6 +64,8 @@ bb cb vss i = 12u - 12u*tanh(2.5*(v(vp)-v(vcm)))
 * integral DAC: 8 uA fixed and D/1023 of 60 uA out of ca, the rest out of cb
 .subckt hkb_dac vdd vss ib t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 ca cb
 rib ib vss 30k
+* byp (the bias filter's bypass) has no effect here: the behavioural ring has no filter
+rbyp byp vss 1g
 bcode code vss v = 64*((v(t0)>v(vdd)/2)+(v(t1)>v(vdd)/2)+(v(t2)>v(vdd)/2)+(v(t3)>v(vdd)/2)+(v(t4)>v(vdd)/2)
 + +(v(t5)>v(vdd)/2)+(v(t6)>v(vdd)/2)+(v(t7)>v(vdd)/2)+(v(t8)>v(vdd)/2)+(v(t9)>v(vdd)/2)+(v(t10)>v(vdd)/2)
 + +(v(t11)>v(vdd)/2)+(v(t12)>v(vdd)/2)+(v(t13)>v(vdd)/2)+(v(t14)>v(vdd)/2))
@@ -73,8 +79,10 @@ bb cb vss i = 8u + 60u*(1023-v(code))/1023
 * VCO: f = g(C)/(3 td), g(C) = (pi/2 + atan(C/(1-C)))/(2 pi), C = I(ca)/(I(ca)+I(cb)); the band
 * scales td by vco_step per band around band 8. A bounded quadrature oscillator (two integrators with
 * amplitude control) makes the phase; comparators on it give ckp, ckn and ck.
-.subckt hkb_vco_core vdd vss ib ca cb band0 band1 band2 band3 ckp ckn ck
+.subckt hkb_vco_core vdd vss ib ca cb band0 band1 band2 band3 ckp ckn ck byp
 rib ib vss 30k
+* byp (the bias filter's bypass) has no effect here: the behavioural ring has no filter
+rbyp byp vss 1g
 * hold ca and cb at vdd - 0.75 V, as the core's PMOS diodes do, and read the currents drawn
 vca vdd cah 0
 vcb vdd cbh 0

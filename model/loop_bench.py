@@ -1,39 +1,36 @@
-"""The loop bench (architecture section 7, R1): the first-cut fit at the corner, then the transistor
-loop from that warm start, hk_ctrl co-simulated.
+"""The loop bench (architecture section 7, R1, R12, R13, R20): the first-cut fit at the corner, then the
+transistor loop from that warm start, hk_ctrl co-simulated.
 
 1. Fit. The VCO (hk_bias, hk_dac, hk_v2i, hk_vco_core on transistors, the proportional path at rest)
-   is run at band candidates at D = 512 to find the band nearest N f_ref, then at two or three codes
-   in that band by secant steps, and the code for N f_ref is read off them (the lock code predicted).
-   The fit runs at the loop's step ceiling; its code is then checked on the whole loop deck open loop
-   (up to OL_STEPS secant corrections), because the ring's simulated frequency depends on the step
-   ceiling and on the deck around it (doc/notes/loop-fit-numerics.md).
-2. Warm start. hk_ctrl's override registers take N, that band, that code and the tracking gear
-   after the acquisition schedule (GEAR[2]: a hold of 8 cycles while the proportional path pulls
-   the phase in, then 32 cycles of 1/16 LSB, then tracking at k = 1, k/1024 LSB a cycle), which takes
-   up the fit's residual error; model/cosim/cosim.py writes them at t = 0 with the loop open, and
-   closes it at T_CLOSE = 150 ns, once the VCO has settled from its start state; vp starts at vcm
-   from the operating point.
-3. Transistor loop. spice/hk_afe.spice with every leaf on transistors (or, for the first closure and
-   for swaps, chosen leaves replaced by model/behav.spice's hkb_ blocks), ref at 50 MHz, clkout into
-   250 fF. At T_STEP ref steps 100 ps late; the run stops at T_STOP. The timeline (loop closed at
-   0.15 us, acquisition to 0.95 us, locked window 1.0 to 1.6 us, step at 1.6 us, stop at 1.9 us) is
-   shorter than the
-   architecture's (step at 3.5 us, stop by 6 us) because the whole deck runs at about 8.5 minutes a
-   simulated microsecond here, against the 3 to 4 of the plan (doc/notes/loop-run-time.md).
-4. Figures, from the edge times in the locked window before the step:
-   locked          1 when, in each of 3 windows of 0.2 us before the step, the fb count equals the
-                   ref count, the mean ref-to-fb offset is within 1 ns, and the DAC code is off its
-                   rails, and the mean offset drifts by less than 50 ps over the windows. Both
-                   BBPD signs need not occur: in the tracking gear (k/1024 LSB a cycle) the integral
-                   path takes several us to remove a residual of a fraction of an LSB, during which
-                   a noise-free loop holds a static offset of one sign (printed as the count of
-                   early decisions). The logic's own lock detector (R3) comes in the next issue.
-   phase_error_ps  |mean(t_fb - t_ref)| in the last window before the step
+   is run at band candidates at D = 512; as calibration does (R11), the highest band below N f_ref
+   is taken, then two or three codes in it by secant steps give the lock code and the local slope.
+   At ss the same deck runs open loop for a microsecond at that code, with the bias filter's
+   bypass closed for its first 100 ns and never closed, and prints the drift (R13).
+2. Open-loop check and start. The fit's code runs on the whole deck open loop (the real loads and
+   step pattern of the deck, which the VCO-only deck lacks); its frequency over 110 to 150 ns,
+   after the bypass has opened, corrects the code along the fit's slope to a code and a fraction of
+   1/256 LSB (FRAC, R20). The same run closes the loop at T_CLOSE without ref and so gives the
+   first fb edge after prop_en rises: ref's first edge is put there (scaled to the corrected
+   frequency), since the PFD sees no edge before it.
+3. Transistor loop. spice/hk_afe.spice with every leaf on transistors (development option --behav:
+   chosen leaves replaced by model/behav.spice's hkb_ blocks), ref at 50 MHz, clkout into 250 fF.
+   hk_ctrl's registers take N, the band, the code and its fraction, and GEAR start 1 (the ladder
+   from its tracking bottom, k = 2), in open loop; the bias filter is bypassed for the first 100 ns;
+   the loop closes at T_CLOSE. The locked window is 0.6 to 1.2 us; at T_STEP ref steps 100 ps
+   late; the run stops 15 reference cycles later (R20: runs of 2 us at most).
+4. Figures, from the locked window's 3 windows of 10 reference cycles:
+   locked          1 when every window has zero count error, both BBPD signs (early as hk_ctrl
+                   samples it, on ref's falling edge), the ladder at its bottom level throughout,
+                   and the DAC code 32 LSB or more from either rail (R12)
+   phase_error_ps  |mean(t_fb - t_ref)| over the locked window
    spur_dbc        the reference spur of the VCO tap's edge times (model/measure.py)
    power_mw        mean supply power over the locked window, times vdd
-   and, printed for the datasheet: f_out_mhz, the fit's band and code, the code at the end, the
-   step's response (peak phase after the step and its settling).
-step_match_pct needs the behavioural model of the next issue and is not printed yet.
+   lol_after_step  1 if hk_ctrl's loss of lock rose from the step to the end (R3)
+   residual_lsb    the DAC's mean code over the locked window less the preset code and fraction
+   step_match_pct  when model_bench has step_response: the largest difference, over the first 15
+                   reference cycles after the step, of the model's offset change and the
+                   transistors', in % of the step
+   and, for the datasheet: f_out_mhz, the fit's band, code and fraction, the step response.
 
     --behav hk_vco_core,hk_dac,...   leaves to run as behavioural blocks (development only)
     --stop US                        run length in us (default T_STOP)
@@ -49,22 +46,31 @@ import measure  # noqa: E402
 import vco_bench  # noqa: E402  (the ring's start state)
 
 F_REF = 50e6
+T_BYP = 100e-9           # the VCO's bias filter bypassed until then (R13)
 T_REF0 = 2.5e-9          # earliest first rising ref edge (the wrapper's boot ends before it)
 T_CLOSE = 150e-9         # the loop closes (hk_ctrl's CTRL written out of open loop) after the VCO has
                          # settled from its start state, open loop at the warm-start code: closing at
                          # about 2 ns left a 2.5 to 3.4 ns phase excursion that the proportional path
                          # was still pulling in through the locked window (doc/notes/loop-warm-start.md)
-T_FIRST = T_CLOSE + 45e-9  # the start run that finds the first fb edge after the loop closes
-T_OL_WIN = (120e-9, 200e-9)  # the open-loop check's count window: the VCO rises from its start state
-                             # for about 120 ns (a 60 to 140 ns window read 1.5 MHz low at tt)
-FIT_STEPS = 5            # secant steps of the fit in its band (about 15 s each)
-OL_STEPS = 2             # corrections of the code by the open-loop check
-WAVES = ["ref", "fb", "ckv", "early", "vp", "ivdd", "code", "prop_en"]
-T_STEP = 1.6e-6          # reference phase step (after the locked window)
-STEP_PS = 100.0
-T_STOP = 1.9e-6          # 15 reference cycles after the step
+T_FIRST = T_CLOSE + 25e-9  # the start run: one fb period after prop_en rises
+T_OL_WIN = (110e-9, T_CLOSE)  # the open-loop check's count window, after the bypass has opened
+T_DRIFT = 1.0e-6         # the drift run (R13): length, window, and the start of the windows that
+DRIFT_WIN = 0.1e-6       # the drift is read over
+DRIFT_FROM = 0.4e-6
+DRIFT_CORNERS = ("ss",)  # R13's corner
+FIT_STEPS = 3            # secant steps of the fit in its band
+GEAR_START, GEAR_K = 1, 2  # the ladder from its tracking bottom (P = 0, s = 2/1024 LSB, the reset k)
+T_SAMPLE = 9e-9          # what the logic reads, just before ref's falling edge (R14)
+RAIL_LSB = 32            # the lock detector's distance of the code from either rail
 N_WIN = 3                # the locked window before the step: 3 windows of 10 reference cycles
 T_WIN = N_WIN * 0.2e-6
+T_STEP = 1.2e-6          # reference phase step (after the locked window)
+STEP_PS = 100.0
+STEP_CYCLES = 15         # reference cycles after the step: step_match's span
+T_STOP = T_STEP + (STEP_CYCLES + 0.75) / F_REF
+SAVES = ["v(ref)", "v(fb)", "v(ckv)", "v(early)", "v(vp)", "i(vdd)", "v(code)", "v(prop_en)", "v(lvl)",
+         "v(lock)", "v(lol)", "v(vco_byp_q)"]
+WAVES = ["ref", "fb", "ckv", "early", "vp", "ivdd", "code", "prop_en", "lvl", "lock", "lol", "byp_q"]
 TMAX = 25e-12            # maximum time step: 50 points a cycle at 800 MHz (toolnotes)
 LEAVES = ["hk_bias", "hk_pfd", "hk_cp", "hk_lpf", "hk_v2i", "hk_bbpd", "hk_dac", "hk_vco_core",
           "hk_presc", "hk_pcount", "hk_scount", "hk_dca", "hk_outbuf", "hk_dcd"]
@@ -92,8 +98,9 @@ def dac_code_nodes(code):
 
 # ---------------------------------------------------------------- 1. fit
 
-def vco_deck(corner, band, code, behav, f_guess=400e6):
-    """A deck of the VCO with its control at rest: f of the prescaler tap at band and code."""
+def vco_deck(corner, band, code, behav, f_guess=400e6, byp=True, t_stop=None, waves=None):
+    """A deck of the VCO with its control at rest: f of the prescaler tap at band and code. With
+    t_stop and waves, a long run that writes the tap's waveform instead (the drift run)."""
     bits = dac_code_nodes(code)
     tv = " ".join("vdd" if b else "0" for b in bits)
     bb = " ".join("vdd" if (band >> k) & 1 else "0" for k in range(4))
@@ -102,29 +109,37 @@ def vco_deck(corner, band, code, behav, f_guess=400e6):
     if behav:
         beh = f".include {os.path.join(ROOT, 'model', 'behav.spice')}\n" + \
               f".param vco_td8={BEHAV_VCO['vco_td8']} vco_step={BEHAV_VCO['vco_step']} ndiv={corner.ndiv}\n"
+    vbyp = f"pwl(0 {{vdd}} {T_BYP} {{vdd}} {T_BYP + 1e-9} 0)" if byp else "0"
+    if t_stop is None:
+        run = f"""tran 5p {5e-9 + 27 / f_guess:.4g} 0 {TMAX}
+meas tran ta when v(ck)={corner.vdd / 2} rise=6
+meas tran tb when v(ck)={corner.vdd / 2} rise=26
+let fmhz = 20/(tb-ta)/1e6
+print fmhz"""
+    else:
+        run = f"""save v(ck) v(xvco.nif) v(ca) v(cb)
+tran 5p {t_stop} 0 {TMAX}
+wrdata {waves} v(ck) v(xvco.nif) v(ca) v(cb)"""
     return corner.preamble(f"loop fit: band {band} code {code}") + beh + f"""
 vdd vdd 0 {{vdd}}
 xbias vdd 0 vdd ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm {sub('hk_bias')}
 xv2i vdd 0 ib_v2i vcm vcm ca cb {sub('hk_v2i')}
 xdac vdd 0 ib_dac {tv} ca cb {sub('hk_dac')}
-xvco vdd 0 ib_vco ca cb {bb} ckp ckn ck {sub('hk_vco_core')}
+xvco vdd 0 ib_vco ca cb {bb} ckp ckn ck byp {sub('hk_vco_core')}
+* the bias filter's bypass, closed for the first {T_BYP * 1e9:g} ns as in the loop deck
+vbyp byp 0 {vbyp}
 * the taps' loads in the loop: hk_presc's input (about 9 fF) and hk_dca's inputs
 cck ck 0 9f
 cckp ckp 0 5f
 cckn ckn 0 5f
 {'' if 'hk_vco_core' in behav else vco_bench.KICK.strip()}
 * the loop deck's solver options and step ceiling: the ring's simulated frequency moves by about 1 %
-* with the ceiling (800.1 MHz at 10 ps, 812.4 at 25 ps, 808.2 at 5 ps: runs/lead/tmax), so the fit
-* takes the loop's (doc/notes/loop-fit-numerics.md); rshunt and bypass as in the loop deck (bypass
-* alone moved the ring by 0.6 %)
+* with the ceiling (800.1 MHz at 10 ps, 812.4 at 25 ps, 808.2 at 5 ps at tt, band 10, code 589), so
+* the fit takes the loop's (doc/notes/loop-fit-numerics.md); rshunt and bypass as in the loop deck
 .options rshunt=1e12 method=trap bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10
 .control
 set num_threads=1
-tran 5p {5e-9 + 27 / f_guess:.4g} 0 {TMAX}
-meas tran ta when v(ck)={corner.vdd / 2} rise=6
-meas tran tb when v(ck)={corner.vdd / 2} rise=26
-let fmhz = 20/(tb-ta)/1e6
-print fmhz
+{run}
 .endc
 .end
 """
@@ -147,7 +162,12 @@ def fit(corner, behav):
             lo = b + 1
         else:
             hi = b - 1
-    band = min(tried, key=lambda b: abs(tried[b] - target))
+    # as calibration places it (R11): the highest band whose f at D = 512 is below the target, so that
+    # the lock code lies above mid-scale, C 0.5 to 0.75, on the steep side of the law
+    below = [b for b in tried if tried[b] < target]
+    if not below:
+        raise BenchError(f"fit: band 0 at D = 512 runs at {tried[0]:.1f} MHz, above {target:.0f} MHz")
+    band = max(below)
     # the code: secant steps from D = 512, starting from the plan's slope (architecture section 2:
     # df/dD = 0.85 x 0.6 x f / 1023 at C = 0.5), between the nearest simulated codes that bracket
     # the target (the law is monotonic but far from straight where the multiplexer selects)
@@ -189,15 +209,46 @@ def fit(corner, behav):
     return band, code, tried, local
 
 
+def drift(corner, band, code, behav):
+    """R13: the VCO with its control and bias, open loop at the lock code for T_DRIFT, with the bias
+    filter's bypass closed for its first T_BYP and with it never closed. f is read in windows of
+    DRIFT_WIN; the drift is the least-squares slope of f over the windows from DRIFT_FROM on, once
+    ca, cb and the bypass have settled; the settling is f in the last window minus f in the first."""
+    for byp in (True, False):
+        name = "drift_" + ("byp" if byp else "nobyp")
+        run_ngspice(corner, name, vco_deck(corner, band, code, behav, byp=byp, t_stop=T_DRIFT,
+                                           waves=name + ".txt"))
+        t, w = measure.read_wrdata(os.path.join(corner.dir, name + ".txt"), ["ck", "nif", "ca", "cb"])
+        ck = measure.rising_edges(t, w["ck"], corner.vdd / 2)
+        starts = np.arange(DRIFT_WIN, T_DRIFT - DRIFT_WIN / 2, DRIFT_WIN)
+        f = []
+        for a in starts:
+            e = ck[(ck >= a) & (ck < a + DRIFT_WIN)]
+            if len(e) < 20:
+                raise BenchError(f"{name}: {len(e)} VCO edges in {a * 1e6:.2f} us + {DRIFT_WIN * 1e9:g} ns")
+            f.append((len(e) - 1) / (e[-1] - e[0]) / 1e6)
+        f = np.array(f)
+        mid = starts + DRIFT_WIN / 2
+        late = starts >= DRIFT_FROM - 1e-12
+        slope = np.polyfit(mid[late] * 1e6, f[late], 1)[0]
+        at = lambda v, x: float(np.interp(x, t, v))
+        print(f"# {name}: f (MHz) in windows of {DRIFT_WIN * 1e9:g} ns from {starts[0] * 1e6:g} us: "
+              + " ".join(f"{x:.3f}" for x in f), flush=True)
+        print(f"# {name}: nif {at(w['nif'], T_BYP / 2) * 1e3:.2f} -> {at(w['nif'], T_DRIFT) * 1e3:.2f} mV, "
+              f"ca {at(w['ca'], T_BYP / 2) * 1e3:.2f} -> {at(w['ca'], T_DRIFT) * 1e3:.2f} mV, "
+              f"cb {at(w['cb'], T_BYP / 2) * 1e3:.2f} -> {at(w['cb'], T_DRIFT) * 1e3:.2f} mV", flush=True)
+        emit(f"{name}_mhz_per_us", slope)
+        emit(f"{name}_settle_mhz", f[-1] - f[0])
+
+
 # ---------------------------------------------------------------- 2, 3. the loop deck
 
-def loop_deck(corner, band, code, behav, t_stop, t_ref0, waves="loop_waves.txt", open_loop=False,
-              close_at=None):
-    """The whole deck; open loop throughout with open_loop, or open loop until close_at (s)."""
-    regs = {"NDIV": corner.ndiv, "BAND": band, "DAC": code, "DCC": 128,
-            "GEAR": cosim.gear(cosim.GEAR_TRACK, 1, acq=True),
-            "CTRL": cosim.ctrl(enable=True, open_loop=open_loop or close_at is not None)}
-    cosim.compile(corner.dir, regs, None if close_at is None else close_at * 1e12)
+def loop_deck(corner, band, code, frac, behav, t_stop, t_ref0, waves="loop_waves.txt"):
+    """The whole deck: open loop until T_CLOSE, then closed; ref's first rising edge at t_ref0."""
+    regs = {"NDIV": corner.ndiv, "BAND": band, "FRAC": frac, "DAC": code, "DCC": 128,
+            "GEAR": cosim.gear(GEAR_START, GEAR_K),
+            "CTRL": cosim.ctrl(enable=True, open_loop=True)}
+    cosim.compile(corner.dir, regs, T_CLOSE * 1e12)
     per = 1 / F_REF
     hi = per / 2 - 20e-12
     beh = ""
@@ -207,10 +258,12 @@ def loop_deck(corner, band, code, behav, t_stop, t_ref0, waves="loop_waves.txt",
     afe = os.path.join(corner.dir, "hk_afe_run.spice")
     with open(afe, "w") as fh:
         fh.write(afe_text(behav))
-    ports = ("ref bias_en prop_en band0 band1 band2 band3 " + " ".join(f"t{i}" for i in range(15)) + " "
+    ports = ("ref vdd prop_en band0 band1 band2 band3 " + " ".join(f"t{i}" for i in range(15)) + " "
              + " ".join(f"b{i}" for i in range(6)) + " p0 p1 s " + " ".join(f"d{i}" for i in range(8))
-             + " dcd_clk fb early cmp clkout vp vcm ckv")
-    return f"""* loop: N = {corner.ndiv}, band {band}, code {code}, behavioural: {','.join(behav) or 'none'}
+             + " dcd_clk fb early cmp clkout vp vcm ckv byp")
+    nodes = {"clk_ref": "ref", "rst_n": "rst_n", "fb": "fb", "early": "early", "cmp": "cmp",
+             "bias_en": "bias_en_q", "vco_byp": "vco_byp_q"}
+    return f"""* loop: N = {corner.ndiv}, band {band}, code {code} + {frac}/256, behavioural: {','.join(behav) or 'none'}
 .include {corner.header}
 .include {corner.netlist}
 {beh}.include {afe}
@@ -223,11 +276,16 @@ bref ref 0 v = time < {T_STEP + per * 0.75} ? v(r1) : v(r2)
 vrst rst_n 0 {{vdd}}
 * the bias runs from the operating point on (R1: the warm start begins with the bias settled);
 * hk_ctrl's own bias_en (node bias_en_q) is high from its boot at about 2 ns
-xafe vdd 0 {ports.replace('bias_en', 'vdd', 1)} hk_afe
+xafe vdd 0 {ports} hk_afe
 cload clkout 0 250f
-* the DAC code as a number, for the record (hk_integ's D)
+* the VCO's bias filter bypassed for the first {T_BYP * 1e9:g} ns, as calibration leaves it (R13); the
+* logic's own vco_byp (node vco_byp_q) opens within its boot, which runs the bias wait on the
+* co-simulation's boot clock in about a nanosecond
+vbyp byp 0 pwl(0 {{vdd}} {T_BYP} {{vdd}} {T_BYP + 1e-9} 0)
+* the DAC code as a number (hk_integ's D after the sigma-delta) and the ladder's level
 bcode code 0 v = (64*({'+'.join(f'v(t{i})' for i in range(15))}) + {'+'.join(f'{1 << k}*v(b{k})' for k in range(6))})/{{vdd}}
-{cosim.netlist({'clk_ref': 'ref', 'rst_n': 'rst_n', 'fb': 'fb', 'early': 'early', 'cmp': 'cmp', 'bias_en': 'bias_en_q'}, vdd=corner.vdd)}
+blvl lvl 0 v = (4*v(lvl2) + 2*v(lvl1) + v(lvl0))/{{vdd}}
+{cosim.netlist(nodes, vdd=corner.vdd)}
 * start: every ring node at the rail it holds in the wanted order, as the vco bench starts it (a
 * symmetric operating point of a noise-free deck need not leave its balance; a real ring starts from
 * its noise; a partial start state let the multiplexers' keepers latch the ring)
@@ -245,22 +303,20 @@ bcode code 0 v = (64*({'+'.join(f'v(t{i})' for i in range(15))}) + {'+'.join(f'{
 .options rshunt=1e12 method=trap bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10
 * the output buffer's last stage held at a rail for the operating point only: at ff, -40 C its 40/16 um
 * inverter at mid-rail (0.73 A) kept gmin stepping from converging (doc/notes/loop-operating-point.md)
-.ic v(xafe.xbuf.n3)={{vdd}} v(clkout)=0
+{'' if 'hk_outbuf' in behav else '.ic v(xafe.xbuf.n3)={vdd} v(clkout)=0'}
 .control
 set num_threads=1
 * ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices (the bridges, d_cosim)
 * are present; xtrtol keeps the analog default: 35 % fewer iterations and 1813 -> 124 rejected
 * points a 100 ns of this deck (doc/notes/loop-run-time.md)
 set xtrtol=7
-save v(ref) v(fb) v(ckv) v(early) v(vp) v(vcm) i(vdd) v(code) v(prop_en)
+save {' '.join(SAVES)}
 tran 5p {t_stop} 0 {TMAX}
-wrdata {waves} v(ref) v(fb) v(ckv) v(early) v(vp) i(vdd) v(code) v(prop_en)
+wrdata {waves} {' '.join(SAVES)}
 .endc
 .end
 """
 
-
-# ---------------------------------------------------------------- 4. figures
 
 REVERSAL_RE = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
 
@@ -276,7 +332,12 @@ def boot_reversal(t_limit):
     return ok
 
 
-def judge(corner, t_stop, band, code):
+def at_edges(t, v, r, delay):
+    """v read at delay after each ref edge r."""
+    return np.interp(r + delay, t, v)
+
+
+def judge(corner, t_stop, band, code, frac):
     t, w = measure.read_wrdata(os.path.join(corner.dir, "loop_waves.txt"), WAVES)
     if t[-1] < t_stop * 0.999:
         raise BenchError(f"the transient stopped at {t[-1] * 1e6:.3f} us, before {t_stop * 1e6:.3f} us")
@@ -284,90 +345,125 @@ def judge(corner, t_stop, band, code):
     ref = measure.rising_edges(t, w["ref"], half)
     fb = measure.rising_edges(t, w["fb"], half)
     ck = measure.rising_edges(t, w["ckv"], half)
-    # locked window: the last T_WIN before the step, in N_WIN windows
+    # the locked window: N_WIN windows of 10 reference cycles before the step
     w_end = T_STEP
     w_start = w_end - T_WIN
     wins = np.linspace(w_start, w_end, N_WIN + 1)
-    ok, means = True, []
+    ok, offs = True, []
     for a, b in zip(wins[:-1], wins[1:]):
         ce = measure.count_error(ref, fb, (a, b))
         r, d = measure.pair_edges(ref, fb, (a, b))
-        # the BBPD's decision at each ref edge: early read 2 ns after it
-        e = np.interp(r + 2e-9, t, w["early"]) > half
-        codes = np.interp(r, t, w["code"])
-        means.append(np.mean(d))
-        print(f"# window {a * 1e6:.2f}-{b * 1e6:.2f} us: count error {ce}, mean offset {means[-1] * 1e12:.1f} ps, "
-              f"early {np.count_nonzero(e)}/{len(e)}, code {codes.min():.0f} to {codes.max():.0f}", flush=True)
-        ok = ok and ce == 0 and abs(means[-1]) < 1e-9 and codes.min() > 0.5 and codes.max() < 1022.5
-    drift = abs(means[-1] - means[0])
-    print(f"# offset drift over the locked window: {drift * 1e12:.1f} ps", flush=True)
-    ok = ok and drift < 50e-12
-    r, d = measure.pair_edges(ref, fb, (wins[-2], wins[-1]))
+        # what the logic reads: early at ref's falling edge (R14), the ladder and the code just before it
+        e = at_edges(t, w["early"], r, T_SAMPLE) > half
+        lvl = np.rint(at_edges(t, w["lvl"], r, T_SAMPLE))
+        codes = at_edges(t, w["code"], r, T_SAMPLE)
+        lock = at_edges(t, w["lock"], np.array([b]), -1e-9)[0] > half
+        n_e, n_l = int(np.count_nonzero(e)), int(np.count_nonzero(~e))
+        offs.append(d)
+        print(f"# window {a * 1e6:.2f}-{b * 1e6:.2f} us: count error {ce}, early {n_e}, late {n_l}, "
+              f"level {lvl.min():.0f} to {lvl.max():.0f}, mean offset {np.mean(d) * 1e12:.1f} ps, "
+              f"code {codes.min():.0f} to {codes.max():.0f}, lock {int(lock)}", flush=True)
+        ok = (ok and ce == 0 and n_e > 0 and n_l > 0 and lvl.max() == 0
+              and codes.min() >= RAIL_LSB and codes.max() <= 1023 - RAIL_LSB)
+    d = np.concatenate(offs)
     phase_error = abs(np.mean(d)) * 1e12
     spur, f_out = measure.spur_dbc(ck, F_REF, (w_start, w_end))
     sel = (t >= w_start) & (t <= w_end)
     i_avg = np.trapezoid(w["ivdd"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
     power = -i_avg * corner.vdd * 1e3
-    # the step: the ref-to-fb offset after T_STEP, against its locked value
-    r2, d2 = measure.pair_edges(ref, fb, (T_STEP + 0.05e-6, t_stop))
-    base = np.mean(d)
+    # the accumulator's value against the preset: the sigma-delta's mean code over the locked window
+    mean_code = np.trapezoid(w["code"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    residual = mean_code - (code + frac / 256)
+    # the ladder over the whole closed run, and lol from the step to the end (R3)
+    r_all = ref[(ref > T_CLOSE) & (ref < t_stop - T_SAMPLE)]
+    lvl_all = np.rint(at_edges(t, w["lvl"], r_all, T_SAMPLE))
+    up = r_all[lvl_all > 0]
+    settled = r_all[0] if len(up) == 0 else up[-1]
+    print(f"# ladder: highest level {lvl_all.max():.0f}, last above the bottom at {settled * 1e6:.3f} us", flush=True)
+    after = t >= T_STEP
+    lol_after = int(np.max(w["lol"][after]) > half)
+    lol_before = int(np.max(w["lol"][(t > T_CLOSE) & ~after]) > half)
+    # the step: the ref-to-fb offset at each reference cycle after T_STEP, against its locked mean
+    r2, d2 = measure.pair_edges(ref, fb, (T_STEP + T_SAMPLE, t_stop))
+    base = np.mean(offs[-1])
     resp = (d2 - base) * 1e12
     emit("locked", 1 if ok else 0, "{:d}")
     emit("phase_error_ps", phase_error)
     emit("spur_dbc", spur)
     emit("power_mw", power)
+    emit("lol_before_step", lol_before, "{:d}")
+    emit("lol_after_step", lol_after, "{:d}")
+    emit("residual_lsb", residual)
     emit("f_out_mhz", f_out / 1e6)
     emit("fit_band", band, "{:d}")
     emit("fit_code", code, "{:d}")
-    print(f"# step response (ps, fb offset change after the {STEP_PS:g} ps ref step): "
-          + " ".join(f"{x:.0f}" for x in resp[:24]), flush=True)
+    emit("fit_frac", frac, "{:d}")
+    print(f"# step response (ps, fb offset change at each reference cycle after the {STEP_PS:g} ps ref step): "
+          + " ".join(f"{x:.1f}" for x in resp[:STEP_CYCLES]), flush=True)
+    return resp
 
 
-def open_loop_freq(corner, band, code, behav):
-    """f in MHz of the VCO in the whole deck, open loop (CTRL's open loop: prop_en low, D at the
-    override), from its tap's edges in T_OL_WIN; no ref edge comes in the run."""
-    name = f"open_loop_d{code}"
-    run_ngspice(corner, name, loop_deck(corner, band, code, behav, T_OL_WIN[1], 1.0, name + ".txt", open_loop=True),
-                tolerate=boot_reversal(T_REF0))
+def step_match(corner, band, code, frac, resp):
+    """step_match_pct: the model's step response (model_bench, branch model) against the transistors'
+    over the first STEP_CYCLES reference cycles, in % of the step. None when the model has no such
+    function yet; printed only when it has."""
+    try:
+        import model_bench
+    except ImportError:
+        return None
+    if not hasattr(model_bench, "step_response"):
+        return None
+    m = np.asarray(model_bench.step_response(corner, band, code, frac, STEP_CYCLES), dtype=float)
+    n = min(len(m), len(resp), STEP_CYCLES)
+    if n < STEP_CYCLES:
+        raise BenchError(f"step_match: {len(m)} model and {len(resp)} transistor cycles, {STEP_CYCLES} needed")
+    print("# step response of the model (ps): " + " ".join(f"{x:.1f}" for x in m[:n]), flush=True)
+    pct = 100 * np.max(np.abs(m[:n] - resp[:n])) / STEP_PS
+    emit("step_match_pct", pct)
+    return pct
+
+
+def start_run(corner, band, code, behav):
+    """The whole deck at band and code without ref: open loop until T_CLOSE, then closed with no ref
+    edge. Returns (f in MHz over T_OL_WIN, open loop; prop_en's rise; the fb edges)."""
+    name = f"start_d{code}"
+    run_ngspice(corner, name, loop_deck(corner, band, code, 0, behav, T_FIRST, 1.0, name + ".txt"),
+                tolerate=boot_reversal(T_CLOSE + T_REF0))
     t, w = measure.read_wrdata(os.path.join(corner.dir, name + ".txt"), WAVES)
-    ck = measure.rising_edges(t, w["ckv"], corner.vdd / 2)
+    half = corner.vdd / 2
+    ck = measure.rising_edges(t, w["ckv"], half)
     ck = ck[(ck >= T_OL_WIN[0]) & (ck <= T_OL_WIN[1])]
     if len(ck) < 20:
         raise BenchError(f"open-loop check: {len(ck)} VCO edges in {T_OL_WIN[0] * 1e9:g} to {T_OL_WIN[1] * 1e9:g} ns")
-    return (len(ck) - 1) / (ck[-1] - ck[0]) / 1e6
+    pe = measure.rising_edges(t, w["prop_en"], half)
+    pe = pe[pe > T_CLOSE - 1e-9]
+    if len(pe) == 0:
+        raise BenchError(f"prop_en did not rise after the loop closed, by {T_FIRST * 1e9:g} ns")
+    return (len(ck) - 1) / (ck[-1] - ck[0]) / 1e6, float(pe[0]), measure.rising_edges(t, w["fb"], half)
 
 
-def check_open_loop(corner, band, code, slope, behav):
-    """The fit's last secant steps, taken on the whole deck open loop: its VCO runs with the real
-    loads and the real step pattern of the deck, which the fit's VCO-only deck lacks (doc/notes/
-    loop-fit-numerics.md). The first correction follows the fit's local slope, later ones the secant
-    of the open-loop points; up to OL_STEPS corrections, stopping within 1 LSB. The code returned is
-    read off the two open-loop points that bracket the target, else the point nearest it."""
+def lock_code(corner, band, code, slope, behav):
+    """The fit's code checked on the whole deck open loop (its VCO runs with the real loads and the
+    real step pattern of the deck, which the fit's VCO-only deck lacks, doc/notes/loop-fit-numerics.md),
+    and corrected along the fit's local slope to a code and a fraction (FRAC, 1/256 LSB). The same run
+    gives the start: ref's first edge goes on the first fb edge after prop_en rises, that edge's time
+    scaled by the frequency's change from the run's code to the corrected one."""
     target = corner.ndiv * F_REF / 1e6
-    pts = []
-    for _ in range(OL_STEPS + 1):
-        f = open_loop_freq(corner, band, code, behav)
-        pts.append((code, f))
-        s = slope
-        if len(pts) > 1:
-            (d0, f0), (d1, f1) = pts[-2], pts[-1]
-            sec = (f1 - f0) / (d1 - d0) if d1 != d0 else 0.0
-            if 0.25 * slope <= sec <= 4 * slope:   # a secant that noise has not swamped
-                s = sec
-        step = int(round((target - f) / s))
-        print(f"# open-loop check on the whole deck: code {code}: {f:.2f} MHz, correction {step:+d}", flush=True)
-        code = int(min(1023, max(0, code + step)))
-        if abs(step) <= 1:
-            break
-    below = [p for p in pts if p[1] <= target]
-    above = [p for p in pts if p[1] >= target]
-    if below and above and len(pts) > 1:
-        lo = max(below, key=lambda p: p[1])
-        hi = min(above, key=lambda p: p[1])
-        if hi[1] != lo[1]:
-            code = int(round(lo[0] + (target - lo[1]) * (hi[0] - lo[0]) / (hi[1] - lo[1])))
-    print(f"# open-loop check: lock code {code}", flush=True)
-    return code
+    f, pe, fb = start_run(corner, band, code, behav)
+    x = min(1023.0, max(0.0, code + (target - f) / slope))
+    d = int(math.floor(x))
+    frac = int(round((x - d) * 256))
+    if frac == 256:
+        d, frac = d + 1, 0
+    fb = fb[fb > pe]
+    if len(fb) == 0:
+        raise BenchError(f"no fb edge after prop_en in the first {T_FIRST * 1e9:g} ns")
+    t_ref0 = float(fb[0]) * f / target
+    if t_ref0 <= pe + 0.2e-9:
+        t_ref0 = float(fb[0])
+    print(f"# open-loop check on the whole deck: code {code}: {f:.3f} MHz; lock code {d} + {frac}/256; "
+          f"prop_en at {pe * 1e9:.3f} ns, ref's first edge at {t_ref0 * 1e9:.3f} ns", flush=True)
+    return d, frac, pe, t_ref0
 
 
 def run(corner, argv=()):
@@ -384,32 +480,28 @@ def run(corner, argv=()):
             raise BenchError(f"loop: unknown argument {a}")
     t0 = time.time()
     band, code, tried, slope = fit(corner, behav)
-    print(f"# fit: band {band}, predicted lock code {code} ({time.time() - t0:.0f} s)", flush=True)
-    code = check_open_loop(corner, band, code, slope, behav)
+    print(f"# fit: band {band}, predicted lock code {code}, {slope:.4f} MHz a code ({time.time() - t0:.0f} s)", flush=True)
+    if corner.name in DRIFT_CORNERS:
+        t1 = time.time()
+        drift(corner, band, code, behav)
+        print(f"# drift runs: {time.time() - t1:.0f} s", flush=True)
     t1 = time.time()
     try:
-        # phase-aligned start: the PFD is held in reset until prop_en rises (the logic's boot, which
-        # closes the loop at T_CLOSE after the VCO has settled open loop), and
-        # the first fb edge after that does not depend on ref (the PFD sees no edge before it); a
-        # short run without ref finds that edge, and ref's first edge is put there. An fb edge
-        # with no ref edge to answer it would hold dn on and pull vp down until ref came.
-        run_ngspice(corner, "loop_start", loop_deck(corner, band, code, behav, T_FIRST, 1.0, "start_waves.txt",
-                                                    close_at=T_CLOSE),
-                    tolerate=boot_reversal(T_CLOSE + T_REF0))
-        t, w = measure.read_wrdata(os.path.join(corner.dir, "start_waves.txt"), WAVES)
-        half = corner.vdd / 2
-        pe = measure.rising_edges(t, w["prop_en"], half)
-        if len(pe) == 0:
-            raise BenchError(f"prop_en did not rise in the first {T_FIRST * 1e9:g} ns")
-        fb = measure.rising_edges(t, w["fb"], half)
-        fb = fb[fb > max(pe[0], T_CLOSE + T_REF0)]
-        if len(fb) == 0:
-            raise BenchError(f"no fb edge after prop_en in the first {T_FIRST * 1e9:g} ns")
-        t_ref0 = float(fb[0])
-        print(f"# phase-aligned start: ref's first edge at {t_ref0 * 1e9:.3f} ns", flush=True)
-        run_ngspice(corner, "loop", loop_deck(corner, band, code, behav, t_stop, t_ref0, close_at=T_CLOSE),
+        code, frac, pe, t_ref0 = lock_code(corner, band, code, slope, behav)
+        print(f"# open-loop check: {time.time() - t1:.0f} s", flush=True)
+        t1 = time.time()
+        run_ngspice(corner, "loop", loop_deck(corner, band, code, frac, behav, t_stop, t_ref0),
                     tolerate=boot_reversal(t_ref0))
     except cosim.CosimError as e:
         raise BenchError(str(e))
     print(f"# transistor loop: {time.time() - t1:.0f} s for {t_stop * 1e6:.2f} us", flush=True)
-    judge(corner, t_stop, band, code)
+    # an fb edge between prop_en's rise and ref's first edge would hold dn on until ref came
+    t, w = measure.read_wrdata(os.path.join(corner.dir, "loop_waves.txt"), WAVES)
+    half = corner.vdd / 2
+    pe_run = measure.rising_edges(t, w["prop_en"], half)
+    pe_run = pe_run[pe_run > T_CLOSE - 1e-9]
+    fb = measure.rising_edges(t, w["fb"], half)
+    if len(pe_run) == 0 or np.any((fb > pe_run[0]) & (fb < t_ref0 - 0.5e-9)):
+        raise BenchError("the phase-aligned start failed: an fb edge came between prop_en and ref's first edge")
+    resp = judge(corner, t_stop, band, code, frac)
+    step_match(corner, band, code, frac, resp)

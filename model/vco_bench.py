@@ -150,7 +150,7 @@ def dut_lines(corner, title, params=None):
             + " ".join(f"b{k}" for k in range(6)) + " cax cbx hk_dac",
             "xv2i vdd 0 ib_v2i vcm vcm cax cbx hk_v2i",
             "vica ca cax 0", "vicb cb cbx 0",
-            "xvco vddc 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck hk_vco_core"] \
+            "xvco vddc 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0 hk_vco_core"] \
         + [src(f"vband{k} band{k} 0", f"bb{k}") for k in range(4)] \
         + [src(f"vt{i} t{i} 0", f"tt{i}") for i in range(15)] \
         + [src(f"vb{k} b{k} 0", f"bl{k}") for k in range(6)] + [loads()]
@@ -224,7 +224,7 @@ def law_deck(corner, itot, pers):
              "xlv2 ib_v2i ib_v2i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1",
              "xlda ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1",
              "ica ca 0 dc 0", "icb cb 0 dc 0",
-             "xvco vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck hk_vco_core"]
+             "xvco vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0 hk_vco_core"]
     lines += [f"vband{k} band{k} 0 {v * corner.vdd:g}" for k, v in enumerate(band_bits(LAW_BAND))]
     lines.append(loads() + KICK)
     ctl = [".control", "set num_threads=1", "option noopiter"]
@@ -249,7 +249,7 @@ def stage_deck(corner, itot, per):
              "xlv2 ib_v2i ib_v2i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1",
              "xlda ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1",
              f"ica ca 0 {itot:g}", "icb cb 0 0",
-             "xvco vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck hk_vco_core"]
+             "xvco vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0 hk_vco_core"]
     lines += [f"vband{k} band{k} 0 {v * vdd:g}" for k, v in enumerate(band_bits(LAW_BAND))]
     lines.append(loads() + KICK)
     lines += [f"vinp inp 0 pulse(0 {vdd:g} 1n {edge:g} {edge:g} {half - edge:g} {per:g})",
@@ -325,7 +325,7 @@ def filter_deck(corner):
              "xlda ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1",
              "ica ca 0 50u", "icb cb 0 50u",
              "iac 0 ib_vco dc 0 ac 1n",
-             "xvco vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck hk_vco_core",
+             "xvco vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0 hk_vco_core",
              "vband0 band0 0 0", "vband1 band1 0 0", "vband2 band2 0 0", f"vband3 band3 0 {corner.vdd:g}",
              loads(),
              ".control", "set num_threads=1", "ac dec 20 100 100meg",

@@ -4,6 +4,7 @@
 *   vdd vss          supply
 *   ref              50 MHz reference, CMOS levels
 *   bias_en prop_en  hk_ctrl: bias on; proportional path on (hk_pfd.en)
+*   vco_byp          hk_ctrl: the VCO's bias filter bypassed
 *   band0..band3     coarse band
 *   t0..t14 b0..b5   integral DAC: thermometer MSBs, binary LSBs
 *   p0 p1 s          divider program (N = 2 (5 + p) + s)
@@ -14,7 +15,7 @@
 *   vp vcm ckv       probes: proportional node, common mode, the VCO's prescaler tap
 .subckt hk_afe vdd vss ref bias_en prop_en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
-+ p0 p1 s d0 d1 d2 d3 d4 d5 d6 d7 dcd_clk fb early cmp clkout vp vcm ckv
++ p0 p1 s d0 d1 d2 d3 d4 d5 d6 d7 dcd_clk fb early cmp clkout vp vcm ckv vco_byp
 * one bias core; ib_dcc is spare until the duty detector takes a bias
 xbias vdd vss bias_en ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm hk_bias
 * proportional path: PFD, charge pump, R || C2 to vcm, V-to-I onto the mixing currents
@@ -26,7 +27,7 @@ xv2i vdd vss ib_v2i vp vcm ca cb hk_v2i
 xbbpd vdd vss ref fb vcm early hk_bbpd
 xdac vdd vss ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 ca cb hk_dac
 * the two-ring mixing-ratio VCO
-xvco vdd vss ib_vco ca cb band0 band1 band2 band3 ckp ckn ckv hk_vco_core
+xvco vdd vss ib_vco ca cb band0 band1 band2 band3 ckp ckn ckv vco_byp hk_vco_core
 * divider: N = 2P + S
 xpresc vdd vss ckv mc q hk_presc
 xscount vdd vss q ld s mc hk_scount

@@ -17,10 +17,10 @@
 * (x7.7 in all, steps of 20 % or less; doc/notes/vco-range.md, vco-bandstep.md). ca and cb are
 * held by PMOS diodes (the DAC and V2I pull current out of them, 100 uA in all); they are not
 * filtered. The gate lines of line i are bypassed (doc/notes/vco-settling.md).
-* Rule for the start-up sequence (case 1 of the second review of the plan, not built yet): the R8
-* filter (tau ~ 5 us) must have settled before the band search counts; with hk_seq comes a switch
-* across xri, closed from bias enable until calibration ends, and a port for it on this cell.
-* 157 MOSFETs (two of them MOS capacitors), one MIM capacitor, one resistor.
+* The R8 filter (tau ~ 5 us) would still be settling when the band search counts, so a switch
+* across its resistor (port byp, high = closed) is held closed by hk_seq from bias enable until
+* calibration ends (case 1 of the second review of the plan).
+* 158 MOSFETs (two of them MOS capacitors), one MIM capacitor, one resistor.
 *
 * Device choices that follow the kit (sizing/gmid.csv): pfet_01v8 at L = 0.3 carries 0.085 uA/um
 * at |Vgs| = 0.8 against 4.4 uA/um at L = 0.15, so the switching PMOS use L = 0.15; the switching
@@ -96,7 +96,7 @@ xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends hk_vco_tap
 
-.subckt hk_vco_core vdd vss ib ca cb band0 band1 band2 band3 ckp ckn ck
+.subckt hk_vco_core vdd vss ib ca cb band0 band1 band2 band3 ckp ckn ck byp
 
 * ---- band plan: every stage current is (5 + band[2:0]) units, x3.2 when band3 is high ----
 * Three binary segments above a base of 5 units in each line's NMOS band mirror (5..12 units),
@@ -120,6 +120,9 @@ xdi ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
 * first cut lost charge under the simulator's device bypass (doc/notes/loop-vco-bias-drift.md)
 xri ib nif vss sky130_fd_pr__res_xhigh_po w=0.35 l=203
 xci nif vss sky130_fd_pr__cap_mim_m3_1 w=41 l=41
+* bypass: nfet at Vgs ~ 1 V (ib, nif ~ 0.75 V) is ~3 kohm, 3.4 pF settle in ~10 ns; minimum size,
+* so that opening it puts ~0.1 fC (40 uV) on nif; no Vds across it once settled, so off it leaks nothing
+xbyp ib byp nif vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * band segments, unit W = 0.6 at L = 1 (3 uA): base 5 units, then 1, 2, 4 behind switches
 xsi0 pgi nif vss vss sky130_fd_pr__nfet_01v8 w=3 l=1
 xsi1 ui1 nif vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1
