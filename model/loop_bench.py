@@ -16,7 +16,7 @@ transistor loop from that warm start, hk_ctrl co-simulated.
    chosen leaves replaced by model/behav.spice's hkb_ blocks), ref at 50 MHz, clkout into 250 fF.
    hk_ctrl's registers take N, the band, the code and its fraction, and GEAR start 1 (the ladder
    from its tracking bottom, k = 2), in open loop; the bias filter is bypassed for the first 100 ns;
-   the loop closes at T_CLOSE. The locked window is 0.6 to 1.2 us; at T_STEP ref steps 100 ps
+   the loop closes at T_CLOSE. The locked window is 1.0 to 1.6 us; at T_STEP ref steps 100 ps
    late; the run stops 15 reference cycles later (R20: runs of 2 us at most).
 4. Figures, from the locked window's 3 windows of 10 reference cycles:
    locked          1 when every window has zero count error, both BBPD signs (early as hk_ctrl
@@ -64,7 +64,7 @@ T_SAMPLE = 9e-9          # what the logic reads, just before ref's falling edge 
 RAIL_LSB = 32            # the lock detector's distance of the code from either rail
 N_WIN = 3                # the locked window before the step: 3 windows of 10 reference cycles
 T_WIN = N_WIN * 0.2e-6
-T_STEP = 1.2e-6          # reference phase step (after the locked window)
+T_STEP = 1.6e-6          # reference phase step (after the locked window)
 STEP_PS = 100.0
 STEP_CYCLES = 15         # reference cycles after the step: step_match's span
 T_STOP = T_STEP + (STEP_CYCLES + 0.75) / F_REF
