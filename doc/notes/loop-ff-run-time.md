@@ -15,3 +15,20 @@
   reason. What comes next: find the ring's devices whose solve does not converge in a few steps at
   cold (the multiplexers' keepers, whose latch gain rises at -40 C, are the first suspects), and the
   drawn core's extraction, which changes the deck anyway (milestone 3).
+
+## Second round: where the time goes at ff, -40 C
+
+- Measured: the whole loop deck open loop at ff (band 10, code 512, 60 ns, every leaf on
+  transistors; the deck of model/loop_bench.py's loop_deck with its step ceiling changed) took
+  61 s: 3218 accepted and 278 rejected points, 37542 iterations, 11.7 an accepted point. With the
+  ceiling at 10 ps: 6089 points, 25908 iterations (4.3 a point), 56 s; 15 ps: 30484 iterations;
+  18 ps: 35361. At tt the 10 ps ceiling cost 49 s against 29 s at 25 ps. On the VCO-only fit deck
+  at ff (70 ns): 25 ps 24083 iterations, 15.5 s; 10 ps 16860 iterations and no rejected point, 11.9 s.
+- So at cold the 25 ps steps are too long for Newton's first guess (four to eleven iterations a
+  point, and rejected points); shorter steps need fewer iterations each but more points, and the
+  deck comes out within 10 % either way. The ceiling stays at 25 ps.
+- Replacing the output path (hk_dca, hk_outbuf, hk_dcd) by behavioural blocks took the same 60 ns
+  from 61 s to 52 s (17 %); hk_dcd alone, 1 %. The output path stays on transistors: it loads the
+  VCO's taps and its power is part of power_mw.
+- What is left: the ff run is about 1 s of machine time a simulated nanosecond, so a 1.9 us loop
+  run alone is over 30 minutes.

@@ -37,3 +37,18 @@
   against 750.9 MHz on 60 to 140 ns of the whole deck, runs/lead scr_bp), and costs about 25 % of
   the run (53 s against 43 s for 140 ns). The bench's run time stays within R1's 23 minutes a corner
   (the times are in the CI log).
+
+## Third round: the bias filter's bypass (R13)
+
+- hk_vco_core has a port byp: an NMOS switch (W 0.42, L 0.15) across the 1.5 Mohm filter resistor,
+  closed by the sequencer from bias enable until calibration ends. The loop decks close it for the
+  first 100 ns, as calibration leaves it.
+- The drift run of the loop bench (at ss: the VCO with its bias, DAC and V-to-I, open loop at the
+  lock code, 1 us, f in windows of 100 ns; `signoff sim signoff/haakclk.toml loop --corner ss`), at
+  band 13, code 473: with the bypass 799.110 MHz at 0.1 us and 799.096 at 0.9 us, -0.005 MHz a us
+  from 0.4 us on; without it 799.132 and 799.127, +0.006 MHz a us. nif stays at 746.35 mV to
+  0.05 mV either way, ca and cb to 0.01 mV.
+- So the VCO, its bias and its control, started from the operating point that rshunt gives, do not
+  drift; the -0.5 MHz over the first microsecond that R13 saw in the whole deck open loop comes
+  from a block outside this deck (the proportional path's vp and vcm, or the divider's supply
+  load), and is left to the loop's ladder. Not mended at its cause.
