@@ -2,6 +2,8 @@
 """haakclk: the one command of the benches vco, model and loop (architecture section 7).
 
     python3 model/pll.py vco     every band at C = 0.2, 0.5, 0.8 and the ends, the stage bench, the law
+    python3 model/pll.py model   the blocks measured at the corner, the behavioural loop (model/hk_model.spice,
+                                 model/hk_osc.va, hk_ctrl in d_cosim): bandwidth, peaking, lock time, jitter
     python3 model/pll.py loop    the first-cut fit at the corner, then the transistor loop from that warm start
                                  (development options: --behav LEAF,LEAF  --stop US)
 
@@ -14,7 +16,7 @@ import os, sys, time
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import BenchError, Corner  # noqa: E402
 
-BENCHES = ("vco", "loop")
+BENCHES = ("vco", "model", "loop")
 
 
 def main(argv):

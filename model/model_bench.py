@@ -1,0 +1,511 @@
+"""The model bench (architecture section 7): the blocks measured on transistors at the corner, the
+behavioural loop of model/hk_model.spice around the OpenVAF oscillator model/hk_osc.va, and hk_ctrl
+in d_cosim (the product's own RTL).
+
+Measured through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, short decks, two at a time:
+  bands     every band at D = 512 (C near 0.5), the ring from its kick (vco_bench.run_bands)
+  law       the lock band at seven codes, at the corner's temperature and at -40 and 125 C (R5, R11)
+  blocks    hk_pfd into hk_cp, vp held at vcm: charge against phase Q(dt); hk_v2i's DC sweep of vp
+            over vcm +- 0.3 V; hk_lpf's impedance (R, C2)
+  bbpd      the aperture (benches/bbpd.sp's vernier, shortened)
+  filter    the VCO's R8 filter (vco_bench.filter_deck): its time constant for the settling (S1)
+The model's figures:
+  bw_mhz peaking_db zeta   the jitter transfer: ref edges phase-modulated by ten tones of 0.2 ps
+            (2 ps peak in all), noise on; a run with the same seeded noise and no tones is taken
+            away, and each tone read off the VCO's phase (its frequency integrated); H(s) of
+            architecture section 3 with the measured gains printed beside it (R7)
+  lock_time_us   from reset, calibration included (CTRL auto band)
+  jitter_ps      model/noise.py's budget (an estimate)
+"""
+import concurrent.futures as cf
+import copy, math, os, re, shutil, subprocess, sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cosim"))
+import cosim  # noqa: E402
+from common import ROOT, BenchError, emit, figures, need, run_ngspice  # noqa: E402
+import vco_bench  # noqa: E402
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+LAW_CODES = (0, 256, 512, 640, 768, 896, 1023)
+CQ_PS = (-300, -100, -40, -20, -10, 0, 10, 20, 40, 100, 300)   # charge against phase, ps
+VP_SWEEP = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)              # V2I, vp - vcm in V
+TMAX = 20e-12            # the oscillator bounds its own steps (hk_osc.va); this caps the rest
+MODEL_DIR = os.path.dirname(os.path.abspath(__file__))
+WORKERS = 2
+
+
+def at_temp(corner, temp=None, sub=None):
+    """The corner at another temperature, or with its decks in a sub-folder (parallel runs write
+    files of the same names)."""
+    c = copy.copy(corner)
+    if temp is not None:
+        c.temp = temp
+    if sub is not None:
+        c.dir = os.path.join(corner.dir, sub)
+        os.makedirs(c.dir, exist_ok=True)
+    return c
+
+
+def parallel(jobs):
+    """Run (function, args) pairs, two at a time; results in order; the first failure raises."""
+    with cf.ThreadPoolExecutor(WORKERS) as ex:
+        futs = [ex.submit(f, *a) for f, a in jobs]
+        return [f.result() for f in futs]
+
+
+# ---------------------------------------------------------------- measurements
+
+def f_guess(band):
+    return 300e6 * math.sqrt(vco_bench.units(band) / 5.0)
+
+
+def ring_runs(corner, name, cases):
+    """(band, code) cases: {(band, code): (f Hz, I(ca) A, I(cb) A)} from vco_bench's kick runs."""
+    res = {}
+    corner = at_temp(corner, sub=name)
+    vco_bench.run_bands(corner, name, [(b, c, 1.2 / f_guess(b)) for b, c in cases], res)
+    out = {}
+    for k, v in res.items():
+        f, _, c, _, itot = v[:5]
+        out[k] = (f * 1e6, c * itot, (1 - c) * itot)
+    return out
+
+
+def blocks_deck(corner):
+    vdd = corner.vdd
+    lines = [corner.preamble("model bench: charge against phase, V2I, loop filter"),
+             ".param dt=0",
+             "vsup vdd 0 {vdd}",
+             "iib vdd ib 20u",
+             "ven en 0 pulse(0 {vdd} 0.5n 50p 50p 1 2)",
+             "vref ref 0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)",
+             "vfb fb 0 pulse(0 {vdd} {2n+dt} 50p 50p 9.95n 20n)",
+             "xpfd vdd 0 en ref fb up upb dn dnb hk_pfd",
+             "xcp vdd 0 ib up upb dn dnb vp hk_cp",
+             "vvp vp 0 {vdd/2}",
+             # the V2I: ca and cb held where the core's PMOS diodes hold them
+             "iiv vdd ibv 20u",
+             "vvcm vcm 0 {vdd/2}",
+             "vdv vpv vcm 0",
+             f"vca ca 0 {vdd - 0.75:g}",
+             f"vcb cb 0 {vdd - 0.75:g}",
+             "xv2i vdd 0 ibv vpv vcm ca cb hk_v2i",
+             "ilpf 0 vl dc 0 ac 1",
+             "xlpf vl 0 hk_lpf"]
+    ctl = [".control", "set num_threads=1", "option reltol=1e-5",
+           "dc vdv -0.3 0.3 0.1",
+           "let iav = -i(vca)", "let ibv = -i(vcb)",
+           "wrdata model_v2i.txt iav ibv",
+           "ac lin 1 10meg 10meg",
+           "let zr = real(v(vl))", "let zi = imag(v(vl))",
+           "wrdata model_lpf.txt zr zi"]
+    for i, d in enumerate(CQ_PS):
+        ctl += [f"alterparam dt={d}p", "reset", "tran 2p 7n 0 10p",
+                "let n = length(time)", "let ia = i(vvp)", "let w = time ge 1.5e-9",
+                "let qk = mean((ia[1,n-1] + ia[0,n-2]) * (time[1,n-1] - time[0,n-2]) * w[1,n-1]) * (n - 1) / 2",
+                f"echo q{i} = $&qk"]
+    ctl += [".endc", ".end"]
+    return "\n".join(lines) + "\n" + "\n".join(ctl) + "\n"
+
+
+def measure_blocks(corner):
+    out = run_ngspice(corner, "model_blocks", blocks_deck(corner), timeout_s=180)
+    figs = figures(out)
+    # i(vvp) is the pump's current into vp (it enters the source's + terminal)
+    q = np.array([need(figs, f"q{i}") for i in range(len(CQ_PS))])
+    dts = np.array(CQ_PS) * 1e-12
+    v = np.loadtxt(os.path.join(corner.dir, "model_v2i.txt"))
+    if v.shape[0] != len(VP_SWEEP):
+        raise BenchError(f"V2I sweep: {v.shape[0]} points, expected {len(VP_SWEEP)}")
+    x, ia, ib = v[:, 0], v[:, 1], v[:, 3]
+    z = np.loadtxt(os.path.join(corner.dir, "model_lpf.txt"))
+    wt = -z[3] / z[1]                     # Z = R / (1 + j w tau) at 10 MHz
+    r = z[1] * (1 + wt * wt)
+    c2 = wt / (2 * math.pi * 1e7) / r
+    # the pump as two currents: the slopes of Q on either side of zero over +-100 ps, and the reset
+    # width that puts Q(0) where it was measured
+    pos = (dts > 0) & (dts <= 100e-12)
+    neg = (dts < 0) & (dts >= -100e-12)
+    q0 = q[list(CQ_PS).index(0)]
+    iup = np.polyfit(dts[pos | (dts == 0)], q[pos | (dts == 0)], 1)[0]
+    idn = np.polyfit(dts[neg | (dts == 0)], q[neg | (dts == 0)], 1)[0]
+    pa = np.polyfit(x, ia * 1e6, 3)
+    pb = np.polyfit(x, ib * 1e6, 3)
+    return {"q_fc": (q * 1e15).tolist(), "q0": q0, "iup": iup, "idn": idn, "rlpf": r, "c2": c2,
+            "ga": pa.tolist(), "gb": pb.tolist(), "g_v2i": float(pa[2] * 1e-6)}
+
+
+def bbpd_deck(corner):
+    src = open(os.path.join(ROOT, "benches", "bbpd.sp")).read().splitlines()
+    body = "\n".join(src[1:])
+    # the vernier over -20 .. +20 ps in 1 ps steps (fb's rising edges every other cycle: 2 ps)
+    body = re.sub(r"^\.param .*$", ".param tref=5n dx=1p x0=-20p ncyc=44 tr0=2n", body, flags=re.M)
+    body = re.sub(r"^tran 1p 807n 0 5p", "tran 1p 227n 0 5p", body, flags=re.M)
+    return corner.preamble("model bench: BBPD aperture") + body + "\n"
+
+
+def measure_bbpd(corner):
+    out = run_ngspice(corner, "model_bbpd", bbpd_deck(corner), timeout_s=180)
+    return need(figures(out), "bbpd_aperture_ps") * 1e-12
+
+
+def measure_filter(corner):
+    out = run_ngspice(corner, "model_filter", vco_bench.filter_deck(corner), timeout_s=60)
+    fc = need(figures(out), "filter_hz")
+    return 1 / (2 * math.pi * fc)
+
+
+def lock_band(bands, target):
+    """Calibration's choice (architecture section 2): the highest band reading below target at D = 512."""
+    below = [b for b in range(16) if bands[(b, 512)][0] < target]
+    return max(below) if below else 0
+
+
+def measure(corner, band=None, temps=True):
+    """Every number the model needs at this corner. band None: every band at D = 512, and the lock
+    band is calibration's choice; a band given: that band alone (the loop bench's lock point).
+    temps: the lock band's law again at the ends of -40 to 125 C."""
+    target = corner.ndiv * F_REF
+    jobs = [(measure_blocks, (corner,)), (measure_bbpd, (corner,)), (measure_filter, (corner,))]
+    if band is None:
+        jobs += [(ring_runs, (corner, "model_bands_lo", [(b, 512) for b in range(8)])),
+                 (ring_runs, (corner, "model_bands_hi", [(b, 512) for b in range(8, 16)]))]
+    else:
+        jobs += [(ring_runs, (corner, "model_law", [(band, c) for c in LAW_CODES]))]
+    rs = parallel(jobs)
+    blk, ap, tauf = rs[:3]
+    ring = {}
+    for r in rs[3:]:
+        ring.update(r)
+    if band is None:
+        band = lock_band({k: v for k, v in ring.items()}, target)
+    jobs = []
+    if (band, 0) not in ring:
+        jobs.append((ring_runs, (corner, "model_law", [(band, c) for c in LAW_CODES if c != 512])))
+    ends = [t for t in (-40.0, 125.0) if abs(t - corner.temp) > 1] if temps else []
+    jobs += [(ring_runs, (at_temp(corner, t), f"model_law_{'m' if t < 0 else 'p'}{abs(t):.0f}",
+                          [(band, c) for c in LAW_CODES])) for t in ends]
+    rs = parallel(jobs) if jobs else []
+    if (band, 0) not in ring:
+        ring.update(rs.pop(0))
+    m = dict(blk)
+    m.update(corner=corner.name, temp=corner.temp, ndiv=corner.ndiv, vdd=corner.vdd, band=band, ap=ap,
+             tauf=tauf, bands={b: ring[(b, 512)][0] for b in range(16) if (b, 512) in ring},
+             law={c: ring[(band, c)] for c in LAW_CODES})
+    m["law_t"] = {t: {c: r[(band, c)][0] for c in LAW_CODES} for t, r in zip(ends, rs)}
+    fit_law(m)
+    return m
+
+
+def fit_law(m):
+    """The DAC's currents as straight lines in D, C at each code, and the oscillator's exponents."""
+    codes = np.array(LAW_CODES, float)
+    ia = np.array([m["law"][c][1] for c in LAW_CODES]) * 1e6
+    ib = np.array([m["law"][c][2] for c in LAW_CODES]) * 1e6
+    ga, gb = m["ga"], m["gb"]
+    ia0, ib0 = ga[3], gb[3]        # the V2I's share at vp = vcm
+    da1, da0 = np.polyfit(codes, ia - ia0, 1)
+    db1, db0 = np.polyfit(codes, ib - ib0, 1)
+    m.update(da0=da0, da1=da1, db0=db0, db1=db1, ia0=ia0, ib0=ib0)
+    m["c"] = [c_of_code(m, c) for c in LAW_CODES]
+    m["lnf"] = [math.log(m["law"][c][0]) for c in LAW_CODES]
+    bl = math.log(m["bands"][m["band"]])
+    # a band not measured (the loop bench's lock point measures its own alone) gets the lock band's law
+    m["boff"] = [math.log(m["bands"][b]) - bl if b in m["bands"] else 0.0 for b in range(16)]
+    # d ln f / d ln I from the bands (every stage current scales with vco_bench.units)
+    bs = sorted(m["bands"])
+    m["alpha"] = float(np.polyfit(np.log([vco_bench.units(b) for b in bs]),
+                                  [math.log(m["bands"][b]) for b in bs], 1)[0]) if len(bs) > 2 else 0.8
+    m["dlo"] = [0.0] * 7
+    m["dhi"] = [0.0] * 7
+    m["tlo"], m["thi"] = -40.0, 125.0
+    for t, fs in m["law_t"].items():
+        d = [math.log(fs[c]) - math.log(m["law"][c][0]) for c in LAW_CODES]
+        m["dlo" if t < m["temp"] else "dhi"] = d
+
+
+def c_of_code(m, code):
+    """C at a code with vp at vcm, as the deck computes it from the fitted currents."""
+    a = m["ia0"] + m["da0"] + m["da1"] * code
+    return float(a / (a + m["ib0"] + m["db0"] + m["db1"] * code))
+
+
+def law_at(m, code):
+    """ln f and d ln f / dC of the lock band at a code (the oscillator's piecewise-linear law)."""
+    c = c_of_code(m, code)
+    i = int(np.clip(np.searchsorted(m["c"], c) - 1, 0, 5))
+    s = (m["lnf"][i + 1] - m["lnf"][i]) / (m["c"][i + 1] - m["c"][i])
+    return m["lnf"][i] + s * (c - m["c"][i]), s, c
+
+
+def code_at_c(m, c):
+    return float(np.interp(c, m["c"], LAW_CODES))
+
+
+def gains(m, code):
+    """The loop's gains at a lock code (architecture section 3)."""
+    lnf, dlnf_dc, c = law_at(m, code)
+    f = math.exp(lnf)
+    itot = m["da0"] + m["da1"] * code + m["db0"] + m["db1"] * code + m["ia0"] + m["ib0"]
+    dc_dvp = (m["ga"][2] * (1 - c) - m["gb"][2] * c) / itot
+    kp = f * dlnf_dc * dc_dvp                                  # Hz/V
+    dc_dd = (m["da1"] * (1 - c) - m["db1"] * c) / itot
+    kdac = f * dlnf_dc * dc_dd                                 # Hz per LSB
+    icp = 0.5 * (m["iup"] + m["idn"])
+    return {"f": f, "c": c, "dlnf_dc": dlnf_dc, "kp": kp, "kdac": kdac, "icp": icp,
+            "wc": icp * m["rlpf"] * kp / m["ndiv"]}
+
+
+# ---------------------------------------------------------------- the behavioural deck
+
+def compile_osc(corner):
+    out = os.path.join(corner.dir, "hk_osc.osdi")
+    if shutil.which("openvaf") is None:
+        raise BenchError("openvaf is not on PATH")
+    r = subprocess.run(["openvaf", os.path.join(MODEL_DIR, "hk_osc.va"), "-o", out], capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.isfile(out):
+        raise BenchError("openvaf failed: " + (r.stdout + r.stderr).strip()[-400:])
+    return out
+
+
+def osc_card(m, lcorr=0.0):
+    p = {"vdd": m["vdd"], "t0": m["temp"], "tlo": m["tlo"], "thi": m["thi"], "alpha": m["alpha"]}
+    for i in range(7):
+        p[f"c{i + 1}"] = m["c"][i]
+        p[f"l{i + 1}"] = m["lnf"][i] + lcorr
+        p[f"dl{i + 1}"] = m["dlo"][i]
+        p[f"dh{i + 1}"] = m["dhi"][i]
+    for b in range(16):
+        p[f"b{b}"] = m["boff"][b]
+    return ".model hkosc hk_osc " + " ".join(f"{k}={v:.9g}" for k, v in p.items())
+
+
+def params(m):
+    ga, gb = m["ga"], m["gb"]
+    p = {"vdd": m["vdd"], "ndiv": m["ndiv"], "iup": m["iup"], "idn": m["idn"], "rlpf": m["rlpf"], "c2": m["c2"],
+         "ga1": ga[2], "ga2": ga[1], "ga3": ga[0], "gb1": gb[2], "gb2": gb[1], "gb3": gb[0],
+         "ia0": m["ia0"], "ib0": m["ib0"], "da0": m["da0"], "da1": m["da1"], "db0": m["db0"], "db1": m["db1"],
+         "ap": m["ap"], "tauf": m["tauf"]}
+    # the reset width that leaves Q(0) as measured: Q(0) = (iup - idn) trst
+    di = m["iup"] - m["idn"]
+    trst = m["q0"] / di if abs(di) > 1e-7 and 50e-12 < m["q0"] / di < 400e-12 else 150e-12
+    p["trst"] = trst
+    return ".param " + " ".join(f"{k}={v:.9g}" for k, v in p.items())
+
+
+def ref_pwl(edges, t_stop, vdd):
+    """ref as a PWL with each rising edge centred on its time, 2 ps edges, 50 % duty."""
+    pts = [(0.0, 0.0)]
+    for t in edges:
+        for tt, v in ((t - 1e-12, 0), (t + 1e-12, vdd), (t + T_REF / 2 - 1e-12, vdd), (t + T_REF / 2 + 1e-12, 0)):
+            if tt > pts[-1][0] and tt < t_stop:
+                pts.append((tt, v))
+    return " ".join(f"{t:.13g} {v:g}" for t, v in pts)
+
+
+def noise_pwl(seed, sigma, dt, t_stop):
+    """Seeded white relative frequency noise, a value every dt (trnoise cannot be seeded)."""
+    if sigma <= 0:
+        return "0 0"
+    rng = np.random.default_rng(seed)
+    n = int(t_stop / dt) + 2
+    v = rng.standard_normal(n) * sigma
+    return " ".join(f"{k * dt:.12g} {x:.6g}" for k, x in enumerate(v))
+
+
+def warm_regs(ndiv, band, code, frac):
+    regs = {"NDIV": ndiv, "BAND": band, "DAC": int(code), "DCC": 128}
+    if "FRAC" in cosim.ADDR:           # the logic's ladder: start at the tracking ladder's bottom
+        regs["FRAC"] = int(frac)
+        regs["GEAR"] = cosim.gear(1, 2)
+    else:
+        regs["GEAR"] = cosim.gear(cosim.GEAR_TRACK, 2)
+    regs["CTRL"] = cosim.ctrl(enable=True)
+    return regs
+
+
+def reset_regs(ndiv):
+    return {"NDIV": ndiv, "CTRL": cosim.ctrl(enable=True, auto_band=True)}
+
+
+def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None, bias_settled=True,
+         lcorr=0.0, saves=("xvco.fo", "vp")):
+    """The behavioural loop; writes name.sp into folder and returns its text. tk: (times, temps)."""
+    cosim.compile(folder, regs)
+    vdd = m["vdd"]
+    nodes = {"clk_ref": "ref", "rst_n": "rst_n", "fb": "fb", "early": "early", "cmp": "cmp"}
+    outs = set(cosim.OUT_PORTS)
+    tv = " ".join(f"t{i}" for i in range(15))
+    bv = " ".join(f"b{i}" for i in range(6))
+    byp = "vco_byp" if "vco_byp" in outs else "0"
+    tks = "0 %g" % m["temp"] if tk is None else " ".join(f"{a:.9g} {b:g}" for a, b in zip(*tk))
+    return f"""* model: the behavioural loop, {m['corner']}, N = {m['ndiv']}
+.include {os.path.join(MODEL_DIR, 'hk_model.spice')}
+{params(m)}
+{osc_card(m, lcorr)}
+vref ref 0 pwl({ref_pwl(ref_edges, t_stop, vdd)})
+vrst rst_n 0 {vdd}
+vcmp cmp 0 0
+vcm vcm 0 {vdd / 2}
+vfm fm 0 pwl({noise_pwl(seed, sigma_fm, 1e-9, t_stop)})
+vtk tk 0 pwl({tks})
+{'vbe be 0 ' + str(vdd) if bias_settled else ''}
+xedges ref ck prop_en refd fbd end hkm_edges
+afb [fbd] [fb] hkm_dac
+xpfd refd fbd end up dn hkm_pfd
+xcp up dn vp hkm_cp
+xlpf vp vcm hkm_lpf
+xv2i vp vcm iap ibp hkm_v2i
+xdac {tv} {bv} iad ibd code hkm_idac
+xbbpd refd fbd early hkm_bbpd
+xvco iap ibp iad ibd band0 band1 band2 band3 {'be' if bias_settled else 'bias_en'} {byp} fm tk ck hkm_vco
+{cosim.netlist(nodes, vdd=vdd)}
+.options method=trap reltol=1e-4 abstol=1e-12
+.control
+pre_osdi hk_osc.osdi
+set num_threads=1
+set xtrtol=7
+tran 5p {t_stop:.9g} 0 {TMAX}
+wrdata {name}.txt v(ref) v(fb) v(early) v(code) {' '.join('v(%s)' % s for s in saves)} v(lock) v(band0) v(band1) v(band2) v(band3)
+.endc
+.end
+"""
+
+
+WAVES = ["ref", "fb", "early", "code", "fo", "vp", "lock", "band0", "band1", "band2", "band3"]
+
+
+def run_deck(corner, m, name, ref_edges, t_stop, regs, **kw):
+    """Compile the logic and run the deck in its own folder; (t, waves)."""
+    c = at_temp(corner, sub=name)
+    shutil.copy(os.path.join(corner.dir, "hk_osc.osdi"), c.dir)
+    text = deck(m, c.dir, name, ref_edges, t_stop, regs, **kw)
+    try:
+        run_ngspice(c, name, text, tolerate=lambda l: "time reversal" in l and "Icarus" in l)
+    except cosim.CosimError as e:
+        raise BenchError(str(e))
+    a = np.loadtxt(os.path.join(c.dir, name + ".txt"))
+    t = a[:, 0]
+    if t[-1] < t_stop * 0.999:
+        raise BenchError(f"{name}: the transient stopped at {t[-1] * 1e6:.3f} us")
+    return t, {n: a[:, 2 * i + 1] for i, n in enumerate(WAVES)}
+
+
+def edges_of(t, v, level):
+    s = v - level
+    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def osc_error(corner, m, band, code):
+    """ln of the oscillator's frequency as simulated over as written, at a band and code: the
+    integration's own error (about 2e-4 at TMAX), taken out of the law by lcorr."""
+    c = at_temp(corner, sub="osc_check")
+    shutil.copy(os.path.join(corner.dir, "hk_osc.osdi"), c.dir)
+    lnf, _, cc = law_at(m, code)
+    lnf += m["boff"][band]
+    text = f"""* model: the oscillator alone, band {band}, C = {cc:.4f}
+{osc_card(m)}
+vc c 0 {cc:.9g}
+vb bnd 0 {band}
+vbi bias 0 1
+vfm fm 0 0
+vtk tk 0 {m['temp']:g}
+nosc ck ckn fo c bnd bias fm tk hkosc
+aq [ck] [dq] qa
+adiv dq dfb qd
+aout [dfb] [fb] qb
+.model qa adc_bridge(in_low={m['vdd'] / 2} in_high={m['vdd'] / 2} rise_delay=1p fall_delay=1p)
+.model qd d_fdiv(div_factor={m['ndiv']} high_cycles=1 i_count=0 rise_delay=100p fall_delay=100p)
+.model qb dac_bridge(out_low=0 out_high={m['vdd']} out_undef={m['vdd'] / 2} t_rise=5p t_fall=5p)
+.options method=trap reltol=1e-4 abstol=1e-12
+.control
+pre_osdi hk_osc.osdi
+set num_threads=1
+tran 5p 400n 0 {TMAX}
+meas tran ta when v(fb)={m['vdd'] / 2} rise=3
+meas tran tb when v(fb)={m['vdd'] / 2} rise=18
+let fsim = 15*{m['ndiv']}/(tb-ta)
+print fsim
+.endc
+.end
+"""
+    f = need(figures(run_ngspice(c, "osc_check", text)), "fsim")
+    return math.log(f) - lnf
+
+
+def lock_point(corner, m, band, code):
+    """lcorr that puts the model's lock at band and code (its law otherwise as measured)."""
+    compile_osc(corner)
+    err = osc_error(corner, m, band, code)
+    lnf = law_at(m, code)[0] + m["boff"][band]
+    return math.log(m["ndiv"] * F_REF) - lnf - err
+
+
+def aligned_start(corner, m, name, regs, lcorr, t_first=60e-9):
+    """The first fb edge after prop_en: ref's first edge goes there (the PFD sees no edge before)."""
+    t, w = run_deck(corner, m, name, [1.0], t_first, regs, lcorr=lcorr)
+    fb = edges_of(t, w["fb"], m["vdd"] / 2)
+    fb = fb[fb > 5e-9]
+    if len(fb) == 0:
+        raise BenchError(f"{name}: no fb edge in the first {t_first * 1e9:g} ns")
+    return float(fb[0])
+
+
+def offsets(t, w, vdd, window):
+    """(t_ref, t_fb - t_ref) at each ref edge in window, fb's nearest edge."""
+    ref = edges_of(t, w["ref"], vdd / 2)
+    fb = edges_of(t, w["fb"], vdd / 2)
+    r = ref[(ref >= window[0]) & (ref <= window[1])]
+    j = np.clip(np.searchsorted(fb, r), 1, len(fb) - 1)
+    near = np.where(np.abs(fb[j] - r) < np.abs(fb[j - 1] - r), fb[j], fb[j - 1])
+    return r, near - r
+
+
+T_SETTLE = 0.4e-6
+STEP_PS = 100.0
+
+
+def step_response(corner, band, code, frac, cycles=30, m=None):
+    """The change of the fb-to-ref offset (ps) at each reference edge from the first one 100 ps late,
+    against its mean over the 10 edges before; noise off; the model at (band, code + frac/256) with
+    the gains measured at this corner (measure(), unless m is given); warm start, tracking gear."""
+    if m is None:
+        m = measure(corner, band=band, temps=False)
+    dcode = code + frac / 256.0
+    lcorr = lock_point(corner, m, band, dcode)
+    regs = warm_regs(m["ndiv"], band, code, frac)
+    t0 = aligned_start(corner, m, "step_start", regs, lcorr)
+    n0 = int(math.ceil((T_SETTLE - t0) / T_REF))
+    t_step = t0 + n0 * T_REF
+    t_stop = t_step + (cycles + 2) * T_REF
+    edges = [t0 + k * T_REF + (STEP_PS * 1e-12 if k >= n0 else 0) for k in range(n0 + cycles + 3)]
+    t, w = run_deck(corner, m, "step", edges, t_stop, regs, lcorr=lcorr)
+    _, d0 = offsets(t, w, m["vdd"], (t_step - 10.5 * T_REF, t_step - 0.5 * T_REF))
+    _, d1 = offsets(t, w, m["vdd"], (t_step, t_stop))
+    if len(d0) < 10 or len(d1) < cycles:
+        raise BenchError(f"step: {len(d0)} edges before, {len(d1)} after the step")
+    return (d1[:cycles] - np.mean(d0)) * 1e12
+
+
+def print_gains(m, code, tag=""):
+    g = gains(m, code)
+    print(f"# gains{tag}: band {m['band']} code {code:.1f} C {g['c']:.3f}: d ln f/dC {g['dlnf_dc']:.3f}, "
+          f"K_p {g['kp'] / 1e6:.1f} MHz/V, K_dac {g['kdac'] / 1e3:.1f} kHz/LSB, I_cp {g['icp'] * 1e6:.2f} uA, "
+          f"R {m['rlpf']:.0f} ohm, C2 {m['c2'] * 1e12:.3f} pF, V2I {m['g_v2i'] * 1e6:.2f} uA/V, "
+          f"aperture {m['ap'] * 1e12:.1f} ps, filter tau {m['tauf'] * 1e6:.2f} us, "
+          f"f_c {g['wc'] * (m['ndiv'] * F_REF / g['f']) / 2 / math.pi / 1e6:.3f} MHz at N f_ref", flush=True)
+    return g
+
+
+def run(corner, argv=()):
+    m = measure(corner)
+    print("# bands at D = 512 (MHz): " + " ".join(f"{m['bands'][b] / 1e6:.1f}" for b in sorted(m["bands"])))
+    print(f"# lock band {m['band']}: " + " ".join(f"D {c} C {cc:.3f} {m['law'][c][0] / 1e6:.1f}"
+                                                  for c, cc in zip(LAW_CODES, m["c"])) + " MHz")
+    for cc in (0.5, 0.75):
+        print_gains(m, code_at_c(m, cc), f" at C = {cc}")
+    raise BenchError("the behavioural loop's figures are not built yet")
