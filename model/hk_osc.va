@@ -29,7 +29,7 @@ module hk_osc(ckp, ckn, fo, c, bnd, bias, fm, tk);
     parameter real mu = 0.2, kc = 300;
     parameter real cs = 1e-12;
 
-    real cc, s, lf, dlo, dhi, bo, nb, f, w, r2, tt;
+    real cc, s, lf, dlo, dhi, bo, nb, f, w, r2, tt, th;
 
     analog function real pwl7;
         input xx, x1, x2, x3, x4, x5, x6, x7, y1, y2, y3, y4, y5, y6, y7;
@@ -79,7 +79,10 @@ module hk_osc(ckp, ckn, fo, c, bnd, bias, fm, tk);
         V(ckp) <+ vdd * (0.5 + 0.5 * tanh(kc * V(x)));
         V(ckn) <+ vdd * (0.5 - 0.5 * tanh(kc * V(x)));
         V(fo) <+ f * 1e-9;
-        // the divider's bridge reads ckp only at time points: 0.5 ps steps across each edge
-        if (abs(V(x)) < 0.03) $bound_step(0.5e-12); else $bound_step(0.025 / f);
+        // the divider's bridge reads ckp only at time points: each step at most half the time to
+        // the next edge (x = 0), down to 0.25 ps, so every edge falls on a point within 0.25 ps
+        th = `M_PI / 2 - atan2(V(y), V(x));
+        th = th - `M_PI * floor(th / `M_PI);
+        $bound_step(max(0.25e-12, min(0.025 / f, 0.5 * th / w)));
     end
 endmodule

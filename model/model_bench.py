@@ -332,7 +332,7 @@ def reset_regs(ndiv):
 
 
 def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None, bias_settled=True,
-         lcorr=0.0, saves=("xvco.fo", "vp")):
+         lcorr=0.0, f_nom=None):
     """The behavioural loop; writes name.sp into folder and returns its text. tk: (times, temps)."""
     cosim.compile(folder, regs)
     vdd = m["vdd"]
@@ -341,6 +341,15 @@ def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None
     tv = " ".join(f"t{i}" for i in range(15))
     bv = " ".join(f"b{i}" for i in range(6))
     byp = "vco_byp" if "vco_byp" in outs else "0"
+    if f_nom is None:
+        phase = ""
+        save = (f"tran 5p {t_stop:.9g} 0 {TMAX}\n"
+                f"wrdata {name}.txt " + " ".join(f"v({n})" for n in WAVES))
+    else:
+        # the VCO's phase against f_nom, in cycles (its edges' delay is -ph / f_nom), on a 1 ns grid
+        phase = (f"bph 0 ph i = v(xvco.fo)*1e9 - {f_nom:.12g}\ncph ph 0 1\n.ic v(ph)=0")
+        save = (f"save v(ph) v(ref) v(fb)\ntran 1n {t_stop:.9g} 0 {TMAX}\n"
+                f"wrdata {name}_fb.txt v(ref) v(fb)\nlinearize v(ph)\nwrdata {name}.txt v(ph)")
     tks = "0 %g" % m["temp"] if tk is None else " ".join(f"{a:.9g} {b:g}" for a, b in zip(*tk))
     return f"""* model: the behavioural loop, {m['corner']}, N = {m['ndiv']}
 .include {os.path.join(MODEL_DIR, 'hk_model.spice')}
@@ -363,19 +372,19 @@ xdac {tv} {bv} iad ibd code hkm_idac
 xbbpd refd fbd early hkm_bbpd
 xvco iap ibp iad ibd band0 band1 band2 band3 {'be' if bias_settled else 'bias_en'} {byp} fm tk ck hkm_vco
 {cosim.netlist(nodes, vdd=vdd)}
+{phase}
 .options method=trap reltol=1e-4 abstol=1e-12
 .control
 pre_osdi hk_osc.osdi
 set num_threads=1
 set xtrtol=7
-tran 5p {t_stop:.9g} 0 {TMAX}
-wrdata {name}.txt v(ref) v(fb) v(early) v(code) {' '.join('v(%s)' % s for s in saves)} v(lock) v(band0) v(band1) v(band2) v(band3)
+{save}
 .endc
 .end
 """
 
 
-WAVES = ["ref", "fb", "early", "code", "fo", "vp", "lock", "band0", "band1", "band2", "band3"]
+WAVES = ["ref", "fb", "early", "code", "vp", "lock", "band0", "band1", "band2", "band3"]
 
 
 def run_deck(corner, m, name, ref_edges, t_stop, regs, **kw):
@@ -391,6 +400,9 @@ def run_deck(corner, m, name, ref_edges, t_stop, regs, **kw):
     t = a[:, 0]
     if t[-1] < t_stop * 0.999:
         raise BenchError(f"{name}: the transient stopped at {t[-1] * 1e6:.3f} us")
+    if kw.get("f_nom") is not None:
+        b = np.loadtxt(os.path.join(c.dir, name + "_fb.txt"))
+        return t, {"ph": a[:, 1]}, b[:, 0], {"ref": b[:, 1], "fb": b[:, 3]}
     return t, {n: a[:, 2 * i + 1] for i, n in enumerate(WAVES)}
 
 
@@ -509,3 +521,104 @@ def run(corner, argv=()):
     for cc in (0.5, 0.75):
         print_gains(m, code_at_c(m, cc), f" at C = {cc}")
     raise BenchError("the behavioural loop's figures are not built yet")
+
+
+GROUPS = ((1, 6), (2, 8), (3, 12), (4, 16), (5, 24))   # tones, multiples of 1/T_WIN, two a run
+T_WIN = 4e-6
+T_PM0 = 0.6e-6                                    # the window starts after the loop settled with the tones
+TONE_PS = 1.0                                     # two tones of 1 ps: 2 ps peak on ref
+L_VCO_1M = -96.0                                  # dBc/Hz at 1 MHz, the VCO's target (architecture section 4)
+
+
+def sigma_fm(f, l_dbc=L_VCO_1M, dt=1e-9):
+    """Relative frequency noise a PWL point every dt that gives L(1 MHz) = l_dbc as white FM."""
+    s_f = 2 * 1e12 * 10 ** (l_dbc / 10)           # Hz^2/Hz, one-sided
+    return math.sqrt(s_f / (2 * dt)) / f
+
+
+def transfer(corner, m, band, code, tag, seed):
+    """The jitter transfer at (band, code): one run with seeded noise and no tones, and one a group
+    of tones with the same noise; each tone is read off the output's extra delay (the VCO's phase,
+    its frequency integrated) against the run without tones. Returns (freqs, H, sigma_theta, mean
+    offset) with sigma_theta the rms of fb against ref in the run without tones."""
+    f_nom = m["ndiv"] * F_REF
+    lcorr = lock_point(corner, m, band, code)
+    regs = warm_regs(m["ndiv"], band, int(code), int(round((code - int(code)) * 256)) % 256)
+    t0 = aligned_start(corner, m, f"{tag}_start", regs, lcorr)
+    t_stop = T_PM0 + T_WIN + 2 * T_REF
+    rng = np.random.default_rng(7)
+    tk = t0 + np.arange(int((t_stop - t0) / T_REF) + 1) * T_REF
+    runs = [(f"{tag}_0", (), ())]
+    for gi, grp in enumerate(GROUPS):
+        fk = np.array(grp) / T_WIN
+        ph = rng.uniform(0, 2 * math.pi, len(grp))
+        runs.append((f"{tag}_{gi + 1}", fk, ph))
+    kws = dict(seed=seed, sigma_fm=sigma_fm(f_nom), lcorr=lcorr, f_nom=f_nom)
+
+    def edges(fk, ph):
+        if len(fk) == 0:
+            return list(tk)
+        return list(tk + TONE_PS * 1e-12 * np.sum(np.sin(2 * math.pi * np.outer(tk, fk) + ph), axis=1))
+    with cf.ThreadPoolExecutor(WORKERS) as ex:
+        futs = [ex.submit(run_deck, corner, m, name, edges(fk, ph), t_stop, regs, **kws) for name, fk, ph in runs]
+        res = [f.result() for f in futs]
+    tb, wb, te, we = res[0]
+    freqs, h = [], []
+    for (name, fk, ph), (ta, wa, _, _) in zip(runs[1:], res[1:]):
+        n = min(len(ta), len(tb))
+        t = ta[:n]
+        x = -(wa["ph"][:n] - wb["ph"][:n]) / f_nom     # the output's extra delay from the tones
+        sel = (t >= T_PM0) & (t < T_PM0 + T_WIN)
+        t, x = t[sel], x[sel]
+        a = np.vstack([np.ones_like(t), t - t.mean()] +
+                      [g(2 * math.pi * f * t) for f in fk for g in (np.sin, np.cos)]).T
+        coef = np.linalg.lstsq(a, x, rcond=None)[0]
+        for i in range(len(fk)):
+            out = complex(coef[2 + 2 * i], coef[3 + 2 * i])
+            inp = TONE_PS * 1e-12 * complex(math.cos(ph[i]), math.sin(ph[i]))
+            freqs.append(fk[i])
+            h.append(out / inp)
+    o = np.argsort(freqs)
+    _, d = offsets(te, we, m["vdd"], (T_PM0, T_PM0 + T_WIN))
+    return np.array(freqs)[o], np.array(h)[o], float(np.std(d)), float(np.mean(d))
+
+
+def h_model(m, g, sigma_theta, f):
+    """H(s) of architecture section 3 with the measured gains: proportional path I_cp (R || C2) K_p,
+    integral path ki K_dac f_ref K_bb, K_bb = sqrt(2/pi)/sigma_theta (R7); s in rad/s."""
+    s = 2j * math.pi * np.asarray(f)
+    z = m["rlpf"] / (1 + s * m["rlpf"] * m["c2"])
+    kbb = math.sqrt(2 / math.pi) / sigma_theta               # per second of phase error
+    ki = 2 / 1024
+    # delays in seconds: the pump's mean current I_cp f_ref (x_fb - x_ref) through Z moves f by K_p Z,
+    # and the output's delay at -df/f a second; the code moves ki K_bb (x_fb - x_ref) a cycle
+    lp = g["icp"] * F_REF * z * g["kp"] / g["f"] / s
+    li = kbb * ki * g["kdac"] * F_REF / g["f"] / (s * s)
+    lg = lp + li
+    return lg / (1 + lg)
+
+
+def bw_peak(f, hdb):
+    """-3 dB frequency (log-interpolated) and peaking (dB, >= 0) of |H| at the frequencies f."""
+    pk = max(0.0, float(np.max(hdb)))
+    below = np.nonzero(hdb < -3)[0]
+    if len(below) == 0 or below[0] == 0:
+        return float("nan"), pk
+    i = below[0]
+    lf = np.interp(-3, [hdb[i], hdb[i - 1]], [math.log(f[i]), math.log(f[i - 1])])
+    return math.exp(lf), pk
+
+
+def fit_zeta(f, h):
+    """zeta and f_n of the type-2 second order (2 zeta wn s + wn^2)/(s^2 + 2 zeta wn s + wn^2) that
+    fits |H| best (least squares in dB)."""
+    best = None
+    hdb = 20 * np.log10(np.abs(h))
+    for z in np.linspace(0.3, 4, 75):
+        for fn in np.geomspace(0.1e6, 3e6, 80):
+            s = 1j * np.asarray(f) / fn
+            hm = (2 * z * s + 1) / (s * s + 2 * z * s + 1)
+            e = np.sum((20 * np.log10(np.abs(hm)) - hdb) ** 2)
+            if best is None or e < best[0]:
+                best = (e, z, fn)
+    return best[1], best[2]
