@@ -35,7 +35,7 @@ transistor loop from that warm start, hk_ctrl co-simulated.
     --behav hk_vco_core,hk_dac,...   leaves to run as behavioural blocks (development only)
     --stop US                        run length in us (default T_STOP)
 """
-import math, os, re, sys, time
+import copy, math, os, re, sys, time
 
 import numpy as np
 
@@ -67,7 +67,7 @@ T_WIN = N_WIN * 0.2e-6
 T_STEP = 1.6e-6          # reference phase step (after the locked window)
 STEP_PS = 100.0
 STEP_CYCLES = 15         # reference cycles after the step: step_match's span
-T_STOP = T_STEP + (STEP_CYCLES + 0.75) / F_REF
+T_STOP = T_STEP + (STEP_CYCLES + 1.75) / F_REF
 SAVES = ["v(ref)", "v(fb)", "v(ckv)", "v(early)", "v(vp)", "i(vdd)", "v(code)", "v(prop_en)", "v(lvl)",
          "v(lock)", "v(lol)", "v(vco_byp_q)"]
 WAVES = ["ref", "fb", "ckv", "early", "vp", "ivdd", "code", "prop_en", "lvl", "lock", "lol", "byp_q"]
@@ -383,10 +383,12 @@ def judge(corner, t_stop, band, code, frac):
     after = t >= T_STEP
     lol_after = int(np.max(w["lol"][after]) > half)
     lol_before = int(np.max(w["lol"][(t > T_CLOSE) & ~after]) > half)
-    # the step: the ref-to-fb offset at each reference cycle after T_STEP, against its locked mean
-    r2, d2 = measure.pair_edges(ref, fb, (T_STEP + T_SAMPLE, t_stop))
-    base = np.mean(offs[-1])
-    resp = (d2 - base) * 1e12
+    # the step: the ref-to-fb offset at each reference edge from the first late one (ref switches to
+    # its late copy in its low phase, 3/4 of a period after T_STEP), against its mean over the 10 before
+    t_sw = T_STEP + 0.75 / F_REF
+    r0, d0 = measure.pair_edges(ref, fb, (t_sw - 10.5 / F_REF, t_sw))
+    r2, d2 = measure.pair_edges(ref, fb, (t_sw, t_stop))
+    resp = (d2 - np.mean(d0[-10:])) * 1e12
     emit("locked", 1 if ok else 0, "{:d}")
     emit("phase_error_ps", phase_error)
     emit("spur_dbc", spur)
@@ -413,7 +415,13 @@ def step_match(corner, band, code, frac, resp):
         return None
     if not hasattr(model_bench, "step_response"):
         return None
-    m = np.asarray(model_bench.step_response(corner, band, code, frac, STEP_CYCLES), dtype=float)
+    # the model's runs in a folder of their own (it compiles its own hk_ctrl_cosim.vvp)
+    mc = copy.copy(corner)
+    mc.dir = os.path.join(corner.dir, "model_step")
+    os.makedirs(mc.dir, exist_ok=True)
+    t0 = time.time()
+    m = np.asarray(model_bench.step_response(mc, band, code, frac, STEP_CYCLES), dtype=float)
+    print(f"# model's step response: {time.time() - t0:.0f} s", flush=True)
     n = min(len(m), len(resp), STEP_CYCLES)
     if n < STEP_CYCLES:
         raise BenchError(f"step_match: {len(m)} model and {len(resp)} transistor cycles, {STEP_CYCLES} needed")

@@ -3,7 +3,7 @@
 
 Reads the run folder's loop_waves.txt (written by model/loop_bench.py; by default the folder that
 `make lock-typ` leaves) and draws, against time: the ref-to-fb offset at each reference edge, the
-DAC code (hk_integ's D) and the proportional node vp - vcm. The run it came from is named in the title.
+DAC code (hk_integ's D), the ladder's level and the proportional node vp - vcm. The run it came from is named in the title.
 
     python3 model/plot_lock.py [RUN_FOLDER] [OUT.png] [RUN_LABEL]
 """
@@ -32,16 +32,18 @@ def main(folder=DEFAULT, out=os.path.join(ROOT, "doc/plots/lock_tt.png"), label=
     ref = measure.rising_edges(t, w["ref"], vdd / 2)
     fb = measure.rising_edges(t, w["fb"], vdd / 2)
     r, d = measure.pair_edges(ref, fb, (t[0], t[-1]))
-    fig, ax = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
+    fig, ax = plt.subplots(4, 1, figsize=(6.4, 6.6), sharex=True)
     ax[0].plot(r * 1e6, d * 1e12, ".-", ms=2, lw=0.6)
     ax[0].set_ylabel("fb - ref (ps)")
     ax[0].axvline(T_STEP * 1e6, color="gray", lw=0.5)
     late = t > 20e-9                      # after the logic's boot has preset the code
     ax[1].plot(t[late] * 1e6, w["code"][late], lw=0.6)
     ax[1].set_ylabel("DAC code D")
-    ax[2].plot(t * 1e6, (w["vp"] - vdd / 2) * 1e3, lw=0.4)
-    ax[2].set_ylabel("vp - vdd/2 (mV)")
-    ax[2].set_xlabel("time (us)")
+    ax[2].plot(t[late] * 1e6, w["lvl"][late], lw=0.6)
+    ax[2].set_ylabel("ladder level")
+    ax[3].plot(t * 1e6, (w["vp"] - vdd / 2) * 1e3, lw=0.4)
+    ax[3].set_ylabel("vp - vdd/2 (mV)")
+    ax[3].set_xlabel("time (us)")
     ax[0].set_title(f"haakclk lock transient, loop bench (run: {label or os.path.relpath(folder, ROOT)})", fontsize=8)
     for a in ax:
         a.grid(alpha=0.3)
