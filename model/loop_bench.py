@@ -15,7 +15,8 @@ transistor loop from that warm start, hk_ctrl co-simulated.
 3. Transistor loop. spice/hk_afe.spice with every leaf on transistors (development option --behav:
    chosen leaves replaced by model/behav.spice's hkb_ blocks), ref at 50 MHz, clkout into 250 fF.
    hk_ctrl's registers take N, the band, the code and its fraction, and GEAR start 1 (the ladder
-   from its tracking bottom, k = 2), in open loop; the bias filter is bypassed for the first 100 ns;
+   from its tracking bottom, k = 2), in open loop; the codes they hold are on the AFE's inputs from
+   the operating point on; the bias filter is bypassed for the first 100 ns;
    the loop closes at T_CLOSE. The locked window is 1.0 to 1.6 us; at T_STEP ref steps 100 ps
    late; the run stops 15 reference cycles later (R20: runs of 2 us at most).
 4. Figures, from the locked window's 3 windows of 10 reference cycles:
@@ -47,6 +48,7 @@ import vco_bench  # noqa: E402  (the ring's start state)
 
 F_REF = 50e6
 T_BYP = 100e-9           # the VCO's bias filter bypassed until then (R13)
+T_HAND = 2e-9           # the logic's outputs take over from the preset codes (its writes end by 1 ns)
 T_REF0 = 2.5e-9          # earliest first rising ref edge (the wrapper's boot ends before it)
 T_CLOSE = 150e-9         # the loop closes (hk_ctrl's CTRL written out of open loop) after the VCO has
                          # settled from its start state, open loop at the warm-start code: closing at
@@ -263,6 +265,16 @@ def loop_deck(corner, band, code, frac, behav, t_stop, t_ref0, waves="loop_waves
              + " dcd_clk fb early cmp clkout vp vcm ckv byp")
     nodes = {"clk_ref": "ref", "rst_n": "rst_n", "fb": "fb", "early": "early", "cmp": "cmp",
              "bias_en": "bias_en_q", "vco_byp": "vco_byp_q"}
+    # the codes the registers hold, at the operating point: the bridges give vdd/2 for a logic output
+    # that is still unknown at t = 0, and a DAC, band and divider code of vdd/2 on every bit left
+    # ca and cb (and the rings) settling for over 100 ns after the boot had set them
+    p, sdiv = corner.ndiv // 2 - 5, corner.ndiv % 2
+    preset = dict(zip([f"t{i}" for i in range(15)] + [f"b{k}" for k in range(6)], dac_code_nodes(code)))
+    preset.update({f"band{k}": (band >> k) & 1 for k in range(4)})
+    preset.update({"p0": p & 1, "p1": (p >> 1) & 1, "s": sdiv, "prop_en": 0, "dcd_clk": 0})
+    preset.update({f"d{k}": (128 >> k) & 1 for k in range(8)})
+    nodes.update({n: n + "_q" for n in preset})
+    hand = "\n".join(f"bh_{n} {n} 0 v = time < {T_HAND} ? {v * corner.vdd:g} : v({n}_q)" for n, v in preset.items())
     return f"""* loop: N = {corner.ndiv}, band {band}, code {code} + {frac}/256, behavioural: {','.join(behav) or 'none'}
 .include {corner.header}
 .include {corner.netlist}
@@ -286,6 +298,8 @@ vbyp byp 0 pwl(0 {{vdd}} {T_BYP} {{vdd}} {T_BYP + 1e-9} 0)
 bcode code 0 v = (64*({'+'.join(f'v(t{i})' for i in range(15))}) + {'+'.join(f'{1 << k}*v(b{k})' for k in range(6))})/{{vdd}}
 blvl lvl 0 v = (4*v(lvl2) + 2*v(lvl1) + v(lvl0))/{{vdd}}
 {cosim.netlist(nodes, vdd=corner.vdd)}
+* the registers' codes from the operating point on, the logic's from T_HAND (its boot has set them by then)
+{hand}
 * start: every ring node at the rail it holds in the wanted order, as the vco bench starts it (a
 * symmetric operating point of a noise-free deck need not leave its balance; a real ring starts from
 * its noise; a partial start state let the multiplexers' keepers latch the ring)
