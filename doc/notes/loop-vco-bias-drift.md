@@ -49,6 +49,6 @@
   from 0.4 us on; without it 799.132 and 799.127, +0.006 MHz a us. nif stays at 746.35 mV to
   0.05 mV either way, ca and cb to 0.01 mV.
 - So the VCO, its bias and its control, started from the operating point that rshunt gives, do not
-  drift; the -0.5 MHz over the first microsecond that R13 saw in the whole deck open loop comes
-  from a block outside this deck (the proportional path's vp and vcm, or the divider's supply
-  load), and is left to the loop's ladder. Not mended at its cause.
+  drift, with the bypass or without it. The settling that R13 saw in the whole deck open loop came
+  from the deck's start: its operating point had every code bit from the logic at vdd/2
+  (doc/notes/loop-bridge-start.md).
