@@ -55,12 +55,15 @@ T_CLOSE = 150e-9         # the loop closes (hk_ctrl's CTRL written out of open l
                          # about 2 ns left a 2.5 to 3.4 ns phase excursion that the proportional path
                          # was still pulling in through the locked window (doc/notes/loop-warm-start.md)
 T_FIRST = T_CLOSE + 25e-9  # the start run: one fb period after prop_en rises
-T_OL_WIN = (110e-9, T_CLOSE)  # the open-loop check's count window, after the bypass has opened
+T_OL_WIN = (105e-9, T_CLOSE)  # the open-loop check's window (its fb edges), after the bypass has opened
 T_DRIFT = 1.0e-6         # the drift run (R13): length, window, and the start of the windows that
 DRIFT_WIN = 0.1e-6       # the drift is read over
 DRIFT_FROM = 0.4e-6
 DRIFT_CORNERS = ("ss",)  # R13's corner
 FIT_STEPS = 3            # secant steps of the fit in its band
+SLOPE_SPAN = 48          # codes around the prediction that the fit's slope is read over
+OL_STEPS = 2             # open-loop runs of the whole deck at most; the second when the first's
+OL_AGAIN = 1.5           # correction exceeds OL_AGAIN codes
 GEAR_START, GEAR_K = 1, 2  # the ladder from its tracking bottom (P = 0, s = 2/1024 LSB, the reset k)
 T_SAMPLE = 9e-9          # what the logic reads, just before ref's falling edge (R14)
 RAIL_LSB = 32            # the lock detector's distance of the code from either rail
@@ -201,13 +204,15 @@ def fit(corner, behav):
     if not bracketed and abs(near[0] - code) > 2:
         raise BenchError(f"fit: {target:.0f} MHz not reached in band {band}: " +
                          ", ".join(f"{d}: {f:.1f}" for d, f in pts))
-    # the local slope (MHz a code) from the two simulated codes nearest the prediction
+    # the local slope (MHz a code): the least-squares line through the simulated codes within
+    # SLOPE_SPAN of the prediction, when they span 8 codes or more. The two nearest codes alone
+    # were 2 codes apart at tt and gave 0.256 MHz a code against 0.288 over 16 codes: the ring's
+    # frequency scatters by some 0.1 MHz between runs, and the open-loop check's correction of 4
+    # codes then left the loop 1 LSB off (doc/notes/loop-warm-start.md)
     local = slope
-    nearest = sorted(pts, key=lambda p: abs(p[0] - code))[:2]
-    if len(nearest) == 2:
-        (d0, f0), (d1, f1) = nearest
-        if d0 != d1 and f0 != f1:
-            local = (f1 - f0) / (d1 - d0)
+    near = [p for p in pts if abs(p[0] - code) <= SLOPE_SPAN]
+    if len(near) >= 2 and max(p[0] for p in near) - min(p[0] for p in near) >= 8:
+        local = float(np.polyfit([p[0] for p in near], [p[1] for p in near], 1)[0])
     return band, code, tried, local
 
 
@@ -447,44 +452,69 @@ def step_match(corner, band, code, frac, resp):
 
 def start_run(corner, band, code, behav):
     """The whole deck at band and code without ref: open loop until T_CLOSE, then closed with no ref
-    edge. Returns (f in MHz over T_OL_WIN, open loop; prop_en's rise; the fb edges)."""
+    edge. Returns (f in MHz, open loop; prop_en's rise; the fb edges). f is N over the mean fb period
+    between the first and last fb edges in T_OL_WIN: whole divider cycles, so the prescaler's
+    pattern in the ring's period does not alias into it."""
     name = f"start_d{code}"
     run_ngspice(corner, name, loop_deck(corner, band, code, 0, behav, T_FIRST, 1.0, name + ".txt"),
                 tolerate=boot_reversal(T_CLOSE + T_REF0))
     t, w = measure.read_wrdata(os.path.join(corner.dir, name + ".txt"), WAVES)
     half = corner.vdd / 2
-    ck = measure.rising_edges(t, w["ckv"], half)
-    ck = ck[(ck >= T_OL_WIN[0]) & (ck <= T_OL_WIN[1])]
-    if len(ck) < 20:
-        raise BenchError(f"open-loop check: {len(ck)} VCO edges in {T_OL_WIN[0] * 1e9:g} to {T_OL_WIN[1] * 1e9:g} ns")
+    fb = measure.rising_edges(t, w["fb"], half)
+    win = fb[(fb >= T_OL_WIN[0]) & (fb <= T_OL_WIN[1])]
+    if len(win) < 2:
+        raise BenchError(f"open-loop check: {len(win)} fb edges in {T_OL_WIN[0] * 1e9:g} to {T_OL_WIN[1] * 1e9:g} ns")
+    f = corner.ndiv * (len(win) - 1) / (win[-1] - win[0]) / 1e6
     pe = measure.rising_edges(t, w["prop_en"], half)
     pe = pe[pe > T_CLOSE - 1e-9]
     if len(pe) == 0:
         raise BenchError(f"prop_en did not rise after the loop closed, by {T_FIRST * 1e9:g} ns")
-    return (len(ck) - 1) / (ck[-1] - ck[0]) / 1e6, float(pe[0]), measure.rising_edges(t, w["fb"], half)
+    return f, float(pe[0]), fb
 
 
 def lock_code(corner, band, code, slope, behav):
     """The fit's code checked on the whole deck open loop (its VCO runs with the real loads and the
-    real step pattern of the deck, which the fit's VCO-only deck lacks, doc/notes/loop-fit-numerics.md),
-    and corrected along the fit's local slope to a code and a fraction (FRAC, 1/256 LSB). The same run
-    gives the start: ref's first edge goes on the first fb edge after prop_en rises, that edge's time
-    scaled by the frequency's change from the run's code to the corrected one."""
+    real step pattern of the deck, which the fit's VCO-only deck lacks, doc/notes/loop-fit-numerics.md)
+    and corrected to a code and a fraction (FRAC, 1/256 LSB): along the fit's slope from one run, or
+    along the secant of two when the first correction exceeds OL_AGAIN codes. The run nearest the
+    result gives the start: ref's first edge goes on the first fb edge after prop_en rises, that
+    edge's time scaled by the frequency's change from the run's code to the corrected one."""
     target = corner.ndiv * F_REF / 1e6
-    f, pe, fb = start_run(corner, band, code, behav)
-    x = min(1023.0, max(0.0, code + (target - f) / slope))
+    runs = {}
+    x = float(code)
+    for _ in range(OL_STEPS):
+        c = int(round(x))
+        if c in runs:
+            break
+        runs[c] = start_run(corner, band, c, behav)
+        pts = sorted((k, v[0]) for k, v in runs.items())
+        s_ = slope
+        if len(pts) >= 2:
+            (d0, f0), (d1, f1) = pts[0], pts[-1]
+            sec = (f1 - f0) / (d1 - d0)
+            if 0.5 * slope <= sec <= 2 * slope:
+                s_ = sec
+        near = min(pts, key=lambda p: abs(p[1] - target))
+        x = min(1023.0, max(0.0, near[0] + (target - near[1]) / s_))
+        print(f"# open-loop check on the whole deck: code {c}: {runs[c][0]:.3f} MHz; "
+              f"{s_:.4f} MHz a code; lock code {x:.2f}", flush=True)
+        if abs(x - c) <= OL_AGAIN:
+            break
     d = int(math.floor(x))
     frac = int(round((x - d) * 256))
     if frac == 256:
         d, frac = d + 1, 0
+    c = min(runs, key=lambda k: abs(k - x))
+    f, pe, fb = runs[c]
+    f_new = f + (x - c) * s_
     fb = fb[fb > pe]
     if len(fb) == 0:
         raise BenchError(f"no fb edge after prop_en in the first {T_FIRST * 1e9:g} ns")
-    t_ref0 = float(fb[0]) * f / target
+    t_ref0 = float(fb[0]) * f / f_new
     if t_ref0 <= pe + 0.2e-9:
         t_ref0 = float(fb[0])
-    print(f"# open-loop check on the whole deck: code {code}: {f:.3f} MHz; lock code {d} + {frac}/256; "
-          f"prop_en at {pe * 1e9:.3f} ns, ref's first edge at {t_ref0 * 1e9:.3f} ns", flush=True)
+    print(f"# lock code {d} + {frac}/256; prop_en at {pe * 1e9:.3f} ns, ref's first edge at "
+          f"{t_ref0 * 1e9:.3f} ns", flush=True)
     return d, frac, pe, t_ref0
 
 
