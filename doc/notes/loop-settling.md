@@ -21,3 +21,19 @@ Each attempt: what changed, the figures, the command and the commit. The command
 - Fix (commit 8ec83d8): the slope over the fit's codes within 48 of the prediction, spanning 8
   codes or more; the check's frequency from fb edges (whole divider cycles); a second open-loop
   run when the correction exceeds 1.5 codes.
+
+## Attempt 2 (commit 8ec83d8, tt and ss)
+
+- tt: the fit 559, open loop 798.984 MHz there and 800.144 at 563, preset 562 + 129/256. locked = 0,
+  phase_error 5.9 ps, spur -67.6 dBc, power 4.474 mW, lol_after_step 0, residual -0.50 LSB,
+  step_match 19.5 %; bench 1351 s. The ladder rose to level 1 at 0.81 us (32 early decisions from
+  the close) and was last above its bottom at 1.427 us: windows 1.0 to 1.4 us at level 1, early 10
+  of 10; 1.4 to 1.6 us early 6, late 4.
+- ss: preset 639 + 0/256 (open loop 800.000 MHz at 639). locked = 0, phase_error 4.6 ps, spur
+  -60.8 dBc, power 3.957 mW, lol_after_step 0, residual -0.42 LSB; ladder last above its bottom at
+  1.267 us; windows early 10, 9 and 10 of 10.
+- So the open-loop check now reads the lock code to within half an LSB, but the closed loop
+  settles about 0.45 LSB below it at both corners, more than the tracking bottom (2/1024 LSB a
+  cycle) takes up before 32 equal decisions raise the ladder; the ladder then settles the loop by
+  1.27 to 1.43 us, after the start of the locked window (1.0 us). R20's residual under 0.1 LSB is
+  not reached.
