@@ -424,7 +424,7 @@ def judge(corner, t_stop, band, code, frac):
     return resp
 
 
-def step_match(corner, band, code, frac, resp):
+def step_match(corner, band, code, frac, resp, m=None):
     """step_match_pct: the model's step response (model_bench, branch model) against the transistors'
     over the first STEP_CYCLES reference cycles, in % of the step. None when the model has no such
     function yet; printed only when it has."""
@@ -439,13 +439,13 @@ def step_match(corner, band, code, frac, resp):
     mc.dir = os.path.join(corner.dir, "model_step")
     os.makedirs(mc.dir, exist_ok=True)
     t0 = time.time()
-    m = np.asarray(model_bench.step_response(mc, band, code, frac, STEP_CYCLES), dtype=float)
+    mr = np.asarray(model_bench.step_response(mc, band, code, frac, STEP_CYCLES, m=m), dtype=float)
     print(f"# model's step response: {time.time() - t0:.0f} s", flush=True)
-    n = min(len(m), len(resp), STEP_CYCLES)
+    n = min(len(mr), len(resp), STEP_CYCLES)
     if n < STEP_CYCLES:
-        raise BenchError(f"step_match: {len(m)} model and {len(resp)} transistor cycles, {STEP_CYCLES} needed")
-    print("# step response of the model (ps): " + " ".join(f"{x:.1f}" for x in m[:n]), flush=True)
-    pct = 100 * np.max(np.abs(m[:n] - resp[:n])) / STEP_PS
+        raise BenchError(f"step_match: {len(mr)} model and {len(resp)} transistor cycles, {STEP_CYCLES} needed")
+    print("# step response of the model (ps): " + " ".join(f"{x:.1f}" for x in mr[:n]), flush=True)
+    pct = 100 * np.max(np.abs(mr[:n] - resp[:n])) / STEP_PS
     emit("step_match_pct", pct)
     return pct
 
@@ -506,7 +506,8 @@ def lock_code(corner, band, code, slope, behav):
         d, frac = d + 1, 0
     c = min(runs, key=lambda k: abs(k - x))
     f, pe, fb = runs[c]
-    f_new = f + (x - c) * s_
+    # until the loop closes the DAC holds the integer code (hk_integ loads it in open loop)
+    f_new = f + (d - c) * s_
     fb = fb[fb > pe]
     if len(fb) == 0:
         raise BenchError(f"no fb edge after prop_en in the first {T_FIRST * 1e9:g} ns")
@@ -515,7 +516,28 @@ def lock_code(corner, band, code, slope, behav):
         t_ref0 = float(fb[0])
     print(f"# lock code {d} + {frac}/256; prop_en at {pe * 1e9:.3f} ns, ref's first edge at "
           f"{t_ref0 * 1e9:.3f} ns", flush=True)
-    return d, frac, pe, t_ref0
+    return d, frac, pe, t_ref0, x
+
+
+def cp_shift(corner, band, x):
+    """The closed loop's code against the open loop's, in LSB. Settled, the phase sits at the BBPD's
+    zero (its aperture), where the charge pump's charge per cycle is not zero (its static offset q0
+    and its slope); vp then holds R Q / T_ref from vcm, and the integral path takes back the
+    frequency that moves: -K_p R Q / T_ref / K_dac. Every number is the model bench's measurement
+    at this corner (model_bench.measure, reused by step_match). Returns (shift, m)."""
+    import model_bench
+    mc = copy.copy(corner)
+    mc.dir = os.path.join(corner.dir, "model_step")
+    os.makedirs(mc.dir, exist_ok=True)
+    m = model_bench.measure(mc, band=band, temps=False)
+    g = model_bench.gains(m, x)
+    q = m["q0"] + (m["iup"] if m["ap"] > 0 else m["idn"]) * m["ap"]
+    dv = m["rlpf"] * q * F_REF
+    shift = -g["kp"] * dv / g["kdac"]
+    print(f"# charge pump at the BBPD's zero ({m['ap'] * 1e12:.1f} ps): {q * 1e15:.3f} fC a cycle, "
+          f"vp {dv * 1e3:.3f} mV from vcm, K_p {g['kp'] / 1e6:.1f} MHz/V, K_dac {g['kdac'] / 1e3:.1f} kHz/LSB: "
+          f"closed loop {shift:+.3f} LSB from the open loop's code", flush=True)
+    return shift, m
 
 
 def run(corner, argv=()):
@@ -539,8 +561,18 @@ def run(corner, argv=()):
         print(f"# drift runs: {time.time() - t1:.0f} s", flush=True)
     t1 = time.time()
     try:
-        code, frac, pe, t_ref0 = lock_code(corner, band, code, slope, behav)
+        code, frac, pe, t_ref0, x = lock_code(corner, band, code, slope, behav)
         print(f"# open-loop check: {time.time() - t1:.0f} s", flush=True)
+        t1 = time.time()
+        m = None
+        if not behav:
+            shift, m = cp_shift(corner, band, x)
+            x = min(1023.0, max(0.0, x + shift))
+            code = int(math.floor(x))
+            frac = int(round((x - code) * 256))
+            if frac == 256:
+                code, frac = code + 1, 0
+            print(f"# warm start: code {code} + {frac}/256 ({time.time() - t1:.0f} s)", flush=True)
         t1 = time.time()
         run_ngspice(corner, "loop", loop_deck(corner, band, code, frac, behav, t_stop, t_ref0),
                     tolerate=boot_reversal(t_ref0))
@@ -556,4 +588,4 @@ def run(corner, argv=()):
     if len(pe_run) == 0 or np.any((fb > pe_run[0]) & (fb < t_ref0 - 0.5e-9)):
         raise BenchError("the phase-aligned start failed: an fb edge came between prop_en and ref's first edge")
     resp = judge(corner, t_stop, band, code, frac)
-    step_match(corner, band, code, frac, resp)
+    step_match(corner, band, code, frac, resp, m)
