@@ -9,9 +9,11 @@ transistor loop from that warm start, hk_ctrl co-simulated.
 2. Open-loop check and start. The fit's code runs on the whole deck open loop (the real loads and
    step pattern of the deck, which the VCO-only deck lacks); its frequency over 110 to 150 ns,
    after the bypass has opened, corrects the code along the fit's slope to a code and a fraction of
-   1/256 LSB (FRAC, R20). The same run closes the loop at T_CLOSE without ref and so gives the
-   first fb edge after prop_en rises: ref's first edge is put there (scaled to the corrected
-   frequency), since the PFD sees no edge before it.
+   1/256 LSB (FRAC, R20); a second run follows when the correction exceeds 1.5 codes. The code
+   then moves by the charge pump's static offset at the BBPD's zero, which the closed loop holds
+   on vp (from the model bench's measurements at the corner). The run closes the loop at T_CLOSE
+   without ref and so gives the first fb edge after prop_en rises: ref's first edge is put there
+   (scaled to the integer code the DAC holds in open loop), since the PFD sees no edge before it.
 3. Transistor loop. spice/hk_afe.spice with every leaf on transistors (development option --behav:
    chosen leaves replaced by model/behav.spice's hkb_ blocks), ref at 50 MHz, clkout into 250 fF.
    hk_ctrl's registers take N, the band, the code and its fraction, and GEAR start 1 (the ladder
