@@ -9,9 +9,8 @@ transistor loop from that warm start, hk_ctrl co-simulated.
 2. Open-loop check and start. The fit's code runs on the whole deck open loop (the real loads and
    step pattern of the deck, which the VCO-only deck lacks); its frequency over 110 to 150 ns,
    after the bypass has opened, corrects the code along the fit's slope to a code and a fraction of
-   1/256 LSB (FRAC, R20); a second run follows when the correction exceeds 1.5 codes. The code
-   then moves by the charge pump's static offset at the BBPD's zero, which the closed loop holds
-   on vp (from the model bench's measurements at the corner). The run closes the loop at T_CLOSE
+   1/256 LSB (FRAC, R20); a second run follows when the correction exceeds 1.5 codes. The run
+   closes the loop at T_CLOSE
    without ref and so gives the first fb edge after prop_en rises: ref's first edge is put there
    (scaled to the integer code the DAC holds in open loop), since the PFD sees no edge before it.
 3. Transistor loop. spice/hk_afe.spice with every leaf on transistors (development option --behav:
@@ -441,7 +440,12 @@ def step_match(corner, band, code, frac, resp, m=None):
     mc.dir = os.path.join(corner.dir, "model_step")
     os.makedirs(mc.dir, exist_ok=True)
     t0 = time.time()
-    mr = np.asarray(model_bench.step_response(mc, band, code, frac, STEP_CYCLES, m=m), dtype=float)
+    try:
+        mr = np.asarray(model_bench.step_response(mc, band, code, frac, STEP_CYCLES, m=m), dtype=float)
+    except (BenchError, cosim.CosimError) as e:
+        # the row then reads "no value", a failure of step_match alone, and the loop's figures stand
+        print(f"# step_match: the model's step response failed: {e}", flush=True)
+        return None
     print(f"# model's step response: {time.time() - t0:.0f} s", flush=True)
     n = min(len(mr), len(resp), STEP_CYCLES)
     if n < STEP_CYCLES:
@@ -521,27 +525,6 @@ def lock_code(corner, band, code, slope, behav):
     return d, frac, pe, t_ref0, x
 
 
-def cp_shift(corner, band, x):
-    """The closed loop's code against the open loop's, in LSB. Settled, the phase sits at the BBPD's
-    zero (its aperture), where the charge pump's charge per cycle is not zero (its static offset q0
-    and its slope); vp then holds R Q / T_ref from vcm, and the integral path takes back the
-    frequency that moves: -K_p R Q / T_ref / K_dac. Every number is the model bench's measurement
-    at this corner (model_bench.measure, reused by step_match). Returns (shift, m)."""
-    import model_bench
-    mc = copy.copy(corner)
-    mc.dir = os.path.join(corner.dir, "model_step")
-    os.makedirs(mc.dir, exist_ok=True)
-    m = model_bench.measure(mc, band=band, temps=False)
-    g = model_bench.gains(m, x)
-    q = m["q0"] + (m["iup"] if m["ap"] > 0 else m["idn"]) * m["ap"]
-    dv = m["rlpf"] * q * F_REF
-    shift = -g["kp"] * dv / g["kdac"]
-    print(f"# charge pump at the BBPD's zero ({m['ap'] * 1e12:.1f} ps): {q * 1e15:.3f} fC a cycle, "
-          f"vp {dv * 1e3:.3f} mV from vcm, K_p {g['kp'] / 1e6:.1f} MHz/V, K_dac {g['kdac'] / 1e3:.1f} kHz/LSB: "
-          f"closed loop {shift:+.3f} LSB from the open loop's code", flush=True)
-    return shift, m
-
-
 def run(corner, argv=()):
     """The bench; argv holds the development options."""
     behav, t_stop = [], T_STOP
@@ -566,16 +549,6 @@ def run(corner, argv=()):
         code, frac, pe, t_ref0, x = lock_code(corner, band, code, slope, behav)
         print(f"# open-loop check: {time.time() - t1:.0f} s", flush=True)
         t1 = time.time()
-        m = None
-        if not behav:
-            shift, m = cp_shift(corner, band, x)
-            x = min(1023.0, max(0.0, x + shift))
-            code = int(math.floor(x))
-            frac = int(round((x - code) * 256))
-            if frac == 256:
-                code, frac = code + 1, 0
-            print(f"# warm start: code {code} + {frac}/256 ({time.time() - t1:.0f} s)", flush=True)
-        t1 = time.time()
         run_ngspice(corner, "loop", loop_deck(corner, band, code, frac, behav, t_stop, t_ref0),
                     tolerate=boot_reversal(t_ref0))
     except cosim.CosimError as e:
@@ -590,4 +563,4 @@ def run(corner, argv=()):
     if len(pe_run) == 0 or np.any((fb > pe_run[0]) & (fb < t_ref0 - 0.5e-9)):
         raise BenchError("the phase-aligned start failed: an fb edge came between prop_en and ref's first edge")
     resp = judge(corner, t_stop, band, code, frac)
-    step_match(corner, band, code, frac, resp, m)
+    step_match(corner, band, code, frac, resp)
