@@ -32,3 +32,15 @@
   VCO's taps and its power is part of power_mw.
 - What is left: the ff run is about 1 s of machine time a simulated nanosecond, so a 1.9 us loop
   run alone is over 30 minutes.
+
+## Third round: the bench at ff with the ladder (issue 6)
+
+- Run: the loop bench at commit 8ec83d8 at ff with its limit raised to 50 minutes (the same
+  command as `signoff sim signoff/haakclk.toml loop --corner ff`, 2026-12-22, about 8 simulations on
+  the machine's 8 cores). Fit 157 s (band 8, code 640), the open-loop check 462 s (two runs of
+  175 ns: 797.224 MHz at 640, 800.360 at 650; preset 648 + 218/256), then the 1.94 us loop deck,
+  which had not finished when the 50 minutes ran out: more than 39 minutes, over 1.2 s a simulated
+  nanosecond.
+- So ff has no figure for lock, phase_error, spur, step_match or power. The specification's two
+  runs (a settling run with a behavioural oscillator and dividers, then ten reference cycles on
+  transistors started in lock) are not built.

@@ -37,3 +37,22 @@ Each attempt: what changed, the figures, the command and the commit. The command
   cycle) takes up before 32 equal decisions raise the ladder; the ladder then settles the loop by
   1.27 to 1.43 us, after the start of the locked window (1.0 us). R20's residual under 0.1 LSB is
   not reached.
+
+## Attempt 3 (tt at commit eaf89a7, ss at commit e40a95d)
+
+- Changed: ref's first edge is placed for the integer code that the DAC holds in open loop
+  (hk_integ loads it every cycle there), not for the preset's fraction; at tt the code also took the
+  charge pump's static offset at the BBPD's zero from the model bench's measurements (0.679 fC a
+  cycle, 0.17 mV on vp: -0.087 LSB), which e40a95d drops again: it is a fifth of what the loop
+  shows, and the model's BBPD measure gives no value at ss.
+- tt: preset 562 + 107/256. locked = 0, phase_error 0.8 ps, spur -61.5 dBc, power 4.474 mW,
+  lol_after_step 0, residual -0.45 LSB, step_match 14.5 %; bench 1243 s. Windows: 1.0 to 1.2 us
+  early 10 of 10 at level 1; 1.2 to 1.4 us 5 and 5, level 0 to 1; 1.4 to 1.6 us 3 and 7 at level 0.
+  The ladder was last above its bottom at 1.307 us.
+- The closed loop still settles 0.42 to 0.5 LSB below the open-loop code at tt and at ss, with the
+  fraction at 0 (ss, no dither in the DAC) as at 0.5 (tt), and with ref running in the open-loop run
+  (800.148 against 800.144 MHz at tt, code 563): neither the DAC's dither nor the BBPD's kick on vcm
+  explains it, and the charge pump's measured offset gives a fifth of it. Its cause is not found.
+- Status: the ladder settles in 1.1 to 1.3 us after the loop closes; the locked window (1.0 to
+  1.6 us, before the step that must fit the 2 us run) begins before that, so locked = 0 at tt and
+  ss; phase_error, spur, power and lol through the step meet their rows. Three attempts recorded.
