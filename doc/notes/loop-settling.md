@@ -49,6 +49,12 @@ Each attempt: what changed, the figures, the command and the commit. The command
   lol_after_step 0, residual -0.45 LSB, step_match 14.5 %; bench 1243 s. Windows: 1.0 to 1.2 us
   early 10 of 10 at level 1; 1.2 to 1.4 us 5 and 5, level 0 to 1; 1.4 to 1.6 us 3 and 7 at level 0.
   The ladder was last above its bottom at 1.307 us.
+- ss (e40a95d): preset 639 + 0/256. locked = 0, phase_error 4.7 ps, spur -60.8 dBc, power
+  3.957 mW, lol_after_step 0, residual -0.42 LSB; drift with the bypass +0.004 MHz a us, without
+  +0.008; bench 1431 s. Windows: early 10 of 10 at level 1; 9 and 1, level 0 to 1; 10 and 0 at
+  level 0 (mean offset -1.9 ps, within the BBPD's aperture, and no noise in the deck to cross it).
+  The ladder was last above its bottom at 1.267 us. step_match: no value (the model bench's BBPD
+  aperture measure gives none at ss).
 - The closed loop still settles 0.42 to 0.5 LSB below the open-loop code at tt and at ss, with the
   fraction at 0 (ss, no dither in the DAC) as at 0.5 (tt), and with ref running in the open-loop run
   (800.148 against 800.144 MHz at tt, code 563): neither the DAC's dither nor the BBPD's kick on vcm
