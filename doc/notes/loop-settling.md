@@ -1,0 +1,64 @@
+# loop: the ladder had not settled in the locked window
+
+Each attempt: what changed, the figures, the command and the commit. The command is
+`signoff sim signoff/haakclk.toml loop --corner CORNER` from the worktree's root at that commit.
+
+## Attempt 1 (commit 945f61e, tt and ss)
+
+- The bench as issue 6 asks: warm start with FRAC, GEAR start 1 (k = 2), bypass for 100 ns,
+  locked window 1.0 to 1.6 us, registers' codes on the AFE from the operating point.
+- tt: locked = 0, phase_error 56.4 ps, spur -57.1 dBc, power 4.474 mW, lol_after_step 0,
+  residual -0.60 LSB, step_match 45.2 %; bench 1100 s. ss: locked = 0, 92.1 ps, -55.3 dBc,
+  3.956 mW, lol_after_step 0, residual -0.62 LSB; drift with the bypass +0.004 MHz a us,
+  without +0.008. In every window early was 10 of 10 and the ladder at level 1 or 2: the offset
+  fell from -102 ps (tt) at the loop's close through -68, -56, -46 ps, the ladder raising a level
+  after each 32 equal decisions.
+- Cause: the warm start's code was about 1 LSB high. (1) The fit's slope came from its two
+  nearest codes, 2 apart (tt: 0.256 MHz a code, against 0.288 over 16 codes), and the open-loop
+  check corrected 4.4 codes along it. (2) The open-loop check read the VCO's edges over 40 ns,
+  which cuts the prescaler's pattern in the ring's period: 798.88 MHz against 798.98 over whole
+  divider cycles at tt, band 10, code 559, 0.4 LSB.
+- Fix (commit 8ec83d8): the slope over the fit's codes within 48 of the prediction, spanning 8
+  codes or more; the check's frequency from fb edges (whole divider cycles); a second open-loop
+  run when the correction exceeds 1.5 codes.
+
+## Attempt 2 (commit 8ec83d8, tt and ss)
+
+- tt: the fit 559, open loop 798.984 MHz there and 800.144 at 563, preset 562 + 129/256. locked = 0,
+  phase_error 5.9 ps, spur -67.6 dBc, power 4.474 mW, lol_after_step 0, residual -0.50 LSB,
+  step_match 19.5 %; bench 1351 s. The ladder rose to level 1 at 0.81 us (32 early decisions from
+  the close) and was last above its bottom at 1.427 us: windows 1.0 to 1.4 us at level 1, early 10
+  of 10; 1.4 to 1.6 us early 6, late 4.
+- ss: preset 639 + 0/256 (open loop 800.000 MHz at 639). locked = 0, phase_error 4.6 ps, spur
+  -60.8 dBc, power 3.957 mW, lol_after_step 0, residual -0.42 LSB; ladder last above its bottom at
+  1.267 us; windows early 10, 9 and 10 of 10.
+- So the open-loop check now reads the lock code to within half an LSB, but the closed loop
+  settles about 0.45 LSB below it at both corners, more than the tracking bottom (2/1024 LSB a
+  cycle) takes up before 32 equal decisions raise the ladder; the ladder then settles the loop by
+  1.27 to 1.43 us, after the start of the locked window (1.0 us). R20's residual under 0.1 LSB is
+  not reached.
+
+## Attempt 3 (tt at commit eaf89a7, ss at commit e40a95d)
+
+- Changed: ref's first edge is placed for the integer code that the DAC holds in open loop
+  (hk_integ loads it every cycle there), not for the preset's fraction; at tt the code also took the
+  charge pump's static offset at the BBPD's zero from the model bench's measurements (0.679 fC a
+  cycle, 0.17 mV on vp: -0.087 LSB), which e40a95d drops again: it is a fifth of what the loop
+  shows, and the model's BBPD measure gives no value at ss.
+- tt: preset 562 + 107/256. locked = 0, phase_error 0.8 ps, spur -61.5 dBc, power 4.474 mW,
+  lol_after_step 0, residual -0.45 LSB, step_match 14.5 %; bench 1243 s. Windows: 1.0 to 1.2 us
+  early 10 of 10 at level 1; 1.2 to 1.4 us 5 and 5, level 0 to 1; 1.4 to 1.6 us 3 and 7 at level 0.
+  The ladder was last above its bottom at 1.307 us.
+- ss (e40a95d): preset 639 + 0/256. locked = 0, phase_error 4.7 ps, spur -60.8 dBc, power
+  3.957 mW, lol_after_step 0, residual -0.42 LSB; drift with the bypass +0.004 MHz a us, without
+  +0.008; bench 1431 s. Windows: early 10 of 10 at level 1; 9 and 1, level 0 to 1; 10 and 0 at
+  level 0 (mean offset -1.9 ps, within the BBPD's aperture, and no noise in the deck to cross it).
+  The ladder was last above its bottom at 1.267 us. step_match: no value (the model bench's BBPD
+  aperture measure gives none at ss).
+- The closed loop still settles 0.42 to 0.5 LSB below the open-loop code at tt and at ss, with the
+  fraction at 0 (ss, no dither in the DAC) as at 0.5 (tt), and with ref running in the open-loop run
+  (800.148 against 800.144 MHz at tt, code 563): neither the DAC's dither nor the BBPD's kick on vcm
+  explains it, and the charge pump's measured offset gives a fifth of it. Its cause is not found.
+- Status: the ladder settles in 1.1 to 1.3 us after the loop closes; the locked window (1.0 to
+  1.6 us, before the step that must fit the 2 us run) begins before that, so locked = 0 at tt and
+  ss; phase_error, spur, power and lol through the step meet their rows. Three attempts recorded.
