@@ -316,15 +316,18 @@ def noise_pwl(seed, sigma, dt, t_stop):
     return " ".join(f"{k * dt:.12g} {x:.6g}" for k, x in enumerate(v))
 
 
-def warm_regs(ndiv, band, code, frac):
+def warm_regs(ndiv, band, code, frac, start=None):
     regs = {"NDIV": ndiv, "BAND": band, "DAC": int(code), "DCC": 128}
-    if "FRAC" in cosim.ADDR:           # the logic's ladder: start at the tracking ladder's bottom
-        regs["FRAC"] = int(frac)
-        regs["GEAR"] = cosim.gear(1, 2)
-    else:
-        regs["GEAR"] = cosim.gear(cosim.GEAR_TRACK, 2)
+    regs["FRAC"] = int(frac)
+    regs["GEAR"] = cosim.gear(cosim.START_TRACK if start is None else start, 2)
     regs["CTRL"] = cosim.ctrl(enable=True)
     return regs
+
+
+def acq_regs(ndiv, band, code):
+    """The hand-over of calibration: the acquisition ladder from its top at a code."""
+    return {"NDIV": ndiv, "BAND": band, "DAC": int(code), "DCC": 128,
+            "GEAR": cosim.gear(cosim.START_ACQ, 2), "CTRL": cosim.ctrl(enable=True)}
 
 
 def reset_regs(ndiv):
@@ -332,7 +335,7 @@ def reset_regs(ndiv):
 
 
 def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None, bias_settled=True,
-         lcorr=0.0, f_nom=None):
+         lcorr=0.0, f_nom=None, stop_at_lock=False):
     """The behavioural loop; writes name.sp into folder and returns its text. tk: (times, temps)."""
     cosim.compile(folder, regs)
     vdd = m["vdd"]
@@ -343,7 +346,8 @@ def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None
     byp = "vco_byp" if "vco_byp" in outs else "0"
     if f_nom is None:
         phase = ""
-        save = (f"tran 5p {t_stop:.9g} 0 {TMAX}\n"
+        save = ((f"stop when v(lock) > {vdd / 2}\n" if stop_at_lock else "") +
+                f"tran 5p {t_stop:.9g} 0 {TMAX}\n"
                 f"wrdata {name}.txt " + " ".join(f"v({n})" for n in WAVES))
     else:
         # the VCO's phase against f_nom, in cycles (its edges' delay is -ph / f_nom), on a 1 ns grid
@@ -384,7 +388,8 @@ set xtrtol=7
 """
 
 
-WAVES = ["ref", "fb", "early", "code", "vp", "lock", "band0", "band1", "band2", "band3"]
+WAVES = ["ref", "fb", "early", "code", "vp", "lock", "lol", "band0", "band1", "band2", "band3", "lvl2", "lvl1",
+         "lvl0", "vco_byp"]
 
 
 def run_deck(corner, m, name, ref_edges, t_stop, regs, **kw):
@@ -398,7 +403,7 @@ def run_deck(corner, m, name, ref_edges, t_stop, regs, **kw):
         raise BenchError(str(e))
     a = np.loadtxt(os.path.join(c.dir, name + ".txt"))
     t = a[:, 0]
-    if t[-1] < t_stop * 0.999:
+    if t[-1] < t_stop * 0.999 and not kw.get("stop_at_lock"):
         raise BenchError(f"{name}: the transient stopped at {t[-1] * 1e6:.3f} us")
     if kw.get("f_nom") is not None:
         b = np.loadtxt(os.path.join(c.dir, name + "_fb.txt"))
@@ -449,8 +454,33 @@ print fsim
     return math.log(f) - lnf
 
 
+def lnf_at(m, code, temp):
+    """ln f of the lock band at a code and temperature, as hk_osc.va computes it."""
+    lnf, _, c = law_at(m, code)
+    t0 = m["temp"]
+    if temp < t0 and t0 > m["tlo"]:
+        lnf += np.interp(c, m["c"], m["dlo"]) * (temp - t0) / (m["tlo"] - t0)
+    elif temp > t0 and m["thi"] > t0:
+        lnf += np.interp(c, m["c"], m["dhi"]) * (temp - t0) / (m["thi"] - t0)
+    return float(lnf)
+
+
+def code_for(m, f, temp=None):
+    """The code of the lock band whose frequency is f (bisection of the monotonic law)."""
+    temp = m["temp"] if temp is None else temp
+    lo, hi = 0.0, 1023.0
+    for _ in range(40):
+        mid = (lo + hi) / 2
+        if lnf_at(m, mid, temp) < math.log(f):
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
 def lock_point(corner, m, band, code):
-    """lcorr that puts the model's lock at band and code (its law otherwise as measured)."""
+    """lcorr that puts the model's lock at band and code (its law otherwise as measured), less the
+    oscillator's own integration error."""
     compile_osc(corner)
     err = osc_error(corner, m, band, code)
     lnf = law_at(m, code)[0] + m["boff"][band]
@@ -503,30 +533,10 @@ def step_response(corner, band, code, frac, cycles=30, m=None):
     return (d1[:cycles] - np.mean(d0)) * 1e12
 
 
-def print_gains(m, code, tag=""):
-    g = gains(m, code)
-    print(f"# gains{tag}: band {m['band']} code {code:.1f} C {g['c']:.3f}: d ln f/dC {g['dlnf_dc']:.3f}, "
-          f"K_p {g['kp'] / 1e6:.1f} MHz/V, K_dac {g['kdac'] / 1e3:.1f} kHz/LSB, I_cp {g['icp'] * 1e6:.2f} uA, "
-          f"R {m['rlpf']:.0f} ohm, C2 {m['c2'] * 1e12:.3f} pF, V2I {m['g_v2i'] * 1e6:.2f} uA/V, "
-          f"aperture {m['ap'] * 1e12:.1f} ps, filter tau {m['tauf'] * 1e6:.2f} us, "
-          f"f_c {g['wc'] * (m['ndiv'] * F_REF / g['f']) / 2 / math.pi / 1e6:.3f} MHz at N f_ref", flush=True)
-    return g
-
-
-def run(corner, argv=()):
-    m = measure(corner)
-    print("# bands at D = 512 (MHz): " + " ".join(f"{m['bands'][b] / 1e6:.1f}" for b in sorted(m["bands"])))
-    print(f"# lock band {m['band']}: " + " ".join(f"D {c} C {cc:.3f} {m['law'][c][0] / 1e6:.1f}"
-                                                  for c, cc in zip(LAW_CODES, m["c"])) + " MHz")
-    for cc in (0.5, 0.75):
-        print_gains(m, code_at_c(m, cc), f" at C = {cc}")
-    raise BenchError("the behavioural loop's figures are not built yet")
-
-
-GROUPS = ((1, 6), (2, 8), (3, 12), (4, 16), (5, 24))   # tones, multiples of 1/T_WIN, two a run
+GROUPS = ((1, 5, 12), (2, 6, 16), (3, 8, 20), (4, 10, 24))   # tones, multiples of 1/T_WIN (0.25 to 6 MHz)
 T_WIN = 4e-6
 T_PM0 = 0.6e-6                                    # the window starts after the loop settled with the tones
-TONE_PS = 1.0                                     # two tones of 1 ps: 2 ps peak on ref
+TONE_PS = 2.0 / 3                                 # three tones: 2 ps peak on ref
 L_VCO_1M = -96.0                                  # dBc/Hz at 1 MHz, the VCO's target (architecture section 4)
 
 
@@ -543,7 +553,9 @@ def transfer(corner, m, band, code, tag, seed):
     offset) with sigma_theta the rms of fb against ref in the run without tones."""
     f_nom = m["ndiv"] * F_REF
     lcorr = lock_point(corner, m, band, code)
-    regs = warm_regs(m["ndiv"], band, int(code), int(round((code - int(code)) * 256)) % 256)
+    # the small-signal transfer in tracking at the ladder's bottom, held there (GEAR start 3): in one
+    # of a pair of runs a ladder rise, a large-signal event, set the outputs 9 ps apart
+    regs = warm_regs(m["ndiv"], band, int(code), int(round((code - int(code)) * 256)) % 256, cosim.START_FLAT)
     t0 = aligned_start(corner, m, f"{tag}_start", regs, lcorr)
     t_stop = T_PM0 + T_WIN + 2 * T_REF
     rng = np.random.default_rng(7)
@@ -598,27 +610,189 @@ def h_model(m, g, sigma_theta, f):
     return lg / (1 + lg)
 
 
-def bw_peak(f, hdb):
-    """-3 dB frequency (log-interpolated) and peaking (dB, >= 0) of |H| at the frequencies f."""
-    pk = max(0.0, float(np.max(hdb)))
-    below = np.nonzero(hdb < -3)[0]
-    if len(below) == 0 or below[0] == 0:
-        return float("nan"), pk
-    i = below[0]
-    lf = np.interp(-3, [hdb[i], hdb[i - 1]], [math.log(f[i]), math.log(f[i - 1])])
-    return math.exp(lf), pk
+def h2(f, z, fn):
+    s = 1j * np.asarray(f) / fn
+    return (2 * z * s + 1) / (s * s + 2 * z * s + 1)
 
 
-def fit_zeta(f, h):
+def fit_h2(f, h):
     """zeta and f_n of the type-2 second order (2 zeta wn s + wn^2)/(s^2 + 2 zeta wn s + wn^2) that
-    fits |H| best (least squares in dB)."""
+    fits the measured H best (least squares on the complex values: a tone far above the bandwidth,
+    small against the runs' own noise, weighs little)."""
     best = None
-    hdb = 20 * np.log10(np.abs(h))
-    for z in np.linspace(0.3, 4, 75):
-        for fn in np.geomspace(0.1e6, 3e6, 80):
-            s = 1j * np.asarray(f) / fn
-            hm = (2 * z * s + 1) / (s * s + 2 * z * s + 1)
-            e = np.sum((20 * np.log10(np.abs(hm)) - hdb) ** 2)
+    for z in np.geomspace(0.2, 8, 120):
+        for fn in np.geomspace(0.05e6, 5e6, 160):
+            e = np.sum(np.abs(h2(f, z, fn) - h) ** 2)
             if best is None or e < best[0]:
                 best = (e, z, fn)
     return best[1], best[2]
+
+
+def h2_figures(z, fn):
+    """-3 dB frequency and peaking of the fitted second order."""
+    f = np.geomspace(fn / 100, fn * 100, 4000)
+    hdb = 20 * np.log10(np.abs(h2(f, z, fn)))
+    i = np.nonzero(hdb < -3)[0][0]
+    return float(f[i]), max(0.0, float(np.max(hdb)))
+
+
+def print_gains(m, code, tag=""):
+    g = gains(m, code)
+    print(f"# gains{tag}: band {m['band']} code {code:.1f} C {g['c']:.3f}: d ln f/dC {g['dlnf_dc']:.3f}, "
+          f"K_p {g['kp'] / 1e6:.1f} MHz/V, K_dac {g['kdac'] / 1e3:.1f} kHz/LSB, I_cp {g['icp'] * 1e6:.2f} uA, "
+          f"R {m['rlpf']:.0f} ohm, C2 {m['c2'] * 1e12:.3f} pF, V2I {m['g_v2i'] * 1e6:.2f} uA/V, "
+          f"aperture {m['ap'] * 1e12:.1f} ps, filter tau {m['tauf'] * 1e6:.2f} us, "
+          f"f_c {g['wc'] * (m['ndiv'] * F_REF / g['f']) / 2 / math.pi / 1e6:.3f} MHz at N f_ref", flush=True)
+    return g
+
+
+def at_lock(m, g):
+    """The gains with the law moved so that its lock is at N f_ref (K_p and K_dac scale with f)."""
+    k = m["ndiv"] * F_REF / g["f"]
+    return dict(g, f=g["f"] * k, kp=g["kp"] * k, kdac=g["kdac"] * k, wc=g["wc"] * k)
+
+
+def window_end(corner, m, c, seed):
+    """The jitter transfer with the lock at C = c in the lock band: printed points, the fit, H(s)."""
+    code = code_at_c(m, c)
+    f, h, sig, mean = transfer(corner, m, m["band"], code, f"tf{int(c * 100)}", seed)
+    g = at_lock(m, gains(m, code))
+    hm = h_model(m, g, sig, f)
+    z, fn = fit_h2(f, h)
+    bw, pk = h2_figures(z, fn)
+    bwm, pkm = h2_figures(*fit_h2(f, hm))
+    print(f"# C = {c}: code {code:.1f}, d ln f/dC {g['dlnf_dc']:.3f}, K_p {g['kp'] / 1e6:.1f} MHz/V, K_dac "
+          f"{g['kdac'] / 1e3:.1f} kHz/LSB, f_c {g['wc'] / 2 / math.pi / 1e6:.3f} MHz; sigma_theta "
+          f"{sig * 1e12:.2f} ps, mean offset {mean * 1e12:.1f} ps", flush=True)
+    print(f"# C = {c}: |H| dB, model (H(s) of the measured gains, R7): " +
+          ", ".join(f"{a / 1e6:g} MHz {20 * math.log10(abs(b)):.2f} ({20 * math.log10(abs(x)):.2f})"
+                    for a, b, x in zip(f, h, hm)), flush=True)
+    print(f"# C = {c}: fitted second order zeta {z:.2f}, f_n {fn / 1e6:.3f} MHz: -3 dB {bw / 1e6:.3f} MHz, "
+          f"peaking {pk:.2f} dB; H(s) {bwm / 1e6:.3f} MHz, {pkm:.2f} dB", flush=True)
+    return {"bw": bw, "pk": pk, "zeta": z, "sigma": sig, "g": g, "code": code, "bw_hs": bwm, "pk_hs": pkm}
+
+
+def has_rtl(name):
+    return os.path.isfile(os.path.join(ROOT, "rtl", name + ".sv"))
+
+
+def lock_time(t, w, vdd, t_from=0.0):
+    """Time of lock's first rise after t_from, or None."""
+    r = edges_of(t, w["lock"], vdd / 2)
+    r = r[r > t_from]
+    return float(r[0]) if len(r) else None
+
+
+T_RESET_MAX = 40e-6     # the lock time row's limit: the run stops there, or at lock
+T_ACQ_MAX = 12e-6       # a hand-over with 76 LSB of residual
+T_RAMP = (1.5e-6, 9.5e-6, 10.5e-6)   # the temperature ramp: hold at -40 C, ramp to 125 C, hold
+
+
+def from_reset(corner, m, seed):
+    ref = list(np.arange(5e-9, T_RESET_MAX + T_REF, T_REF))
+    t, w = run_deck(corner, m, "reset", ref, T_RESET_MAX, reset_regs(m["ndiv"]), seed=seed,
+                    sigma_fm=sigma_fm(m["ndiv"] * F_REF), bias_settled=False, stop_at_lock=True)
+    return lock_time(t, w, m["vdd"]), t, w
+
+
+def residual(corner, m, dl, seed):
+    """Lock from the hand-over of calibration with dl LSB of residual (R4, R18)."""
+    code = code_for(m, m["ndiv"] * F_REF)
+    start = int(round(code)) + dl
+    ref = list(np.arange(5e-9, T_ACQ_MAX + T_REF, T_REF))
+    t, w = run_deck(corner, m, f"res{'m' if dl < 0 else 'p'}{abs(dl)}", ref, T_ACQ_MAX,
+                    acq_regs(m["ndiv"], m["band"], start), seed=seed, sigma_fm=sigma_fm(m["ndiv"] * F_REF),
+                    stop_at_lock=True)
+    return lock_time(t, w, m["vdd"]), code, start
+
+
+def ramp(corner, m, seed):
+    """Lock at -40 C, then the oscillator's law ramped to 125 C (refitted at both ends, R5): 1 when
+    lock rose in the hold and stayed 1, with lol 0, to the end."""
+    f = m["ndiv"] * F_REF
+    code = code_for(m, f, -40.0)
+    lcorr = lock_point(corner, m, m["band"], code) - (lnf_at(m, code, -40.0) - lnf_at(m, code, m["temp"]))
+    regs = warm_regs(m["ndiv"], m["band"], int(code), int((code % 1) * 256))
+    t0 = aligned_start(corner, m, "ramp_start", regs, lcorr)
+    ref = list(t0 + np.arange(int(T_RAMP[2] / T_REF) + 1) * T_REF)
+    tk = ([0, T_RAMP[0], T_RAMP[1], T_RAMP[2]], [-40, -40, 125, 125])
+    t, w = run_deck(corner, m, "ramp", ref, T_RAMP[2], regs, seed=seed, sigma_fm=sigma_fm(f), tk=tk, lcorr=lcorr)
+    vh = m["vdd"] / 2
+    t_lock = lock_time(t, w, m["vdd"])
+    after = t > (t_lock if t_lock is not None else T_RAMP[2])
+    held = t_lock is not None and t_lock < T_RAMP[0] and bool(np.all(w["lock"][after] > vh)) \
+        and bool(np.all(w["lol"] < vh))
+    codes = w["code"]
+    return held, t_lock, code, float(codes[t > T_RAMP[0]].min()), float(codes.max()), code_for(m, f, 125.0)
+
+
+def run(corner, argv=()):
+    seed = int(corner.seed) if str(corner.seed).isdigit() else 1
+    m = measure(corner)
+    compile_osc(corner)
+    n, f = m["ndiv"], m["ndiv"] * F_REF
+    print("# bands at D = 512 (MHz): " + " ".join(f"{m['bands'][b] / 1e6:.1f}" for b in sorted(m["bands"])))
+    print(f"# lock band {m['band']} (the highest below {f / 1e6:.0f} MHz at D = 512): " +
+          " ".join(f"D {c} C {cc:.3f} {m['law'][c][0] / 1e6:.1f}" for c, cc in zip(LAW_CODES, m["c"])) + " MHz")
+    for t, fs in m["law_t"].items():
+        print(f"# lock band at {t:g} C: " + " ".join(f"D {c} {fs[c] / 1e6:.1f}" for c in LAW_CODES) + " MHz")
+    print(f"# charge against phase (fC at {', '.join(str(x) for x in CQ_PS)} ps): "
+          + " ".join(f"{q:.2f}" for q in m["q_fc"]) + f"; I_up {m['iup'] * 1e6:.2f} uA, I_dn {m['idn'] * 1e6:.2f} uA")
+    print(f"# R {m['rlpf']:.0f} ohm, C2 {m['c2'] * 1e12:.3f} pF, V2I {m['g_v2i'] * 1e6:.2f} uA/V at vcm, DAC "
+          f"{m['da1'] * 1e3:.2f} / {m['db1'] * 1e3:.2f} nA an LSB out of ca / cb, BBPD aperture {m['ap'] * 1e12:.1f} ps, "
+          f"VCO filter tau {m['tauf'] * 1e6:.2f} us, d ln f / d ln I {m['alpha']:.2f}", flush=True)
+
+    jobs = [(window_end, (corner, m, 0.5, seed)), (window_end, (corner, m, 0.75, seed))]
+    ends = [fn(*a) for fn, a in jobs]
+    lo, hi = ends
+    emit("bw_mhz", min(lo["bw"], hi["bw"]) / 1e6)
+    emit("peaking_db", max(lo["pk"], hi["pk"]))
+    emit("zeta", lo["zeta"] if lo["pk"] >= hi["pk"] else hi["zeta"])
+    emit("bw_c50_mhz", lo["bw"] / 1e6)
+    emit("bw_c75_mhz", hi["bw"] / 1e6)
+    emit("peaking_c50_db", lo["pk"])
+    emit("peaking_c75_db", hi["pk"])
+
+    if has_rtl("hk_lock"):
+        tasks = [(residual, (corner, m, -76, seed)), (residual, (corner, m, 76, seed)), (ramp, (corner, m, seed))]
+        if has_rtl("hk_cal"):
+            tasks.insert(0, (from_reset, (corner, m, seed)))
+        res = parallel(tasks)
+        if has_rtl("hk_cal"):
+            tl = res.pop(0)[0]
+            if tl is None:
+                print(f"# lock from reset: no lock within {T_RESET_MAX * 1e6:g} us", flush=True)
+            else:
+                emit("lock_time_us", tl * 1e6)
+        else:
+            print("# lock_time_us: not run, calibration (rtl/hk_cal.sv) is not in the logic yet", flush=True)
+        for dl, (tl, code, start) in zip((-76, 76), res[:2]):
+            print(f"# residual {dl:+d} LSB: from code {start} to the lock code {code:.1f}: "
+                  + (f"lock at {tl * 1e6:.2f} us" if tl else f"no lock in {T_ACQ_MAX * 1e6:g} us"), flush=True)
+            emit(f"lock_res_{'m' if dl < 0 else 'p'}76", 1 if tl else 0, "{:d}")
+            if tl:
+                emit(f"acq_res_{'m' if dl < 0 else 'p'}76_us", tl * 1e6)
+        held, tl, c0, cmin, cmax, c125 = res[2]
+        print(f"# temperature ramp -40 to 125 C over {(T_RAMP[1] - T_RAMP[0]) * 1e6:g} us: lock code {c0:.1f} at -40 C, "
+              f"{c125:.1f} at 125 C; code {cmin:.0f} to {cmax:.0f} through the ramp; lock at "
+              + (f"{tl * 1e6:.2f} us" if tl else "none"), flush=True)
+        emit("temp_ramp_lock", 1 if held else 0, "{:d}")
+    else:
+        print("# lock_time_us, the residual runs and the temperature ramp: not run, the lock detector "
+              "(rtl/hk_lock.sv) is not in the logic yet", flush=True)
+
+    try:
+        import noise
+    except ImportError:
+        print("# jitter_ps: model/noise.py is not in the model yet", flush=True)
+        return
+    g = ends[0]["g"] if abs(ends[0]["code"] - code_for(m, f)) < abs(ends[1]["code"] - code_for(m, f)) else ends[1]["g"]
+    loop = {"f_ref": F_REF, "n": n, "f_out": f, "kvco_hz_per_v": g["kp"], "icp_a": g["icp"], "r_ohm": m["rlpf"],
+            "c2_f": m["c2"], "kdac_hz_per_lsb": g["kdac"], "ki_lsb": 2 / 1024,
+            "sigma_theta_s": lo["sigma"] if g is lo["g"] else hi["sigma"], "band": m["band"],
+            "code": code_for(m, f)}
+    b = noise.budget(corner, corner.dir, loop)
+    for src, ps in b["rows"]:
+        print(f"# jitter by source: {src} {ps:.2f} ps")
+    print("# jitter_ps: an estimate from the noise budget (impulse sensitivity and .noise), not a simulated jitter")
+    emit("jitter_ps", b["jitter_ps"])
