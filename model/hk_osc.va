@@ -28,6 +28,8 @@ module hk_osc(ckp, ckn, fo, c, bnd, bias, fm, tk);
     // amplitude control, edge steepness (ckp swings within 1 % of a period)
     parameter real mu = 0.2, kc = 300;
     parameter real cs = 1e-12;
+    // steps a cycle away from the edges
+    parameter real nstep = 40;
 
     real cc, s, lf, dlo, dhi, bo, nb, f, w, r2, tt, th;
 
@@ -83,6 +85,6 @@ module hk_osc(ckp, ckn, fo, c, bnd, bias, fm, tk);
         // the next edge (x = 0), down to 0.25 ps, so every edge falls on a point within 0.25 ps
         th = `M_PI / 2 - atan2(V(y), V(x));
         th = th - `M_PI * floor(th / `M_PI);
-        $bound_step(max(0.25e-12, min(0.025 / f, 0.5 * th / w)));
+        $bound_step(max(0.25e-12, min(1 / (nstep * f), 0.5 * th / w)));
     end
 endmodule

@@ -32,7 +32,8 @@ T_REF = 1 / F_REF
 LAW_CODES = (0, 256, 512, 640, 768, 896, 1023)
 CQ_PS = (-300, -100, -40, -20, -10, 0, 10, 20, 40, 100, 300)   # charge against phase, ps
 VP_SWEEP = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)              # V2I, vp - vcm in V
-TMAX = 20e-12            # the oscillator bounds its own steps (hk_osc.va); this caps the rest
+TMAX = float(os.environ.get("HK_TMAX", "20e-12"))   # the oscillator bounds its own steps near its edges (hk_osc.va)
+NSTEP = float(os.environ.get("HK_NSTEP", "40"))
 MODEL_DIR = os.path.dirname(os.path.abspath(__file__))
 WORKERS = 2
 
@@ -141,9 +142,9 @@ def measure_blocks(corner):
 def bbpd_deck(corner):
     src = open(os.path.join(ROOT, "benches", "bbpd.sp")).read().splitlines()
     body = "\n".join(src[1:])
-    # the vernier over -20 .. +20 ps in 1 ps steps (fb's rising edges every other cycle: 2 ps)
-    body = re.sub(r"^\.param .*$", ".param tref=5n dx=1p x0=-20p ncyc=44 tr0=2n", body, flags=re.M)
-    body = re.sub(r"^tran 1p 807n 0 5p", "tran 1p 227n 0 5p", body, flags=re.M)
+    # the vernier over -60 .. +69 ps in 1.5 ps steps (fb's rising edges every other cycle: 3 ps)
+    body = re.sub(r"^\.param .*$", ".param tref=5n dx=1.5p x0=-60p ncyc=86 tr0=2n", body, flags=re.M)
+    body = re.sub(r"^tran 1p 807n 0 5p", "tran 1p 437n 0 5p", body, flags=re.M)
     return corner.preamble("model bench: BBPD aperture") + body + "\n"
 
 
@@ -272,7 +273,7 @@ def compile_osc(corner):
 
 
 def osc_card(m, lcorr=0.0):
-    p = {"vdd": m["vdd"], "t0": m["temp"], "tlo": m["tlo"], "thi": m["thi"], "alpha": m["alpha"]}
+    p = {"vdd": m["vdd"], "nstep": NSTEP, "t0": m["temp"], "tlo": m["tlo"], "thi": m["thi"], "alpha": m["alpha"]}
     for i in range(7):
         p[f"c{i + 1}"] = m["c"][i]
         p[f"l{i + 1}"] = m["lnf"][i] + lcorr
@@ -533,9 +534,9 @@ def step_response(corner, band, code, frac, cycles=30, m=None):
     return (d1[:cycles] - np.mean(d0)) * 1e12
 
 
-GROUPS = ((1, 5, 12), (2, 6, 16), (3, 8, 20), (4, 10, 24))   # tones, multiples of 1/T_WIN (0.25 to 6 MHz)
+GROUPS = ((1, 4, 10), (2, 5, 16), (3, 6, 24))   # tones, multiples of 1/T_WIN (0.25 to 6 MHz), three a run
 T_WIN = 4e-6
-T_PM0 = 0.6e-6                                    # the window starts after the loop settled with the tones
+T_PM0 = 0.4e-6                                    # the window starts after the loop settled with the tones
 TONE_PS = 2.0 / 3                                 # three tones: 2 ps peak on ref
 L_VCO_1M = -96.0                                  # dBc/Hz at 1 MHz, the VCO's target (architecture section 4)
 
