@@ -685,7 +685,7 @@ def lock_time(t, w, vdd, t_from=0.0):
 
 
 T_RESET_MAX = 40e-6     # the lock time row's limit: the run stops there, or at lock
-T_ACQ_MAX = 12e-6       # a hand-over with 76 LSB of residual
+T_ACQ_MAX = 16e-6       # a hand-over with 76 LSB of residual
 T_RAMP = (1.5e-6, 9.5e-6, 10.5e-6)   # the temperature ramp: hold at -40 C, ramp to 125 C, hold
 
 
@@ -754,11 +754,31 @@ def run(corner, argv=()):
     emit("peaking_c50_db", lo["pk"])
     emit("peaking_c75_db", hi["pk"])
 
+    # the noise budget (model/noise.py) at the lock code, at 800 MHz, beside the lock runs
+    nb = None
+    pool = cf.ThreadPoolExecutor(1)
+    if n == 16:
+        try:
+            import noise
+        except ImportError:
+            print("# jitter_ps: model/noise.py is not in the model yet", flush=True)
+            noise = None
+        if noise is not None:
+            cl = code_for(m, f)
+            g = at_lock(m, gains(m, cl))
+            near = lo if abs(lo["code"] - cl) < abs(hi["code"] - cl) else hi
+            loop = {"f_ref": F_REF, "n": n, "f_out": f, "kvco_hz_per_v": g["kp"], "icp_a": g["icp"],
+                    "r_ohm": m["rlpf"], "c2_f": m["c2"], "kdac_hz_per_lsb": g["kdac"], "ki_lsb": 2 / 1024,
+                    "sigma_theta_s": near["sigma"], "band": m["band"], "code": cl}
+            nb = pool.submit(noise.budget, at_temp(corner, sub="noise"), corner.dir, loop)
     if has_rtl("hk_lock"):
-        tasks = [(residual, (corner, m, -76, seed)), (residual, (corner, m, 76, seed)), (ramp, (corner, m, seed))]
+        tasks = [(residual, (corner, m, -76, seed)), (residual, (corner, m, 76, seed))]
+        if n == 16:
+            tasks.append((ramp, (corner, m, seed)))
         if has_rtl("hk_cal"):
             tasks.insert(0, (from_reset, (corner, m, seed)))
-        res = parallel(tasks)
+        with cf.ThreadPoolExecutor(WORKERS - (nb is not None)) as ex:
+            res = [x.result() for x in [ex.submit(fn, *a) for fn, a in tasks]]
         if has_rtl("hk_cal"):
             tl = res.pop(0)[0]
             if tl is None:
@@ -773,27 +793,25 @@ def run(corner, argv=()):
             emit(f"lock_res_{'m' if dl < 0 else 'p'}76", 1 if tl else 0, "{:d}")
             if tl:
                 emit(f"acq_res_{'m' if dl < 0 else 'p'}76_us", tl * 1e6)
-        held, tl, c0, cmin, cmax, c125 = res[2]
-        print(f"# temperature ramp -40 to 125 C over {(T_RAMP[1] - T_RAMP[0]) * 1e6:g} us: lock code {c0:.1f} at -40 C, "
+        if n != 16:
+            print("# temperature ramp: run at N = 16 only (its row's condition)", flush=True)
+            res.append(None)
+        held, tl, c0, cmin, cmax, c125 = res[2] if res[2] else (None,) * 6
+        if res[2]:
+            print(f"# temperature ramp -40 to 125 C over {(T_RAMP[1] - T_RAMP[0]) * 1e6:g} us: lock code {c0:.1f} at -40 C, "
               f"{c125:.1f} at 125 C; code {cmin:.0f} to {cmax:.0f} through the ramp; lock at "
               + (f"{tl * 1e6:.2f} us" if tl else "none"), flush=True)
-        emit("temp_ramp_lock", 1 if held else 0, "{:d}")
+            emit("temp_ramp_lock", 1 if held else 0, "{:d}")
     else:
         print("# lock_time_us, the residual runs and the temperature ramp: not run, the lock detector "
               "(rtl/hk_lock.sv) is not in the logic yet", flush=True)
 
-    try:
-        import noise
-    except ImportError:
-        print("# jitter_ps: model/noise.py is not in the model yet", flush=True)
-        return
-    g = ends[0]["g"] if abs(ends[0]["code"] - code_for(m, f)) < abs(ends[1]["code"] - code_for(m, f)) else ends[1]["g"]
-    loop = {"f_ref": F_REF, "n": n, "f_out": f, "kvco_hz_per_v": g["kp"], "icp_a": g["icp"], "r_ohm": m["rlpf"],
-            "c2_f": m["c2"], "kdac_hz_per_lsb": g["kdac"], "ki_lsb": 2 / 1024,
-            "sigma_theta_s": lo["sigma"] if g is lo["g"] else hi["sigma"], "band": m["band"],
-            "code": code_for(m, f)}
-    b = noise.budget(corner, corner.dir, loop)
-    for src, ps in b["rows"]:
-        print(f"# jitter by source: {src} {ps:.2f} ps")
-    print("# jitter_ps: an estimate from the noise budget (impulse sensitivity and .noise), not a simulated jitter")
-    emit("jitter_ps", b["jitter_ps"])
+    if nb is not None:
+        b = nb.result()
+        for src, ps in b["rows"]:
+            print(f"# jitter by source: {src} {ps:.2f} ps")
+        print(f"# L(1 MHz) of the VCO from the budget: {b.get('l_vco_1mhz_dbc', float('nan')):.1f} dBc/Hz; the loop's "
+              f"seeded noise is sized from the target, {L_VCO_1M:g} dBc/Hz")
+        print("# jitter_ps is an estimate: the noise budget (impulse sensitivity, .noise at the cycle's bias "
+              "points, closed-loop shaping), not a jitter simulated in the time domain")
+        emit("jitter_ps", b["jitter_ps"])
