@@ -4,18 +4,26 @@ in d_cosim (the product's own RTL).
 
 Measured through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, short decks, two at a time:
   bands     every band at D = 512 (C near 0.5), the ring from its kick (vco_bench.run_bands)
-  law       the lock band at seven codes, at the corner's temperature and at -40 and 125 C (R5, R11)
+  law       the lock band (calibration's: the highest below N f_ref at D = 512) at seven codes, at
+            the corner's temperature and at -40 and 125 C (R5, R11)
   blocks    hk_pfd into hk_cp, vp held at vcm: charge against phase Q(dt); hk_v2i's DC sweep of vp
             over vcm +- 0.3 V; hk_lpf's impedance (R, C2)
-  bbpd      the aperture (benches/bbpd.sp's vernier, shortened)
-  filter    the VCO's R8 filter (vco_bench.filter_deck): its time constant for the settling (S1)
-The model's figures:
-  bw_mhz peaking_db zeta   the jitter transfer: ref edges phase-modulated by ten tones of 0.2 ps
-            (2 ps peak in all), noise on; a run with the same seeded noise and no tones is taken
-            away, and each tone read off the VCO's phase (its frequency integrated); H(s) of
-            architecture section 3 with the measured gains printed beside it (R7)
-  lock_time_us   from reset, calibration included (CTRL auto band)
-  jitter_ps      model/noise.py's budget (an estimate)
+  bbpd      the aperture (benches/bbpd.sp's vernier, 3 ps steps)
+  filter    the VCO's R8 filter (vco_bench.filter_deck): its time constant, the settling of S1
+The behavioural loop's figures:
+  bw_mhz peaking_db zeta   the jitter transfer with the lock at each end of the window that
+            calibration can leave, C = 0.5 and 0.75 (R11, R17): three tones of 0.67 ps on ref a run
+            (2 ps peak), the VCO's seeded noise on, each run against one with the same noise and no
+            tones, read off the VCO's phase; the type-2 second order fitted to the complex points
+            gives -3 dB, peaking and zeta; H(s) of architecture section 3 with the measured gains and
+            the run's sigma_theta is printed beside it (R7). bw_mhz is the lower of the two ends,
+            peaking_db the higher, zeta the fit at the end with more peaking; each end has its row.
+  lock_time_us   from reset, calibration included (CTRL auto band), to hk_ctrl's lock flag
+  lock_res_m76, lock_res_p76   calibration's hand-over 76 LSB below and above the lock code: 1 when
+            lock rises within T_ACQ_MAX (R4, R18)
+  temp_ramp_lock   locked at -40 C, the law ramped to 125 C: 1 when lock holds and lol stays 0 (R5)
+  jitter_ps      model/noise.py's budget at the lock code (an estimate)
+step_response() serves the loop bench: the model at its lock point, noise off, after a 100 ps step.
 """
 import concurrent.futures as cf
 import copy, math, os, re, shutil, subprocess, sys
@@ -347,9 +355,14 @@ def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None
     byp = "vco_byp" if "vco_byp" in outs else "0"
     if f_nom is None:
         phase = ""
-        save = ((f"stop when v(lock) > {vdd / 2}\n" if stop_at_lock else "") +
-                f"tran 5p {t_stop:.9g} 0 {TMAX}\n"
-                f"wrdata {name}.txt " + " ".join(f"v({n})" for n in WAVES))
+        stop = f"stop when v(lock) > {vdd / 2}\n" if stop_at_lock else ""
+        if t_stop > 2e-6:
+            # long runs: the flags and the code on a 1 ns grid (every point of a 20 us run is 1 GB)
+            save = (stop + "save " + " ".join(f"v({n})" for n in WAVES) + f"\ntran 1n {t_stop:.9g} 0 {TMAX}\n"
+                    f"linearize\nwrdata {name}.txt " + " ".join(f"v({n})" for n in WAVES))
+        else:
+            save = (stop + f"tran 5p {t_stop:.9g} 0 {TMAX}\n"
+                    f"wrdata {name}.txt " + " ".join(f"v({n})" for n in WAVES))
     else:
         # the VCO's phase against f_nom, in cycles (its edges' delay is -ph / f_nom), on a 1 ns grid
         phase = (f"bph 0 ph i = v(xvco.fo)*1e9 - {f_nom:.12g}\ncph ph 0 1\n.ic v(ph)=0")
@@ -537,7 +550,8 @@ def step_response(corner, band, code, frac, cycles=30, m=None):
 GROUPS = ((1, 4, 10), (2, 5, 16), (3, 6, 24))   # tones, multiples of 1/T_WIN (0.25 to 6 MHz), three a run
 T_WIN = 4e-6
 T_PM0 = 0.4e-6                                    # the window starts after the loop settled with the tones
-TONE_PS = 2.0 / 3                                 # three tones: 2 ps peak on ref
+TONE_PS = (1.2, 0.5, 0.3)                         # ps, 2 ps peak on ref; the lowest tone of a run the
+                                                  # largest: the paired runs part most slowly there
 L_VCO_1M = -96.0                                  # dBc/Hz at 1 MHz, the VCO's target (architecture section 4)
 
 
@@ -571,12 +585,12 @@ def transfer(corner, m, band, code, tag, seed):
     def edges(fk, ph):
         if len(fk) == 0:
             return list(tk)
-        return list(tk + TONE_PS * 1e-12 * np.sum(np.sin(2 * math.pi * np.outer(tk, fk) + ph), axis=1))
+        return list(tk + 1e-12 * np.sum(np.array(TONE_PS) * np.sin(2 * math.pi * np.outer(tk, fk) + ph), axis=1))
     with cf.ThreadPoolExecutor(WORKERS) as ex:
         futs = [ex.submit(run_deck, corner, m, name, edges(fk, ph), t_stop, regs, **kws) for name, fk, ph in runs]
         res = [f.result() for f in futs]
     tb, wb, te, we = res[0]
-    freqs, h = [], []
+    freqs, h, amps = [], [], []
     for (name, fk, ph), (ta, wa, _, _) in zip(runs[1:], res[1:]):
         n = min(len(ta), len(tb))
         t = ta[:n]
@@ -588,12 +602,13 @@ def transfer(corner, m, band, code, tag, seed):
         coef = np.linalg.lstsq(a, x, rcond=None)[0]
         for i in range(len(fk)):
             out = complex(coef[2 + 2 * i], coef[3 + 2 * i])
-            inp = TONE_PS * 1e-12 * complex(math.cos(ph[i]), math.sin(ph[i]))
+            inp = TONE_PS[i] * 1e-12 * complex(math.cos(ph[i]), math.sin(ph[i]))
             freqs.append(fk[i])
+            amps.append(TONE_PS[i])
             h.append(out / inp)
     o = np.argsort(freqs)
     _, d = offsets(te, we, m["vdd"], (T_PM0, T_PM0 + T_WIN))
-    return np.array(freqs)[o], np.array(h)[o], float(np.std(d)), float(np.mean(d))
+    return np.array(freqs)[o], np.array(h)[o], float(np.std(d)), float(np.mean(d)), np.array(amps)[o]
 
 
 def h_model(m, g, sigma_theta, f):
@@ -616,14 +631,15 @@ def h2(f, z, fn):
     return (2 * z * s + 1) / (s * s + 2 * z * s + 1)
 
 
-def fit_h2(f, h):
+def fit_h2(f, h, amp=None):
     """zeta and f_n of the type-2 second order (2 zeta wn s + wn^2)/(s^2 + 2 zeta wn s + wn^2) that
-    fits the measured H best (least squares on the complex values: a tone far above the bandwidth,
-    small against the runs' own noise, weighs little)."""
+    fits the measured H best: least squares on the complex values, each weighted by its tone's
+    amplitude (the runs' own noise is the same for every tone, so a small tone's H is the less sure)."""
     best = None
+    wgt = np.ones(len(f)) if amp is None else np.asarray(amp) ** 2
     for z in np.geomspace(0.2, 8, 120):
         for fn in np.geomspace(0.05e6, 5e6, 160):
-            e = np.sum(np.abs(h2(f, z, fn) - h) ** 2)
+            e = np.sum(wgt * np.abs(h2(f, z, fn) - h) ** 2)
             if best is None or e < best[0]:
                 best = (e, z, fn)
     return best[1], best[2]
@@ -656,10 +672,10 @@ def at_lock(m, g):
 def window_end(corner, m, c, seed):
     """The jitter transfer with the lock at C = c in the lock band: printed points, the fit, H(s)."""
     code = code_at_c(m, c)
-    f, h, sig, mean = transfer(corner, m, m["band"], code, f"tf{int(c * 100)}", seed)
+    f, h, sig, mean, amp = transfer(corner, m, m["band"], code, f"tf{int(c * 100)}", seed)
     g = at_lock(m, gains(m, code))
     hm = h_model(m, g, sig, f)
-    z, fn = fit_h2(f, h)
+    z, fn = fit_h2(f, h, amp)
     bw, pk = h2_figures(z, fn)
     bwm, pkm = h2_figures(*fit_h2(f, hm))
     print(f"# C = {c}: code {code:.1f}, d ln f/dC {g['dlnf_dc']:.3f}, K_p {g['kp'] / 1e6:.1f} MHz/V, K_dac "
@@ -754,9 +770,8 @@ def run(corner, argv=()):
     emit("peaking_c50_db", lo["pk"])
     emit("peaking_c75_db", hi["pk"])
 
-    # the noise budget (model/noise.py) at the lock code, at 800 MHz, beside the lock runs
-    nb = None
-    pool = cf.ThreadPoolExecutor(1)
+    # the noise budget (model/noise.py) at the lock code at 800 MHz, beside the lock runs
+    tasks = []
     if n == 16:
         try:
             import noise
@@ -770,15 +785,17 @@ def run(corner, argv=()):
             loop = {"f_ref": F_REF, "n": n, "f_out": f, "kvco_hz_per_v": g["kp"], "icp_a": g["icp"],
                     "r_ohm": m["rlpf"], "c2_f": m["c2"], "kdac_hz_per_lsb": g["kdac"], "ki_lsb": 2 / 1024,
                     "sigma_theta_s": near["sigma"], "band": m["band"], "code": cl}
-            nb = pool.submit(noise.budget, at_temp(corner, sub="noise"), corner.dir, loop)
+            tasks.append((noise.budget, (at_temp(corner, sub="noise"), corner.dir, loop)))
+    nb = None
     if has_rtl("hk_lock"):
-        tasks = [(residual, (corner, m, -76, seed)), (residual, (corner, m, 76, seed))]
+        lt = [(residual, (corner, m, -76, seed)), (residual, (corner, m, 76, seed))]
         if n == 16:
-            tasks.append((ramp, (corner, m, seed)))
+            lt.append((ramp, (corner, m, seed)))
         if has_rtl("hk_cal"):
-            tasks.insert(0, (from_reset, (corner, m, seed)))
-        with cf.ThreadPoolExecutor(WORKERS - (nb is not None)) as ex:
-            res = [x.result() for x in [ex.submit(fn, *a) for fn, a in tasks]]
+            lt.insert(0, (from_reset, (corner, m, seed)))
+        res = parallel(lt[:1] + tasks + lt[1:])
+        if tasks:
+            nb = res.pop(1)
         if has_rtl("hk_cal"):
             tl = res.pop(0)[0]
             if tl is None:
@@ -802,12 +819,13 @@ def run(corner, argv=()):
               f"{c125:.1f} at 125 C; code {cmin:.0f} to {cmax:.0f} through the ramp; lock at "
               + (f"{tl * 1e6:.2f} us" if tl else "none"), flush=True)
             emit("temp_ramp_lock", 1 if held else 0, "{:d}")
+
     else:
         print("# lock_time_us, the residual runs and the temperature ramp: not run, the lock detector "
               "(rtl/hk_lock.sv) is not in the logic yet", flush=True)
-
+        nb = parallel(tasks)[0] if tasks else None
     if nb is not None:
-        b = nb.result()
+        b = nb
         for src, ps in b["rows"]:
             print(f"# jitter by source: {src} {ps:.2f} ps")
         print(f"# L(1 MHz) of the VCO from the budget: {b.get('l_vco_1mhz_dbc', float('nan')):.1f} dBc/Hz; the loop's "

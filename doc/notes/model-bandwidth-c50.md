@@ -1,0 +1,19 @@
+# model: the bandwidth at the low-gain end of the lock window (tt, N = 16)
+
+- Seen: with the lock at C = 0.5 in band 10, the model's jitter transfer puts -3 dB at 0.36 MHz
+  (weighted fit of nine tones, 0.25 to 6 MHz), under the bandwidth row's 0.5 MHz; H(s) of
+  architecture section 3 with the measured gains gives 0.53 MHz. The high-gain end (C = 0.75)
+  reads 1.10 MHz (H(s) 1.15 MHz). ss reads 0.65 and 1.10 MHz.
+- Cause: the multiplexer's knee (R11). Just below C = 0.5 the law's slope is d ln f/dC = 0.43 (band
+  10, tt), against 1.10 at C = 0.75, so K_p is 104 against 262 MHz/V and the proportional path's
+  f_c 0.42 against 1.06 MHz at the same I_cp R. The lowest tone's point also scatters by several dB
+  between runs (paired runs part slowly at low frequency: model-transfer-pairing.md), which moves
+  the fit at this end most.
+- Attempts (each `signoff sim signoff/haakclk.toml model --corner tt --at ndiv=16`):
+  1. tones 0.5 to 5 MHz, 2 us window (commit 91d831e, development run): 0.46 MHz.
+  2. tones 0.25 to 6 MHz, 4 us window, equal tones, complex fit (commit fd0c457 and its
+     successor): 0.36 MHz.
+  3. the lowest tone of each run the largest (1.2, 0.5, 0.3 ps) and the fit weighted by the tones'
+     amplitudes: see the datasheet's row for its figure.
+- Not a fix of the measurement: the circuit's own remedy is the loop gain at the knee (R raised
+  towards 7.5 kOhm, or I_cp raised, as architecture section 3 plans), in hk_lpf and hk_cp.
