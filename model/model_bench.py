@@ -693,10 +693,11 @@ def has_rtl(name):
     return os.path.isfile(os.path.join(ROOT, "rtl", name + ".sv"))
 
 
-def lock_time(t, w, vdd, t_from=0.0):
-    """Time of lock's first rise after t_from, or None."""
+def lock_time(t, w, vdd, t_stop, t_from=0.0):
+    """Time of lock's first rise after t_from, or None. A rise in the run's last 20 ns is not taken:
+    a run that reached its stop time without lock read one there once (the 1 ns grid's last point)."""
     r = edges_of(t, w["lock"], vdd / 2)
-    r = r[r > t_from]
+    r = r[(r > t_from) & (r < t_stop - 20e-9)]
     return float(r[0]) if len(r) else None
 
 
@@ -709,7 +710,7 @@ def from_reset(corner, m, seed):
     ref = list(np.arange(5e-9, T_RESET_MAX + T_REF, T_REF))
     t, w = run_deck(corner, m, "reset", ref, T_RESET_MAX, reset_regs(m["ndiv"]), seed=seed,
                     sigma_fm=sigma_fm(m["ndiv"] * F_REF), bias_settled=False, stop_at_lock=True)
-    return lock_time(t, w, m["vdd"]), t, w
+    return lock_time(t, w, m["vdd"], T_RESET_MAX), t, w
 
 
 def residual(corner, m, dl, seed):
@@ -720,7 +721,7 @@ def residual(corner, m, dl, seed):
     t, w = run_deck(corner, m, f"res{'m' if dl < 0 else 'p'}{abs(dl)}", ref, T_ACQ_MAX,
                     acq_regs(m["ndiv"], m["band"], start), seed=seed, sigma_fm=sigma_fm(m["ndiv"] * F_REF),
                     stop_at_lock=True)
-    return lock_time(t, w, m["vdd"]), code, start
+    return lock_time(t, w, m["vdd"], T_ACQ_MAX), code, start
 
 
 def ramp(corner, m, seed):
@@ -735,7 +736,7 @@ def ramp(corner, m, seed):
     tk = ([0, T_RAMP[0], T_RAMP[1], T_RAMP[2]], [-40, -40, 125, 125])
     t, w = run_deck(corner, m, "ramp", ref, T_RAMP[2], regs, seed=seed, sigma_fm=sigma_fm(f), tk=tk, lcorr=lcorr)
     vh = m["vdd"] / 2
-    t_lock = lock_time(t, w, m["vdd"])
+    t_lock = lock_time(t, w, m["vdd"], T_RAMP[2])
     after = t > (t_lock if t_lock is not None else T_RAMP[2])
     held = t_lock is not None and t_lock < T_RAMP[0] and bool(np.all(w["lock"][after] > vh)) \
         and bool(np.all(w["lol"] < vh))
