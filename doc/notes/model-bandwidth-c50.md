@@ -14,6 +14,7 @@
   2. tones 0.25 to 6 MHz, 4 us window, equal tones, complex fit (commit fd0c457 and its
      successor): 0.36 MHz.
   3. the lowest tone of each run the largest (1.2, 0.5, 0.3 ps) and the fit weighted by the tones'
-     amplitudes: see the datasheet's row for its figure.
+     amplitudes (commit 0827ea2): 0.445 MHz; the 0.25 and 0.5 MHz points read -2.4 and -1.5 dB
+     against H(s)'s +0.7 and -2.6 dB.
 - Not a fix of the measurement: the circuit's own remedy is the loop gain at the knee (R raised
   towards 7.5 kOhm, or I_cp raised, as architecture section 3 plans), in hk_lpf and hk_cp.
