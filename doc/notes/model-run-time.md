@@ -13,4 +13,6 @@
   1 ns grid.
 - Not fixed: the remedies left are Verilator for the co-simulation (toolnotes: one input and one
   output vector), or lock runs that stop at the ladder's bottom rather than at the lock flag.
-  The bench's `minutes` is 15.
+  At ff the same bench ran past 15 minutes (`signoff sim signoff/haakclk.toml model --corner ff
+  --at ndiv=16`, commit b4db152: the temperature ramp still running at 15 minutes, after the
+  transfer, the noise budget, the reset and residual runs). The bench's `minutes` is 20.
