@@ -18,3 +18,8 @@
      against H(s)'s +0.7 and -2.6 dB.
 - Not a fix of the measurement: the circuit's own remedy is the loop gain at the knee (R raised
   towards 7.5 kOhm, or I_cp raised, as architecture section 3 plans), in hk_lpf and hk_cp.
+- A data point for the remedy: with hk_cp's sources at twice their ratio (tests/faults/model-cp-double.patch
+  on a copy, `signoff sim signoff/haakclk.toml model --corner tt --at ndiv=16`, commit 265d754's
+  bench) the ends read 0.86 and 2.34 MHz. The ends stand 2.6x apart at tt and 3.5x at ff against
+  the row's 4x, so a loop gain 1.2 to 1.4x the present one fits both ends at tt; ff (0.41 and
+  1.41 MHz) leaves less room.
