@@ -11,8 +11,8 @@
   the fit at this end most.
 - Attempts (each `signoff sim signoff/haakclk.toml model --corner tt --at ndiv=16`):
   1. tones 0.5 to 5 MHz, 2 us window (commit 91d831e, development run): 0.46 MHz.
-  2. tones 0.25 to 6 MHz, 4 us window, equal tones, complex fit (commit fd0c457 and its
-     successor): 0.36 MHz.
+  2. tones 0.25 to 6 MHz, 4 us window, equal tones, complex fit (commit 19af930):
+     0.36 MHz.
   3. the lowest tone of each run the largest (1.2, 0.5, 0.3 ps) and the fit weighted by the tones'
      amplitudes (commit 0827ea2): 0.445 MHz; the 0.25 and 0.5 MHz points read -2.4 and -1.5 dB
      against H(s)'s +0.7 and -2.6 dB.

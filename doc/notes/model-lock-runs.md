@@ -1,7 +1,7 @@
 # model: the lock flag rarely rises on the model's noisy loop
 
-- Seen (tt, N = 16, the model bench at commit 0827ea2): from reset, no lock within 40 us (a first
-  run at commit fd0c457 locked at 24.4 us, 7 us after the ladder reached its bottom); from the
+- Seen (tt, N = 16, the model bench at commit 0827ea2): from reset, no lock within 40 us (a development
+  run on the merge of the logic's calibration, fd0c457, locked at 24.4 us, 7 us after the ladder reached its bottom); from the
   hand-over with -76 and +76 LSB of residual the ladder reached its bottom and the code settled
   within 1 LSB of the lock code by about 5.5 us, yet lock did not rise within 16 us; the temperature
   ramp's warm start did not lock in its 1.5 us hold. The run-time check of that run read
