@@ -20,13 +20,13 @@
 * The R8 filter (tau ~ 5 us) would still be settling when the band search counts, so a switch
 * across its resistor (port byp, high = closed) is held closed by hk_seq from bias enable until
 * calibration ends (case 1 of the second review of the plan).
-* 158 MOSFETs (two of them MOS capacitors), one MIM capacitor, one resistor.
+* 167 MOSFETs (two of them MOS capacitors), one MIM capacitor, one resistor.
 *
 * Device choices that follow the kit (sizing/gmid.csv): pfet_01v8 at L = 0.3 carries 0.085 uA/um
 * at |Vgs| = 0.8 against 4.4 uA/um at L = 0.15, so the switching PMOS use L = 0.15; the switching
 * NMOS use L = 0.15 too (L = 0.3 held band 15 at C = 0.8 to 1046 MHz at ss 125 C, -10 % current;
 * L = 0.15: 1316 MHz, runs/vco2 q4), the starving heads and feet L = 0.3 (flicker: they set the
-* stage current) and the DC mirrors L = 1.
+* stage current) and the DC mirrors of lines a, b and i long or stacked (their flicker, doc/notes/noise-vco-flicker.md).
 * Wire loads: 5 fF on each ring node until the core is drawn (then they are dropped).
 
 * One half of a multiplexer: two inverters (op = not ip, on = not in) sharing one starving head
@@ -112,8 +112,9 @@ xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 *   +10 % current) and band 15 high at ss 125 C (1166 MHz at C = 0.8, -10 %) (runs/vco2 n1).
 
 * ---- line i: ib_vco (20 uA into an NMOS diode), low-passed, band mirror -> pgi, ngi ----
-* diode: gmid.csv nfet L=1.0 Vgs=0.8: 5.8 uA/um -> 20 uA at W = 4, Vgs ~ 0.79 V
-xdi ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+* diode: gmid.csv nfet L=1.0 Vgs=0.8: 5.8 uA/um -> 20 uA at W = 4; W 16 / L 4 for flicker (as the
+* segments, whose length it must share)
+xdi ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=4
 * R8 filter: ~1.5 Mohm (res_xhigh_po, 2 kohm/sq, 203 um) with 3.4 pF of MIM (2 fF/um2, 41 x 41 um,
 * over the core's devices): ~31 kHz; the filtered node feeds gates only, so band switching (after it)
 * settles fast. MIM, not a MOS gate: linear, no active area, and the 400 um2 MOS capacitor of the
@@ -123,11 +124,12 @@ xci nif vss sky130_fd_pr__cap_mim_m3_1 w=41 l=41
 * bypass: nfet at Vgs ~ 1 V (ib, nif ~ 0.75 V) is ~3 kohm, 3.4 pF settle in ~10 ns; minimum size,
 * so that opening it puts ~0.1 fC (40 uV) on nif; no Vds across it once settled, so off it leaks nothing
 xbyp ib byp nif vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* band segments, unit W = 0.6 at L = 1 (3 uA): base 5 units, then 1, 2, 4 behind switches
-xsi0 pgi nif vss vss sky130_fd_pr__nfet_01v8 w=3 l=1
-xsi1 ui1 nif vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1
-xsi2 ui2 nif vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1
-xsi3 ui3 nif vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1
+* band segments, unit W/L = 0.6 (3 uA): base 5 units, then 1, 2, 4 behind switches; L = 4 (16x
+* the area of L = 1): after the R8 filter their flicker reaches every stage unfiltered
+xsi0 pgi nif vss vss sky130_fd_pr__nfet_01v8 w=12 l=4
+xsi1 ui1 nif vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4
+xsi2 ui2 nif vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=4
+xsi3 ui3 nif vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=4
 * switches: nfet L=0.15 at Vgs = 1.8 (gmid.csv 440 uA/um) drop < 20 mV at 20 uA
 xwi1 pgi band0 ui1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xwi2 pgi band1 ui2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -148,7 +150,12 @@ xbyn1 vss ngi vss vss sky130_fd_pr__nfet_01v8 w=10 l=10
 * feet: a 1.71 um copy of the diode into an NMOS diode of 1/23 of a foot, so the feet carry what
 * the heads carry with band3 low and high alike (12.5x, 40x)
 xmpi ngi pgi vdd vdd sky130_fd_pr__pfet_01v8 w=1.71 l=0.3
-xdni ngi ngi vss vss sky130_fd_pr__nfet_01v8 w=0.43 l=0.3
+* the diode is four W 1.72 / L 0.3 in series (16x the area at the feet's W/L): a single L = 1.2
+* device sets its own threshold and mirrored 0.35x, the stack of L = 0.3 within 3 % (tt, 5 to 40 uA)
+xdni ngi ngi dni1 vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.3
+xdni2 dni1 ngi dni2 vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.3
+xdni3 dni2 ngi dni3 vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.3
+xdni4 dni3 ngi vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.3
 
 * ---- lines a and b: ca, cb held by cascoded PMOS diodes; copies into NMOS diodes ----
 * ca/cb diodes: gmid.csv pfet L=0.15 Vgs=0.7: 1.37 uA/um -> 50 uA at W = 80 (weak inversion), so
@@ -160,21 +167,22 @@ xda m1a ca vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
 xdca ca gc m1a vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
 xma m2a ca vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
 xmca na gc m2a vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
-* na: nfet L=1, 0.4 I(ca) (up to 40 uA) at W = 4 (gmid.csv L=1.0 Vgs=0.9: 12 uA/um)
-xna na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+* na: 0.4 I(ca) (up to 40 uA) at W/L = 4 (gmid.csv L=1.0 Vgs=0.9: 12 uA/um); L = 4 with its
+* segments for flicker (16x the area; pole at na ~ 20 MHz at C = 0.1, 70 MHz at 0.5)
+xna na na vss vss sky130_fd_pr__nfet_01v8 w=16 l=4
 xdb m1b cb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
 xdcb cb gc m1b vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
 xmb m2b cb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
 xmcb nb gc m2b vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
-xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4
 * cascode gate gc = vdd/3 from res_xhigh_po (2 kohm/sq): 200k + 100k, 6 uA
 xrg1 vdd gc vss sky130_fd_pr__res_xhigh_po w=0.35 l=27
 xrg2 gc vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5
-* band segments, unit W = 0.48 (0.048 I(ca) each), as line i: base 5 units
-xsa0 pga na vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1
-xsa1 ua1 na vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=1
-xsa2 ua2 na vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=1
-xsa3 ua3 na vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=1
+* band segments, unit W/L = 0.48 (0.048 I(ca) each), as line i: base 5 units, L = 4 as xna
+xsa0 pga na vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=4
+xsa1 ua1 na vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=4
+xsa2 ua2 na vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=4
+xsa3 ua3 na vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=4
 xwa1 pga band0 ua1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xwa2 pga band1 ua2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xwa3 pga band2 ua3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
@@ -184,11 +192,15 @@ xdpa pga pga vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3
 xdqa pga pga sqa vdd sky130_fd_pr__pfet_01v8 w=13.2 l=0.3
 xwqa sqa band3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15
 xmpa nga pga vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.3
-xdna nga nga vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.3
-xsb0 pgb nb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1
-xsb1 ub1 nb vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=1
-xsb2 ub2 nb vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=1
-xsb3 ub3 nb vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=1
+* nga's diode: four W 5.12 / L 0.3 in series, as xdni (it led the budget at W 1.28: -79 dBc/Hz)
+xdna nga nga dna1 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xdna2 dna1 nga dna2 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xdna3 dna2 nga dna3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xdna4 dna3 nga vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xsb0 pgb nb vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=4
+xsb1 ub1 nb vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=4
+xsb2 ub2 nb vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=4
+xsb3 ub3 nb vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=4
 xwb1 pgb band0 ub1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xwb2 pgb band1 ub2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xwb3 pgb band2 ub3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
@@ -196,7 +208,10 @@ xdpb pgb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3
 xdqb pgb pgb sqb vdd sky130_fd_pr__pfet_01v8 w=13.2 l=0.3
 xwqb sqb band3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15
 xmpb ngb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.3
-xdnb ngb ngb vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.3
+xdnb ngb ngb dnb1 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xdnb2 dnb1 ngb dnb2 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xdnb3 dnb2 ngb dnb3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xdnb4 dnb3 ngb vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
 
 * ---- ring A: mux (near a3, far b3), two inverter stages ----
 xmna vdd vss a3p a3n a1p a1n pga nga hk_vco_half
