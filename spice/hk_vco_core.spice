@@ -20,7 +20,7 @@
 * The R8 filter (tau ~ 5 us) would still be settling when the band search counts, so a switch
 * across its resistor (port byp, high = closed) is held closed by hk_seq from bias enable until
 * calibration ends (case 1 of the second review of the plan).
-* 167 MOSFETs (two of them MOS capacitors), one MIM capacitor, one resistor.
+* 167 MOSFETs (two of them MOS capacitors), five MIM capacitors, 15 resistors.
 *
 * Device choices that follow the kit (sizing/gmid.csv): pfet_01v8 at L = 0.3 carries 0.085 uA/um
 * at |Vgs| = 0.8 against 4.4 uA/um at L = 0.15, so the switching PMOS use L = 0.15; the switching
@@ -169,20 +169,31 @@ xma m2a ca vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
 xmca na gc m2a vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
 * na: 0.4 I(ca) (up to 40 uA) at W/L = 4 (gmid.csv L=1.0 Vgs=0.9: 12 uA/um); L = 4 with its
 * segments for flicker (16x the area; pole at na ~ 20 MHz at C = 0.1, 70 MHz at 0.5)
-xna na na vss vss sky130_fd_pr__nfet_01v8 w=16 l=4
+* degenerated: 6 kohm under xna (0.12 V at the lock's ~20 uA, gm R ~ 2: its flicker -10 dB; the
+* resistor's own 4kT/(V I) is -142 dB/Hz of the line), and each segment's resistor in inverse
+* ratio to its width; 0.3 V at the top code at ff 125 C still leaves xmca 0.1 V
+* (res_xhigh_po w = 0.35 measures 7.38 kohm/um - 0.22 kohm at tt: the lengths hold the ratios)
+xna na na sna vss sky130_fd_pr__nfet_01v8 w=16 l=4
+xrna sna vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.845
 xdb m1b cb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
 xdcb cb gc m1b vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
 xmb m2b cb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
 xmcb nb gc m2b vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
-xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4
+xnb nb nb snb vss sky130_fd_pr__nfet_01v8 w=16 l=4
+xrnb snb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.845
 * cascode gate gc = vdd/3 from res_xhigh_po (2 kohm/sq): 200k + 100k, 6 uA
 xrg1 vdd gc vss sky130_fd_pr__res_xhigh_po w=0.35 l=27
 xrg2 gc vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5
 * band segments, unit W/L = 0.48 (0.048 I(ca) each), as line i: base 5 units, L = 4 as xna
-xsa0 pga na vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=4
-xsa1 ua1 na vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=4
-xsa2 ua2 na vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=4
-xsa3 ua3 na vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=4
+* 10, 50, 25, 12.5 kohm
+xsa0 pga na rsa0 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4
+xsa1 ua1 na rsa1 vss sky130_fd_pr__nfet_01v8 w=1.92 l=4
+xsa2 ua2 na rsa2 vss sky130_fd_pr__nfet_01v8 w=3.84 l=4
+xsa3 ua3 na rsa3 vss sky130_fd_pr__nfet_01v8 w=7.68 l=4
+xrsa0 rsa0 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.385
+xrsa1 rsa1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.81
+xrsa2 rsa2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.42
+xrsa3 rsa3 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.725
 xwa1 pga band0 ua1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xwa2 pga band1 ua2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xwa3 pga band2 ua3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
@@ -197,10 +208,14 @@ xdna nga nga dna1 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
 xdna2 dna1 nga dna2 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
 xdna3 dna2 nga dna3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
 xdna4 dna3 nga vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
-xsb0 pgb nb vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=4
-xsb1 ub1 nb vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=4
-xsb2 ub2 nb vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=4
-xsb3 ub3 nb vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=4
+xsb0 pgb nb rsb0 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4
+xsb1 ub1 nb rsb1 vss sky130_fd_pr__nfet_01v8 w=1.92 l=4
+xsb2 ub2 nb rsb2 vss sky130_fd_pr__nfet_01v8 w=3.84 l=4
+xsb3 ub3 nb rsb3 vss sky130_fd_pr__nfet_01v8 w=7.68 l=4
+xrsb0 rsb0 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.385
+xrsb1 rsb1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.81
+xrsb2 rsb2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.42
+xrsb3 rsb3 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.725
 xwb1 pgb band0 ub1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xwb2 pgb band1 ub2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xwb3 pgb band2 ub3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
