@@ -77,7 +77,7 @@ def core_lines(lpf):
             + (f"xlpf vp vcm hk_lpf\n" if lpf else "")
             + "xdac vdd 0 ib_dac " + " ".join(f"t{i}" for i in range(15)) + " "
             + " ".join(f"b{k}" for k in range(6)) + " ca cb hk_dac\n"
-            "xvco vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck hk_vco_core\n"
+            "xvco vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0 hk_vco_core\n"
             "* the taps' loads in the loop, and the bias outputs that no block here takes\n"
             "cck ck 0 9f\ncckp ckp 0 5f\ncckn ckn 0 5f\n"
             "xlcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1\n"
@@ -191,7 +191,7 @@ class Isf:
 CP_ON = {"tt": 182e-12, "ss": 230e-12, "ff": 148e-12}   # hk_pfd: the shorter of up and dn, both on
 
 
-PLACED = {"xvco": ("hk_vco_core", "vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck"),
+PLACED = {"xvco": ("hk_vco_core", "vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0"),
           "xbias": ("hk_bias", "vdd 0 vdd ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm"),
           "xdac": ("hk_dac", "vdd 0 ib_dac " + " ".join(f"t{i}" for i in range(15)) + " "
                    + " ".join(f"b{k}" for k in range(6)) + " ca cb"),
@@ -464,6 +464,8 @@ def main(argv):
         corner = Corner()
         loop = dict(TEST_LOOP)
         loop["band"], loop["code"] = TEST_LOCK.get(corner.process, TEST_LOCK["tt"])
+        if os.environ.get("NOISE_LOCK"):    # "band,code": a lock point of a changed core
+            loop["band"], loop["code"] = (int(x) for x in os.environ["NOISE_LOCK"].split(","))
         r = budget(corner, corner.dir, loop)
     except BenchError as e:
         print(f"noise.py: FAILED: {e}", file=sys.stderr)

@@ -20,7 +20,7 @@
 * The R8 filter (tau ~ 5 us) would still be settling when the band search counts, so a switch
 * across its resistor (port byp, high = closed) is held closed by hk_seq from bias enable until
 * calibration ends (case 1 of the second review of the plan).
-* 167 MOSFETs (two of them MOS capacitors), five MIM capacitors, 15 resistors.
+* 167 MOSFETs (two of them MOS capacitors), five MIM capacitors, three resistors.
 *
 * Device choices that follow the kit (sizing/gmid.csv): pfet_01v8 at L = 0.3 carries 0.085 uA/um
 * at |Vgs| = 0.8 against 4.4 uA/um at L = 0.15, so the switching PMOS use L = 0.15; the switching
@@ -165,63 +165,52 @@ xdni4 dni3 ngi vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.3
 * (gate gc ~ vdd/3) to hold both drains at the same Vds (doc/notes/vco-mirrors.md)
 xda m1a ca vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
 xdca ca gc m1a vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
-xma m2a ca vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
-xmca na gc m2a vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
-* na: 0.4 I(ca) (up to 40 uA) at W/L = 4 (gmid.csv L=1.0 Vgs=0.9: 12 uA/um); L = 4 with its
-* segments for flicker (16x the area; pole at na ~ 20 MHz at C = 0.1, 70 MHz at 0.5)
-* degenerated: 6 kohm under xna (0.12 V at the lock's ~20 uA, gm R ~ 2: its flicker -10 dB; the
-* resistor's own 4kT/(V I) is -142 dB/Hz of the line), and each segment's resistor in inverse
-* ratio to its width; 0.3 V at the top code at ff 125 C still leaves xmca 0.1 V
-* (res_xhigh_po w = 0.35 measures 7.38 kohm/um - 0.22 kohm at tt: the lengths hold the ratios)
-xna na na sna vss sky130_fd_pr__nfet_01v8 w=16 l=4
-xrna sna vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.845
+* copy 0.8 I(ca): lines a and b run at twice the first core's current, so that each mirror's own
+* flicker, relative to its current, is 3 dB lower (the mux heads and feet keep their currents)
+xma m2a ca vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15
+xmca na gc m2a vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15
+* na: 0.8 I(ca) (up to ~90 uA) at W/L = 8 (gmid.csv L=1.0 Vgs=0.9: 12 uA/um); L = 4 with its
+* segments for flicker (16x the area of L = 1; pole at na ~ 20 MHz at C = 0.1, 70 MHz at 0.5,
+* as at half the current and half the width)
+xna na na vss vss sky130_fd_pr__nfet_01v8 w=32 l=4
 xdb m1b cb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
 xdcb cb gc m1b vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
-xmb m2b cb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
-xmcb nb gc m2b vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
-xnb nb nb snb vss sky130_fd_pr__nfet_01v8 w=16 l=4
-xrnb snb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.845
+xmb m2b cb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15
+xmcb nb gc m2b vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=4
 * cascode gate gc = vdd/3 from res_xhigh_po (2 kohm/sq): 200k + 100k, 6 uA
 xrg1 vdd gc vss sky130_fd_pr__res_xhigh_po w=0.35 l=27
 xrg2 gc vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5
-* band segments, unit W/L = 0.48 (0.048 I(ca) each), as line i: base 5 units, L = 4 as xna
-* 10, 50, 25, 12.5 kohm
-xsa0 pga na rsa0 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4
-xsa1 ua1 na rsa1 vss sky130_fd_pr__nfet_01v8 w=1.92 l=4
-xsa2 ua2 na rsa2 vss sky130_fd_pr__nfet_01v8 w=3.84 l=4
-xsa3 ua3 na rsa3 vss sky130_fd_pr__nfet_01v8 w=7.68 l=4
-xrsa0 rsa0 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.385
-xrsa1 rsa1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.81
-xrsa2 rsa2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.42
-xrsa3 rsa3 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.725
-xwa1 pga band0 ua1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xwa2 pga band1 ua2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xwa3 pga band2 ua3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-* pga: 6 um fixed + 13.2 um off with band3 (x3.2, as line i): a mux head carries 2.1x, 6.7x with
-* band3; switch twice line i's (six times its current)
-xdpa pga pga vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3
-xdqa pga pga sqa vdd sky130_fd_pr__pfet_01v8 w=13.2 l=0.3
-xwqa sqa band3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15
+* band segments, unit W/L = 0.96 (0.096 I(ca) each), as line i: base 5 units, L = 4 as xna;
+* switches twice the first core's
+xsa0 pga na vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=4
+xsa1 ua1 na vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=4
+xsa2 ua2 na vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=4
+xsa3 ua3 na vss vss sky130_fd_pr__nfet_01v8 w=15.36 l=4
+xwa1 pga band0 ua1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xwa2 pga band1 ua2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xwa3 pga band2 ua3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+* pga: 12 um fixed + 26.4 um off with band3 (x3.2, as line i): a mux head carries 1.05x, 3.3x
+* with band3 (W 6 at half the current was the budget's third line at tt, -88.8 dBc/Hz)
+xdpa pga pga vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3
+xdqa pga pga sqa vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.3
+xwqa sqa band3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
 xmpa nga pga vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.3
 * nga's diode: four W 5.12 / L 0.3 in series, as xdni (it led the budget at W 1.28: -79 dBc/Hz)
 xdna nga nga dna1 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
 xdna2 dna1 nga dna2 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
 xdna3 dna2 nga dna3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
 xdna4 dna3 nga vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
-xsb0 pgb nb rsb0 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4
-xsb1 ub1 nb rsb1 vss sky130_fd_pr__nfet_01v8 w=1.92 l=4
-xsb2 ub2 nb rsb2 vss sky130_fd_pr__nfet_01v8 w=3.84 l=4
-xsb3 ub3 nb rsb3 vss sky130_fd_pr__nfet_01v8 w=7.68 l=4
-xrsb0 rsb0 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.385
-xrsb1 rsb1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.81
-xrsb2 rsb2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.42
-xrsb3 rsb3 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.725
-xwb1 pgb band0 ub1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xwb2 pgb band1 ub2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xwb3 pgb band2 ub3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-xdpb pgb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3
-xdqb pgb pgb sqb vdd sky130_fd_pr__pfet_01v8 w=13.2 l=0.3
-xwqb sqb band3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15
+xsb0 pgb nb vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=4
+xsb1 ub1 nb vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=4
+xsb2 ub2 nb vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=4
+xsb3 ub3 nb vss vss sky130_fd_pr__nfet_01v8 w=15.36 l=4
+xwb1 pgb band0 ub1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xwb2 pgb band1 ub2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xwb3 pgb band2 ub3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xdpb pgb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3
+xdqb pgb pgb sqb vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.3
+xwqb sqb band3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
 xmpb ngb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.3
 xdnb ngb ngb dnb1 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
 xdnb2 dnb1 ngb dnb2 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
