@@ -39,7 +39,7 @@ Each run: `NOISE_LOCK=BAND,CODE python3 model/noise.py --self-test` under the en
 with C in 0.5 to 0.75, where calibration leaves it (review R11): every attempt moved the law up, and
 at a code 4 to 9 % off 800 MHz the kicks, spaced for 800 MHz, no longer spread over the cycle (at
 ff the method's own check then read -3.4 MHz/uA against the DAC's +4.77), so those runs give no
-figure. The first estimate's runs failed on this branch until model/noise.py gave the core its
+figure (their kick steps drifted smoothly from kick to kick instead of scattering). The first estimate's runs failed on this branch until model/noise.py gave the core its
 `byp` port (held low, open, as in lock); the rows "before" below are those reruns.
 
 | | commit | tt 27 C: lock, f | L(1 MHz) | VCO devices | jitter | ff -40 C: lock, f | L(1 MHz) | VCO devices | jitter |
@@ -72,8 +72,8 @@ ref_filter_khz <= 50; fmin / fmax in MHz, overlap %, ref_filter kHz):
    stopped at ss 125 C (doc/notes/vco-degeneration.md), so the resistors were dropped.
 3. Attempt 1 with lines a and b at twice the current: the copies of ca and cb (xma, xmca, xmb, xmcb)
    at W 64, xna and xnb at W 32, the segments, their switches and the PMOS diodes xdpa, xdqa, xdpb,
-   xdqb twice as wide, so every node voltage and every head and foot current stays as it was, and
-   each of these devices' flicker, relative to its current, falls 3 dB. The core draws 0.14 mW
+   xdqb twice as wide, so that by design the node voltages and the heads' and feet's currents stay
+   as they were, and each of these devices' flicker, relative to its current, falls 3 dB. The core draws 0.14 mW
    more at ss 125 C and 0.26 to 0.36 mW more at ff (power_800_mw 1.956, 2.744, 3.07 mW).
 
 Attempt 3 stands: at tt the jitter estimate falls from 106.6 to 47.4 ps and L(1 MHz) from -74.6 to
@@ -84,7 +84,7 @@ What is left: at tt the other sources alone add to 27.4 ps (bias references 21.7
 the V2I 8.9, the filter resistor 3.1): hk_bias's xpb (W 1.4 / L 1) is now the largest single line
 (-91.9 dBc/Hz at tt, -89.0 at ff), then hk_dac's XMD. Within the core the lines' flicker is now
 spread over a dozen devices at -91 to -96 dBc/Hz each (xsa0, xna, xdpa, xmpa, xdna, the mux feet,
-xma), so further area buys about 1 dB a doubling.
+xma), so more area or current in any one of them buys little.
 
 A wider loop: the same run as attempt 3 at tt with the self-test's charge-pump current raised
 from 80 uA (proportional crossover Kvco Icp R / (2 pi N) near 0.58 MHz) to 138 uA (1.0 MHz) and
