@@ -151,7 +151,8 @@ xbyn1 vss ngi vss vss sky130_fd_pr__nfet_01v8 w=10 l=10
 * the heads carry with band3 low and high alike (12.5x, 40x)
 xmpi ngi pgi vdd vdd sky130_fd_pr__pfet_01v8 w=1.71 l=0.3
 * the diode is four W 1.72 / L 0.3 in series (16x the area at the feet's W/L): a single L = 1.2
-* device sets its own threshold and mirrored 0.35x, the stack of L = 0.3 within 3 % (tt, 5 to 40 uA)
+* device sets its own threshold and mirrored 0.35x, the stack of L = 0.3 within 3 % (tt, 5 to 40 uA;
+* -6 to +15 % over ss 125 C and ff, doc/notes/vco-mirror-stacks.md)
 xdni ngi ngi dni1 vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.3
 xdni2 dni1 ngi dni2 vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.3
 xdni3 dni2 ngi dni3 vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.3
