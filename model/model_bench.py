@@ -2,7 +2,7 @@
 behavioural loop of model/hk_model.spice around the OpenVAF oscillator model/hk_osc.va, and hk_ctrl
 in d_cosim (the product's own RTL).
 
-Measured through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, short decks, two at a time:
+Measured through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, short decks, one at a time:
   bands     every band at D = 512 (C near 0.5), the ring from its kick (vco_bench.run_bands)
   law       the lock band (calibration's: the highest below N f_ref at D = 512) at seven codes, at
             the corner's temperature and at -40 and 125 C (R5, R11)
@@ -43,7 +43,7 @@ VP_SWEEP = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)              # V2I, vp - vcm i
 TMAX = float(os.environ.get("HK_TMAX", "20e-12"))   # the oscillator bounds its own steps near its edges (hk_osc.va)
 NSTEP = float(os.environ.get("HK_NSTEP", "40"))
 MODEL_DIR = os.path.dirname(os.path.abspath(__file__))
-WORKERS = 2
+WORKERS = 1                  # one ngspice at a time: signoff runs the corners side by side
 
 
 def at_temp(corner, temp=None, sub=None):
@@ -59,7 +59,7 @@ def at_temp(corner, temp=None, sub=None):
 
 
 def parallel(jobs):
-    """Run (function, args) pairs, two at a time; results in order; the first failure raises."""
+    """Run (function, args) pairs, one at a time; results in order; the first failure raises."""
     with cf.ThreadPoolExecutor(WORKERS) as ex:
         futs = [ex.submit(f, *a) for f, a in jobs]
         return [f.result() for f in futs]
