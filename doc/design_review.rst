@@ -26,8 +26,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the loop bench starts from the fit's lock at its corner through the override registers
        and runs at most 2 µs; the start from reset runs on the model
      - loop bench time a corner, printed by ``make test`` (tools/bench_times.py)
-     - tt 16.8 min, ss 16.4 min; ff stopped at 23 min (CI run of d9b9114)
-     - open at ff (pending rows lock, phase_error, spur)
+     - tt 20.7 min (eaf89a7), ss 23.9 min (e40a95d) for 1.94 µs; ff past 50 min (ee5fd6d), one signoff sim a corner
+     - open at ff (pending lock, phase_error, spur, step_match; loop-two-run)
    * - R2
      - prop_en drove nothing, so band search ran with the proportional loop closed
      - high
@@ -45,24 +45,24 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
        watchdog clears lock when ref stops; a new N restarts calibration
      - logic bench (tb_hk_pll: relock after an N change, reference stop and return, 100 ps step);
        the loop bench prints lol through its 100 ps step
-     - — (hk_lock not built yet)
-     - pending (hk_lock)
+     - logic bench: relock after N 16 → 12, lock cleared within 24 fb edges of a stopped reference, lol 0 through the 100 ps step (tb_hk_pll, logic commit be8a40e); loop bench: lol 0 through the step at tt and ss
+     - fixed in the logic; the inverted-BBPD case is seen only by phase_error (pending lock-detector-inverted-bbpd)
    * - R4
      - pull-in range smaller than the error that band search leaves (no lock at ff, N = 10)
      - high
      - a counter search of the DAC's 4 MSBs after the band search, then the acquisition ladder
      - model bench: lock from reset at every corner, N = 10 and 16, residual after each search
        step printed; rows lock_time, model_lock_resid_neg, model_lock_resid_pos
-     - — (hk_cal and the model bench not built yet)
-     - pending (hk_cal, model bench)
+     - logic bench: lock from reset at N = 10 and 16, as calibrated and at ±76 LSB, 20 to 26 µs from enable (behavioural front end, tt table); model: calibration picks the right band at tt and ff, no lock flag within 40 µs (model commit 0827ea2)
+     - open (pending lock_time, r18_lock_m76, r18_lock_p76, lock-detector-runs)
    * - R5
      - range targets at the wrong temperature ends; drift after lock uses up the DAC's range
      - high
      - range targets at each corner at both temperature ends; the stage bias mixes PTAT and CTAT
      - vco bench at −40 and 125 °C (rows range_low, range_high, band_overlap); the model's
        temperature ramp after lock
-     - range_low worst 318.2 MHz at ff 125 °C, range_high worst 1099 MHz at ss 125 °C, band_overlap worst 34.67 % at ff −40 °C (CI run of d9b9114); the ramp not run yet
-     - range met; the ramp pending (model bench)
+     - range_low worst 318.2 MHz at ff 125 °C, range_high worst 1099 MHz at ss 125 °C, band_overlap worst 34.67 % at ff −40 °C (CI run of d9b9114); the ramp: no lock flag at tt (model commit 0827ea2)
+     - range met; the ramp open (pending r5_temp_ramp)
    * - R6
      - the duty corrector's 6 bits fall short at 500 MHz and at ff
      - high
@@ -77,16 +77,16 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - K_bb = √(2/π)/σ_θ; ω_c a current ratio times a resistor ratio; bandwidth and peaking
        measured on the behavioural loop with H(s) as the check
      - model bench: jitter transfer against H(s), every corner, N = 10 and 16
-     - — (model bench not built yet)
-     - pending (model bench)
+     - measured points within 1 to 1.5 dB of H(s) with the measured gains up to 3 MHz at tt (model commit 0827ea2)
+     - built; bandwidth open (pending bandwidth)
    * - R8
      - the jitter budget left out the bias references and underpriced the VCO
      - high
      - the references into the stage bias are low-passed inside hk_vco_core (corner ≤ 50 kHz);
        each reference and control-path block is a line of the noise budget
      - vco bench row r8_ref_filter; the model's noise budget by source and its plot
-     - filter corner worst 40.91 kHz (≤ 50) at ff 125 °C (CI run of d9b9114); budget not built yet
-     - corner met; budget pending
+     - filter corner worst 40.91 kHz (≤ 50) at ff 125 °C (CI run of d9b9114); jitter estimate 47.4 ps at tt, 60.2 ps at ff (noise budget, 6db1c09), from 109 ps before three attempts on the VCO's bias lines
+     - corner met; jitter open (pending jitter)
    * - R9
      - CI time (220 core-minutes)
      - low
@@ -112,8 +112,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
        both ends of that window
      - model bench rows model_bw_c050, model_bw_c075, model_peak_c050, model_peak_c075; the vco
        bench's slopes
-     - — (model bench not built yet)
-     - pending (hk_cal, model bench)
+     - bandwidth at C = 0.5 / 0.75: tt 0.445 / 1.13 MHz, ss 0.655 / 1.10, ff 0.408 / 1.41 (model, N = 16, commits 0827ea2, 5716f51, b4db152)
+     - open at the low-gain end (pending r11_bw_c50, bandwidth)
    * - R12
      - the loop bench's locked window was still the warm start: an inverted early or a dead DAC
        would read locked = 1
@@ -122,82 +122,82 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
        ladder at its bottom level; the window begins after the ladder has settled
      - loop bench at tt, ss, ff (both signs counted per window); the logic fault that inverts the
        BBPD's sign
-     - tt and ss: early 0 of 10 in every window (CI run of d9b9114)
-     - open (loop bench)
+     - tt and ss: the ladder last above its bottom at 1.27 to 1.31 µs, after the window's start; locked 0 (eaf89a7, e40a95d); the logic fault tests/faults/logic-bbpd-sign.patch is caught by the logic bench (18 failures)
+     - criteria built; lock open (pending lock_typ, lock)
    * - R13
      - at ss the locked loop drifts faster than the tracking gear follows
      - medium
      - the filter's bypass closed for the run's first 100 ns, the open-loop check after the control
        nodes have settled; the tracking ladder follows what remains
      - loop bench: the open-loop drift per µs with and without the bypass
-     - ss: offset 103, 110, 120 ps over 0.6 µs (CI run of d9b9114)
-     - open (loop bench)
+     - ss: +0.004 MHz/µs with the bypass, +0.008 without; the VCO's rise after the boot came from the bridges' unknown level at the operating point, now driven from t = 0 (loop commit e40a95d)
+     - fixed
    * - R14
      - early sampled on the rising edge on which the BBPD decides again (a hold race)
      - medium
      - early sampled on ref's falling edge, 10 ns after the decision
      - logic bench; the flow's hold slack on that path (flow bench, later issue)
-     - — (not built yet)
-     - pending (hk_ctrl)
+     - logic bench (early sampled on ref's falling edge); the flow's hold slack comes with the flow
+     - fixed in the logic; hold slack pending (hold_slack)
    * - R15
      - the VCO filter's resistor is missing from the noise budget
      - medium
      - a line of its own in the noise budget
      - model bench: the noise budget's table by source
-     - — (noise budget not built yet)
-     - pending (model bench)
+     - its own line: 4.3 ps at tt, 10.7 ps at ff before the core's change (noise self-test, f7c1231); the kit's res_xhigh_po body is noiseless in .noise, so every such resistor gets its thermal noise through an image (doc/notes/noise-xhigh-body.md)
+     - fixed
    * - R16
      - the loop bench at ff runs past its time, so lock, phase_error and spur have no ff figure
      - high
      - a loop that settles within about 1 µs allows a shorter run; where a corner still needs over
        30 minutes, the specification's two runs serve in its place
      - loop bench times in the CI log; the ff figures of lock, phase_error and spur
-     - ff: no figure (CI run of d9b9114)
-     - open
+     - ff: no figure, the deck past 50 minutes (ee5fd6d)
+     - open (pending loop-two-run)
    * - R17
      - a loop-gain trim from two fb counts cannot resolve the slope
      - medium
      - the trim is dropped; calibration places the lock in C 0.5 to 0.75
      - as R11
-     - — (calibration not built yet)
-     - pending (hk_cal)
+     - calibration places the lock in C 0.5 to 0.75 (hk_cal; the loop bench's fit takes the same band)
+     - trim dropped; bandwidth at the window's low end open
    * - R18
      - the acquisition ladder reached about 7 LSB where calibration leaves up to 76
      - high
      - acquisition starts as a ramp of 1 LSB a cycle with P = 2 LSB, halving both at each reversal
      - model bench: lock from reset with residuals of −76 and +76 LSB; row lock_time; logic bench
-     - — (not built yet)
-     - pending (hk_integ, model bench)
+     - logic bench: ±76 LSB residuals lock (behavioural front end); model: after the ±76 LSB hand-over the ladder reaches its bottom and the code settles within 1 LSB by 5.5 µs at tt, but no lock flag
+     - ladder fixed; lock flag open (pending r18_lock_m76, r18_lock_p76)
    * - R19
      - a supply step of 2 mV declared loss of lock
      - high
      - the tracking ladder rises to (2, 1/4); loss of lock is a count error, a railed DAC, or the
        ladder's top level held 256 cycles
      - logic bench: a ±5 % supply step after lock, lol stays 0
-     - — (not built yet)
-     - pending (hk_lock)
+     - logic bench: supply step ±5 % after lock, code −92 / +94 LSB, lock held, lol 0 (be8a40e)
+     - fixed in the logic
    * - R20
      - a 6 µs transistor loop run does not fit
      - medium
      - runs of at most 2 µs; the warm start presets the accumulator's fraction
      - loop bench times in the CI log, ≤ 30 minutes a corner
-     - tt 16.8 min, ss 16.4 min for 1.9 µs (CI run of d9b9114)
-     - open
+     - runs of 1.94 µs; tt 20.7, ss 23.9 min; the closed loop settles 0.45 LSB below the open-loop code, so the residual is not under 0.1 LSB (doc/notes/loop-settling.md)
+     - open at ff and on the residual
    * - S1
      - band search counts before the VCO's bias filter has settled
      - high
      - hk_seq closes the filter's bypass (hk_vco_core's port byp) from bias enable until
        calibration ends; the model carries the filter and its settling
      - logic bench (vco_byp through the sequence); the model's lock from reset
-     - — (hk_seq not built yet)
-     - pending (hk_seq)
+     - logic bench: vco_byp high from bias enable to the end of calibration; model: the filter's settling measured and carried
+     - fixed
    * - S2
      - a small supply step read as loss of lock
      - high
      - as R19
      - as R19
-     - — (hk_lock not built yet)
-     - pending (hk_lock)
+     - as R19
+     - fixed in the logic
    * - S3
      - the coupled rings have a second oscillation order with reversed tuning
      - high
@@ -211,5 +211,5 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - high
      - half an MSB step added after the search; lock tested from the worst residual of each sign
      - as R4 and R18
-     - — (hk_cal not built yet)
-     - pending (hk_cal)
+     - logic bench: the worst residual of each sign locks; model: no lock flag (as R4)
+     - open (as R4)
