@@ -18,6 +18,7 @@ check-env: deps
 	@test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "error: no sky130A kit under PDK_ROOT=$$PDK_ROOT"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "error: iverilog is not on PATH"; exit 1; }
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH (the model bench compiles its oscillator)"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH (the project's sign-off tool)"; exit 1; }
 	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || { echo "error: $(PYTHON) lacks numpy or matplotlib (pip install numpy matplotlib)"; exit 1; }
 
