@@ -26,7 +26,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the loop bench starts from the fit's lock at its corner through the override registers
        and runs at most 2 µs; the start from reset runs on the model
      - loop bench time a corner, printed by ``make test`` (tools/bench_times.py)
-     - tt 20.7 min (eaf89a7), ss 23.9 min (e40a95d) for 1.94 µs; ff past 50 min (ee5fd6d), one signoff sim a corner
+     - tt 19.5 min, ss 21.8 min for 1.94 µs; ff past the bench's 30 minutes (CI run of 960f92d)
      - open at ff (pending lock, phase_error, spur, step_match; loop-two-run)
    * - R2
      - prop_en drove nothing, so band search ran with the proportional loop closed
@@ -61,7 +61,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - range targets at each corner at both temperature ends; the stage bias mixes PTAT and CTAT
      - vco bench at −40 and 125 °C (rows range_low, range_high, band_overlap); the model's
        temperature ramp after lock
-     - range_low worst 318.2 MHz at ff 125 °C, range_high worst 1099 MHz at ss 125 °C, band_overlap worst 34.67 % at ff −40 °C (CI run of d9b9114); the ramp: no lock flag at tt (model commit 0827ea2)
+     - range_low worst 377.9 MHz at ff 125 °C, range_high worst 1151 MHz at ss 125 °C, band_overlap worst 57.92 % (CI run of 960f92d); the ramp: temp_ramp_lock 0 at ss and ff, no lock flag (CI run of 960f92d)
      - range met; the ramp open (pending r5_temp_ramp)
    * - R6
      - the duty corrector's 6 bits fall short at 500 MHz and at ff
@@ -77,7 +77,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - K_bb = √(2/π)/σ_θ; ω_c a current ratio times a resistor ratio; bandwidth and peaking
        measured on the behavioural loop with H(s) as the check
      - model bench: jitter transfer against H(s), every corner, N = 10 and 16
-     - measured points within 1 to 1.5 dB of H(s) with the measured gains up to 3 MHz at tt (model commit 0827ea2)
+     - measured points within 1 to 1.5 dB of H(s) with the measured gains up to 3 MHz at tt (model commit 0827ea2); bandwidth at every corner and N in the CI run of 960f92d: 0.400 to 1.169 MHz at C = 0.5
      - built; bandwidth open (pending bandwidth)
    * - R8
      - the jitter budget left out the bias references and underpriced the VCO
@@ -85,7 +85,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the references into the stage bias are low-passed inside hk_vco_core (corner ≤ 50 kHz);
        each reference and control-path block is a line of the noise budget
      - vco bench row r8_ref_filter; the model's noise budget by source and its plot
-     - filter corner worst 40.91 kHz (≤ 50) at ff 125 °C (CI run of d9b9114); jitter estimate 47.4 ps at tt, 60.2 ps at ff (noise budget, 6db1c09), from 109 ps before three attempts on the VCO's bias lines
+     - filter corner worst 40.91 kHz (≤ 50) at ff 125 °C (CI run of d9b9114); jitter estimate 48.4 ps at ss, 58.3 ps at ff (CI run of 960f92d), from 109 ps at tt before three attempts on the VCO's bias lines
      - corner met; jitter open (pending jitter)
    * - R9
      - CI time (220 core-minutes)
@@ -93,8 +93,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - a runs-by-minutes plan; per-run limits; the tuning-law row shares the range rows'
        temperatures
      - the CI log's time per bench and in all
-     - CI 24 min on 8 cores, 54.9 core-minutes (CI run of d9b9114)
-     - met
+     - CI 42 min on 8 cores, 162.9 core-minutes of command benches (CI run of 960f92d)
+     - met (≤ 45 min); over the 40 minutes issue 6 asks, and the model's runs pass the plan's 4 minutes (pending model-run-time)
    * - R10
      - fractional-N cannot reuse the integral path as planned
      - low
@@ -112,7 +112,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
        both ends of that window
      - model bench rows model_bw_c050, model_bw_c075, model_peak_c050, model_peak_c075; the vco
        bench's slopes
-     - bandwidth at C = 0.5 / 0.75: tt 0.445 / 1.13 MHz, ss 0.655 / 1.10, ff 0.408 / 1.41 (model, N = 16, commits 0827ea2, 5716f51, b4db152)
+     - bandwidth at C = 0.5 / 0.75, N = 16: tt 0.424 / 1.089 MHz, ss 0.693 / 1.262, ff 0.400 / 0.971; N = 10: tt 0.615 / 1.632, ss 1.169 / 1.52 (peaking 7.0 dB at C = 0.5), ff 0.549 / 1.11 (CI run of 960f92d)
      - open at the low-gain end (pending r11_bw_c50, bandwidth)
    * - R12
      - the loop bench's locked window was still the warm start: an inverted early or a dead DAC
@@ -122,7 +122,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
        ladder at its bottom level; the window begins after the ladder has settled
      - loop bench at tt, ss, ff (both signs counted per window); the logic fault that inverts the
        BBPD's sign
-     - tt and ss: the ladder last above its bottom at 1.27 to 1.31 µs, after the window's start; locked 0 (eaf89a7, e40a95d); the logic fault tests/faults/logic-bbpd-sign.patch is caught by the logic bench (18 failures)
+     - tt: early 10 of 10 in every window, the ladder above its bottom until 1.91 µs; ss: until 1.43 µs; locked 0 (CI run of 960f92d); the logic fault tests/faults/logic-bbpd-sign.patch is caught by the logic bench (18 failures)
      - criteria built; lock open (pending lock_typ, lock)
    * - R13
      - at ss the locked loop drifts faster than the tracking gear follows
@@ -130,7 +130,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the filter's bypass closed for the run's first 100 ns, the open-loop check after the control
        nodes have settled; the tracking ladder follows what remains
      - loop bench: the open-loop drift per µs with and without the bypass
-     - ss: +0.004 MHz/µs with the bypass, +0.008 without; the VCO's rise after the boot came from the bridges' unknown level at the operating point, now driven from t = 0 (loop commit e40a95d)
+     - ss: +0.0089 MHz/µs with the bypass, +0.0101 without (CI run of 960f92d); the VCO's rise after the boot came from the bridges' unknown level at the operating point, now driven from t = 0
      - fixed
    * - R14
      - early sampled on the rising edge on which the BBPD decides again (a hold race)
@@ -144,7 +144,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - medium
      - a line of its own in the noise budget
      - model bench: the noise budget's table by source
-     - its own line: 4.3 ps at tt, 10.7 ps at ff before the core's change (noise self-test, f7c1231); the kit's res_xhigh_po body is noiseless in .noise, so every such resistor gets its thermal noise through an image (doc/notes/noise-xhigh-body.md)
+     - its own line: 1.9 ps at ss, 4.4 ps at ff (CI run of 960f92d); the kit's res_xhigh_po body is noiseless in .noise, so every such resistor gets its thermal noise through an image (doc/notes/noise-xhigh-body.md)
      - fixed
    * - R16
      - the loop bench at ff runs past its time, so lock, phase_error and spur have no ff figure
@@ -152,7 +152,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - a loop that settles within about 1 µs allows a shorter run; where a corner still needs over
        30 minutes, the specification's two runs serve in its place
      - loop bench times in the CI log; the ff figures of lock, phase_error and spur
-     - ff: no figure, the deck past 50 minutes (ee5fd6d)
+     - ff: no figure, the deck past the bench's 30 minutes (CI run of 960f92d)
      - open (pending loop-two-run)
    * - R17
      - a loop-gain trim from two fb counts cannot resolve the slope
@@ -181,7 +181,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - medium
      - runs of at most 2 µs; the warm start presets the accumulator's fraction
      - loop bench times in the CI log, ≤ 30 minutes a corner
-     - runs of 1.94 µs; tt 20.7, ss 23.9 min; the closed loop settles 0.45 LSB below the open-loop code, so the residual is not under 0.1 LSB (doc/notes/loop-settling.md)
+     - runs of 1.94 µs; tt 19.5, ss 21.8 min; the closed loop settles 0.43 (tt) and 0.52 (ss) LSB below the open-loop code, so the residual is not under 0.1 LSB (CI run of 960f92d; doc/notes/loop-settling.md)
      - open at ff and on the residual
    * - S1
      - band search counts before the VCO's bias filter has settled
