@@ -88,8 +88,8 @@ At ff after attempt 4 the largest lines are the near multiplexer halves' feet xm
 xmnb.xf (16.7 ps each: the multiplexer's own NMOS, w 10 / l 0.3), xpb (15.9), hk_dac's XMD
 (11.5), xda (10.3), xna (9.8), hk_bias's xma (9.3) and xo3 (ib_dac's output, 8.8). hk_bias's power
 leaves 3 % to its target, so xpb cannot take more units without power taken elsewhere; XMD is 341
-units at l 18, near the longest nfet length that finds an operating point at ss -40 C, and its current is fixed by the
-LSB. The DAC's and the bias's common noise reaches ca and cb through hk_dac's cells unfiltered: a
+units at l 18, near the longest nfet that finds an operating point at ss -40 C, and its current is
+fixed by the LSB. The DAC's and the bias's common noise reaches ca and cb through hk_dac's cells unfiltered: a
 filter with the sequence's bypass (a port) on hk_dac's cell gates is the next step, then the mux
 feet, and the 2 MHz loop of doc/notes/noise-vco-flicker.md.
 

@@ -31,8 +31,8 @@ the phase it was meant to find.
 A lock point at 794 MHz collapses the phases again: at tt, band 9, code 620 (794.1 MHz) a stage's
 kicks, 15.618 guessed periods apart, fall 15.5 true periods apart, so they alternate between two
 phases half a cycle apart (stage 1's steps read -3.0, +2.0, -3.2, +1.8, ...) and the method's check
-read 2.82 MHz/uA against the DAC's 4.77. Cause: the golden step is spread only for a ring within
-about 0.5 % of the guessed period; 0.74 % off makes the step 1/2. Fix used: lock codes within
+read 2.82 MHz/uA against the DAC's 4.77. Cause: a ring 0.76 % below the guessed frequency turns
+the golden step into a half cycle (15.618 x 0.9924 = 15.5). Fix used: lock codes within
 0.3 % of 800 MHz (band 9, code 640: 800.6 MHz, check 5.96 MHz/uA; same command, tt, commit
 aa5ab61). The kicks' spacing should follow the measured period (a first transient of the ring),
 a change of model/noise.py.
