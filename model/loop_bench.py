@@ -75,8 +75,8 @@ STEP_PS = 100.0
 STEP_CYCLES = 15         # reference cycles after the step: step_match's span
 T_STOP = T_STEP + (STEP_CYCLES + 1.75) / F_REF
 SAVES = ["v(ref)", "v(fb)", "v(ckv)", "v(early)", "v(vp)", "i(vdd)", "v(code)", "v(prop_en)", "v(lvl)",
-         "v(lock)", "v(lol)", "v(vco_byp_q)"]
-WAVES = ["ref", "fb", "ckv", "early", "vp", "ivdd", "code", "prop_en", "lvl", "lock", "lol", "byp_q"]
+         "v(lock)", "v(lol)", "v(vco_byp_q)", "v(vcm)"]
+WAVES = ["ref", "fb", "ckv", "early", "vp", "ivdd", "code", "prop_en", "lvl", "lock", "lol", "byp_q", "vcm"]
 TMAX = 25e-12            # maximum time step: 50 points a cycle at 800 MHz (toolnotes)
 LEAVES = ["hk_bias", "hk_pfd", "hk_cp", "hk_lpf", "hk_v2i", "hk_bbpd", "hk_dac", "hk_vco_core",
           "hk_presc", "hk_pcount", "hk_scount", "hk_dca", "hk_outbuf", "hk_dcd"]
@@ -394,6 +394,9 @@ def judge(corner, t_stop, band, code, frac):
     # the accumulator's value against the preset: the sigma-delta's mean code over the locked window
     mean_code = np.trapezoid(w["code"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
     residual = mean_code - (code + frac / 256)
+    # the proportional path's static current in lock, as vp's rest level against vcm (zero when the
+    # PFD's balance and the BBPD's zero coincide)
+    vp_rest = (np.trapezoid((w["vp"] - w["vcm"])[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
     # the ladder over the whole closed run, and lol from the step to the end (R3)
     r_all = ref[(ref > T_CLOSE) & (ref < t_stop - T_SAMPLE)]
     lvl_all = np.rint(at_edges(t, w["lvl"], r_all, T_SAMPLE))
@@ -416,6 +419,7 @@ def judge(corner, t_stop, band, code, frac):
     emit("lol_before_step", lol_before, "{:d}")
     emit("lol_after_step", lol_after, "{:d}")
     emit("residual_lsb", residual)
+    emit("vp_rest_mv", vp_rest * 1e3)
     emit("f_out_mhz", f_out / 1e6)
     emit("fit_band", band, "{:d}")
     emit("fit_code", code, "{:d}")
@@ -506,6 +510,19 @@ def lock_code(corner, band, code, slope, behav):
               f"{s_:.4f} MHz a code; lock code {x:.2f}", flush=True)
         if abs(x - c) <= OL_AGAIN:
             break
+    # the fraction between the two codes that bracket the lock code, each run on the whole deck: the
+    # DAC's own step there, not the secant of codes further apart (its DNL moved the preset by up to
+    # a fraction of an LSB)
+    d = min(1022, max(0, int(math.floor(x))))
+    for c in (d, d + 1):
+        if c not in runs:
+            runs[c] = start_run(corner, band, c, behav)
+            print(f"# open-loop check on the whole deck: code {c}: {runs[c][0]:.3f} MHz", flush=True)
+    f0, f1 = runs[d][0], runs[d + 1][0]
+    if f1 > f0 and f0 - 0.5 * (f1 - f0) <= target <= f1 + 0.5 * (f1 - f0):
+        s_ = f1 - f0
+        x = d + (target - f0) / s_
+        print(f"# lock code between {d} and {d + 1}: {s_:.4f} MHz a code there; lock code {x:.2f}", flush=True)
     d = int(math.floor(x))
     frac = int(round((x - d) * 256))
     if frac == 256:

@@ -13,13 +13,24 @@
 * +48 to +79 ps; with the SR latch on op/on directly, the decision had memory (doc/notes/bbpd-aperture.md).
 * 28 MOSFETs: fb inverter 2, latch 12, buffers 4, SR latch 8, output inverter 2.
 .subckt hk_bbpd vdd vss ref fb vcm early
-* fb inverter, minimum size: about 17 ps from fb to fbn into the pair's gate (runs/bbpd variant l, tt);
-* fb's rising edge reaches the latch as fbn falling, the case with the smaller aperture delay
-XMI1 fbn  fb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMI2 fbn  fb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* input inverters: copies of hk_pfd's (w 2 / 1) with its load (4 um of gate), so that the slews of
+* ref and fb shift the two detectors' views of their edges alike
+XMRI1 rin  ref vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XMRI2 rin  ref vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XMFI1 fin  fb  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XMFI2 fin  fb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* clock: rin inverted onto the tail and the precharge gates (5.7 um)
+XMRC1 clk  rin vdd  vdd sky130_fd_pr__pfet_01v8 w=2.66 l=0.15
+XMRC2 clk  rin vss  vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15
+* data: fin through two inverters to the pair (fbn falls as fb rises), their delay against the clock
+* inverter's and the latch's
+XMFB1 fbp  fin vdd  vdd sky130_fd_pr__pfet_01v8 w=2.66 l=0.15
+XMFB2 fbp  fin vss  vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15
+XMI1 fbn  fbp vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.4
+XMI2 fbn  fbp vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4
 * tail, on with ref: 4 um (twice the pair) for an early, steep turn-on; 2 to 8 um moved the aperture by
 * 4 ps (runs/bbpd variants h, i, sized before the buffers were added)
-XM1  tail ref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XM1  tail clk vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 * input pair: fbn side and vcm side, equal; their ratio moved the aperture by 1 ps (variants l, o)
 XM2  x1   fbn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XM3  x2   vcm tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
@@ -36,10 +47,10 @@ XM6  op   on  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XM7  on   op  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * precharge of the outputs and of the pair's drains while ref is low (no memory of the last decision);
 * minimum: 10 ns of ref low to precharge, and a weak fight against the tail while ref rises
-XM8  op   ref vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XM9  on   ref vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XM10 x1   ref vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XM11 x2   ref vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XM8  op   clk vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XM9  on   clk vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XM10 x1   clk vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XM11 x2   clk vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * buffers: op and on each drive one identical inverter, a load that is the same in every cycle (both
 * precharged high, both inverters' outputs low). Driving the SR latch directly loaded op and on by NAND
 * gates whose channel charge depended on the held state, and the latch repeated its last decision for
