@@ -9,7 +9,10 @@ haakclk hk_bbpd bench: fb's edge swept across ref's rising edge by a vernier; ap
 * bbpd_offset_ps (its magnitude),
 * bbpd_resolve_ns (worst, over all cycles, of the time from ref's edge until early stays within 10 % of vdd
 * of its decided level), bbpd_flips (rising-edge decisions that differ from the one before: 1 when clean).
-.param tref=5n dx=0.5p x0=-50p ncyc=160 tr0=2n
+* the window: fb's sine has half ref's slope at its crossings, so at ss the first inverter's threshold
+* puts fb's pin edges about 58 ps later than x0 says; x0 = -100 ps keeps an aperture near zero inside
+* it at every corner (rising edges 2 ps apart)
+.param tref=5n dx=1p x0=-100p ncyc=160 tr0=2n
 .csparam tref=tref
 .csparam dx=dx
 .csparam ncyc=ncyc
