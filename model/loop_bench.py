@@ -9,7 +9,8 @@ transistor loop from that warm start, hk_ctrl co-simulated.
 2. Open-loop check and start. The fit's code runs on the whole deck open loop (the real loads and
    step pattern of the deck, which the VCO-only deck lacks); its frequency over 110 to 150 ns,
    after the bypass has opened, corrects the code along the fit's slope to a code and a fraction of
-   1/256 LSB (FRAC, R20); a second run follows when the correction exceeds 1.5 codes. The run
+   1/256 LSB (FRAC, R20); a second run follows when the correction exceeds 1.5 codes, and the
+   fraction is read between runs at the two codes that bracket the lock code. The run
    closes the loop at T_CLOSE
    without ref and so gives the first fb edge after prop_en rises: ref's first edge is put there
    (scaled to the integer code the DAC holds in open loop), since the PFD sees no edge before it.
@@ -29,6 +30,8 @@ transistor loop from that warm start, hk_ctrl co-simulated.
    power_mw        mean supply power over the locked window, times vdd
    lol_after_step  1 if hk_ctrl's loss of lock rose from the step to the end (R3)
    residual_lsb    the DAC's mean code over the locked window less the preset code and fraction
+   vp_rest_mv      mean(vp - vcm) over the locked window: the proportional path's static current
+                   times R, zero when the PFD's balance and the BBPD's zero coincide
    step_match_pct  when model_bench has step_response: the largest difference, over the first 15
                    reference cycles after the step, of the model's offset change and the
                    transistors', in % of the step
@@ -486,7 +489,8 @@ def lock_code(corner, band, code, slope, behav):
     """The fit's code checked on the whole deck open loop (its VCO runs with the real loads and the
     real step pattern of the deck, which the fit's VCO-only deck lacks, doc/notes/loop-fit-numerics.md)
     and corrected to a code and a fraction (FRAC, 1/256 LSB): along the fit's slope from one run, or
-    along the secant of two when the first correction exceeds OL_AGAIN codes. The run nearest the
+    along the secant of two when the first correction exceeds OL_AGAIN codes; then the fraction
+    between runs at the two codes that bracket the result (the DAC's own step). The run nearest the
     result gives the start: ref's first edge goes on the first fb edge after prop_en rises, that
     edge's time scaled by the frequency's change from the run's code to the corrected one."""
     target = corner.ndiv * F_REF / 1e6

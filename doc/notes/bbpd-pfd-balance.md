@@ -16,17 +16,23 @@
   +5 to +10 ps (8 ps apart). At ss with ref 20 and fb 130 ps, about 35 ps apart. In lock the BBPD
   holds the phase at its zero, so the pump carries I_cp times that distance each cycle, vp rests
   0.4 to 0.9 mV from vcm, and the DAC code settles 0.2 to 0.4 LSB from the code that the open-loop
-  check (vp = vcm) finds. The rest of the offset at tt came from the check's fraction, taken along the
-  secant of codes 3 apart rather than the DAC's own step at the lock code.
+  check (vp = vcm) finds. Besides, the check's fraction was taken along the secant of codes 3 apart
+  (tt: 0.298 MHz a code), not the DAC's own step at the lock code (0.284 between 641 and 642).
 - Fix: hk_bbpd's inputs are copies of hk_pfd's input inverters (w 2 / 1, 4 um of gate as load); the
   clock is that ref copy inverted once more, and the data path two inverters after the fb copy, the
-  last at l = 0.4 to match the clock inverter and the latch's decision. The pins' slews now shift
-  both detectors alike: BBPD zero minus pump balance, same deck, at tt +1.5 ps (ref 20, fb 100 ps) and
-  +1.5 ps (both 100 ps); ss +5 ps (ref 20, fb 130) and +6 ps (both 100); ff +2 ps (ref 20, fb 80).
-  The loop bench now prints vp's rest level in lock (vp_rest_mv), and its open-loop check runs the two
-  codes that bracket the lock code.
-- benches/bbpd.sp: aperture -0.05 / -5.2 / +0.35 ps, resolve 0.46 / 0.61 / 0.33 ns at tt / ss / ff
-  (`signoff sim signoff/haakclk.toml bbpd --corner tt`, and ss, ff). The bench's window moved to
-  x0 = -100 ps: fb's sine, at half ref's slope, puts the pins' edges 25 / 58 / -1 ps after x0 at
-  tt / ss / ff, so with x0 = -50 ps the first rising edge at ss came at +8 ps, past the new aperture,
-  and no flip was found.
+  last long to match the clock inverter and the latch's decision. The pins' slews now shift both
+  detectors alike. BBPD zero minus pump balance in the same deck, with the last inverter at l = 0.4:
+  tt +1.5 ps (ref 20, fb 100 ps edges) and +1.5 (both 100); ss +5 (ref 20, fb 130) and +6 (both
+  100); ff -1 (ref 20, fb 80). At l = 0.42: tt -1.3 and -0.2; ss +2.4 and +3.7; ff -4.3. At l = 0.45
+  tt moved to -5.5 and ss past -10: the decision's timing is steep in that inverter's length, since
+  fbn then crosses vcm while the latch regenerates. l = 0.42 is kept (worst 4.3 ps, 0.35 fC a cycle,
+  about 0.04 LSB).
+- The loop bench now prints vp's rest level in lock (vp_rest_mv), and its open-loop check runs the two
+  codes that bracket the lock code (doc/notes/loop-settling.md, attempt 4).
+- benches/bbpd.sp at l = 0.42: aperture -2.05 / -7.2 / +0.35 ps, resolve 0.46 / 0.71 / 0.32 ns at
+  tt / ss / ff (`signoff sim signoff/haakclk.toml bbpd --corner tt`, and ss, ff; commit f04417f). The
+  static phase error at the pins now carries the skew of the pins' edges (fb 79 to 103 ps against the
+  loop bench's 16 ps ref), 16 to 29 ps in the loop, where the BBPD alone had held 1 to 5 ps.
+- The bench's window moved to x0 = -100 ps: fb's sine, at half ref's slope, puts the pins' edges 25 /
+  58 / -1 ps after x0 at tt / ss / ff, so with x0 = -50 ps the first rising edge at ss came at +8 ps,
+  past the new aperture, and no flip was found.

@@ -62,3 +62,28 @@ Each attempt: what changed, the figures, the command and the commit. The command
 - Status: the ladder settles in 1.1 to 1.3 us after the loop closes; the locked window (1.0 to
   1.6 us, before the step that must fit the 2 us run) begins before that, so locked = 0 at tt and
   ss; phase_error, spur, power and lol through the step meet their rows. Three attempts recorded.
+
+## Attempt 4 (commit 2bfc0be, tt and ss): the cause, and the BBPD mended at it
+
+- Diagnosis, on the loop bench's own deck stopped at 0.8 us with the pump's current into vp, vcm,
+  up, dn and the detectors' inputs saved (tt and ss): the loop sat with fb 24 to 34 ps before ref at
+  the pins, every BBPD decision early, and the pump carrying -0.5 to -1.1 fC a cycle at tt. The PFD
+  and pump balance about 18 ps (tt) to 35 ps (ss) before the BBPD's zero at the pins, because hk_bbpd
+  read ref's ideal 16 ps edge and fb's 79 to 103 ps edge differently from hk_pfd; once the integral
+  path holds the BBPD at its zero, vp rests 0.4 to 0.9 mV from vcm and the code settles that many
+  tenths of an LSB from the open-loop check's code, which is read with vp = vcm. The hypothesis of
+  the brief holds; the details are in doc/notes/bbpd-pfd-balance.md.
+- Changed: hk_bbpd's ref and fb enter through copies of hk_pfd's input inverters, with a matched
+  data path (last inverter l = 0.4); the open-loop check also runs both codes that bracket the lock
+  code and takes the fraction along that step; the bench prints vp_rest_mv.
+- tt: preset 641 + 6/256 (open loop 799.994 MHz at 641, 800.278 at 642). locked = 1, phase_error
+  16.1 ps, spur -68.2 dBc, power 4.56 mW, lol_after_step 0, residual +0.010 LSB, vp_rest 0.161 mV,
+  step_match 10.3 %; the ladder never left its bottom; windows early 1 / 9, 9 / 1, 6 / 4; bench 1478 s.
+- ss: preset 688 + 145/256. locked = 1, phase_error 29.0 ps, spur -65.0 dBc, power 4.03 mW,
+  lol_after_step 0, residual -0.112 LSB, vp_rest 0.176 mV, step_match 15.2 %; drift with the bypass
+  +0.009 MHz a us, without +0.010; the ladder reached level 1 and was last above its bottom at
+  0.847 us (0.7 us after the close); windows early 7 / 3, 8 / 2, 9 / 1; bench 1571 s.
+- The phase error is now the pins' edge skew that both detectors share (the BBPD alone had held 1 to
+  5 ps with ref's ideal edge on its tail); both stay under the 30 ps budget of architecture section 3.
+- At tt, in windows of 10 cycles from 0.2 us, the noise-free limit cycle of the bottom level (about
+  +-4 ps over some 60 cycles) left one window of seven with a single sign (0.8 to 1.0 us: late 10).
