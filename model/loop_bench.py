@@ -527,6 +527,9 @@ def lock_code(corner, band, code, slope, behav):
 
 def run(corner, argv=()):
     """The bench; argv holds the development options."""
+    import loop_ff
+    if corner.name in loop_ff.CORNERS and not argv:
+        return loop_ff.run(corner)   # the specification's two runs (R16)
     behav, t_stop = [], T_STOP
     args = list(argv)
     while args:
