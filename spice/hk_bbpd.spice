@@ -33,8 +33,8 @@ XMRC2 clk  rin vss  vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15
 * / -9 ps from the PFD's balance at tt
 XMFB1 fbp  fin vdd  vdd sky130_fd_pr__pfet_01v8 w=2.66 l=0.15
 XMFB2 fbp  fin vss  vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15
-XMI1 fbn  fbp vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.42
-XMI2 fbn  fbp vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42
+XMI1 fbn  fbp vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.4
+XMI2 fbn  fbp vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4
 * tail, on with the clock: 4 um (twice the pair) for an early, steep turn-on; 2 to 8 um moved the
 * aperture by 4 ps
 XM1  tail clk vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
