@@ -87,3 +87,38 @@ Each attempt: what changed, the figures, the command and the commit. The command
   5 ps with ref's ideal edge on its tail); both stay under the 30 ps budget of architecture section 3.
 - At tt, in windows of 10 cycles from 0.2 us, the noise-free limit cycle of the bottom level (about
   +-4 ps over some 60 cycles) left one window of seven with a single sign (0.8 to 1.0 us: late 10).
+
+## Attempt 5 (commit f04417f, tt and ss): the BBPD's data inverter at l = 0.42
+
+- Changed: the last data inverter of hk_bbpd from l = 0.4 to 0.42, which in the balance deck
+  narrows the gap between the BBPD's zero and the pump's balance over corners (worst 4.3 ps against 6).
+- tt: preset 641 + 38/256 (open loop 799.949 MHz at 641, 800.293 at 642: the same VCO read 0.045 MHz
+  lower at 641 than in attempt 4, the check's own scatter, about 0.15 LSB). locked = 1, phase_error
+  21.1 ps, spur -71.2 dBc, power 4.56 mW, lol_after_step 0, residual -0.081 LSB, vp_rest 0.067 mV,
+  step_match 10.1 %; the ladder never left its bottom; windows early 8 / 2, 9 / 1, 9 / 1; bench 1438 s.
+- ss: preset 688 + 145/256. locked = 0: windows early 3 / 7, 0 / 10, 0 / 10 at the bottom level;
+  phase_error 21.4 ps, spur -68.0 dBc, power 4.03 mW, lol_after_step 0, residual -0.066 LSB,
+  vp_rest 0.301 mV; the ladder was last above its bottom at 0.847 us; step_match: no value (the model
+  bench's BBPD vernier, x0 = -60 ps, starts about -2 ps at ss, after the aperture of -7.2 ps); bench
+  1521 s.
+- Cause of the miss: not the preset (residual within 0.1 LSB) but the bottom level's noise-free limit
+  cycle. At 2/1024 LSB a cycle with about 17 cycles of loop delay, the offset wanders +-4 ps with a
+  period near 60 cycles (tt, attempt 4: -19.5, -17.6, -14.0, -11.0, -12.6, -16.4, -19.3 ps in windows
+  of 10 cycles from 0.2 us), so a window of 10 cycles can hold one sign only; here the wander sat
+  on the late side for 20 cycles. The deck has no noise to cross the aperture. Reverted to l = 0.4.
+
+## Attempt 6 (commit c93ae25, tt and ss): l = 0.4 again, with the balance deck
+
+- tt: the same figures as attempt 4 (the run is deterministic): locked = 1, phase_error 16.1 ps,
+  spur -68.2 dBc, power 4.56 mW, residual +0.010 LSB, vp_rest 0.161 mV, step_match 10.3 %.
+  Bench 1406 s.
+- ss: the same figures as attempt 4: locked = 1, phase_error 29.0 ps, spur -65.0 dBc, power 4.03 mW,
+  lol_after_step 0, residual -0.112 LSB, vp_rest 0.176 mV, step_match 15.2 %; the ladder reached
+  level 1 (fb 70 ps early with vp 0.66 mV below vcm until 0.6 us: the preset was high) and was last
+  above its bottom at 0.847 us, 0.7 us after the close; windows early 7 / 3, 8 / 2, 9 / 1; bench 1596 s.
+- Status: the 0.3 to 0.5 LSB offset is gone at its cause (doc/notes/bbpd-pfd-balance.md); locked = 1
+  at tt and ss. Still open: R20's residual at ss is -0.11 LSB, just over 0.1, and the open-loop check
+  scatters by about 0.15 LSB between runs of the same VCO (tt, attempts 4 and 5); the windows of 10
+  cycles meet a bottom-level limit cycle of some 60 cycles, so lock in a noise-free run is marginal
+  (attempt 5). The run was not shortened: ss settles 0.7 us after the close, and the locked window
+  at 1.0 us leaves 0.15 us of margin; ss takes 26.6 minutes against the bench's 30.
