@@ -9,7 +9,8 @@ transistor loop from that warm start, hk_ctrl co-simulated.
 2. Open-loop check and start. The fit's code runs on the whole deck open loop (the real loads and
    step pattern of the deck, which the VCO-only deck lacks); its frequency over 110 to 150 ns,
    after the bypass has opened, corrects the code along the fit's slope to a code and a fraction of
-   1/256 LSB (FRAC, R20); a second run follows when the correction exceeds 1.5 codes. The run
+   1/256 LSB (FRAC, R20); a second run follows when the correction exceeds 1.5 codes, and the
+   fraction is read between runs at the two codes that bracket the lock code. The run
    closes the loop at T_CLOSE
    without ref and so gives the first fb edge after prop_en rises: ref's first edge is put there
    (scaled to the integer code the DAC holds in open loop), since the PFD sees no edge before it.
@@ -29,6 +30,8 @@ transistor loop from that warm start, hk_ctrl co-simulated.
    power_mw        mean supply power over the locked window, times vdd
    lol_after_step  1 if hk_ctrl's loss of lock rose from the step to the end (R3)
    residual_lsb    the DAC's mean code over the locked window less the preset code and fraction
+   vp_rest_mv      mean(vp - vcm) over the locked window: the proportional path's static current
+                   times R, zero when the PFD's balance and the BBPD's zero coincide
    step_match_pct  when model_bench has step_response: the largest difference, over the first 15
                    reference cycles after the step, of the model's offset change and the
                    transistors', in % of the step
@@ -75,8 +78,8 @@ STEP_PS = 100.0
 STEP_CYCLES = 15         # reference cycles after the step: step_match's span
 T_STOP = T_STEP + (STEP_CYCLES + 1.75) / F_REF
 SAVES = ["v(ref)", "v(fb)", "v(ckv)", "v(early)", "v(vp)", "i(vdd)", "v(code)", "v(prop_en)", "v(lvl)",
-         "v(lock)", "v(lol)", "v(vco_byp_q)"]
-WAVES = ["ref", "fb", "ckv", "early", "vp", "ivdd", "code", "prop_en", "lvl", "lock", "lol", "byp_q"]
+         "v(lock)", "v(lol)", "v(vco_byp_q)", "v(vcm)"]
+WAVES = ["ref", "fb", "ckv", "early", "vp", "ivdd", "code", "prop_en", "lvl", "lock", "lol", "byp_q", "vcm"]
 TMAX = 25e-12            # maximum time step: 50 points a cycle at 800 MHz (toolnotes)
 LEAVES = ["hk_bias", "hk_pfd", "hk_cp", "hk_lpf", "hk_v2i", "hk_bbpd", "hk_dac", "hk_vco_core",
           "hk_presc", "hk_pcount", "hk_scount", "hk_dca", "hk_outbuf", "hk_dcd"]
@@ -394,6 +397,9 @@ def judge(corner, t_stop, band, code, frac):
     # the accumulator's value against the preset: the sigma-delta's mean code over the locked window
     mean_code = np.trapezoid(w["code"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
     residual = mean_code - (code + frac / 256)
+    # the proportional path's static current in lock, as vp's rest level against vcm (zero when the
+    # PFD's balance and the BBPD's zero coincide)
+    vp_rest = (np.trapezoid((w["vp"] - w["vcm"])[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
     # the ladder over the whole closed run, and lol from the step to the end (R3)
     r_all = ref[(ref > T_CLOSE) & (ref < t_stop - T_SAMPLE)]
     lvl_all = np.rint(at_edges(t, w["lvl"], r_all, T_SAMPLE))
@@ -416,6 +422,7 @@ def judge(corner, t_stop, band, code, frac):
     emit("lol_before_step", lol_before, "{:d}")
     emit("lol_after_step", lol_after, "{:d}")
     emit("residual_lsb", residual)
+    emit("vp_rest_mv", vp_rest * 1e3)
     emit("f_out_mhz", f_out / 1e6)
     emit("fit_band", band, "{:d}")
     emit("fit_code", code, "{:d}")
@@ -482,7 +489,8 @@ def lock_code(corner, band, code, slope, behav):
     """The fit's code checked on the whole deck open loop (its VCO runs with the real loads and the
     real step pattern of the deck, which the fit's VCO-only deck lacks, doc/notes/loop-fit-numerics.md)
     and corrected to a code and a fraction (FRAC, 1/256 LSB): along the fit's slope from one run, or
-    along the secant of two when the first correction exceeds OL_AGAIN codes. The run nearest the
+    along the secant of two when the first correction exceeds OL_AGAIN codes; then the fraction
+    between runs at the two codes that bracket the result (the DAC's own step). The run nearest the
     result gives the start: ref's first edge goes on the first fb edge after prop_en rises, that
     edge's time scaled by the frequency's change from the run's code to the corrected one."""
     target = corner.ndiv * F_REF / 1e6
@@ -506,6 +514,19 @@ def lock_code(corner, band, code, slope, behav):
               f"{s_:.4f} MHz a code; lock code {x:.2f}", flush=True)
         if abs(x - c) <= OL_AGAIN:
             break
+    # the fraction between the two codes that bracket the lock code, each run on the whole deck: the
+    # DAC's own step there, not the secant of codes further apart (its DNL moved the preset by up to
+    # a fraction of an LSB)
+    d = min(1022, max(0, int(math.floor(x))))
+    for c in (d, d + 1):
+        if c not in runs:
+            runs[c] = start_run(corner, band, c, behav)
+            print(f"# open-loop check on the whole deck: code {c}: {runs[c][0]:.3f} MHz", flush=True)
+    f0, f1 = runs[d][0], runs[d + 1][0]
+    if f1 > f0 and f0 - 0.5 * (f1 - f0) <= target <= f1 + 0.5 * (f1 - f0):
+        s_ = f1 - f0
+        x = d + (target - f0) / s_
+        print(f"# lock code between {d} and {d + 1}: {s_:.4f} MHz a code there; lock code {x:.2f}", flush=True)
     d = int(math.floor(x))
     frac = int(round((x - d) * 256))
     if frac == 256:
@@ -527,6 +548,9 @@ def lock_code(corner, band, code, slope, behav):
 
 def run(corner, argv=()):
     """The bench; argv holds the development options."""
+    import loop_ff
+    if corner.name in loop_ff.CORNERS and not argv:
+        return loop_ff.run(corner)   # the specification's two runs (R16)
     behav, t_stop = [], T_STOP
     args = list(argv)
     while args:
