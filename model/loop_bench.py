@@ -40,7 +40,7 @@ transistor loop from that warm start, hk_ctrl co-simulated.
     --behav hk_vco_core,hk_dac,...   leaves to run as behavioural blocks (development only)
     --stop US                        run length in us (default T_STOP)
 """
-import copy, math, os, re, sys, time
+import concurrent.futures, copy, math, os, re, sys, time
 
 import numpy as np
 
@@ -546,6 +546,12 @@ def lock_code(corner, band, code, slope, behav):
     return d, frac, pe, t_ref0, x
 
 
+def timed(f, *a):
+    t0 = time.time()
+    f(*a)
+    return time.time() - t0
+
+
 def run(corner, argv=()):
     """The bench; argv holds the development options."""
     import loop_ff
@@ -564,14 +570,17 @@ def run(corner, argv=()):
     t0 = time.time()
     band, code, tried, slope = fit(corner, behav)
     print(f"# fit: band {band}, predicted lock code {code}, {slope:.4f} MHz a code ({time.time() - t0:.0f} s)", flush=True)
+    # the drift pair (R13) is a VCO-only deck of its own files: it runs beside the open-loop check
+    drift_run = None
     if corner.name in DRIFT_CORNERS:
-        t1 = time.time()
-        drift(corner, band, code, behav)
-        print(f"# drift runs: {time.time() - t1:.0f} s", flush=True)
+        drift_run = concurrent.futures.ThreadPoolExecutor(max_workers=1).submit(
+            timed, drift, corner, band, code, behav)
     t1 = time.time()
     try:
         code, frac, pe, t_ref0, x = lock_code(corner, band, code, slope, behav)
         print(f"# open-loop check: {time.time() - t1:.0f} s", flush=True)
+        if drift_run is not None:
+            print(f"# drift runs: {drift_run.result():.0f} s", flush=True)
         t1 = time.time()
         run_ngspice(corner, "loop", loop_deck(corner, band, code, frac, behav, t_stop, t_ref0),
                     tolerate=boot_reversal(t_ref0))
