@@ -65,6 +65,16 @@ ba iad 0 v = da0 + da1*v(code)
 bb ibd 0 v = db0 + db1*v(code)
 .ends hkm_idac
 
+* the same DAC from the code in binary (c9 the MSB), as the Verilator build spells it from the cells
+.subckt hkm_idacc c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 iad ibd code
+bcode cr 0 v = 512*(v(c9)>vdd/2) + 256*(v(c8)>vdd/2) + 128*(v(c7)>vdd/2) + 64*(v(c6)>vdd/2)
++ + 32*(v(c5)>vdd/2) + 16*(v(c4)>vdd/2) + 8*(v(c3)>vdd/2) + 4*(v(c2)>vdd/2) + 2*(v(c1)>vdd/2) + (v(c0)>vdd/2)
+rc cr code 1k
+cc code 0 0.2p
+ba iad 0 v = da0 + da1*v(code)
+bb ibd 0 v = db0 + db1*v(code)
+.ends hkm_idacc
+
 * bang-bang detector: fb sampled at ref's rising edge, the aperture as a skew; early = 1 when fb led
 .subckt hkm_bbpd refd fbd early
 ar refd refs hkm_apr

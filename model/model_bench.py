@@ -343,10 +343,32 @@ def reset_regs(ndiv):
     return {"NDIV": ndiv, "CTRL": cosim.ctrl(enable=True, auto_band=True)}
 
 
+COSIM = os.environ.get("HK_COSIM", "vl")    # vl: Verilator; ivl: Icarus, called at every time point
+VL_BRIDGED = (["bias_en", "prop_en", "band3", "band2", "band1", "band0", "vco_byp", "lock", "lol", "lvl2", "lvl1",
+               "lvl0"] + [f"c{i}" for i in range(10)])
+_VL = {}
+
+
+def logic_build(corner):
+    """hk_ctrl under Verilator, built once a run into the run's folder."""
+    top = os.environ.get("SIGNOFF_DIR", corner.dir)
+    if top not in _VL:
+        try:
+            _VL[top] = cosim.build_vl(os.path.join(top, "vl"))
+        except cosim.CosimError as e:
+            raise BenchError(str(e))
+    return _VL[top]
+
+
 def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None, bias_settled=True,
-         lcorr=0.0, f_nom=None, stop_at_lock=False):
-    """The behavioural loop; writes name.sp into folder and returns its text. tk: (times, temps)."""
-    cosim.compile(folder, regs)
+         lcorr=0.0, f_nom=None, stop_at_lock=False, so=None, ramp=None, fb_edges=True):
+    """The behavioural loop; writes name.sp into folder and returns its text. tk: (times, temps).
+    ramp: (duration, hold after, from, to): the temperature ramps from lock's rise, and the run stops
+    after the hold. so: the Verilator build (logic_build), else Icarus."""
+    if so is None:
+        cosim.compile(folder, regs)
+    else:
+        cosim.write_mem(folder, regs)
     vdd = m["vdd"]
     nodes = {"clk_ref": "ref", "rst_n": "rst_n", "fb": "fb", "early": "early", "cmp": "cmp"}
     outs = set(cosim.OUT_PORTS)
@@ -356,9 +378,13 @@ def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None
     if f_nom is None:
         phase = ""
         stop = f"stop when v(lock) > {vdd / 2}\n" if stop_at_lock else ""
+        if ramp is not None:
+            stop = f"stop when v(rmp) > {1 + ramp[1] / ramp[0]:.6g}\n"
         if t_stop > 2e-6:
             # long runs: the flags and the code on a 1 ns grid (every point of a 20 us run is 1 GB)
+            # a stopped run's grid runs on to t_stop, zero past the stop: sim_end says where it ended
             save = (stop + "save " + " ".join(f"v({n})" for n in WAVES) + f"\ntran 1n {t_stop:.9g} 0 {TMAX}\n"
+                    "let sim_end = time[length(time) - 1]\necho sim_end = $&sim_end\n"
                     f"linearize\nwrdata {name}.txt " + " ".join(f"v({n})" for n in WAVES))
         else:
             save = (stop + f"tran 5p {t_stop:.9g} 0 {TMAX}\n"
@@ -366,9 +392,22 @@ def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None
     else:
         # the VCO's phase against f_nom, in cycles (its edges' delay is -ph / f_nom), on a 1 ns grid
         phase = (f"bph 0 ph i = v(xvco.fo)*1e9 - {f_nom:.12g}\ncph ph 0 1\n.ic v(ph)=0")
-        save = (f"save v(ph) v(ref) v(fb)\ntran 1n {t_stop:.9g} 0 {TMAX}\n"
-                f"wrdata {name}_fb.txt v(ref) v(fb)\nlinearize v(ph)\nwrdata {name}.txt v(ph)")
+        if fb_edges:
+            save = (f"save v(ph) v(ref) v(fb)\ntran 1n {t_stop:.9g} 0 {TMAX}\n"
+                    f"wrdata {name}_fb.txt v(ref) v(fb)\nlinearize v(ph)\nwrdata {name}.txt v(ph)")
+        else:
+            save = f"save v(ph)\ntran 1n {t_stop:.9g} 0 {TMAX}\nlinearize v(ph)\nwrdata {name}.txt v(ph)"
+    if so is None:
+        dac = f"xdac {tv} {bv} iad ibd code hkm_idac"
+    else:
+        dac = "xdac " + " ".join(f"c{i}" for i in range(9, -1, -1)) + " iad ibd code hkm_idacc"
     tks = "0 %g" % m["temp"] if tk is None else " ".join(f"{a:.9g} {b:g}" for a, b in zip(*tk))
+    if ramp is None:
+        temp = f"vtk tk 0 pwl({tks})"
+    else:
+        # rmp counts the ramp's share from lock's rise; it pauses while lock is low
+        temp = (f"brmp 0 rmp i = (v(lock) > {vdd / 2}) / {ramp[0]:.9g}\ncrmp rmp 0 1\nrrmp rmp 0 1e15\n.ic v(rmp)=0\n"
+                f"btk tk 0 v = {ramp[2]:g} + {ramp[3] - ramp[2]:g} * min(v(rmp), 1)")
     return f"""* model: the behavioural loop, {m['corner']}, N = {m['ndiv']}
 .include {os.path.join(MODEL_DIR, 'hk_model.spice')}
 {params(m)}
@@ -378,7 +417,7 @@ vrst rst_n 0 {vdd}
 vcmp cmp 0 0
 vcm vcm 0 {vdd / 2}
 vfm fm 0 pwl({noise_pwl(seed, sigma_fm, 1e-9, t_stop)})
-vtk tk 0 pwl({tks})
+{temp}
 {'vbe be 0 ' + str(vdd) if bias_settled else ''}
 xedges ref ck prop_en refd fbd end hkm_edges
 afb [fbd] [fb] hkm_dac
@@ -386,10 +425,10 @@ xpfd refd fbd end up dn hkm_pfd
 xcp up dn vp hkm_cp
 xlpf vp vcm hkm_lpf
 xv2i vp vcm iap ibp hkm_v2i
-xdac {tv} {bv} iad ibd code hkm_idac
+{dac}
 xbbpd refd fbd early hkm_bbpd
 xvco iap ibp iad ibd band0 band1 band2 band3 {'be' if bias_settled else 'bias_en'} {byp} fm tk ck hkm_vco
-{cosim.netlist(nodes, vdd=vdd)}
+{cosim.netlist(nodes, vdd=vdd, so=so, bridged=VL_BRIDGED)}
 {phase}
 .options method=trap reltol=1e-4 abstol=1e-12
 .control
@@ -403,26 +442,36 @@ set xtrtol=7
 
 
 WAVES = ["ref", "fb", "early", "code", "vp", "lock", "lol", "band0", "band1", "band2", "band3", "lvl2", "lvl1",
-         "lvl0", "vco_byp"]
+         "lvl0", "vco_byp", "tk"]
 
 
 def run_deck(corner, m, name, ref_edges, t_stop, regs, **kw):
     """Compile the logic and run the deck in its own folder; (t, waves)."""
+    so = logic_build(corner) if COSIM == "vl" else None
     c = at_temp(corner, sub=name)
     shutil.copy(os.path.join(corner.dir, "hk_osc.osdi"), c.dir)
-    text = deck(m, c.dir, name, ref_edges, t_stop, regs, **kw)
+    text = deck(m, c.dir, name, ref_edges, t_stop, regs, so=so, **kw)
     try:
-        run_ngspice(c, name, text, tolerate=lambda l: "time reversal" in l and "Icarus" in l)
+        out = run_ngspice(c, name, text, tolerate=lambda l: "time reversal" in l and "Icarus" in l)
     except cosim.CosimError as e:
         raise BenchError(str(e))
     a = np.loadtxt(os.path.join(c.dir, name + ".txt"))
     t = a[:, 0]
-    if t[-1] < t_stop * 0.999 and not kw.get("stop_at_lock"):
+    met = re.search(r"condition met: stop", out) is not None
+    if "sim_end" in figures(out):
+        end = need(figures(out), "sim_end")
+        keep = t <= end + 1e-12
+        a, t = a[keep], t[keep]
+    if t[-1] < t_stop * 0.999 and not met:
         raise BenchError(f"{name}: the transient stopped at {t[-1] * 1e6:.3f} us")
     if kw.get("f_nom") is not None:
+        if not kw.get("fb_edges", True):
+            return t, {"ph": a[:, 1]}, None, None
         b = np.loadtxt(os.path.join(c.dir, name + "_fb.txt"))
         return t, {"ph": a[:, 1]}, b[:, 0], {"ref": b[:, 1], "fb": b[:, 3]}
-    return t, {n: a[:, 2 * i + 1] for i, n in enumerate(WAVES)}
+    w = {n: a[:, 2 * i + 1] for i, n in enumerate(WAVES)}
+    w["stop"] = float(t[-1]) if met else None
+    return t, w
 
 
 def edges_of(t, v, level):
@@ -587,7 +636,8 @@ def transfer(corner, m, band, code, tag, seed):
             return list(tk)
         return list(tk + 1e-12 * np.sum(np.array(TONE_PS) * np.sin(2 * math.pi * np.outer(tk, fk) + ph), axis=1))
     with cf.ThreadPoolExecutor(WORKERS) as ex:
-        futs = [ex.submit(run_deck, corner, m, name, edges(fk, ph), t_stop, regs, **kws) for name, fk, ph in runs]
+        futs = [ex.submit(run_deck, corner, m, name, edges(fk, ph), t_stop, regs, fb_edges=len(fk) == 0, **kws)
+                for name, fk, ph in runs]
         res = [f.result() for f in futs]
     tb, wb, te, we = res[0]
     freqs, h, amps = [], [], []
@@ -694,16 +744,18 @@ def has_rtl(name):
 
 
 def lock_time(t, w, vdd, t_stop, t_from=0.0):
-    """Time of lock's first rise after t_from, or None. A rise in the run's last 20 ns is not taken:
-    a run that reached its stop time without lock read one there once (the 1 ns grid's last point)."""
+    """Time of lock's first rise after t_from, or None. A run that stops at lock ends on its rise. A
+    rise in a full run's last 20 ns is not taken."""
+    if w.get("stop") is not None and w["stop"] > t_from:
+        return w["stop"]
     r = edges_of(t, w["lock"], vdd / 2)
     r = r[(r > t_from) & (r < t_stop - 20e-9)]
     return float(r[0]) if len(r) else None
 
 
 T_RESET_MAX = 40e-6     # the lock time row's limit: the run stops there, or at lock
-T_ACQ_MAX = 16e-6       # a hand-over with 76 LSB of residual
-T_RAMP = (1.5e-6, 9.5e-6, 10.5e-6)   # the temperature ramp: hold at -40 C, ramp to 125 C, hold
+T_ACQ_MAX = 12e-6       # a hand-over with 76 LSB of residual: the row's limit
+T_RAMP = (8e-6, 8e-6, 0.5e-6)   # the temperature ramp: lock within, ramp to 125 C from lock, hold after
 
 
 def from_reset(corner, m, seed):
@@ -725,23 +777,30 @@ def residual(corner, m, dl, seed):
 
 
 def ramp(corner, m, seed):
-    """Lock at -40 C, then the oscillator's law ramped to 125 C (refitted at both ends, R5): 1 when
-    lock rose in the hold and stayed 1, with lol 0, to the end."""
+    """Lock at -40 C, then the oscillator's law ramped to 125 C over T_RAMP[1] from lock's rise (refitted
+    at both ends, R5): 1 when lock rose within T_RAMP[0] of the warm start and stayed 1, with lol 0, to
+    T_RAMP[2] after the ramp's end."""
     f = m["ndiv"] * F_REF
     code = code_for(m, f, -40.0)
     lcorr = lock_point(corner, m, m["band"], code) - (lnf_at(m, code, -40.0) - lnf_at(m, code, m["temp"]))
     regs = warm_regs(m["ndiv"], m["band"], int(code), int((code % 1) * 256))
     t0 = aligned_start(corner, m, "ramp_start", regs, lcorr)
-    ref = list(t0 + np.arange(int(T_RAMP[2] / T_REF) + 1) * T_REF)
-    tk = ([0, T_RAMP[0], T_RAMP[1], T_RAMP[2]], [-40, -40, 125, 125])
-    t, w = run_deck(corner, m, "ramp", ref, T_RAMP[2], regs, seed=seed, sigma_fm=sigma_fm(f), tk=tk, lcorr=lcorr)
+    t_max = T_RAMP[0] + T_RAMP[1] + T_RAMP[2]
+    ref = list(t0 + np.arange(int(t_max / T_REF) + 1) * T_REF)
+    t, w = run_deck(corner, m, "ramp", ref, t_max, regs, seed=seed, sigma_fm=sigma_fm(f), lcorr=lcorr,
+                    ramp=(T_RAMP[1], T_RAMP[2], -40.0, 125.0))
+    w["stop"] = None                 # this run stops at the ramp's end, not at lock
     vh = m["vdd"] / 2
-    t_lock = lock_time(t, w, m["vdd"], T_RAMP[2])
-    after = t > (t_lock if t_lock is not None else T_RAMP[2])
-    held = t_lock is not None and t_lock < T_RAMP[0] and bool(np.all(w["lock"][after] > vh)) \
+    t_lock = lock_time(t, w, m["vdd"], t_max)
+    after = t > (t_lock if t_lock is not None else t_max)
+    done = bool(t_lock) and w["tk"][-1] > 125.0 - 1e-3 and t[-1] - t_lock > T_RAMP[1] + T_RAMP[2] * 0.9
+    held = t_lock is not None and t_lock < T_RAMP[0] and done and bool(np.all(w["lock"][after] > vh)) \
         and bool(np.all(w["lol"] < vh))
     codes = w["code"]
-    return held, t_lock, code, float(codes[t > T_RAMP[0]].min()), float(codes.max()), code_for(m, f, 125.0)
+    ramping = (w["tk"] > -40.0 + 1e-3)
+    cmin = float(codes[ramping].min()) if ramping.any() else float("nan")
+    cmax = float(codes[ramping].max()) if ramping.any() else float("nan")
+    return held, t_lock, code, cmin, cmax, code_for(m, f, 125.0)
 
 
 def run(corner, argv=()):
@@ -816,7 +875,7 @@ def run(corner, argv=()):
             res.append(None)
         held, tl, c0, cmin, cmax, c125 = res[2] if res[2] else (None,) * 6
         if res[2]:
-            print(f"# temperature ramp -40 to 125 C over {(T_RAMP[1] - T_RAMP[0]) * 1e6:g} us: lock code {c0:.1f} at -40 C, "
+            print(f"# temperature ramp -40 to 125 C over {T_RAMP[1] * 1e6:g} us from lock: lock code {c0:.1f} at -40 C, "
               f"{c125:.1f} at 125 C; code {cmin:.0f} to {cmax:.0f} through the ramp; lock at "
               + (f"{tl * 1e6:.2f} us" if tl else "none"), flush=True)
             emit("temp_ramp_lock", 1 if held else 0, "{:d}")
