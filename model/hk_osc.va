@@ -82,9 +82,10 @@ module hk_osc(ckp, ckn, fo, c, bnd, bias, fm, tk);
         V(ckn) <+ vdd * (0.5 - 0.5 * tanh(kc * V(x)));
         V(fo) <+ f * 1e-9;
         // the divider's bridge reads ckp only at time points: each step at most half the time to
-        // the next edge (x = 0), down to 0.25 ps, so every edge falls on a point within 0.25 ps
-        th = `M_PI / 2 - atan2(V(y), V(x));
-        th = th - `M_PI * floor(th / `M_PI);
+        // the next rising edge (x = 0, y < 0), down to 0.25 ps, so every rising edge falls on a point
+        // within 0.25 ps; the divider counts rising edges only
+        th = -`M_PI / 2 - atan2(V(y), V(x));
+        th = th - 2 * `M_PI * floor(th / (2 * `M_PI));
         $bound_step(max(0.25e-12, min(1 / (nstep * f), 0.5 * th / w)));
     end
 endmodule
