@@ -363,8 +363,8 @@ def logic_build(corner):
 def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None, bias_settled=True,
          lcorr=0.0, f_nom=None, stop_at_lock=False, so=None, ramp=None, fb_edges=True):
     """The behavioural loop; writes name.sp into folder and returns its text. tk: (times, temps).
-    ramp: (duration, hold after, from, to): the temperature ramps from lock's rise, and the run stops
-    after the hold. so: the Verilator build (logic_build), else Icarus."""
+    ramp: (duration, hold after, from, to, lock by): the temperature ramps from lock's rise, and the run
+    stops after the hold, or at 'lock by' without lock. so: the Verilator build (logic_build), else Icarus."""
     if so is None:
         cosim.compile(folder, regs)
     else:
@@ -379,13 +379,15 @@ def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None
         phase = ""
         stop = f"stop when v(lock) > {vdd / 2}\n" if stop_at_lock else ""
         if ramp is not None:
-            stop = f"stop when v(rmp) > {1 + ramp[1] / ramp[0]:.6g}\n"
+            stop = f"stop when v(rmp) > {1 + ramp[1] / ramp[0]:.6g}\nstop when v(nolock) > 0.5\n"
         if t_stop > 2e-6:
             # long runs: the flags and the code on a 1 ns grid (every point of a 20 us run is 1 GB)
             # a stopped run's grid runs on to t_stop, zero past the stop: sim_end says where it ended
-            save = (stop + "save " + " ".join(f"v({n})" for n in WAVES) + f"\ntran 1n {t_stop:.9g} 0 {TMAX}\n"
+            keep = WAVES + (["rmp", "nolock"] if ramp is not None else [])
+            save = (stop + "save " + " ".join(f"v({n})" for n in keep) + f"\ntran 1n {t_stop:.9g} 0 {TMAX}\n"
                     "let sim_end = time[length(time) - 1]\necho sim_end = $&sim_end\n"
-                    f"linearize\nwrdata {name}.txt " + " ".join(f"v({n})" for n in WAVES))
+                    "linearize " + " ".join(f"v({n})" for n in WAVES) + f"\nwrdata {name}.txt "
+                    + " ".join(f"v({n})" for n in WAVES))
         else:
             save = (stop + f"tran 5p {t_stop:.9g} 0 {TMAX}\n"
                     f"wrdata {name}.txt " + " ".join(f"v({n})" for n in WAVES))
@@ -407,7 +409,8 @@ def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None
     else:
         # rmp counts the ramp's share from lock's rise; it pauses while lock is low
         temp = (f"brmp 0 rmp i = (v(lock) > {vdd / 2}) / {ramp[0]:.9g}\ncrmp rmp 0 1\nrrmp rmp 0 1e15\n.ic v(rmp)=0\n"
-                f"btk tk 0 v = {ramp[2]:g} + {ramp[3] - ramp[2]:g} * min(v(rmp), 1)")
+                f"btk tk 0 v = {ramp[2]:g} + {ramp[3] - ramp[2]:g} * min(v(rmp), 1)\n"
+                f"bnl nolock 0 v = (time > {ramp[4]:.9g}) * (v(rmp) < 1e-6)")
     return f"""* model: the behavioural loop, {m['corner']}, N = {m['ndiv']}
 .include {os.path.join(MODEL_DIR, 'hk_model.spice')}
 {params(m)}
@@ -788,7 +791,7 @@ def ramp(corner, m, seed):
     t_max = T_RAMP[0] + T_RAMP[1] + T_RAMP[2]
     ref = list(t0 + np.arange(int(t_max / T_REF) + 1) * T_REF)
     t, w = run_deck(corner, m, "ramp", ref, t_max, regs, seed=seed, sigma_fm=sigma_fm(f), lcorr=lcorr,
-                    ramp=(T_RAMP[1], T_RAMP[2], -40.0, 125.0))
+                    ramp=(T_RAMP[1], T_RAMP[2], -40.0, 125.0, T_RAMP[0]))
     w["stop"] = None                 # this run stops at the ramp's end, not at lock
     vh = m["vdd"] / 2
     t_lock = lock_time(t, w, m["vdd"], t_max)
@@ -800,12 +803,14 @@ def ramp(corner, m, seed):
     ramping = (w["tk"] > -40.0 + 1e-3)
     cmin = float(codes[ramping].min()) if ramping.any() else float("nan")
     cmax = float(codes[ramping].max()) if ramping.any() else float("nan")
-    return held, t_lock, code, cmin, cmax, code_for(m, f, 125.0)
+    vp_end = float(np.mean(w["vp"][t > t[-1] - 0.2e-6]) - m["vdd"] / 2)
+    return held, t_lock, code, cmin, cmax, code_for(m, f, 125.0), vp_end
 
 
 def run(corner, argv=()):
     seed = int(corner.seed) if str(corner.seed).isdigit() else 1
-    m = measure(corner)
+    # the law at -40 and 125 C serves the temperature ramp, which runs at N = 16 only
+    m = measure(corner, temps=corner.ndiv == 16)
     compile_osc(corner)
     n, f = m["ndiv"], m["ndiv"] * F_REF
     print("# bands at D = 512 (MHz): " + " ".join(f"{m['bands'][b] / 1e6:.1f}" for b in sorted(m["bands"])))
@@ -873,10 +878,10 @@ def run(corner, argv=()):
         if n != 16:
             print("# temperature ramp: run at N = 16 only (its row's condition)", flush=True)
             res.append(None)
-        held, tl, c0, cmin, cmax, c125 = res[2] if res[2] else (None,) * 6
+        held, tl, c0, cmin, cmax, c125, vp_end = res[2] if res[2] else (None,) * 7
         if res[2]:
             print(f"# temperature ramp -40 to 125 C over {T_RAMP[1] * 1e6:g} us from lock: lock code {c0:.1f} at -40 C, "
-              f"{c125:.1f} at 125 C; code {cmin:.0f} to {cmax:.0f} through the ramp; lock at "
+              f"{c125:.1f} at 125 C; code {cmin:.0f} to {cmax:.0f} through the ramp, vp - vcm {vp_end * 1e3:.0f} mV at its end; lock at "
               + (f"{tl * 1e6:.2f} us" if tl else "none"), flush=True)
             emit("temp_ramp_lock", 1 if held else 0, "{:d}")
 
