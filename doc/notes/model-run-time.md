@@ -4,15 +4,42 @@
   0827ea2) against architecture section 4's 4 minutes a run; a first run under `minutes = 10` was
   stopped by signoff. Parts, two decks at a time: measurements 40 s; the jitter transfer 2 x 96 s
   (eight runs of 4.4 us); lock from reset (up to 40 us), the two residual runs (up to 16 us each),
-  the temperature ramp (10.5 us) and the noise budget (130 s) the rest.
-- Cause: the logic's co-simulation. 0.5 us of the transfer deck at ss took 4.9 s, and 1.6 s with
-  the d_cosim instance taken out: Icarus is called at every analog time point (about 60 000 a us,
-  the oscillator's edges bounded to 0.25 ps). A 40 ps ceiling with 25 steps a cycle saved 22 % and
-  moved the lock point by 130 ps (the integration's error no longer matched osc_error's), so it
-  was not kept. Every point of a 20 us run also wrote 1.1 GB of waveforms: long runs now write a
-  1 ns grid.
-- Not fixed: the remedies left are Verilator for the co-simulation (toolnotes: one input and one
-  output vector), or lock runs that stop at the ladder's bottom rather than at the lock flag.
-  At ff the same bench ran past 15 minutes (`signoff sim signoff/haakclk.toml model --corner ff
-  --at ndiv=16`, commit b4db152: the temperature ramp still running at 15 minutes, after the
-  transfer, the noise budget, the reset and residual runs). The bench's `minutes` is 20.
+  the temperature ramp (10.5 us) and the noise budget (130 s) the rest. The clean-clone CI run of
+  960f92d, one deck at a time beside the other benches: 9.6 to 19.1 minutes, and tt at N = 16
+  past the bench's 20.
+- Cause, first reading: the logic's co-simulation. 0.5 us of the transfer deck at ss took 4.9 s,
+  and 1.6 s with the d_cosim instance taken out: Icarus is called at every analog time point (about
+  60 000 a us, the oscillator's edges bounded to 0.25 ps). A 40 ps ceiling with 25 steps a cycle
+  saved 22 % and moved the lock point by 130 ps (the integration's error no longer matched
+  osc_error's), so it was not kept. Every point of a 20 us run also wrote 1.1 GB of waveforms: long
+  runs now write a 1 ns grid.
+- Cause, measured again: mostly the output bridges, not the simulator behind them. The transfer
+  deck tf50_0 of `signoff sim signoff/haakclk.toml model --corner tt --at ndiv=16` (commit
+  76a8aee), cut to 1 us and run alone with `ngspice -b`, one at a time on the shared machine:
+
+  | hk_ctrl in d_cosim | bridged outputs | s a us | points a us |
+  |---|---|---|---|
+  | Icarus (hk_ctrl_cosim.sv) | 45 | 9.6 | 87 000 |
+  | Verilator (hk_ctrl_vl.sv) | 45 | 6.8 to 8.2 | 87 000 |
+  | Verilator | 22 (code in binary) | 4.3 | 87 000 |
+  | Verilator, steps bounded at rising edges only | 22 | 3.5 | 71 000 |
+  | none (outputs held by sources) | 0 | 3.5 | 86 000 |
+
+  Each bridged output is a branch of the analog matrix: 45 of them cost more than the logic.
+- Fix (commits 76a8aee, fdffba9): hk_ctrl under Verilator (model/cosim/hk_ctrl_vl.sv, built by
+  ngspice's vlnggen once a run into the run folder, no -march; the boot's register writes read
+  from hk_ctrl_init.mem at each deck's start); the wrapper also spells the DAC's code in binary
+  from the cells (10 bridges where the cells need 21), and a deck bridges only the 22 outputs it
+  reads; the oscillator bounds its steps near rising edges only (the divider counts no others);
+  lock runs stop at the lock flag (the stop is now read, doc/notes/model-lock-stop-read.md); the
+  residual runs end at their row's 12 us; the ramp starts at lock and the ramp run stops at 8 us
+  without it; the law at -40 and 125 C is measured at N = 16 only (the ramp's condition).
+- Still over the 10 minutes asked, on the shared machine (load 6 to 7): the lock runs are long
+  because lock comes late (doc/notes/model-lock-runs.md), and at tt the parts of
+  `signoff sim signoff/haakclk.toml model --corner tt --at ndiv=16` (commit 76a8aee) took:
+  measurements 1.5 min, the jitter transfer 3.2 min, lock from reset 4.2 min (34.6 us), the noise
+  budget 2.3 min (model/noise.py), the two residual runs 2.1 min (12 us each, no lock). The
+  corners' totals are in the table below.
+- Not tried: a larger step ceiling (25 ps moved the free-running frequency by 2.9e-4 against
+  20 ps, which osc_error does not follow in the loop), two decks at once in a run (the plan counts
+  one core a run).
