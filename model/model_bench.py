@@ -379,7 +379,9 @@ def deck(m, folder, name, ref_edges, t_stop, regs, seed=1, sigma_fm=0.0, tk=None
         phase = ""
         stop = f"stop when v(lock) > {vdd / 2}\n" if stop_at_lock else ""
         if ramp is not None:
-            stop = f"stop when v(rmp) > {1 + ramp[1] / ramp[0]:.6g}\nstop when v(nolock) > 0.5\n"
+            # a loss of lock fails the row: the run stops there too
+            stop = (f"stop when v(rmp) > {1 + ramp[1] / ramp[0]:.6g}\nstop when v(nolock) > 0.5\n"
+                    f"stop when v(lol) > {vdd / 2}\n")
         if t_stop > 2e-6:
             # long runs: the flags and the code on a 1 ns grid (every point of a 20 us run is 1 GB)
             # a stopped run's grid runs on to t_stop, zero past the stop: sim_end says where it ended

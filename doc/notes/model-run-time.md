@@ -34,12 +34,25 @@
   lock runs stop at the lock flag (the stop is now read, doc/notes/model-lock-stop-read.md); the
   residual runs end at their row's 12 us; the ramp starts at lock and the ramp run stops at 8 us
   without it; the law at -40 and 125 C is measured at N = 16 only (the ramp's condition).
-- Still over the 10 minutes asked, on the shared machine (load 6 to 7): the lock runs are long
-  because lock comes late (doc/notes/model-lock-runs.md), and at tt the parts of
-  `signoff sim signoff/haakclk.toml model --corner tt --at ndiv=16` (commit 76a8aee) took:
-  measurements 1.5 min, the jitter transfer 3.2 min, lock from reset 4.2 min (34.6 us), the noise
-  budget 2.3 min (model/noise.py), the two residual runs 2.1 min (12 us each, no lock). The
-  corners' totals are in the table below.
+- Runs after the fix, each `signoff sim signoff/haakclk.toml model --corner C --at ndiv=N` on a
+  clone of this branch at commit fdffba9's model (two at a time, beside 4 to 5 other simulations
+  on the 8 cores); minutes as the bench prints them:
+
+  | corner, N | minutes | bw_c50 / bw_c75 MHz | peaking c50 / c75 dB | zeta | lock_time_us | res -76 / +76 us | ramp | jitter_ps |
+  |---|---|---|---|---|---|---|---|---|
+  | tt, 16 | 10.1 | 0.463 / 1.168 | 0.09 / 0.03 | 4.58 | 21.17 | none / none | 1 | 67.4 |
+  | ss, 16 | 9.3 | 0.522 / 1.250 | 0.07 / 0.06 | 5.18 | 21.17 | 10.78 / 8.87 | 1 | 48.3 |
+  | ff, 16 | 12.3 | 0.511 / 0.944 | 1.03 / 0.16 | 1.14 | 19.89 | 10.78 / none | 0 | 58.2 |
+  | tt, 10 | 5.6 | 0.546 / 1.348 | 0.65 / 0.45 | 1.50 | 21.17 | none / none | | |
+  | ss, 10 | 5.0 | 0.763 / 1.502 | 1.37 / 0.33 | 0.94 | 19.89 | 10.78 / 10.78 | | |
+  | ff, 10 | FF10_MIN | FF10_BW | FF10_PK | FF10_Z | FF10_LT | FF10_RES | | |
+
+  Before (clean-clone CI of 960f92d): 9.6 to 19.1 minutes, tt at N = 16 past 20. The N = 16 runs
+  are still over the 10 minutes asked: at tt (commit 76a8aee) the measurements took 1.5 min, the
+  jitter transfer 3.2, lock from reset 4.2 (34.6 us), the noise budget 2.3 (model/noise.py) and
+  the two residual runs 2.1 (12 us each, no lock). The lock runs are long because lock comes late
+  (doc/notes/model-lock-runs.md); ff at N = 16 runs longest (the ramp that loses lock runs on to
+  16.5 us).
 - Not tried: a larger step ceiling (25 ps moved the free-running frequency by 2.9e-4 against
   20 ps, which osc_error does not follow in the loop), two decks at once in a run (the plan counts
   one core a run).
