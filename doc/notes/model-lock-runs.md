@@ -26,9 +26,9 @@
   1. Verilator, the stop read (commit 76a8aee, tt): lock from reset at 34.6 us; the residual runs
      no lock in 12 us (ladder at its bottom by 5 and 6.5 us).
   2. The ramp from lock's rise, steps bounded at rising edges (commit fdffba9, N = 16 and 10):
-     lock from reset at 21.17 us (tt, ss, tt N = 10) and 19.89 us (ff, ss N = 10), under the row's
-     40; the residual runs lock at 8.87 to 10.78 us at ss (both N) and ff -76, and not within 12 us
-     at tt (both N) and ff +76; temp_ramp_lock = 1 at tt and ss, 0 at ff (at 125 C the lock band
+     lock from reset at 21.17 us (tt, ss, tt N = 10), 19.89 us (ff, ss N = 10) and 25.0 us (ff
+     N = 10), under the row's 40; the residual runs lock at 8.87 to 10.78 us at ss (both N) and ff
+     -76, and not within 12 us at tt (both N), ff +76 and ff N = 10; temp_ramp_lock = 1 at tt and ss, 0 at ff (at 125 C the lock band
      reads 803 MHz at code 0, so no code holds 800 MHz). Lock rises at a window's end, so the
      times fall on a 0.64 us grid. Every figure with its run: model-run-time.md.
   3. The loop's gain, on a copy with tests/faults/model-cp-double.patch (hk_cp at twice its

@@ -45,14 +45,14 @@
   | ff, 16 | 12.3 | 0.511 / 0.944 | 1.03 / 0.16 | 1.14 | 19.89 | 10.78 / none | 0 | 58.2 |
   | tt, 10 | 5.6 | 0.546 / 1.348 | 0.65 / 0.45 | 1.50 | 21.17 | none / none | | |
   | ss, 10 | 5.0 | 0.763 / 1.502 | 1.37 / 0.33 | 0.94 | 19.89 | 10.78 / 10.78 | | |
-  | ff, 10 | FF10_MIN | FF10_BW | FF10_PK | FF10_Z | FF10_LT | FF10_RES | | |
+  | ff, 10 | 6.9 | 0.437 / 0.993 | 0.48 / 0.56 | 1.65 | 25.0 | none / none | | |
 
   Before (clean-clone CI of 960f92d): 9.6 to 19.1 minutes, tt at N = 16 past 20. The N = 16 runs
   are still over the 10 minutes asked: at tt (commit 76a8aee) the measurements took 1.5 min, the
   jitter transfer 3.2, lock from reset 4.2 (34.6 us), the noise budget 2.3 (model/noise.py) and
   the two residual runs 2.1 (12 us each, no lock). The lock runs are long because lock comes late
-  (doc/notes/model-lock-runs.md); ff at N = 16 runs longest (the ramp that loses lock runs on to
-  16.5 us).
+  (doc/notes/model-lock-runs.md); ff at N = 16 runs longest (the ramp that loses lock ran on to
+  16.5 us; since commit 7328c6d it stops at the loss).
 - Not tried: a larger step ceiling (25 ps moved the free-running frequency by 2.9e-4 against
   20 ps, which osc_error does not follow in the loop), two decks at once in a run (the plan counts
   one core a run).
