@@ -21,7 +21,8 @@ The behavioural loop's figures:
   lock_time_us   from reset, calibration included (CTRL auto band), to hk_ctrl's lock flag
   lock_res_m76, lock_res_p76   calibration's hand-over 76 LSB below and above the lock code: 1 when
             lock rises within T_ACQ_MAX (R4, R18)
-  temp_ramp_lock   locked at -40 C, the law ramped to 125 C: 1 when lock holds and lol stays 0 (R5)
+  temp_ramp_lock   warm start at -40 C, the law ramped to 125 C over 8 us from lock's rise: 1 when lock
+            rose within 8 us and holds, and lol stays 0 (R5)
   jitter_ps      model/noise.py's budget at the lock code (an estimate)
 step_response() serves the loop bench: the model at its lock point, noise off, after a 100 ps step.
 """

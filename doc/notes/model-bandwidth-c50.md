@@ -23,3 +23,6 @@
   bench) the ends read 0.86 and 2.34 MHz. The ends stand 2.6x apart at tt and 3.5x at ff against
   the row's 4x, so a loop gain 1.2 to 1.4x the present one fits both ends at tt; ff (0.41 and
   1.41 MHz) leaves less room.
+- With hk_ctrl under Verilator and the oscillator's steps bounded at rising edges (commit fdffba9,
+  `signoff sim signoff/haakclk.toml model --corner C --at ndiv=N`): bw_c50 0.463 (tt, 16) and 0.437
+  MHz (ff, 10) under 0.5; 0.511 to 0.763 elsewhere; bw_c75 0.94 to 1.50 (doc/notes/model-run-time.md).
