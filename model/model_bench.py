@@ -151,8 +151,9 @@ def measure_blocks(corner):
 def bbpd_deck(corner):
     src = open(os.path.join(ROOT, "benches", "bbpd.sp")).read().splitlines()
     body = "\n".join(src[1:])
-    # the vernier over -60 .. +69 ps in 1.5 ps steps (fb's rising edges every other cycle: 3 ps)
-    body = re.sub(r"^\.param .*$", ".param tref=5n dx=1.5p x0=-60p ncyc=86 tr0=2n", body, flags=re.M)
+    # the vernier over -100 .. +29 ps in 1.5 ps steps (fb's rising edges every other cycle: 3 ps);
+    # the BBPD's zero lies a few ps either side of the PFD's balance (doc/notes/bbpd-pfd-balance.md)
+    body = re.sub(r"^\.param .*$", ".param tref=5n dx=1.5p x0=-100p ncyc=86 tr0=2n", body, flags=re.M)
     body = re.sub(r"^tran 1p 807n 0 5p", "tran 1p 437n 0 5p", body, flags=re.M)
     return corner.preamble("model bench: BBPD aperture") + body + "\n"
 
