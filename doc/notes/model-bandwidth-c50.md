@@ -26,3 +26,17 @@
 - With hk_ctrl under Verilator and the oscillator's steps bounded at rising edges (commit fdffba9,
   `signoff sim signoff/haakclk.toml model --corner C --at ndiv=N`): bw_c50 0.463 (tt, 16) and 0.437
   MHz (ff, 10) under 0.5; 0.511 to 0.763 elsewhere; bw_c75 0.94 to 1.50 (doc/notes/model-run-time.md).
+- Attempt 4, the circuit's remedy (branch cp, commit of "Attempt: charge pump at 100 uA", on the
+  merge of the Verilator model bench; hk_cp's sink at 10 fingers and its source at 61, I_cp 99.3 uA
+  at tt; `signoff sim signoff/haakclk.toml model --corner C --at ndiv=N`): tt, N = 16: 0.630 /
+  1.645 MHz (H(s) 0.674 / 1.522), lock from reset 19.3 us, both +-76 LSB hand-overs lock, the
+  temperature ramp holds; ff, N = 10: 0.605 / 1.606 MHz (H(s) 0.622 / 1.519); ss, N = 10: H(s)
+  0.802 / 2.197 MHz, over the row's 2 at the high-gain end. The pfd bench's rows hold (mismatch
+  1.50 / 3.12 / 1.31 % at tt / ss / ff). Not kept: the window's ends stand 3.4x apart over corners
+  at N = 10 (ff's low end to ss's high end), so one I_cp R cannot put both inside 0.5 to 2 MHz with
+  margin; what is left is a loop gain that follows the corner (I_cp from a reference that tracks
+  K_p), or a flatter law at the knee.
+- The same ss, N = 10 run read 3.41 MHz and 8.5 dB from the transfer's fit against H(s)'s 2.197 MHz
+  and 0.72 dB: its tones at 2.5 and 4 MHz read +5.0 and +4.8 dB at C = 0.5, so the transfer deck
+  at ss, N = 10 is not measuring the loop there (the CI run of 960f92d's 7.0 dB at ss, N = 10 was the
+  same symptom). Not mended yet.
