@@ -26,7 +26,7 @@
 - With hk_ctrl under Verilator and the oscillator's steps bounded at rising edges (commit fdffba9,
   `signoff sim signoff/haakclk.toml model --corner C --at ndiv=N`): bw_c50 0.463 (tt, 16) and 0.437
   MHz (ff, 10) under 0.5; 0.511 to 0.763 elsewhere; bw_c75 0.94 to 1.50 (doc/notes/model-run-time.md).
-- Attempt 4, the circuit's remedy (branch cp, commit of "Attempt: charge pump at 100 uA", on the
+- Attempt 4, the circuit's remedy (branch cp, commit 74285e0, on the
   merge of the Verilator model bench; hk_cp's sink at 10 fingers and its source at 61, I_cp 99.3 uA
   at tt; `signoff sim signoff/haakclk.toml model --corner C --at ndiv=N`): tt, N = 16: 0.630 /
   1.645 MHz (H(s) 0.674 / 1.522), lock from reset 19.3 us, both +-76 LSB hand-overs lock, the
