@@ -119,6 +119,9 @@ def run(corner):
     t1 = time.time()
     target = corner.ndiv * lb.F_REF / 1e6
     f, fb_ol, vcm = open_loop(corner, band, code)
+    # along the fit's slope, not the DAC's own step: with the step the preset lands on the open-loop
+    # code, 0.2 to 0.3 LSB below where the closed loop locks at ff; the fit's slope, 20 % low, lands
+    # within 0.15 LSB of it by chance, not by design (doc/notes/loop-two-run.md)
     x = min(1023.0, max(0.0, code + (target - f) / slope))
     print(f"# open-loop check on the whole deck (run ol): code {code}: {f:.3f} MHz over "
           f"{T_OL[0] * 1e9:g} to {T_OL[1] * 1e9:g} ns; lock code {x:.3f} ({time.time() - t1:.0f} s)", flush=True)

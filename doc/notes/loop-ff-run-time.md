@@ -44,3 +44,18 @@
 - So ff has no figure for lock, phase_error, spur, step_match or power. The specification's two
   runs (a settling run with a behavioural oscillator and dividers, then ten reference cycles on
   transistors started in lock) are not built.
+
+## Fourth round: the specification's two runs (R16)
+
+- Built: model/loop_ff.py (doc/notes/loop-two-run.md), which model/loop_bench.py's run() takes at ff.
+  What it cuts against the single run: the second open-loop run and its 65 ns (one run of 110 ns at
+  the fit's code), the open-loop start before the close (the ring has settled by 40 ns at ff, so
+  the run closes at about 45 ns, not 150 ns), and the 1.1 us of settling before the locked window
+  (the behavioural settling run takes its place); the locked window is ten reference cycles, then
+  the step and 16 cycles.
+- Runs: `signoff sim signoff/haakclk.toml loop --corner ff` (2026-12-23, five to seven simulations
+  on the machine's 8 cores). At commit 1b675b2: fit 157 s, open-loop check 160 s, model
+  measurements and the settling run 89 s, the transistor run 916 s for 0.621 us (1.47 s a simulated
+  ns), the model's step run 10 s; the bench 1332 s. At commit b9b751b: fit 159 s, open-loop check
+  125 s, transistor run 861 s; the bench 1244 s (20.7 minutes) against its 30. With CI's 20 % more,
+  about 25 minutes.
