@@ -57,5 +57,6 @@
   on the machine's 8 cores). At commit 1b675b2: fit 157 s, open-loop check 160 s, model
   measurements and the settling run 89 s, the transistor run 916 s for 0.621 us (1.47 s a simulated
   ns), the model's step run 10 s; the bench 1332 s. At commit b9b751b: fit 159 s, open-loop check
-  125 s, transistor run 861 s; the bench 1244 s (20.7 minutes) against its 30. With CI's 20 % more,
-  about 25 minutes.
+  125 s, transistor run 861 s; the bench 1244 s (20.7 minutes) against its 30. At commit 22b08d1:
+  1415 s (23.6 minutes; the transistor run 974 s). With CI's 20 % more, 25 to 28 minutes: the
+  margin is thin, and the transistor run is 70 % of it.

@@ -60,6 +60,9 @@ Each run is `signoff sim signoff/haakclk.toml loop --corner ff` from the worktre
   2.75 ps, spur -65.6 dBc, power 5.445 mW, lol_after_step 0, residual +0.059 LSB, vp_rest 0.07 mV,
   step_match 32.0 %; bench 1244 s (fit 159 s, open-loop check 125 s, transistor run 861 s for
   0.621 us).
+- Attempt 3 again at commit 22b08d1 (loop2's BBPD of c93ae25 merged): the same figures to the last
+  digit (locked = 1, 2.75 ps, -65.6 dBc, 5.445 mW, residual +0.059 LSB, step_match 32.0 %); bench
+  1415 s (fit 165 s, open-loop check 177 s, model 91 s, transistor run 974 s).
 - Cause: the two presets give +6.6 ps at 775.24 and -2.8 ps at 775.73, so the closed loop's offset
   passes zero near 775.58: 0.2 to 0.3 LSB above the open-loop code that the DAC's own step gives
   (775.27 to 775.38). This is the open-loop and closed-loop gap that the single run shows at tt and
