@@ -3,8 +3,8 @@
 * Currents. A beta multiplier (xm1..xm4, res_high_po in xm2's source) is the core: it starts, and it
 * sets a small PTAT current that biases xma. A Vgs/R loop copies xma's gate-source voltage V_X onto
 * the res_high_po xrx: xma senses x against xpa's PTAT current, xmc and the diode xpdd turn its error
-* into the PMOS gate g, and xpb (8 units) drives x. Every output is 16 PMOS units of xpb's kind on g, so
-* each ib is 2 x V_X / R_X, 20 uA at tt 27 C.
+* into the PMOS gate g, and xpb drives x. Every output is 16 PMOS units of xpb's kind on g, so each ib
+* is 16 x V_X / R_X, 20 uA at tt 27 C.
 *   V_X falls with temperature (xma in weak inversion) while R_X rises (+0.05 %/K), so ib falls
 *   -0.15 %/K at every corner (benches/bias.sp: 22.1, 20.0, 17.1 uA at -40, 27, 125 C, tt). That
 *   is on purpose: at a fixed current the VCO core runs faster when hot (+0.04 to +0.12 %/K at band 8,
@@ -17,14 +17,12 @@
 *   R / R_deg (R7), ratios of these outputs and of res_high_po, and the VCO's mixing currents (from
 *   ib_dac and ib_v2i) and stage current (ib_vco) need the same slope for its frequency to stay flat.
 *   Loop: one high-impedance node y, held by the 3.6 pF MiM xcy through xrzy, whose zero (near 4.5 MHz)
-*   lifts the phase where g (90 unit gates on one diode) and x pull it down: loop gain 56 to 61 dB,
-*   unity gain 6 to 15 MHz, phase margin 83 deg (ff 125 C) to 91 deg (ss 125 C) (benches/bias_loop.py,
+*   lifts the phase where g (83 unit gates on one diode) and x pull it down: loop gain 55 to 61 dB,
+*   unity gain 6 to 14 MHz, phase margin 63 deg (ff -40 C) to 74 deg (ss 125 C) (benches/bias_loop.py,
 *   row bias_loop_pm; doc/notes/bias-loop.md).
-*   Power: the outputs take 5 x ib of the 0.3 mW; the rest is kept to about 20 % of it at ff -40 C
-*   (1.89 V, ib 24.8 uA): xpdd one unit (ib / 16), xpb eight (ib / 2, for its flicker), the core at
-*   1.3 uA a branch, the keeper's sink from ib (doc/notes/bias-power.md, noise-bias-flicker.md).
-*   Flicker: xpb's gate noise reaches every output 16 units wide, and the loop cannot tell it from
-*   g's own level; at one unit it led the jitter budget (46 ps of 52 from the bias at ff).
+*   Power: the outputs take 5 x ib of the 0.3 mW; the rest is kept to about 13 % of it at ff -40 C
+*   (1.89 V, ib 24.7 uA): xpdd and xpb one unit each (ib / 16), the core at 1.3 uA a branch, the
+*   keeper's sink from ib (doc/notes/bias-power.md).
 *
 * vcm: vdd/2 within +-20 mV while it sources or sinks 100 uA, and within +-10 mV of its rest under the
 *   charge pump's pulses (4 ib for up to 1.2 ns a 20 ns cycle, returned through hk_lpf's R and C2).
@@ -76,20 +74,18 @@ xst2 st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
 * ---- Vgs/R loop: V_X = Vgs(xma) at xpa's current, across xrx ----
 * xpa: a copy of xm3, 1.34 uA into y
 xpa y pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.375 l=1
-* xma: sets the slope. w=4.5 l=0.75 at 1.34 uA (0.30 uA/um, weak inversion): ib -0.153 %/K at tt;
-* at 2.9 uA and l=0.5, w=2 gave -0.122, w=3 -0.134, w=4 -0.140, w=6 -0.148 %/K. Its gate noise is
-* V_X's: 2.25x the area of w=3 l=0.5 at the same W/L (w=6 l=1 moved ib 0.9 % more at ss 125 than at tt)
-xma y x vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.75
-* xmc: narrow, so the gain from y to g is low; 1.26 uA (ib / 16); 4x the area of w=0.42 l=1 at that W/L
-xmc g y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2
+* xma: sets the slope. w=3 l=0.5 at 1.34 uA (0.44 uA/um, weak inversion): ib -0.152 %/K at tt;
+* at 2.9 uA, w=2 gave -0.122, w=3 -0.134, w=4 -0.140, w=6 -0.148 %/K; l=0.5 keeps x's pole high
+xma y x vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5
+* xmc: narrow, so the gain from y to g is low; 1.26 uA (ib / 16) at Vgs 0.73 V
+xmc g y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 * xpdd, xpb, xsr and the outputs are one PMOS unit w=0.7 l=1 (m sets the ratio: units of unequal
 * width mirrored 20 % off, doc/notes/bias-mirror-bins.md); 1.8 uA/um at tt, strong inversion so x and
-* g see little gain and the mirror little gm/gds error; xpdd one unit (ib / 16), xpb eight (ib / 2)
+* g see little gain and the mirror little gm/gds error; xpdd and xpb one unit each, ib / 16, for power
 xpdd g g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1
-xpb x g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 m=8
-* R_X: res_high_po w = 0.35, l = 57.9: ~59 kohm at 0.589 V, 10 uA: 20.0 uA out at tt 27 C; at one unit of
-* xpb it was 490 kohm, whose thermal noise, 16x on the outputs, was the bias's second line
-xrx x vss vss sky130_fd_pr__res_high_po w=0.35 l=57.9
+xpb x g vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1
+* R_X: res_high_po w = 0.35, l = 491: ~490 kohm at 0.615 V, 1.26 uA: 20.0 uA out at tt 27 C
+xrx x vss vss sky130_fd_pr__res_high_po w=0.35 l=491
 * the loop's dominant pole: MiM 30 x 60 um, 3.6 pF (2 fF/um2) on y, through xrzy (res_high_po
 * 30 squares, ~9.8 kohm): the zero near 4.5 MHz; 1.8 pF with 5.9 kohm left 33 deg at ff -40 C
 xcy yz vss sky130_fd_pr__cap_mim_m3_1 w=30 l=60

@@ -166,61 +166,57 @@ xdni4 dni3 ngi vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.3
 * (gate gc ~ vdd/3) to hold both drains at the same Vds (doc/notes/vco-mirrors.md)
 xda m1a ca vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
 xdca ca gc m1a vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
-* copy 1.6 I(ca), two of W 64: lines a and b run at four times the first core's current, so that
-* each mirror's own flicker, relative to its current, is 6 dB lower (the mux heads and feet keep
-* their currents: every device of the line is m = 2, so its nodes sit where they did)
-xma m2a ca vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 m=2
-xmca na gc m2a vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 m=2
-* na: 1.6 I(ca) (up to ~180 uA), two of W/L = 8 (gmid.csv L=1.0 Vgs=0.9: 12 uA/um); L = 4 with its
+* copy 0.8 I(ca): lines a and b run at twice the first core's current, so that each mirror's own
+* flicker, relative to its current, is 3 dB lower (the mux heads and feet keep their currents)
+xma m2a ca vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15
+xmca na gc m2a vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15
+* na: 0.8 I(ca) (up to ~90 uA) at W/L = 8 (gmid.csv L=1.0 Vgs=0.9: 12 uA/um); L = 4 with its
 * segments for flicker (16x the area of L = 1; pole at na ~ 20 MHz at C = 0.1, 70 MHz at 0.5,
 * as at half the current and half the width)
-xna na na vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 m=2
+xna na na vss vss sky130_fd_pr__nfet_01v8 w=32 l=4
 xdb m1b cb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
 xdcb cb gc m1b vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15
-xmb m2b cb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 m=2
-xmcb nb gc m2b vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 m=2
-xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 m=2
+xmb m2b cb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15
+xmcb nb gc m2b vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=4
 * cascode gate gc = vdd/3 from res_xhigh_po (2 kohm/sq): 200k + 100k, 6 uA
 xrg1 vdd gc vss sky130_fd_pr__res_xhigh_po w=0.35 l=27
 xrg2 gc vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5
-* band segments, unit W/L = 0.96 twice (0.19 I(ca) each), as line i: base 5 units, L = 4 as xna;
-* switches four times the first core's. W/2 at L = 8 (half the gm/ID) moved pga by 4 to 8 mV (the
-* heads' current by about 2 to 4 %), unequally over corners
-xsa0 pga na vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=4 m=2
-xsa1 ua1 na vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=4 m=2
-xsa2 ua2 na vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=4 m=2
-xsa3 ua3 na vss vss sky130_fd_pr__nfet_01v8 w=15.36 l=4 m=2
-xwa1 pga band0 ua1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2
-xwa2 pga band1 ua2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2
-xwa3 pga band2 ua3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
-* pga: 2 x 12 um fixed + 2 x 26.4 um off with band3 (x3.2, as line i): a mux head carries 0.52x,
-* 1.67x with band3 (W 6 at a quarter of the current was the budget's third line at tt, -88.8 dBc/Hz)
-xdpa pga pga vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 m=2
-xdqa pga pga sqa vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.3 m=2
-xwqa sqa band3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 m=2
-* the feet's copy and nga's diode at m = 4 (same bins, same nga): at m = 1 they carried a quarter of
-* the current and led the core's lines in the jitter budget (xdna 16, xmpa 15 ps at ff)
-xmpa nga pga vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.3 m=4
+* band segments, unit W/L = 0.96 (0.096 I(ca) each), as line i: base 5 units, L = 4 as xna;
+* switches twice the first core's
+xsa0 pga na vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=4
+xsa1 ua1 na vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=4
+xsa2 ua2 na vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=4
+xsa3 ua3 na vss vss sky130_fd_pr__nfet_01v8 w=15.36 l=4
+xwa1 pga band0 ua1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xwa2 pga band1 ua2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xwa3 pga band2 ua3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+* pga: 12 um fixed + 26.4 um off with band3 (x3.2, as line i): a mux head carries 1.05x, 3.3x
+* with band3 (W 6 at half the current was the budget's third line at tt, -88.8 dBc/Hz)
+xdpa pga pga vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3
+xdqa pga pga sqa vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.3
+xwqa sqa band3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
+xmpa nga pga vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.3
 * nga's diode: four W 5.12 / L 0.3 in series, as xdni (it led the budget at W 1.28: -79 dBc/Hz)
-xdna nga nga dna1 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3 m=4
-xdna2 dna1 nga dna2 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3 m=4
-xdna3 dna2 nga dna3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3 m=4
-xdna4 dna3 nga vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3 m=4
-xsb0 pgb nb vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=4 m=2
-xsb1 ub1 nb vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=4 m=2
-xsb2 ub2 nb vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=4 m=2
-xsb3 ub3 nb vss vss sky130_fd_pr__nfet_01v8 w=15.36 l=4 m=2
-xwb1 pgb band0 ub1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2
-xwb2 pgb band1 ub2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2
-xwb3 pgb band2 ub3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
-xdpb pgb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 m=2
-xdqb pgb pgb sqb vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.3 m=2
-xwqb sqb band3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 m=2
-xmpb ngb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.3 m=4
-xdnb ngb ngb dnb1 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3 m=4
-xdnb2 dnb1 ngb dnb2 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3 m=4
-xdnb3 dnb2 ngb dnb3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3 m=4
-xdnb4 dnb3 ngb vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3 m=4
+xdna nga nga dna1 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xdna2 dna1 nga dna2 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xdna3 dna2 nga dna3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xdna4 dna3 nga vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xsb0 pgb nb vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=4
+xsb1 ub1 nb vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=4
+xsb2 ub2 nb vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=4
+xsb3 ub3 nb vss vss sky130_fd_pr__nfet_01v8 w=15.36 l=4
+xwb1 pgb band0 ub1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xwb2 pgb band1 ub2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xwb3 pgb band2 ub3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xdpb pgb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3
+xdqb pgb pgb sqb vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.3
+xwqb sqb band3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15
+xmpb ngb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.3
+xdnb ngb ngb dnb1 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xdnb2 dnb1 ngb dnb2 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xdnb3 dnb2 ngb dnb3 vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
+xdnb4 dnb3 ngb vss vss sky130_fd_pr__nfet_01v8 w=5.12 l=0.3
 
 * ---- ring A: mux (near a3, far b3), two inverter stages ----
 xmna vdd vss a3p a3n a1p a1n pga nga hk_vco_half

@@ -23,5 +23,3 @@
   phase margin (doc/notes/bias-loop.md).
 - Now: 0.2699 mW at ff -40 C (10.0 % below the target), 0.2535 at ff 125 C, 0.2286 at tt -40 C.
 - Run: `signoff sim signoff/haakclk.toml bias --corner ff` (and tt, ss), commit f9490d1.
-- Later, for the jitter budget's flicker (doc/notes/noise-bias-flicker.md): xpb at eight units
-  (ib / 2), 0.2908 mW at ff -40 C (3 % below the target), 0.2684 at ff 125 C.

@@ -97,3 +97,15 @@ Known limit of the figures: between two runs whose cores have the same DC points
 lines move by about 10 % (ff: 45.7 and 48.8 ps for hk_bias changes alone; the filter resistor 6.7
 and 3.4 ps): 13 kicks a stage sample the inverter stages' narrow impulse sensitivity at one or two
 points (doc/notes/noise-isf-phases.md).
+
+## Held out of the design for now
+
+Attempts 1 to 4 (commits 1a332bc and 226bbbc, branch noise2) are not in the design: with them the
+loop bench at tt did not lock (`signoff sim signoff/haakclk.toml loop --corner tt` on their merge
+with the BBPD of doc/notes/bbpd-pfd-balance.md: residual -0.20 LSB, the ladder at level 1 until
+1.267 us, early 10 of 10 in the first window, locked = 0), where the same bench without them locks
+with a residual of +0.01 LSB. The VCO-only deck at the fit's code read 799.07 MHz, steady within
+0.01 MHz from 0.1 us, so the VCO was settled; the open-loop check's 45 ns window (two divider
+cycles) reads the lock code to about 0.15 LSB, and the noise-free deck's lock needs it within
+about 0.1. The rework comes back with a warm start whose open-loop check reads the code to better
+than 0.05 LSB (doc/notes/loop-settling.md).
