@@ -122,3 +122,20 @@ Each attempt: what changed, the figures, the command and the commit. The command
   cycles meet a bottom-level limit cycle of some 60 cycles, so lock in a noise-free run is marginal
   (attempt 5). The run was not shortened: ss settles 0.7 us after the close, and the locked window
   at 1.0 us leaves 0.15 us of margin; ss takes 26.6 minutes against the bench's 30.
+
+## Attempt 7 (the merge of attempt 6 with the flicker rework of doc/notes/noise-bias-flicker.md, tt)
+
+- Changed: hk_bias's and the VCO lines' devices for flicker (branch noise2), which left every DC
+  point within 0.43 % but moved the law by a few tenths of a percent.
+- tt: preset 648 + 120/256 (open loop 799.142 MHz at 646, 799.859 at 648, 800.160 at 649: 0.301 MHz
+  for the last code against 0.358 a code below it). locked = 0: windows early 10 / 0 (level 0 to 1),
+  8 / 2 (level 0 to 1), 3 / 7; the ladder last above its bottom at 1.267 us; phase_error 19.0 ps,
+  spur -69.2 dBc, power 4.99 mW, lol_after_step 0, residual -0.20 LSB, vp_rest 0.068 mV,
+  step_match 12.6 %; bench 1496 s.
+- vp rests at vcm, so the proportional path no longer moves the code: the 0.2 LSB is the open-loop
+  check's own reading. Its window, 105 to 150 ns, holds two divider cycles; the same VCO alone
+  (the drift deck at tt, code 646) reads 799.07 MHz within 0.01 MHz in every 100 ns window from
+  0.1 us. A check over more divider cycles costs about 2 minutes a run at tt, which the bench's 30
+  minutes do not hold with three such runs.
+- Status: the flicker rework is held out of the design until the check reads the code to better
+  than 0.05 LSB; the design stays at attempt 6.
