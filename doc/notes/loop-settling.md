@@ -123,7 +123,7 @@ Each attempt: what changed, the figures, the command and the commit. The command
   (attempt 5). The run was not shortened: ss settles 0.7 us after the close, and the locked window
   at 1.0 us leaves 0.15 us of margin; ss takes 26.6 minutes against the bench's 30.
 
-## Attempt 7 (the merge of attempt 6 with the flicker rework of doc/notes/noise-bias-flicker.md, tt)
+## Attempt 7 (tt: the merge of attempt 6, c93ae25, with the flicker rework, df38e83)
 
 - Changed: hk_bias's and the VCO lines' devices for flicker (branch noise2), which left every DC
   point within 0.43 % but moved the law by a few tenths of a percent.
