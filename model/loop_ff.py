@@ -1,4 +1,4 @@
-import contextlib, math, os, sys, time
+import concurrent.futures, contextlib, math, os, sys, time
 
 import numpy as np
 
@@ -12,7 +12,9 @@ import model_bench as mb  # noqa: E402
 # the loop bench's two runs (R16, architecture section 7), for a corner whose single transistor run
 # needs over 30 minutes: a settling run of the behavioural loop, then the transistor deck started in lock
 
-CORNERS = ("ff",)            # -40 C: twice tt's Newton iterations a point (doc/notes/loop-ff-run-time.md)
+# ff at -40 C takes twice tt's Newton iterations a point (doc/notes/loop-ff-run-time.md); tt and ss
+# passed 30 minutes too with eight simulations on the machine, as CI runs them (doc/notes/loop-two-run.md)
+CORNERS = ("tt", "ss", "ff")
 T_REF = 1 / lb.F_REF
 
 # settling run: model/hk_model.spice at the loop bench's lock point, warm start as the transistor run's
@@ -116,6 +118,10 @@ def run(corner):
     band, code, tried, slope = lb.fit(corner, [])
     print(f"# fit: band {band}, predicted lock code {code}, {slope:.4f} MHz a code ({time.time() - t0:.0f} s)",
           flush=True)
+    drift_run = None
+    if corner.name in lb.DRIFT_CORNERS:
+        drift_run = concurrent.futures.ThreadPoolExecutor(max_workers=1).submit(
+            lb.timed, lb.drift, corner, band, code, [])
     t1 = time.time()
     target = corner.ndiv * lb.F_REF / 1e6
     f, fb_ol, vcm = open_loop(corner, band, code)
@@ -125,6 +131,8 @@ def run(corner):
     x = min(1023.0, max(0.0, code + (target - f) / slope))
     print(f"# open-loop check on the whole deck (run ol): code {code}: {f:.3f} MHz over "
           f"{T_OL[0] * 1e9:g} to {T_OL[1] * 1e9:g} ns; lock code {x:.3f} ({time.time() - t1:.0f} s)", flush=True)
+    if drift_run is not None:
+        print(f"# drift runs (R13): {drift_run.result():.0f} s", flush=True)
     t1 = time.time()
     m = mb.measure(corner, band=band, temps=False)
     acc, dvp, t_set = settle(corner, m, band, x)
