@@ -15,8 +15,6 @@ import model_bench as mb  # noqa: E402
 # ff at -40 C takes twice tt's Newton iterations a point (doc/notes/loop-ff-run-time.md); tt and ss
 # passed 30 minutes too with eight simulations on the machine, as CI runs them (doc/notes/loop-two-run.md)
 CORNERS = ("tt", "ss", "ff")
-# where the open-loop check takes the DAC's own step; at ff the fit's slope (doc/notes/loop-two-run.md)
-STEP_CORNERS = ("tt", "ss")
 T_REF = 1 / lb.F_REF
 
 # settling run: model/hk_model.spice at the loop bench's lock point, warm start as the transistor run's
@@ -58,13 +56,13 @@ def period(edges, n_div, window):
     return float(np.mean(e[span:] - e[:-span])) / span
 
 
-def open_loop(corner, band, code, name="ol"):
+def open_loop(corner, band, code):
     """The whole deck at the fit's code, open loop and without ref: f (MHz) over the ring's settled
     part, and the fb edges, which the transistor run repeats up to its close."""
     with timeline(T_BYP=T_BYP, T_CLOSE=10e-6):
-        deck = lb.loop_deck(corner, band, code, 0, [], T_OL[1], 1.0, name + "_waves.txt")
-    run_ngspice(corner, name, deck, tolerate=lb.boot_reversal(10e-6))
-    t, w = measure.read_wrdata(os.path.join(corner.dir, name + "_waves.txt"), lb.WAVES)
+        deck = lb.loop_deck(corner, band, code, 0, [], T_OL[1], 1.0, "ol_waves.txt")
+    run_ngspice(corner, "ol", deck, tolerate=lb.boot_reversal(10e-6))
+    t, w = measure.read_wrdata(os.path.join(corner.dir, "ol_waves.txt"), lb.WAVES)
     half = corner.vdd / 2
     ck = measure.rising_edges(t, w["ckv"], half)
     f = 1e-6 / period(ck, corner.ndiv, T_OL)
@@ -133,23 +131,6 @@ def run(corner):
     x = min(1023.0, max(0.0, code + (target - f) / slope))
     print(f"# open-loop check on the whole deck (run ol): code {code}: {f:.3f} MHz over "
           f"{T_OL[0] * 1e9:g} to {T_OL[1] * 1e9:g} ns; lock code {x:.3f} ({time.time() - t1:.0f} s)", flush=True)
-    if corner.name in STEP_CORNERS:
-        # the fraction along the DAC's own step between the two codes that bracket the lock code, as
-        # the single run takes it (doc/notes/loop-settling.md, attempt 4)
-        runs = {code: (f, fb_ol, vcm)}
-        d0 = min(1022, max(0, int(math.floor(x))))
-        for c in (d0, d0 + 1):
-            if c not in runs:
-                runs[c] = open_loop(corner, band, c, f"ol_d{c}")
-                print(f"# open-loop check on the whole deck (run ol_d{c}): code {c}: {runs[c][0]:.3f} MHz", flush=True)
-        f0, f1 = runs[d0][0], runs[d0 + 1][0]
-        if f1 > f0 and f0 - 0.5 * (f1 - f0) <= target <= f1 + 0.5 * (f1 - f0):
-            slope = f1 - f0
-            x = d0 + (target - f0) / slope
-            print(f"# lock code between {d0} and {d0 + 1}: {slope:.4f} MHz a code there; lock code {x:.3f} "
-                  f"({time.time() - t1:.0f} s)", flush=True)
-        code = min(runs, key=lambda k: abs(k - x))
-        f, fb_ol, vcm = runs[code]
     if drift_run is not None:
         print(f"# drift runs (R13): {drift_run.result():.0f} s", flush=True)
     t1 = time.time()

@@ -1,16 +1,8 @@
-# loop: the specification's two runs
+# loop: the specification's two runs at ff
 
 At ff (-40 C, 1.89 V) the single transistor run of the loop bench needs over 30 minutes
 (doc/notes/loop-ff-run-time.md). R16 allows the specification's two runs in its place; model/loop_ff.py
-makes them, and model/loop_bench.py's run() chooses it for the corners in loop_ff.CORNERS.
-
-At tt and ss the single run (fit, three open-loop checks, 1.94 us of the deck) took 23 to 27
-minutes beside three to five other simulations; with nine simulations on the machine's eight cores
-(the three loop runs and the six model runs of commit c0d3c32, as CI runs them) both passed the
-bench's 30 minutes and were stopped (`signoff sim signoff/haakclk.toml loop --corner tt`, and ss,
-each with its own --out), where ff's two runs took 29.6 minutes. So every corner now takes the two
-runs; the single run stays in model/loop_bench.py (`python3 model/pll.py loop` with a development
-option runs it), and its figures at tt and ss are in doc/notes/loop-settling.md, attempt 6.
+makes them, and model/loop_bench.py's run() chooses it for the corners in loop_ff.CORNERS (ff).
 
 ## The path
 
