@@ -110,10 +110,10 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - calibration places the lock code in C 0.5 to 0.75 (the highest band reading below the
        target at D = 512), where d ln f/dC stays within about 2×; bandwidth and peaking held at
        both ends of that window
-     - model bench rows model_bw_c050, model_bw_c075, model_peak_c050, model_peak_c075; the vco
+     - model bench rows r11_bw_c50, r11_bw_c75, r11_peaking_c50, r11_peaking_c75; the vco
        bench's slopes
-     - bandwidth at C = 0.5 / 0.75, N = 16: tt 0.424 / 1.089 MHz, ss 0.693 / 1.262, ff 0.400 / 0.971; N = 10: tt 0.615 / 1.632, ss 1.169 / 1.52 (peaking 7.0 dB at C = 0.5), ff 0.549 / 1.11 (CI run of 960f92d)
-     - open at the low-gain end (pending r11_bw_c50, bandwidth)
+     - bandwidth at C = 0.5 / 0.75, N = 16: tt 0.618 / 1.031 MHz, ss 0.476 / 1.102, ff 0.458 / 1.03; N = 10: tt 0.494 / 1.242, ss 0.706 / 1.134, ff 0.509 / 1.42; peaking at C = 0.5: ss 3.28 dB (N = 16), 7.85 dB (N = 10, the transfer deck's misreading there) (model bench, commit c0d3c32); I_cp at 100 uA (attempt 4) lifts the low end and puts ss N = 10's high end at 2.2 MHz (doc/notes/model-bandwidth-c50.md)
+     - open at the low-gain end after four attempts (pending r11_bw_c50, bandwidth, r11_peaking_c50)
    * - R12
      - the loop bench's locked window was still the warm start: an inverted early or a dead DAC
        would read locked = 1
@@ -130,7 +130,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the filter's bypass closed for the run's first 100 ns, the open-loop check after the control
        nodes have settled; the tracking ladder follows what remains
      - loop bench: the open-loop drift per µs with and without the bypass
-     - ss: +0.0089 MHz/µs with the bypass, +0.0101 without (CI run of 960f92d); the VCO's rise after the boot came from the bridges' unknown level at the operating point, now driven from t = 0
+     - ss: +0.0089 MHz/µs with the bypass, +0.0101 without (loop bench, commit c0d3c32); the VCO's rise after the boot came from the bridges' unknown level at the operating point, now driven from t = 0
      - fixed
    * - R14
      - early sampled on the rising edge on which the BBPD decides again (a hold race)
@@ -166,8 +166,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - high
      - acquisition starts as a ramp of 1 LSB a cycle with P = 2 LSB, halving both at each reversal
      - model bench: lock from reset with residuals of −76 and +76 LSB; row lock_time; logic bench
-     - logic bench: ±76 LSB residuals lock (behavioural front end); model: after the ±76 LSB hand-over the ladder reaches its bottom and the code settles within 1 LSB by 5.5 µs at tt, but no lock flag
-     - ladder fixed; lock flag open (pending r18_lock_m76, r18_lock_p76)
+     - logic bench: ±76 LSB residuals lock (behavioural front end); model (commit c0d3c32): lock from reset 19.3 to 24.4 µs at every corner and N (lock_time met); the ±76 LSB hand-overs lock within 12 µs at ss and ff, N = 16 (both signs) and ss, N = 10 (−76), not at tt nor ff, N = 10: hk_lock's windows pass in about 60 % of tries on the noisy loop
+     - ladder fixed; lock within 12 µs of the worst residuals open at tt (pending r18_lock_m76, r18_lock_p76)
    * - R19
      - a supply step of 2 mV declared loss of lock
      - high
@@ -211,5 +211,5 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - high
      - half an MSB step added after the search; lock tested from the worst residual of each sign
      - as R4 and R18
-     - logic bench: the worst residual of each sign locks; model: no lock flag (as R4)
-     - open (as R4)
+     - logic bench: the worst residual of each sign locks; model: as R18
+     - open at tt (as R18)

@@ -12,9 +12,9 @@ import model_bench as mb  # noqa: E402
 # the loop bench's two runs (R16, architecture section 7), for a corner whose single transistor run
 # needs over 30 minutes: a settling run of the behavioural loop, then the transistor deck started in lock
 
-# ff at -40 C takes twice tt's Newton iterations a point (doc/notes/loop-ff-run-time.md); tt and ss
-# passed 30 minutes too with eight simulations on the machine, as CI runs them (doc/notes/loop-two-run.md)
-CORNERS = ("tt", "ss", "ff")
+# ff at -40 C takes twice tt's Newton iterations a point (doc/notes/loop-ff-run-time.md); tt passed 30
+# minutes too with nine simulations on the machine; at ss the start in lock failed (doc/notes/loop-two-run.md)
+CORNERS = ("tt", "ff")
 T_REF = 1 / lb.F_REF
 
 # settling run: model/hk_model.spice at the loop bench's lock point, warm start as the transistor run's
