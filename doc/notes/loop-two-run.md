@@ -1,8 +1,27 @@
-# loop: the specification's two runs at ff
+# loop: the specification's two runs
 
 At ff (-40 C, 1.89 V) the single transistor run of the loop bench needs over 30 minutes
 (doc/notes/loop-ff-run-time.md). R16 allows the specification's two runs in its place; model/loop_ff.py
-makes them, and model/loop_bench.py's run() chooses it for the corners in loop_ff.CORNERS (ff).
+makes them, and model/loop_bench.py's run() chooses it for the corners in loop_ff.CORNERS.
+
+At tt and ss the single run (fit, three open-loop checks, 1.94 us of the deck) took 23 to 27
+minutes beside three to five other simulations; with nine simulations on the machine's eight cores
+(the three loop runs and the six model runs of commit c0d3c32, as CI runs them) both passed the
+bench's 30 minutes and were stopped (`signoff sim signoff/haakclk.toml loop --corner tt`, and ss,
+each with its own --out), where ff's two runs took 29.6 minutes (locked = 1, phase_error 7.9 ps,
+spur -65.0 dBc, power 5.44 mW, residual -0.046 LSB, step_match 39.6 %).
+
+- tt on the two runs (commit d6e090d, the same command): preset 640 + 232/256 from the fit's slope
+  (open loop 799.061 MHz at 638), the settling run's ladder never above its bottom; transistor run
+  536 s for 0.623 us: early 3, late 7, locked = 1, phase_error 12.9 ps, residual +0.073 LSB,
+  step_match 14.3 %; bench 793 s. tt now takes the two runs.
+- ss on the two runs (same commit): preset 688 + 73/256; the transistor run read fb 2.83 ns from
+  ref in its window (late 10 of 10, spur -26.6 dBc): the start in lock failed at ss, where the ring
+  and the edge placement that serve at ff and tt do not; not found yet. ss keeps the single run,
+  whose figures are attempt 6 of doc/notes/loop-settling.md, with its margin to 30 minutes thin.
+- With the DAC's own step in the open-loop check at tt (commit 5fba8bf, reverted): 640.835 against
+  the fit slope's 640.854, so the fit's slope serves at tt; the run was stopped before its figures
+  for CI's time.
 
 ## The path
 
