@@ -26,8 +26,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the loop bench starts from the fit's lock at its corner through the override registers
        and runs at most 2 µs; the start from reset runs on the model
      - loop bench time a corner, printed by ``make test`` (tools/bench_times.py)
-     - tt 19.5 min, ss 21.8 min for 1.94 µs; ff past the bench's 30 minutes (CI run of 960f92d)
-     - open at ff (pending lock, phase_error, spur, step_match; loop-two-run)
+     - tt 793 s and ff 1244 to 1775 s on the two runs, ss 22 to 27 minutes on the single run (commits d6e090d, c0d3c32, c93ae25)
+     - fixed; ss's margin thin (pending loop-two-run-ss)
    * - R2
      - prop_en drove nothing, so band search ran with the proportional loop closed
      - high
@@ -122,8 +122,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
        ladder at its bottom level; the window begins after the ladder has settled
      - loop bench at tt, ss, ff (both signs counted per window); the logic fault that inverts the
        BBPD's sign
-     - tt: early 10 of 10 in every window, the ladder above its bottom until 1.91 µs; ss: until 1.43 µs; locked 0 (CI run of 960f92d); the logic fault tests/faults/logic-bbpd-sign.patch is caught by the logic bench (18 failures)
-     - criteria built; lock open (pending lock_typ, lock)
+     - locked = 1 at tt (two runs, early 3 and late 7, commit d6e090d), ss (single run, windows early 7 / 3, 8 / 2, 9 / 1, the ladder last above its bottom at 0.85 µs, commit c93ae25) and ff (two runs, early 5 and late 5, commit c0d3c32); the loop had settled 0.3 to 0.5 LSB off its open-loop code because the BBPD's zero stood 18 to 35 ps from the pump's balance (hk_bbpd read ref's and fb's slews unlike hk_pfd), now within 7 ps (doc/notes/bbpd-pfd-balance.md); the logic fault tests/faults/logic-bbpd-sign.patch is caught by the logic bench (18 failures)
+     - fixed; a noise-free 10-cycle window stays marginal (pending r20-residual)
    * - R13
      - at ss the locked loop drifts faster than the tracking gear follows
      - medium
@@ -152,8 +152,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - a loop that settles within about 1 µs allows a shorter run; where a corner still needs over
        30 minutes, the specification's two runs serve in its place
      - loop bench times in the CI log; the ff figures of lock, phase_error and spur
-     - ff: no figure, the deck past the bench's 30 minutes (CI run of 960f92d)
-     - open (pending loop-two-run)
+     - the specification's two runs (model/loop_ff.py: a settling run of the behavioural loop, then the transistor deck started in lock) at ff, 1244 to 1775 s, and at tt, 793 s (commits c0d3c32, d6e090d); ss keeps the single run, 22 to 27 minutes, as its two runs' start in lock failed (doc/notes/loop-two-run.md)
+     - fixed at tt and ff; ss's margin thin (pending loop-two-run-ss)
    * - R17
      - a loop-gain trim from two fb counts cannot resolve the slope
      - medium
@@ -181,8 +181,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - medium
      - runs of at most 2 µs; the warm start presets the accumulator's fraction
      - loop bench times in the CI log, ≤ 30 minutes a corner
-     - runs of 1.94 µs; tt 19.5, ss 21.8 min; the closed loop settles 0.43 (tt) and 0.52 (ss) LSB below the open-loop code, so the residual is not under 0.1 LSB (CI run of 960f92d; doc/notes/loop-settling.md)
-     - open at ff and on the residual
+     - runs of 0.62 µs (tt, ff, two runs) and 1.94 µs (ss); residual +0.073 LSB (tt, d6e090d), −0.112 (ss, c93ae25), −0.046 (ff, c0d3c32) (doc/notes/loop-settling.md, loop-two-run.md)
+     - open on ss's residual (pending r20-residual)
    * - S1
      - band search counts before the VCO's bias filter has settled
      - high
