@@ -26,7 +26,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the loop bench starts from the fit's lock at its corner through the override registers
        and runs at most 2 µs; the start from reset runs on the model
      - loop bench time a corner, printed by ``make test`` (tools/bench_times.py)
-     - tt 793 s and ff 1244 to 1775 s on the two runs, ss 22 to 27 minutes on the single run (commits d6e090d, c0d3c32, c93ae25)
+     - tt 12.5 min and ff 24.8 min on the two runs, ss 27.2 min on the single run (CI run of b9969cd)
      - fixed; ss's margin thin (pending loop-two-run-ss)
    * - R2
      - prop_en drove nothing, so band search ran with the proportional loop closed
@@ -112,7 +112,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
        both ends of that window
      - model bench rows r11_bw_c50, r11_bw_c75, r11_peaking_c50, r11_peaking_c75; the vco
        bench's slopes
-     - bandwidth at C = 0.5 / 0.75, N = 16: tt 0.618 / 1.031 MHz, ss 0.476 / 1.102, ff 0.458 / 1.03; N = 10: tt 0.494 / 1.242, ss 0.706 / 1.134, ff 0.509 / 1.42; peaking at C = 0.5: ss 3.28 dB (N = 16), 7.85 dB (N = 10, the transfer deck's misreading there) (model bench, commit c0d3c32); I_cp at 100 uA (attempt 4) lifts the low end and puts ss N = 10's high end at 2.2 MHz (doc/notes/model-bandwidth-c50.md)
+     - bandwidth at C = 0.5 / 0.75, N = 16: tt 0.618 / 1.031 MHz, ss 0.476 / 1.102, ff 0.458 / 1.03; N = 10: tt 0.494 / 1.242, ss 0.706 / 1.134, ff 0.509 / 1.42; peaking at C = 0.5: ss 3.28 dB (N = 16), 7.85 dB (N = 10, the transfer deck's misreading there) (CI run of b9969cd); I_cp at 100 uA (attempt 4) lifts the low end and puts ss N = 10's high end at 2.2 MHz (doc/notes/model-bandwidth-c50.md)
      - open at the low-gain end after four attempts (pending r11_bw_c50, bandwidth, r11_peaking_c50)
    * - R12
      - the loop bench's locked window was still the warm start: an inverted early or a dead DAC
@@ -122,7 +122,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
        ladder at its bottom level; the window begins after the ladder has settled
      - loop bench at tt, ss, ff (both signs counted per window); the logic fault that inverts the
        BBPD's sign
-     - locked = 1 at tt (two runs, early 3 and late 7, commit d6e090d), ss (single run, windows early 7 / 3, 8 / 2, 9 / 1, the ladder last above its bottom at 0.85 µs, commit c93ae25) and ff (two runs, early 5 and late 5, commit c0d3c32); the loop had settled 0.3 to 0.5 LSB off its open-loop code because the BBPD's zero stood 18 to 35 ps from the pump's balance (hk_bbpd read ref's and fb's slews unlike hk_pfd), now within 7 ps (doc/notes/bbpd-pfd-balance.md); the logic fault tests/faults/logic-bbpd-sign.patch is caught by the logic bench (18 failures)
+     - locked = 1 at tt (two runs, early 3 and late 7), ss (single run, windows early 7 / 3, 8 / 2, 9 / 1, the ladder last above its bottom at 0.85 µs) and ff (two runs, early 5 and late 5) (CI run of b9969cd); the loop had settled 0.3 to 0.5 LSB off its open-loop code because the BBPD's zero stood 18 to 35 ps from the pump's balance (hk_bbpd read ref's and fb's slews unlike hk_pfd), now within 7 ps (doc/notes/bbpd-pfd-balance.md); the logic fault tests/faults/logic-bbpd-sign.patch is caught by the logic bench (18 failures)
      - fixed; a noise-free 10-cycle window stays marginal (pending r20-residual)
    * - R13
      - at ss the locked loop drifts faster than the tracking gear follows
@@ -130,7 +130,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the filter's bypass closed for the run's first 100 ns, the open-loop check after the control
        nodes have settled; the tracking ladder follows what remains
      - loop bench: the open-loop drift per µs with and without the bypass
-     - ss: +0.0089 MHz/µs with the bypass, +0.0101 without (loop bench, commit c0d3c32); the VCO's rise after the boot came from the bridges' unknown level at the operating point, now driven from t = 0
+     - ss: +0.0089 MHz/µs with the bypass, +0.0101 without (CI run of b9969cd); the VCO's rise after the boot came from the bridges' unknown level at the operating point, now driven from t = 0
      - fixed
    * - R14
      - early sampled on the rising edge on which the BBPD decides again (a hold race)
@@ -152,7 +152,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - a loop that settles within about 1 µs allows a shorter run; where a corner still needs over
        30 minutes, the specification's two runs serve in its place
      - loop bench times in the CI log; the ff figures of lock, phase_error and spur
-     - the specification's two runs (model/loop_ff.py: a settling run of the behavioural loop, then the transistor deck started in lock) at ff, 1244 to 1775 s, and at tt, 793 s (commits c0d3c32, d6e090d); ss keeps the single run, 22 to 27 minutes, as its two runs' start in lock failed (doc/notes/loop-two-run.md)
+     - the specification's two runs (model/loop_ff.py: a settling run of the behavioural loop, then the transistor deck started in lock) at ff, 24.8 min, and at tt, 12.5 min (CI run of b9969cd); ss keeps the single run, 27.2 min, as its two runs' start in lock failed (doc/notes/loop-two-run.md)
      - fixed at tt and ff; ss's margin thin (pending loop-two-run-ss)
    * - R17
      - a loop-gain trim from two fb counts cannot resolve the slope
@@ -166,7 +166,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - high
      - acquisition starts as a ramp of 1 LSB a cycle with P = 2 LSB, halving both at each reversal
      - model bench: lock from reset with residuals of −76 and +76 LSB; row lock_time; logic bench
-     - logic bench: ±76 LSB residuals lock (behavioural front end); model (commit c0d3c32): lock from reset 19.3 to 24.4 µs at every corner and N (lock_time met); the ±76 LSB hand-overs lock within 12 µs at ss and ff, N = 16 (both signs) and ss, N = 10 (−76), not at tt nor ff, N = 10: hk_lock's windows pass in about 60 % of tries on the noisy loop
+     - logic bench: ±76 LSB residuals lock (behavioural front end); model (CI run of b9969cd): lock from reset 19.3 to 24.4 µs at every corner and N (lock_time met); the ±76 LSB hand-overs lock within 12 µs at ss and ff, N = 16 (both signs) and ss, N = 10 (−76), not at tt nor ff, N = 10: hk_lock's windows pass in about 60 % of tries on the noisy loop
      - ladder fixed; lock within 12 µs of the worst residuals open at tt (pending r18_lock_m76, r18_lock_p76)
    * - R19
      - a supply step of 2 mV declared loss of lock
@@ -181,7 +181,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - medium
      - runs of at most 2 µs; the warm start presets the accumulator's fraction
      - loop bench times in the CI log, ≤ 30 minutes a corner
-     - runs of 0.62 µs (tt, ff, two runs) and 1.94 µs (ss); residual +0.073 LSB (tt, d6e090d), −0.112 (ss, c93ae25), −0.046 (ff, c0d3c32) (doc/notes/loop-settling.md, loop-two-run.md)
+     - runs of 0.62 µs (tt, ff, two runs) and 1.94 µs (ss); residual +0.073 LSB (tt), −0.112 (ss), −0.046 (ff) (CI run of b9969cd) (doc/notes/loop-settling.md, loop-two-run.md)
      - open on ss's residual (pending r20-residual)
    * - S1
      - band search counts before the VCO's bias filter has settled
