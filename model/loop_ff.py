@@ -1,4 +1,4 @@
-import concurrent.futures, contextlib, math, os, sys, time
+import contextlib, math, os, sys, time
 
 import numpy as np
 
@@ -118,10 +118,6 @@ def run(corner):
     band, code, tried, slope = lb.fit(corner, [])
     print(f"# fit: band {band}, predicted lock code {code}, {slope:.4f} MHz a code ({time.time() - t0:.0f} s)",
           flush=True)
-    drift_run = None
-    if corner.name in lb.DRIFT_CORNERS:
-        drift_run = concurrent.futures.ThreadPoolExecutor(max_workers=1).submit(
-            lb.timed, lb.drift, corner, band, code, [])
     t1 = time.time()
     target = corner.ndiv * lb.F_REF / 1e6
     f, fb_ol, vcm = open_loop(corner, band, code)
@@ -131,8 +127,6 @@ def run(corner):
     x = min(1023.0, max(0.0, code + (target - f) / slope))
     print(f"# open-loop check on the whole deck (run ol): code {code}: {f:.3f} MHz over "
           f"{T_OL[0] * 1e9:g} to {T_OL[1] * 1e9:g} ns; lock code {x:.3f} ({time.time() - t1:.0f} s)", flush=True)
-    if drift_run is not None:
-        print(f"# drift runs (R13): {drift_run.result():.0f} s", flush=True)
     t1 = time.time()
     m = mb.measure(corner, band=band, temps=False)
     acc, dvp, t_set = settle(corner, m, band, x)

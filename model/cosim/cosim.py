@@ -28,6 +28,7 @@ WRAPPER = os.path.join(HERE, "hk_ctrl_cosim.sv")
 VVP = "hk_ctrl_cosim.vvp"
 INIT = "hk_ctrl_init.vh"
 VL_WRAPPER = os.path.join(HERE, "hk_ctrl_vl.sv")
+APB_TASKS = "hk_apb_tasks.svh"   # the APB tasks both wrappers include
 VL_SO = "hk_ctrl_vl.so"
 MEM = "hk_ctrl_init.mem"
 
@@ -129,7 +130,7 @@ def compile(folder, regs=None, close_after_ps=None):
         os.remove(out)
     rtl = rtl_files()
     # the wrapper first: its `timescale 1ps/1ps then covers the rtl files, which have none
-    cmd = ["iverilog", "-g2012", "-s", "hk_ctrl_cosim", "-I", folder, "-o", out, WRAPPER] + rtl
+    cmd = ["iverilog", "-g2012", "-s", "hk_ctrl_cosim", "-I", folder, "-I", HERE, "-o", out, WRAPPER] + rtl
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode != 0 or not os.path.isfile(out):
         raise CosimError("iverilog failed (exit %d): %s\n%s" % (r.returncode, " ".join(cmd), r.stderr.strip()))
@@ -174,6 +175,7 @@ def build_vl(folder):
     # vlnggen names its output after the first .v file and refuses a folder holding an inputs.h
     top = os.path.join(folder, "hk_ctrl_vl.v")
     shutil.copy(VL_WRAPPER, top)
+    shutil.copy(os.path.join(HERE, APB_TASKS), folder)
     so = os.path.join(folder, VL_SO)
     if os.path.exists(so):
         os.remove(so)

@@ -1,5 +1,5 @@
 // run.py: sources model/cosim/hk_ctrl_cosim.sv
-// run.py: include tests/cases/cosim
+// run.py: include tests/cases/cosim model/cosim
 `timescale 1ps / 1ps
 
 module tb_hk_ctrl_cosim;
