@@ -4,13 +4,17 @@ decks written into $SIGNOFF_DIR, ngspice in batch mode, and 'name = value' figur
 Every failure (ngspice's exit code, an error line, a failed measure that a figure needs, a figure
 that was not printed) raises BenchError, and model/pll.py exits non-zero on it.
 """
-import math, os, re, subprocess, sys
+import contextlib, math, os, re, subprocess, sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 class BenchError(RuntimeError):
     pass
+
+
+# a bench that runs decks side by side sets this to a semaphore: ngspice runs at most that many at once
+SLOTS = None
 
 
 class Corner:
@@ -56,8 +60,9 @@ def run_ngspice(corner, name, deck, may_fail=(), timeout_s=None, tolerate=None):
     with open(sp, "w") as fh:
         fh.write(deck)
     try:
-        r = subprocess.run(["ngspice", "-b", sp], cwd=corner.dir, capture_output=True, text=True,
-                           timeout=timeout_s)
+        with SLOTS if SLOTS is not None else contextlib.nullcontext():
+            r = subprocess.run(["ngspice", "-b", sp], cwd=corner.dir, capture_output=True, text=True,
+                               timeout=timeout_s)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH")
     except subprocess.TimeoutExpired:

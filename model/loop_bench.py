@@ -1,11 +1,16 @@
 """The loop bench (architecture section 7, R1, R12, R13, R20): the first-cut fit at the corner, then the
 transistor loop from that warm start, hk_ctrl co-simulated.
 
+At every corner the bench makes the specification's two runs (model/loop_ff.py, R16): the fit, an
+open-loop check, a settling run of the behavioural loop, then the locked window and the step as two
+transistor decks side by side, both started in lock. Steps 2 and 3 below are the single run, which
+the development options still make.
+
 1. Fit. The VCO (hk_bias, hk_dac, hk_v2i, hk_vco_core on transistors, the proportional path at rest)
-   is run at band candidates at D = 512; as calibration does (R11), the highest band below N f_ref
-   is taken, then two or three codes in it by secant steps give the lock code and the local slope.
-   At ss the same deck runs open loop for a microsecond at that code, with the bias filter's
-   bypass closed for its first 100 ns and never closed, and prints the drift (R13).
+   is run at band candidates at D = 512, three at a time; as calibration does (R11), the highest
+   band below N f_ref is taken, then two or three codes in it by secant steps give the lock code and
+   the local slope. At ss the same deck runs open loop for a microsecond at that code, with the bias
+   filter's bypass closed for its first 100 ns and never closed, and prints the drift (R13).
 2. Open-loop check and start. The fit's code runs on the whole deck open loop (the real loads and
    step pattern of the deck, which the VCO-only deck lacks); its frequency over 110 to 150 ns,
    after the bypass has opened, corrects the code along the fit's slope to a code and a fraction of
@@ -40,12 +45,13 @@ transistor loop from that warm start, hk_ctrl co-simulated.
     --behav hk_vco_core,hk_dac,...   leaves to run as behavioural blocks (development only)
     --stop US                        run length in us (default T_STOP)
 """
-import concurrent.futures, copy, math, os, re, sys, time
+import concurrent.futures, copy, math, os, re, sys, threading, time
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cosim"))
 import cosim  # noqa: E402
+import common  # noqa: E402
 from common import ROOT, BenchError, emit, figures, need, run_ngspice  # noqa: E402
 import measure  # noqa: E402
 import vco_bench  # noqa: E402  (the ring's start state)
@@ -65,6 +71,7 @@ DRIFT_WIN = 0.1e-6       # the drift is read over
 DRIFT_FROM = 0.4e-6
 DRIFT_CORNERS = ("ss",)  # R13's corner
 FIT_STEPS = 3            # secant steps of the fit in its band
+BAND_FIRST = (7, 10, 13)  # the band search's first three: N f_ref lies in bands 7 to 13 at every corner
 SLOPE_SPAN = 48          # codes around the prediction that the fit's slope is read over
 OL_STEPS = 2             # open-loop runs of the whole deck at most; the second when the first's
 OL_AGAIN = 1.5           # correction exceeds OL_AGAIN codes
@@ -160,23 +167,43 @@ def vco_freq(corner, band, code, behav, f_guess=400e6):
     return need(figures(out), "fmhz")
 
 
-def fit(corner, behav):
-    """Choose the band whose f at D = 512 is nearest N f_ref, and predict the lock code in it."""
+def side_by_side(jobs):
+    """Run (function, args) pairs in threads, ngspice at most common.SLOTS at once; results in order."""
+    with concurrent.futures.ThreadPoolExecutor(max(1, len(jobs))) as ex:
+        futs = [ex.submit(f, *a) for f, a in jobs]
+        return [f.result() for f in futs]
+
+
+def band_guess(b):
+    """A lower bound of f at D = 512 in band b: 400 MHz from band 7 up (ss, 125 C: 443 MHz at band 7),
+    a band's step of 1.2 or less below it."""
+    return 400e6 / 1.2 ** max(0, 7 - b)
+
+
+def fit(corner, behav, on_band=None):
+    """Choose the band whose f at D = 512 is nearest N f_ref, and predict the lock code in it. on_band
+    is called with the band as soon as it is chosen (the model's measurements need no more)."""
     target = corner.ndiv * F_REF / 1e6
     lo, hi, tried = 0, 15, {}
-    while lo <= hi:                     # binary search of a monotonic band law
-        b = (lo + hi) // 2
-        tried[b] = vco_freq(corner, b, 512, behav)
-        if tried[b] < target:
-            lo = b + 1
-        else:
-            hi = b - 1
+    while lo <= hi:                     # search of a monotonic band law, three bands side by side
+        n = hi - lo + 1
+        picks = (BAND_FIRST if n == 16 else list(range(lo, hi + 1)) if n <= 3
+                 else sorted({lo + k * (n + 1) // 4 for k in (1, 2, 3)}))
+        tried.update(zip(picks, side_by_side([(vco_freq, (corner, b, 512, behav, band_guess(b))) for b in picks])))
+        above = [b for b in picks if tried[b] >= target]
+        below = [b for b in picks if tried[b] < target]
+        if above:
+            hi = min(above) - 1
+        if below:
+            lo = max(below) + 1
     # as calibration places it (R11): the highest band whose f at D = 512 is below the target, so that
     # the lock code lies above mid-scale, C 0.5 to 0.75, on the steep side of the law
     below = [b for b in tried if tried[b] < target]
     if not below:
         raise BenchError(f"fit: band 0 at D = 512 runs at {tried[0]:.1f} MHz, above {target:.0f} MHz")
     band = max(below)
+    if on_band is not None:
+        on_band(band)
     # the code: secant steps from D = 512, starting from the plan's slope (architecture section 2:
     # df/dD = 0.85 x 0.6 x f / 1023 at C = 0.5), between the nearest simulated codes that bracket
     # the target (the law is monotonic but far from straight where the multiplexer selects)
@@ -222,44 +249,57 @@ def fit(corner, behav):
 
 def drift(corner, band, code, behav):
     """R13: the VCO with its control and bias, open loop at the lock code for T_DRIFT, with the bias
-    filter's bypass closed for its first T_BYP and with it never closed. f is read in windows of
-    DRIFT_WIN; the drift is the least-squares slope of f over the windows from DRIFT_FROM on, once
-    ca, cb and the bypass have settled; the settling is f in the last window minus f in the first."""
-    for byp in (True, False):
-        name = "drift_" + ("byp" if byp else "nobyp")
-        run_ngspice(corner, name, vco_deck(corner, band, code, behav, byp=byp, t_stop=T_DRIFT,
-                                           waves=name + ".txt"))
-        t, w = measure.read_wrdata(os.path.join(corner.dir, name + ".txt"), ["ck", "nif", "ca", "cb"])
-        ck = measure.rising_edges(t, w["ck"], corner.vdd / 2)
-        starts = np.arange(DRIFT_WIN, T_DRIFT - DRIFT_WIN / 2, DRIFT_WIN)
-        f = []
-        for a in starts:
-            e = ck[(ck >= a) & (ck < a + DRIFT_WIN)]
-            if len(e) < 20:
-                raise BenchError(f"{name}: {len(e)} VCO edges in {a * 1e6:.2f} us + {DRIFT_WIN * 1e9:g} ns")
-            f.append((len(e) - 1) / (e[-1] - e[0]) / 1e6)
-        f = np.array(f)
-        mid = starts + DRIFT_WIN / 2
-        late = starts >= DRIFT_FROM - 1e-12
-        slope = np.polyfit(mid[late] * 1e6, f[late], 1)[0]
-        at = lambda v, x: float(np.interp(x, t, v))
-        print(f"# {name}: f (MHz) in windows of {DRIFT_WIN * 1e9:g} ns from {starts[0] * 1e6:g} us: "
-              + " ".join(f"{x:.3f}" for x in f), flush=True)
-        print(f"# {name}: nif {at(w['nif'], T_BYP / 2) * 1e3:.2f} -> {at(w['nif'], T_DRIFT) * 1e3:.2f} mV, "
-              f"ca {at(w['ca'], T_BYP / 2) * 1e3:.2f} -> {at(w['ca'], T_DRIFT) * 1e3:.2f} mV, "
-              f"cb {at(w['cb'], T_BYP / 2) * 1e3:.2f} -> {at(w['cb'], T_DRIFT) * 1e3:.2f} mV", flush=True)
-        emit(f"{name}_mhz_per_us", slope)
-        emit(f"{name}_settle_mhz", f[-1] - f[0])
+    filter's bypass closed for its first T_BYP and with it never closed, side by side."""
+    side_by_side([(drift_one, (corner, band, code, behav, byp)) for byp in (True, False)])
+
+
+def drift_one(corner, band, code, behav, byp):
+    """One run of the drift pair. f is read in windows of DRIFT_WIN; the drift is the least-squares
+    slope of f over the windows from DRIFT_FROM on, once ca, cb and the bypass have settled; the
+    settling is f in the last window minus f in the first."""
+    name = "drift_" + ("byp" if byp else "nobyp")
+    run_ngspice(corner, name, vco_deck(corner, band, code, behav, byp=byp, t_stop=T_DRIFT,
+                                       waves=name + ".txt"))
+    t, w = measure.read_wrdata(os.path.join(corner.dir, name + ".txt"), ["ck", "nif", "ca", "cb"])
+    ck = measure.rising_edges(t, w["ck"], corner.vdd / 2)
+    starts = np.arange(DRIFT_WIN, T_DRIFT - DRIFT_WIN / 2, DRIFT_WIN)
+    f = []
+    for a in starts:
+        e = ck[(ck >= a) & (ck < a + DRIFT_WIN)]
+        if len(e) < 20:
+            raise BenchError(f"{name}: {len(e)} VCO edges in {a * 1e6:.2f} us + {DRIFT_WIN * 1e9:g} ns")
+        f.append((len(e) - 1) / (e[-1] - e[0]) / 1e6)
+    f = np.array(f)
+    mid = starts + DRIFT_WIN / 2
+    late = starts >= DRIFT_FROM - 1e-12
+    slope = np.polyfit(mid[late] * 1e6, f[late], 1)[0]
+    at = lambda v, x: float(np.interp(x, t, v))
+    print(f"# {name}: f (MHz) in windows of {DRIFT_WIN * 1e9:g} ns from {starts[0] * 1e6:g} us: "
+          + " ".join(f"{x:.3f}" for x in f), flush=True)
+    print(f"# {name}: nif {at(w['nif'], T_BYP / 2) * 1e3:.2f} -> {at(w['nif'], T_DRIFT) * 1e3:.2f} mV, "
+          f"ca {at(w['ca'], T_BYP / 2) * 1e3:.2f} -> {at(w['ca'], T_DRIFT) * 1e3:.2f} mV, "
+          f"cb {at(w['cb'], T_BYP / 2) * 1e3:.2f} -> {at(w['cb'], T_DRIFT) * 1e3:.2f} mV", flush=True)
+    emit(f"{name}_mhz_per_us", slope)
+    emit(f"{name}_settle_mhz", f[-1] - f[0])
 
 
 # ---------------------------------------------------------------- 2, 3. the loop deck
 
-def loop_deck(corner, band, code, frac, behav, t_stop, t_ref0, waves="loop_waves.txt"):
-    """The whole deck: open loop until T_CLOSE, then closed; ref's first rising edge at t_ref0."""
-    regs = {"NDIV": corner.ndiv, "BAND": band, "FRAC": frac, "DAC": code, "DCC": 128,
+def loop_deck(corner, band, code, frac, behav, t_stop, t_ref0, waves="loop_waves.txt", t_close=None, t_byp=None,
+              t_step=None, start_code=None, gate_at=None):
+    """The whole deck: open loop until t_close (T_CLOSE), then closed; ref's first rising edge at
+    t_ref0, STEP_PS later from t_step (T_STEP) on; the bias filter bypassed until t_byp (T_BYP).
+    start_code: the deck starts at that code (fraction 0) and the logic writes code and frac as the
+    loop closes. gate_at: the AFE's prop_en is the logic's from then on (low before it)."""
+    t_close = T_CLOSE if t_close is None else t_close
+    t_byp = T_BYP if t_byp is None else t_byp
+    t_step = T_STEP if t_step is None else t_step
+    first = (code, frac) if start_code is None else (start_code, 0)
+    regs = {"NDIV": corner.ndiv, "BAND": band, "FRAC": first[1], "DAC": first[0], "DCC": 128,
             "GEAR": cosim.gear(GEAR_START, GEAR_K),
             "CTRL": cosim.ctrl(enable=True, open_loop=True)}
-    cosim.compile(corner.dir, regs, T_CLOSE * 1e12)
+    cosim.compile(corner.dir, regs, t_close * 1e12,
+                  then=None if start_code is None else {"FRAC": frac, "DAC": code})
     per = 1 / F_REF
     hi = per / 2 - 20e-12
     beh = ""
@@ -278,31 +318,36 @@ def loop_deck(corner, band, code, frac, behav, t_stop, t_ref0, waves="loop_waves
     # that is still unknown at t = 0, and a DAC, band and divider code of vdd/2 on every bit left
     # ca and cb (and the rings) settling for over 100 ns after the boot had set them
     p, sdiv = corner.ndiv // 2 - 5, corner.ndiv % 2
-    preset = dict(zip([f"t{i}" for i in range(15)] + [f"b{k}" for k in range(6)], dac_code_nodes(code)))
+    preset = dict(zip([f"t{i}" for i in range(15)] + [f"b{k}" for k in range(6)], dac_code_nodes(first[0])))
     preset.update({f"band{k}": (band >> k) & 1 for k in range(4)})
     preset.update({"p0": p & 1, "p1": (p >> 1) & 1, "s": sdiv, "prop_en": 0, "dcd_clk": 0})
     preset.update({f"d{k}": (128 >> k) & 1 for k in range(8)})
     nodes.update({n: n + "_q" for n in preset})
-    hand = "\n".join(f"bh_{n} {n} 0 v = time < {T_HAND} ? {v * corner.vdd:g} : v({n}_q)" for n, v in preset.items())
+    hand = "\n".join(f"bh_{n} {n} 0 v = time < {T_HAND} ? {v * corner.vdd:g} : "
+                     + (f"v({n}_q)*v(pen)" if gate_at is not None and n == "prop_en" else f"v({n}_q)")
+                     for n, v in preset.items())
+    gate = "" if gate_at is None else f"""* the proportional path's enable: the logic's prop_en from {gate_at * 1e9:.3f} ns on
+vpen pen 0 pwl(0 0 {gate_at} 0 {gate_at + 20e-12} 1)
+"""
     return f"""* loop: N = {corner.ndiv}, band {band}, code {code} + {frac}/256, behavioural: {','.join(behav) or 'none'}
 .include {corner.header}
 .include {corner.netlist}
 {beh}.include {afe}
 .temp {corner.temp:g}
 vdd vdd 0 {{vdd}}
-* ref: 50 MHz, {STEP_PS:g} ps later from T_STEP on (switched in its low phase)
+* ref: 50 MHz, {STEP_PS:g} ps later from t_step on (switched in its low phase)
 vr1 r1 0 pulse(0 {{vdd}} {t_ref0} 20p 20p {hi} {per})
 vr2 r2 0 pulse(0 {{vdd}} {t_ref0 + STEP_PS * 1e-12} 20p 20p {hi} {per})
-bref ref 0 v = time < {T_STEP + per * 0.75} ? v(r1) : v(r2)
-vrst rst_n 0 {{vdd}}
+bref ref 0 v = time < {t_step + per * 0.75} ? v(r1) : v(r2)
+{gate}vrst rst_n 0 {{vdd}}
 * the bias runs from the operating point on (R1: the warm start begins with the bias settled);
 * hk_ctrl's own bias_en (node bias_en_q) is high from its boot at about 2 ns
 xafe vdd 0 {ports} hk_afe
 cload clkout 0 250f
-* the VCO's bias filter bypassed for the first {T_BYP * 1e9:g} ns, as calibration leaves it (R13); the
+* the VCO's bias filter bypassed for the first {t_byp * 1e9:g} ns, as calibration leaves it (R13); the
 * logic's own vco_byp (node vco_byp_q) opens within its boot, which runs the bias wait on the
 * co-simulation's boot clock in about a nanosecond
-vbyp byp 0 pwl(0 {{vdd}} {T_BYP} {{vdd}} {T_BYP + 1e-9} 0)
+vbyp byp 0 pwl(0 {{vdd}} {t_byp} {{vdd}} {t_byp + 1e-9} 0)
 * the DAC code as a number (hk_integ's D after the sigma-delta) and the ladder's level
 bcode code 0 v = (64*({'+'.join(f'v(t{i})' for i in range(15))}) + {'+'.join(f'{1 << k}*v(b{k})' for k in range(6))})/{{vdd}}
 blvl lvl 0 v = (4*v(lvl2) + 2*v(lvl1) + v(lvl0))/{{vdd}}
@@ -360,18 +405,24 @@ def at_edges(t, v, r, delay):
     return np.interp(r + delay, t, v)
 
 
-def judge(corner, t_stop, band, code, frac):
-    t, w = measure.read_wrdata(os.path.join(corner.dir, "loop_waves.txt"), WAVES)
+def read_run(corner, t_stop, folder=None):
+    """The loop deck's waves (loop_waves.txt in folder, default the corner's), which must reach t_stop."""
+    t, w = measure.read_wrdata(os.path.join(folder or corner.dir, "loop_waves.txt"), WAVES)
     if t[-1] < t_stop * 0.999:
         raise BenchError(f"the transient stopped at {t[-1] * 1e6:.3f} us, before {t_stop * 1e6:.3f} us")
+    return t, w
+
+
+def lock_figures(corner, t, w, window, n_win, t_close, t_end, band, code, frac):
+    """locked, phase_error_ps, spur_dbc, power_mw, residual_lsb, vp_rest_mv, f_out_mhz and the fit's
+    preset, from window (n_win windows of 10 reference cycles); the ladder and lol_before_step over
+    the closed run up to t_end."""
     half = corner.vdd / 2
     ref = measure.rising_edges(t, w["ref"], half)
     fb = measure.rising_edges(t, w["fb"], half)
     ck = measure.rising_edges(t, w["ckv"], half)
-    # the locked window: N_WIN windows of 10 reference cycles before the step
-    w_end = T_STEP
-    w_start = w_end - T_WIN
-    wins = np.linspace(w_start, w_end, N_WIN + 1)
+    w_start, w_end = window
+    wins = np.linspace(w_start, w_end, n_win + 1)
     ok, offs = True, []
     for a, b in zip(wins[:-1], wins[1:]):
         ce = measure.count_error(ref, fb, (a, b))
@@ -383,7 +434,7 @@ def judge(corner, t_stop, band, code, frac):
         lock = at_edges(t, w["lock"], np.array([b]), -1e-9)[0] > half
         n_e, n_l = int(np.count_nonzero(e)), int(np.count_nonzero(~e))
         offs.append(d)
-        print(f"# window {a * 1e6:.2f}-{b * 1e6:.2f} us: count error {ce}, early {n_e}, late {n_l}, "
+        print(f"# window {a * 1e6:.3f}-{b * 1e6:.3f} us: count error {ce}, early {n_e}, late {n_l}, "
               f"level {lvl.min():.0f} to {lvl.max():.0f}, mean offset {np.mean(d) * 1e12:.1f} ps, "
               f"code {codes.min():.0f} to {codes.max():.0f}, lock {int(lock)}", flush=True)
         ok = (ok and ce == 0 and n_e > 0 and n_l > 0 and lvl.max() == 0
@@ -400,42 +451,48 @@ def judge(corner, t_stop, band, code, frac):
     # the proportional path's static current in lock, as vp's rest level against vcm (zero when the
     # PFD's balance and the BBPD's zero coincide)
     vp_rest = (np.trapezoid((w["vp"] - w["vcm"])[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
-    # the ladder over the whole closed run, and lol from the step to the end (R3)
-    r_all = ref[(ref > T_CLOSE) & (ref < t_stop - T_SAMPLE)]
+    # the ladder over the whole closed run
+    r_all = ref[(ref > t_close) & (ref < t_end - T_SAMPLE)]
     lvl_all = np.rint(at_edges(t, w["lvl"], r_all, T_SAMPLE))
     up = r_all[lvl_all > 0]
     settled = r_all[0] if len(up) == 0 else up[-1]
     print(f"# ladder: highest level {lvl_all.max():.0f}, last above the bottom at {settled * 1e6:.3f} us", flush=True)
-    after = t >= T_STEP
-    lol_after = int(np.max(w["lol"][after]) > half)
-    lol_before = int(np.max(w["lol"][(t > T_CLOSE) & ~after]) > half)
-    # the step: the ref-to-fb offset at each reference edge from the first late one (ref switches to
-    # its late copy in its low phase, 3/4 of a period after T_STEP), against its mean over the 10 before
-    t_sw = T_STEP + 0.75 / F_REF
-    r0, d0 = measure.pair_edges(ref, fb, (t_sw - 10.5 / F_REF, t_sw))
-    r2, d2 = measure.pair_edges(ref, fb, (t_sw, t_stop))
-    resp = (d2 - np.mean(d0[-10:])) * 1e12
+    lol_before = int(np.max(w["lol"][(t > t_close) & (t < t_end)]) > half)
     emit("locked", 1 if ok else 0, "{:d}")
     emit("phase_error_ps", phase_error)
     emit("spur_dbc", spur)
     emit("power_mw", power)
     emit("lol_before_step", lol_before, "{:d}")
-    emit("lol_after_step", lol_after, "{:d}")
     emit("residual_lsb", residual)
     emit("vp_rest_mv", vp_rest * 1e3)
     emit("f_out_mhz", f_out / 1e6)
     emit("fit_band", band, "{:d}")
     emit("fit_code", code, "{:d}")
     emit("fit_frac", frac, "{:d}")
+
+
+def judge(corner, t_stop, band, code, frac):
+    t, w = read_run(corner, t_stop)
+    lock_figures(corner, t, w, (T_STEP - T_WIN, T_STEP), N_WIN, T_CLOSE, T_STEP, band, code, frac)
+    half = corner.vdd / 2
+    ref = measure.rising_edges(t, w["ref"], half)
+    fb = measure.rising_edges(t, w["fb"], half)
+    # lol from the step to the end (R3)
+    emit("lol_after_step", int(np.max(w["lol"][t >= T_STEP]) > half), "{:d}")
+    # the step: the ref-to-fb offset at each reference edge from the first late one (ref switches to
+    # its late copy in its low phase, 3/4 of a period after T_STEP), against its mean over the 10 before
+    t_sw = T_STEP + 0.75 / F_REF
+    r0, d0 = measure.pair_edges(ref, fb, (t_sw - 10.5 / F_REF, t_sw))
+    r2, d2 = measure.pair_edges(ref, fb, (t_sw, t_stop))
+    resp = (d2 - np.mean(d0[-10:])) * 1e12
     print(f"# step response (ps, fb offset change at each reference cycle after the {STEP_PS:g} ps ref step): "
           + " ".join(f"{x:.1f}" for x in resp[:STEP_CYCLES]), flush=True)
     return resp
 
 
-def step_match(corner, band, code, frac, resp, m=None):
-    """step_match_pct: the model's step response (model_bench, branch model) against the transistors'
-    over the first STEP_CYCLES reference cycles, in % of the step. None when the model has no such
-    function yet; printed only when it has."""
+def model_step(corner, band, code, frac, m=None):
+    """The model's step response (model_bench.step_response at the preset, noise off) over STEP_CYCLES
+    reference cycles, in its own folder; None when the model has no such function or its run failed."""
     try:
         import model_bench
     except ImportError:
@@ -454,6 +511,14 @@ def step_match(corner, band, code, frac, resp, m=None):
         print(f"# step_match: the model's step response failed: {e}", flush=True)
         return None
     print(f"# model's step response: {time.time() - t0:.0f} s", flush=True)
+    return mr
+
+
+def compare_steps(mr, resp):
+    """step_match_pct: the largest difference of the model's and the transistors' step responses over
+    the first STEP_CYCLES reference cycles, in % of the step; None without the model's."""
+    if mr is None:
+        return None
     n = min(len(mr), len(resp), STEP_CYCLES)
     if n < STEP_CYCLES:
         raise BenchError(f"step_match: {len(mr)} model and {len(resp)} transistor cycles, {STEP_CYCLES} needed")
@@ -461,6 +526,13 @@ def step_match(corner, band, code, frac, resp, m=None):
     pct = 100 * np.max(np.abs(mr[:n] - resp[:n])) / STEP_PS
     emit("step_match_pct", pct)
     return pct
+
+
+def step_match(corner, band, code, frac, resp, m=None):
+    """step_match_pct: the model's step response (model_bench, branch model) against the transistors'
+    over the first STEP_CYCLES reference cycles, in % of the step. None when the model has no such
+    function yet; printed only when it has."""
+    return compare_steps(model_step(corner, band, code, frac, m=m), resp)
 
 
 def start_run(corner, band, code, behav):
@@ -557,6 +629,7 @@ def run(corner, argv=()):
     import loop_ff
     if corner.name in loop_ff.CORNERS and not argv:
         return loop_ff.run(corner)   # the specification's two runs (R16)
+    common.SLOTS = threading.BoundedSemaphore(loop_ff.SIMS)
     behav, t_stop = [], T_STOP
     args = list(argv)
     while args:

@@ -1,48 +1,45 @@
-import contextlib, math, os, sys, time
+import concurrent.futures, copy, math, os, sys, threading, time
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cosim"))
 import cosim  # noqa: E402
-from common import BenchError, emit, run_ngspice  # noqa: E402
+import common  # noqa: E402
+from common import BenchError, emit, figures, need, run_ngspice  # noqa: E402
 import loop_bench as lb  # noqa: E402
 import measure  # noqa: E402
 import model_bench as mb  # noqa: E402
 
-# the loop bench's two runs (R16, architecture section 7), for a corner whose single transistor run
-# needs over 30 minutes: a settling run of the behavioural loop, then the transistor deck started in lock
+# the loop bench's two runs (R16, architecture section 7): a settling run of the behavioural loop, then
+# the transistors started in lock, as two decks side by side: the locked window, and the step
 
-# ff at -40 C takes twice tt's Newton iterations a point (doc/notes/loop-ff-run-time.md); tt passed 30
-# minutes too with nine simulations on the machine; at ss the start in lock failed (doc/notes/loop-two-run.md)
-CORNERS = ("tt", "ff")
+# the single run took 23 to 27 minutes at tt and ss and over 30 at ff (doc/notes/loop-ff-run-time.md)
+CORNERS = ("tt", "ss", "ff")
 T_REF = 1 / lb.F_REF
+SIMS = 3                     # ngspice runs of the bench at once
 
 # settling run: model/hk_model.spice at the loop bench's lock point, warm start as the transistor run's
 SETTLE_STOP = 3.0e-6
 SETTLE_AVG = 64              # reference cycles at the end whose mean code is the settled accumulator
 SETTLE_VP = 0.5e-6           # vp read over the run's last half microsecond
 
-# transistor run: started in lock; the open loop only while the ring starts
-T_BYP = 20e-9                # bias filter bypassed (nif settles in about 10 ns through the switch)
-T_OL = (40e-9, 110e-9)       # open-loop check: the ring has settled by 40 ns at ff (to 0.1 LSB)
-T_RING = 40e-9               # the transistor run closes before its first fb edge after T_RING
-T_PE = 5e-9                  # that far before it (prop_en follows the close by about 2 ns)
-SETTLE_CYCLES = 2            # after ref's first edge, before the locked window
-N_WIN = 1                    # windows of 10 reference cycles (the specification's ten cycles)
+# open-loop check: one deck with the transistor decks up to T_CLOSE (their start), then open loop on;
+# at ss the band lines (pgi, ngi) settle from the operating point to the rings' switching average by
+# about 80 ns (doc/notes/loop-two-run.md); the bias filter's node starts at its running value
+T_BYP = 20e-9
+T_OL = (80e-9, 140e-9)
+
+# transistor decks: the open-loop check's deck up to T_CLOSE, where the logic writes the preset and
+# leaves open loop; ref's first edge on the first fb edge T_LEAD or more after it, prop_en T_PE before
+T_CLOSE = 10e-9
+T_LEAD = 8e-9
+T_PE = 5e-9
+STEP_AFTER = 2               # reference cycles in lock before the step
 STEP_CYCLES = lb.STEP_CYCLES
-
-
-@contextlib.contextmanager
-def timeline(**kw):
-    """loop_bench's deck and judge with this path's times in place of the single run's."""
-    old = {k: getattr(lb, k) for k in kw}
-    for k, v in kw.items():
-        setattr(lb, k, v)
-    try:
-        yield
-    finally:
-        for k, v in old.items():
-            setattr(lb, k, v)
+STEP_PS = lb.STEP_PS
+N_EDGES = STEP_AFTER + 1 + STEP_CYCLES
+T_AFTER = (N_EDGES - 1 + 0.1) * T_REF            # each deck's length after ref's first edge
+WIN = (N_EDGES - 10.95, N_EDGES - 0.95)          # the locked window, its last 10 reference edges
 
 
 def period(edges, n_div, window):
@@ -57,18 +54,14 @@ def period(edges, n_div, window):
 
 
 def open_loop(corner, band, code):
-    """The whole deck at the fit's code, open loop and without ref: f (MHz) over the ring's settled
-    part, and the fb edges, which the transistor run repeats up to its close."""
-    with timeline(T_BYP=T_BYP, T_CLOSE=10e-6):
-        deck = lb.loop_deck(corner, band, code, 0, [], T_OL[1], 1.0, "ol_waves.txt")
+    """The whole deck at the fit's code, open loop and without ref: f (MHz) over T_OL, after the
+    ring has settled from its start, and the fb edges."""
+    deck = lb.loop_deck(corner, band, code, 0, [], T_OL[1], 1.0, "ol_waves.txt", t_close=10e-6, t_byp=T_BYP,
+                        t_step=1.0, gate_at=1.0)
     run_ngspice(corner, "ol", deck, tolerate=lb.boot_reversal(10e-6))
     t, w = measure.read_wrdata(os.path.join(corner.dir, "ol_waves.txt"), lb.WAVES)
-    half = corner.vdd / 2
-    ck = measure.rising_edges(t, w["ckv"], half)
-    f = 1e-6 / period(ck, corner.ndiv, T_OL)
-    fb = measure.rising_edges(t, w["fb"], half)
-    vcm = float(np.mean(w["vp"][t >= T_OL[0]]))
-    return f, fb, vcm
+    ck = measure.rising_edges(t, w["ckv"], corner.vdd / 2)
+    return 1e-6 / period(ck, corner.ndiv, T_OL), measure.rising_edges(t, w["fb"], corner.vdd / 2)
 
 
 def settle(corner, m, band, x):
@@ -113,61 +106,154 @@ def split(x):
     return d, frac
 
 
+def transistor_deck(c, band, code, d, frac, ref0, step):
+    """The transistor deck: the open-loop check's deck up to T_CLOSE (its start code, same logic
+    writes), the preset from there, ref's first edge at ref0, prop_en from ref0 - T_PE; step: ref is
+    STEP_PS late from its edge STEP_AFTER + 1 on."""
+    t_step = ref0 + (STEP_AFTER - 0.1) * T_REF if step else 1.0
+    return lb.loop_deck(c, band, d, frac, [], ref0 + T_AFTER, ref0, t_close=T_CLOSE, t_byp=T_BYP, t_step=t_step,
+                        start_code=code, gate_at=ref0 - T_PE)
+
+
+def predicted(fb_ol, f, f_new):
+    """The decks' fb edges from the open-loop check's: the same up to T_CLOSE, then scaled from its
+    frequency f to f_new from there."""
+    return np.where(fb_ol < T_CLOSE, fb_ol, T_CLOSE + (fb_ol - T_CLOSE) * f / f_new)
+
+
+def first_edge(fb_ol, f, f_new):
+    """ref's first edge: the decks' first fb edge T_LEAD or more after T_CLOSE."""
+    late = predicted(fb_ol, f, f_new)
+    late = late[late >= T_CLOSE + T_LEAD]
+    if len(late) == 0:
+        raise BenchError(f"open-loop check: no fb edge after {(T_CLOSE + T_LEAD) * 1e9:g} ns")
+    return float(late[0])
+
+
+def started(c, ref0, fb_ol, f, f_new):
+    """The deck's waves, once its start is checked: its fb edges up to ref's first are the open-loop
+    check's (one deck up to T_CLOSE: the divider's phase after the start differs from deck to deck,
+    doc/notes/loop-two-run.md), and none comes between prop_en and ref's first edge. Returns the
+    waves, prop_en's rise and ref's first edge less the deck's fb edge there."""
+    t, w = lb.read_run(c, ref0 + T_AFTER, c.dir)
+    half = c.vdd / 2
+    pe = measure.rising_edges(t, w["prop_en"], half)
+    fb = measure.rising_edges(t, w["fb"], half)
+    a = fb[fb < ref0 + 1e-9]
+    b = predicted(fb_ol, f, f_new)
+    b = b[b < ref0 + 1e-9]
+    tol = np.where(b < T_CLOSE, 1e-12, 25e-12)
+    if len(a) != len(b) or np.any(np.abs(a - b) > tol):
+        raise BenchError(f"{c.dir}: the start in lock failed: fb edges up to ref's first at "
+                         + " ".join(f"{x * 1e9:.4f}" for x in a) + " ns, the open-loop check's at "
+                         + " ".join(f"{x * 1e9:.4f}" for x in b))
+    if len(pe) == 0 or np.any((fb > pe[0]) & (fb < ref0 - 0.5e-9)):
+        raise BenchError(f"{c.dir}: the start in lock failed: an fb edge came between prop_en and ref's first edge")
+    return t, w, float(pe[0]), float(ref0 - a[-1])
+
+
+def prepare_model(corner, band):
+    """The model's measurements in the lock band and its builds (the oscillator, the logic)."""
+    t0 = time.time()
+    m = mb.measure(corner, band=band, temps=False)
+    mb.compile_osc(corner)
+    mb.logic_build(corner)
+    print(f"# model measured in band {band}: {time.time() - t0:.0f} s", flush=True)
+    return m
+
+
+def sub(corner, name):
+    c = copy.copy(corner)
+    c.dir = os.path.join(corner.dir, name)
+    os.makedirs(c.dir, exist_ok=True)
+    return c
+
+
 def run(corner):
     t0 = time.time()
-    band, code, tried, slope = lb.fit(corner, [])
+    common.SLOTS = threading.BoundedSemaphore(SIMS)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=6)
+    jobs = {}
+    # 1. fit (bands three at a time); the model's measurements from the band's choice on
+    band, code, tried, slope = lb.fit(corner, [], on_band=lambda b: jobs.update(
+        model=pool.submit(prepare_model, corner, b)))
     print(f"# fit: band {band}, predicted lock code {code}, {slope:.4f} MHz a code ({time.time() - t0:.0f} s)",
           flush=True)
+    # 2. the open-loop check, with the model's measurements and, at ss, the drift pair (R13) beside
+    # it, one drift run at a time: three ngspice runs at most, here and beside the transistor decks
     t1 = time.time()
+    if corner.name in lb.DRIFT_CORNERS:
+        jobs["drift_byp"] = pool.submit(lb.timed, lb.drift_one, corner, band, code, [], True)
+        jobs["drift_nobyp"] = pool.submit(lambda: (jobs["model"].exception(), jobs["drift_byp"].exception(),
+                                                  lb.timed(lb.drift_one, corner, band, code, [], False))[-1])
     target = corner.ndiv * lb.F_REF / 1e6
-    f, fb_ol, vcm = open_loop(corner, band, code)
-    # along the fit's slope, not the DAC's own step: with the step the preset lands on the open-loop
-    # code, 0.2 to 0.3 LSB below where the closed loop locks at ff; the fit's slope, 20 % low, lands
-    # within 0.15 LSB of it by chance, not by design (doc/notes/loop-two-run.md)
+    f, fb_ol = open_loop(corner, band, code)
+    # along the fit's slope (doc/notes/loop-two-run.md)
     x = min(1023.0, max(0.0, code + (target - f) / slope))
     print(f"# open-loop check on the whole deck (run ol): code {code}: {f:.3f} MHz over "
           f"{T_OL[0] * 1e9:g} to {T_OL[1] * 1e9:g} ns; lock code {x:.3f} ({time.time() - t1:.0f} s)", flush=True)
+    # 3. the settling run
     t1 = time.time()
-    m = mb.measure(corner, band=band, temps=False)
-    acc, dvp, t_set = settle(corner, m, band, x)
+    m = jobs["model"].result()
+    acc, _, t_set = settle(corner, m, band, x)
     d, frac = split(acc)
-    print(f"# model measured and the settling run: {time.time() - t1:.0f} s; preset {d} + {frac}/256", flush=True)
-    # the transistor run: the open-loop check's start up to the close, then ref's first edge on the
-    # first fb edge after prop_en, that edge's time scaled from the check's code to the preset's
-    f_new = f + (d + frac / 256 - code) * slope
-    late = fb_ol[fb_ol >= T_RING + T_PE]
-    if len(late) == 0:
-        raise BenchError(f"open-loop check: no fb edge after {(T_RING + T_PE) * 1e9:g} ns")
-    t_ref0 = float(late[0]) * f / f_new
-    t_close = float(late[0]) - T_PE
-    k_step = SETTLE_CYCLES + 10 * N_WIN
-    t_step = t_ref0 + (k_step - 0.1) * T_REF
-    t_stop = t_step + (STEP_CYCLES + 1.75) * T_REF
-    print(f"# transistor run (run loop): closes at {t_close * 1e9:.3f} ns, ref's first edge at {t_ref0 * 1e9:.3f} ns, "
-          f"vp {vcm + dvp:.4f} V, locked window {(t_step - 10 * N_WIN * T_REF) * 1e6:.3f} to {t_step * 1e6:.3f} us, "
-          f"step at {t_step * 1e6:.3f} us, stop {t_stop * 1e6:.3f} us", flush=True)
+    # until ref's first edge the DAC holds the integer code
+    f_new = f + (d - code) * slope
+    ref0 = first_edge(fb_ol, f, f_new)
+    print(f"# settling run: {time.time() - t1:.0f} s; preset {d} + {frac}/256. Transistor decks: the "
+          f"open-loop check's start to {T_CLOSE * 1e9:g} ns, the preset from there ({f_new:.3f} MHz open loop), "
+          f"prop_en at {(ref0 - T_PE) * 1e9:.3f} ns, ref's first edge at {ref0 * 1e9:.3f} ns; the locked window "
+          f"{(ref0 + WIN[0] * T_REF) * 1e6:.3f} to {(ref0 + WIN[1] * T_REF) * 1e6:.3f} us, the step after "
+          f"{STEP_AFTER} cycles; stop {(ref0 + T_AFTER) * 1e6:.3f} us", flush=True)
+    # 4. the transistor decks side by side, and the model's step run when a third run is free
     t1 = time.time()
-    tl = dict(T_BYP=T_BYP, T_CLOSE=t_close, T_STEP=t_step, N_WIN=N_WIN, T_WIN=N_WIN * 10 * T_REF)
+    lc, sc = sub(corner, "lock"), sub(corner, "step")
     try:
-        with timeline(**tl):
-            deck = lb.loop_deck(corner, band, d, frac, [], t_stop, t_ref0)
-        deck = deck.replace("\n.control\n", f"\n.ic v(vp)={vcm + dvp:.6g}\n.control\n", 1)
-        run_ngspice(corner, "loop", deck, tolerate=lb.boot_reversal(t_ref0))
+        decks = {c: transistor_deck(c, band, code, d, frac, ref0, c is sc) for c in (lc, sc)}
+        runs = [pool.submit(run_ngspice, c, "loop", decks[c], tolerate=lb.boot_reversal(ref0)) for c in (lc, sc)]
+        after = jobs.get("drift_nobyp")
+        mstep = pool.submit(lambda: (after.exception() if after else None,
+                                     lb.model_step(corner, band, d, frac, m=m))[1])
+        for r in runs:
+            r.result()
     except cosim.CosimError as e:
         raise BenchError(str(e))
-    print(f"# transistor run: {time.time() - t1:.0f} s for {t_stop * 1e6:.3f} us", flush=True)
-    t, w = measure.read_wrdata(os.path.join(corner.dir, "loop_waves.txt"), lb.WAVES)
+    print(f"# transistor decks: {time.time() - t1:.0f} s for {(ref0 + T_AFTER) * 1e6:.3f} us each", flush=True)
+    for k in ("drift_byp", "drift_nobyp"):
+        if k in jobs:
+            print(f"# {k}: {jobs[k].result():.0f} s", flush=True)
+    # 5. figures: lock from the locked window's deck, lol and the step from the step's
+    tl, wl, pe, miss = started(lc, ref0, fb_ol, f, f_new)
+    ts, ws, _, _ = started(sc, ref0, fb_ol, f, f_new)
+    print(f"# the decks' fb edge at ref's first: {miss * 1e12:.1f} ps before it", flush=True)
     half = corner.vdd / 2
-    pe = measure.rising_edges(t, w["prop_en"], half)
-    pe = pe[pe > t_close - 1e-9]
-    fb = measure.rising_edges(t, w["fb"], half)
-    if len(pe) == 0 or np.any((fb > pe[0]) & (fb < t_ref0 - 0.5e-9)):
-        raise BenchError("the start in lock failed: an fb edge came between prop_en and ref's first edge")
-    with timeline(**tl):
-        resp = lb.judge(corner, t_stop, band, d, frac)
+    ref = measure.rising_edges(tl, wl["ref"], half)
+    fb = measure.rising_edges(tl, wl["fb"], half)
+    r, off = measure.pair_edges(ref, fb, (ref0 - 1e-9, ref0 + T_AFTER))
+    print("# locked deck: fb - ref at each reference edge (ps): " + " ".join(f"{x * 1e12:.1f}" for x in off),
+          flush=True)
+    lb.lock_figures(corner, tl, wl, (ref0 + WIN[0] * T_REF, ref0 + WIN[1] * T_REF), 1, pe, ref0 + T_AFTER,
+                    band, d, frac)
+    t_sw = ref0 + (STEP_AFTER + 0.65) * T_REF
+    emit("lol_after_step", int(np.max(ws["lol"][ts >= t_sw]) > half), "{:d}")
     emit("settle_us", t_set * 1e6)
-    pct = lb.step_match(corner, band, d, frac, resp, m=m)
+    # the step response: the step deck's offset less the locked deck's at each reference edge from the
+    # first late one; the two decks are one run up to the step, so the start's own settling cancels
+    rs, ds = measure.pair_edges(measure.rising_edges(ts, ws["ref"], half), measure.rising_edges(ts, ws["fb"], half),
+                                (t_sw, ref0 + T_AFTER))
+    rl, dl = measure.pair_edges(ref, fb, (t_sw, ref0 + T_AFTER))
+    if len(rs) != STEP_CYCLES or len(rl) != STEP_CYCLES or np.max(np.abs(rs - rl - STEP_PS * 1e-12)) > 1e-12:
+        raise BenchError(f"step: {len(rs)} and {len(rl)} reference edges after the step, {STEP_CYCLES} needed")
+    resp = (ds - dl) * 1e12
+    print(f"# step response (ps, fb offset change at each reference cycle after the {STEP_PS:g} ps ref step, "
+          "against the locked deck): " + " ".join(f"{x:.1f}" for x in resp), flush=True)
+    _, d0 = measure.pair_edges(ref, fb, (ref0 - 1e-9, t_sw))
+    print(f"# the step deck's offset change against its own {len(d0)} edges before the step (ps): "
+          + " ".join(f"{x:.1f}" for x in (ds - np.mean(d0)) * 1e12), flush=True)
+    pct = lb.compare_steps(mstep.result(), resp)
+    pool.shutdown()
     print("# two runs (R16): settle_us and the preset from the settling run (behavioural oscillator and "
-          "dividers); locked, phase_error_ps, spur_dbc, power_mw, residual_lsb, lol_after_step and the "
-          "step response from the transistor run started in lock; step_match_pct: the model's step run "
-          f"against that response{'' if pct is not None else ' (no value)'}; {time.time() - t0:.0f} s", flush=True)
+          "dividers); locked, phase_error_ps, spur_dbc, power_mw, residual_lsb from the locked deck, "
+          "lol_after_step and the step response from the step deck, both started in lock; step_match_pct: "
+          f"the model's step run against that response{'' if pct is not None else ' (no value)'}; "
+          f"{time.time() - t0:.0f} s", flush=True)
