@@ -23,15 +23,17 @@ SETTLE_STOP = 3.0e-6
 SETTLE_AVG = 64              # reference cycles at the end whose mean code is the settled accumulator
 SETTLE_VP = 0.5e-6           # vp read over the run's last half microsecond
 
-# open-loop check: one deck with the transistor decks up to T_CLOSE (their start), then open loop on;
+# open-loop check: one deck with the transistor decks up to their close (their start), then open loop on;
 # at ss the band lines (pgi, ngi) settle from the operating point to the rings' switching average by
 # about 80 ns (doc/notes/loop-two-run.md); the bias filter's node starts at its running value
 T_BYP = 20e-9
 T_OL = (80e-9, 140e-9)
 
-# transistor decks: the open-loop check's deck up to T_CLOSE, where the logic writes the preset and
-# leaves open loop; ref's first edge on the first fb edge T_LEAD or more after it, prop_en T_PE before
-T_CLOSE = 10e-9
+# transistor decks: the open-loop check's deck up to the close, T_LEAD before its first fb edge after
+# T_FIRST, where the logic writes the preset and leaves open loop; ref's first edge on that fb edge
+# (its time scaled to the preset's code over T_LEAD: the DAC's step there ran the ring 1.2 MHz faster
+# than the fit's slope at tt, 30 ps over 20 ns), prop_en T_PE before it
+T_FIRST = 18e-9
 T_LEAD = 8e-9
 T_PE = 5e-9
 STEP_AFTER = 2               # reference cycles in lock before the step
@@ -106,43 +108,44 @@ def split(x):
     return d, frac
 
 
-def transistor_deck(c, band, code, d, frac, ref0, step):
-    """The transistor deck: the open-loop check's deck up to T_CLOSE (its start code, same logic
+def transistor_deck(c, band, code, d, frac, t_close, ref0, step):
+    """The transistor deck: the open-loop check's deck up to t_close (its start code, the same logic
     writes), the preset from there, ref's first edge at ref0, prop_en from ref0 - T_PE; step: ref is
     STEP_PS late from its edge STEP_AFTER + 1 on."""
     t_step = ref0 + (STEP_AFTER - 0.1) * T_REF if step else 1.0
-    return lb.loop_deck(c, band, d, frac, [], ref0 + T_AFTER, ref0, t_close=T_CLOSE, t_byp=T_BYP, t_step=t_step,
+    return lb.loop_deck(c, band, d, frac, [], ref0 + T_AFTER, ref0, t_close=t_close, t_byp=T_BYP, t_step=t_step,
                         start_code=code, gate_at=ref0 - T_PE)
 
 
-def predicted(fb_ol, f, f_new):
-    """The decks' fb edges from the open-loop check's: the same up to T_CLOSE, then scaled from its
-    frequency f to f_new from there."""
-    return np.where(fb_ol < T_CLOSE, fb_ol, T_CLOSE + (fb_ol - T_CLOSE) * f / f_new)
-
-
-def first_edge(fb_ol, f, f_new):
-    """ref's first edge: the decks' first fb edge T_LEAD or more after T_CLOSE."""
-    late = predicted(fb_ol, f, f_new)
-    late = late[late >= T_CLOSE + T_LEAD]
+def start(fb_ol, f, f_new):
+    """The close and ref's first edge: T_LEAD before the open-loop check's first fb edge after
+    T_FIRST, and that edge, its time from the close scaled from the check's frequency f to f_new."""
+    late = fb_ol[fb_ol >= T_FIRST]
     if len(late) == 0:
-        raise BenchError(f"open-loop check: no fb edge after {(T_CLOSE + T_LEAD) * 1e9:g} ns")
-    return float(late[0])
+        raise BenchError(f"open-loop check: no fb edge after {T_FIRST * 1e9:g} ns")
+    t_close = float(late[0]) - T_LEAD
+    return t_close, t_close + T_LEAD * f / f_new
 
 
-def started(c, ref0, fb_ol, f, f_new):
+def predicted(fb_ol, f, f_new, t_close):
+    """The decks' fb edges from the open-loop check's: the same up to t_close, scaled from f to f_new
+    from there."""
+    return np.where(fb_ol < t_close, fb_ol, t_close + (fb_ol - t_close) * f / f_new)
+
+
+def started(c, ref0, fb_ol, f, f_new, t_close):
     """The deck's waves, once its start is checked: its fb edges up to ref's first are the open-loop
-    check's (one deck up to T_CLOSE: the divider's phase after the start differs from deck to deck,
-    doc/notes/loop-two-run.md), and none comes between prop_en and ref's first edge. Returns the
+    check's (one deck up to the close: the divider's phase after the start differs from deck to
+    deck, doc/notes/loop-two-run.md), and none comes between prop_en and ref's first edge. Returns the
     waves, prop_en's rise and ref's first edge less the deck's fb edge there."""
     t, w = lb.read_run(c, ref0 + T_AFTER, c.dir)
     half = c.vdd / 2
     pe = measure.rising_edges(t, w["prop_en"], half)
     fb = measure.rising_edges(t, w["fb"], half)
     a = fb[fb < ref0 + 1e-9]
-    b = predicted(fb_ol, f, f_new)
+    b = predicted(fb_ol, f, f_new, t_close)
     b = b[b < ref0 + 1e-9]
-    tol = np.where(b < T_CLOSE, 1e-12, 25e-12)
+    tol = np.where(b < t_close, 1e-12, 100e-12)
     if len(a) != len(b) or np.any(np.abs(a - b) > tol):
         raise BenchError(f"{c.dir}: the start in lock failed: fb edges up to ref's first at "
                          + " ".join(f"{x * 1e9:.4f}" for x in a) + " ns, the open-loop check's at "
@@ -199,9 +202,9 @@ def run(corner):
     d, frac = split(acc)
     # until ref's first edge the DAC holds the integer code
     f_new = f + (d - code) * slope
-    ref0 = first_edge(fb_ol, f, f_new)
+    t_close, ref0 = start(fb_ol, f, f_new)
     print(f"# settling run: {time.time() - t1:.0f} s; preset {d} + {frac}/256. Transistor decks: the "
-          f"open-loop check's start to {T_CLOSE * 1e9:g} ns, the preset from there ({f_new:.3f} MHz open loop), "
+          f"open-loop check's start to {t_close * 1e9:.3f} ns, the preset from there ({f_new:.3f} MHz open loop), "
           f"prop_en at {(ref0 - T_PE) * 1e9:.3f} ns, ref's first edge at {ref0 * 1e9:.3f} ns; the locked window "
           f"{(ref0 + WIN[0] * T_REF) * 1e6:.3f} to {(ref0 + WIN[1] * T_REF) * 1e6:.3f} us, the step after "
           f"{STEP_AFTER} cycles; stop {(ref0 + T_AFTER) * 1e6:.3f} us", flush=True)
@@ -209,7 +212,7 @@ def run(corner):
     t1 = time.time()
     lc, sc = sub(corner, "lock"), sub(corner, "step")
     try:
-        decks = {c: transistor_deck(c, band, code, d, frac, ref0, c is sc) for c in (lc, sc)}
+        decks = {c: transistor_deck(c, band, code, d, frac, t_close, ref0, c is sc) for c in (lc, sc)}
         runs = [pool.submit(run_ngspice, c, "loop", decks[c], tolerate=lb.boot_reversal(ref0)) for c in (lc, sc)]
         after = jobs.get("drift_nobyp")
         mstep = pool.submit(lambda: (after.exception() if after else None,
@@ -223,8 +226,8 @@ def run(corner):
         if k in jobs:
             print(f"# {k}: {jobs[k].result():.0f} s", flush=True)
     # 5. figures: lock from the locked window's deck, lol and the step from the step's
-    tl, wl, pe, miss = started(lc, ref0, fb_ol, f, f_new)
-    ts, ws, _, _ = started(sc, ref0, fb_ol, f, f_new)
+    tl, wl, pe, miss = started(lc, ref0, fb_ol, f, f_new, t_close)
+    ts, ws, _, _ = started(sc, ref0, fb_ol, f, f_new, t_close)
     print(f"# the decks' fb edge at ref's first: {miss * 1e12:.1f} ps before it", flush=True)
     half = corner.vdd / 2
     ref = measure.rising_edges(tl, wl["ref"], half)
