@@ -29,11 +29,14 @@ SETTLE_VP = 0.5e-6           # vp read over the run's last half microsecond
 T_BYP = 20e-9
 T_OL = (80e-9, 140e-9)
 
-# transistor decks: the open-loop check's deck up to the close, T_LEAD before its first fb edge after
-# T_FIRST, where the logic writes the preset and leaves open loop; ref's first edge on that fb edge
-# (its time scaled to the preset's code over T_LEAD: the DAC's step there ran the ring 1.2 MHz faster
-# than the fit's slope at tt, 30 ps over 20 ns), prop_en T_PE before it
+# transistor decks: the open-loop check's deck up to the close, T_LEAD before ref's first edge, where
+# the logic writes the preset and leaves open loop. ref's first edge on an fb edge of the check after
+# T_FIRST from which on the ring, settling from its start, runs less than T_AHEAD ahead of its settled
+# frequency (from ref's edge at 30 ns it ran 17 ps ahead at tt, which the loop took in over 15 cycles);
+# its time scaled to the preset's code over T_LEAD only (the step to the preset ran the ring 1.2 MHz
+# faster than the fit's slope at tt: 30 ps over 20 ns); prop_en T_PE before it
 T_FIRST = 18e-9
+T_AHEAD = 5e-12
 T_LEAD = 8e-9
 T_PE = 5e-9
 STEP_AFTER = 2               # reference cycles in lock before the step
@@ -117,12 +120,15 @@ def transistor_deck(c, band, code, d, frac, t_close, ref0, step):
                         start_code=code, gate_at=ref0 - T_PE)
 
 
-def start(fb_ol, f, f_new):
-    """The close and ref's first edge: T_LEAD before the open-loop check's first fb edge after
-    T_FIRST, and that edge, its time from the close scaled from the check's frequency f to f_new."""
-    late = fb_ol[fb_ol >= T_FIRST]
+def start(fb_ol, f, f_new, n_div):
+    """The close and ref's first edge: T_LEAD before the open-loop check's first fb edge after T_FIRST
+    from which on the ring, still settling from its start, runs ahead of its settled frequency f by
+    less than T_AHEAD; and that edge, its time from the close scaled from f to f_new."""
+    per = np.diff(fb_ol)
+    ahead = np.cumsum((n_div / (f * 1e6) - per)[::-1])[::-1]
+    late = [fb_ol[k] for k in range(len(per)) if fb_ol[k] >= T_FIRST and abs(ahead[k]) < T_AHEAD]
     if len(late) == 0:
-        raise BenchError(f"open-loop check: no fb edge after {T_FIRST * 1e9:g} ns")
+        raise BenchError(f"open-loop check: the ring ran {ahead[-1] * 1e12:.1f} ps ahead in its last fb period")
     t_close = float(late[0]) - T_LEAD
     return t_close, t_close + T_LEAD * f / f_new
 
@@ -202,7 +208,7 @@ def run(corner):
     d, frac = split(acc)
     # until ref's first edge the DAC holds the integer code
     f_new = f + (d - code) * slope
-    t_close, ref0 = start(fb_ol, f, f_new)
+    t_close, ref0 = start(fb_ol, f, f_new, corner.ndiv)
     print(f"# settling run: {time.time() - t1:.0f} s; preset {d} + {frac}/256. Transistor decks: the "
           f"open-loop check's start to {t_close * 1e9:.3f} ns, the preset from there ({f_new:.3f} MHz open loop), "
           f"prop_en at {(ref0 - T_PE) * 1e9:.3f} ns, ref's first edge at {ref0 * 1e9:.3f} ns; the locked window "
@@ -250,9 +256,8 @@ def run(corner):
     resp = (ds - dl) * 1e12
     print(f"# step response (ps, fb offset change at each reference cycle after the {STEP_PS:g} ps ref step, "
           "against the locked deck): " + " ".join(f"{x:.1f}" for x in resp), flush=True)
-    _, d0 = measure.pair_edges(ref, fb, (ref0 - 1e-9, t_sw))
-    print(f"# the step deck's offset change against its own {len(d0)} edges before the step (ps): "
-          + " ".join(f"{x:.1f}" for x in (ds - np.mean(d0)) * 1e12), flush=True)
+    print(f"# the step deck's offset change against its {STEP_AFTER + 1} edges before the step (ps): "
+          + " ".join(f"{x:.1f}" for x in (ds - np.mean(off[:STEP_AFTER + 1])) * 1e12), flush=True)
     pct = lb.compare_steps(mstep.result(), resp)
     pool.shutdown()
     print("# two runs (R16): settle_us and the preset from the settling run (behavioural oscillator and "
