@@ -98,3 +98,28 @@ Each run is `signoff sim signoff/haakclk.toml loop --corner ff` from the worktre
 - Fit 157 to 177 s; open-loop check 125 to 160 s for 110 ns; model measurements 60 to 65 s;
   settling run (3 us of the behavioural loop) 25 s; model step run 8 s; the transistor deck 1.8 s a
   simulated ns (300 ns open loop in 550 s, 11.4 Newton iterations a point).
+
+## The two runs at every corner, window and step side by side (branch loop3)
+
+- Change (905994a): the open-loop check and the transistor decks are one deck up to the close (the
+  divider's phase after the start was not repeatable from deck to deck, which broke the start in
+  lock at ss); the locked window and the step run as two decks side by side from the same start;
+  the fit's bands three at a time; the model's measurements, the drift pair and the model's step
+  run beside the critical path; three ngspice at most.
+- Runs, `signoff sim signoff/haakclk.toml loop --corner C` on this branch, the machine of
+  2026-12-23 (about twice slower than the last CI's, doc/notes/ci-machine-speed.md on main):
+  1. ss, f88dd41's path with ss among the two-run corners: fb 2833 ps from ref in the window, late
+     10 of 10, locked = 0 (the failure of d6e090d again).
+  2. ss, the working tree of 905994a: locked = 1 (early 3, late 7, the ladder at its bottom, count
+     error 0), phase_error 23.3 ps, spur -83.9 dBc, power 4.03 mW, residual +0.008 LSB, lol 0
+     through the step, step_match 25.7 %, drift 0.0089 / 0.0101 MHz/us with and without the bypass;
+     bench 1145 s (transistor decks 628 s for 0.389 us each).
+  3. tt, between 905994a and d7a0d3d: the start in lock failed (an fb edge between prop_en and
+     ref's first edge: the deck's fb at 29.7548 ns against the check's 29.7852).
+  4. tt, d7a0d3d (the close 8 ns before ref's first edge): early 10 of 10, mean offset -31.7 ps,
+     locked = 0; then the bench stopped on too few edges in its start window.
+  5. tt, ec05a22 (ref's first edge where the check's ring runs within 5 ps of its settled
+     frequency): early 10, late 0, mean offset -29.1 ps, locked = 0, spur -58.9 dBc, power 4.56 mW,
+     residual -0.108 LSB, step_match 13.8 %; bench 622 s.
+- Status: ss's start in lock is mended; at tt the preset lands about 0.1 LSB low and the window
+  sees one sign only, so the branch is not merged.
