@@ -121,5 +121,8 @@ Each run is `signoff sim signoff/haakclk.toml loop --corner ff` from the worktre
   5. tt, ec05a22 (ref's first edge where the check's ring runs within 5 ps of its settled
      frequency): early 10, late 0, mean offset -29.1 ps, locked = 0, spur -58.9 dBc, power 4.56 mW,
      residual -0.108 LSB, step_match 13.8 %; bench 622 s.
-- Status: ss's start in lock is mended; at tt the preset lands about 0.1 LSB low and the window
-  sees one sign only, so the branch is not merged.
+  6. ff, ec05a22: early 0, late 10, mean offset +21.1 ps, locked = 0, spur -57.1 dBc, power
+     5.44 mW, residual +0.009 LSB, lol 0 through the step, step_match 48.3 %; bench 1719 s
+     (transistor decks 1101 s for 0.371 us each, beside two model runs).
+- Status: ss's start in lock is mended; at tt and ff the window sees one sign only (tt 0.1 LSB low,
+  ff +21 ps with the residual at +0.009 LSB), so the branch is not merged.
