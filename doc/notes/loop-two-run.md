@@ -2,7 +2,8 @@
 
 At ff (-40 C, 1.89 V) the single transistor run of the loop bench needs over 30 minutes
 (doc/notes/loop-ff-run-time.md). R16 allows the specification's two runs in its place; model/loop_ff.py
-makes them, and model/loop_bench.py's run() chooses it for the corners in loop_ff.CORNERS.
+makes them, and model/loop_bench.py's run() chooses it for the corners in loop_ff.CORNERS (every
+corner since branch loop3).
 
 At tt and ss the single run (fit, three open-loop checks, 1.94 us of the deck) took 23 to 27
 minutes beside three to five other simulations; with nine simulations on the machine's eight cores
@@ -23,29 +24,34 @@ spur -65.0 dBc, power 5.44 mW, residual -0.046 LSB, step_match 39.6 %).
   the fit slope's 640.854, so the fit's slope serves at tt; the run was stopped before its figures
   for CI's time.
 
-## The path
+## The path (since 905994a, at every corner)
 
-1. Fit: the loop bench's own (band search at D = 512, secant steps in the band, VCO-only deck).
+1. Fit: the loop bench's own (bands at D = 512 three at a time, secant steps in the band, VCO-only
+   deck); the model's measurements in that band start as soon as the band is chosen.
 2. Open-loop check: one run of the whole deck at the fit's code, open loop and without ref, the bias
-   filter bypassed for 20 ns, 110 ns long; f is the mean over every span of whole divider cycles of
-   the tap's edges in 40 to 110 ns; the lock code along the fit's slope (see the attempts below).
+   filter bypassed for 20 ns, 140 ns long; f is the mean over every span of whole divider cycles of
+   the tap's edges in 80 to 140 ns; the lock code along the fit's slope (see the attempts below). At
+   ss the drift pair (R13) runs beside it, one drift deck at a time.
 3. Settling run: the model bench's behavioural loop (model/hk_model.spice, the OpenVAF oscillator
    model/hk_osc.va with its law measured in the lock band at the corner, XSPICE dividers, PFD and
    BBPD, the fitted charge pump, filter, V2I and DAC, hk_ctrl in d_cosim), its lock put at the
    open-loop check's code, from the warm start the transistor run would take (that code, the ladder
    at its tracking bottom), 3 us. Its mean DAC code over the last 64 reference cycles is the preset
-   (DAC and FRAC) of the transistor run; its vp less vcm gives vp's .ic.
-4. Transistor run: the loop bench's deck (every leaf on transistors, hk_ctrl in d_cosim), the same
-   start as the open-loop check (its operating point, the ring's start state, the bypass for 20 ns),
-   closed 5 ns before the first fb edge after 40 ns; ref's first edge on that edge, its time scaled
-   from the check's code to the preset's. Two reference cycles, then the locked window of ten, then
-   the 100 ps step and 16 cycles after it.
-5. Figures: locked, phase_error_ps, spur_dbc, power_mw, residual_lsb and lol_after_step from the
-   transistor run, judged by the loop bench's own judge() over its window; step_match_pct from the
-   model's step run (model_bench.step_response at the preset, the gains measured in step 3) against
-   the transistor run's step; settle_us from the settling run. The log says which run made each.
+   (DAC and FRAC) of the transistor decks.
+4. Transistor decks, two side by side (every leaf on transistors, hk_ctrl in d_cosim): each is the
+   open-loop check's deck up to the close, where the logic writes the preset and leaves open loop;
+   ref's first edge 8 ns later on the check's fb edge from which on its ring runs within 5 ps of its
+   settled frequency, that edge's time scaled from the check's code to the preset's over the 8 ns;
+   prop_en (the logic's, through the deck's gate) 5 ns before it. The locked window's deck runs 17
+   reference cycles and judges its last 10; the step's deck is the same deck with ref 100 ps late
+   from its fourth edge (2 cycles in lock, then the step and 15 cycles).
+5. Figures: locked, phase_error_ps, spur_dbc, power_mw, residual_lsb from the locked window's deck,
+   judged by the loop bench's own lock_figures(); lol_after_step from the step's deck; the step
+   response is the step deck's fb offset less the locked deck's at each edge after the step (the
+   two are one run up to the step); step_match_pct from the model's step run (beside the decks)
+   against it; settle_us from the settling run. The log says which run made each.
 
-## Why the transistor run can start in lock
+## Why the transistor run can start in lock (before loop3: at ff)
 
 - An open-loop run of the whole deck at ff (band 7, code 774, 300 ns, the bypass for 100 ns): the
   ring's first 20 ns ran at 801.0 MHz, and from 40 ns on the fb period held 20.013 to 20.023 ns
@@ -124,5 +130,60 @@ Each run is `signoff sim signoff/haakclk.toml loop --corner ff` from the worktre
   6. ff, ec05a22: early 0, late 10, mean offset +21.1 ps, locked = 0, spur -57.1 dBc, power
      5.44 mW, residual +0.009 LSB, lol 0 through the step, step_match 48.3 %; bench 1719 s
      (transistor decks 1101 s for 0.371 us each, beside two model runs).
+  7. ff, ec05a22 again (its own --out, beside other workers' runs): fit 286 s (seven VCO-only
+     decks, five of them three at a time), model measurements 163 s beside it, open-loop check
+     419 s for 140 ns, settling run 14 s; preset 775 + 228/256 (lock code 775.895 from 799.211 MHz
+     at 774), ref's first edge at 28.5 ns; signoff stopped the bench at its 30 minutes with the two
+     decks 18 minutes in. No figure.
+
+## Why the start in lock failed at ss (run 1, and decks of its folder: ss, band 11, code 687/688)
+
+- The transistor run of f88dd41 saw fb's edges at 12.42, 32.41, 52.38 ns, where its open-loop
+  check had seen them at 7.43, 27.43, 47.44 ns: four VCO cycles later. ref's first edge went on
+  the check's 47.41 ns, 5 ns before fb's: the pump drove vp 85 mV up (vcm itself moved 27 mV), the
+  VCO ran at 816 MHz and was still at 811 MHz in the window (spur -26.6 dBc).
+- The divider's phase after the start is settled in the deck's first nanoseconds, while the ring
+  starts from its kicked state, and it moves with any change of the deck there: with the run's
+  own .spiceinit, the check's deck (code 687) gave 7.43 ns and the run's deck (code 688, fraction
+  73, vp's .ic) 12.42 ns, whether stopped at 60 ns or not; code 688 alone, 4.93 ns. The same deck
+  run twice repeats its edges to the last digit: the simulation is deterministic, and the ring,
+  the bias and the control nodes are not the cause (below). At tt and ff the check's and the run's
+  phases had agreed by chance.
+- Fix (905994a, d7a0d3d): the open-loop check and the transistor decks are one deck up to the
+  close (the check's code from the operating point, the same logic writes), and the logic writes
+  the preset and its fraction as it leaves open loop, T_LEAD (8 ns) before ref's first edge; each
+  deck checks that its fb edges are the check's, to 1 ps before the close and 100 ps after it.
+- The ring at ss (the whole deck open loop, code 688, 400 ns, the bias filter bypassed for 20 ns
+  and for 100 ns alike): the fb period read 800.56, 800.32, 800.10, 799.98, 799.90 MHz, then held
+  799.90 within 0.02 MHz. nif, ca and cb held their operating-point values to 0.05 mV; the band
+  lines moved to the rings' switching average over about 80 ns (pgi 497.8 to 501.7 mV, ngi 1154.6
+  to 1152.0 mV). So the check's window of 40 to 110 ns read 0.07 to 0.09 MHz (0.2 to 0.25 LSB)
+  high at ss; it is now 80 to 140 ns. The bypass time does not matter, and vp's .ic (0.17 mV, gone
+  through R || C2 in 5 ns) is dropped.
+
+## What the runs showed besides
+
+- The start transient: from ref's first edge at 30 ns the tt ring, still settling, ran 17 ps
+  ahead, which the proportional path (about 13 reference cycles) had not taken in by the window;
+  ref's first edge now waits until the check's ring runs within 5 ps of its settled frequency
+  (ec05a22: tt 50 ns, ss 67 ns, ff 28 ns).
+- tt's window (runs 4, 5): the MASH 1-1's outputs after the close were 642, 640, 642, 641 for a
+  fraction of 29/256, and the VCO's period moved by 0.74 MHz between 641 and 642 but by about
+  0.1 MHz between 640 and 641 (the MSB boundary is at 640): the dither pushes the phase by about
+  18 ps in single cycles, and the closed loop's mean frequency is not the open-loop frequency at
+  the preset's code and fraction. The DAC's step at the lock point is a likely cause of the
+  open-/closed-loop gap of 0.1 to 0.3 LSB (attempts at ff above); not verified.
+- The step response: with the step 2 cycles after the start, the locked deck's own offset still
+  moves about 15 ps over the 15 cycles (ss: -37.6 to -19.8 ps); measured against the cycles before
+  the step, that movement entered the transistors' response and made it look faster. The step
+  deck's offset less the locked deck's at each edge (one run up to the step) is the step's own
+  response: ss -100.0 ... -34.2 ps (step_match 25.7 %; 15.9 % the old way, on the same decks), tt
+  -100.0 ... -25.5 ps (13.8 %). At ss it decays in about 13 cycles, as f_c = 0.57 MHz gives.
+- Time, ss (run 2): the drift pair (R13) took 513 and 462 s, one after the other beside the
+  open-loop check and the decks (three ngspice runs at most); the second ended 170 s after the
+  decks, so ss's bench was about 16 minutes without it and 19 with it. Three fit decks side by side
+  took 26 s each against 23.5 s alone (ss), so the runs side by side cost little; the machine's own
+  load moved a deck's time twice over within the hour.
 - Status: ss's start in lock is mended; at tt and ff the window sees one sign only (tt 0.1 LSB low,
-  ff +21 ps with the residual at +0.009 LSB), so the branch is not merged.
+  ff +21 ps with the residual at +0.009 LSB), so the branch is not merged. ss was not run again at
+  ec05a22; ff does not fit the bench's 30 minutes on this machine.
