@@ -2,7 +2,7 @@
 behavioural loop of model/hk_model.spice around the OpenVAF oscillator model/hk_osc.va, and hk_ctrl
 in d_cosim (the product's own RTL).
 
-Measured through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, short decks, one at a time:
+Measured through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, short decks, up to three at a time (SLOTS):
   bands     every band at D = 512 (C near 0.5), the ring from its kick (vco_bench.run_bands)
   law       the lock band (calibration's: the highest below N f_ref at D = 512) at seven codes, at
             the corner's temperature and at -40 and 125 C (R5, R11)
@@ -27,7 +27,7 @@ The behavioural loop's figures:
 step_response() serves the loop bench: the model at its lock point, noise off, after a 100 ps step.
 """
 import concurrent.futures as cf
-import copy, math, os, re, shutil, subprocess, sys
+import copy, functools, heapq, itertools, math, os, re, shutil, subprocess, sys, threading, time
 
 import numpy as np
 
@@ -44,7 +44,53 @@ VP_SWEEP = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)              # V2I, vp - vcm i
 TMAX = float(os.environ.get("HK_TMAX", "20e-12"))   # the oscillator bounds its own steps near its edges (hk_osc.va)
 NSTEP = float(os.environ.get("HK_NSTEP", "40"))
 MODEL_DIR = os.path.dirname(os.path.abspath(__file__))
-WORKERS = 1                  # one ngspice at a time: signoff runs the corners side by side
+WORKERS = 3                  # ngspice at once in a model run (run() opens them); the loop bench's own calls
+                             # of measure() and the deck functions keep one at a time
+
+
+class Slots:
+    """At most `width` decks at once. Waiting decks start in the order of their jobs' ranks (parallel()
+    ranks each job by its place in the list, under the rank of the job that started it), so the
+    longest chains go first; no figure depends on that order: every deck has its own folder and seed."""
+
+    def __init__(self, width=1):
+        self.width, self.busy, self.failed = width, 0, None
+        self.cv = threading.Condition()
+        self.queue = []
+        self.count = itertools.count()
+        self.t0 = time.time()
+        self.log = []
+
+    def run(self, name, f, *a, **kw):
+        me = (getattr(_job, "rank", ()), next(self.count))
+        with self.cv:
+            heapq.heappush(self.queue, me)
+            while self.failed is None and (self.busy >= self.width or self.queue[0] != me):
+                self.cv.wait()
+            heapq.heappop(self.queue)
+            if self.failed is not None:
+                self.cv.notify_all()
+                raise BenchError(f"{name}: not run, {self.failed} failed")
+            self.busy += 1
+            self.cv.notify_all()
+        t = time.time()
+        ok = False
+        try:
+            r = f(*a, **kw)
+            ok = True
+            return r
+        finally:
+            with self.cv:
+                self.busy -= 1
+                self.log.append((name, t - self.t0, time.time() - self.t0))
+                if not ok and self.failed is None:
+                    self.failed = name
+                self.cv.notify_all()
+
+
+SLOTS = Slots(1)
+_job = threading.local()
+_once = threading.Lock()
 
 
 def at_temp(corner, temp=None, sub=None):
@@ -60,10 +106,21 @@ def at_temp(corner, temp=None, sub=None):
 
 
 def parallel(jobs):
-    """Run (function, args) pairs, one at a time; results in order; the first failure raises."""
-    with cf.ThreadPoolExecutor(WORKERS) as ex:
-        futs = [ex.submit(f, *a) for f, a in jobs]
+    """Run (function, args) pairs side by side, each on its own thread (its decks pass SLOTS); results
+    in order; the first failure raises."""
+    rank = getattr(_job, "rank", ())
+
+    def job(i, f, a):
+        _job.rank = rank + (i,)
+        return f(*a)
+    with cf.ThreadPoolExecutor(max(1, len(jobs))) as ex:
+        futs = [ex.submit(job, i, f, a) for i, (f, a) in enumerate(jobs)]
         return [f.result() for f in futs]
+
+
+def spice(corner, name, deck, **kw):
+    """run_ngspice through SLOTS."""
+    return SLOTS.run(name, run_ngspice, corner, name, deck, **kw)
 
 
 # ---------------------------------------------------------------- measurements
@@ -76,7 +133,7 @@ def ring_runs(corner, name, cases):
     """(band, code) cases: {(band, code): (f Hz, I(ca) A, I(cb) A)} from vco_bench's kick runs."""
     res = {}
     corner = at_temp(corner, sub=name)
-    vco_bench.run_bands(corner, name, [(b, c, 1.2 / f_guess(b)) for b, c in cases], res)
+    SLOTS.run(name, vco_bench.run_bands, corner, name, [(b, c, 1.2 / f_guess(b)) for b, c in cases], res)
     out = {}
     for k, v in res.items():
         f, _, c, _, itot = v[:5]
@@ -122,7 +179,7 @@ def blocks_deck(corner):
 
 
 def measure_blocks(corner):
-    out = run_ngspice(corner, "model_blocks", blocks_deck(corner), timeout_s=180)
+    out = spice(corner, "model_blocks", blocks_deck(corner), timeout_s=180)
     figs = figures(out)
     # i(vvp) is the pump's current into vp (it enters the source's + terminal)
     q = np.array([need(figs, f"q{i}") for i in range(len(CQ_PS))])
@@ -159,12 +216,12 @@ def bbpd_deck(corner):
 
 
 def measure_bbpd(corner):
-    out = run_ngspice(corner, "model_bbpd", bbpd_deck(corner), timeout_s=180)
+    out = spice(corner, "model_bbpd", bbpd_deck(corner), timeout_s=180)
     return need(figures(out), "bbpd_aperture_ps") * 1e-12
 
 
 def measure_filter(corner):
-    out = run_ngspice(corner, "model_filter", vco_bench.filter_deck(corner), timeout_s=60)
+    out = spice(corner, "model_filter", vco_bench.filter_deck(corner), timeout_s=60)
     fc = need(figures(out), "filter_hz")
     return 1 / (2 * math.pi * fc)
 
@@ -272,13 +329,21 @@ def gains(m, code):
 
 # ---------------------------------------------------------------- the behavioural deck
 
+_OSDI = set()
+
+
 def compile_osc(corner):
+    """hk_osc.osdi in the corner's folder, compiled once a run (decks side by side copy it)."""
     out = os.path.join(corner.dir, "hk_osc.osdi")
-    if shutil.which("openvaf") is None:
-        raise BenchError("openvaf is not on PATH")
-    r = subprocess.run(["openvaf", os.path.join(MODEL_DIR, "hk_osc.va"), "-o", out], capture_output=True, text=True)
-    if r.returncode != 0 or not os.path.isfile(out):
-        raise BenchError("openvaf failed: " + (r.stdout + r.stderr).strip()[-400:])
+    with _once:
+        if out in _OSDI:
+            return out
+        if shutil.which("openvaf") is None:
+            raise BenchError("openvaf is not on PATH")
+        r = subprocess.run(["openvaf", os.path.join(MODEL_DIR, "hk_osc.va"), "-o", out], capture_output=True, text=True)
+        if r.returncode != 0 or not os.path.isfile(out):
+            raise BenchError("openvaf failed: " + (r.stdout + r.stderr).strip()[-400:])
+        _OSDI.add(out)
     return out
 
 
@@ -349,16 +414,18 @@ COSIM = os.environ.get("HK_COSIM", "vl")    # vl: Verilator; ivl: Icarus, called
 VL_BRIDGED = (["bias_en", "prop_en", "band3", "band2", "band1", "band0", "vco_byp", "lock", "lol", "lvl2", "lvl1",
                "lvl0"] + [f"c{i}" for i in range(10)])
 _VL = {}
+_vl_once = threading.Lock()
 
 
 def logic_build(corner):
     """hk_ctrl under Verilator, built once a run into the run's folder."""
     top = os.environ.get("SIGNOFF_DIR", corner.dir)
-    if top not in _VL:
-        try:
-            _VL[top] = cosim.build_vl(os.path.join(top, "vl"))
-        except cosim.CosimError as e:
-            raise BenchError(str(e))
+    with _vl_once:
+        if top not in _VL:
+            try:
+                _VL[top] = SLOTS.run("vl", cosim.build_vl, os.path.join(top, "vl"))
+            except cosim.CosimError as e:
+                raise BenchError(str(e))
     return _VL[top]
 
 
@@ -459,7 +526,7 @@ def run_deck(corner, m, name, ref_edges, t_stop, regs, **kw):
     shutil.copy(os.path.join(corner.dir, "hk_osc.osdi"), c.dir)
     text = deck(m, c.dir, name, ref_edges, t_stop, regs, so=so, **kw)
     try:
-        out = run_ngspice(c, name, text, tolerate=lambda l: "time reversal" in l and "Icarus" in l)
+        out = spice(c, name, text, tolerate=lambda l: "time reversal" in l and "Icarus" in l)
     except cosim.CosimError as e:
         raise BenchError(str(e))
     a = np.loadtxt(os.path.join(c.dir, name + ".txt"))
@@ -487,10 +554,10 @@ def edges_of(t, v, level):
     return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
 
 
-def osc_error(corner, m, band, code):
+def osc_error(corner, m, band, code, sub="osc_check"):
     """ln of the oscillator's frequency as simulated over as written, at a band and code: the
-    integration's own error (about 2e-4 at TMAX), taken out of the law by lcorr."""
-    c = at_temp(corner, sub="osc_check")
+    integration's own error (about 2e-4 at TMAX), taken out of the law by lcorr. sub: its folder."""
+    c = at_temp(corner, sub=sub)
     shutil.copy(os.path.join(corner.dir, "hk_osc.osdi"), c.dir)
     lnf, _, cc = law_at(m, code)
     lnf += m["boff"][band]
@@ -520,7 +587,7 @@ print fsim
 .endc
 .end
 """
-    f = need(figures(run_ngspice(c, "osc_check", text)), "fsim")
+    f = need(figures(SLOTS.run(sub, run_ngspice, c, "osc_check", text)), "fsim")
     return math.log(f) - lnf
 
 
@@ -548,11 +615,11 @@ def code_for(m, f, temp=None):
     return (lo + hi) / 2
 
 
-def lock_point(corner, m, band, code):
+def lock_point(corner, m, band, code, sub="osc_check"):
     """lcorr that puts the model's lock at band and code (its law otherwise as measured), less the
-    oscillator's own integration error."""
+    oscillator's own integration error (its deck in folder sub)."""
     compile_osc(corner)
-    err = osc_error(corner, m, band, code)
+    err = osc_error(corner, m, band, code, sub)
     lnf = law_at(m, code)[0] + m["boff"][band]
     return math.log(m["ndiv"] * F_REF) - lnf - err
 
@@ -623,7 +690,7 @@ def transfer(corner, m, band, code, tag, seed):
     its frequency integrated) against the run without tones. Returns (freqs, H, sigma_theta, mean
     offset) with sigma_theta the rms of fb against ref in the run without tones."""
     f_nom = m["ndiv"] * F_REF
-    lcorr = lock_point(corner, m, band, code)
+    lcorr = lock_point(corner, m, band, code, f"{tag}_osc")
     # the small-signal transfer in tracking at the ladder's bottom, held there (GEAR start 3): in one
     # of a pair of runs a ladder rise, a large-signal event, set the outputs 9 ps apart
     regs = warm_regs(m["ndiv"], band, int(code), int(round((code - int(code)) * 256)) % 256, cosim.START_FLAT)
@@ -642,10 +709,8 @@ def transfer(corner, m, band, code, tag, seed):
         if len(fk) == 0:
             return list(tk)
         return list(tk + 1e-12 * np.sum(np.array(TONE_PS) * np.sin(2 * math.pi * np.outer(tk, fk) + ph), axis=1))
-    with cf.ThreadPoolExecutor(WORKERS) as ex:
-        futs = [ex.submit(run_deck, corner, m, name, edges(fk, ph), t_stop, regs, fb_edges=len(fk) == 0, **kws)
-                for name, fk, ph in runs]
-        res = [f.result() for f in futs]
+    res = parallel([(functools.partial(run_deck, fb_edges=len(fk) == 0, **kws),
+                     (corner, m, name, edges(fk, ph), t_stop, regs)) for name, fk, ph in runs])
     tb, wb, te, we = res[0]
     freqs, h, amps = [], [], []
     for (name, fk, ph), (ta, wa, _, _) in zip(runs[1:], res[1:]):
@@ -727,7 +792,8 @@ def at_lock(m, g):
 
 
 def window_end(corner, m, c, seed):
-    """The jitter transfer with the lock at C = c in the lock band: printed points, the fit, H(s)."""
+    """The jitter transfer with the lock at C = c in the lock band: the fit, H(s), and the lines that
+    print the points."""
     code = code_at_c(m, c)
     f, h, sig, mean, amp = transfer(corner, m, m["band"], code, f"tf{int(c * 100)}", seed)
     g = at_lock(m, gains(m, code))
@@ -735,15 +801,16 @@ def window_end(corner, m, c, seed):
     z, fn = fit_h2(f, h, amp)
     bw, pk = h2_figures(z, fn)
     bwm, pkm = h2_figures(*fit_h2(f, hm))
-    print(f"# C = {c}: code {code:.1f}, d ln f/dC {g['dlnf_dc']:.3f}, K_p {g['kp'] / 1e6:.1f} MHz/V, K_dac "
-          f"{g['kdac'] / 1e3:.1f} kHz/LSB, f_c {g['wc'] / 2 / math.pi / 1e6:.3f} MHz; sigma_theta "
-          f"{sig * 1e12:.2f} ps, mean offset {mean * 1e12:.1f} ps", flush=True)
-    print(f"# C = {c}: |H| dB, model (H(s) of the measured gains, R7): " +
-          ", ".join(f"{a / 1e6:g} MHz {20 * math.log10(abs(b)):.2f} ({20 * math.log10(abs(x)):.2f})"
-                    for a, b, x in zip(f, h, hm)), flush=True)
-    print(f"# C = {c}: fitted second order zeta {z:.2f}, f_n {fn / 1e6:.3f} MHz: -3 dB {bw / 1e6:.3f} MHz, "
-          f"peaking {pk:.2f} dB; H(s) {bwm / 1e6:.3f} MHz, {pkm:.2f} dB", flush=True)
-    return {"bw": bw, "pk": pk, "zeta": z, "sigma": sig, "g": g, "code": code, "bw_hs": bwm, "pk_hs": pkm}
+    lines = [f"# C = {c}: code {code:.1f}, d ln f/dC {g['dlnf_dc']:.3f}, K_p {g['kp'] / 1e6:.1f} MHz/V, K_dac "
+             f"{g['kdac'] / 1e3:.1f} kHz/LSB, f_c {g['wc'] / 2 / math.pi / 1e6:.3f} MHz; sigma_theta "
+             f"{sig * 1e12:.2f} ps, mean offset {mean * 1e12:.1f} ps",
+             f"# C = {c}: |H| dB, model (H(s) of the measured gains, R7): " +
+             ", ".join(f"{a / 1e6:g} MHz {20 * math.log10(abs(b)):.2f} ({20 * math.log10(abs(x)):.2f})"
+                       for a, b, x in zip(f, h, hm)),
+             f"# C = {c}: fitted second order zeta {z:.2f}, f_n {fn / 1e6:.3f} MHz: -3 dB {bw / 1e6:.3f} MHz, "
+             f"peaking {pk:.2f} dB; H(s) {bwm / 1e6:.3f} MHz, {pkm:.2f} dB"]
+    return {"bw": bw, "pk": pk, "zeta": z, "sigma": sig, "g": g, "code": code, "bw_hs": bwm, "pk_hs": pkm,
+            "lines": lines}
 
 
 def has_rtl(name):
@@ -789,7 +856,7 @@ def ramp(corner, m, seed):
     T_RAMP[2] after the ramp's end."""
     f = m["ndiv"] * F_REF
     code = code_for(m, f, -40.0)
-    lcorr = lock_point(corner, m, m["band"], code) - (lnf_at(m, code, -40.0) - lnf_at(m, code, m["temp"]))
+    lcorr = lock_point(corner, m, m["band"], code, "ramp_osc") - (lnf_at(m, code, -40.0) - lnf_at(m, code, m["temp"]))
     regs = warm_regs(m["ndiv"], m["band"], int(code), int((code % 1) * 256))
     t0 = aligned_start(corner, m, "ramp_start", regs, lcorr)
     t_max = T_RAMP[0] + T_RAMP[1] + T_RAMP[2]
@@ -813,8 +880,14 @@ def ramp(corner, m, seed):
 
 def run(corner, argv=()):
     seed = int(corner.seed) if str(corner.seed).isdigit() else 1
-    # the law at -40 and 125 C serves the temperature ramp, which runs at N = 16 only
-    m = measure(corner, temps=corner.ndiv == 16)
+    SLOTS.width, SLOTS.t0 = WORKERS, time.time()
+    # the law at -40 and 125 C serves the temperature ramp, which runs at N = 16 only; the logic's build
+    # fills the slots that the measurement leaves free
+    first = [(measure, (corner, None, corner.ndiv == 16))]
+    if COSIM == "vl":
+        first.append((logic_build, (corner,)))
+    m = parallel(first)[0]
+    t_meas = time.time() - SLOTS.t0
     compile_osc(corner)
     n, f = m["ndiv"], m["ndiv"] * F_REF
     print("# bands at D = 512 (MHz): " + " ".join(f"{m['bands'][b] / 1e6:.1f}" for b in sorted(m["bands"])))
@@ -828,9 +901,35 @@ def run(corner, argv=()):
           f"{m['da1'] * 1e3:.2f} / {m['db1'] * 1e3:.2f} nA an LSB out of ca / cb, BBPD aperture {m['ap'] * 1e12:.1f} ps, "
           f"VCO filter tau {m['tauf'] * 1e6:.2f} us, d ln f / d ln I {m['alpha']:.2f}", flush=True)
 
-    jobs = [(window_end, (corner, m, 0.5, seed)), (window_end, (corner, m, 0.75, seed))]
-    ends = [fn(*a) for fn, a in jobs]
-    lo, hi = ends
+    # every loop deck side by side, the longest chains first: lock from reset, the noise budget's decks
+    # (they need the lock code only; sigma_theta comes from the transfer), the ramp, the residual runs,
+    # then the transfer's ends, whose short runs fill the last slots
+    noise = None
+    if n == 16:
+        try:
+            import noise
+        except ImportError:
+            print("# jitter_ps: model/noise.py is not in the model yet", flush=True)
+    lock, cal = has_rtl("hk_lock"), has_rtl("hk_cal")
+    cl = code_for(m, f)
+    jobs = {}
+    if lock and cal:
+        jobs["reset"] = (from_reset, (corner, m, seed))
+    if noise is not None:
+        jobs["noise"] = (functools.partial(SLOTS.run, "noise", noise.simulate),
+                         (at_temp(corner, sub="noise"), m["band"], int(round(cl)), f))
+    if lock and n == 16:
+        jobs["ramp"] = (ramp, (corner, m, seed))
+    if lock:
+        jobs["res_m76"] = (residual, (corner, m, -76, seed))
+        jobs["res_p76"] = (residual, (corner, m, 76, seed))
+    jobs["tf50"] = (window_end, (corner, m, 0.5, seed))
+    jobs["tf75"] = (window_end, (corner, m, 0.75, seed))
+    res = dict(zip(jobs, parallel(list(jobs.values()))))
+
+    lo, hi = res["tf50"], res["tf75"]
+    for line in lo["lines"] + hi["lines"]:
+        print(line)
     emit("bw_mhz", min(lo["bw"], hi["bw"]) / 1e6)
     emit("peaking_db", max(lo["pk"], hi["pk"]))
     emit("zeta", lo["zeta"] if lo["pk"] >= hi["pk"] else hi["zeta"])
@@ -839,41 +938,26 @@ def run(corner, argv=()):
     emit("peaking_c50_db", lo["pk"])
     emit("peaking_c75_db", hi["pk"])
 
-    # the noise budget (model/noise.py) at the lock code at 800 MHz, beside the lock runs
-    tasks = []
-    if n == 16:
-        try:
-            import noise
-        except ImportError:
-            print("# jitter_ps: model/noise.py is not in the model yet", flush=True)
-            noise = None
-        if noise is not None:
-            cl = code_for(m, f)
-            g = at_lock(m, gains(m, cl))
-            near = lo if abs(lo["code"] - cl) < abs(hi["code"] - cl) else hi
-            loop = {"f_ref": F_REF, "n": n, "f_out": f, "kvco_hz_per_v": g["kp"], "icp_a": g["icp"],
-                    "r_ohm": m["rlpf"], "c2_f": m["c2"], "kdac_hz_per_lsb": g["kdac"], "ki_lsb": 2 / 1024,
-                    "sigma_theta_s": near["sigma"], "band": m["band"], "code": cl}
-            tasks.append((noise.budget, (at_temp(corner, sub="noise"), corner.dir, loop)))
     nb = None
-    if has_rtl("hk_lock"):
-        lt = [(residual, (corner, m, -76, seed)), (residual, (corner, m, 76, seed))]
-        if n == 16:
-            lt.append((ramp, (corner, m, seed)))
-        if has_rtl("hk_cal"):
-            lt.insert(0, (from_reset, (corner, m, seed)))
-        res = parallel(lt[:1] + tasks + lt[1:])
-        if tasks:
-            nb = res.pop(1)
-        if has_rtl("hk_cal"):
-            tl = res.pop(0)[0]
+    if noise is not None:
+        # the noise budget (model/noise.py) at the lock code at 800 MHz, sigma_theta from the nearer end
+        g = at_lock(m, gains(m, cl))
+        near = lo if abs(lo["code"] - cl) < abs(hi["code"] - cl) else hi
+        loop = {"f_ref": F_REF, "n": n, "f_out": f, "kvco_hz_per_v": g["kp"], "icp_a": g["icp"],
+                "r_ohm": m["rlpf"], "c2_f": m["c2"], "kdac_hz_per_lsb": g["kdac"], "ki_lsb": 2 / 1024,
+                "sigma_theta_s": near["sigma"], "band": m["band"], "code": cl}
+        nb = noise.budget(at_temp(corner, sub="noise"), corner.dir, loop, res["noise"])
+    if lock:
+        if cal:
+            tl = res["reset"][0]
             if tl is None:
                 print(f"# lock from reset: no lock within {T_RESET_MAX * 1e6:g} us", flush=True)
             else:
                 emit("lock_time_us", tl * 1e6)
         else:
             print("# lock_time_us: not run, calibration (rtl/hk_cal.sv) is not in the logic yet", flush=True)
-        for dl, (tl, code, start) in zip((-76, 76), res[:2]):
+        for dl in (-76, 76):
+            tl, code, start = res[f"res_{'m' if dl < 0 else 'p'}76"]
             print(f"# residual {dl:+d} LSB: from code {start} to the lock code {code:.1f}: "
                   + (f"lock at {tl * 1e6:.2f} us" if tl else f"no lock in {T_ACQ_MAX * 1e6:g} us"), flush=True)
             emit(f"lock_res_{'m' if dl < 0 else 'p'}76", 1 if tl else 0, "{:d}")
@@ -881,18 +965,15 @@ def run(corner, argv=()):
                 emit(f"acq_res_{'m' if dl < 0 else 'p'}76_us", tl * 1e6)
         if n != 16:
             print("# temperature ramp: run at N = 16 only (its row's condition)", flush=True)
-            res.append(None)
-        held, tl, c0, cmin, cmax, c125, vp_end = res[2] if res[2] else (None,) * 7
-        if res[2]:
+        else:
+            held, tl, c0, cmin, cmax, c125, vp_end = res["ramp"]
             print(f"# temperature ramp -40 to 125 C over {T_RAMP[1] * 1e6:g} us from lock: lock code {c0:.1f} at -40 C, "
-              f"{c125:.1f} at 125 C; code {cmin:.0f} to {cmax:.0f} through the ramp, vp - vcm {vp_end * 1e3:.0f} mV at its end; lock at "
-              + (f"{tl * 1e6:.2f} us" if tl else "none"), flush=True)
+                  f"{c125:.1f} at 125 C; code {cmin:.0f} to {cmax:.0f} through the ramp, vp - vcm {vp_end * 1e3:.0f} mV at "
+                  "its end; lock at " + (f"{tl * 1e6:.2f} us" if tl else "none"), flush=True)
             emit("temp_ramp_lock", 1 if held else 0, "{:d}")
-
     else:
         print("# lock_time_us, the residual runs and the temperature ramp: not run, the lock detector "
               "(rtl/hk_lock.sv) is not in the logic yet", flush=True)
-        nb = parallel(tasks)[0] if tasks else None
     if nb is not None:
         b = nb
         for src, ps in b["rows"]:
@@ -902,3 +983,5 @@ def run(corner, argv=()):
         print("# jitter_ps is an estimate: the noise budget (impulse sensitivity, .noise at the cycle's bias "
               "points, closed-loop shaping), not a jitter simulated in the time domain")
         emit("jitter_ps", b["jitter_ps"])
+    print(f"# decks, {SLOTS.width} at once (s from the run's start; the measurement ended at {t_meas:.0f}): "
+          + ", ".join(f"{nm} {a:.0f}-{b:.0f}" for nm, a, b in sorted(SLOTS.log, key=lambda x: x[1])), flush=True)

@@ -286,7 +286,9 @@ def device_spectra(names, a):
     if not np.all(np.isfinite(a)):
         raise BenchError("noise: .noise gave values that are not finite")
     on = [n for n in names if n.startswith("onoise") and n != "onoise_spectrum"]
-    total = [n for n in on if not any(n != m and (n.startswith(m + ".") or n.startswith(m + "_")) for m in on)]
+    # a device's total, not one of its parts: no other name is the start of it before a "." or "_"
+    known = set(on)
+    total = [n for n in on if not any(n[:i] in known for i, ch in enumerate(n) if ch in "._")]
     out = {}
     for n in total:
         rest = n[len("onoise") + 1:]
@@ -338,18 +340,11 @@ def gate_jitter(corner, n_gates=24, c_node=10e-15, t_edge=50e-12):
     return math.sqrt(n_gates * 2 * K_T * (corner.temp + 273.15) / c_node) / slew
 
 
-def budget(corner, workdir, loop):
-    """The jitter estimate and L(f) by source (architecture section 7); writes workdir/phase_noise.csv."""
-    keys = ("f_ref", "n", "f_out", "kvco_hz_per_v", "icp_a", "r_ohm", "c2_f", "kdac_hz_per_lsb", "ki_lsb",
-            "sigma_theta_s", "band", "code")
-    bad = [k for k in keys if k not in loop or not math.isfinite(float(loop[k]))
-           or (k not in ("band", "code") and float(loop[k]) <= 0)]
-    if bad:
-        raise BenchError("noise: the loop's numbers lack or hold no positive value for " + ", ".join(bad))
-    band, code = int(loop["band"]), int(round(float(loop["code"])))
+def simulate(corner, band, code, f_out):
+    """The budget's two decks at a lock point: the impulse sensitivity and .noise at the cycle's bias
+    points. They need no loop numbers, so the model bench runs them beside its loop decks."""
     if not (0 <= band <= 15 and 0 <= code <= 1023):
         raise BenchError(f"noise: band {band}, code {code} out of range")
-    f_out, f_ref = float(loop["f_out"]), float(loop["f_ref"])
     # 1. impulse sensitivity
     deck, times, t_stop = isf_deck(corner, band, code, f_out)
     run_ngspice(corner, "noise_isf", deck)
@@ -374,6 +369,29 @@ def budget(corner, workdir, loop):
         names, a = read_raw(os.path.join(corner.dir, f"noise_{m}.raw"))
         fz = a[:, names.index("frequency")]
         spectra.append(device_spectra(names, a))
+    cp = read_raw(os.path.join(corner.dir, "noise_cp.raw"))
+    return {"band": band, "code": code, "isf": isf, "f_vco": f_vco, "r_xri": r_xri, "dfdi": dfdi,
+            "spectra": spectra, "fz": fz, "cp": cp}
+
+
+def budget(corner, workdir, loop, sim=None):
+    """The jitter estimate and L(f) by source (architecture section 7); writes workdir/phase_noise.csv.
+    sim: simulate()'s decks at the loop's band and code, when already run."""
+    keys = ("f_ref", "n", "f_out", "kvco_hz_per_v", "icp_a", "r_ohm", "c2_f", "kdac_hz_per_lsb", "ki_lsb",
+            "sigma_theta_s", "band", "code")
+    bad = [k for k in keys if k not in loop or not math.isfinite(float(loop[k]))
+           or (k not in ("band", "code") and float(loop[k]) <= 0)]
+    if bad:
+        raise BenchError("noise: the loop's numbers lack or hold no positive value for " + ", ".join(bad))
+    band, code = int(loop["band"]), int(round(float(loop["code"])))
+    f_out, f_ref = float(loop["f_out"]), float(loop["f_ref"])
+    if sim is None:
+        sim = simulate(corner, band, code, f_out)
+    elif (sim["band"], sim["code"]) != (band, code):
+        raise BenchError(f"noise: decks run at band {sim['band']} code {sim['code']}, the loop's lock is "
+                         f"band {band} code {code}")
+    isf, f_vco, r_xri, dfdi = sim["isf"], sim["f_vco"], sim["r_xri"], sim["dfdi"]
+    spectra, fz = sim["spectra"], sim["fz"]
     # 3. the VCO's own devices, its references and the control path, as excess-delay noise
     f = np.logspace(3, 8, 101)
     sxy = {}
@@ -391,7 +409,7 @@ def budget(corner, workdir, loop):
         dev1m.append((path, float(loglog(f, sdx, [1e6])[0])))
         sxy[src] = sxy.get(src, 0) + sdx / (2 * math.pi * f) ** 2
     # the charge pump: white part gated by its on time, slow part by its square
-    names, a = read_raw(os.path.join(corner.dir, "noise_cp.raw"))
+    names, a = sim["cp"]
     fc = a[:, names.index("frequency")]
     s_cp = a[:, names.index("onoise_spectrum")] ** 2
     d = float(loop.get("cp_on_s", CP_ON.get(corner.process, CP_ON["tt"]))) * f_ref
