@@ -44,8 +44,9 @@ VP_SWEEP = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)              # V2I, vp - vcm i
 TMAX = float(os.environ.get("HK_TMAX", "20e-12"))   # the oscillator bounds its own steps near its edges (hk_osc.va)
 NSTEP = float(os.environ.get("HK_NSTEP", "40"))
 MODEL_DIR = os.path.dirname(os.path.abspath(__file__))
-WORKERS = 3                  # ngspice at once in a model run (run() opens them); the loop bench's own calls
-                             # of measure() and the deck functions keep one at a time
+# ngspice at once in a model run (run() opens them; fewer while another run shares the machine); the loop
+# bench's own calls of measure() and the deck functions keep one at a time
+WORKERS = int(os.environ.get("HK_WORKERS", "3"))
 
 
 class Slots:
@@ -237,33 +238,30 @@ def measure(corner, band=None, temps=True):
     band is calibration's choice; a band given: that band alone (the loop bench's lock point).
     temps: the lock band's law again at the ends of -40 to 125 C."""
     target = corner.ndiv * F_REF
-    jobs = [(measure_blocks, (corner,)), (measure_bbpd, (corner,)), (measure_filter, (corner,))]
-    if band is None:
-        jobs += [(ring_runs, (corner, "model_bands_lo", [(b, 512) for b in range(8)])),
-                 (ring_runs, (corner, "model_bands_hi", [(b, 512) for b in range(8, 16)]))]
-    else:
-        jobs += [(ring_runs, (corner, "model_law", [(band, c) for c in LAW_CODES]))]
-    rs = parallel(jobs)
-    blk, ap, tauf = rs[:3]
-    ring = {}
-    for r in rs[3:]:
-        ring.update(r)
-    if band is None:
-        band = lock_band({k: v for k, v in ring.items()}, target)
-    jobs = []
-    if (band, 0) not in ring:
-        jobs.append((ring_runs, (corner, "model_law", [(band, c) for c in LAW_CODES if c != 512])))
     ends = [t for t in (-40.0, 125.0) if abs(t - corner.temp) > 1] if temps else []
-    jobs += [(ring_runs, (at_temp(corner, t), f"model_law_{'m' if t < 0 else 'p'}{abs(t):.0f}",
-                          [(band, c) for c in LAW_CODES])) for t in ends]
-    rs = parallel(jobs) if jobs else []
-    if (band, 0) not in ring:
-        ring.update(rs.pop(0))
+
+    def rings():
+        """The ring decks, the longest chain: the bands and calibration's choice among them, then the
+        lock band's law (D = 512 from the bands), at the corner and at the temperature ends."""
+        b, ring = band, {}
+        if b is None:
+            for r in parallel([(ring_runs, (corner, "model_bands_lo", [(k, 512) for k in range(8)])),
+                               (ring_runs, (corner, "model_bands_hi", [(k, 512) for k in range(8, 16)]))]):
+                ring.update(r)
+            b = lock_band(ring, target)
+        jobs = [(ring_runs, (corner, "model_law", [(b, c) for c in LAW_CODES if (b, c) not in ring]))]
+        jobs += [(ring_runs, (at_temp(corner, t), f"model_law_{'m' if t < 0 else 'p'}{abs(t):.0f}",
+                              [(b, c) for c in LAW_CODES])) for t in ends]
+        rs = parallel(jobs)
+        ring.update(rs[0])
+        return b, ring, rs[1:]
+    (lock, ring, rs), blk, ap, tauf = parallel([(rings, ()), (measure_blocks, (corner,)), (measure_bbpd, (corner,)),
+                                                (measure_filter, (corner,))])
     m = dict(blk)
-    m.update(corner=corner.name, temp=corner.temp, ndiv=corner.ndiv, vdd=corner.vdd, band=band, ap=ap,
+    m.update(corner=corner.name, temp=corner.temp, ndiv=corner.ndiv, vdd=corner.vdd, band=lock, ap=ap,
              tauf=tauf, bands={b: ring[(b, 512)][0] for b in range(16) if (b, 512) in ring},
-             law={c: ring[(band, c)] for c in LAW_CODES})
-    m["law_t"] = {t: {c: r[(band, c)][0] for c in LAW_CODES} for t, r in zip(ends, rs)}
+             law={c: ring[(lock, c)] for c in LAW_CODES})
+    m["law_t"] = {t: {c: r[(lock, c)][0] for c in LAW_CODES} for t, r in zip(ends, rs)}
     fit_law(m)
     return m
 

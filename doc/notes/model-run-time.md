@@ -54,5 +54,57 @@
   (doc/notes/model-lock-runs.md); ff at N = 16 runs longest (the ramp that loses lock ran on to
   16.5 us; since commit 7328c6d it stops at the loss).
 - Not tried: a larger step ceiling (25 ps moved the free-running frequency by 2.9e-4 against
-  20 ps, which osc_error does not follow in the loop), two decks at once in a run (the plan counts
-  one core a run).
+  20 ps, which osc_error does not follow in the loop).
+- Seen again (commit f88dd41): the clean-clone CI run of b9969cd took 6.7 to 13.9 minutes a model
+  run, and the faults group's six runs of the bench with the charge pump doubled 25 minutes of the
+  CI's 57. The bench ran one ngspice at a time. Its decks, `signoff sim signoff/haakclk.toml model
+  --corner tt --at ndiv=16` at f88dd41 (seconds from the run's start, read off each deck's .sp and
+  .log; the machine shared with two other workers' simulations, load 4 to 7 on 8 cores):
+
+  | part | tt, N = 16 | ss, N = 10 |
+  |---|---|---|
+  | measurement: blocks, BBPD, filter, bands, law (and at -40, 125 C at N = 16) | 0 to 321 (bbpd 89, law at -40 C 82) | 0 to 208 |
+  | the logic's Verilator build | 321 to 345 | 208 to 237 |
+  | the transfer, both ends, 8 runs of 28 to 44 s | 345 to 641 | 237 to 508 |
+  | lock from reset | 643 to 814 (171) | 510 to 706 (196) |
+  | noise budget: impulse sensitivity, .noise, then its arithmetic | 814 to 1241 (303, 48, 75) | |
+  | residual runs -76, +76 | 1241 to 1450 (95, 113) | 706 to 915 (96, 112) |
+  | temperature ramp | 1450 to 1617 (166) | |
+  | whole run | 1618 s (27.0 min) | 917 s (15.3 min) |
+
+- Cause: every deck waited for the one before it, though only the law waits for the bands (the
+  lock band) and every loop deck only for the measurement; and the noise budget's arithmetic
+  spent 75 s finding each device's total among 4440 .noise names, comparing every name with every
+  other, in each of its 16 phases.
+- Fix (commit 21db8e4 and the next): SLOTS in model_bench.py runs up to three ngspice at once
+  (HK_WORKERS; the loop bench's own calls keep one); parallel() starts every job on its own thread
+  and a deck waits for a slot, taking it in the order of its job's place in the list, so the
+  longest chains go first: the ring chain (bands, then the law at the three temperatures side by
+  side) beside blocks, BBPD and filter, with the Verilator build in a free slot; then lock from
+  reset, the noise budget's two decks (noise.simulate, which need only the lock code; sigma_theta
+  enters afterwards in noise.budget), the ramp, the residual runs and the transfer's runs, every one
+  in its own folder (the oscillator checks too: tf50_osc, tf75_osc, ramp_osc). No deck's text or
+  seed depends on the order; the results are taken in the list's order, the lines printed after.
+  hk_osc.osdi and the Verilator build are made once a run under a lock. device_spectra keeps a name
+  when no other name is its start before a "." or "_", looked up in a set: the same 390 totals,
+  0.07 s a phase against 7.6 s.
+- Runs, at commit 21db8e4 (`signoff sim signoff/haakclk.toml model --corner C --at ndiv=N`, three at
+  once, the machine shared as above): every printed line and figure as at f88dd41 (tt, N = 16:
+  bw 0.6182 / 1.031 MHz, peaking 1.504 / 0.1502 dB, lock from reset 21.17 us, no lock in 12 us from
+  -76 and +76 LSB, ramp held, jitter estimate 66.95 ps; ss, N = 10: 0.7062 / 1.134 MHz, 7.85 / 0.03117
+  dB, as the CI run). Times (s from the run's start, the bench's own "# decks" line):
+
+  | part | tt, N = 16 | ss, N = 10 |
+  |---|---|---|
+  | measurement (the Verilator build beside it, 0 to 27 / 0 to 25) | 0 to 140 | 0 to 80 |
+  | lock from reset | 141 to 389 (248) | 81 to 244 (163) |
+  | noise budget's decks | 140 to 570 (isf 368, .noise 57) | |
+  | residual runs | 141 to 238, 239 to 364 | 81 to 135, 81 to 172 |
+  | temperature ramp | 364 to 499 | |
+  | the transfer's runs | 389 to 601 | 135 to 267 |
+  | whole run | 602 s (10.0 min) | 268 s (4.5 min) |
+
+  A deck runs 10 to 45 % longer with three of the run's own beside it (lock from reset 248 s against
+  171 at tt). The noise budget's impulse-sensitivity deck (368 s) now sets the N = 16 run's end with
+  lock from reset; splitting its 39 kicks over three decks would change the figure (each deck starts
+  the ring afresh), so it stays one deck.
