@@ -1,0 +1,26 @@
+# CI: the machine of 2026-12-23 runs the decks about twice slower
+
+- Seen: the clean-clone CI run of b9969cd took 57 minutes on 8 cores. On the machine of this date
+  (AMD EPYC, 8 cores at 2.0 GHz), f88dd41's benches ran about twice as long:
+  - `signoff sim signoff/haakclk.toml loop --corner ff` at f88dd41 (clean clone, beside 4 to 10
+    other simulations), twice: stopped by signoff at the bench's 30 minutes both times, inside the
+    transistor run. The fit's seven VCO-only decks, one after the other, took 592 and 690 s (157 to
+    177 s in doc/notes/loop-two-run.md), the open-loop check 479 and 495 s (125 to 177 s).
+  - `signoff sim signoff/haakclk.toml model --corner tt --at ndiv=16` at f88dd41: 27.0 minutes
+    beside two other workers (13.9 in the CI run of b9969cd; doc/notes/model-run-time.md).
+  - One transfer deck of the model bench (tf50_0, hk_ctrl under Verilator, cut to 1 us, alone with
+    `ngspice -b`, load 3): 8.5 s a simulated us, against 4.3 in doc/notes/model-run-time.md.
+  - The six model runs of the faults group (tests/faults/model-cp-double.patch at N = 16 on tt, ss
+    and ff, `signoff sim ... model --corner C --at ndiv=16`, three side by side with other work,
+    load 8 to 10): each stopped at the bench's 20 minutes, in the residual runs, the ramp or the
+    noise budget.
+- Cause: the machine, not the design: the same decks, the same seeds, the same figures where a run
+  finished (the model at ss, N = 10: every figure as in the CI run of b9969cd).
+- What follows: on this machine f88dd41's CI cannot pass (the loop bench at ff overruns its 30
+  minutes), and no clean-clone CI ran this session. Fixes in hand:
+  1. the model bench's decks side by side (commits 21db8e4, aa587a8, merged as 1b7ce1e): tt,
+     N = 16 10.0 minutes against 27.0, ss, N = 10 4.5 against 15.3 (doc/notes/model-run-time.md),
+     the figures unchanged; the bench's cap raised to the 30 minutes a run may take (3914969);
+  2. the loop bench's two runs at every corner with the locked window and the step as two decks
+     side by side, and the fit's bands three at a time (branch loop3, not merged: it locked at ss
+     and not yet at tt; doc/notes/loop-two-run.md on that branch).
