@@ -189,12 +189,13 @@ def run(corner):
     print(f"# fit: band {band}, predicted lock code {code}, {slope:.4f} MHz a code ({time.time() - t0:.0f} s)",
           flush=True)
     # 2. the open-loop check, with the model's measurements and, at ss, the drift pair (R13) beside
-    # it, one drift run at a time: three ngspice runs at most, here and beside the transistor decks
+    # it, the two drift runs side by side: a fourth ngspice run there, so that the pair ends within
+    # the transistor decks (one after the other, the second ended 170 s after them)
     t1 = time.time()
     if corner.name in lb.DRIFT_CORNERS:
-        jobs["drift_byp"] = pool.submit(lb.timed, lb.drift_one, corner, band, code, [], True)
-        jobs["drift_nobyp"] = pool.submit(lambda: (jobs["model"].exception(), jobs["drift_byp"].exception(),
-                                                  lb.timed(lb.drift_one, corner, band, code, [], False))[-1])
+        common.SLOTS = threading.BoundedSemaphore(SIMS + 1)
+        for k, byp in (("drift_byp", True), ("drift_nobyp", False)):
+            jobs[k] = pool.submit(lb.timed, lb.drift_one, corner, band, code, [], byp)
     target = corner.ndiv * lb.F_REF / 1e6
     f, fb_ol = open_loop(corner, band, code)
     # along the fit's slope (doc/notes/loop-two-run.md)
@@ -220,9 +221,7 @@ def run(corner):
     try:
         decks = {c: transistor_deck(c, band, code, d, frac, t_close, ref0, c is sc) for c in (lc, sc)}
         runs = [pool.submit(run_ngspice, c, "loop", decks[c], tolerate=lb.boot_reversal(ref0)) for c in (lc, sc)]
-        after = jobs.get("drift_nobyp")
-        mstep = pool.submit(lambda: (after.exception() if after else None,
-                                     lb.model_step(corner, band, d, frac, m=m))[1])
+        mstep = pool.submit(lb.model_step, corner, band, d, frac, m=m)
         for r in runs:
             r.result()
     except cosim.CosimError as e:
