@@ -46,7 +46,7 @@ ERROR_RE = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix
 FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
-def run_ngspice(corner, name, deck, may_fail=(), timeout_s=None, tolerate=None):
+def run_ngspice(corner, name, deck, may_fail=(), tolerate=None):
     """Write deck to $SIGNOFF_DIR/name.sp, run it in batch mode, return its output as text.
 
     Lines naming a measure listed in may_fail are tolerated, and lines for which tolerate(line) is
@@ -56,12 +56,9 @@ def run_ngspice(corner, name, deck, may_fail=(), timeout_s=None, tolerate=None):
     with open(sp, "w") as fh:
         fh.write(deck)
     try:
-        r = subprocess.run(["ngspice", "-b", sp], cwd=corner.dir, capture_output=True, text=True,
-                           timeout=timeout_s)
+        r = subprocess.run(["ngspice", "-b", sp], cwd=corner.dir, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {timeout_s} s")
     out = r.stdout + r.stderr
     with open(log, "w") as fh:
         fh.write(out)

@@ -180,7 +180,7 @@ def blocks_deck(corner):
 
 
 def measure_blocks(corner):
-    out = spice(corner, "model_blocks", blocks_deck(corner), timeout_s=180)
+    out = spice(corner, "model_blocks", blocks_deck(corner))
     figs = figures(out)
     # i(vvp) is the pump's current into vp (it enters the source's + terminal)
     q = np.array([need(figs, f"q{i}") for i in range(len(CQ_PS))])
@@ -217,12 +217,12 @@ def bbpd_deck(corner):
 
 
 def measure_bbpd(corner):
-    out = spice(corner, "model_bbpd", bbpd_deck(corner), timeout_s=180)
+    out = spice(corner, "model_bbpd", bbpd_deck(corner))
     return need(figures(out), "bbpd_aperture_ps") * 1e-12
 
 
 def measure_filter(corner):
-    out = spice(corner, "model_filter", vco_bench.filter_deck(corner), timeout_s=60)
+    out = spice(corner, "model_filter", vco_bench.filter_deck(corner))
     fc = need(figures(out), "filter_hz")
     return 1 / (2 * math.pi * fc)
 

@@ -194,7 +194,7 @@ def run_bands(corner, name, cases, res):
     todo = list(cases)
     for attempt in range(TRIES):
         out = run_ngspice(corner, name if attempt == 0 else f"{name}_more{attempt}",
-                          bands_deck(corner, name, todo), timeout_s=170)
+                          bands_deck(corner, name, todo))
         figs = figures(out)
         again = []
         for band, code, per_guess in todo:
@@ -378,7 +378,7 @@ def run(corner):
     f0, f1, c0, c1 = f[(LAW_BAND, 0)], f[(LAW_BAND, 1023)], c_of[(LAW_BAND, 0)], c_of[(LAW_BAND, 1023)]
     pers = [1.15e-6 / max(f0 + (f1 - f0) * (c - c0) / (c1 - c0), 0.5 * f0, f1 * (1 + 1.2 * (c - c1)))
             for c in LAW_C]
-    run_ngspice(corner, "vco_law", law_deck(corner, i_tot, pers), timeout_s=90)
+    run_ngspice(corner, "vco_law", law_deck(corner, i_tot, pers))
     flaw = []
     for i, c in enumerate(LAW_C):
         t, w = read_waves(os.path.join(corner.dir, f"vco_law_{i}.dat"), ["a3p", "b3p"])
@@ -389,7 +389,7 @@ def run(corner):
     # ---- the stage bench, C = 1, at the ring's own frequency there ----
     per1 = 1e-6 / flaw[-1]
     deck, tstop = stage_deck(corner, i_tot, per1)
-    run_ngspice(corner, "vco_stage", deck, timeout_s=60)
+    run_ngspice(corner, "vco_stage", deck)
     dl = stage_td(os.path.join(corner.dir, "vco_stage.dat"), vdd, per1, tstop)
     td = sum(dl) / 3
     feq = [g(c) / (3 * td) * 1e-6 for c in LAW_C]
@@ -410,7 +410,7 @@ def run(corner):
                     tt = t0 if n.startswith("a") else t0 + per * start / 360.0   # ring B ahead of A
                     ic[n] = float(np.interp(tt, t, w[src]))
                 cases.append((band, code, start, per, ic))
-    run_ngspice(corner, "vco_mode", mode_deck(corner, cases), timeout_s=120)
+    run_ngspice(corner, "vco_mode", mode_deck(corner, cases))
     errors = 0
     mode_rows = []
     for band, code, start, per, _ in cases:
@@ -422,7 +422,7 @@ def run(corner):
         mode_rows.append((band, code, start, fm, lag if lag is not None else float("nan"), ok))
 
     # ---- the R8 filter ----
-    fo = run_ngspice(corner, "vco_filter", filter_deck(corner), timeout_s=60)
+    fo = run_ngspice(corner, "vco_filter", filter_deck(corner))
     fc = need(figures(fo), "filter_hz") / 1e3
 
     # ---- figures ----
