@@ -15,6 +15,9 @@ class BenchError(RuntimeError):
 
 # a bench that runs decks side by side sets this to a semaphore: ngspice runs at most that many at once
 SLOTS = None
+# the model bench's runs yield to the loop bench's transistor decks, which have the least room
+# under their cap when the two benches share the machine (set by model_bench.run)
+NICE = []
 
 
 class Corner:
@@ -50,7 +53,7 @@ ERROR_RE = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix
 FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
-def run_ngspice(corner, name, deck, may_fail=(), timeout_s=None, tolerate=None):
+def run_ngspice(corner, name, deck, may_fail=(), tolerate=None):
     """Write deck to $SIGNOFF_DIR/name.sp, run it in batch mode, return its output as text.
 
     Lines naming a measure listed in may_fail are tolerated, and lines for which tolerate(line) is
@@ -61,12 +64,9 @@ def run_ngspice(corner, name, deck, may_fail=(), timeout_s=None, tolerate=None):
         fh.write(deck)
     try:
         with SLOTS if SLOTS is not None else contextlib.nullcontext():
-            r = subprocess.run(["ngspice", "-b", sp], cwd=corner.dir, capture_output=True, text=True,
-                               timeout=timeout_s)
+            r = subprocess.run(NICE + ["ngspice", "-b", sp], cwd=corner.dir, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {timeout_s} s")
     out = r.stdout + r.stderr
     with open(log, "w") as fh:
         fh.write(out)

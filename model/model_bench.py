@@ -32,6 +32,7 @@ import copy, functools, heapq, itertools, math, os, re, shutil, subprocess, sys,
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cosim"))
+import common  # noqa: E402
 import cosim  # noqa: E402
 from common import ROOT, BenchError, emit, figures, need, run_ngspice  # noqa: E402
 import vco_bench  # noqa: E402
@@ -180,7 +181,7 @@ def blocks_deck(corner):
 
 
 def measure_blocks(corner):
-    out = spice(corner, "model_blocks", blocks_deck(corner), timeout_s=180)
+    out = spice(corner, "model_blocks", blocks_deck(corner))
     figs = figures(out)
     # i(vvp) is the pump's current into vp (it enters the source's + terminal)
     q = np.array([need(figs, f"q{i}") for i in range(len(CQ_PS))])
@@ -217,12 +218,12 @@ def bbpd_deck(corner):
 
 
 def measure_bbpd(corner):
-    out = spice(corner, "model_bbpd", bbpd_deck(corner), timeout_s=180)
+    out = spice(corner, "model_bbpd", bbpd_deck(corner))
     return need(figures(out), "bbpd_aperture_ps") * 1e-12
 
 
 def measure_filter(corner):
-    out = spice(corner, "model_filter", vco_bench.filter_deck(corner), timeout_s=60)
+    out = spice(corner, "model_filter", vco_bench.filter_deck(corner))
     fc = need(figures(out), "filter_hz")
     return 1 / (2 * math.pi * fc)
 
@@ -878,6 +879,7 @@ def ramp(corner, m, seed):
 
 def run(corner, argv=()):
     seed = int(corner.seed) if str(corner.seed).isdigit() else 1
+    common.NICE = ["nice", "-n", "10"]
     SLOTS.width, SLOTS.t0 = WORKERS, time.time()
     # the law at -40 and 125 C serves the temperature ramp, which runs at N = 16 only; the logic's build
     # fills the slots that the measurement leaves free
