@@ -24,3 +24,24 @@
   2. the loop bench's two runs at every corner with the locked window and the step as two decks
      side by side, and the fit's bands three at a time (branch loop3, not merged: it locked at ss
      and not yet at tt; doc/notes/loop-two-run.md on that branch).
+
+## The CI run of 576537c failed on this machine's speed (2026-12-23, second session)
+
+- Seen: the project's CI of 576537c stopped after 3790 s with SIGNOFF FAIL: the loop bench at tt
+  overran its 30 minutes, the pfd deck its 1 minute at all three corners (dead_zone, and with it
+  the deck's other figures), logic_tests and r11_bw_c75 failed in the spec group, so the faults
+  logic-bbpd-sign and model-cp-double could catch nothing.
+- The block benches at ff on this machine, each alone beside a loop run and two helpers' runs
+  (`signoff sim signoff/haakclk.toml B --corner ff`, commit 576537c): pfd 35 s, dac 26 s, bias 79 s
+  (ff, -40 C over its 1 minute), bbpd 91 s, dca 95 s, dcd 97 s, divider 323 s (over its 3), vco
+  566 s at -40 C and 231 s at 125 C (over its 4; its bands deck also ran past the 170 s that
+  vco_bench gave it). The logic bench 46 s alone (its cap 2 minutes).
+- ff at -40 C is the slow case: the loop's whole deck needs 11 Newton iterations a time point there
+  against 5 at tt (30 ns of the open-loop deck: 18 000 iterations over 1 613 points, against 6 450
+  over 1 293 at tt and 7 056 over 1 316 for the ff deck at 27 C), whatever reltol, vntol, abstol,
+  gmin, rshunt or the method (doc/notes/loop-ff-newton.md follows the cause).
+- Fixes: no script limits a simulation by seconds any more (run_ngspice's timeout_s is gone: the
+  bench's cap in signoff/haakclk.toml is the one limit); the block benches' caps set about three
+  times over the times above (commit 3e65fc2); the model bench's ngspice runs at nice 10, so that
+  under a shared machine the loop bench's transistor decks, the runs nearest their cap, get the
+  cores first; the loop bench's drift pair at ss runs side by side.
