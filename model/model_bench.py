@@ -879,7 +879,7 @@ def ramp(corner, m, seed):
 
 def run(corner, argv=()):
     seed = int(corner.seed) if str(corner.seed).isdigit() else 1
-    common.NICE = ["nice", "-n", "10"]
+    common.NICE = ["nice", "-n", "5"]
     SLOTS.width, SLOTS.t0 = WORKERS, time.time()
     # the law at -40 and 125 C serves the temperature ramp, which runs at N = 16 only; the logic's build
     # fills the slots that the measurement leaves free

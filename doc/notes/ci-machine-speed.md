@@ -42,6 +42,6 @@
   gmin, rshunt or the method (doc/notes/loop-ff-newton.md follows the cause).
 - Fixes: no script limits a simulation by seconds any more (run_ngspice's timeout_s is gone: the
   bench's cap in signoff/haakclk.toml is the one limit); the block benches' caps set about three
-  times over the times above (commit 3e65fc2); the model bench's ngspice runs at nice 10, so that
+  times over the times above (commit 3e65fc2); the model bench's ngspice runs at nice 5, so that
   under a shared machine the loop bench's transistor decks, the runs nearest their cap, get the
   cores first; the loop bench's drift pair at ss runs side by side.
