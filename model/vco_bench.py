@@ -264,9 +264,10 @@ def stage_deck(corner, itot, per):
               "xcs1n s1n 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2",
               f"xs2 vdd 0 s1p s1n s2p s2n {bias['i']} hk_vco_inv",
               f"xs3 vdd 0 s2p s2n s3p s3n {bias['i']} hk_vco_inv",
-              # the ring's loads: taps on stages 2 and 3, two mux halves on stage 3
+              # the ring's loads: taps on stages 2 and 3 with a dummy tap's load, two mux halves on stage 3
               "xt2p vdd 0 s2p d2p hk_vco_tap", "xt2n vdd 0 s2n d2n hk_vco_tap",
               "xt3p vdd 0 s3p d3p hk_vco_tap", "xt3n vdd 0 s3n d3n hk_vco_tap",
+              "cd2p d2p 0 5f", "cd2n d2n 0 5f", "cd3p d3p 0 5f", "cd3n d3n 0 5f",
               f"xl3a vdd 0 s3p s3n l4p l4n {bias['a']} hk_vco_half",
               f"xl3b vdd 0 s3p s3n l4p l4n {bias['b']} hk_vco_half",
               f"xk4 vdd 0 l4p l4n {bias['i']} hk_vco_keep",

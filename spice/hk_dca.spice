@@ -40,9 +40,11 @@
 * 20 fF: 70.7 ps at tt, so ~45 ps here)
 xpb an ckp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xnb an ckp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-* twin on ckn, output unloaded: equal tap loads for the two rings
+* twin on ckn: equal tap loads for the two rings, so its output carries an's load too (left open, the
+* loop deck at ff -40 C needed a third more Newton iterations)
 xpa ap ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xna ap ckn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+cap ap vss 15f
 * stage l1: node nl1, slow rise
 xpl1 rl1 an vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15      $ gmid.csv pfet L=0.15 Vgs=1.8: 145 uA/um, ~0.3 kOhm: small beside R
 xrl1 rl1 nl1 vss sky130_fd_pr__res_high_po w=0.35 l=7               $ ~7.4 kOhm: sets the step (see above)

@@ -246,6 +246,14 @@ xtbp vdd vss b3p dbp hk_vco_tap
 xtbn vdd vss b3n dbn hk_vco_tap
 xtbk vdd vss b2p dbk hk_vco_tap
 xtbd vdd vss b2n dbd hk_vco_tap
+* the five dummies' outputs carry a real tap's load (a DCA input): left open (their own drains only)
+* they overshot the rails by 0.11 V, and at ff -40 C ngspice needed twice the Newton iterations a
+* time point for the whole core (note "loop: Newton iterations at ff, -40 C")
+cdka dka vss 5f
+cdbp dbp vss 5f
+cdbn dbn vss 5f
+cdbk dbk vss 5f
+cdbd dbd vss 5f
 
 * ---- wire loads until the core is drawn: 5 fF a ring node (dropped for the extracted core) ----
 cwa1p a1p vss 5f

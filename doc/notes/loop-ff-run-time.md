@@ -60,3 +60,9 @@
   125 s, transistor run 861 s; the bench 1244 s (20.7 minutes) against its 30. At commit 22b08d1:
   1415 s (23.6 minutes; the transistor run 974 s). With CI's 20 % more, 25 to 28 minutes: the
   margin is thin, and the transistor run is 70 % of it.
+
+## Fifth round: the cause
+
+- The excess iterations at cold came from unloaded dummy outputs (hk_vco_core's five dummy taps,
+  hk_dca's input twin); loaded as the nodes they stand for, the 30 ns open-loop deck at ff, -40 C
+  went from 18025 to 7542 iterations (note "loop: Newton iterations at ff, -40 C").

@@ -1,0 +1,48 @@
+# loop: Newton iterations at ff, -40 C
+
+- Seen: the loop bench's open-loop deck (model/loop_bench.py's loop_deck: every leaf on
+  transistors, hk_ctrl in d_cosim, ff, -40 C, 1.89 V, band 7, code 774, cut to 30 ns, `rusage all`
+  at its end; `ngspice -b base.sp`) took 18025 Newton iterations over 1613 time points (11 a point,
+  122 rejected); the same deck at tt 6450 over 1293 (5 a point, 31 rejected), at ff and 27 C 7056.
+  Solver settings did not move it (reltol 5e-3, vntol 1e-4 with abstol 1e-9, gear, gmin 1e-10,
+  rshunt 1e9), nor did hk_dac as ideal sinks, nor removing the divider, the PFD and BBPD, or the
+  output path (17000 to 20000 each). This is what "Newton at cold" in the note "loop: the bench at
+  ff (-40 C) runs past R1's 23 minutes" measured.
+- Bisection (commit 576537c's cells; every deck 30 ns, the loop's options and step ceiling):
+  - hk_bias, hk_v2i, hk_dac and hk_vco_core alone with ff's code and band and the taps' loads:
+    14132 iterations over 1458 points, 83 rejected; at tt 5279 over 1216, none rejected. The cost
+    is in this deck.
+  - without hk_vco_core's five dummy taps and xtan (the taps on a2n, b3p, b3n, b2p, b2n, whose
+    outputs go nowhere, and ckn's): 5263 over 1216, none rejected, as at tt.
+  - the taps kept, 5 fF on each dummy's output: 5760 over 1216, none rejected (16.4 s of analysis
+    against 37.4 s); 1 fF: 13744 over 1458, 83 rejected, as without the load.
+  - the whole deck with the dummies loaded: 10410 over 1396, 61 rejected. Removing the divider
+    then left 11778; removing the output path (hk_dca, hk_outbuf, hk_dcd; ckp, ckn loaded by
+    5 fF) 6917 over 1252, 7 rejected. The node left was hk_dca's input twin `ap` (not ckn): a
+    dummy inverter that loads ckn as `an` loads ckp, its output unloaded. With 10 fF on it:
+    7697 over 1346, 52 rejected; 5 fF: 7922.
+- Cause: unloaded outputs. Each dummy's output is held by its own drains only; driven by a tap's
+  driver (Wn 1, Wp 2) or the twin (Wn 1, Wp 2) it swings rail to rail in a few picoseconds, and
+  overshoots the rails by 0.12 V (the dummy taps, against 0.08 V on the loaded taps), well inside
+  one 25 ps step. At ff -40 C, where the devices are fastest, these are the deck's stiffest
+  nodes, and the deck needed twice the iterations a point and four times the rejected points;
+  which iterations they took was not traced, only that loading these nodes and nothing else
+  removes the excess. Nothing downstream reads them, so no function showed it.
+- Fix: the dummies carry the load of what they stand for, as a dummy for matching should anyway.
+  hk_vco_core: 5 fF (a DCA input) on dka, dbp, dbn, dbk, dbd. hk_dca: 15 fF on `ap`, what `an`
+  drives (stage l1's 8 um pfet and 2 um nfet), so that ckn sees the same Miller load as ckp. The
+  vco bench's stage bench gives its four taps the same 5 fF, as the ring's.
+- Figures, the same 30 ns decks before (commit 576537c) and after (this change), before and after
+  side by side at each corner so that both saw the same machine load (load average 4 to 6 on 8
+  cores: the times are not an idle machine's):
+
+  | corner | iterations | time points | rejected | analysis time |
+  |---|---|---|---|---|
+  | ff, -40 C | 18025 -> 7542 | 1613 -> 1331 | 122 -> 45 | 102.8 -> 51.4 s |
+  | tt, 27 C | 6450 -> 6070 | 1293 -> 1295 | 31 -> 33 | 53.2 -> 52.3 s |
+  | ss, 125 C | 5856 -> 5647 | 1269 -> 1269 | 22 -> 22 | 48.8 -> 46.7 s |
+
+  ff now takes 5.7 iterations a point against tt's 4.7. The ring's frequency on ckv over edges 11
+  to 23 (14.5 to 29.5 ns): ff 800.07 -> 800.84 MHz (+0.10 %), tt 799.73 -> 799.78 MHz (+0.006 %).
+  The loop bench fits its code at the corner on the same netlist, so its preset follows.
+- The vco bench with the change: see the run below. Not run: the loop and model benches whole.
