@@ -62,4 +62,8 @@
     the bench's runs are two measured periods long and read about 0.5 % apart with their length
     (note "vco bench: runs past their time"), so the ring's frequency has not moved beyond the
     bench's reading.
-- Not run: the loop and model benches whole, the vco bench at tt and ss.
+- The dca bench at ff (ideal clocks on ckp and ckn, so `ap`'s load is outside its path): signoff
+  stopped it at its 2 minutes on the same load; its deck as signoff wrote it, run by hand with
+  ngspice (106 s): range_lo 332.8 ps, range_hi 337.7 ps, step 3.1 ps, monotonic 1, duty at 128
+  50.83 %, against 332.8, 337.4 and a step within 6 ps in the clean-clone CI run of b9969cd.
+- Not run: the loop and model benches whole, the vco bench at tt and ss, the dca bench at tt and ss.
