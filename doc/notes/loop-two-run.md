@@ -187,3 +187,36 @@ Each run is `signoff sim signoff/haakclk.toml loop --corner ff` from the worktre
 - Status: ss's start in lock is mended; at tt and ff the window sees one sign only (tt 0.1 LSB low,
   ff +21 ps with the residual at +0.009 LSB), so the branch is not merged. ss was not run again at
   ec05a22; ff does not fit the bench's 30 minutes on this machine.
+
+## Branch loop3 merged with main and the loaded dummies (commit d80962d)
+
+- Change: main merged in (the model bench's decks side by side), the drift pair at ss side by side
+  (a fourth ngspice run), the dummy taps' and hk_dca's twin's outputs loaded (doc/notes/loop-ff-newton.md).
+- Runs, `signoff sim signoff/haakclk.toml loop --corner C --out /tmp/...` at d80962d, the three
+  corners side by side with a model run beside them (load 11 on 8 cores):
+
+  | | tt | ss | ff |
+  |---|---|---|---|
+  | fit | band 9, code 638 (287 s) | band 11, 687 (273 s) | band 7, 774 (320 s) |
+  | open-loop check | 798.960 MHz at 638, lock code 641.166 (303 s) | 799.465 at 687, 688.509 (301 s) | 798.977 at 774, 776.524 (397 s) |
+  | preset | 641 + 61/256 | 688 + 118/256 | 776 + 130/256 |
+  | decks | 1008 s for 0.412 us | 966 s for 0.409 us | 1018 s for 0.371 us |
+  | window | early 10, late 0, -33.6 ps | early 9, late 1, -37.8 ps | early 10, late 0, -24.5 ps |
+  | locked | 0 | 1 | 0 |
+  | residual | +0.052 LSB | -0.056 LSB | -0.008 LSB |
+  | spur, power | -66.9 dBc, 4.67 mW | -52.4 dBc, 4.13 mW | -61.2 dBc, 5.57 mW |
+  | step_match | 8.6 % | 27.1 % | 15.3 % |
+  | bench | 1632 s | 1558 s | 1770 s |
+
+  ss's drift pair (R13): -0.0116 MHz/us with the bypass, -0.0002 without (818 and 832 s, side by
+  side, ended within the decks).
+- What it shows: the residual is within R20's 0.1 LSB at every corner, yet the loop holds fb 24 to
+  38 ps before ref over the 18 cycles of the decks at all three, and at tt and ff the window sees
+  early only. The preset puts the frequency right; the phase is held where the proportional path
+  carries the charge that the preset's last fraction of an LSB leaves, and the integral path's
+  bottom level (k/1024 LSB a cycle) moves the code by a few hundredths of an LSB within the deck.
+  Not mended: the next step is to read the pump's charge per cycle in the locked deck against the
+  residual, and to take the preset from the transistor deck's own rest (one more deck) where the
+  settling run's model misses it.
+- The runs' times stand close to the bench's 30 minutes with three corners at once; signoff's
+  patience = 2 (signoff/haakclk.toml) keeps CI from judging them by the time alone (pending loop-run-time).
