@@ -26,8 +26,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the loop bench starts from the fit's lock at its corner through the override registers
        and runs at most 2 µs; the start from reset runs on the model
      - loop bench time a corner, printed by ``make test`` (tools/bench_times.py)
-     - tt 12.5 min and ff 24.8 min on the two runs, ss 27.2 min on the single run (CI run of b9969cd)
-     - fixed; ss's margin thin (pending loop-two-run-ss)
+     - tt 12.5 min and ff 24.8 min on the two runs, ss 27.2 min on the single run (CI run of b9969cd); the two runs at every corner, 27.2 (tt), 26.0 (ss) and 29.5 (ff) min with the three at once on a slower machine (loop bench, commit d80962d)
+     - fixed; the margin to 30 minutes thin (pending loop-run-time)
    * - R2
      - prop_en drove nothing, so band search ran with the proportional loop closed
      - high
@@ -123,14 +123,14 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - loop bench at tt, ss, ff (both signs counted per window); the logic fault that inverts the
        BBPD's sign
      - locked = 1 at tt (two runs, early 3 and late 7), ss (single run, windows early 7 / 3, 8 / 2, 9 / 1, the ladder last above its bottom at 0.85 µs) and ff (two runs, early 5 and late 5) (CI run of b9969cd); the loop had settled 0.3 to 0.5 LSB off its open-loop code because the BBPD's zero stood 18 to 35 ps from the pump's balance (hk_bbpd read ref's and fb's slews unlike hk_pfd), now within 7 ps (doc/notes/bbpd-pfd-balance.md); the logic fault tests/faults/logic-bbpd-sign.patch is caught by the logic bench (18 failures)
-     - fixed; a noise-free 10-cycle window stays marginal (pending r20-residual)
+     - fixed in the bench's rule; on the two runs at every corner (commit d80962d) only ss locks (early 9, late 1): at tt and ff every decision of the window is early, fb 24 to 34 ps before ref (pending haakclk:spec:lock)
    * - R13
      - at ss the locked loop drifts faster than the tracking gear follows
      - medium
      - the filter's bypass closed for the run's first 100 ns, the open-loop check after the control
        nodes have settled; the tracking ladder follows what remains
      - loop bench: the open-loop drift per µs with and without the bypass
-     - ss: +0.0089 MHz/µs with the bypass, +0.0101 without (CI run of b9969cd); the VCO's rise after the boot came from the bridges' unknown level at the operating point, now driven from t = 0
+     - ss: +0.0089 MHz/µs with the bypass, +0.0101 without (CI run of b9969cd); −0.0116 and −0.0002 MHz/µs, the pair side by side (loop bench at ss, commit d80962d); the VCO's rise after the boot came from the bridges' unknown level at the operating point, now driven from t = 0
      - fixed
    * - R14
      - early sampled on the rising edge on which the BBPD decides again (a hold race)
@@ -152,8 +152,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - a loop that settles within about 1 µs allows a shorter run; where a corner still needs over
        30 minutes, the specification's two runs serve in its place
      - loop bench times in the CI log; the ff figures of lock, phase_error and spur
-     - the specification's two runs (model/loop_ff.py: a settling run of the behavioural loop, then the transistor deck started in lock) at ff, 24.8 min, and at tt, 12.5 min (CI run of b9969cd); ss keeps the single run, 27.2 min, as its two runs' start in lock failed (doc/notes/loop-two-run.md)
-     - fixed at tt and ff; ss's margin thin (pending loop-two-run-ss)
+     - the specification's two runs at every corner (model/loop_ff.py: a settling run of the behavioural loop, then the locked window and the step as two transistor decks side by side, started in lock from one deck with the open-loop check): figures at tt, ss and ff; 27.2, 26.0 and 29.5 min with the three corners at once (loop bench, commit d80962d; doc/notes/loop-two-run.md); ff's decks halved by loading the dummy outputs (doc/notes/loop-ff-newton.md)
+     - fixed: every corner has its figures; the runs' margin to 30 minutes is thin (pending loop-run-time)
    * - R17
      - a loop-gain trim from two fb counts cannot resolve the slope
      - medium
@@ -181,8 +181,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - medium
      - runs of at most 2 µs; the warm start presets the accumulator's fraction
      - loop bench times in the CI log, ≤ 30 minutes a corner
-     - runs of 0.62 µs (tt, ff, two runs) and 1.94 µs (ss); residual +0.073 LSB (tt), −0.112 (ss), −0.046 (ff) (CI run of b9969cd) (doc/notes/loop-settling.md, loop-two-run.md)
-     - open on ss's residual (pending r20-residual)
+     - decks of 0.37 to 0.41 µs at every corner; residual +0.052 LSB (tt), −0.056 (ss), −0.008 (ff) (loop bench, commit d80962d; doc/notes/loop-two-run.md)
+     - fixed for the residual; lock within the decks still open at tt and ff (pending haakclk:spec:lock)
    * - S1
      - band search counts before the VCO's bias filter has settled
      - high
