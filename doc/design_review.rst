@@ -26,7 +26,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the loop bench starts from the fit's lock at its corner through the override registers
        and runs at most 2 µs; the start from reset runs on the model
      - loop bench time a corner, printed by ``make test`` (tools/bench_times.py)
-     - tt 12.5 min and ff 24.8 min on the two runs, ss 27.2 min on the single run (CI run of b9969cd); the two runs at every corner, 27.2 (tt), 26.0 (ss) and 29.5 (ff) min with the three at once on a slower machine (loop bench, commit d80962d)
+     - tt 12.5 min and ff 24.8 min on the two runs, ss 27.2 min on the single run (CI run of b9969cd); the two runs at every corner: 15.6 (tt), 15.2 (ss) and 15.2 (ff) min in the clean-clone CI run of 5bd1492, 27.2, 26.0 and 29.5 min with the three at once beside a model run (loop bench, commit d80962d)
      - fixed; the margin to 30 minutes thin (pending loop-run-time)
    * - R2
      - prop_en drove nothing, so band search ran with the proportional loop closed
