@@ -52,3 +52,9 @@
   42 minutes, SIGNOFF OPEN, three faults caught; spec group 1701 s (loop runs 15.2 to 15.6 min,
   model runs 11.5 to 24.8, vco runs 2.7 to 4.7), faults group 838 s. The loaded dummies took the
   vco bench at ff, -40 C from 566 s alone to 4.2 minutes inside CI.
+- patience = 2 taken out (3619816) and put back: the clean-clone CI run of 3619816, on the same
+  machine under more load, stopped the model run at tt, N = 16 at its 30 minutes (the loop runs
+  took 18.7 to 20.3 minutes, the other model runs 15.3 to 29.1), so six rows had no value there and
+  the spec group failed. Cause: the machine's load from run to run, not the design; the model run
+  at tt, N = 16 takes 10 minutes alone and 24.8 to over 30 in CI. Fix: patience = 2 again, with
+  pending loop-run-time and model-run-time giving the runs' times against their 30 minutes.
