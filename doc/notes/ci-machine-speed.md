@@ -45,14 +45,11 @@
   times over the times above (commit 3e65fc2); the model bench's ngspice runs at nice 5, so that
   under a shared machine the loop bench's transistor decks, the runs nearest their cap, get the
   cores first; the loop bench's drift pair at ss runs side by side.
-- patience = 2 (every cap doubled), added in 8810ff0 while the loop runs took 26 to 29.5 minutes
-  three at once, is taken out again: in the CI run below every run ended inside its own cap (loop
-  15.6 minutes at most, model 24.8), so the caps stand as the bench entries give them.
 - Shown by: the clean-clone CI run of 5bd1492 on this machine (`bash .ci/run` with an empty HOME):
   42 minutes, SIGNOFF OPEN, three faults caught; spec group 1701 s (loop runs 15.2 to 15.6 min,
   model runs 11.5 to 24.8, vco runs 2.7 to 4.7), faults group 838 s. The loaded dummies took the
   vco bench at ff, -40 C from 566 s alone to 4.2 minutes inside CI.
-- patience = 2 taken out (3619816) and put back: the clean-clone CI run of 3619816, on the same
+- patience = 2 (every cap doubled, 8810ff0) taken out in 3619816 and put back: the clean-clone CI run of 3619816, on the same
   machine under more load, stopped the model run at tt, N = 16 at its 30 minutes (the loop runs
   took 18.7 to 20.3 minutes, the other model runs 15.3 to 29.1), so six rows had no value there and
   the spec group failed. Cause: the machine's load from run to run, not the design; the model run

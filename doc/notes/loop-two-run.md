@@ -219,4 +219,4 @@ Each run is `signoff sim signoff/haakclk.toml loop --corner ff` from the worktre
   residual, and to take the preset from the transistor deck's own rest (one more deck) where the
   settling run's model misses it.
 - The runs' times stand close to the bench's 30 minutes with three corners at once; signoff's
-  patience = 2 in signoff/haakclk.toml was set for them, and taken out after the CI run of 5bd1492, where they took 15.2 to 15.6 minutes (doc/notes/ci-machine-speed.md).
+  patience = 2 (signoff/haakclk.toml) keeps CI from judging them by the time alone (pending loop-run-time).
