@@ -51,9 +51,9 @@ logic:
 # the tuning curves from a vco bench run at tt, 27 C; the lock transient from `make lock-typ`'s run
 plots: check-env
 	signoff sim $(CONFIG) vco --corner tt --at temp=27
-	$(PYTHON) model/plot_tuning.py build/signoff/haakclk.sim.vco/spec/vco/tt_temp_27/vco_tuning.csv \
+	$(PYTHON) tools/plot_tuning.py build/signoff/haakclk.sim.vco/spec/vco/tt_temp_27/vco_tuning.csv \
 	  doc/plots/tuning_tt.png "vco bench, tt 27 C, commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
-	$(PYTHON) model/plot_lock.py
+	$(PYTHON) tools/plot_lock.py
 
 clean:
 	rm -rf build

@@ -152,7 +152,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - a loop that settles within about 1 µs allows a shorter run; where a corner still needs over
        30 minutes, the specification's two runs serve in its place
      - loop bench times in the CI log; the ff figures of lock, phase_error and spur
-     - the specification's two runs at every corner (model/loop_ff.py: a settling run of the behavioural loop, then the locked window and the step as two transistor decks side by side, started in lock from one deck with the open-loop check): figures at tt, ss and ff; 27.2, 26.0 and 29.5 min with the three corners at once (loop bench, commit d80962d; doc/notes/loop-two-run.md); ff's decks halved by loading the dummy outputs (doc/notes/loop-ff-newton.md)
+     - the specification's two runs at every corner (benches/loop_bench.py: a settling run of the behavioural loop, then the locked window and the step as two transistor decks side by side, started in lock from one deck with the open-loop check): figures at tt, ss and ff; 27.2, 26.0 and 29.5 min with the three corners at once (loop bench, commit d80962d; doc/notes/loop-two-run.md); ff's decks halved by loading the dummy outputs (doc/notes/loop-ff-newton.md)
      - fixed: every corner has its figures; the runs' margin to 30 minutes is thin (pending loop-run-time)
    * - R17
      - a loop-gain trim from two fb counts cannot resolve the slope

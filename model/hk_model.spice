@@ -1,6 +1,6 @@
 * haakclk behavioural loop (architecture sections 3 and 7): the blocks as the model bench fits them
 * at its corner. Digital nodes end in d; currents of the mixing nodes are carried as voltages in uA.
-* Parameters set by the deck (model/model_bench.py): vdd ndiv; iup idn trst (charge against phase);
+* Parameters set by the deck (benches/model_bench.py): vdd ndiv; iup idn trst (charge against phase);
 * rlpf c2; v2i polynomials ga1 ga2 ga3 gb1 gb2 gb3 and rest currents ia0 ib0; DAC lines da0 da1 db0
 * db1; BBPD aperture ap; VCO filter tauf; the oscillator's model card hkosc.
 

@@ -30,7 +30,7 @@ import math, os, re, sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 from common import BenchError, figures, need, run_ngspice  # noqa: E402
 from vco_bench import KICK  # noqa: E402  (the ring's start state)
 

@@ -1,5 +1,5 @@
 * hk_afe: the analog front end of haakclk, the leaves of spice/ wired as in architecture section 1.
-* A level above the leaves, included by decks (model/pll.py), never a listed cell.
+* A level above the leaves, included by decks (benches/pll.py), never a listed cell.
 * Ports: supply; the reference; the logic's outputs (hk_ctrl); the logic's inputs; the output; probes.
 *   vdd vss          supply
 *   ref              50 MHz reference, CMOS levels

@@ -31,7 +31,7 @@ import copy, functools, heapq, itertools, math, os, re, shutil, subprocess, sys,
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cosim"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model", "cosim"))
 import common  # noqa: E402
 import cosim  # noqa: E402
 from common import ROOT, BenchError, emit, figures, need, run_ngspice  # noqa: E402
@@ -44,7 +44,8 @@ CQ_PS = (-300, -100, -40, -20, -10, 0, 10, 20, 40, 100, 300)   # charge against 
 VP_SWEEP = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)              # V2I, vp - vcm in V
 TMAX = float(os.environ.get("HK_TMAX", "20e-12"))   # the oscillator bounds its own steps near its edges (hk_osc.va)
 NSTEP = float(os.environ.get("HK_NSTEP", "40"))
-MODEL_DIR = os.path.dirname(os.path.abspath(__file__))
+MODEL_DIR = os.path.join(ROOT, "model")
+sys.path.insert(0, MODEL_DIR)
 # ngspice at once in a model run (run() opens them; fewer while another run shares the machine); the loop
 # bench's own calls of measure() and the deck functions keep one at a time
 WORKERS = int(os.environ.get("HK_WORKERS", "3"))

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Plot the lock transient of a loop-bench run: doc/plots/lock_tt.png.
 
-Reads the run folder's loop_waves.txt (written by model/loop_bench.py; by default the folder that
+Reads the run folder's loop_waves.txt (written by benches/loop_decks.py; by default the folder that
 `make lock-typ` leaves) and draws, against time: the ref-to-fb offset at each reference edge, the
 DAC code (hk_integ's D), the ladder's level and the proportional node vp - vcm. The run it came from is named in the title.
 
-    python3 model/plot_lock.py [RUN_FOLDER] [OUT.png] [RUN_LABEL]
+    python3 tools/plot_lock.py [RUN_FOLDER] [OUT.png] [RUN_LABEL]
 """
 import os, sys
 
@@ -14,9 +14,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import measure  # noqa: E402
-from loop_bench import WAVES, T_STEP  # noqa: E402
+from loop_decks import WAVES, T_STEP  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DEFAULT = os.path.join(ROOT, "build/signoff/haakclk.sim.loop/spec/loop/tt_ndiv_16")

@@ -27,7 +27,7 @@ Decks, all at the corner and temperature of $SIGNOFF_HEADER, one ngspice process
   vco_filter the R8 filter: a small .ac from ib_vco to the filtered gate in the core.
 Figures: fmin_mhz fmax_mhz overlap_pct law_error_pct ref_filter_khz mode_errors, and td_ps,
 power_800_mw (core power at the band and code nearest 800 MHz), the bands as comments.
-A CSV of every point goes to $SIGNOFF_DIR/vco_tuning.csv for model/plot_tuning.py.
+A CSV of every point goes to $SIGNOFF_DIR/vco_tuning.csv for tools/plot_tuning.py.
 """
 import csv, math, os
 

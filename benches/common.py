@@ -1,8 +1,8 @@
-"""Shared plumbing of the benches that model/pll.py runs: the corner from signoff's environment,
+"""Shared plumbing of the benches that benches/pll.py runs: the corner from signoff's environment,
 decks written into $SIGNOFF_DIR, ngspice in batch mode, and 'name = value' figures.
 
 Every failure (ngspice's exit code, an error line, a failed measure that a figure needs, a figure
-that was not printed) raises BenchError, and model/pll.py exits non-zero on it.
+that was not printed) raises BenchError, and benches/pll.py exits non-zero on it.
 """
 import contextlib, math, os, re, subprocess, sys
 

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """haakclk: the one command of the benches vco, model and loop (architecture section 7).
 
-    python3 model/pll.py vco     every band at C = 0.2, 0.5, 0.8 and the ends, the stage bench, the law
-    python3 model/pll.py model   the blocks measured at the corner, the behavioural loop (model/hk_model.spice,
+    python3 benches/pll.py vco     every band at C = 0.2, 0.5, 0.8 and the ends, the stage bench, the law
+    python3 benches/pll.py model   the blocks measured at the corner, the behavioural loop (model/hk_model.spice,
                                  model/hk_osc.va, hk_ctrl in d_cosim): bandwidth, peaking, lock time, jitter
-    python3 model/pll.py loop    the first-cut fit at the corner, then the transistor loop from that warm start
+    python3 benches/pll.py loop    the first-cut fit at the corner, then the transistor loop from that warm start
                                  (development options: --behav LEAF,LEAF  --stop US)
 
 signoff runs it once for each corner (SIGNOFF_* in the environment); decks go to $SIGNOFF_DIR,

@@ -1,7 +1,7 @@
 """The loop bench (architecture section 7, R1, R12, R13, R20): the first-cut fit at the corner, then the
 transistor loop from that warm start, hk_ctrl co-simulated.
 
-At every corner the bench makes the specification's two runs (model/loop_ff.py, R16): the fit, an
+At every corner the bench makes the specification's two runs (benches/loop_bench.py, R16): the fit, an
 open-loop check, a settling run of the behavioural loop, then the locked window and the step as two
 transistor decks side by side, both started in lock. Steps 2 and 3 below are the single run, which
 the development options still make.
@@ -31,7 +31,7 @@ the development options still make.
                    samples it, on ref's falling edge), the ladder at its bottom level throughout,
                    and the DAC code 32 LSB or more from either rail (R12)
    phase_error_ps  |mean(t_fb - t_ref)| over the locked window
-   spur_dbc        the reference spur of the VCO tap's edge times (model/measure.py)
+   spur_dbc        the reference spur of the VCO tap's edge times (benches/measure.py)
    power_mw        mean supply power over the locked window, times vdd
    lol_after_step  1 if hk_ctrl's loss of lock rose from the step to the end (R3)
    residual_lsb    the DAC's mean code over the locked window less the preset code and fraction
@@ -49,7 +49,7 @@ import concurrent.futures, copy, math, os, re, sys, threading, time
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cosim"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model", "cosim"))
 import cosim  # noqa: E402
 import common  # noqa: E402
 from common import ROOT, BenchError, emit, figures, need, run_ngspice  # noqa: E402
@@ -624,12 +624,9 @@ def timed(f, *a):
     return time.time() - t0
 
 
-def run(corner, argv=()):
-    """The bench; argv holds the development options."""
-    import loop_ff
-    if corner.name in loop_ff.CORNERS and not argv:
-        return loop_ff.run(corner)   # the specification's two runs (R16)
-    common.SLOTS = threading.BoundedSemaphore(loop_ff.SIMS)
+def single_run(corner, argv, sims):
+    """The single run of the development options (benches/loop_bench.py makes the two runs)."""
+    common.SLOTS = threading.BoundedSemaphore(sims)
     behav, t_stop = [], T_STOP
     args = list(argv)
     while args:

@@ -1,6 +1,6 @@
 """L(f) by source, closed loop, from the noise budget's phase_noise.csv (model/noise.py).
 
-    python3 model/plot_noise.py PHASE_NOISE_CSV "TITLE NAMING THE RUN" [OUT_PNG]
+    python3 tools/plot_noise.py PHASE_NOISE_CSV "TITLE NAMING THE RUN" [OUT_PNG]
 
 The integration band of the jitter estimate (10 kHz to 25 MHz) is shaded; the sources whose line
 stays below -170 dBc/Hz everywhere are left out of the legend's clutter and listed in the caption.

@@ -2,11 +2,11 @@ import concurrent.futures, copy, math, os, sys, threading, time
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cosim"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model", "cosim"))
 import cosim  # noqa: E402
 import common  # noqa: E402
 from common import BenchError, emit, figures, need, run_ngspice  # noqa: E402
-import loop_bench as lb  # noqa: E402
+import loop_decks as lb  # noqa: E402
 import measure  # noqa: E402
 import model_bench as mb  # noqa: E402
 
@@ -178,7 +178,9 @@ def sub(corner, name):
     return c
 
 
-def run(corner):
+def run(corner, argv=()):
+    if argv or corner.name not in CORNERS:
+        return lb.single_run(corner, argv, SIMS)
     t0 = time.time()
     common.SLOTS = threading.BoundedSemaphore(SIMS)
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=6)

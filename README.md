@@ -118,12 +118,12 @@ figure not met yet, and every block or fault of the specification not built yet,
 ## Plots
 
 - `doc/plots/tuning_tt.png`: every band's frequency against the mixing ratio C at tt, 27 °C, with
-  the law's curve from the stage bench's delay (model/plot_tuning.py; its run is in its title).
+  the law's curve from the stage bench's delay (tools/plot_tuning.py; its run is in its title).
 - `doc/plots/lock_tt.png`: the lock transient of the loop bench at tt, N = 16: the ref-to-fb offset
-  at each reference edge, the DAC code, the ladder's level and vp (model/plot_lock.py; its run is in
+  at each reference edge, the DAC code, the ladder's level and vp (tools/plot_lock.py; its run is in
   its title).
 - `doc/plots/phase_noise_tt.png`: the closed loop's phase noise by source at tt from the noise budget
-  (model/noise.py and model/plot_noise.py; its run is in its title). The jitter it integrates is an
+  (model/noise.py and tools/plot_noise.py; its run is in its title). The jitter it integrates is an
   estimate.
 
 ## Set-up
@@ -148,9 +148,10 @@ the specification's ranges that the three corners leave out; run outside CI, doc
 |---|---|
 | `spice/` | the leaves, one block a file, hand-written transistor subcircuits; `hk_afe.spice` wires them |
 | `rtl/` | hk_ctrl and its submodules (SystemVerilog), hk_pll (the SoC-facing top) with the front end's behavioural model, and their tests in `rtl/tests/` |
-| `model/` | `pll.py`, the command of the benches vco, model and loop; the OpenVAF oscillator and the behavioural loop; the noise budget (`noise.py`); hk_ctrl's co-simulation (`model/cosim/`) |
-| `benches/` | plain ngspice decks: pfd, dac, bbpd, divider, dca, dcd, bias; the crossings' configuration |
+| `model/` | the model: the behavioural loop (`hk_model.spice`, `behav.spice`), the OpenVAF oscillator (`hk_osc.va`), the noise budget (`noise.py`), hk_ctrl's co-simulation (`cosim/`) |
+| `benches/` | every bench's driver: `pll.py`, the command of the benches vco, model and loop (`vco_bench.py`, `model_bench.py`, `loop_bench.py` with its decks in `loop_decks.py`); plain ngspice decks: pfd, dac, bbpd, divider, dca, dcd, bias; the crossings' configuration |
 | `sizing/` | gm/ID and delay sweeps and their generated tables |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
 | `doc/` | the interfaces of the blocks, the review table, design notes, plots |
+| `tools/` | the results table of this README, the bench times that `make test` prints, the plots of `doc/plots/` |
 | `tests/` | test inputs (`cases/`), the planted faults (`faults/`) |

@@ -1,6 +1,6 @@
 # loop: Newton iterations at ff, -40 C
 
-- Seen: the loop bench's open-loop deck (model/loop_bench.py's loop_deck: every leaf on
+- Seen: the loop bench's open-loop deck (benches/loop_decks.py's loop_deck: every leaf on
   transistors, hk_ctrl in d_cosim, ff, -40 C, 1.89 V, band 7, code 774, cut to 30 ns, `rusage all`
   at its end; `ngspice -b base.sp`) took 18025 Newton iterations over 1613 time points (11 a point,
   122 rejected); the same deck at tt 6450 over 1293 (5 a point, 31 rejected), at ff and 27 C 7056.
@@ -54,7 +54,7 @@
   - -40 C: signoff stopped the after run at the bench's 4 minutes twice on this machine's load
     (load average 5 to 7), so before and after were run side by side with the same environment that signoff gives it
     (SIGNOFF_CORNER=ff, SIGNOFF_VDD=1.89, SIGNOFF_TEMP=-40, the corner's header and cells;
-    `python3 model/pll.py vco`). After: 273 s, fmin 260.8 MHz, fmax 1922 MHz, overlap 62.46 %,
+    `python3 benches/pll.py vco`). After: 273 s, fmin 260.8 MHz, fmax 1922 MHz, overlap 62.46 %,
     law_error 33.79 %, ref_filter 33.01 kHz, mode_errors 0, td 98.11 ps, power_800 2.826 mW. Before:
     its band deck ran past the bench's own 170 s and failed it; the 32 band runs at codes 0 and 1023
     that it had written read against the after run's, by the bench's own measure(): mean +0.02 %,

@@ -19,7 +19,7 @@
 ## Second round: where the time goes at ff, -40 C
 
 - Measured: the whole loop deck open loop at ff (band 10, code 512, 60 ns, every leaf on
-  transistors; the deck of model/loop_bench.py's loop_deck with its step ceiling changed) took
+  transistors; the deck of benches/loop_decks.py's loop_deck with its step ceiling changed) took
   61 s: 3218 accepted and 278 rejected points, 37542 iterations, 11.7 an accepted point. With the
   ceiling at 10 ps: 6089 points, 25908 iterations (4.3 a point), 56 s; 15 ps: 30484 iterations;
   18 ps: 35361. At tt the 10 ps ceiling cost 49 s against 29 s at 25 ps. On the VCO-only fit deck
@@ -47,7 +47,7 @@
 
 ## Fourth round: the specification's two runs (R16)
 
-- Built: model/loop_ff.py (doc/notes/loop-two-run.md), which model/loop_bench.py's run() takes at ff.
+- Built: benches/loop_bench.py (doc/notes/loop-two-run.md), which benches/loop_decks.py's run() takes at ff.
   What it cuts against the single run: the second open-loop run and its 65 ns (one run of 110 ns at
   the fit's code), the open-loop start before the close (the ring has settled by 40 ns at ff, so
   the run closes at about 45 ns, not 150 ns), and the 1.1 us of settling before the locked window

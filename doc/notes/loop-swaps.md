@@ -1,9 +1,9 @@
 # loop: closing on behavioural blocks, then swapping each for its transistors
 
-The loop bench (`model/pll.py loop`, development option `--behav LEAF,...`) first closed on the
+The loop bench (`benches/pll.py loop`, development option `--behav LEAF,...`) first closed on the
 behavioural blocks of `model/behav.spice` with hk_ctrl in d_cosim, then took the transistor leaves one
 group at a time, keeping lock. Each line: what ran on transistors, the result at tt, N = 16, the run.
-Runs are under runs/lead/ (not kept), made with model/pll.py at the commit of the same day.
+Runs are under runs/lead/ (not kept), made with benches/pll.py at the commit of the same day.
 
 | step | transistor leaves | locked | phase error | spur | note |
 |---|---|---|---|---|---|

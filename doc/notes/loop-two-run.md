@@ -1,8 +1,8 @@
 # loop: the specification's two runs
 
 At ff (-40 C, 1.89 V) the single transistor run of the loop bench needs over 30 minutes
-(doc/notes/loop-ff-run-time.md). R16 allows the specification's two runs in its place; model/loop_ff.py
-makes them, and model/loop_bench.py's run() chooses it for the corners in loop_ff.CORNERS (every
+(doc/notes/loop-ff-run-time.md). R16 allows the specification's two runs in its place; benches/loop_bench.py
+makes them, and benches/loop_decks.py's run() chooses it for the corners in loop_ff.CORNERS (every
 corner since branch loop3).
 
 At tt and ss the single run (fit, three open-loop checks, 1.94 us of the deck) took 23 to 27
