@@ -24,7 +24,7 @@ xcp vdd 0 ib up upb dn dnb vpc hk_cp
 vicp vpc vp 0
 xlpf vp vcm hk_lpf
 xbbpd vdd 0 ref fb vcm early hk_bbpd
-.options method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10 bypass=0
+.options method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10 bypass=0 klu
 
 .control
 set num_threads=1

@@ -46,6 +46,8 @@ cref ref 0 10f
 cfb fb 0 10f
 cearly early 0 10f
 xdut vdd 0 ref fb vcm early hk_bbpd
+* KLU in every transient deck of the project (the design review, R26)
+.options klu
 .control
 set num_threads=1
 * tstop = tr0 + (ncyc + 1)*tref: one spare cycle, so that every measure below finds its crossing

@@ -55,6 +55,8 @@ xlvc lvc lvc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 xldc ldc ldc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 iload vcm 0 dc 0
 
+* KLU in every transient deck of the project (the design review, R26)
+.options klu
 .control
 set num_threads=1
 set fail = 0

@@ -8,7 +8,7 @@ haakclk hk_dac bench: static transfer over all 1024 codes, C at the ends and mid
 * scale, 60 nominal), dac_sum_var_pct (max - min of the DAC's own I(ca) + I(cb) over all codes, in % of
 * its mean), dac_settle_ns (511 -> 512 -> 511: last time I(diode a) is more than 0.5 LSB from its final
 * value, after the inputs' edge), all from DC operating points at each code and one transient.
-.option reltol=1e-6 abstol=1e-14 vntol=1e-9
+.option reltol=1e-6 abstol=1e-14 vntol=1e-9 klu
 vsup vdd 0 {vdd}
 iib vdd ib 20u
 * core stand-in and V2I at rest

@@ -38,6 +38,8 @@ xdca vdd 0 ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 ck hk_dca
 xbuf vdd 0 ck out hk_outbuf
 cload out 0 250f
 
+* KLU in every transient deck of the project (the design review, R26)
+.options klu
 .control
 set num_threads=1
 op

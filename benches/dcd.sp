@@ -19,6 +19,8 @@ xdcd vdd 0 clkout clk cmp hk_dcd
 ccmp cmp 0 10f
 .ic v(xdcd.a1)={vdd/2} v(xdcd.avg)={vdd/2} v(xdcd.r1)={vdd/2} v(xdcd.vref)={vdd/2}
 
+* KLU in every transient deck of the project (the design review, R26)
+.options klu
 .control
 set num_threads=1
 set ok = 1

@@ -56,7 +56,7 @@ vmc2 mc2 0 pulse(0 {vdd} {9.85*tck2} 50p 50p {14*tck2-50p} {28*tck2})
 xpre2 vdd 0 ck2 mc2 q2 hk_presc
 cq2 q2 0 15f
 
-.options method=trap
+.options method=trap klu
 .csparam tck_cs={tck}
 .csparam tck2_cs={tck2}
 .csparam pw2_cs={tck2/2-25p}

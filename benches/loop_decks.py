@@ -152,7 +152,7 @@ cckn ckn 0 5f
 * the loop deck's solver options and step ceiling: the ring's simulated frequency moves by about 1 %
 * with the ceiling (800.1 MHz at 10 ps, 812.4 at 25 ps, 808.2 at 5 ps at tt, band 10, code 589), so
 * the fit takes the loop's (doc/notes/loop-fit-numerics.md); rshunt and bypass as in the loop deck
-.options rshunt=1e12 method=trap bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10
+.options rshunt=1e12 method=trap bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10 klu
 .control
 set num_threads=1
 {run}
@@ -368,7 +368,7 @@ blvl lvl 0 v = (4*v(lvl2) + 2*v(lvl1) + v(lvl0))/{{vdd}}
 * rshunt (1 Tohm from every node to ground, 1.8 pA at most) lets the whole deck's operating point
 * converge: without it gmin stepping failed at ss, 125 C, and the operating point it left (vcm 0.50 V,
 * the VCO's filtered bias 1.29 V against 0.75 V) stopped the VCO (doc/notes/loop-operating-point.md)
-.options rshunt=1e12 method=trap bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10
+.options rshunt=1e12 method=trap bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10 klu
 * the output buffer's last stage held at a rail for the operating point only: at ff, -40 C its 40/16 um
 * inverter at mid-rail (0.73 A) kept gmin stepping from converging (doc/notes/loop-operating-point.md)
 {'' if 'hk_outbuf' in behav else '.ic v(xafe.xbuf.n3)={vdd} v(clkout)=0'}

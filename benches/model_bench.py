@@ -165,7 +165,7 @@ def blocks_deck(corner):
              "xv2i vdd 0 ibv vpv vcm ca cb hk_v2i",
              "ilpf 0 vl dc 0 ac 1",
              "xlpf vl 0 hk_lpf"]
-    ctl = [".control", "set num_threads=1", "option reltol=1e-5",
+    ctl = [".control", "set num_threads=1", "option reltol=1e-5", "option klu",
            "dc vdv -0.3 0.3 0.1",
            "let iav = -i(vca)", "let ibv = -i(vcb)",
            "wrdata model_v2i.txt iav ibv",
@@ -504,7 +504,7 @@ xbbpd refd fbd early hkm_bbpd
 xvco iap ibp iad ibd band0 band1 band2 band3 {'be' if bias_settled else 'bias_en'} {byp} fm tk ck hkm_vco
 {cosim.netlist(nodes, vdd=vdd, so=so, bridged=VL_BRIDGED)}
 {phase}
-.options method=trap reltol=1e-4 abstol=1e-12
+.options method=trap reltol=1e-4 abstol=1e-12 klu
 .control
 pre_osdi hk_osc.osdi
 set num_threads=1
@@ -575,7 +575,7 @@ aout [dfb] [fb] qb
 .model qa adc_bridge(in_low={m['vdd'] / 2} in_high={m['vdd'] / 2} rise_delay=1p fall_delay=1p)
 .model qd d_fdiv(div_factor={m['ndiv']} high_cycles=1 i_count=0 rise_delay=100p fall_delay=100p)
 .model qb dac_bridge(out_low=0 out_high={m['vdd']} out_undef={m['vdd'] / 2} t_rise=5p t_fall=5p)
-.options method=trap reltol=1e-4 abstol=1e-12
+.options method=trap reltol=1e-4 abstol=1e-12 klu
 .control
 pre_osdi hk_osc.osdi
 set num_threads=1

@@ -28,7 +28,7 @@ haakclk pfd bench: hk_pfd into hk_cp, net charge per reference cycle against pha
 * Guards: each result starts at a value no run can give and is written only from a transient that
 * reached its stop time; unless every result was written, no figure is printed, only the failure (a
 * check that can't run fails).
-.option reltol=1e-5
+.option reltol=1e-5 klu
 .param dt=0 tb=2n en_on=1 upm=1 dnm=0
 vsup vdd 0 {vdd}
 iib vdd ib 20u

@@ -169,7 +169,7 @@ def set_lines(band, code, vdd=None):
 def bands_deck(corner, name, cases):
     """cases: (band, code, period guess); every run from the kick, measured over its second half."""
     lines = dut_lines(corner, f"vco bench: {name}") + [KICK]
-    ctl = [".control", "set num_threads=1", "option noopiter"]
+    ctl = [".control", "set num_threads=1", "option noopiter", "option klu"]
     for band, code, per in cases:
         tag = f"{band}_{code}"
         ts, tmax = run_len(per)
@@ -227,7 +227,7 @@ def law_deck(corner, itot, pers):
              "xvco vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0 hk_vco_core"]
     lines += [f"vband{k} band{k} 0 {v * corner.vdd:g}" for k, v in enumerate(band_bits(LAW_BAND))]
     lines.append(loads() + KICK)
-    ctl = [".control", "set num_threads=1", "option noopiter"]
+    ctl = [".control", "set num_threads=1", "option noopiter", "option klu"]
     for i, (c, per) in enumerate(zip(LAW_C, pers)):
         ts, tmax = run_len(per)
         ctl += [f"alter ica dc = {c * itot:g}", f"alter icb dc = {(1 - c) * itot:g}",
@@ -275,7 +275,7 @@ def stage_deck(corner, itot, per):
               "xcl4n l4n 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"]
     lines += [f"cw{n} {n} 0 5f" for n in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "l4p", "l4n")]
     tstop = 1e-9 + 8 * per
-    ctl = [".control", "set num_threads=1", f"tran 5p {tstop * 1e9:.3f}n 0 {min(per / 60, 15e-12) * 1e12:.2f}p",
+    ctl = [".control", "set num_threads=1", "option klu", f"tran 5p {tstop * 1e9:.3f}n 0 {min(per / 60, 15e-12) * 1e12:.2f}p",
            "wrdata vco_stage.dat v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n)",
            ".endc", ".end"]
     return "\n".join(lines) + "\n" + "\n".join(ctl) + "\n", tstop
@@ -308,7 +308,7 @@ def mode_deck(corner, cases):
     lines = dut_lines(corner, "vco bench: starts from the unwanted order",
                       " ".join(f"ic_{n}=0" for n in RING))
     lines.append(".ic " + " ".join(f"v(xvco.{n})={{ic_{n}}}" for n in RING))
-    ctl = [".control", "set num_threads=1", "option noopiter"]
+    ctl = [".control", "set num_threads=1", "option noopiter", "option klu"]
     for band, code, start, per, ic in cases:
         ts = 0.3e-9 + 1.15 * (MODE_SETTLE + 2) * per
         ctl += set_lines(band, code) + [f"alterparam ic_{n}={ic[n]:.4f}" for n in RING]

@@ -108,7 +108,7 @@ def isf_deck(corner, band, code, f_out):
             + "vdd vdd 0 {vdd}\n" + core_lines(False) + control_lines(band, code)
             + "\n".join(src) + "\n" + KICK
             + "* reltol 1e-3 left 0.3 ps of scatter on steps of 1 to 3 ps; 1e-4 leaves about 0.1 ps\n"
-            + ".options method=trap bypass=0 reltol=1e-4 vntol=1e-6 abstol=1e-12 rshunt=1e12\n"
+            + ".options method=trap bypass=0 reltol=1e-4 vntol=1e-6 abstol=1e-12 rshunt=1e12 klu\n"
             + ".control\nset num_threads=1\n"
             + f"tran {tmax:.4e} {t_stop:.6e} 0 {tmax:.4e}\n"
             + f"wrdata noise_isf_waves.txt {ring}\n.endc\n.end\n"), times, t_stop

@@ -49,6 +49,7 @@ vin in 0 pulse(0 1.8 0.2n 50p 50p {per/2-0.05}n {per}n)
 {bias}{body}cl y 0 {cl}f
 .control
 set num_threads=1
+option klu
 tran 4p {3 * per}n 0 10p
 meas tran tr trig v(a) val=0.9 rise=2 targ v(y) val=0.9 fall=2
 meas tran tf trig v(a) val=0.9 fall=2 targ v(y) val=0.9 rise=2

@@ -32,6 +32,7 @@ blvl  lvl 0 v = (4*v(lvl2) + 2*v(lvl1) + v(lvl0)) / {vdd}
 
 .control
 set num_threads=1
+option klu
 tran 100p 2u
 meas tran code_0 find v(code) at=5n
 meas tran code_1 find v(code) at=0.1u
