@@ -1,6 +1,7 @@
 haakclk balance deck: the PFD and pump's balance against the BBPD's zero, for given edges on ref and fb
 * A plain ngspice deck: the models, .param vdd, the temperature and the cells come from signoff.
-* hk_pfd into hk_cp into hk_lpf to an ideal vcm, and hk_bbpd on the same ref and fb pins. ref and fb are
+* ref and fb through their hk_inbuf copies into hk_pfd, hk_cp and hk_lpf to an ideal vcm, and into hk_bbpd,
+* wired as spice/hk_afe.spice wires them; dt and the edges are the pins'. ref and fb are
 * 50 MHz pulses with 0-100 % edges of trr and trf, their 50 % points dt apart (fb minus ref). The
 * charge into vp is taken over three cycles after four, so the detector and vp have left their start.
 * Figures:
@@ -19,11 +20,13 @@ vvcm vcm 0 {vdd/2}
 ven en 0 pulse(0 {vdd} 0.5n 50p 50p 1 2)
 vref ref 0 pulse(0 {vdd} {2n-trr/2} {trr} {trr} {10n-trr} 20n)
 vfb fb 0 pulse(0 {vdd} {2n+dt-trf/2} {trf} {trf} {10n-trf} 20n)
-xpfd vdd 0 en ref fb up upb dn dnb hk_pfd
+xrbuf vdd 0 ref refd hk_inbuf
+xfbuf vdd 0 fb fbd hk_inbuf
+xpfd vdd 0 en refd fbd up upb dn dnb hk_pfd
 xcp vdd 0 ib up upb dn dnb vpc hk_cp
 vicp vpc vp 0
 xlpf vp vcm hk_lpf
-xbbpd vdd 0 ref fb vcm early hk_bbpd
+xbbpd vdd 0 refd fbd vcm early hk_bbpd
 .options method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10 bypass=0 klu
 
 .control

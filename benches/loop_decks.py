@@ -88,7 +88,7 @@ SAVES = ["v(ref)", "v(fb)", "v(ckv)", "v(early)", "v(vp)", "i(vdd)", "v(code)", 
          "v(lock)", "v(lol)", "v(vco_byp_q)", "v(vcm)"]
 WAVES = ["ref", "fb", "ckv", "early", "vp", "ivdd", "code", "prop_en", "lvl", "lock", "lol", "byp_q", "vcm"]
 TMAX = 25e-12            # maximum time step: 50 points a cycle at 800 MHz (toolnotes)
-LEAVES = ["hk_bias", "hk_pfd", "hk_cp", "hk_lpf", "hk_v2i", "hk_bbpd", "hk_dac", "hk_vco_core",
+LEAVES = ["hk_bias", "hk_inbuf", "hk_pfd", "hk_cp", "hk_lpf", "hk_v2i", "hk_bbpd", "hk_dac", "hk_vco_core",
           "hk_presc", "hk_pcount", "hk_scount", "hk_dca", "hk_outbuf", "hk_dcd"]
 # behavioural VCO parameters (used only when hk_vco_core runs behavioural): stage delay at band 8, band ratio
 BEHAV_VCO = {"vco_td8": 192e-12, "vco_step": 1.07}

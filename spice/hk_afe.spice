@@ -19,12 +19,15 @@
 * one bias core; ib_dcc is spare until the duty detector takes a bias
 xbias vdd vss bias_en ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm hk_bias
 * proportional path: PFD, charge pump, R || C2 to vcm, V-to-I onto the mixing currents
-xpfd vdd vss prop_en ref fb up upb dn dnb hk_pfd
+* the detectors' inputs: ref and fb through alike buffers, each loaded by the PFD's and the BBPD's inverters
+xrbuf vdd vss ref refd hk_inbuf
+xfbuf vdd vss fb fbd hk_inbuf
+xpfd vdd vss prop_en refd fbd up upb dn dnb hk_pfd
 xcp vdd vss ib_cp up upb dn dnb vp hk_cp
 xlpf vp vcm hk_lpf
 xv2i vdd vss ib_v2i vp vcm ca cb hk_v2i
 * integral path: bang-bang detector to the logic, the logic's code back through the DAC
-xbbpd vdd vss ref fb vcm early hk_bbpd
+xbbpd vdd vss refd fbd vcm early hk_bbpd
 xdac vdd vss ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 ca cb hk_dac
 * the two-ring mixing-ratio VCO
 xvco vdd vss ib_vco ca cb band0 band1 band2 band3 ckp ckn ckv vco_byp hk_vco_core
