@@ -1,22 +1,43 @@
-import concurrent.futures, copy, math, os, sys, threading, time
+"""The loop bench at every corner (architecture section 7, the design review R16, R20, R21): the fit, the
+open-loop check at the codes that bracket the lock code, a first closed-loop pass beside the step and the
+pull-in, then the locked window, every transistor deck started in lock from the check's own deck.
+
+1. Fit (loop_decks.fit): the band, a predicted code and the local slope, from VCO-only decks.
+2. Open-loop check: the whole deck open loop and without ref at the fit's code and its neighbours, side
+   by side; the lock code is read along the DAC's own step between the two codes that bracket it
+   (the fit's slope crossed the MSB boundary at 640 at tt). The run nearest the lock code is the start
+   of every transistor deck. fb's edge at the pin is read from it, and the balance deck
+   (benches/balance.sp) gives the detectors' shared zero for the loop's own edges.
+3. First closed-loop pass (FIRST_CYCLES reference cycles from the preset of step 2), with the step deck
+   (the same deck, ref 100 ps late after STEP_AFTER cycles), the pull-in deck (the same start, the preset
+   PULL_LSB above the lock code, PULL_CYCLES cycles) and the model's step run beside it. The pass's vp_rest
+   corrects the preset by vp_rest K_p / (Delta f an LSB), K_p the deck's own step times the V2I's and the
+   DAC's current ratio from the model's block measurements.
+4. Locked deck from the corrected preset: LOCK_LEAD cycles, then the locked window of LOCK_WIN cycles.
+5. Figures: locked (zero count error, both BBPD signs over the whole window, the ladder at its bottom,
+   the rail margin), phase_error_ps (fb - ref at the pins), offset_vs_zero_ps (the same against the
+   detectors' shared zero), spur_dbc, power_mw, residual_lsb, vp_rest_mv from the locked deck;
+   preset_corr_lsb; lol_after_step and the step response from the step deck against the first pass
+   (one run up to the step); step_match_pct against the model's step run; pullin_ok (the ladder
+   climbed, the code moved toward the lock code and fb's offset came back within PULL_TOL_PS of the
+   zero) with the pull-in's code, level and offset printed per cycle; settle_us from the settling run
+   of the behavioural loop (model/hk_model.spice), which runs beside step 3.
+"""
+import concurrent.futures, copy, math, os, re, sys, threading, time
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model", "cosim"))
 import cosim  # noqa: E402
 import common  # noqa: E402
-from common import BenchError, emit, figures, need, run_ngspice  # noqa: E402
+from common import ROOT, BenchError, emit, figures, need, run_ngspice  # noqa: E402
 import loop_decks as lb  # noqa: E402
 import measure  # noqa: E402
 import model_bench as mb  # noqa: E402
 
-# the loop bench's two runs (R16, architecture section 7): a settling run of the behavioural loop, then
-# the transistors started in lock, as two decks side by side: the locked window, and the step
-
-# the single run took 23 to 27 minutes at tt and ss and over 30 at ff (doc/notes/loop-ff-run-time.md)
 CORNERS = ("tt", "ss", "ff")
 T_REF = 1 / lb.F_REF
-SIMS = 3                     # ngspice runs of the bench at once
+SIMS = 4                     # ngspice runs of the bench at once
 
 # settling run: model/hk_model.spice at the loop bench's lock point, warm start as the transistor run's
 SETTLE_STOP = 3.0e-6
@@ -28,13 +49,13 @@ SETTLE_VP = 0.5e-6           # vp read over the run's last half microsecond
 # about 80 ns (doc/notes/loop-two-run.md); the bias filter's node starts at its running value
 T_BYP = 20e-9
 T_OL = (80e-9, 140e-9)
+OL_ROUNDS = 2                # rounds of the check until two codes bracket the lock code
 
 # transistor decks: the open-loop check's deck up to the close, T_LEAD before ref's first edge, where
 # the logic writes the preset and leaves open loop. ref's first edge on an fb edge of the check after
 # T_FIRST from which on the ring, settling from its start, runs less than T_AHEAD ahead of its settled
 # frequency (from ref's edge at 30 ns it ran 17 ps ahead at tt, which the loop took in over 15 cycles);
-# its time scaled to the preset's code over T_LEAD only (the step to the preset ran the ring 1.2 MHz
-# faster than the fit's slope at tt: 30 ps over 20 ns); prop_en T_PE before it
+# its time scaled to the preset's code over T_LEAD only; prop_en T_PE before it
 T_FIRST = 18e-9
 T_AHEAD = 5e-12
 T_LEAD = 8e-9
@@ -42,9 +63,20 @@ T_PE = 5e-9
 STEP_AFTER = 2               # reference cycles in lock before the step
 STEP_CYCLES = lb.STEP_CYCLES
 STEP_PS = lb.STEP_PS
-N_EDGES = STEP_AFTER + 1 + STEP_CYCLES
-T_AFTER = (N_EDGES - 1 + 0.1) * T_REF            # each deck's length after ref's first edge
-WIN = (N_EDGES - 10.95, N_EDGES - 0.95)          # the locked window, its last 10 reference edges
+FIRST_CYCLES = STEP_AFTER + 1 + STEP_CYCLES     # the first pass and the step deck
+FIRST_WIN = 10               # the first pass's last cycles, over which vp_rest is read
+LOCK_LEAD = 8                # the locked deck: cycles before its window (the start's own settling)
+LOCK_WIN = 40                # the locked window: the limit cycle shows both signs over 40 or more (R21)
+PULL_LSB = 0.5               # the pull-in deck's start above the lock code
+PULL_CYCLES = 64             # 32 equal decisions raise the ladder; level 1 (P 1/8, s 1/64 LSB) takes the rest
+PULL_TOL_PS = 10.0           # the pull-in's offset back within this of the shared zero
+PULL_END = 4                 # over its last cycles
+TRR = 20e-12                 # ref's edge in the decks (0 to 100 %)
+
+
+def after(n):
+    """A deck's length after ref's first edge for n reference edges."""
+    return (n - 1 + 0.1) * T_REF
 
 
 def period(edges, n_div, window):
@@ -58,15 +90,79 @@ def period(edges, n_div, window):
     return float(np.mean(e[span:] - e[:-span])) / span
 
 
+def rise_time(t, v, vdd, window):
+    """fb's mean 10 to 90 % rise time at its pin over window (edges linearly interpolated)."""
+    a = measure.rising_edges(t, v, 0.1 * vdd)
+    b = measure.rising_edges(t, v, 0.9 * vdd)
+    a = a[(a >= window[0]) & (a <= window[1])]
+    tr = [float(b[np.searchsorted(b, x)] - x) for x in a if np.searchsorted(b, x) < len(b)]
+    tr = [x for x in tr if 0 < x < 1e-9]
+    if len(tr) < 2:
+        raise BenchError(f"fb's rise time: {len(tr)} edges in {window[0] * 1e9:g} to {window[1] * 1e9:g} ns")
+    return float(np.mean(tr))
+
+
 def open_loop(corner, band, code):
-    """The whole deck at the fit's code, open loop and without ref: f (MHz) over T_OL, after the
-    ring has settled from its start, and the fb edges."""
-    deck = lb.loop_deck(corner, band, code, 0, [], T_OL[1], 1.0, "ol_waves.txt", t_close=10e-6, t_byp=T_BYP,
+    """The whole deck at code, open loop and without ref, in its own folder: f (MHz) over T_OL, after
+    the ring has settled from its start; the fb edges; fb's 10 to 90 % rise time at the pin."""
+    c = sub(corner, f"ol_{code}")
+    deck = lb.loop_deck(c, band, code, 0, [], T_OL[1], 1.0, "ol_waves.txt", t_close=10e-6, t_byp=T_BYP,
                         t_step=1.0, gate_at=1.0)
-    run_ngspice(corner, "ol", deck, tolerate=lb.boot_reversal(10e-6))
-    t, w = measure.read_wrdata(os.path.join(corner.dir, "ol_waves.txt"), lb.WAVES)
+    run_ngspice(c, "ol", deck, tolerate=lb.boot_reversal(10e-6))
+    t, w = measure.read_wrdata(os.path.join(c.dir, "ol_waves.txt"), lb.WAVES)
     ck = measure.rising_edges(t, w["ckv"], corner.vdd / 2)
-    return 1e-6 / period(ck, corner.ndiv, T_OL), measure.rising_edges(t, w["fb"], corner.vdd / 2)
+    return (1e-6 / period(ck, corner.ndiv, T_OL), measure.rising_edges(t, w["fb"], corner.vdd / 2),
+            rise_time(t, w["fb"], corner.vdd, T_OL))
+
+
+def lock_code(corner, band, code, slope, jobs):
+    """The open-loop check: the fit's code and its neighbours side by side, a second round when the
+    lock code lies outside them; the lock code along the DAC's own step between the two codes that
+    bracket it. Returns the lock code, the step (MHz a code) and the runs by code."""
+    target = corner.ndiv * lb.F_REF / 1e6
+    runs = {}
+    want = [code - 1, code, code + 1]
+    for k in range(OL_ROUNDS):
+        t1 = time.time()
+        want = [c for c in want if c not in runs and 0 <= c <= 1023]
+        runs.update(zip(want, lb.side_by_side([(open_loop, (corner, band, c)) for c in want])))
+        print(f"# open-loop check, round {k + 1} ({time.time() - t1:.0f} s): " + ", ".join(
+            f"code {c}: {runs[c][0]:.3f} MHz" for c in sorted(runs)) + f"; fb's edge at the pin "
+            + ", ".join(f"{runs[c][2] * 1e12:.1f}" for c in sorted(runs)) + " ps (10 to 90 %)", flush=True)
+        lo = [c for c in runs if runs[c][0] <= target and c + 1 in runs and runs[c + 1][0] >= target]
+        if lo:
+            d = lo[0]
+            step = runs[d + 1][0] - runs[d][0]
+            x = d + (target - runs[d][0]) / step
+            print(f"# lock code between {d} and {d + 1}: the DAC's own step {step:.4f} MHz there (the fit's "
+                  f"slope {slope:.4f}); lock code {x:.3f}", flush=True)
+            return x, step, runs
+        near = min(runs, key=lambda c: abs(runs[c][0] - target))
+        x = near + (target - runs[near][0]) / slope
+        d = int(math.floor(x))
+        want = [d, d + 1]
+        print(f"# lock code outside the codes run: {x:.2f} along the fit's slope from {near}", flush=True)
+    raise BenchError(f"open-loop check: no two codes bracket {target:.0f} MHz after {OL_ROUNDS} rounds: "
+                     + ", ".join(f"{c}: {runs[c][0]:.3f}" for c in sorted(runs)))
+
+
+def shared_zero(corner, trf):
+    """The detectors' shared zero for the loop's own edges: benches/balance.sp (ref and fb through their
+    buffers into the PFD and pump, and into the BBPD) with ref's edge of the decks and fb's of the
+    open-loop check. Returns the BBPD's zero and the pump's balance (s, fb - ref at the pins)."""
+    src = open(os.path.join(ROOT, "benches", "balance.sp")).read().splitlines()
+    body = "\n".join(src[1:])
+    body, n = re.subn(r"^\.param dt=0 trr=\S+ trf=\S+$", f".param dt=0 trr={TRR * 1e12:.1f}p trf={trf * 1e12:.1f}p",
+                      body, flags=re.M)
+    if n != 1:
+        raise BenchError("benches/balance.sp: no '.param dt=0 trr= trf=' line")
+    deck = (corner.preamble(f"loop: the detectors' shared zero, fb's edge {trf * 1e12:.1f} ps") + body + "\n")
+    figs = figures(run_ngspice(corner, "zero", deck))
+    zero, bal = need(figs, "bbpd_zero_ps", "pump_balance_ps")
+    print(f"# the detectors' shared zero for the loop's edges (ref {TRR * 1e12:.0f} ps, fb {trf * 1e12:.1f} ps "
+          f"0 to 100 %): the BBPD's {zero:.1f} ps, the pump's balance {bal:.1f} ps (fb - ref at the pins)",
+          flush=True)
+    return zero * 1e-12, bal * 1e-12
 
 
 def settle(corner, m, band, x):
@@ -111,13 +207,13 @@ def split(x):
     return d, frac
 
 
-def transistor_deck(c, band, code, d, frac, t_close, ref0, step):
+def transistor_deck(c, band, code, d, frac, t_close, ref0, n_edges, step=False):
     """The transistor deck: the open-loop check's deck up to t_close (its start code, the same logic
-    writes), the preset from there, ref's first edge at ref0, prop_en from ref0 - T_PE; step: ref is
-    STEP_PS late from its edge STEP_AFTER + 1 on."""
+    writes), the preset d + frac/256 from there, ref's first edge at ref0, prop_en from ref0 - T_PE,
+    n_edges reference edges; step: ref is STEP_PS late from its edge STEP_AFTER + 1 on."""
     t_step = ref0 + (STEP_AFTER - 0.1) * T_REF if step else 1.0
-    return lb.loop_deck(c, band, d, frac, [], ref0 + T_AFTER, ref0, t_close=t_close, t_byp=T_BYP, t_step=t_step,
-                        start_code=code, gate_at=ref0 - T_PE)
+    return lb.loop_deck(c, band, d, frac, [], ref0 + after(n_edges), ref0, t_close=t_close, t_byp=T_BYP,
+                        t_step=t_step, start_code=code, gate_at=ref0 - T_PE)
 
 
 def start(fb_ol, f, f_new, n_div):
@@ -139,26 +235,99 @@ def predicted(fb_ol, f, f_new, t_close):
     return np.where(fb_ol < t_close, fb_ol, t_close + (fb_ol - t_close) * f / f_new)
 
 
-def started(c, ref0, fb_ol, f, f_new, t_close):
-    """The deck's waves, once its start is checked: its fb edges up to ref's first are the open-loop
-    check's (one deck up to the close: the divider's phase after the start differs from deck to
-    deck, doc/notes/loop-two-run.md), and none comes between prop_en and ref's first edge. Returns the
-    waves, prop_en's rise and ref's first edge less the deck's fb edge there."""
-    t, w = lb.read_run(c, ref0 + T_AFTER, c.dir)
-    half = c.vdd / 2
-    pe = measure.rising_edges(t, w["prop_en"], half)
+class Deck:
+    """One transistor deck from the open-loop check's start: its folder, preset, close and ref's first
+    edge (the DAC holds the preset's integer code from the close to ref's first edge)."""
+
+    def __init__(self, corner, name, band, runs, cs, x, n_edges, dstep, step=False):
+        self.c = sub(corner, name)
+        self.band, self.cs, self.n_edges, self.step = band, cs, n_edges, step
+        self.d, self.frac = split(x)
+        self.x = self.d + self.frac / 256
+        self.f, self.fb_ol = runs[cs][0], runs[cs][1]
+        # the open-loop frequency at the integer code, from its own run where there is one
+        self.f_new = runs[self.d][0] if self.d in runs else self.f + (self.d - cs) * dstep
+        self.t_close, self.ref0 = start(self.fb_ol, self.f, self.f_new, corner.ndiv)
+        self.t_end = self.ref0 + after(n_edges)
+
+    def run(self):
+        deck = transistor_deck(self.c, self.band, self.cs, self.d, self.frac, self.t_close, self.ref0,
+                               self.n_edges, self.step)
+        t0 = time.time()
+        try:
+            run_ngspice(self.c, "loop", deck, tolerate=lb.boot_reversal(self.ref0))
+        except cosim.CosimError as e:
+            raise BenchError(str(e))
+        self.seconds = time.time() - t0
+        return self
+
+    def waves(self):
+        """The deck's waves, once its start is checked: its fb edges up to ref's first are the open-loop
+        check's (one deck up to the close: the divider's phase after the start differs from deck to
+        deck, doc/notes/loop-two-run.md), and none comes between prop_en and ref's first edge. Sets
+        prop_en's rise and ref's first edge less the deck's fb edge there."""
+        t, w = lb.read_run(self.c, self.t_end, self.c.dir)
+        half = self.c.vdd / 2
+        pe = measure.rising_edges(t, w["prop_en"], half)
+        fb = measure.rising_edges(t, w["fb"], half)
+        a = fb[fb < self.ref0 + 1e-9]
+        b = predicted(self.fb_ol, self.f, self.f_new, self.t_close)
+        b = b[b < self.ref0 + 1e-9]
+        tol = np.where(b < self.t_close, 1e-12, 100e-12)
+        if len(a) != len(b) or np.any(np.abs(a - b) > tol):
+            raise BenchError(f"{self.c.dir}: the start in lock failed: fb edges up to ref's first at "
+                             + " ".join(f"{x * 1e9:.4f}" for x in a) + " ns, the open-loop check's at "
+                             + " ".join(f"{x * 1e9:.4f}" for x in b))
+        if len(pe) == 0 or np.any((fb > pe[0]) & (fb < self.ref0 - 0.5e-9)):
+            raise BenchError(f"{self.c.dir}: the start in lock failed: an fb edge came between prop_en and "
+                             "ref's first edge")
+        self.pe, self.miss = float(pe[0]), float(self.ref0 - a[-1])
+        return t, w
+
+    def describe(self):
+        return (f"preset {self.d} + {self.frac}/256 ({self.f_new:.3f} MHz open loop), the close at "
+                f"{self.t_close * 1e9:.3f} ns, ref's first edge at {self.ref0 * 1e9:.3f} ns, "
+                f"{self.n_edges} reference cycles to {self.t_end * 1e6:.3f} us")
+
+
+def cycles(t, w, r, half):
+    """fb - ref, the DAC code and the ladder's level at each reference edge r (as the logic reads them)."""
     fb = measure.rising_edges(t, w["fb"], half)
-    a = fb[fb < ref0 + 1e-9]
-    b = predicted(fb_ol, f, f_new, t_close)
-    b = b[b < ref0 + 1e-9]
-    tol = np.where(b < t_close, 1e-12, 100e-12)
-    if len(a) != len(b) or np.any(np.abs(a - b) > tol):
-        raise BenchError(f"{c.dir}: the start in lock failed: fb edges up to ref's first at "
-                         + " ".join(f"{x * 1e9:.4f}" for x in a) + " ns, the open-loop check's at "
-                         + " ".join(f"{x * 1e9:.4f}" for x in b))
-    if len(pe) == 0 or np.any((fb > pe[0]) & (fb < ref0 - 0.5e-9)):
-        raise BenchError(f"{c.dir}: the start in lock failed: an fb edge came between prop_en and ref's first edge")
-    return t, w, float(pe[0]), float(ref0 - a[-1])
+    _, off = measure.pair_edges(r, fb, (r[0] - 1e-12, r[-1] + 1e-12))
+    code = lb.at_edges(t, w["code"], r, lb.T_SAMPLE)
+    lvl = np.rint(lb.at_edges(t, w["lvl"], r, lb.T_SAMPLE))
+    return off, code, lvl
+
+
+def pull_in(dk, t, w, x_lock, zero):
+    """The pull-in deck's figures: the ladder climbs, the code moves toward the lock code x_lock and fb's
+    offset comes back within PULL_TOL_PS of the shared zero over its last PULL_END cycles."""
+    half = dk.c.vdd / 2
+    ref = measure.rising_edges(t, w["ref"], half)
+    r = ref[(ref >= dk.ref0 - 1e-9) & (ref < dk.t_end - lb.T_SAMPLE)]
+    off, code, lvl = cycles(t, w, r, half)
+    print("# pull-in deck, per reference cycle: fb - ref (ps), code, level:", flush=True)
+    for k in range(len(r)):
+        print(f"#   {k:3d} {off[k] * 1e12:7.1f} {code[k]:5.0f} {lvl[k]:.0f}", flush=True)
+    sel = (t >= r[-PULL_END - 1]) & (t <= r[-1])
+    code_end = float(np.trapezoid(w["code"][sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    off_end = float(np.mean(off[-PULL_END:]))
+    moved = code_end - dk.x
+    right = (x_lock - dk.x) * moved > 0 and abs(code_end - x_lock) < abs(dk.x - x_lock)
+    back = abs(off_end - zero) <= PULL_TOL_PS * 1e-12
+    near = np.nonzero(np.abs(off - zero) <= PULL_TOL_PS * 1e-12)[0]
+    climbed = lvl.max() >= 1
+    print(f"# pull-in: started at {dk.x:.3f}, {dk.x - x_lock:+.3f} LSB from the corrected lock code {x_lock:.3f}; "
+          f"ladder highest level {lvl.max():.0f} (first above the bottom at cycle "
+          f"{int(np.argmax(lvl > 0)) if climbed else -1}); mean code over the last {PULL_END} cycles {code_end:.3f} "
+          f"(moved {moved:+.3f} LSB); offset over them {off_end * 1e12:.1f} ps against the zero "
+          f"{zero * 1e12:.1f} ps", flush=True)
+    emit("pullin_ok", int(climbed and right and back), "{:d}")
+    emit("pullin_start_lsb", dk.x - x_lock)
+    emit("pullin_moved_lsb", moved)
+    emit("pullin_level_max", int(lvl.max()), "{:d}")
+    emit("pullin_offset_end_ps", (off_end - zero) * 1e12)
+    emit("pullin_first_near_cycle", int(near[0]) if len(near) else -1, "{:d}")
 
 
 def prepare_model(corner, band):
@@ -183,86 +352,114 @@ def run(corner, argv=()):
         return lb.single_run(corner, argv, SIMS)
     t0 = time.time()
     common.SLOTS = threading.BoundedSemaphore(SIMS)
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=6)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=8)
     jobs = {}
     # 1. fit (bands three at a time); the model's measurements from the band's choice on
     band, code, tried, slope = lb.fit(corner, [], on_band=lambda b: jobs.update(
         model=pool.submit(prepare_model, corner, b)))
     print(f"# fit: band {band}, predicted lock code {code}, {slope:.4f} MHz a code ({time.time() - t0:.0f} s)",
           flush=True)
-    # 2. the open-loop check, with the model's measurements and, at ss, the drift pair (R13) beside
-    # it, the two drift runs side by side: a fourth ngspice run there, so that the pair ends within
-    # the transistor decks (one after the other, the second ended 170 s after them)
+    # 2. the open-loop check
     t1 = time.time()
-    if corner.name in lb.DRIFT_CORNERS:
-        common.SLOTS = threading.BoundedSemaphore(SIMS + 1)
-        for k, byp in (("drift_byp", True), ("drift_nobyp", False)):
-            jobs[k] = pool.submit(lb.timed, lb.drift_one, corner, band, code, [], byp)
-    target = corner.ndiv * lb.F_REF / 1e6
-    f, fb_ol = open_loop(corner, band, code)
-    # along the fit's slope (doc/notes/loop-two-run.md)
-    x = min(1023.0, max(0.0, code + (target - f) / slope))
-    print(f"# open-loop check on the whole deck (run ol): code {code}: {f:.3f} MHz over "
-          f"{T_OL[0] * 1e9:g} to {T_OL[1] * 1e9:g} ns; lock code {x:.3f} ({time.time() - t1:.0f} s)", flush=True)
-    # 3. the settling run
+    x0, step, runs = lock_code(corner, band, code, slope, jobs)
+    cs = min(runs, key=lambda c: abs(c - x0))
+    trf = runs[cs][2] / 0.8
+    print(f"# open-loop check: {time.time() - t1:.0f} s; the decks start from its run at code {cs}", flush=True)
+    zero_job = pool.submit(shared_zero, corner, trf)
+    # 3. the first closed-loop pass, the step deck and the pull-in deck side by side, the model's step
+    # run and the settling run beside them
     t1 = time.time()
     m = jobs["model"].result()
-    acc, _, t_set = settle(corner, m, band, x)
-    d, frac = split(acc)
-    # until ref's first edge the DAC holds the integer code
-    f_new = f + (d - code) * slope
-    t_close, ref0 = start(fb_ol, f, f_new, corner.ndiv)
-    print(f"# settling run: {time.time() - t1:.0f} s; preset {d} + {frac}/256. Transistor decks: the "
-          f"open-loop check's start to {t_close * 1e9:.3f} ns, the preset from there ({f_new:.3f} MHz open loop), "
-          f"prop_en at {(ref0 - T_PE) * 1e9:.3f} ns, ref's first edge at {ref0 * 1e9:.3f} ns; the locked window "
-          f"{(ref0 + WIN[0] * T_REF) * 1e6:.3f} to {(ref0 + WIN[1] * T_REF) * 1e6:.3f} us, the step after "
-          f"{STEP_AFTER} cycles; stop {(ref0 + T_AFTER) * 1e6:.3f} us", flush=True)
-    # 4. the transistor decks side by side, and the model's step run when a third run is free
-    t1 = time.time()
-    lc, sc = sub(corner, "lock"), sub(corner, "step")
-    try:
-        decks = {c: transistor_deck(c, band, code, d, frac, t_close, ref0, c is sc) for c in (lc, sc)}
-        runs = [pool.submit(run_ngspice, c, "loop", decks[c], tolerate=lb.boot_reversal(ref0)) for c in (lc, sc)]
-        mstep = pool.submit(lb.model_step, corner, band, d, frac, m=m)
-        for r in runs:
-            r.result()
-    except cosim.CosimError as e:
-        raise BenchError(str(e))
-    print(f"# transistor decks: {time.time() - t1:.0f} s for {(ref0 + T_AFTER) * 1e6:.3f} us each", flush=True)
+    first = Deck(corner, "first", band, runs, cs, x0, FIRST_CYCLES, step)
+    stepd = Deck(corner, "step", band, runs, cs, x0, FIRST_CYCLES, step, step=True)
+    pull = Deck(corner, "pullin", band, runs, cs, x0 + PULL_LSB, PULL_CYCLES, step)
+    for name, dk in (("first pass", first), ("step deck", stepd), ("pull-in deck", pull)):
+        print(f"# {name}: {dk.describe()}", flush=True)
+    futs = {k: pool.submit(dk.run) for k, dk in (("first", first), ("step", stepd), ("pull", pull))}
+    mstep = pool.submit(lb.model_step, corner, band, first.d, first.frac, m=m)
+    settle_job = pool.submit(settle, corner, m, band, x0)
+    futs["first"].result()
+    t_first = time.time() - t1
+    # the preset's correction from the first pass: vp_rest over its last FIRST_WIN cycles moves the
+    # frequency by K_p vp_rest; the code makes it up at the DAC's own step an LSB
+    tf, wf = first.waves()
+    a, b = first.ref0 + (FIRST_CYCLES - FIRST_WIN - 0.95) * T_REF, first.ref0 + (FIRST_CYCLES - 0.95) * T_REF
+    sel = (tf >= a) & (tf <= b)
+    mean_code = float(np.trapezoid(wf["code"][sel], tf[sel]) / (tf[sel][-1] - tf[sel][0]))
+    vp_rest = float(np.trapezoid((wf["vp"] - wf["vcm"])[sel], tf[sel]) / (tf[sel][-1] - tf[sel][0]))
+    g = mb.gains(m, x0)
+    kp = step * 1e6 * g["kp"] / g["kdac"]          # Hz/V: the deck's own step, the V2I against the DAC
+    corr = vp_rest * kp / (step * 1e6)
+    x1 = mean_code + corr
+    print(f"# first pass ({t_first:.0f} s): over its last {FIRST_WIN} cycles mean code {mean_code:.3f} (preset "
+          f"{first.x:.3f}), vp_rest {vp_rest * 1e3:.3f} mV; K_p {kp / 1e6:.1f} MHz/V (the model's "
+          f"{g['kp'] / 1e6:.1f}), the DAC's step {step:.4f} MHz: correction {corr:+.3f} LSB; lock code {x1:.3f}",
+          flush=True)
+    # the drift pair (R13) beside the locked deck, once the first pass has left its slot
+    if corner.name in lb.DRIFT_CORNERS:
+        for k, byp in (("drift_byp", True), ("drift_nobyp", False)):
+            jobs[k] = pool.submit(lb.timed, lb.drift_one, corner, band, code, [], byp)
+    emit("preset_lsb", first.x)
+    emit("preset_corr_lsb", corr)
+    # 4. the locked deck from the corrected preset
+    lockd = Deck(corner, "lock", band, runs, cs, x1, LOCK_LEAD + LOCK_WIN, step)
+    print(f"# locked deck: {lockd.describe()}", flush=True)
+    t2 = time.time()
+    lockd.run()
+    print(f"# locked deck: {time.time() - t2:.0f} s", flush=True)
+    zero, bal = zero_job.result()
+    for k in ("step", "pull"):
+        futs[k].result()
+    print("# deck times: " + ", ".join(f"{n} {dk.seconds:.0f} s for {dk.t_end * 1e6:.3f} us" for n, dk in
+                                        (("first pass", first), ("step", stepd), ("pull-in", pull),
+                                         ("locked", lockd))), flush=True)
     for k in ("drift_byp", "drift_nobyp"):
         if k in jobs:
             print(f"# {k}: {jobs[k].result():.0f} s", flush=True)
-    # 5. figures: lock from the locked window's deck, lol and the step from the step's
-    tl, wl, pe, miss = started(lc, ref0, fb_ol, f, f_new, t_close)
-    ts, ws, _, _ = started(sc, ref0, fb_ol, f, f_new, t_close)
-    print(f"# the decks' fb edge at ref's first: {miss * 1e12:.1f} ps before it", flush=True)
+    # 5. figures: lock from the locked deck
+    tl, wl = lockd.waves()
+    print(f"# the locked deck's fb edge at ref's first: {lockd.miss * 1e12:.1f} ps before it", flush=True)
     half = corner.vdd / 2
     ref = measure.rising_edges(tl, wl["ref"], half)
     fb = measure.rising_edges(tl, wl["fb"], half)
-    r, off = measure.pair_edges(ref, fb, (ref0 - 1e-9, ref0 + T_AFTER))
-    print("# locked deck: fb - ref at each reference edge (ps): " + " ".join(f"{x * 1e12:.1f}" for x in off),
+    r, off = measure.pair_edges(ref, fb, (lockd.ref0 - 1e-9, lockd.t_end))
+    print("# locked deck: fb - ref at each reference edge (ps): " + " ".join(f"{v * 1e12:.1f}" for v in off),
           flush=True)
-    lb.lock_figures(corner, tl, wl, (ref0 + WIN[0] * T_REF, ref0 + WIN[1] * T_REF), 1, pe, ref0 + T_AFTER,
-                    band, d, frac)
-    t_sw = ref0 + (STEP_AFTER + 0.65) * T_REF
+    win = (lockd.ref0 + (LOCK_LEAD - 0.95) * T_REF, lockd.ref0 + (LOCK_LEAD + LOCK_WIN - 0.95) * T_REF)
+    mean_off = lb.lock_figures(corner, tl, wl, win, LOCK_WIN // 10, lockd.pe, lockd.t_end, band, lockd.d,
+                               lockd.frac)
+    print(f"# the locked window's mean offset {mean_off * 1e12:.1f} ps at the pins against the detectors' shared "
+          f"zero {zero * 1e12:.1f} ps (the pump's balance {bal * 1e12:.1f} ps): {(mean_off - zero) * 1e12:+.1f} ps",
+          flush=True)
+    emit("shared_zero_ps", zero * 1e12)
+    emit("offset_vs_zero_ps", (mean_off - zero) * 1e12)
+    emit("fb_edge_ps", runs[cs][2] * 1e12)
+    # the step: the step deck against the first pass, one run up to the step
+    ts, ws = stepd.waves()
+    t_sw = first.ref0 + (STEP_AFTER + 0.65) * T_REF
     emit("lol_after_step", int(np.max(ws["lol"][ts >= t_sw]) > half), "{:d}")
-    emit("settle_us", t_set * 1e6)
-    # the step response: the step deck's offset less the locked deck's at each reference edge from the
-    # first late one; the two decks are one run up to the step, so the start's own settling cancels
+    reff = measure.rising_edges(tf, wf["ref"], half)
+    fbf = measure.rising_edges(tf, wf["fb"], half)
+    _, offf = measure.pair_edges(reff, fbf, (first.ref0 - 1e-9, first.t_end))
     rs, ds = measure.pair_edges(measure.rising_edges(ts, ws["ref"], half), measure.rising_edges(ts, ws["fb"], half),
-                                (t_sw, ref0 + T_AFTER))
-    rl, dl = measure.pair_edges(ref, fb, (t_sw, ref0 + T_AFTER))
+                                (t_sw, first.t_end))
+    rl, dl = measure.pair_edges(reff, fbf, (t_sw, first.t_end))
     if len(rs) != STEP_CYCLES or len(rl) != STEP_CYCLES or np.max(np.abs(rs - rl - STEP_PS * 1e-12)) > 1e-12:
         raise BenchError(f"step: {len(rs)} and {len(rl)} reference edges after the step, {STEP_CYCLES} needed")
     resp = (ds - dl) * 1e12
     print(f"# step response (ps, fb offset change at each reference cycle after the {STEP_PS:g} ps ref step, "
-          "against the locked deck): " + " ".join(f"{x:.1f}" for x in resp), flush=True)
+          "against the first pass): " + " ".join(f"{v:.1f}" for v in resp), flush=True)
     print(f"# the step deck's offset change against its {STEP_AFTER + 1} edges before the step (ps): "
-          + " ".join(f"{x:.1f}" for x in (ds - np.mean(off[:STEP_AFTER + 1])) * 1e12), flush=True)
+          + " ".join(f"{v:.1f}" for v in (ds - np.mean(offf[:STEP_AFTER + 1])) * 1e12), flush=True)
     pct = lb.compare_steps(mstep.result(), resp)
+    # the pull-in
+    tp, wp = pull.waves()
+    pull_in(pull, tp, wp, x1, zero)
+    acc, _, t_set = settle_job.result()
+    emit("settle_us", t_set * 1e6)
     pool.shutdown()
-    print("# two runs (R16): settle_us and the preset from the settling run (behavioural oscillator and "
-          "dividers); locked, phase_error_ps, spur_dbc, power_mw, residual_lsb from the locked deck, "
-          "lol_after_step and the step response from the step deck, both started in lock; step_match_pct: "
-          f"the model's step run against that response{'' if pct is not None else ' (no value)'}; "
-          f"{time.time() - t0:.0f} s", flush=True)
+    print("# figures: locked, phase_error_ps, offset_vs_zero_ps, spur_dbc, power_mw, residual_lsb from the locked "
+          "deck; preset_corr_lsb from the first pass; lol_after_step and the step response from the step deck "
+          "against the first pass; step_match_pct: the model's step run against that response"
+          f"{'' if pct is not None else ' (no value)'}; pullin_* from the pull-in deck; settle_us from the "
+          f"settling run; {time.time() - t0:.0f} s", flush=True)

@@ -423,7 +423,7 @@ def lock_figures(corner, t, w, window, n_win, t_close, t_end, band, code, frac):
     ck = measure.rising_edges(t, w["ckv"], half)
     w_start, w_end = window
     wins = np.linspace(w_start, w_end, n_win + 1)
-    ok, offs = True, []
+    ok, offs, n_early, n_late = True, [], 0, 0
     for a, b in zip(wins[:-1], wins[1:]):
         ce = measure.count_error(ref, fb, (a, b))
         r, d = measure.pair_edges(ref, fb, (a, b))
@@ -437,9 +437,15 @@ def lock_figures(corner, t, w, window, n_win, t_close, t_end, band, code, frac):
         print(f"# window {a * 1e6:.3f}-{b * 1e6:.3f} us: count error {ce}, early {n_e}, late {n_l}, "
               f"level {lvl.min():.0f} to {lvl.max():.0f}, mean offset {np.mean(d) * 1e12:.1f} ps, "
               f"code {codes.min():.0f} to {codes.max():.0f}, lock {int(lock)}", flush=True)
-        ok = (ok and ce == 0 and n_e > 0 and n_l > 0 and lvl.max() == 0
+        n_early, n_late = n_early + n_e, n_late + n_l
+        ok = (ok and ce == 0 and lvl.max() == 0
               and codes.min() >= RAIL_LSB and codes.max() <= 1023 - RAIL_LSB)
+    # both signs over the whole window: the tracking limit cycle, about 17 cycles a reversal, shows
+    # both only over 40 cycles or more (the design review, R21)
+    ok = ok and n_early > 0 and n_late > 0
     d = np.concatenate(offs)
+    print(f"# locked window {w_start * 1e6:.3f}-{w_end * 1e6:.3f} us, {len(d)} reference cycles: early {n_early}, "
+          f"late {n_late}, mean offset {np.mean(d) * 1e12:.1f} ps", flush=True)
     phase_error = abs(np.mean(d)) * 1e12
     spur, f_out = measure.spur_dbc(ck, F_REF, (w_start, w_end))
     sel = (t >= w_start) & (t <= w_end)
@@ -459,6 +465,8 @@ def lock_figures(corner, t, w, window, n_win, t_close, t_end, band, code, frac):
     print(f"# ladder: highest level {lvl_all.max():.0f}, last above the bottom at {settled * 1e6:.3f} us", flush=True)
     lol_before = int(np.max(w["lol"][(t > t_close) & (t < t_end)]) > half)
     emit("locked", 1 if ok else 0, "{:d}")
+    emit("early_count", n_early, "{:d}")
+    emit("late_count", n_late, "{:d}")
     emit("phase_error_ps", phase_error)
     emit("spur_dbc", spur)
     emit("power_mw", power)
@@ -469,6 +477,7 @@ def lock_figures(corner, t, w, window, n_win, t_close, t_end, band, code, frac):
     emit("fit_band", band, "{:d}")
     emit("fit_code", code, "{:d}")
     emit("fit_frac", frac, "{:d}")
+    return float(np.mean(d))
 
 
 def judge(corner, t_stop, band, code, frac):
