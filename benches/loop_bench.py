@@ -1,6 +1,6 @@
 """The loop bench at every corner (architecture section 7, the design review R16, R20, R21): the fit, the
 open-loop check at the codes that bracket the lock code, a first closed-loop pass beside the step and the
-pull-in, then the locked window, every transistor deck started in lock from the check's own deck.
+step, then the locked window beside the pull-in, every transistor deck started in lock from the check's own deck.
 
 1. Fit (loop_decks.fit): the band, a predicted code and the local slope, from VCO-only decks.
 2. Open-loop check: the whole deck open loop and without ref at the fit's code and its neighbours, side
@@ -9,11 +9,11 @@ pull-in, then the locked window, every transistor deck started in lock from the 
    of every transistor deck. fb's edge at the pin is read from it, and the balance deck
    (benches/balance.sp) gives the detectors' shared zero for the loop's own edges.
 3. First closed-loop pass (FIRST_CYCLES reference cycles from the preset of step 2), with the step deck
-   (the same deck, ref 100 ps late after STEP_AFTER cycles), the pull-in deck (the same start, the preset
-   PULL_LSB above the lock code, PULL_CYCLES cycles) and the model's step run beside it. The pass's vp_rest
-   corrects the preset by vp_rest K_p / (Delta f an LSB), K_p the deck's own step times the V2I's and the
-   DAC's current ratio from the model's block measurements.
-4. Locked deck from the corrected preset: LOCK_LEAD cycles, then the locked window of LOCK_WIN cycles.
+   (the same deck, ref 100 ps late after STEP_AFTER cycles) and the model's step run beside it. The
+   pass's vp_rest corrects the preset by vp_rest K_p / (Delta f an LSB), K_p the deck's own step times
+   the V2I's and the DAC's current ratio from the model's block measurements.
+4. Locked deck from the corrected preset (LOCK_LEAD cycles, then the locked window of LOCK_WIN cycles),
+   and beside it the pull-in deck, the preset PULL_LSB above the corrected lock code, PULL_CYCLES cycles.
 5. Figures: locked (zero count error, both BBPD signs over the whole window, the ladder at its bottom,
    the rail margin), phase_error_ps (fb - ref at the pins), offset_vs_zero_ps (the same against the
    detectors' shared zero), spur_dbc, power_mw, residual_lsb, vp_rest_mv from the locked deck;
@@ -68,9 +68,10 @@ FIRST_WIN = 10               # the first pass's last cycles, over which vp_rest 
 LOCK_LEAD = 8                # the locked deck: cycles before its window (the start's own settling)
 LOCK_WIN = 40                # the locked window: the limit cycle shows both signs over 40 or more (R21)
 PULL_LSB = 0.5               # the pull-in deck's start above the lock code
-PULL_CYCLES = 64             # 32 equal decisions raise the ladder; level 1 (P 1/8, s 1/64 LSB) takes the rest
-PULL_TOL_PS = 10.0           # the pull-in's offset back within this of the shared zero
-PULL_END = 4                 # over its last cycles
+PULL_CYCLES = 76             # 32 equal decisions raise the ladder, level 1 (P 1/8, s 1/64 LSB) takes the rest,
+                             # and the phase follows about 14 cycles later
+PULL_TOL_PS = 10.0           # the pull-in's offset back within this of the shared zero, in the mean of
+PULL_END = 4                 # this many cycles, after the ladder has climbed
 TRR = 20e-12                 # ref's edge in the decks (0 to 100 %)
 
 
@@ -314,12 +315,15 @@ def pull_in(dk, t, w, x_lock, zero):
     off_end = float(np.mean(off[-PULL_END:]))
     moved = code_end - dk.x
     right = (x_lock - dk.x) * moved > 0 and abs(code_end - x_lock) < abs(dk.x - x_lock)
-    back = abs(off_end - zero) <= PULL_TOL_PS * 1e-12
-    near = np.nonzero(np.abs(off - zero) <= PULL_TOL_PS * 1e-12)[0]
     climbed = lvl.max() >= 1
+    k_up = int(np.argmax(lvl > 0)) if climbed else len(r)
+    run = np.convolve(off, np.ones(PULL_END) / PULL_END, mode="valid")   # mean of cycles k .. k + PULL_END - 1
+    near = [k + PULL_END - 1 for k in range(len(run)) if k >= k_up and abs(run[k] - zero) <= PULL_TOL_PS * 1e-12]
+    back = len(near) > 0
     print(f"# pull-in: started at {dk.x:.3f}, {dk.x - x_lock:+.3f} LSB from the corrected lock code {x_lock:.3f}; "
           f"ladder highest level {lvl.max():.0f} (first above the bottom at cycle "
-          f"{int(np.argmax(lvl > 0)) if climbed else -1}); mean code over the last {PULL_END} cycles {code_end:.3f} "
+          f"{k_up if climbed else -1}); the offset's mean over {PULL_END} cycles first within {PULL_TOL_PS:g} ps of "
+          f"the zero at cycle {near[0] if back else -1}; mean code over the last {PULL_END} cycles {code_end:.3f} "
           f"(moved {moved:+.3f} LSB); offset over them {off_end * 1e12:.1f} ps against the zero "
           f"{zero * 1e12:.1f} ps", flush=True)
     emit("pullin_ok", int(climbed and right and back), "{:d}")
@@ -327,7 +331,7 @@ def pull_in(dk, t, w, x_lock, zero):
     emit("pullin_moved_lsb", moved)
     emit("pullin_level_max", int(lvl.max()), "{:d}")
     emit("pullin_offset_end_ps", (off_end - zero) * 1e12)
-    emit("pullin_first_near_cycle", int(near[0]) if len(near) else -1, "{:d}")
+    emit("pullin_back_cycle", near[0] if back else -1, "{:d}")
 
 
 def prepare_model(corner, band):
@@ -366,16 +370,15 @@ def run(corner, argv=()):
     trf = runs[cs][2] / 0.8
     print(f"# open-loop check: {time.time() - t1:.0f} s; the decks start from its run at code {cs}", flush=True)
     zero_job = pool.submit(shared_zero, corner, trf)
-    # 3. the first closed-loop pass, the step deck and the pull-in deck side by side, the model's step
+    # 3. the first closed-loop pass and the step deck side by side, the model's step
     # run and the settling run beside them
     t1 = time.time()
     m = jobs["model"].result()
     first = Deck(corner, "first", band, runs, cs, x0, FIRST_CYCLES, step)
     stepd = Deck(corner, "step", band, runs, cs, x0, FIRST_CYCLES, step, step=True)
-    pull = Deck(corner, "pullin", band, runs, cs, x0 + PULL_LSB, PULL_CYCLES, step)
-    for name, dk in (("first pass", first), ("step deck", stepd), ("pull-in deck", pull)):
+    for name, dk in (("first pass", first), ("step deck", stepd)):
         print(f"# {name}: {dk.describe()}", flush=True)
-    futs = {k: pool.submit(dk.run) for k, dk in (("first", first), ("step", stepd), ("pull", pull))}
+    futs = {k: pool.submit(dk.run) for k, dk in (("first", first), ("step", stepd))}
     mstep = pool.submit(lb.model_step, corner, band, first.d, first.frac, m=m)
     settle_job = pool.submit(settle, corner, m, band, x0)
     futs["first"].result()
@@ -395,17 +398,22 @@ def run(corner, argv=()):
           f"{first.x:.3f}), vp_rest {vp_rest * 1e3:.3f} mV; K_p {kp / 1e6:.1f} MHz/V (the model's "
           f"{g['kp'] / 1e6:.1f}), the DAC's step {step:.4f} MHz: correction {corr:+.3f} LSB; lock code {x1:.3f}",
           flush=True)
-    # the drift pair (R13) beside the locked deck, once the first pass has left its slot
-    if corner.name in lb.DRIFT_CORNERS:
-        for k, byp in (("drift_byp", True), ("drift_nobyp", False)):
-            jobs[k] = pool.submit(lb.timed, lb.drift_one, corner, band, code, [], byp)
     emit("preset_lsb", first.x)
     emit("preset_corr_lsb", corr)
-    # 4. the locked deck from the corrected preset
+    # 4. the locked deck from the corrected preset, and the pull-in deck PULL_LSB above it, side by side
     lockd = Deck(corner, "lock", band, runs, cs, x1, LOCK_LEAD + LOCK_WIN, step)
-    print(f"# locked deck: {lockd.describe()}", flush=True)
+    pull = Deck(corner, "pullin", band, runs, cs, x1 + PULL_LSB, PULL_CYCLES, step)
+    for name, dk in (("locked deck", lockd), ("pull-in deck", pull)):
+        print(f"# {name}: {dk.describe()}", flush=True)
     t2 = time.time()
-    lockd.run()
+    futs["pull"] = pool.submit(pull.run)
+    futs["lock"] = pool.submit(lockd.run)
+    # the drift pair (R13) beside them, once both hold their ngspice slots
+    if corner.name in lb.DRIFT_CORNERS:
+        time.sleep(10)
+        for k, byp in (("drift_byp", True), ("drift_nobyp", False)):
+            jobs[k] = pool.submit(lb.timed, lb.drift_one, corner, band, code, [], byp)
+    futs["lock"].result()
     print(f"# locked deck: {time.time() - t2:.0f} s", flush=True)
     zero, bal = zero_job.result()
     for k in ("step", "pull"):
