@@ -1,6 +1,6 @@
 """The loop bench at every corner (architecture section 7, the design review R16, R20, R21): the fit, the
-open-loop check at the codes that bracket the lock code, a first closed-loop pass beside the step and the
-step, then the locked window beside the pull-in, every transistor deck started in lock from the check's own deck.
+open-loop check at the codes that bracket the lock code, a first closed-loop pass beside the step, then
+the locked window beside the pull-in, every transistor deck started in lock from the check's own deck.
 
 1. Fit (loop_decks.fit): the band, a predicted code and the local slope, from VCO-only decks.
 2. Open-loop check: the whole deck open loop and without ref at the fit's code and its neighbours, side
