@@ -24,32 +24,39 @@ spur -65.0 dBc, power 5.44 mW, residual -0.046 LSB, step_match 39.6 %).
   the fit slope's 640.854, so the fit's slope serves at tt; the run was stopped before its figures
   for CI's time.
 
-## The path (since 905994a, at every corner)
+## The path (since branch loop of 2026-12-23, at every corner; the design review, R21, R26)
 
 1. Fit: the loop bench's own (bands at D = 512 three at a time, secant steps in the band, VCO-only
-   deck); the model's measurements in that band start as soon as the band is chosen.
-2. Open-loop check: one run of the whole deck at the fit's code, open loop and without ref, the bias
-   filter bypassed for 20 ns, 140 ns long; f is the mean over every span of whole divider cycles of
-   the tap's edges in 80 to 140 ns; the lock code along the fit's slope (see the attempts below). At
-   ss the drift pair (R13) runs beside it, one drift deck at a time.
-3. Settling run: the model bench's behavioural loop (model/hk_model.spice, the OpenVAF oscillator
-   model/hk_osc.va with its law measured in the lock band at the corner, XSPICE dividers, PFD and
-   BBPD, the fitted charge pump, filter, V2I and DAC, hk_ctrl in d_cosim), its lock put at the
-   open-loop check's code, from the warm start the transistor run would take (that code, the ladder
-   at its tracking bottom), 3 us. Its mean DAC code over the last 64 reference cycles is the preset
-   (DAC and FRAC) of the transistor decks.
-4. Transistor decks, two side by side (every leaf on transistors, hk_ctrl in d_cosim): each is the
-   open-loop check's deck up to the close, where the logic writes the preset and leaves open loop;
-   ref's first edge 8 ns later on the check's fb edge from which on its ring runs within 5 ps of its
-   settled frequency, that edge's time scaled from the check's code to the preset's over the 8 ns;
-   prop_en (the logic's, through the deck's gate) 5 ns before it. The locked window's deck runs 17
-   reference cycles and judges its last 10; the step's deck is the same deck with ref 100 ps late
-   from its fourth edge (2 cycles in lock, then the step and 15 cycles).
-5. Figures: locked, phase_error_ps, spur_dbc, power_mw, residual_lsb from the locked window's deck,
-   judged by the loop bench's own lock_figures(); lol_after_step from the step's deck; the step
-   response is the step deck's fb offset less the locked deck's at each edge after the step (the
-   two are one run up to the step); step_match_pct from the model's step run (beside the decks)
-   against it; settle_us from the settling run. The log says which run made each.
+   decks); the model's measurements in that band start as soon as the band is chosen.
+2. Open-loop check: the whole deck, open loop and without ref, the bias filter bypassed for 20 ns,
+   140 ns long, at the fit's code and its two neighbours side by side, each in its own folder; f is
+   the mean over every span of whole divider cycles of the tap's edges in 80 to 140 ns. The lock code
+   is read along the DAC's own step between the two codes that bracket it; where none do, a second
+   round runs the two codes around the estimate along the fit's slope (doc/notes/loop-preset.md). fb's
+   10 to 90 % edge at its pin is read there too.
+3. The detectors' shared zero: benches/balance.sp with ref's 20 ps edge and fb's edge from step 2
+   (doc/notes/loop-fb-edge.md), beside step 4.
+4. First closed-loop pass and step deck, side by side (every leaf on transistors, hk_ctrl in d_cosim):
+   each is the open-loop check's deck (the run nearest the lock code) up to the close, where the logic
+   writes the preset and leaves open loop; ref's first edge 8 ns later on the check's fb edge from
+   which on its ring runs within 5 ps of its settled frequency, that edge's time scaled from the
+   check's code to the preset's over the 8 ns; prop_en (the logic's, through the deck's gate) 5 ns
+   before it. Both run 18 reference cycles; the step deck has ref 100 ps late from its fourth edge.
+   The first pass's vp_rest over its last 10 cycles corrects the preset by vp_rest K_p / (Delta f an
+   LSB). The model's step run and the settling run of the behavioural loop (settle_us) beside them.
+5. Locked deck and pull-in deck, side by side, from the same start: the locked deck from the corrected
+   preset, 8 cycles and a window of 40; the pull-in deck half an LSB above it, 76 cycles
+   (doc/notes/loop-pullin.md). At ss the drift pair (R13) beside them.
+6. Figures: locked (zero count error and the ladder at its bottom in every 10 cycles, the rail margin,
+   both BBPD signs over the 40), early_count, late_count, phase_error_ps (fb - ref at the pins),
+   shared_zero_ps and offset_vs_zero_ps, spur_dbc, power_mw, residual_lsb, vp_rest_mv from the locked
+   deck; preset_lsb and preset_corr_lsb from the first pass; lol_after_step from the step deck; the
+   step response is the step deck's fb offset less the first pass's at each edge after the step (one
+   run up to the step), step_match_pct the model's step run against it; pullin_ok and the pull-in's
+   figures, with its offset, code and level per cycle; settle_us from the settling run.
+7. Every transient deck runs KLU (R26). Check (the open-loop deck at code 641 of the tt run at df11c67,
+   run again with Sparse 1.3, `ngspice -b`): fb's 7 edges and the tap's 112 edges to 140 ns within
+   2.2 ps, f over 80 to 140 ns within 0.0025 %.
 
 ## Why the transistor run can start in lock (before loop3: at ff)
 

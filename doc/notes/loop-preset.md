@@ -1,0 +1,28 @@
+# loop: the preset was 0.15 to 0.19 LSB off, and the decks too short to show it
+
+- Seen (the design review, R21; clean-clone CI of 5bd1492, N = 16): after fb's edge (doc/notes/loop-fb-edge.md),
+  fb still sat -17, -10 and -15 ps from the detectors' zero (tt, ss, ff), with vp_rest -0.29, -0.36 and
+  +0.06 mV: the proportional path carried the frequency that the preset's last fraction of an LSB left,
+  0.15, 0.19 and 0.03 LSB. The integral path's bottom level (2/1024 LSB a cycle) moves the code about
+  0.035 LSB in a deck of 18 cycles, and its limit cycle (about 17 cycles of latency a reversal) shows
+  both BBPD signs only over 40 cycles or more, so a window of 10 cycles read one sign by chance.
+- Cause of the preset's error: the lock code came along the fit's slope from one open-loop run
+  (0.3286 MHz a code at tt over codes 610 to 643, where the DAC's step crosses its MSB boundary at
+  640), and the settling run of the behavioural loop, whose mean code became the preset, does not
+  carry the transistor pump's rest.
+- Fix (benches/loop_bench.py): the open-loop check runs the fit's code and its neighbours side by
+  side, a second round where the lock code lies outside them, and reads the lock code along the DAC's
+  own step between the two codes that bracket it. A first closed-loop pass of 18 cycles from that
+  preset (beside the step deck, which shares it up to the step) gives vp_rest over its last 10 cycles;
+  the preset moves by vp_rest K_p / (Delta f an LSB), K_p taken as the DAC's measured step times the
+  V2I's and the DAC's current ratio (the model's block measurements, the law's slope cancels). The
+  locked deck then runs from the corrected preset, 8 cycles and a window of 40.
+- Run 1, `signoff sim signoff/haakclk.toml loop --corner tt` at commit df11c67 (950 s, load 12 to 13 on
+  8 cores): fit band 9, code 638; the check at 637, 638, 639 then 641, 642: 799.938 and 800.271 MHz,
+  step 0.3322 MHz, lock code 641.186; first pass: mean code 641.195, vp_rest -0.350 mV, K_p
+  169.8 MHz/V (the model's law gives 181.7), correction -0.179 LSB, lock code 641.017. Locked deck
+  (641 + 4/256): windows of 10 early 10 / 0, 9 / 1, 7 / 3, 7 / 3, over the 40 cycles early 33,
+  late 7, mean offset -12.4 ps against the shared zero -11.3 ps (-1.1 ps), the ladder at its bottom,
+  count error 0: locked = 1; phase_error 12.4 ps, spur -73.1 dBc, power 4.67 mW, residual -0.041 LSB,
+  vp_rest -0.058 mV; step_match 12.9 %, lol 0 through the step. Deck times: first pass and step 291 and
+  293 s for 0.392 us, locked 469 s for 0.992 us.
