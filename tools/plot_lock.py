@@ -19,7 +19,7 @@ import measure  # noqa: E402
 from loop_decks import WAVES, T_STEP  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DEFAULT = os.path.join(ROOT, "build/signoff/haakclk.sim.loop/spec/loop/tt_ndiv_16")
+DEFAULT = os.path.join(ROOT, "build/signoff/haakclk.sim.loop/spec/loop/tt_ndiv_16/lock")
 
 
 def main(folder=DEFAULT, out=os.path.join(ROOT, "doc/plots/lock_tt.png"), label=None):
