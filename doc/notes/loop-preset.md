@@ -26,3 +26,6 @@
   count error 0: locked = 1; phase_error 12.4 ps, spur -73.1 dBc, power 4.67 mW, residual -0.041 LSB,
   vp_rest -0.058 mV; step_match 12.9 %, lol 0 through the step. Deck times: first pass and step 291 and
   293 s for 0.392 us, locked 469 s for 0.992 us.
+- Run 2, the same command at commit c1f9f84 (1071 s, the pull-in deck moved beside the locked deck):
+  the same open-loop check, first pass and locked deck to the last digit (the run is deterministic);
+  first pass 179 s, step deck 169 s, locked deck 473 s, beside a lighter load.

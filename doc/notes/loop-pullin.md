@@ -14,3 +14,10 @@
   level 1 to take up the rest, and the proportional path's 14 cycles of lag. "Came back" is the mean
   of 4 cycles within 10 ps of the zero after the ladder has climbed (the first cycle's offset, before
   the phase has moved, no longer counts).
+- Run 2, the same command at commit c1f9f84 (1071 s): started at 641.516, +0.499 LSB from the
+  corrected lock code 641.017. The offset ran from -16.0 to about -36 ps by cycle 5 and held there at
+  the bottom level; the ladder rose to level 1 at cycle 32; the offset came back from -36 to -20 ps by
+  cycle 58 and to -10 to -14 ps from cycle 62; the reversal dropped the ladder to its bottom at cycle
+  64. The 4-cycle mean came within 10 ps of the zero (-11.3 ps) at cycle 59; over the last 4 cycles
+  the mean code was 641.000 (moved -0.516 LSB) and the offset -14.2 ps, 2.9 ps from the zero:
+  pullin_ok = 1. Deck: 702 s for 1.552 us, beside the locked deck (473 s for 0.992 us).
