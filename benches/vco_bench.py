@@ -29,11 +29,11 @@ Figures: fmin_mhz fmax_mhz overlap_pct law_error_pct ref_filter_khz mode_errors,
 power_800_mw (core power at the band and code nearest 800 MHz), the bands as comments.
 A CSV of every point goes to $SIGNOFF_DIR/vco_tuning.csv for tools/plot_tuning.py.
 """
-import csv, math, os
+import csv, math, os, re
 
 import numpy as np
 
-from common import BenchError, emit, figures, need, run_ngspice
+from common import ROOT, BenchError, emit, figures, need, run_ngspice
 
 END_CODES = (0, 1023)
 MID_CODE = 512
@@ -56,6 +56,7 @@ RING = ["a1p", "a1n", "a2p", "a2n", "a3p", "a3n", "b1p", "b1n", "b2p", "b2n", "b
 KICK = (".ic " + " ".join(f"v(xvco.{n})={{vdd*{v}}}" for n, v in
         (("a1p", 1), ("a1n", 0), ("a2p", 0), ("a2n", 1), ("a3p", 1), ("a3n", 0),
          ("b1p", 0), ("b1n", 1), ("b2p", 1), ("b2n", 0), ("b3p", 0), ("b3n", 1))) + "\n")
+STAGE_CELLS = ("hk_vco_half", "hk_vco_keep", "hk_vco_inv", "hk_vco_tap")
 PER_GUESS = {0: 7.5e-9, 15: 1.5e-9} # first guesses of the end bands' periods (133, 670 MHz)
 TRIES = 3                           # a run that shows too few periods is run again, 2.5x longer
 
@@ -88,6 +89,25 @@ def loads():
     return ("xlcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1\n"
             "xldc ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1\n"
             "cckp ckp 0 10f\ncckn ckn 0 10f\ncck ck 0 10f\n")
+
+
+def drawn(corner):
+    """True when the netlist's hk_vco_core is the drawn core's extraction, which is flat."""
+    return re.search(r"^\.subckt\s+hk_vco_inv\b", open(corner.netlist).read(), re.M | re.I) is None
+
+
+def schematic_text(core_name=None):
+    """spice/hk_vco_core.spice: its stage cells, and with core_name its hk_vco_core renamed."""
+    src = open(os.path.join(ROOT, "spice", "hk_vco_core.spice")).read()
+    out = []
+    for m in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", src, re.M | re.S | re.I):
+        if m.group(1) in STAGE_CELLS:
+            out.append(m.group(0))
+        elif m.group(1) == "hk_vco_core" and core_name:
+            out.append(re.sub(r"^\.subckt\s+hk_vco_core\b", f".subckt {core_name}", m.group(0), flags=re.M))
+    if len(out) != len(STAGE_CELLS) + (1 if core_name else 0):
+        raise BenchError("spice/hk_vco_core.spice: the stage cells or the core were not found")
+    return "".join(out)
 
 
 def read_waves(path, names):
@@ -134,7 +154,7 @@ def run_len(per):
     return 0.3e-9 + 1.15 * (SETTLE + 2) * per, min(per / 50, 200e-12)
 
 
-def dut_lines(corner, title, params=None):
+def dut_lines(corner, title, params=None, core="hk_vco_core"):
     """The bench's circuit. Without params the band and DAC inputs are plain sources that `alter`
     sets between runs (no `reset`: it re-reads every model, ~1 s a run); with params (the mode deck,
     whose .ic values are parameters and need `reset`) they follow parameters."""
@@ -150,7 +170,7 @@ def dut_lines(corner, title, params=None):
             + " ".join(f"b{k}" for k in range(6)) + " cax cbx hk_dac",
             "xv2i vdd 0 ib_v2i vcm vcm cax cbx hk_v2i",
             "vica ca cax 0", "vicb cb cbx 0",
-            "xvco vddc 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0 hk_vco_core"] \
+            f"xvco vddc 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0 {core}"] \
         + [src(f"vband{k} band{k} 0", f"bb{k}") for k in range(4)] \
         + [src(f"vt{i} t{i} 0", f"tt{i}") for i in range(15)] \
         + [src(f"vb{k} b{k} 0", f"bl{k}") for k in range(6)] + [loads()]
@@ -166,9 +186,12 @@ def set_lines(band, code, vdd=None):
     return [f"alter {n}{k} dc = {v * vdd:g}" for n, _, k, v in ins]
 
 
-def bands_deck(corner, name, cases):
-    """cases: (band, code, period guess); every run from the kick, measured over its second half."""
-    lines = dut_lines(corner, f"vco bench: {name}") + [KICK]
+def bands_deck(corner, name, cases, core="hk_vco_core"):
+    """cases: (band, code, period guess); every run from the kick, measured over its second half.
+    With core hk_vco_sch, the schematic's core beside the drawn one's extraction."""
+    lines = dut_lines(corner, f"vco bench: {name}", core=core) + [KICK]
+    if core != "hk_vco_core":
+        lines.append(schematic_text(core))
     ctl = [".control", "set num_threads=1", "option noopiter"]
     for band, code, per in cases:
         tag = f"{band}_{code}"
@@ -187,14 +210,14 @@ def bands_deck(corner, name, cases):
     return "\n".join(lines) + "\n" + "\n".join(ctl) + "\n"
 
 
-def run_bands(corner, name, cases, res):
+def run_bands(corner, name, cases, res, core="hk_vco_core"):
     """Run the cases, rerun the ones with too few periods 2.5x longer; fill res[(band, code)] with
     (f_mhz, lag, C, core power W, t, waves)."""
     vdd = corner.vdd
     todo = list(cases)
     for attempt in range(TRIES):
         out = run_ngspice(corner, name if attempt == 0 else f"{name}_more{attempt}",
-                          bands_deck(corner, name, todo))
+                          bands_deck(corner, name, todo, core))
         figs = figures(out)
         again = []
         for band, code, per_guess in todo:
@@ -252,6 +275,9 @@ def stage_deck(corner, itot, per):
              "xvco vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0 hk_vco_core"]
     lines += [f"vband{k} band{k} 0 {v * vdd:g}" for k, v in enumerate(band_bits(LAW_BAND))]
     lines.append(loads() + KICK)
+    if drawn(corner):
+        # the drawn core is flat: the chain takes the schematic's stage cells
+        lines.append(schematic_text())
     lines += [f"vinp inp 0 pulse(0 {vdd:g} 1n {edge:g} {edge:g} {half - edge:g} {per:g})",
               f"vinn inn 0 pulse({vdd:g} 0 1n {edge:g} {edge:g} {half - edge:g} {per:g})",
               # a shaping stage, then the mux (both halves on the same input, its keeper),
@@ -354,6 +380,13 @@ def run(corner):
         x = math.log(units(band) / units(lo)) / math.log(units(hi) / units(lo))
         lf = math.log(res[(lo, code)][0]) + x * (math.log(res[(hi, code)][0]) - math.log(res[(lo, code)][0]))
         return 1.1e-6 / math.exp(lf)
+    # the drawn core against its schematic at the end bands: the extraction's cost in frequency
+    ratio = {}
+    if drawn(corner):
+        sch = {}
+        run_bands(corner, "vco_schematic", [(b, c, PER_GUESS[b] / 1.3) for b in (0, 15) for c in END_CODES],
+                  sch, core="hk_vco_sch")
+        ratio = {k: res[k][0] / sch[k][0] for k in sch}
     run_bands(corner, "vco_mid", [(b, c, est(b, c)) for b in (7, 8) for c in END_CODES], res)
     cases = [(b, c, est(b, c)) for b in range(16) for c in END_CODES if (b, c) not in res]
     cases += [(b, MID_CODE, 1.1 * max(est(b, 0), est(b, 1023))) for b in MID_BANDS]
@@ -435,6 +468,11 @@ def run(corner):
     emit("mode_errors", errors, "{:d}")
     emit("td_ps", td * 1e12)
     emit("power_800_mw", p800)
+    if ratio:
+        emit("ext_ratio_min", min(ratio.values()))
+        emit("ext_ratio_max", max(ratio.values()))
+        print("# drawn core (extracted) against its schematic: " + ", ".join(
+            f"band {b} code {c} {v:.3f}" for (b, c), v in sorted(ratio.items())))
     print(f"# stage delays mux {dl[0] * 1e12:.1f} ps, inverters {dl[1] * 1e12:.1f} {dl[2] * 1e12:.1f} ps"
           f" (C = 1, driven at {flaw[-1]:.0f} MHz); I(ca)+I(cb) {i_tot * 1e6:.1f} uA;"
           f" power_800 at band {near[0]} code {near[1]} ({f[near]:.0f} MHz)")

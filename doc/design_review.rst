@@ -2,7 +2,7 @@ Design review table
 ===================
 
 One row for each fault found by the design reviews of the plan and of the first transistor loop
-(R1 to R20), and for each case of the second review of the plan (S1 to S4). A figure names its run:
+(R1 to R27), and for each case of the second review of the plan (S1 to S4). A figure names its run:
 the bench, the corner, and the commit that the clean-clone CI ran. ``signoff/pending`` lists every
 item not met yet; the rows of ``signoff/haakclk.toml`` named below are the gates.
 
@@ -183,6 +183,55 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - loop bench times in the CI log, ≤ 30 minutes a corner
      - decks of 0.37 to 0.41 µs at every corner; residual +0.052 LSB (tt), −0.056 (ss), −0.008 (ff) (loop bench, commit d80962d; doc/notes/loop-two-run.md)
      - fixed for the residual; lock within the decks still open at tt and ff (pending haakclk:spec:lock)
+   * - R21
+     - the transistor loop never shows its integral path settle: fb 24 to 38 ps before ref with one BBPD sign over 18-cycle decks at every corner
+     - high
+     - the preset from the DAC's own step and a first closed-loop pass on vp_rest; ref and fb through alike edges to both detectors; the offset judged against the detectors' shared zero; a locked window of 40 cycles or more with both signs; a pull-in run started half an LSB off
+     - loop bench at every corner: both signs over the window, the preset's correction, the pull-in run's code and offset per cycle
+     - not yet run
+     - open (the drawn core's issue)
+   * - R22
+     - hk_lock's run limit (16 equal decisions) fails a healthy loop: about 60 % of the model's windows pass
+     - high
+     - the run limit dropped: lock is the count, the ladder at its bottom, each sign at least 4 times in each of 4 windows of 32, and the rail margin
+     - logic bench cases; model rows r18_lock_m76, r18_lock_p76 and lock_time at every corner, N = 10 and 16
+     - not yet run
+     - open (the drawn core's issue)
+   * - R23
+     - the loop gain spreads 3.6× over corners, N and the lock window's ends, and the loop is too narrow for the noise
+     - high
+     - the pump's current and the integral step trimmed from the calibrated code's place on the law; bandwidth 1.2 to 1.6 MHz
+     - model bandwidth and peaking at both window ends, every corner, N = 10 and 16, with the trim printed
+     - not built
+     - open: the noise issue, after the flow and datasheet
+   * - R24
+     - the jitter is the design's: hk_bias's flicker reaches ca and cb through unfiltered references, and the VCO's control lines add 10 to 15 ps each
+     - high
+     - RC filters on hk_dac's and hk_v2i's references, quieter control lines, the loop twice as wide
+     - the noise budget's table by source at every corner
+     - not built (estimate 66.3 ps at tt, 47.1 ss, 53.0 ff: clean-clone CI of 5bd1492)
+     - open: the noise issue
+   * - R25
+     - lock is lost as the die heats after lock (ss and ff, N = 16)
+     - high
+     - the ring's temperature coefficient at fixed band and code within 0.1 %/K, or a band step that keeps the frequency
+     - the model's temperature ramp at every corner (r5_temp_ramp)
+     - not built
+     - open: the noise issue
+   * - R26
+     - the transient decks use the slower matrix solver
+     - low
+     - KLU in every transient deck, all switched together; never in .noise
+     - bench times in the CI log
+     - not yet run
+     - open (the drawn core's issue)
+   * - R27
+     - the model's bandwidth and peaking at C = 0.5 read the measurement's noise, not the loop
+     - medium
+     - each transfer point a lock-in projection with its SNR, printed beside H(s); a point more than 1.5 dB off is a failed check; no bound for the fit to sit on
+     - model bench: per point, measured and H(s) with their difference
+     - not built
+     - open: the noise issue
    * - S1
      - band search counts before the VCO's bias filter has settled
      - high
