@@ -27,13 +27,18 @@ lock-typ: check-env
 	 [ $$rc -eq 0 ] || { echo "error: the loop bench failed (exit $$rc)"; exit 1; }; \
 	 echo "$$out" | grep -q "locked=1" || { echo "error: the loop did not lock at tt"; exit 1; }
 
-# every configuration in signoff/, then the pending list; the test command of CI
+# every configuration in signoff/ side by side (the drawn core's run is short beside haakclk's), each
+# log printed whole when all have ended, then the pending list; the test command of CI
 test: check-env
-	@rc=0; for cfg in $(CONFIGS); do \
-	   name=$$(basename $$cfg .toml); log=build-signoff-$$name.log; \
-	   echo "== signoff run $$cfg"; \
-	   signoff run $$cfg 2>&1 | tee $$log; [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
-	   last=$$(tail -n 1 $$log); rm -f $$log; \
+	@rm -rf build/test-logs; mkdir -p build/test-logs; \
+	 for cfg in $(CONFIGS); do name=$$(basename $$cfg .toml); \
+	   { signoff run $$cfg > build/test-logs/$$name.log 2>&1; echo $$? > build/test-logs/$$name.rc; } & \
+	 done; wait; \
+	 rc=0; for cfg in $(CONFIGS); do \
+	   name=$$(basename $$cfg .toml); log=build/test-logs/$$name.log; \
+	   echo "== signoff run $$cfg"; cat $$log; \
+	   [ "$$(cat build/test-logs/$$name.rc)" = 0 ] || rc=1; \
+	   last=$$(tail -n 1 $$log); \
 	   case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "error: $$cfg: $$last"; rc=1;; esac; \
 	   echo; echo "== bench times of $$name (report.json)"; \
 	   $(PYTHON) tools/bench_times.py build/signoff/$$name/report.json || \
