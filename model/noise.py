@@ -200,21 +200,28 @@ PLACED = {"xvco": ("hk_vco_core", "vdd 0 ib_vco ca cb band0 band1 band2 band3 ck
 
 def xhigh_resistors(corner):
     """Every res_xhigh_po of the noise deck's blocks: (instance path, top-level nodes a and b, w, l),
-    read from the netlist under test."""
-    txt = open(corner.netlist).read()
+    read from the netlist under test. The drawn core's extraction renames its devices and names the
+    resistor by its width (res_xhigh_po_0p35): its filter resistor is the one from ib to nif, xri."""
+    txt = re.sub(r"\n\+", " ", open(corner.netlist).read())
     found = []
     for inst, (cell, top) in PLACED.items():
-        m = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends", txt, re.M | re.S | re.I)
+        m = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", txt, re.M | re.S | re.I)
         if m is None:
             raise BenchError(f"noise: {cell} not found in the netlist")
-        ports = m.group(1).replace("\n+", " ").split()
-        net = dict(zip(ports, top.split()))
-        for r in re.finditer(r"^(x\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po\s+w=(\S+)\s+l=(\S+)",
+        net = dict(zip(m.group(1).split(), top.split()))
+        for r in re.finditer(r"^(x\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?\s+([^\n]*)",
                              m.group(2), re.M | re.I):
+            par = dict(re.findall(r"(\w+)\s*=\s*(\S+)", r.group(6).lower()))
+            w = par.get("w") or (f"{r.group(4)}.{r.group(5)}" if r.group(4) else None)
+            if w is None or "l" not in par:
+                raise BenchError(f"noise: {cell}: no w or l for the resistor {r.group(1)}")
+            name = r.group(1).lower()
+            if inst == "xvco" and {r.group(2).lower(), r.group(3).lower()} == {"ib", "nif"}:
+                name = "xri"
             node = lambda n: net.get(n, f"{inst}.{n}")
-            found.append((f"{inst}.{r.group(1)}".lower(), node(r.group(2)), node(r.group(3)), r.group(4), r.group(5)))
+            found.append((f"{inst}.{name}", node(r.group(2)), node(r.group(3)), w, par["l"]))
     if not any(f[0] == "xvco.xri" for f in found):
-        raise BenchError("noise: hk_vco_core's filter resistor xri (res_xhigh_po) not found in the netlist")
+        raise BenchError("noise: hk_vco_core's filter resistor from ib to nif (res_xhigh_po) not found in the netlist")
     return found
 
 
