@@ -2,15 +2,15 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/haakclk.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYPKGS := numpy matplotlib
+PYPKGS := numpy matplotlib gdstk
 
-.PHONY: all deps check-env lock-typ test tables plots logic clean
+.PHONY: all deps check-env lock-typ test tables plots logic clean layout
 
 all: test
 
 # python packages that the project imports, by name from the package registry
 deps:
-	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, matplotlib, gdstk" 2>/dev/null || \
 	 $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYPKGS)
 
 check-env: deps
@@ -20,15 +20,21 @@ check-env: deps
 	@command -v iverilog >/dev/null || { echo "error: iverilog is not on PATH"; exit 1; }
 	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH (the model bench compiles its oscillator)"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH (the project's sign-off tool)"; exit 1; }
-	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || { echo "error: $(PYTHON) lacks numpy or matplotlib (pip install numpy matplotlib)"; exit 1; }
+	@$(PYTHON) -c "import numpy, matplotlib, gdstk" 2>/dev/null || { echo "error: $(PYTHON) lacks numpy, matplotlib or gdstk (pip install numpy matplotlib gdstk)"; exit 1; }
 
 lock-typ: check-env
 	@out=$$(signoff sim $(CONFIG) loop --corner tt 2>&1); rc=$$?; echo "$$out"; \
 	 [ $$rc -eq 0 ] || { echo "error: the loop bench failed (exit $$rc)"; exit 1; }; \
 	 echo "$$out" | grep -q "locked=1" || { echo "error: the loop did not lock at tt"; exit 1; }
 
+# the drawn VCO core's GDS (signoff/hk_vco_core.toml judges it)
+layout: build/gds/hk_vco_core.gds
+
+build/gds/hk_vco_core.gds: layout/hk_vco_core.py
+	$(PYTHON) layout/hk_vco_core.py $@
+
 # every configuration in signoff/, then the pending list; the test command of CI
-test: check-env
+test: check-env layout
 	@rc=0; for cfg in $(CONFIGS); do \
 	   name=$$(basename $$cfg .toml); log=build-signoff-$$name.log; \
 	   echo "== signoff run $$cfg"; \

@@ -20,14 +20,14 @@
 * The R8 filter (tau ~ 5 us) would still be settling when the band search counts, so a switch
 * across its resistor (port byp, high = closed) is held closed by hk_seq from bias enable until
 * calibration ends (case 1 of the second review of the plan).
-* 167 MOSFETs (two of them MOS capacitors), five MIM capacitors, three resistors.
+* 172 MOSFETs (two of them MOS capacitors, five dummy-tap loads), five MIM capacitors, three resistors.
 *
 * Device choices that follow the kit (sizing/gmid.csv): pfet_01v8 at L = 0.3 carries 0.085 uA/um
 * at |Vgs| = 0.8 against 4.4 uA/um at L = 0.15, so the switching PMOS use L = 0.15; the switching
 * NMOS use L = 0.15 too (L = 0.3 held band 15 at C = 0.8 to 1046 MHz at ss 125 C, -10 % current;
 * L = 0.15: 1316 MHz, runs/vco2 q4), the starving heads and feet L = 0.3 (flicker: they set the
 * stage current) and the DC mirrors of lines a, b and i long or stacked (their flicker, doc/notes/noise-vco-flicker.md).
-* Wire loads: 5 fF on each ring node until the core is drawn (then they are dropped).
+* Wire loads: the extracted layout's own (doc/notes/vco-layout.md).
 
 * One half of a multiplexer: two inverters (op = not ip, on = not in) sharing one starving head
 * (gate pg) and one starving foot (gate ng). The mux is the ring's slow stage: its halves ramp a
@@ -248,24 +248,14 @@ xtbk vdd vss b2p dbk hk_vco_tap
 xtbd vdd vss b2n dbd hk_vco_tap
 * the five dummies' outputs carry a real tap's load (a DCA input): left open (their own drains only)
 * they overshot the rails by 0.11 V, and at ff -40 C ngspice needed twice the Newton iterations a
-* time point for the whole core (note "loop: Newton iterations at ff, -40 C")
-cdka dka vss 5f
-cdbp dbp vss 5f
-cdbn dbn vss 5f
-cdbk dbk vss 5f
-cdbd dbd vss 5f
-
-* ---- wire loads until the core is drawn: 5 fF a ring node (dropped for the extracted core) ----
-cwa1p a1p vss 5f
-cwa1n a1n vss 5f
-cwa2p a2p vss 5f
-cwa2n a2n vss 5f
-cwa3p a3p vss 5f
-cwa3n a3n vss 5f
-cwb1p b1p vss 5f
-cwb1n b1n vss 5f
-cwb2p b2p vss 5f
-cwb2n b2n vss 5f
-cwb3p b3p vss 5f
-cwb3n b3n vss 5f
+* time point for the whole core (note "loop: Newton iterations at ff, -40 C"). Drawn, the load is a
+* kit device: an nfet gate of W 2 / L 0.3 (0.6 um2, ~5 fF as the ideal 5 fF it replaces; signoff's
+* LVS refuses ideal elements)
+xldka vss dka vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3
+xldbp vss dbp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3
+xldbn vss dbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3
+xldbk vss dbk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3
+xldbd vss dbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3
+* the ring nodes' wire loads (5 fF each) of the undrawn core are dropped: the drawn core's
+* extraction carries its own wiring (doc/notes/vco-layout.md)
 .ends hk_vco_core

@@ -1,0 +1,604 @@
+"""Writes build/gds/hk_vco_core.gds: the drawn hk_vco_core (spice/hk_vco_core.spice, architecture section 8).
+
+Rows of devices, top to bottom: bias PMOS, bias NMOS (two rows), ring PMOS, ring NMOS, then the
+resistors and MIM capacitors. Ring A is drawn left of the centre line and ring B as its mirror image.
+Every row has its rail and well tap at the bottom (PMOS rows in an n-well to vdd, the others on the
+p-substrate to vss). A device's gate and drain leave upward on metal2, its source downward; each net
+takes a metal3 track in the channel beside the row, and a metal4 spine where it spans channels.
+vdd rails meet on a metal2 bar at the left edge, vss rails on one at the right.
+"""
+import math
+import os
+import sys
+
+import gdstk
+
+L_NWELL, L_DIFF, L_TAP, L_POLY, L_LICON, L_LI, L_MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
+L_M1, L_VIA1, L_M2, L_VIA2, L_M3, L_VIA3, L_M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+L_NSDM, L_PSDM, L_NPC, L_URPM, L_POLYRES, L_CAPM = (93, 44), (94, 20), (95, 20), (79, 20), (66, 13), (89, 44)
+LABEL = {L_M2: (69, 5), L_M3: (70, 5), L_M1: (68, 5)}
+
+G = 0.005
+
+
+def snap(v):
+    return round(round(v / G) * G, 3)
+
+
+class Shapes:
+    def __init__(self):
+        self.rects = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.rects.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+# ---- devices: each returns shapes in its own frame (diffusion from x = 0, y = 0) and its pins ----
+
+E = 0.31      # diffusion beyond the outer gates (contact, 0.08 to the gate)
+S = 0.33      # between gates (licon 0.17, 0.08 each side)
+
+
+def contacts_along(y0, y1, size=0.17, pitch=0.36, margin=0.06):
+    n = max(1, int((y1 - y0 - 2 * margin - size) / pitch) + 1)
+    span = (n - 1) * pitch + size
+    start = (y0 + y1 - span) / 2
+    return [start + i * pitch for i in range(n)]
+
+
+def mos(kind, w, l, nf, nets):
+    """A MOS of nf fingers of w / nf each: columns S D S D ..., drains strapped on metal2 across the
+    diffusion, sources on metal1 below it, gates on poly and metal1 above it."""
+    d_net, g_net, s_net = nets
+    wf = snap(w / nf)
+    sh = Shapes()
+    polys = [E + k * (l + S) for k in range(nf)]
+    wd = polys[-1] + l + E
+    cols = [E / 2] + [polys[k - 1] + l + S / 2 for k in range(1, nf)] + [polys[-1] + l + E / 2]
+    sh.rect(L_DIFF, 0, 0, wd, wf)
+    sh.rect(L_PSDM if kind == "p" else L_NSDM, -0.125, -0.125, wd + 0.125, wf + 0.125)
+    for px in polys:
+        sh.rect(L_POLY, px, -0.13, px + l, wf + 0.50)
+    ys = contacts_along(0, wf)
+    for k, cx in enumerate(cols):
+        for y in ys:
+            sh.rect(L_LICON, cx - 0.085, y, cx + 0.085, y + 0.17)
+            sh.rect(L_MCON, cx - 0.085, y, cx + 0.085, y + 0.17)
+        sh.rect(L_LI, cx - 0.085, ys[0] - 0.08, cx + 0.085, ys[-1] + 0.25)
+        top = max(ys[-1] + 0.23, wf / 2 + 0.17)
+        bot = min(ys[0] - 0.06, wf / 2 - 0.17)
+        if k % 2 == 0:
+            sh.rect(L_M1, cx - 0.13, -0.5, cx + 0.13, top)
+        else:
+            sh.rect(L_M1, cx - 0.13, bot, cx + 0.13, top)
+            sh.rect(L_VIA1, cx - 0.075, wf / 2 - 0.075, cx + 0.075, wf / 2 + 0.075)
+    scols = cols[0::2]
+    dcols = cols[1::2]
+    sh.rect(L_M1, scols[0] - 0.13, -0.5, scols[-1] + 0.13, -0.18)
+    sh.rect(L_M2, dcols[0] - 0.13, wf / 2 - 0.16, dcols[-1] + 0.13, wf / 2 + 0.16)
+    # gate strap
+    gx0, gx1 = cols[0] - 0.1, cols[-1] + 0.1
+    sh.rect(L_POLY, gx0, wf + 0.17, gx1, wf + 0.50)
+    n = max(1, int((gx1 - gx0 - 0.16 - 0.17) / 0.42) + 1)
+    lx = [gx0 + 0.08 + i * (gx1 - gx0 - 0.16 - 0.17) / max(1, n - 1) for i in range(n)] if n > 1 else [(gx0 + gx1) / 2 - 0.085]
+    for x in lx:
+        sh.rect(L_LICON, x, wf + 0.25, x + 0.17, wf + 0.42)
+        sh.rect(L_MCON, x, wf + 0.25, x + 0.17, wf + 0.42)
+    sh.rect(L_NPC, lx[0] - 0.1, wf + 0.15, lx[-1] + 0.27, wf + 0.52)
+    sh.rect(L_LI, lx[0] - 0.08, wf + 0.25, lx[-1] + 0.25, wf + 0.42)
+    sh.rect(L_M1, min(lx[0] - 0.06, cols[0] - 0.14), wf + 0.19, max(lx[-1] + 0.23, cols[0] + 0.14), wf + 0.51)
+    sh.rect(L_VIA1, cols[0] - 0.075, wf + 0.275, cols[0] + 0.075, wf + 0.425)
+    pins = [(g_net, cols[0], wf + 0.35, "up", None), (d_net, dcols[-1], wf / 2, "up", None),
+            (s_net, scols[0], -0.34, "down", (scols[0] - 0.13, scols[-1] + 0.13))]
+    return sh, pins, wd, wf + 0.52, wf
+
+
+def res(segs, nets):
+    """res_xhigh_po, w = 0.35, as an even number of segments in series; both ends at the bottom."""
+    a_net, b_net = nets
+    sh = Shapes()
+    pitch, head = 1.0, 2.08
+    y1 = 1.0 + max(segs) + 2 * head + 0.16
+    for k, ls in enumerate(segs):
+        x = k * pitch
+        y0 = y1 - (ls + 2 * head + 0.16)
+        sh.rect(L_POLY, x, y0, x + 0.35, y1)
+        sh.rect(L_POLYRES, x, y0 + 0.08 + head, x + 0.35, y1 - 0.08 - head)
+        for hy in (y0 + 0.08, y1 - 0.08 - head):
+            sh.rect(L_LICON, x + 0.08, hy, x + 0.27, hy + head)
+            sh.rect(L_LI, x, hy - 0.08, x + 0.35, hy + head + 0.08)
+            for y in contacts_along(hy, hy + head, pitch=0.36):
+                sh.rect(L_MCON, x + 0.09, y, x + 0.26, y + 0.17)
+            sh.rect(L_M1, x + 0.03, hy - 0.03, x + 0.32, hy + head + 0.03)
+        if k + 1 < len(segs):
+            if k % 2 == 0:
+                sh.rect(L_LI, x, y0, x + pitch + 0.35, y0 + 0.5)
+            else:
+                sh.rect(L_LI, x, y1 - 0.5, x + pitch + 0.35, y1)
+    x1 = (len(segs) - 1) * pitch + 0.35
+    y0 = y1 - (max(segs) + 2 * head + 0.16)
+    sh.rect(L_NPC, -0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+    sh.rect(L_URPM, -0.46, y0 - 0.2, x1 + 0.46, y1 + 0.2)
+    sh.rect(L_PSDM, -0.775, y0 - 0.775, x1 + 0.775, y1 + 0.775)
+    yp = y1 - 0.08 - head / 2
+    for k in (0, len(segs) - 1):
+        x = k * pitch + 0.175
+        sh.rect(L_VIA1, x - 0.075, yp - 0.075, x + 0.075, yp + 0.075)
+    # turned upside down, so that both ends face the channel below
+    flip = y1 + 1.0
+    sh.rects = [(ly, a, flip - d, b, flip - c) for ly, a, c, b, d in sh.rects]
+    pins = [(a_net, 0.175, flip - yp, "down", None), (b_net, (len(segs) - 1) * pitch + 0.175, flip - yp, "down", None)]
+    return sh, pins, x1, y1 + 0.3, 0
+
+
+def mim(w, l, nets, pitch=0.4, down=False):
+    """cap_mim_m3_1: top plate (capm, contacted from metal4) first, bottom plate (metal3) to the rail."""
+    top_net, bot_net = nets
+    sh = Shapes()
+    y0 = 1.0
+    sh.rect(L_CAPM, 0, y0, w, y0 + l)
+    sh.rect(L_M3, -0.2, -1.3, w + 0.2, y0 + l + 0.2)
+    nx = int((w - 0.6 - 0.2) / pitch) + 1
+    ny = int((l - 0.6 - 0.2) / pitch) + 1
+    ox = (w - ((nx - 1) * pitch + 0.2)) / 2
+    oy = (l - ((ny - 1) * pitch + 0.2)) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = ox + i * pitch, y0 + oy + j * pitch
+            sh.rect(L_VIA3, x, y, x + 0.2, y + 0.2)
+    sh.rect(L_M4, ox - 0.1, y0 + oy - 0.1, ox + (nx - 1) * pitch + 0.3, y0 + oy + (ny - 1) * pitch + 0.3)
+    # bottom plate down to the row's rail: via2 on metal3, via1 on metal2
+    for i in range(max(1, int((w - 0.2) / 0.6))):
+        x = 0.1 + i * 0.6
+        sh.rect(L_VIA2, x, -1.15, x + 0.2, -0.95)
+        sh.rect(L_VIA1, x + 0.025, -1.125, x + 0.175, -0.975)
+    sh.rect(L_M2, -0.05, -1.24, w + 0.05, -0.86)
+    xs = ox + ((nx - 1) // 2) * pitch + 0.1
+    pins = [(top_net, xs, y0 + l / 2, "down4" if down else "up4", None)]
+    return sh, pins, w, y0 + l + 1.3, 0
+
+
+# ---- the netlist, subcircuit by subcircuit, as spice/hk_vco_core.spice states it ----
+
+def half(x, ip, in_, op, on, pg, ng):
+    return {"P": [(x + ".xh", 40, 0.3, 8, (x + ".vh", pg, "vdd")),
+                  (x + ".xp1", 3, 0.15, 1, (op, ip, x + ".vh")),
+                  (x + ".xp2", 3, 0.15, 1, (on, in_, x + ".vh"))],
+            "N": [(x + ".xf", 10, 0.3, 2, (x + ".vl", ng, "vss")),
+                  (x + ".xn1", 1.5, 0.15, 1, (op, ip, x + ".vl")),
+                  (x + ".xn2", 1.5, 0.15, 1, (on, in_, x + ".vl"))]}
+
+
+def keep(x, op, on, pg, ng):
+    return {"P": [(x + ".xh", 12, 0.3, 3, (x + ".vh", pg, "vdd")),
+                  (x + ".xkp1", 1, 0.15, 1, (op, on, x + ".vh")),
+                  (x + ".xkp2", 1, 0.15, 1, (on, op, x + ".vh"))],
+            "N": [(x + ".xf", 3, 0.3, 1, (x + ".vl", ng, "vss")),
+                  (x + ".xkn1", 0.5, 0.3, 1, (op, on, x + ".vl")),
+                  (x + ".xkn2", 0.5, 0.3, 1, (on, op, x + ".vl"))]}
+
+
+def inv(x, ip, in_, op, on, pg, ng):
+    return {"P": [(x + ".xh", 40, 0.3, 8, (x + ".vh", pg, "vdd")),
+                  (x + ".xp1", 6, 0.15, 2, (op, ip, x + ".vh")),
+                  (x + ".xp2", 6, 0.15, 2, (on, in_, x + ".vh")),
+                  (x + ".xkp1", 2, 0.15, 1, (op, on, x + ".vh")),
+                  (x + ".xkp2", 2, 0.15, 1, (on, op, x + ".vh"))],
+            "N": [(x + ".xf", 10, 0.3, 2, (x + ".vl", ng, "vss")),
+                  (x + ".xn1", 3, 0.15, 1, (op, ip, x + ".vl")),
+                  (x + ".xn2", 3, 0.15, 1, (on, in_, x + ".vl")),
+                  (x + ".xkn1", 1, 0.3, 1, (op, on, x + ".vl")),
+                  (x + ".xkn2", 1, 0.3, 1, (on, op, x + ".vl"))]}
+
+
+def tap(x, a, y):
+    return {"P": [(x + ".xp1", 0.84, 0.15, 1, (x + ".m", a, "vdd")),
+                  (x + ".xp2", 2, 0.15, 1, (y, x + ".m", "vdd"))],
+            "N": [(x + ".xn1", 0.42, 0.15, 1, (x + ".m", a, "vss")),
+                  (x + ".xn2", 1, 0.15, 1, (y, x + ".m", "vss"))]}
+
+
+def ring_a():
+    """Ring A's stages from the outer edge to the centre line."""
+    return [tap("xtad", "a2n", "dka"), tap("xtak", "a2p", "ck"), tap("xtan", "a3n", "ckn"),
+            tap("xtap", "a3p", "ckp"),
+            inv("xia3", "a2p", "a2n", "a3p", "a3n", "pgi", "ngi"),
+            inv("xia2", "a1p", "a1n", "a2p", "a2n", "pgi", "ngi"),
+            keep("xkma", "a1p", "a1n", "pgi", "ngi"),
+            half("xmna", "a3p", "a3n", "a1p", "a1n", "pga", "nga"),
+            half("xmfa", "b3p", "b3n", "a1p", "a1n", "pgb", "ngb")]
+
+
+def ring_b():
+    """Ring B's stages in the same order; its far half takes ring A's last outputs crossed."""
+    return [tap("xtbd", "b2n", "dbd"), tap("xtbk", "b2p", "dbk"), tap("xtbn", "b3n", "dbn"),
+            tap("xtbp", "b3p", "dbp"),
+            inv("xib3", "b2p", "b2n", "b3p", "b3n", "pgi", "ngi"),
+            inv("xib2", "b1p", "b1n", "b2p", "b2n", "pgi", "ngi"),
+            keep("xkmb", "b1p", "b1n", "pgi", "ngi"),
+            half("xmnb", "b3p", "b3n", "b1p", "b1n", "pga", "nga"),
+            half("xmfb", "a3n", "a3p", "b1p", "b1n", "pgb", "ngb")]
+
+
+def line_ab(s):
+    """Line a (s = 'a', from ca) or b (s = 'b', from cb)."""
+    c = "c" + s
+    p = [("xd" + s, 80, 0.15, 16, ("m1" + s, c, "vdd")),
+         ("xdc" + s, 80, 0.15, 16, (c, "gc", "m1" + s)),
+         ("xm" + s, 64, 0.15, 16, ("m2" + s, c, "vdd")),
+         ("xmc" + s, 64, 0.15, 16, ("n" + s, "gc", "m2" + s)),
+         ("xdp" + s, 12, 0.3, 3, ("pg" + s, "pg" + s, "vdd")),
+         ("xdq" + s, 26.4, 0.3, 6, ("pg" + s, "pg" + s, "sq" + s)),
+         ("xwq" + s, 32, 0.15, 8, ("sq" + s, "band3", "vdd")),
+         ("xmp" + s, 5.1, 0.3, 2, ("ng" + s, "pg" + s, "vdd"))]
+    n = [("xn" + s, 32, 4, 4, ("n" + s, "n" + s, "vss")),
+         ("xs" + s + "0", 19.2, 4, 4, ("pg" + s, "n" + s, "vss")),
+         ("xs" + s + "1", 3.84, 4, 1, ("u" + s + "1", "n" + s, "vss")),
+         ("xs" + s + "2", 7.68, 4, 2, ("u" + s + "2", "n" + s, "vss")),
+         ("xs" + s + "3", 15.36, 4, 4, ("u" + s + "3", "n" + s, "vss")),
+         ("xw" + s + "1", 2, 0.15, 1, ("pg" + s, "band0", "u" + s + "1")),
+         ("xw" + s + "2", 2, 0.15, 1, ("pg" + s, "band1", "u" + s + "2")),
+         ("xw" + s + "3", 4, 0.15, 1, ("pg" + s, "band2", "u" + s + "3")),
+         ("xdn" + s, 5.12, 0.3, 2, ("ng" + s, "ng" + s, "dn" + s + "1")),
+         ("xdn" + s + "2", 5.12, 0.3, 2, ("dn" + s + "1", "ng" + s, "dn" + s + "2")),
+         ("xdn" + s + "3", 5.12, 0.3, 2, ("dn" + s + "2", "ng" + s, "dn" + s + "3")),
+         ("xdn" + s + "4", 5.12, 0.3, 2, ("dn" + s + "3", "ng" + s, "vss"))]
+    return p, n
+
+
+def line_i():
+    p = [("xdpi", 1, 0.3, 1, ("pgi", "pgi", "vdd")),
+         ("xdqi", 2.2, 0.3, 1, ("pgi", "pgi", "sqi")),
+         ("xwqi", 8, 0.15, 2, ("sqi", "band3", "vdd")),
+         ("xmpi", 1.71, 0.3, 1, ("ngi", "pgi", "vdd")),
+         ("xbyp1", 20, 10, 2, ("vdd", "pgi", "vdd"))]
+    n = [("xdi", 16, 4, 4, ("ib", "ib", "vss")),
+         ("xbyp", 0.42, 0.15, 1, ("ib", "byp", "nif")),
+         ("xsi0", 12, 4, 3, ("pgi", "nif", "vss")),
+         ("xsi1", 2.4, 4, 1, ("ui1", "nif", "vss")),
+         ("xsi2", 4.8, 4, 2, ("ui2", "nif", "vss")),
+         ("xsi3", 9.6, 4, 4, ("ui3", "nif", "vss")),
+         ("xwi1", 1, 0.15, 1, ("pgi", "band0", "ui1")),
+         ("xwi2", 1, 0.15, 1, ("pgi", "band1", "ui2")),
+         ("xwi3", 2, 0.15, 1, ("pgi", "band2", "ui3")),
+         ("xbyn1", 10, 10, 1, ("vss", "ngi", "vss")),
+         ("xdni", 1.72, 0.3, 1, ("ngi", "ngi", "dni1")),
+         ("xdni2", 1.72, 0.3, 1, ("dni1", "ngi", "dni2")),
+         ("xdni3", 1.72, 0.3, 1, ("dni2", "ngi", "dni3")),
+         ("xdni4", 1.72, 0.3, 1, ("dni3", "ngi", "vss"))]
+    return p, n
+
+
+# the five dummy taps' loads: an nfet_01v8 gate each (W 2 / L 0.3, ~5 fF), as in the schematic
+DUMMY_LOADS = [("xld" + n[1:], 2, 0.3, 1, ("vss", n, "vss")) for n in ("dka", "dbp", "dbn", "dbk", "dbd")]
+
+GAP = 0.6          # between devices in a row
+CENTRE_GAP = 2.0   # between ring A and ring B
+PITCH = 0.7        # metal3 tracks and metal4 spines
+TW = 0.34          # their width
+
+
+class Row:
+    def __init__(self, kind, rail):
+        self.kind, self.rail = kind, rail
+        self.items = []   # (name, shapes, pins, x, width, top, mirror)
+
+    def add(self, name, made, x, mirror=False):
+        sh, pins, wd, top, _ = made
+        self.items.append((name, sh, pins, x, wd, top, mirror))
+        return x + wd + GAP
+
+    def span(self):
+        return min(i[3] for i in self.items), max(i[3] + i[4] for i in self.items)
+
+    def top(self):
+        return max(i[5] for i in self.items)
+
+
+def place(row, devs, x, kind):
+    for name, w, l, nf, nets in devs:
+        x = row.add(name, mos(kind, w, l, nf, nets), x)
+    return x
+
+
+def stage_width(st):
+    return max(sum(mos(k.lower(), *d[1:4], d[4])[2] + GAP for d in st[k]) for k in ("P", "N"))
+
+
+def floorplan():
+    pa, na = line_ab("a")
+    pb, nb = line_ab("b")
+    pi, ni = line_i()
+    first = ("xdi", "xbyp", "xbyn1")
+    rp, rn1, rn2 = Row("p", "vdd"), Row("n", "vss"), Row("n", "vss")
+    place(rp, pa + pi + pb, 0.0, "p")
+    place(rn1, na + [d for d in ni if d[0] in first], 0.0, "n")
+    place(rn2, nb + [d for d in ni if d[0] not in first], 0.0, "n")
+
+    # the rings: stage columns from ring A's outer edge to the centre line, ring B mirrored
+    rgp, rgn = Row("p", "vdd"), Row("n", "vss")
+    x, cols = 0.0, []
+    for st in ring_a():
+        cols.append(x)
+        x += stage_width(st) + 0.4
+    xc = x - 0.4 + CENTRE_GAP / 2
+    for st_a, st_b, x0 in zip(ring_a(), ring_b(), cols):
+        for kind, row in (("P", rgp), ("N", rgn)):
+            xx = x0
+            for da, db in zip(st_a[kind], st_b[kind]):
+                made = mos(kind.lower(), *da[1:4], da[4])
+                row.add(da[0], made, xx)
+                made_b = mos(kind.lower(), *db[1:4], db[4])
+                row.add(db[0], made_b, 2 * xc - xx - made_b[2], mirror=True)
+                xx += made[2] + GAP
+    # the dummy taps' loads beside their rings' outer edges
+    x = -1.0 - 4 * 0
+    made = mos("n", *DUMMY_LOADS[0][1:4], DUMMY_LOADS[0][4])
+    rgn.add(DUMMY_LOADS[0][0], made, -1.0 - made[2])
+    x = 2 * xc + 1.0
+    for d in DUMMY_LOADS[1:]:
+        x = rgn.add(d[0], mos("n", *d[1:4], d[4]), x)
+
+    # resistors and the R8 capacitor above the bias rows, the ramp capacitors under the multiplexers
+    rt = Row("r", "vss")
+    x = 0.0
+    for name, segs, nets in (("xri", [14.5] * 14, ("ib", "nif")),
+                             ("xrg1", [13.5, 13.5], ("vdd", "gc")),
+                             ("xrg2", [6.75, 6.75], ("gc", "vss"))):
+        x = rt.add(name, res(segs, nets), x) + 1.4
+    rt.add("xci", mim(41, 41, ("nif", "vss"), pitch=1.0, down=True), x + 1.0)
+    rr = Row("r", "vss")
+    xr = xc - 1.0
+    for na_, nb_ in (("a1p", "b1p"), ("a1n", "b1n")):
+        made = mim(3.2, 3.2, (na_, "vss"))
+        rr.add("xcr" + na_, made, xr - made[2])
+        rr.add("xcr" + nb_, mim(3.2, 3.2, (nb_, "vss")), 2 * xc - xr, mirror=True)
+        xr -= made[2] + 1.6
+
+    # bias rows centred on the rings
+    for row in (rt, rp, rn1, rn2):
+        x0, x1 = row.span()
+        dx = xc - (x0 + x1) / 2
+        row.items = [(n, sh, p, x + dx, w, t, m) for (n, sh, p, x, w, t, m) in row.items]
+    return [rt, rp, rn1, rn2, rgp, rgn, rr], xc
+
+
+MIRROR_INST = {"xmna": "xmnb", "xmfa": "xmfb", "xia2": "xib2", "xia3": "xib3", "xkma": "xkmb",
+               "xtap": "xtbp", "xtan": "xtbn", "xtak": "xtbk", "xtad": "xtbd"}
+MIRROR_NET = {"ckp": "dbp", "ckn": "dbn", "ck": "dbk", "dka": "dbd"}
+
+
+def mirror_net(n):
+    """The net that ring B's mirror image carries where ring A carries n (n itself if shared)."""
+    for m in (MIRROR_NET, {v: k for k, v in MIRROR_NET.items()}):
+        if n in m:
+            return m[n]
+    if len(n) == 3 and n[0] in "ab" and n[1] in "123" and n[2] in "pn":
+        return ("b" if n[0] == "a" else "a") + n[1:]
+    inst = n.split(".")[0]
+    for a, b in MIRROR_INST.items():
+        if inst == a:
+            return b + n[len(a):]
+        if inst == b:
+            return a + n[len(b):]
+    return n
+
+
+def build(path):
+    rows, xc = floorplan()
+    nrow = len(rows)
+    xl = min(r.span()[0] for r in rows) - 3.0     # vdd bar
+    xr = max(r.span()[1] for r in rows) + 3.0     # vss bar
+    bar = {"vdd": xl, "vss": xr}
+    out = Shapes()
+
+    def mx(x, item):
+        name, sh, pins, x0, wd, top, mirror = item
+        return x0 + (wd - x if mirror else x)
+
+    # pins -> (channel, side) occurrences
+    occ = {}
+    stubs = []      # (row, net, x, y_local, dir, extra)
+    reserved = []   # metal4 stubs of the capacitors: (x, channel)
+    for r, row in enumerate(rows):
+        for item in row.items:
+            for net, px, py, d, extra in item[2]:
+                x = mx(px, item)
+                if extra:
+                    extra = tuple(sorted(mx(e, item) for e in extra))
+                if d == "down" and net == row.rail:
+                    stubs.append((r, net, x, py, "tie" if extra else "rail", extra))
+                    continue
+                if d == "up" and net == row.rail:
+                    stubs.append((r, net, x, py, "rail", None))
+                    continue
+                key = (r, "L") if d in ("up", "up4") else (r + 1, "U")
+                occ.setdefault(key, {}).setdefault(net, []).append(x)
+                stubs.append((r, net, x, py, d, key))
+                if d in ("up4", "down4"):
+                    reserved.append((x, key[0]))
+
+    # metal4 spines for nets that reach more than one channel side
+    where = {}
+    for key, nets in occ.items():
+        for net, xs in nets.items():
+            where.setdefault(net, {})[key] = xs
+    spines = {}
+    taken = [(x, c, c, 1.0) for x, c in reserved]
+
+    def free(x, c0, c1):
+        return all(abs(x - tx) >= PITCH + max(0, w - TW) / 2 or c1 < t0 or c0 > t1 for tx, t0, t1, w in taken)
+
+    done = set()
+    for net in sorted(where, key=lambda n: (-len(where[n]), n)):
+        if net in done or net in bar or len(where[net]) < 2:
+            continue
+        group = [net] if mirror_net(net) == net or mirror_net(net) not in where else [net, mirror_net(net)]
+        chans = [k[0] for k in where[net]]
+        c0, c1 = min(chans), max(chans)
+        xs = sorted(x for v in where[net].values() for x in v)
+        pref = xs[len(xs) // 2]
+        for step in range(2000):
+            x = round(pref + (step // 2 + step % 2) * (1 if step % 2 else -1) * PITCH, 3)
+            cand = [x] if len(group) == 1 else [x, round(2 * xc - x, 3)]
+            if len(group) == 2 and abs(cand[0] - cand[1]) < PITCH * 2:
+                continue
+            if all(free(c, c0, c1) for c in cand):
+                break
+        for n, c in zip(group, cand):
+            spines[n] = (c, c0, c1)
+            taken.append((c, c0, c1, TW))
+            done.add(n)
+
+    # tracks: left-edge packing on each channel side, a net and its mirror on the same track
+    tracks = {}     # key -> {net: (x0, x1, index)}
+    for key, nets in occ.items():
+        spans = {}
+        for net, xs in nets.items():
+            pts = list(xs)
+            if net in spines:
+                pts.append(spines[net][0])
+            if net in bar:
+                pts.append(bar[net])
+            spans[net] = (min(pts) - 0.4, max(pts) + 0.4)
+        order = sorted(spans, key=lambda n: spans[n][0])
+        used = []   # per track: list of spans
+        res_ = {}
+        for net in order:
+            if net in res_:
+                continue
+            group = [net]
+            m = mirror_net(net)
+            if (m != net and m in spans and m not in res_
+                    and (spans[m][0] > spans[net][1] + 0.4 or spans[m][1] < spans[net][0] - 0.4)):
+                group.append(m)
+            t = 0
+            while True:
+                while len(used) <= t:
+                    used.append([])
+                if all(all(spans[n][1] + 0.4 < a or spans[n][0] > b + 0.4 for a, b in used[t]) for n in group):
+                    break
+                t += 1
+            for n in group:
+                used[t].append(spans[n])
+                res_[n] = (spans[n][0], spans[n][1], t)
+        tracks[key] = (res_, len(used))
+
+    # vertical positions, bottom up: channel, row, channel, ... (channel c lies above row c)
+    def nt(c, side):
+        return tracks.get((c, side), ({}, 0))[1]
+
+    def chan_h(c):
+        nl, nu = nt(c, "L"), nt(c, "U")
+        return 0.8 + (nl + nu) * PITCH + (0.6 if nl and nu else 0) + 0.8
+
+    ybase, ytrack = {}, {}
+    y = 0.0
+    for c in range(nrow, -1, -1):
+        if c < nrow:
+            # row c sits below channel c; its local y = 0 is the diffusion's bottom
+            ybase[c] = y + 1.6
+            y = ybase[c] + rows[c].top()
+        h = chan_h(c)
+        for side in ("L", "U"):
+            for net, (a, b, t) in tracks.get((c, side), ({}, 0))[0].items():
+                yy = y + 0.8 + 0.17 + t * PITCH if side == "L" else y + h - 0.8 - 0.17 - t * PITCH
+                ytrack[(c, side, net)] = round(yy, 3)
+        y += h
+    ytop = y
+
+    # devices
+    for r, row in enumerate(rows):
+        yb = ybase[r]
+        for item in row.items:
+            for layer, x0, y0, x1, y1 in item[1].rects:
+                a, b = mx(x0, item), mx(x1, item)
+                out.rect(layer, a, y0 + yb, b, y1 + yb)
+        # rail, well tap, n-well
+        x0, x1 = row.span()
+        out.rect(L_M1, xl - 0.6, yb - 1.3, xr + 0.6, yb - 0.8)
+        out.rect(L_TAP, x0 - 0.3, yb - 1.22, x1 + 0.3, yb - 0.88)
+        out.rect(L_LI, x0 - 0.3, yb - 1.22, x1 + 0.3, yb - 0.88)
+        xx = x0 - 0.3 + 0.12
+        while xx + 0.17 <= x1 + 0.3 - 0.12:
+            out.rect(L_LICON, xx, yb - 1.135, xx + 0.17, yb - 0.965)
+            out.rect(L_MCON, xx, yb - 1.135, xx + 0.17, yb - 0.965)
+            xx += 0.5
+        out.rect(L_NSDM if row.kind == "p" else L_PSDM, x0 - 0.425, yb - 1.345, x1 + 0.425, yb - 0.755)
+        if row.kind in "pn":
+            # one implant over the row's devices (0.38 um between two would not fit in GAP)
+            wmax = max(max(r[4] for r in i[1].rects if r[0] == L_DIFF) for i in row.items)
+            out.rect(L_PSDM if row.kind == "p" else L_NSDM, x0 - 0.125, yb - 0.125, x1 + 0.125, yb + wmax + 0.125)
+        if row.kind == "p":
+            out.rect(L_NWELL, x0 - 0.6, yb - 1.5, x1 + 0.6, yb + max(i[5] for i in row.items) - 0.3)
+        bx = bar[row.rail]
+        for k in range(3):
+            out.rect(L_VIA1, bx - 0.4 + k * 0.32, yb - 1.125, bx - 0.25 + k * 0.32, yb - 0.975)
+
+    def via1(x, y):
+        out.rect(L_VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def via2(x, y):
+        out.rect(L_VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    def via3(x, y):
+        out.rect(L_VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    for r, net, x, py, d, key in stubs:
+        yb = ybase[r]
+        y = py + yb
+        if d == "tie":
+            out.rect(L_M1, key[0], yb - 0.85, key[1], yb - 0.45)
+        elif d == "rail":
+            out.rect(L_M2, x - 0.14, yb - 1.21, x + 0.14, y + 0.16)
+            via1(x, yb - 1.05)
+        elif d in ("up4", "down4"):
+            yt = ytrack[(key[0], key[1], net)]
+            out.rect(L_M4, x - 0.2, min(y, yt - 0.2), x + 0.2, max(y, yt + 0.2))
+            via3(x, yt)
+        else:
+            yt = ytrack[(key[0], key[1], net)]
+            if d == "down":
+                via1(x, y)
+                out.rect(L_M2, x - 0.14, yt - 0.185, x + 0.14, y + 0.16)
+            else:
+                out.rect(L_M2, x - 0.14, y - 0.16, x + 0.14, yt + 0.185)
+            via2(x, yt)
+
+    for key, (nets, _) in tracks.items():
+        for net, (a, b, t) in nets.items():
+            yt = ytrack[(key[0], key[1], net)]
+            out.rect(L_M3, a, yt - TW / 2, b, yt + TW / 2)
+            if net in bar:
+                via2(bar[net], yt)
+    for net, (x, c0, c1) in spines.items():
+        ys = [ytrack[(k[0], k[1], net)] for k in where[net]]
+        out.rect(L_M4, x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+        for yy in ys:
+            via3(x, yy)
+    for net, bx in bar.items():
+        out.rect(L_M2, bx - 0.5, 0.0, bx + 0.5, ytop)
+
+    # ports, labelled on their metal in the top cell
+    labels = []
+    for net in ("ib", "ca", "cb", "band0", "band1", "band2", "band3", "ckp", "ckn", "ck", "byp"):
+        key = sorted(k for k in where[net])[0]
+        a, b, t = tracks[key][0][net]
+        labels.append((net, L_M3, a + 0.2, ytrack[(key[0], key[1], net)]))
+    for net, bx in bar.items():
+        labels.append((net, L_M2, bx, ytop / 2))
+
+    lib = gdstk.Library("hk_vco_core", unit=1e-6, precision=1e-9)
+    cell = lib.new_cell("hk_vco_core")
+    for layer, x0, y0, x1, y1 in out.rects:
+        cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+    for text, layer, x, y in labels:
+        cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    lib.write_gds(path)
+    w, h = xr + 1.1 - (xl - 1.1), ytop
+    print(f"hk_vco_core: {w:.1f} x {h:.1f} um, {len(out.rects)} shapes, {len(spines)} spines -> {path}")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/hk_vco_core.gds")
