@@ -81,6 +81,7 @@ def mos(kind, w, l, nf, nets):
     sh.rect(L_POLY, gx0, wf + 0.17, gx1, wf + 0.50)
     n = max(1, int((gx1 - gx0 - 0.16 - 0.17) / 0.42) + 1)
     lx = [gx0 + 0.08 + i * (gx1 - gx0 - 0.16 - 0.17) / max(1, n - 1) for i in range(n)] if n > 1 else [(gx0 + gx1) / 2 - 0.085]
+    lx = [snap(v) for v in lx]
     for x in lx:
         sh.rect(L_LICON, x, wf + 0.25, x + 0.17, wf + 0.42)
         sh.rect(L_MCON, x, wf + 0.25, x + 0.17, wf + 0.42)
@@ -161,41 +162,42 @@ def mim(w, l, nets, pitch=0.4, down=False):
 # ---- the netlist, subcircuit by subcircuit, as spice/hk_vco_core.spice states it ----
 
 def half(x, ip, in_, op, on, pg, ng):
-    return {"P": [(x + ".xh", 40, 0.3, 8, (x + ".vh", pg, "vdd")),
-                  (x + ".xp1", 3, 0.15, 1, (op, ip, x + ".vh")),
+    return {"H": [(x + ".xh", 40, 0.3, 8, (x + ".vh", pg, "vdd"))],
+            "P": [(x + ".xp1", 3, 0.15, 1, (op, ip, x + ".vh")),
                   (x + ".xp2", 3, 0.15, 1, (on, in_, x + ".vh"))],
-            "N": [(x + ".xf", 10, 0.3, 2, (x + ".vl", ng, "vss")),
-                  (x + ".xn1", 1.5, 0.15, 1, (op, ip, x + ".vl")),
-                  (x + ".xn2", 1.5, 0.15, 1, (on, in_, x + ".vl"))]}
+            "N": [(x + ".xn1", 1.5, 0.15, 1, (op, ip, x + ".vl")),
+                  (x + ".xn2", 1.5, 0.15, 1, (on, in_, x + ".vl"))],
+            "F": [(x + ".xf", 10, 0.3, 2, (x + ".vl", ng, "vss"))]}
 
 
 def keep(x, op, on, pg, ng):
-    return {"P": [(x + ".xh", 12, 0.3, 3, (x + ".vh", pg, "vdd")),
-                  (x + ".xkp1", 1, 0.15, 1, (op, on, x + ".vh")),
+    return {"H": [(x + ".xh", 12, 0.3, 3, (x + ".vh", pg, "vdd"))],
+            "P": [(x + ".xkp1", 1, 0.15, 1, (op, on, x + ".vh")),
                   (x + ".xkp2", 1, 0.15, 1, (on, op, x + ".vh"))],
-            "N": [(x + ".xf", 3, 0.3, 1, (x + ".vl", ng, "vss")),
-                  (x + ".xkn1", 0.5, 0.3, 1, (op, on, x + ".vl")),
-                  (x + ".xkn2", 0.5, 0.3, 1, (on, op, x + ".vl"))]}
+            "N": [(x + ".xkn1", 0.5, 0.3, 1, (op, on, x + ".vl")),
+                  (x + ".xkn2", 0.5, 0.3, 1, (on, op, x + ".vl"))],
+            "F": [(x + ".xf", 3, 0.3, 1, (x + ".vl", ng, "vss"))]}
 
 
 def inv(x, ip, in_, op, on, pg, ng):
-    return {"P": [(x + ".xh", 40, 0.3, 8, (x + ".vh", pg, "vdd")),
-                  (x + ".xp1", 6, 0.15, 2, (op, ip, x + ".vh")),
-                  (x + ".xp2", 6, 0.15, 2, (on, in_, x + ".vh")),
+    return {"H": [(x + ".xh", 40, 0.3, 8, (x + ".vh", pg, "vdd"))],
+            "P": [(x + ".xp1", 6, 0.15, 2, (op, ip, x + ".vh")),
                   (x + ".xkp1", 2, 0.15, 1, (op, on, x + ".vh")),
-                  (x + ".xkp2", 2, 0.15, 1, (on, op, x + ".vh"))],
-            "N": [(x + ".xf", 10, 0.3, 2, (x + ".vl", ng, "vss")),
-                  (x + ".xn1", 3, 0.15, 1, (op, ip, x + ".vl")),
-                  (x + ".xn2", 3, 0.15, 1, (on, in_, x + ".vl")),
+                  (x + ".xkp2", 2, 0.15, 1, (on, op, x + ".vh")),
+                  (x + ".xp2", 6, 0.15, 2, (on, in_, x + ".vh"))],
+            "N": [(x + ".xn1", 3, 0.15, 1, (op, ip, x + ".vl")),
                   (x + ".xkn1", 1, 0.3, 1, (op, on, x + ".vl")),
-                  (x + ".xkn2", 1, 0.3, 1, (on, op, x + ".vl"))]}
+                  (x + ".xkn2", 1, 0.3, 1, (on, op, x + ".vl")),
+                  (x + ".xn2", 3, 0.15, 1, (on, in_, x + ".vl"))],
+            "F": [(x + ".xf", 10, 0.3, 2, (x + ".vl", ng, "vss"))]}
 
 
 def tap(x, a, y):
-    return {"P": [(x + ".xp1", 0.84, 0.15, 1, (x + ".m", a, "vdd")),
-                  (x + ".xp2", 2, 0.15, 1, (y, x + ".m", "vdd"))],
-            "N": [(x + ".xn1", 0.42, 0.15, 1, (x + ".m", a, "vss")),
-                  (x + ".xn2", 1, 0.15, 1, (y, x + ".m", "vss"))]}
+    """The first inverter sits on the ring node's rows, the driver in the heads' and feet's."""
+    return {"H": [(x + ".xp2", 2, 0.15, 1, (y, x + ".m", "vdd"))],
+            "P": [(x + ".xp1", 0.84, 0.15, 1, (x + ".m", a, "vdd"))],
+            "N": [(x + ".xn1", 0.42, 0.15, 1, (x + ".m", a, "vss"))],
+            "F": [(x + ".xn2", 1, 0.15, 1, (y, x + ".m", "vss"))]}
 
 
 def ring_a():
@@ -279,8 +281,8 @@ TW = 0.34          # their width
 
 
 class Row:
-    def __init__(self, kind, rail):
-        self.kind, self.rail = kind, rail
+    def __init__(self, kind, rail, flip=False):
+        self.kind, self.rail, self.flip = kind, rail, flip
         self.items = []   # (name, shapes, pins, x, width, top, mirror)
 
     def add(self, name, made, x, mirror=False):
@@ -301,8 +303,8 @@ def place(row, devs, x, kind):
     return x
 
 
-def stage_width(st):
-    return max(sum(mos(k.lower(), *d[1:4], d[4])[2] + GAP for d in st[k]) for k in ("P", "N"))
+def stage_width(st, kinds):
+    return sum(max(mos("n", *st[k][j][1:4], st[k][j][4])[2] for k in kinds) + GAP for j in range(len(st[kinds[0]])))
 
 
 def floorplan():
@@ -315,29 +317,41 @@ def floorplan():
     place(rn1, na + [d for d in ni if d[0] in first], 0.0, "n")
     place(rn2, nb + [d for d in ni if d[0] not in first], 0.0, "n")
 
-    # the rings: stage columns from ring A's outer edge to the centre line, ring B mirrored
-    rgp, rgn = Row("p", "vdd"), Row("n", "vss")
-    x, cols = 0.0, []
-    for st in ring_a():
-        cols.append(x)
-        x += stage_width(st) + 0.4
-    xc = x - 0.4 + CENTRE_GAP / 2
-    for st_a, st_b, x0 in zip(ring_a(), ring_b(), cols):
-        for kind, row in (("P", rgp), ("N", rgn)):
-            xx = x0
-            for da, db in zip(st_a[kind], st_b[kind]):
-                made = mos(kind.lower(), *da[1:4], da[4])
-                row.add(da[0], made, xx)
-                made_b = mos(kind.lower(), *db[1:4], db[4])
-                row.add(db[0], made_b, 2 * xc - xx - made_b[2], mirror=True)
-                xx += made[2] + GAP
+    # the rings: stage columns from ring A's outer edge to the centre line, ring B mirrored; the
+    # switching devices in two rows of their own, so that the ring nodes stay short, the heads
+    # (and tap drivers) above them, the feet below
+    rh, rgp = Row("p", "vdd", flip=True), Row("p", "vdd", flip=True)
+    rgn, rf = Row("n", "vss"), Row("n", "vss")
+    spans = {}
+    for kinds in (("P", "N"), ("H", "F")):
+        x, cols = 0.0, []
+        for st in ring_a():
+            cols.append(x)
+            x += stage_width(st, kinds) + 0.4
+        spans[kinds] = (cols, x - 0.4)
+    xc = max(v[1] for v in spans.values()) + CENTRE_GAP / 2
+    for kinds, rows_ in ((("P", "N"), (rgp, rgn)), (("H", "F"), (rh, rf))):
+        cols, w = spans[kinds]
+        shift = xc - CENTRE_GAP / 2 - w
+        for st_a, st_b, x0 in zip(ring_a(), ring_b(), cols):
+            for kind, row in zip(kinds, rows_):
+                xx = x0 + shift
+                k = "p" if kind in "HP" else "n"
+                # a PMOS and the NMOS below it start at the same x, so that their stubs
+                # (the same gate and drain nets) meet in the channel between them
+                for j, (da, db) in enumerate(zip(st_a[kind], st_b[kind])):
+                    made = mos(k, *da[1:4], da[4])
+                    row.add(da[0], made, xx)
+                    made_b = mos(k, *db[1:4], db[4])
+                    row.add(db[0], made_b, 2 * xc - xx - made_b[2], mirror=True)
+                    xx += max(mos("n", *d[j][1:4], d[j][4])[2] for d in (st_a[q] for q in kinds)) + GAP
     # the dummy taps' loads beside their rings' outer edges
     x = -1.0 - 4 * 0
     made = mos("n", *DUMMY_LOADS[0][1:4], DUMMY_LOADS[0][4])
-    rgn.add(DUMMY_LOADS[0][0], made, -1.0 - made[2])
-    x = 2 * xc + 1.0
+    rf.add(DUMMY_LOADS[0][0], made, rf.span()[0] - 1.0 - made[2])
+    x = rf.span()[1] + 1.0
     for d in DUMMY_LOADS[1:]:
-        x = rgn.add(d[0], mos("n", *d[1:4], d[4]), x)
+        x = rf.add(d[0], mos("n", *d[1:4], d[4]), x)
 
     # resistors and the R8 capacitor above the bias rows, the ramp capacitors under the multiplexers
     rt = Row("r", "vss")
@@ -360,12 +374,16 @@ def floorplan():
         x0, x1 = row.span()
         dx = xc - (x0 + x1) / 2
         row.items = [(n, sh, p, x + dx, w, t, m) for (n, sh, p, x, w, t, m) in row.items]
-    return [rt, rp, rn1, rn2, rgp, rgn, rr], xc
+    return [rt, rp, rn1, rn2, rh, rgp, rgn, rf, rr], xc
 
 
 MIRROR_INST = {"xmna": "xmnb", "xmfa": "xmfb", "xia2": "xib2", "xia3": "xib3", "xkma": "xkmb",
                "xtap": "xtbp", "xtan": "xtbn", "xtak": "xtbk", "xtad": "xtbd"}
 MIRROR_NET = {"ckp": "dbp", "ckn": "dbn", "ck": "dbk", "dka": "dbd"}
+
+
+def is_ring(n):
+    return len(n) == 3 and n[0] in "ab" and n[1] in "123" and n[2] in "pn"
 
 
 def mirror_net(n):
@@ -412,11 +430,30 @@ def build(path):
                 if d == "up" and net == row.rail:
                     stubs.append((r, net, x, py, "rail", None))
                     continue
-                key = (r, "L") if d in ("up", "up4") else (r + 1, "U")
+                de = {"up": "down", "down": "up", "up4": "down4", "down4": "up4"}[d] if row.flip else d
+                key = (r, "L") if de in ("up", "up4") else (r + 1, "U")
                 occ.setdefault(key, {}).setdefault(net, []).append(x)
                 stubs.append((r, net, x, py, d, key))
                 if d in ("up4", "down4"):
                     reserved.append((x, key[0]))
+
+    # a channel whose stubs from above and from below never meet (a different net within 0.45 um)
+    # keeps one set of tracks for both
+    for c in range(nrow + 1):
+        up, lo = occ.get((c, "U"), {}), occ.get((c, "L"), {})
+        if not up or not lo:
+            continue
+        if any(abs(xa - xb) < 0.45 for na_, xs in up.items() for nb_, ys in lo.items() if na_ != nb_
+               for xa in xs for xb in ys):
+            continue
+        merged = {}
+        for side in (up, lo):
+            for net, xs in side.items():
+                merged.setdefault(net, []).extend(xs)
+        del occ[(c, "U")], occ[(c, "L")]
+        occ[(c, "M")] = merged
+        stubs[:] = [(r, n, x, py, d, (c, "M") if key in ((c, "U"), (c, "L")) else key)
+                    for r, n, x, py, d, key in stubs]
 
     # metal4 spines for nets that reach more than one channel side
     where = {}
@@ -474,66 +511,78 @@ def build(path):
                 group.append(m)
             t = 0
             while True:
-                while len(used) <= t:
+                while len(used) <= t + 1:
                     used.append([])
-                if all(all(spans[n][1] + 0.4 < a or spans[n][0] > b + 0.4 for a, b in used[t]) for n in group):
-                    break
+                if all(all(spans[n][1] + 0.4 < a or spans[n][0] > b + 0.4 for a, b, _ in used[t]) for n in group):
+                    # a ring node keeps the tracks beside it free of other ring nodes over its span
+                    if not any(is_ring(n) for n in group) or all(
+                            spans[n][1] + 0.4 < a or spans[n][0] > b + 0.4
+                            for n in group for tt in (t - 1, t + 1) if tt >= 0 for a, b, rn in used[tt] if rn):
+                        break
                 t += 1
             for n in group:
-                used[t].append(spans[n])
+                used[t].append((*spans[n], is_ring(n)))
                 res_[n] = (spans[n][0], spans[n][1], t)
-        tracks[key] = (res_, len(used))
+        tracks[key] = (res_, 1 + max(v[2] for v in res_.values()))
 
     # vertical positions, bottom up: channel, row, channel, ... (channel c lies above row c)
     def nt(c, side):
         return tracks.get((c, side), ({}, 0))[1]
 
     def chan_h(c):
-        nl, nu = nt(c, "L"), nt(c, "U")
+        nl, nu = nt(c, "L") + nt(c, "M"), nt(c, "U")
         return 0.8 + (nl + nu) * PITCH + (0.6 if nl and nu else 0) + 0.8
 
     ybase, ytrack = {}, {}
     y = 0.0
     for c in range(nrow, -1, -1):
         if c < nrow:
-            # row c sits below channel c; its local y = 0 is the diffusion's bottom
-            ybase[c] = y + 1.6
-            y = ybase[c] + rows[c].top()
+            # row c sits below channel c; its local y = 0 is the diffusion's bottom (top if turned)
+            if rows[c].flip:
+                ybase[c] = y + 0.1 + rows[c].top()
+                y = ybase[c] + 1.6
+            else:
+                ybase[c] = y + 1.6
+                y = ybase[c] + rows[c].top()
         h = chan_h(c)
-        for side in ("L", "U"):
+        for side in ("L", "U", "M"):
             for net, (a, b, t) in tracks.get((c, side), ({}, 0))[0].items():
-                yy = y + 0.8 + 0.17 + t * PITCH if side == "L" else y + h - 0.8 - 0.17 - t * PITCH
+                yy = y + 0.8 + 0.17 + t * PITCH if side in "LM" else y + h - 0.8 - 0.17 - t * PITCH
                 ytrack[(c, side, net)] = round(yy, 3)
         y += h
     ytop = y
 
+    def gy(r, yl):
+        return ybase[r] - yl if rows[r].flip else ybase[r] + yl
+
+    def rect(r, layer, x0, y0, x1, y1):
+        out.rect(layer, x0, gy(r, y0), x1, gy(r, y1))
+
     # devices
     for r, row in enumerate(rows):
-        yb = ybase[r]
         for item in row.items:
             for layer, x0, y0, x1, y1 in item[1].rects:
-                a, b = mx(x0, item), mx(x1, item)
-                out.rect(layer, a, y0 + yb, b, y1 + yb)
+                rect(r, layer, mx(x0, item), y0, mx(x1, item), y1)
         # rail, well tap, n-well
         x0, x1 = row.span()
-        out.rect(L_M1, xl - 0.6, yb - 1.3, xr + 0.6, yb - 0.8)
-        out.rect(L_TAP, x0 - 0.3, yb - 1.22, x1 + 0.3, yb - 0.88)
-        out.rect(L_LI, x0 - 0.3, yb - 1.22, x1 + 0.3, yb - 0.88)
+        rect(r, L_M1, xl - 0.6, -1.3, xr + 0.6, -0.8)
+        rect(r, L_TAP, x0 - 0.3, -1.22, x1 + 0.3, -0.88)
+        rect(r, L_LI, x0 - 0.3, -1.22, x1 + 0.3, -0.88)
         xx = x0 - 0.3 + 0.12
         while xx + 0.17 <= x1 + 0.3 - 0.12:
-            out.rect(L_LICON, xx, yb - 1.135, xx + 0.17, yb - 0.965)
-            out.rect(L_MCON, xx, yb - 1.135, xx + 0.17, yb - 0.965)
+            rect(r, L_LICON, xx, -1.135, xx + 0.17, -0.965)
+            rect(r, L_MCON, xx, -1.135, xx + 0.17, -0.965)
             xx += 0.5
-        out.rect(L_NSDM if row.kind == "p" else L_PSDM, x0 - 0.425, yb - 1.345, x1 + 0.425, yb - 0.755)
+        rect(r, L_NSDM if row.kind == "p" else L_PSDM, x0 - 0.425, -1.345, x1 + 0.425, -0.755)
         if row.kind in "pn":
             # one implant over the row's devices (0.38 um between two would not fit in GAP)
-            wmax = max(max(r[4] for r in i[1].rects if r[0] == L_DIFF) for i in row.items)
-            out.rect(L_PSDM if row.kind == "p" else L_NSDM, x0 - 0.125, yb - 0.125, x1 + 0.125, yb + wmax + 0.125)
+            wmax = max(max(q[4] for q in i[1].rects if q[0] == L_DIFF) for i in row.items)
+            rect(r, L_PSDM if row.kind == "p" else L_NSDM, x0 - 0.125, -0.125, x1 + 0.125, wmax + 0.125)
         if row.kind == "p":
-            out.rect(L_NWELL, x0 - 0.6, yb - 1.5, x1 + 0.6, yb + max(i[5] for i in row.items) - 0.3)
+            rect(r, L_NWELL, x0 - 0.6, -1.5, x1 + 0.6, max(i[5] for i in row.items) - 0.3)
         bx = bar[row.rail]
         for k in range(3):
-            out.rect(L_VIA1, bx - 0.4 + k * 0.32, yb - 1.125, bx - 0.25 + k * 0.32, yb - 0.975)
+            rect(r, L_VIA1, bx - 0.4 + k * 0.32, -1.125, bx - 0.25 + k * 0.32, -0.975)
 
     def via1(x, y):
         out.rect(L_VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
@@ -544,14 +593,14 @@ def build(path):
     def via3(x, y):
         out.rect(L_VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
+    v2 = {}
     for r, net, x, py, d, key in stubs:
-        yb = ybase[r]
-        y = py + yb
+        y = gy(r, py)
         if d == "tie":
-            out.rect(L_M1, key[0], yb - 0.85, key[1], yb - 0.45)
+            rect(r, L_M1, key[0], -0.85, key[1], -0.45)
         elif d == "rail":
-            out.rect(L_M2, x - 0.14, yb - 1.21, x + 0.14, y + 0.16)
-            via1(x, yb - 1.05)
+            rect(r, L_M2, x - 0.14, -1.21, x + 0.14, py + 0.16)
+            via1(x, gy(r, -1.05))
         elif d in ("up4", "down4"):
             yt = ytrack[(key[0], key[1], net)]
             out.rect(L_M4, x - 0.2, min(y, yt - 0.2), x + 0.2, max(y, yt + 0.2))
@@ -560,10 +609,25 @@ def build(path):
             yt = ytrack[(key[0], key[1], net)]
             if d == "down":
                 via1(x, y)
+            if yt < y:
                 out.rect(L_M2, x - 0.14, yt - 0.185, x + 0.14, y + 0.16)
             else:
                 out.rect(L_M2, x - 0.14, y - 0.16, x + 0.14, yt + 0.185)
-            via2(x, yt)
+            v2.setdefault((yt, net), []).append(x)
+
+    # one via2 for stubs of a net that land within 0.6 um of each other, bridged on metal2
+    for (yt, net), xs in v2.items():
+        xs = sorted(xs)
+        group = [xs[0]]
+        for x in xs[1:] + [None]:
+            if x is not None and x - group[-1] < 0.6:
+                group.append(x)
+                continue
+            via2(group[0], yt)
+            if len(group) > 1:
+                out.rect(L_M2, group[0] - 0.14, yt - 0.185, group[-1] + 0.14, yt + 0.185)
+            if x is not None:
+                group = [x]
 
     for key, (nets, _) in tracks.items():
         for net, (a, b, t) in nets.items():
