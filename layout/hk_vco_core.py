@@ -46,9 +46,10 @@ def contacts_along(y0, y1, size=0.17, pitch=0.36, margin=0.06):
     return [start + i * pitch for i in range(n)]
 
 
-def mos(kind, w, l, nf, nets):
+def mos(kind, w, l, nf, nets, gofs=0.0):
     """A MOS of nf fingers of w / nf each: columns S D S D ..., drains strapped on metal2 across the
-    diffusion, sources on metal1 below it, gates on poly and metal1 above it."""
+    diffusion, sources on metal1 below it, gates on poly and metal1 above it; the gate's stub gofs
+    further out than the first column, away from the drain's."""
     d_net, g_net, s_net = nets
     wf = snap(w / nf)
     sh = Shapes()
@@ -87,10 +88,15 @@ def mos(kind, w, l, nf, nets):
         sh.rect(L_MCON, x, wf + 0.25, x + 0.17, wf + 0.42)
     sh.rect(L_NPC, lx[0] - 0.1, wf + 0.15, lx[-1] + 0.27, wf + 0.52)
     sh.rect(L_LI, lx[0] - 0.08, wf + 0.25, lx[-1] + 0.25, wf + 0.42)
-    sh.rect(L_M1, min(lx[0] - 0.06, cols[0] - 0.14), wf + 0.19, max(lx[-1] + 0.23, cols[0] + 0.14), wf + 0.51)
-    sh.rect(L_VIA1, cols[0] - 0.075, wf + 0.275, cols[0] + 0.075, wf + 0.425)
-    pins = [(g_net, cols[0], wf + 0.35, "up", None), (d_net, dcols[-1], wf / 2, "up", None),
+    gx = cols[0] - gofs
+    sh.rect(L_M1, min(lx[0] - 0.06, gx - 0.14), wf + 0.19, max(lx[-1] + 0.23, cols[0] + 0.14), wf + 0.51)
+    sh.rect(L_VIA1, gx - 0.075, wf + 0.275, gx + 0.075, wf + 0.425)
+    pins = [(g_net, gx, wf + 0.35, "up", None), (d_net, dcols[-1], wf / 2, "up", None),
             (s_net, scols[0], -0.34, "down", (scols[0] - 0.13, scols[-1] + 0.13))]
+    if gofs:
+        sh.rects = [(ly, a + gofs, b, c + gofs, d) for ly, a, b, c, d in sh.rects]
+        pins = [(n, x + gofs, y, dr, e and (e[0] + gofs, e[1] + gofs)) for n, x, y, dr, e in pins]
+        wd += gofs
     return sh, pins, wd, wf + 0.52, wf
 
 
@@ -200,26 +206,39 @@ def tap(x, a, y):
             "F": [(x + ".xn2", 1, 0.15, 1, (y, x + ".m", "vss"))]}
 
 
+def ramp(st, name, node):
+    """A mux output's ramp capacitor (cap_mim_m3_1 3.2 x 3.2 um), beside its half's foot."""
+    st["F"].append((name, "mim", 3.2, 3.2, (node, "vss")))
+    return st
+
+
 def ring_a():
-    """Ring A's stages from the outer edge to the centre line."""
-    return [tap("xtad", "a2n", "dka"), tap("xtak", "a2p", "ck"), tap("xtan", "a3n", "ckn"),
-            tap("xtap", "a3p", "ckp"),
+    """Ring A's stages from the outer edge to the centre line: each tap beside the stage whose
+    output it takes."""
+    return [tap("xtan", "a3n", "ckn"), tap("xtap", "a3p", "ckp"),
             inv("xia3", "a2p", "a2n", "a3p", "a3n", "pgi", "ngi"),
+            tap("xtad", "a2n", "dka"), tap("xtak", "a2p", "ck"),
             inv("xia2", "a1p", "a1n", "a2p", "a2n", "pgi", "ngi"),
             keep("xkma", "a1p", "a1n", "pgi", "ngi"),
-            half("xmna", "a3p", "a3n", "a1p", "a1n", "pga", "nga"),
-            half("xmfa", "b3p", "b3n", "a1p", "a1n", "pgb", "ngb")]
+            ramp(half("xmna", "a3p", "a3n", "a1p", "a1n", "pga", "nga"), "xcra1p", "a1p"),
+            ramp(half("xmfa", "b3p", "b3n", "a1p", "a1n", "pgb", "ngb"), "xcra1n", "a1n")]
 
 
 def ring_b():
     """Ring B's stages in the same order; its far half takes ring A's last outputs crossed."""
-    return [tap("xtbd", "b2n", "dbd"), tap("xtbk", "b2p", "dbk"), tap("xtbn", "b3n", "dbn"),
-            tap("xtbp", "b3p", "dbp"),
+    return [tap("xtbn", "b3n", "dbn"), tap("xtbp", "b3p", "dbp"),
             inv("xib3", "b2p", "b2n", "b3p", "b3n", "pgi", "ngi"),
+            tap("xtbd", "b2n", "dbd"), tap("xtbk", "b2p", "dbk"),
             inv("xib2", "b1p", "b1n", "b2p", "b2n", "pgi", "ngi"),
             keep("xkmb", "b1p", "b1n", "pgi", "ngi"),
-            half("xmnb", "b3p", "b3n", "b1p", "b1n", "pga", "nga"),
-            half("xmfb", "a3n", "a3p", "b1p", "b1n", "pgb", "ngb")]
+            ramp(half("xmnb", "b3p", "b3n", "b1p", "b1n", "pga", "nga"), "xcrb1p", "b1p"),
+            ramp(half("xmfb", "a3n", "a3p", "b1p", "b1n", "pgb", "ngb"), "xcrb1n", "b1n")]
+
+
+def make(kind, d, gofs=0.0):
+    if d[1] == "mim":
+        return mim(d[2], d[3], d[4])
+    return mos(kind, *d[1:4], d[4], gofs=gofs)
 
 
 def line_ab(s):
@@ -275,9 +294,12 @@ def line_i():
 DUMMY_LOADS = [("xld" + n[1:], 2, 0.3, 1, ("vss", n, "vss")) for n in ("dka", "dbp", "dbn", "dbk", "dbd")]
 
 GAP = 0.6          # between devices in a row
+GAP_RING = 0.6     # in the rings' rows
+GOFS = 0.45        # the ring devices' gate stubs this far out from their drains' (coupling)
 CENTRE_GAP = 2.0   # between ring A and ring B
 PITCH = 0.7        # metal3 tracks and metal4 spines
 TW = 0.34          # their width
+SPREAD = False
 
 
 class Row:
@@ -304,7 +326,9 @@ def place(row, devs, x, kind):
 
 
 def stage_width(st, kinds):
-    return sum(max(mos("n", *st[k][j][1:4], st[k][j][4])[2] for k in kinds) + GAP for j in range(len(st[kinds[0]])))
+    n = max(len(st[k]) for k in kinds)
+    g = GOFS if kinds == ("P", "N") else 0.0
+    return sum(max(make("n", st[k][j], g)[2] for k in kinds if j < len(st[k])) + GAP_RING for j in range(n))
 
 
 def floorplan():
@@ -339,12 +363,13 @@ def floorplan():
                 k = "p" if kind in "HP" else "n"
                 # a PMOS and the NMOS below it start at the same x, so that their stubs
                 # (the same gate and drain nets) meet in the channel between them
+                g = GOFS if kinds == ("P", "N") else 0.0
                 for j, (da, db) in enumerate(zip(st_a[kind], st_b[kind])):
-                    made = mos(k, *da[1:4], da[4])
+                    made = make(k, da, g)
                     row.add(da[0], made, xx)
-                    made_b = mos(k, *db[1:4], db[4])
+                    made_b = make(k, db, g)
                     row.add(db[0], made_b, 2 * xc - xx - made_b[2], mirror=True)
-                    xx += max(mos("n", *d[j][1:4], d[j][4])[2] for d in (st_a[q] for q in kinds)) + GAP
+                    xx += max(make("n", st_a[q][j], g)[2] for q in kinds if j < len(st_a[q])) + GAP_RING
     # the dummy taps' loads beside their rings' outer edges
     x = -1.0 - 4 * 0
     made = mos("n", *DUMMY_LOADS[0][1:4], DUMMY_LOADS[0][4])
@@ -361,20 +386,13 @@ def floorplan():
                              ("xrg2", [6.75, 6.75], ("gc", "vss"))):
         x = rt.add(name, res(segs, nets), x) + 1.4
     rt.add("xci", mim(41, 41, ("nif", "vss"), pitch=1.0, down=True), x + 1.0)
-    rr = Row("r", "vss")
-    xr = xc - 1.0
-    for na_, nb_ in (("a1p", "b1p"), ("a1n", "b1n")):
-        made = mim(3.2, 3.2, (na_, "vss"))
-        rr.add("xcr" + na_, made, xr - made[2])
-        rr.add("xcr" + nb_, mim(3.2, 3.2, (nb_, "vss")), 2 * xc - xr, mirror=True)
-        xr -= made[2] + 1.6
 
     # bias rows centred on the rings
     for row in (rt, rp, rn1, rn2):
         x0, x1 = row.span()
         dx = xc - (x0 + x1) / 2
         row.items = [(n, sh, p, x + dx, w, t, m) for (n, sh, p, x, w, t, m) in row.items]
-    return [rt, rp, rn1, rn2, rh, rgp, rgn, rf, rr], xc
+    return [rt, rp, rn1, rn2, rh, rgp, rgn, rf], xc
 
 
 MIRROR_INST = {"xmna": "xmnb", "xmfa": "xmfb", "xia2": "xib2", "xia3": "xib3", "xkma": "xkmb",
@@ -515,7 +533,7 @@ def build(path):
                     used.append([])
                 if all(all(spans[n][1] + 0.4 < a or spans[n][0] > b + 0.4 for a, b, _ in used[t]) for n in group):
                     # a ring node keeps the tracks beside it free of other ring nodes over its span
-                    if not any(is_ring(n) for n in group) or all(
+                    if not SPREAD or not any(is_ring(n) for n in group) or all(
                             spans[n][1] + 0.4 < a or spans[n][0] > b + 0.4
                             for n in group for tt in (t - 1, t + 1) if tt >= 0 for a, b, rn in used[tt] if rn):
                         break
@@ -576,7 +594,7 @@ def build(path):
         rect(r, L_NSDM if row.kind == "p" else L_PSDM, x0 - 0.425, -1.345, x1 + 0.425, -0.755)
         if row.kind in "pn":
             # one implant over the row's devices (0.38 um between two would not fit in GAP)
-            wmax = max(max(q[4] for q in i[1].rects if q[0] == L_DIFF) for i in row.items)
+            wmax = max(max((q[4] for q in i[1].rects if q[0] == L_DIFF), default=0) for i in row.items)
             rect(r, L_PSDM if row.kind == "p" else L_NSDM, x0 - 0.125, -0.125, x1 + 0.125, wmax + 0.125)
         if row.kind == "p":
             rect(r, L_NWELL, x0 - 0.6, -1.5, x1 + 0.6, max(i[5] for i in row.items) - 0.3)
