@@ -297,9 +297,10 @@ GAP = 0.6          # between devices in a row
 GAP_RING = 0.6     # in the rings' rows
 GOFS = 0.45        # the ring devices' gate stubs this far out from their drains' (coupling)
 CENTRE_GAP = 2.0   # between ring A and ring B
-PITCH = 0.7        # metal3 tracks and metal4 spines
-TW = 0.34          # their width
-SPREAD = False
+PITCH = 0.7        # metal4 spines
+TPITCH = 0.63      # metal3 tracks
+MARGIN = 0.35      # between a row and its channel's first track
+TW = 0.33          # tracks' width (via2 0.2 and 0.065 each side)
 
 
 class Row:
@@ -404,6 +405,10 @@ def is_ring(n):
     return len(n) == 3 and n[0] in "ab" and n[1] in "123" and n[2] in "pn"
 
 
+def complement(n):
+    return n[:2] + {"p": "n", "n": "p"}[n[2]] if is_ring(n) else None
+
+
 def mirror_net(n):
     """The net that ring B's mirror image carries where ring A carries n (n itself if shared)."""
     for m in (MIRROR_NET, {v: k for k, v in MIRROR_NET.items()}):
@@ -482,7 +487,7 @@ def build(path):
     taken = [(x, c, c, 1.0) for x, c in reserved]
 
     def free(x, c0, c1):
-        return all(abs(x - tx) >= PITCH + max(0, w - TW) / 2 or c1 < t0 or c0 > t1 for tx, t0, t1, w in taken)
+        return all(abs(x - tx) >= PITCH + max(0, w - 0.4) / 2 or c1 < t0 or c0 > t1 for tx, t0, t1, w in taken)
 
     done = set()
     for net in sorted(where, key=lambda n: (-len(where[n]), n)):
@@ -502,7 +507,7 @@ def build(path):
                 break
         for n, c in zip(group, cand):
             spines[n] = (c, c0, c1)
-            taken.append((c, c0, c1, TW))
+            taken.append((c, c0, c1, 0.4))
             done.add(n)
 
     # tracks: left-edge packing on each channel side, a net and its mirror on the same track
@@ -532,14 +537,15 @@ def build(path):
                 while len(used) <= t + 1:
                     used.append([])
                 if all(all(spans[n][1] + 0.4 < a or spans[n][0] > b + 0.4 for a, b, _ in used[t]) for n in group):
-                    # a ring node keeps the tracks beside it free of other ring nodes over its span
-                    if not SPREAD or not any(is_ring(n) for n in group) or all(
-                            spans[n][1] + 0.4 < a or spans[n][0] > b + 0.4
-                            for n in group for tt in (t - 1, t + 1) if tt >= 0 for a, b, rn in used[tt] if rn):
+                    # a ring node never runs beside its complement (a3p beside a3n), which swings
+                    # the other way
+                    if all(spans[n][1] + 0.4 < a or spans[n][0] > b + 0.4
+                           for n in group for tt in (t - 1, t + 1) if tt >= 0
+                           for a, b, rn in used[tt] if rn == complement(n)):
                         break
                 t += 1
             for n in group:
-                used[t].append((*spans[n], is_ring(n)))
+                used[t].append((*spans[n], n))
                 res_[n] = (spans[n][0], spans[n][1], t)
         tracks[key] = (res_, 1 + max(v[2] for v in res_.values()))
 
@@ -549,7 +555,7 @@ def build(path):
 
     def chan_h(c):
         nl, nu = nt(c, "L") + nt(c, "M"), nt(c, "U")
-        return 0.8 + (nl + nu) * PITCH + (0.6 if nl and nu else 0) + 0.8
+        return 2 * MARGIN + (nl + nu) * TPITCH + (0.6 if nl and nu else 0)
 
     ybase, ytrack = {}, {}
     y = 0.0
@@ -565,7 +571,8 @@ def build(path):
         h = chan_h(c)
         for side in ("L", "U", "M"):
             for net, (a, b, t) in tracks.get((c, side), ({}, 0))[0].items():
-                yy = y + 0.8 + 0.17 + t * PITCH if side in "LM" else y + h - 0.8 - 0.17 - t * PITCH
+                yy = (y + MARGIN + TW / 2 + t * TPITCH if side in "LM"
+                      else y + h - MARGIN - TW / 2 - t * TPITCH)
                 ytrack[(c, side, net)] = round(yy, 3)
         y += h
     ytop = y
