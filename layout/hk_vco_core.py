@@ -61,22 +61,25 @@ def mos(kind, w, l, nf, nets, gofs=0.0):
     for px in polys:
         sh.rect(L_POLY, px, -0.13, px + l, wf + 0.50)
     ys = contacts_along(0, wf)
+    yd = max(wf / 2, wf - 0.25)     # the drains' strap near the gate side: a short drain stub
+    # each column on local interconnect along the finger, and on metal1 only where it leaves: a
+    # source at its bottom, a drain at its strap (full metal1 columns beside each other and the
+    # gates were a third of a ring node's wiring capacitance)
     for k, cx in enumerate(cols):
         for y in ys:
             sh.rect(L_LICON, cx - 0.085, y, cx + 0.085, y + 0.17)
-            sh.rect(L_MCON, cx - 0.085, y, cx + 0.085, y + 0.17)
         sh.rect(L_LI, cx - 0.085, ys[0] - 0.08, cx + 0.085, ys[-1] + 0.25)
-        top = max(ys[-1] + 0.23, wf / 2 + 0.17)
-        bot = min(ys[0] - 0.06, wf / 2 - 0.17)
         if k % 2 == 0:
-            sh.rect(L_M1, cx - 0.13, -0.5, cx + 0.13, top)
+            sh.rect(L_MCON, cx - 0.085, ys[0], cx + 0.085, ys[0] + 0.17)
+            sh.rect(L_M1, cx - 0.13, -0.5, cx + 0.13, ys[0] + 0.23)
         else:
-            sh.rect(L_M1, cx - 0.13, bot, cx + 0.13, top)
-            sh.rect(L_VIA1, cx - 0.075, wf / 2 - 0.075, cx + 0.075, wf / 2 + 0.075)
+            sh.rect(L_MCON, cx - 0.085, yd - 0.085, cx + 0.085, yd + 0.085)
+            sh.rect(L_M1, cx - 0.13, yd - 0.17, cx + 0.13, yd + 0.17)
+            sh.rect(L_VIA1, cx - 0.075, yd - 0.075, cx + 0.075, yd + 0.075)
     scols = cols[0::2]
     dcols = cols[1::2]
     sh.rect(L_M1, scols[0] - 0.13, -0.5, scols[-1] + 0.13, -0.18)
-    sh.rect(L_M2, dcols[0] - 0.13, wf / 2 - 0.16, dcols[-1] + 0.13, wf / 2 + 0.16)
+    sh.rect(L_M2, dcols[0] - 0.13, yd - 0.16, dcols[-1] + 0.13, yd + 0.16)
     # gate strap
     gx0, gx1 = cols[0] - 0.1, cols[-1] + 0.1
     sh.rect(L_POLY, gx0, wf + 0.17, gx1, wf + 0.50)
@@ -91,7 +94,7 @@ def mos(kind, w, l, nf, nets, gofs=0.0):
     gx = cols[0] - gofs
     sh.rect(L_M1, min(lx[0] - 0.06, gx - 0.14), wf + 0.19, max(lx[-1] + 0.23, cols[0] + 0.14), wf + 0.51)
     sh.rect(L_VIA1, gx - 0.075, wf + 0.275, gx + 0.075, wf + 0.425)
-    pins = [(g_net, gx, wf + 0.35, "up", None), (d_net, dcols[-1], wf / 2, "up", None),
+    pins = [(g_net, gx, wf + 0.35, "up", None), (d_net, dcols[-1], yd, "up", None),
             (s_net, scols[0], -0.34, "down", (scols[0] - 0.13, scols[-1] + 0.13))]
     if gofs:
         sh.rects = [(ly, a + gofs, b, c + gofs, d) for ly, a, b, c, d in sh.rects]
