@@ -637,10 +637,10 @@ def build(path):
             yt = ytrack[(key[0], key[1], net)]
             if d == "down":
                 via1(x, y)
-            if yt < y:
-                out.rect(L_M2, x - 0.14, yt - 0.185, x + 0.14, y + 0.16)
-            else:
-                out.rect(L_M2, x - 0.14, y - 0.16, x + 0.14, yt + 0.185)
+            # pads for the vias at the ends, a minimum-width wire between (less coupling)
+            out.rect(L_M2, x - 0.14, y - 0.16, x + 0.14, y + 0.16)
+            out.rect(L_M2, x - 0.14, yt - 0.185, x + 0.14, yt + 0.185)
+            out.rect(L_M2, x - 0.07, min(y, yt), x + 0.07, max(y, yt))
             v2.setdefault((yt, net), []).append(x)
 
     # one via2 for stubs of a net that land within 0.6 um of each other, bridged on metal2
