@@ -444,6 +444,7 @@ def build(path):
     occ = {}
     stubs = []      # (row, net, x, y_local, dir, extra)
     reserved = []   # metal4 stubs of the capacitors: (x, channel)
+    reserved_net = {}
     for r, row in enumerate(rows):
         for item in row.items:
             for net, px, py, d, extra in item[2]:
@@ -462,6 +463,7 @@ def build(path):
                 stubs.append((r, net, x, py, d, key))
                 if d in ("up4", "down4"):
                     reserved.append((x, key[0]))
+                    reserved_net.setdefault(net, []).append((x, key[0]))
 
     # a channel whose stubs from above and from below never meet (a different net within 0.45 um)
     # keeps one set of tracks for both
@@ -487,10 +489,11 @@ def build(path):
         for net, xs in nets.items():
             where.setdefault(net, {})[key] = xs
     spines = {}
-    taken = [(x, c, c, 1.0) for x, c in reserved]
+    taken = [(x, c, c, 1.0, n) for n, v in reserved_net.items() for x, c in v]
 
-    def free(x, c0, c1):
-        return all(abs(x - tx) >= PITCH + max(0, w - 0.4) / 2 or c1 < t0 or c0 > t1 for tx, t0, t1, w in taken)
+    def free(x, c0, c1, net):
+        return all(abs(x - tx) >= PITCH + max(0, w - 0.4) / 2 or c1 < t0 or c0 > t1 or tn == net
+                   for tx, t0, t1, w, tn in taken)
 
     done = set()
     for net in sorted(where, key=lambda n: (-len(where[n]), n)):
@@ -501,16 +504,19 @@ def build(path):
         c0, c1 = min(chans), max(chans)
         xs = sorted(x for v in where[net].values() for x in v)
         pref = xs[len(xs) // 2]
+        caps_x = [x for x, c in reserved_net.get(net, [])]
+        if caps_x:
+            pref = caps_x[0]    # straight down onto its capacitor's stub
         for step in range(2000):
             x = round(pref + (step // 2 + step % 2) * (1 if step % 2 else -1) * PITCH, 3)
             cand = [x] if len(group) == 1 else [x, round(2 * xc - x, 3)]
             if len(group) == 2 and abs(cand[0] - cand[1]) < PITCH * 2:
                 continue
-            if all(free(c, c0, c1) for c in cand):
+            if all(free(c, c0, c1, n) for c, n in zip(cand, group)):
                 break
         for n, c in zip(group, cand):
             spines[n] = (c, c0, c1)
-            taken.append((c, c0, c1, 0.4))
+            taken.append((c, c0, c1, 0.4, n))
             done.add(n)
 
     # tracks: left-edge packing on each channel side, a net and its mirror on the same track
