@@ -428,6 +428,44 @@ def mirror_net(n):
     return n
 
 
+def fits(used, t, span, net):
+    """span is free on track t, and no complement of net runs beside it."""
+    if any(not (span[1] + 0.4 < a or span[0] > b + 0.4) for a, b, _ in used[t]):
+        return False
+    return all(span[1] + 0.4 < a or span[0] > b + 0.4
+               for tt in (t - 1, t + 1) if 0 <= tt < len(used) for a, b, rn in used[tt] if rn == complement(net))
+
+
+def mirrored_tracks(spans, order):
+    """A channel of ring A's nets and their mirror images (the rings' own channel): ring B's net takes
+    the track that ring A's takes counted from the other side, so that each sees the same
+    neighbours, though the links that cross the centre line cannot share a track."""
+    for ntr in range(1, 64):
+        used = [[] for _ in range(ntr)]
+        res_ = {}
+        ok = True
+        for net in order:
+            if net in res_:
+                continue
+            m = mirror_net(net)
+            for t in range(ntr):
+                u = ntr - 1 - t
+                if not fits(used, t, spans[net], net):
+                    continue
+                used[t].append((*spans[net], net))
+                if fits(used, u, spans[m], m):
+                    used[u].append((*spans[m], m))
+                    res_[net], res_[m] = (*spans[net], t), (*spans[m], u)
+                    break
+                used[t].pop()
+            else:
+                ok = False
+                break
+        if ok:
+            return res_, ntr
+    raise RuntimeError("no mirrored track assignment")
+
+
 def build(path):
     rows, xc = floorplan()
     nrow = len(rows)
@@ -531,6 +569,9 @@ def build(path):
                 pts.append(bar[net])
             spans[net] = (min(pts) - 0.4, max(pts) + 0.4)
         order = sorted(spans, key=lambda n: spans[n][0])
+        if all(mirror_net(n) != n and mirror_net(n) in spans for n in spans):
+            tracks[key] = mirrored_tracks(spans, order)
+            continue
         used = []   # per track: list of spans
         res_ = {}
         for net in order:
