@@ -4,7 +4,7 @@ CONFIG := signoff/haakclk.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYPKGS := numpy matplotlib gdstk
 
-.PHONY: all deps check-env lock-typ test tables plots logic clean layout
+.PHONY: all deps check-env lock-typ test tables plots logic clean layout layout-plot
 
 all: test
 
@@ -32,6 +32,10 @@ layout: build/gds/hk_vco_core.gds
 
 build/gds/hk_vco_core.gds: layout/hk_vco_core.py
 	$(PYTHON) layout/hk_vco_core.py $@
+
+# the layout's picture, by KLayout's Python module ($PYTHON_EXE has it)
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/hk_vco_core.gds doc/plots/layout.png
 
 # every configuration in signoff/, then the pending list; the test command of CI
 test: check-env layout
