@@ -2,10 +2,12 @@ haakclk hk_vco_core bench: the drawn core alone at its highest frequency (band 1
 * A plain ngspice deck: the models, .param vdd, the temperature and the cell (the extracted core) come
 * from signoff. Band 15 (band0..band3 high), byp low (the R8 filter in place, as after calibration).
 * The core's inputs are currents through source impedances like the blocks that feed it in the loop:
-*   ib: 20 uA from hk_bias's output mirror (pfet W 0.7 / L 1, m = 16): 1 Mohm, 30 fF;
+*   ib: 20 uA from hk_bias's output mirror (pfet W 0.7 / L 1, m = 16, 1.8 uA/um: gmid.csv gm/id 8.2,
+*   gm/gds 271, so 1.7 Mohm), taken as 1 Mohm and 30 fF (its drain and the wire);
 *   ca, cb: the DAC's top code with the V2I at rest, C = 0.8 of 100 uA (doc/interfaces.md: I(ca) +
-*   I(cb) = 100 uA), pulled out of the core by sinks of 2 Mohm and 200 fF each (the DAC's 21 cells'
-*   switch drains and the V2I's output on each node; the DAC bench's stand-in carries 200 fF too).
+*   I(cb) = 100 uA), pulled out of the core by sinks of 2 Mohm and 200 fF each (21 DAC switches, each
+*   cascoding an L = 18 source, and the V2I's output on each node: more than 2 Mohm; the DAC
+*   bench's stand-in for the core carries 200 fF).
 * Tap loads as in the loop (spice/hk_afe.spice): ckp and ckn each drive hk_dca's input inverter (pfet W 2,
 * nfet W 1, L 0.15), ck drives hk_presc's clock gates (pfet W 4.5, nfet W 4 in all, L 0.15).
 * The ring starts from a kick (every ring node at the rail it holds in the wanted order, as the vco
