@@ -1,13 +1,15 @@
-"""Writes build/gds/hk_vco_core.gds: the drawn hk_vco_core (spice/hk_vco_core.spice, architecture section 8).
+"""hk_vco_core drawn (spice/hk_vco_core.spice, architecture section 8): writes build/gds/hk_vco_core.gds.
 
-Rows of devices, top to bottom: bias PMOS, bias NMOS (two rows), ring PMOS, ring NMOS, then the
-resistors and MIM capacitors. Ring A is drawn left of the centre line and ring B as its mirror image.
-Every row has its rail and well tap at the bottom (PMOS rows in an n-well to vdd, the others on the
-p-substrate to vss). A device's gate and drain leave upward on metal2, its source downward; each net
-takes a metal3 track in the channel beside the row, and a metal4 spine where it spans channels.
-vdd rails meet on a metal2 bar at the left edge, vss rails on one at the right.
+Rows, top to bottom: the resistors and the R8 capacitor; the bias PMOS; two rows of bias NMOS; the
+rings' heads; the rings' switching PMOS and NMOS; the rings' feet with the ramp capacitors. Each row
+has its rail and well tap along one side (PMOS in an n-well tied to vdd, the rest on the substrate
+tied to vss). A device's gate and drain leave on metal2 towards one channel and its source towards
+the other; a net takes a metal3 track in a channel and a metal4 spine where it spans channels. The
+heads' row and the switching PMOS row are turned upside down, so that the switching PMOS and NMOS
+face one channel and each ring node is one track there. Ring B is ring A's mirror image about the
+centre line. vdd rails meet on a metal2 bar at the left edge, vss rails on one at the right.
 """
-import math
+import itertools
 import os
 import sys
 
@@ -375,14 +377,13 @@ def floorplan():
                     row.add(db[0], made_b, 2 * xc - xx - made_b[2], mirror=True)
                     xx += max(make("n", st_a[q][j], g)[2] for q in kinds if j < len(st_a[q])) + GAP_RING
     # the dummy taps' loads beside their rings' outer edges
-    x = -1.0 - 4 * 0
     made = mos("n", *DUMMY_LOADS[0][1:4], DUMMY_LOADS[0][4])
     rf.add(DUMMY_LOADS[0][0], made, rf.span()[0] - 1.0 - made[2])
     x = rf.span()[1] + 1.0
     for d in DUMMY_LOADS[1:]:
         x = rf.add(d[0], mos("n", *d[1:4], d[4]), x)
 
-    # resistors and the R8 capacitor above the bias rows, the ramp capacitors under the multiplexers
+    # resistors and the R8 capacitor above the bias rows
     rt = Row("r", "vss")
     x = 0.0
     for name, segs, nets in (("xri", [14.5] * 14, ("ib", "nif")),
@@ -436,15 +437,55 @@ def fits(used, t, span, net):
                for tt in (t - 1, t + 1) if 0 <= tt < len(used) for a, b, rn in used[tt] if rn == complement(net))
 
 
+def overlap(p, q):
+    return max(0.0, min(p[1], q[1]) - max(p[0], q[0]))
+
+
+def opposed(n, m):
+    """a1p, a2n, a3p swing one way, a1n, a2p, a3n the other (each stage inverts)."""
+    if not (is_ring(n) and is_ring(m)) or n[0] != m[0]:
+        return False
+    return (int(n[1]) + (n[2] == "n")) % 2 != (int(m[1]) + (m[2] == "n")) % 2
+
+
 def mirrored_tracks(spans, order):
     """A channel of ring A's nets and their mirror images (the rings' own channel): ring B's net takes
     the track that ring A's takes counted from the other side, so that each sees the same
-    neighbours, though the links that cross the centre line cannot share a track."""
+    neighbours, though the links that cross the centre line cannot share a track. Ring A's six
+    nodes are tried on every track (the fewest tracks first), and the placing that leaves the least
+    length beside a node of the same ring that swings the other way is kept (that coupling counts
+    about twice); the taps' nets then take what is free."""
+    ring = [n for n in order if is_ring(n) and n[0] == "a"]
+    rest = [n for n in order if n not in ring and mirror_net(n) not in ring]
     for ntr in range(1, 64):
+        best = None
+        for ts in itertools.product(range(ntr), repeat=len(ring)):
+            used = [[] for _ in range(ntr)]
+            ok = True
+            for n, t in zip(ring, ts):
+                for net, tt in ((n, t), (mirror_net(n), ntr - 1 - t)):
+                    if not fits(used, tt, spans[net], net):
+                        ok = False
+                        break
+                    used[tt].append((*spans[net], net))
+                if not ok:
+                    break
+            if not ok:
+                continue
+            cost = sum(overlap((a, b), (c, d)) for t in range(ntr - 1) for a, b, n in used[t]
+                       for c, d, m in used[t + 1] if opposed(n, m))
+            if best is None or cost < best[0]:
+                best = (cost, ts)
+        if best is None:
+            continue
         used = [[] for _ in range(ntr)]
         res_ = {}
+        for n, t in zip(ring, best[1]):
+            for net, tt in ((n, t), (mirror_net(n), ntr - 1 - t)):
+                used[tt].append((*spans[net], net))
+                res_[net] = (*spans[net], tt)
         ok = True
-        for net in order:
+        for net in rest:
             if net in res_:
                 continue
             m = mirror_net(net)
