@@ -31,7 +31,7 @@ upside down so that the ring PMOS and NMOS face one channel: a ring node's gate 
 from both rows meet on one track there, and the nodes need no spine.
 
 Area: 146.8 x 146.0 um, hk_vco_core.area_um2 = 21281 um2 against the plan's 25,000
-(`signoff run signoff/hk_vco_core.toml`, commit 230ea29).
+(`signoff run -j 2 signoff/hk_vco_core.toml`, commit 8087a17).
 
 ## Symmetry
 
@@ -41,38 +41,41 @@ a2, stage 3, the taps of a3 at the outer edge: a1 and a2 stay short, and only a3
 ring to the other ring's far half). The rings' channel is assigned as a mirror image:
 ring B's net takes the track that ring A's net takes counted from the other side of the channel,
 so that each pair sees the same neighbours; the crossed links (a3 to ring B's far half, b3 to ring
-A's) cannot share a track, and take mirrored tracks instead. Ring B's far half takes a3n on ip
+A's) cannot share a track, and take mirrored tracks instead. Ring A's six nodes are tried on every
+track (the fewest tracks first, six), and the placing kept leaves the least length beside a node of
+the same ring that swings the other way (a2p beside a3p couples about twice). Ring B's far half takes a3n on ip
 and a3p on in, as the netlist says (LVS checks it; the fault below plants the straight link).
 
 Wiring capacitance on each ring node (every extracted capacitor that touches it, to any net;
-`python3 layout/node_caps.py`, commit 38fe593, the same GDS as 230ea29):
+`signoff extract signoff/hk_vco_core.toml hk_vco_core` and `python3 layout/node_caps.py`, commit
+8087a17):
 
 | node | A (fF) | B (fF) |
 |---|---|---|
-| x1p | 14.16 | 14.14 |
-| x1n | 14.99 | 15.30 |
-| x2p | 13.14 | 13.24 |
-| x2n | 12.25 | 12.37 |
-| x3p | 18.85 | 19.27 |
-| x3n | 18.36 | 18.14 |
+| x1p | 15.15 | 15.19 |
+| x1n | 14.50 | 14.71 |
+| x2p | 12.41 | 12.52 |
+| x2n | 11.30 | 11.46 |
+| x3p | 17.64 | 18.11 |
+| x3n | 18.35 | 18.13 |
 
-Each multiplexer's near half reads a3 (A's) or b3 (B's) and its far half the other ring's: 18.4
-to 19.3 fF on all four, within 1 fF. Of each node's total, 1.6 to 2.3 fF is to its complement.
-hk_vco_core.wiring_fF = 1421 fF over the whole block.
+Each multiplexer's near half reads a3 (A's) or b3 (B's) and its far half the other ring's: 17.6
+to 18.4 fF on all four, within 0.8 fF. Of each node's total, 1.7 to 2.0 fF is to its complement.
+hk_vco_core.wiring_fF = 1419 fF over the whole block.
 
 ## fmax (bench core)
 
-`signoff run signoff/hk_vco_core.toml` at commit 230ea29 (band 15, C = 0.8, extracted):
+`signoff run -j 2 signoff/hk_vco_core.toml` at commit 8087a17 (band 15, C = 0.8, extracted):
 
 | corner | -40 C | 125 C |
 |---|---|---|
-| tt | 1033.0 MHz | 1079.8 MHz |
-| ss (1.71 V) | 834.7 MHz | 882.0 MHz |
-| ff (1.89 V) | 1242.2 MHz | 1334.1 MHz |
+| tt | 1034.0 MHz | 1085.5 MHz |
+| ss (1.71 V) | 836.5 MHz | 886.2 MHz |
+| ff (1.89 V) | 1243.0 MHz | 1343.6 MHz |
 
 The schematic without wire loads on the same bench (`signoff sim signoff/hk_vco_core.toml core
---corner C --schematic`, commit 230ea29): tt 1723.9 / 1780.2, ss 1403.6 / 1453.4 MHz at -40 / 125 C.
-The drawn core runs at 0.60 (tt) and 0.59 (ss) of it.
+--corner C --schematic`, commit 230ea29, whose schematic and bench are 8087a17's): tt 1723.9 / 1780.2,
+ss 1403.6 / 1453.4 MHz at -40 / 125 C. The drawn core runs at 0.60 (tt) and 0.60 (ss) of it.
 
 ## Failures met
 
@@ -101,6 +104,7 @@ Each step after it, with `signoff sim signoff/hk_vco_core.toml core --corner ss`
 | 978627f | fingers on local interconnect, metal1 only where a column leaves (full metal1 columns beside the gates and each other) | 13 to 20 | 786.4 / 834.8 |
 | 126c562 | stubs at minimum width between their via pads | 12 to 19 | 805.5 / 854.9 |
 | 38fe593 | a ramp capacitor's spine straight onto its stub; the rings' channel as a mirror image (six tracks, not eight) | 12 to 19 | 834.7 / 882.0 |
+| 8087a17 | ring A's nodes on the tracks with the least length beside opposed nodes | 11 to 18 | 836.5 / 886.2 |
 
 The cause, read from the extracted coupling: a node's metal2 stubs run the whole height of the
 channel (the PMOS stub above its track, the NMOS one below), so every track and every device
@@ -109,8 +113,8 @@ apart in each device (Miller-doubled between an inverter's input and output) and
 Tried and left out: spreading every ring track apart (commit 05b0b7c; more tracks, so longer stubs:
 2 to 3.5 fF more a node than the same draw without it); wider gaps between devices and larger gate
 offsets (on 800d5a5: the twelve nodes' sum of 218 fF rose to 220 to 228 fF); keeping every node off the tracks beside nodes of its ring
-that swing the other way (nine tracks: ss 814.3 / 860.5 MHz on 38fe593 with that rule in place of the
-complement rule).
+that swing the other way as a rule (nine tracks: ss 814.3 / 860.5 MHz on 38fe593 with that rule in
+place of the complement rule); at 8087a17 it is only the measure by which six tracks are filled.
 
 ## Schematic for LVS
 
@@ -122,5 +126,5 @@ ring without the 5 fF wire loads from this commit on, until they read the extrac
 ## The fault
 
 tests/faults/layout-ring-b-straight.patch draws ring B's far half with the straight link (a3p on
-ip, a3n on in). `signoff run signoff/hk_vco_core.toml` (commit 230ea29): caught by lvs (nets b3p, b3n
+ip, a3n on in). `signoff run -j 2 signoff/hk_vco_core.toml` (commit 8087a17): caught by lvs (nets b3p, b3n
 wired differently).
