@@ -1,7 +1,7 @@
 """hk_vco_core drawn (spice/hk_vco_core.spice, architecture section 8): writes build/gds/hk_vco_core.gds.
 
-Rows, top to bottom: the resistors and the R8 capacitor; the bias PMOS; two rows of bias NMOS; the
-rings' heads; the rings' switching PMOS and NMOS; the rings' feet with the ramp capacitors. Each row
+Rows, top to bottom: the resistors and the R8 capacitor; two rows of bias PMOS; three of bias NMOS;
+the rings' heads; the rings' switching PMOS and NMOS; the rings' feet with the ramp capacitors. Each row
 has its rail and well tap along one side (PMOS in an n-well tied to vdd, the rest on the substrate
 tied to vss). A device's gate and drain leave on metal2 towards one channel and its source towards
 the other; a net takes a metal3 track in a channel and a metal4 spine where it spans channels. The
@@ -341,11 +341,14 @@ def floorplan():
     pa, na = line_ab("a")
     pb, nb = line_ab("b")
     pi, ni = line_i()
-    first = ("xdi", "xbyp", "xbyn1")
-    rp, rn1, rn2 = Row("p", "vdd"), Row("n", "vss"), Row("n", "vss")
-    place(rp, pa + pi + pb, 0.0, "p")
-    place(rn1, na + [d for d in ni if d[0] in first], 0.0, "n")
-    place(rn2, nb + [d for d in ni if d[0] not in first], 0.0, "n")
+    # five bias rows no wider than the rings' (the block's width is its widest row)
+    rp1, rp2 = Row("p", "vdd"), Row("p", "vdd")
+    rn1, rn2, rn3 = Row("n", "vss"), Row("n", "vss"), Row("n", "vss")
+    place(rp1, pa + [d for d in pi if d[0] != "xbyp1"], 0.0, "p")
+    place(rp2, pb + [d for d in pi if d[0] == "xbyp1"], 0.0, "p")
+    place(rn1, na, 0.0, "n")
+    place(rn2, nb, 0.0, "n")
+    place(rn3, ni, 0.0, "n")
 
     # the rings: stage columns from ring A's outer edge to the centre line, ring B mirrored; the
     # switching devices in two rows of their own, so that the ring nodes stay short, the heads
@@ -393,11 +396,11 @@ def floorplan():
     rt.add("xci", mim(41, 41, ("nif", "vss"), pitch=1.0, down=True), x + 1.0)
 
     # bias rows centred on the rings
-    for row in (rt, rp, rn1, rn2):
+    for row in (rt, rp1, rp2, rn1, rn2, rn3):
         x0, x1 = row.span()
         dx = xc - (x0 + x1) / 2
         row.items = [(n, sh, p, x + dx, w, t, m) for (n, sh, p, x, w, t, m) in row.items]
-    return [rt, rp, rn1, rn2, rh, rgp, rgn, rf], xc
+    return [rt, rp1, rp2, rn1, rn2, rn3, rh, rgp, rgn, rf], xc
 
 
 MIRROR_INST = {"xmna": "xmnb", "xmfa": "xmfb", "xia2": "xib2", "xia3": "xib3", "xkma": "xkmb",
