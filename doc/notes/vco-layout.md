@@ -15,8 +15,8 @@ rows:
 | row | devices |
 |---|---|
 | resistors, R8 capacitor | xri (14 segments of 14.5 um), xrg1 and xrg2 (2 segments each), xci (41 x 41 um MIM) |
-| bias PMOS | lines a and b (ca, cb diodes and copies, band diodes, band3 switches), line i, xbyp1 |
-| bias NMOS (two rows) | band segments (L = 4), their switches, the four-high diode stacks, xdi, xbyp, xbyn1 |
+| bias PMOS (two rows) | line a (ca diode and copy, band diodes, band3 switch) with line i's; line b with xbyp1 |
+| bias NMOS (three rows) | lines a, b and i: band segments (L = 4), their switches, the four-high diode stacks; xdi, xbyp, xbyn1 |
 | ring heads (PMOS, turned) | the starving heads of every stage, the taps' drivers |
 | ring PMOS (turned) | the switching PMOS of every stage, the taps' first inverters |
 | ring NMOS | the switching NMOS, aligned under their PMOS |
@@ -30,8 +30,10 @@ series with their ends on one side (LVS merges series resistors). The ring PMOS 
 upside down so that the ring PMOS and NMOS face one channel: a ring node's gate and drain stubs
 from both rows meet on one track there, and the nodes need no spine.
 
-Area: 146.8 x 146.0 um, hk_vco_core.area_um2 = 21281 um2 against the plan's 25,000
-(`signoff run -j 2 signoff/hk_vco_core.toml`, commit 8087a17).
+Area: 104.2 x 167.8 um, hk_vco_core.area_um2 = 17309 um2 against the plan's 25,000
+(`signoff run -j 2 signoff/hk_vco_core.toml`, commit fdc21ec). With the bias in three rows (one
+PMOS row of 125 um) the block was 146.8 x 146.0 um, 21281 um2 (commit 8087a17): the block is as
+wide as its widest row, so the bias went into five rows no wider than the rings' feet (96 um).
 
 ## Symmetry
 
@@ -48,33 +50,33 @@ and a3p on in, as the netlist says (LVS checks it; the fault below plants the st
 
 Wiring capacitance on each ring node (every extracted capacitor that touches it, to any net;
 `signoff extract signoff/hk_vco_core.toml hk_vco_core` and `python3 layout/node_caps.py`, commit
-8087a17):
+fdc21ec):
 
 | node | A (fF) | B (fF) |
 |---|---|---|
-| x1p | 15.15 | 15.19 |
-| x1n | 14.50 | 14.71 |
-| x2p | 12.41 | 12.52 |
-| x2n | 11.30 | 11.46 |
-| x3p | 17.64 | 18.11 |
-| x3n | 18.35 | 18.13 |
+| x1p | 15.34 | 15.26 |
+| x1n | 14.54 | 14.64 |
+| x2p | 12.43 | 12.58 |
+| x2n | 11.31 | 11.32 |
+| x3p | 17.65 | 18.19 |
+| x3n | 18.31 | 18.10 |
 
-Each multiplexer's near half reads a3 (A's) or b3 (B's) and its far half the other ring's: 17.6
-to 18.4 fF on all four, within 0.8 fF. Of each node's total, 1.7 to 2.0 fF is to its complement.
-hk_vco_core.wiring_fF = 1419 fF over the whole block.
+Each multiplexer's near half reads a3 (A's) or b3 (B's) and its far half the other ring's: 17.7
+to 18.3 fF on all four, within 0.6 fF. Of each node's total, 1.7 to 2.0 fF is to its complement.
+hk_vco_core.wiring_fF = 1332 fF over the whole block.
 
 ## fmax (bench core)
 
-`signoff run -j 2 signoff/hk_vco_core.toml` at commit 8087a17 (band 15, C = 0.8, extracted):
+`signoff run -j 2 signoff/hk_vco_core.toml` at commit fdc21ec (band 15, C = 0.8, extracted):
 
 | corner | -40 C | 125 C |
 |---|---|---|
-| tt | 1034.0 MHz | 1085.5 MHz |
-| ss (1.71 V) | 836.5 MHz | 886.2 MHz |
-| ff (1.89 V) | 1243.0 MHz | 1343.6 MHz |
+| tt | 1034.5 MHz | 1085.5 MHz |
+| ss (1.71 V) | 837.0 MHz | 886.3 MHz |
+| ff (1.89 V) | 1243.5 MHz | 1343.6 MHz |
 
 The schematic without wire loads on the same bench (`signoff sim signoff/hk_vco_core.toml core
---corner C --schematic`, commit 230ea29, whose schematic and bench are 8087a17's): tt 1723.9 / 1780.2,
+--corner C --schematic`, commit 230ea29; fdc21ec changed only the bench's comments since): tt 1723.9 / 1780.2,
 ss 1403.6 / 1453.4 MHz at -40 / 125 C. The drawn core runs at 0.60 (tt) and 0.60 (ss) of it.
 
 ## Failures met
@@ -105,6 +107,7 @@ Each step after it, with `signoff sim signoff/hk_vco_core.toml core --corner ss`
 | 126c562 | stubs at minimum width between their via pads | 12 to 19 | 805.5 / 854.9 |
 | 38fe593 | a ramp capacitor's spine straight onto its stub; the rings' channel as a mirror image (six tracks, not eight) | 12 to 19 | 834.7 / 882.0 |
 | 8087a17 | ring A's nodes on the tracks with the least length beside opposed nodes | 11 to 18 | 836.5 / 886.2 |
+| fdc21ec | bias in five rows (area, above) | 11 to 18 | 837.0 / 886.3 |
 
 The cause, read from the extracted coupling: a node's metal2 stubs run the whole height of the
 channel (the PMOS stub above its track, the NMOS one below), so every track and every device
@@ -126,5 +129,5 @@ ring without the 5 fF wire loads from this commit on, until they read the extrac
 ## The fault
 
 tests/faults/layout-ring-b-straight.patch draws ring B's far half with the straight link (a3p on
-ip, a3n on in). `signoff run -j 2 signoff/hk_vco_core.toml` (commit 8087a17): caught by lvs (nets b3p, b3n
+ip, a3n on in). `signoff run -j 2 signoff/hk_vco_core.toml` (commit fdc21ec): caught by lvs (nets b3p, b3n
 wired differently).
