@@ -45,8 +45,8 @@ ring B's net takes the track that ring A's net takes counted from the other side
 so that each pair sees the same neighbours; the crossed links (a3 to ring B's far half, b3 to ring
 A's) cannot share a track, and take mirrored tracks instead. Ring A's six nodes are tried on every
 track (the fewest tracks first, six), and the placing kept leaves the least length beside a node of
-the same ring that swings the other way (a2p beside a3p couples about twice). Ring B's far half takes a3n on ip
-and a3p on in, as the netlist says (LVS checks it; the fault below plants the straight link).
+the same ring that swings the other way (a2p beside a3p couples about twice). Ring B's far half
+takes a3n on ip and a3p on in, as the netlist says (LVS checks it; the fault below plants the straight link).
 
 Wiring capacitance on each ring node (every extracted capacitor that touches it, to any net;
 `signoff extract signoff/hk_vco_core.toml hk_vco_core` and `python3 layout/node_caps.py`, commit
@@ -76,8 +76,9 @@ hk_vco_core.wiring_fF = 1332 fF over the whole block.
 | ff (1.89 V) | 1243.5 MHz | 1343.6 MHz |
 
 The schematic without wire loads on the same bench (`signoff sim signoff/hk_vco_core.toml core
---corner C --schematic`, commit 230ea29; fdc21ec changed only the bench's comments since): tt 1723.9 / 1780.2,
-ss 1403.6 / 1453.4 MHz at -40 / 125 C. The drawn core runs at 0.60 (tt) and 0.60 (ss) of it.
+--corner C --schematic`, commit 230ea29; fdc21ec changed only the bench's comments since): tt 1723.9 /
+1780.2, ss 1403.6 / 1453.4, ff 2093.4 / 2244.7 MHz at -40 / 125 C. The drawn core runs at 0.60 of it
+at tt and ss, 0.59 at ff.
 
 ## Failures met
 
@@ -115,8 +116,8 @@ column adds to every node; the largest single parts were parallel gate and drain
 apart in each device (Miller-doubled between an inverter's input and output) and full metal1 columns.
 Tried and left out: spreading every ring track apart (commit 05b0b7c; more tracks, so longer stubs:
 2 to 3.5 fF more a node than the same draw without it); wider gaps between devices and larger gate
-offsets (on 800d5a5: the twelve nodes' sum of 218 fF rose to 220 to 228 fF); keeping every node off the tracks beside nodes of its ring
-that swing the other way as a rule (nine tracks: ss 814.3 / 860.5 MHz on 38fe593 with that rule in
+offsets (on 800d5a5: the twelve nodes' sum of 218 fF rose to 220 to 228 fF); keeping every node
+off the tracks beside nodes of its ring that swing the other way as a rule (nine tracks: ss 814.3 / 860.5 MHz on 38fe593 with that rule in
 place of the complement rule); at 8087a17 it is only the measure by which six tracks are filled.
 
 ## Schematic for LVS
@@ -124,7 +125,7 @@ place of the complement rule); at 8087a17 it is only the measure by which six tr
 spice/hk_vco_core.spice loses the twelve 5 fF ring-node loads (the extraction carries the drawn
 wiring), and the five dummy taps' 5 fF loads are nfet_01v8 gates (W 2 / L 0.3, 0.6 um2, about 5 fF);
 signoff's LVS refuses ideal elements. The haakclk benches that read the schematic (vco, loop) see a
-ring without the 5 fF wire loads from this commit on, until they read the extracted core.
+ring without the 5 fF wire loads from commit 9c783e0 on, until they read the extracted core.
 
 ## The fault
 
