@@ -12,7 +12,7 @@ module hk_lock (
     output logic       lock,
     output logic       loss          // one cycle: lock was lost
 );
-    localparam int WIN = 32, WINS = 4, MIN_SIGN = 4, MAX_RUN = 16, MARGIN = 32;
+    localparam int WIN = 32, WINS = 4, MIN_SIGN = 4, MARGIN = 32;
     localparam int LOSS_WIN = 64, RAIL_CYC = 16, TOP_CYC = 256;
     localparam int WD_DEAD = 16, WD_ALIVE = 16;
 
@@ -57,8 +57,7 @@ module hk_lock (
     logic [7:0] cnt64;
     logic       half;
     logic [2:0] n_early, n_late, good;
-    logic [4:0] run;
-    logic       last, seen, ok_win, lock_q;
+    logic       ok_win, lock_q;
     logic [4:0] rail_n;
     logic [8:0] top_n;
     logic       cnt_ok, sign_ok, win_good, loss_cnt, loss_n;
@@ -85,19 +84,17 @@ module hk_lock (
     always_ff @(posedge clk) begin
         if (!rst_n || !active) begin
             cyc <= '0; half <= 1'b0; cnt32 <= '0; cnt64 <= '0;
-            n_early <= '0; n_late <= '0; run <= '0; last <= 1'b0; seen <= 1'b0;
+            n_early <= '0; n_late <= '0;
             ok_win <= 1'b1; good <= '0; lock_q <= 1'b0; loss <= 1'b0;
             rail_n <= '0; top_n <= '0;
         end else begin
             loss <= loss_n;
             cyc  <= cyc + 5'd1;
-            seen <= 1'b1;
-            last <= dn;
-            run  <= (seen && dn == last) ? ((run == 5'(MAX_RUN)) ? run : run + 5'd1) : 5'd1;
             if (dn && n_early != 3'(MIN_SIGN)) n_early <= n_early + 3'd1;
             if (!dn && n_late != 3'(MIN_SIGN)) n_late <= n_late + 3'd1;
-            if (level != 3'd0 || acq || code < 10'(MARGIN) || code > 10'(1023 - MARGIN)
-                || run == 5'(MAX_RUN - 1) && seen && dn == last)
+            // no run limit: a healthy loop's decisions come in runs of 15 to 30 (R22), and each sign
+            // 4 times in 32 already bounds a run to 28
+            if (level != 3'd0 || acq || code < 10'(MARGIN) || code > 10'(1023 - MARGIN))
                 ok_win <= 1'b0;
             rail_n <= (code == 10'd0 || code == 10'd1023) ? ((rail_n == 5'(RAIL_CYC)) ? rail_n : rail_n + 5'd1) : '0;
             top_n  <= (level == 3'd7) ? ((top_n == 9'(TOP_CYC)) ? top_n : top_n + 9'd1) : '0;
@@ -108,7 +105,6 @@ module hk_lock (
                 cnt32   <= '0;
                 n_early <= '0;
                 n_late  <= '0;
-                seen    <= 1'b0;       // runs are counted within a window
                 ok_win  <= 1'b1;
                 half    <= ~half;
                 if (half) cnt64 <= '0;
