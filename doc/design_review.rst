@@ -2,7 +2,7 @@ Design review table
 ===================
 
 One row for each fault found by the design reviews of the plan and of the first transistor loop
-(R1 to R20), and for each case of the second review of the plan (S1 to S4). A figure names its run:
+(R1 to R20, R22), and for each case of the second review of the plan (S1 to S4). A figure names its run:
 the bench, the corner, and the commit that the clean-clone CI ran. ``signoff/pending`` lists every
 item not met yet; the rows of ``signoff/haakclk.toml`` named below are the gates.
 
@@ -183,6 +183,17 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - loop bench times in the CI log, ≤ 30 minutes a corner
      - decks of 0.37 to 0.41 µs at every corner; residual +0.052 LSB (tt), −0.056 (ss), −0.008 (ff) (loop bench, commit d80962d; doc/notes/loop-two-run.md)
      - fixed for the residual; lock within the decks still open at tt and ff (pending haakclk:spec:lock)
+   * - R22
+     - the lock rule's run limit fails a healthy loop: about 60 % of windows pass on the model's
+       loop, whose decisions stay correlated some 12 cycles
+     - high
+     - no run limit; lock is the count, the ladder at its bottom, each sign at least 4 times in each
+       of 4 windows of 32, and the rail margin (each sign 4 times bounds a run to 28)
+     - logic bench (tb_hk_lock: correlated runs of 12 to 20 lock, a slewing loop never does, the
+       count, ladder and rail tests refuse); model: r18_lock_m76, r18_lock_p76, lock_time at every
+       corner, N = 10 and 16
+     - logic bench: 35 checks, 0 failures (9236f91); model (a140107, one run at a time): ±76 LSB lock at 8.87 µs (tt, N = 10), 11.43 (tt, 16), 6.30 (ss, 10), 9.50 / 8.87 (ss, 16), 8.87 (ff, 16), none within 12 µs at ff, N = 10; lock from reset 17.97 to 23.73 µs; ss, N = 16 now holds lock through the temperature ramp (doc/notes/rtl-lock-run-limit.md)
+     - fixed in the logic; ff, N = 10 open on the loop's gain (R23)
    * - S1
      - band search counts before the VCO's bias filter has settled
      - high

@@ -141,8 +141,10 @@ through two flops and turned back to binary. The fb domain is cleared while bias
 
 The detector runs while the loop is closed, in windows of 32 cycles. A window is good when fb counted
 31 to 33 edges, the ladder was at level 0 and tracking throughout, each BBPD sign came at least 4 times,
-no run of 16 equal decisions occurred within the window, and D stayed within 32..991. lock rises at the
-end of the fourth good window in a row. Once set it holds until a loss: fb counting 62 or fewer, or 66
+and D stayed within 32..991. lock rises at the end of the fourth good window in a row. There is no limit
+on a run of equal decisions: the sign count already bounds a run to 28, and a settled loop of 0.5 to
+0.7 MHz holds one sign for 15 to 30 cycles, so a limit of 16 refused some 40 % of its windows (the
+design review, R22; doc/notes/rtl-lock-run-limit.md). Once set it holds until a loss: fb counting 62 or fewer, or 66
 or more, edges in a 64-cycle window; D at 0 or 1023 for 16 cycles; the ladder at level 7 for 256
 cycles; or the watchdog. Level 7 is the acquisition ramp's top, never reached while tracking: a ±5 %
 supply step (about 93 LSB) needs some 370 cycles at the tracking top (2, 1/4), so a 256-cycle rule

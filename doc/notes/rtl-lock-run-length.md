@@ -13,3 +13,5 @@ held a run of 16, and four good windows in a row are rare.
 equal decisions reaches 16"). The case then locks; the six lock-from-reset cases lock 352 to 640 cycles
 after calibration (`python3 rtl/tests/run.py`). The rule stays marginal against a noisier VCO: a window
 fails when the loop's own noise holds one sign for 16 cycles, which needs no fault.
+
+The limit itself was dropped later (the design review, R22): doc/notes/rtl-lock-run-limit.md.
