@@ -48,13 +48,19 @@ note), the rest from the clean-clone CI run of 5bd1492 (README). After: commit a
 
 Every other figure of those runs is unchanged (bandwidth, peaking, ζ, jitter estimate).
 
-**Still open.** ff, N = 10 misses 12 µs on both hand-overs. Read from the run's waveforms (ref's
-edges, early at ref's falling edge, the ladder's level) in blocks of 32 cycles from the ladder's first
-level 0 at 4.72 µs: of 11 blocks, 3 hold fewer than 4 of a sign (runs of 26 to 32) and 4 (−76) or 5
-(+76) see the ladder rise to level 1, which hk_integ does after 32 equal decisions; no four good blocks
-come in a row. That loop is too slow for its noise (bw_c50 0.56 MHz, runs up to 32): the remedy is the
-loop's gain (the design review, R23), not the lock rule. tt, N = 16 locks 0.57 µs inside the 12 µs,
-less than one window of 0.64 µs; read the same way (a second run at a140107 gave the same figures),
-the ladder reaches level 0 at 4.5 µs and of the next 10 blocks 4 (−76) and 4 (+76) hold fewer than 4
-of a sign, and 1 and 3 see the ladder at level 1, so lock waits for the first four clean blocks in a
-row. It is the same cause as ff, N = 10, with less of it.
+**Still open.** ff, N = 10 misses 12 µs on both hand-overs, and tt, N = 16 locks only 0.57 µs inside
+it (less than one window of 0.64 µs). Both were read from the residual runs' waveforms (ref's edges,
+early at ref's falling edge, the ladder's level; a second run of each at a140107 gave the same
+figures): every window of 31 decisions, at every alignment, from the ladder's first level 0 to the
+run's end, judged by the new rule and by the old one:
+
+| corner, N, residual | windows | good (old rule) | a sign under 4 | ladder off level 0 |
+|---|---|---|---|---|
+| tt, 16, −76 | 314 | 73 % (54 %) | 18 % | 11 % |
+| tt, 16, +76 | 316 | 51 % (46 %) | 25 % | 33 % |
+| ff, 10, −76 | 331 | 34 % (20 %) | 35 % | 46 % |
+| ff, 10, +76 | 331 | 31 % (7 %) | 38 % | 55 % |
+
+What is left is the loop, not the rule: runs of 29 to 32 equal decisions, and the ladder rising to
+level 1, which hk_integ does after 32 equal decisions. The ff, N = 10 loop is too slow for its noise
+(bw_c50 0.56 MHz); the remedy is the loop's gain (the design review, R23).
