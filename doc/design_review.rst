@@ -191,12 +191,16 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - not yet run
      - open (the drawn core's issue)
    * - R22
-     - hk_lock's run limit (16 equal decisions) fails a healthy loop: about 60 % of the model's windows pass
+     - the lock rule's run limit fails a healthy loop: about 60 % of windows pass on the model's
+       loop, whose decisions stay correlated some 12 cycles
      - high
-     - the run limit dropped: lock is the count, the ladder at its bottom, each sign at least 4 times in each of 4 windows of 32, and the rail margin
-     - logic bench cases; model rows r18_lock_m76, r18_lock_p76 and lock_time at every corner, N = 10 and 16
-     - not yet run
-     - open (the drawn core's issue)
+     - no run limit; lock is the count, the ladder at its bottom, each sign at least 4 times in each
+       of 4 windows of 32, and the rail margin (each sign 4 times bounds a run to 28)
+     - logic bench (tb_hk_lock: correlated runs of 12 to 20 lock, a slewing loop never does, the
+       count, ladder and rail tests refuse); model: r18_lock_m76, r18_lock_p76, lock_time at every
+       corner, N = 10 and 16
+     - logic bench: 35 checks, 0 failures (9236f91); model (a140107, one run at a time): ±76 LSB lock at 8.87 µs (tt, N = 10), 11.43 (tt, 16), 6.30 (ss, 10), 9.50 / 8.87 (ss, 16), 8.87 (ff, 16), none within 12 µs at ff, N = 10; lock from reset 17.97 to 23.73 µs; ss, N = 16 now holds lock through the temperature ramp (doc/notes/rtl-lock-run-limit.md)
+     - fixed in the logic; ff, N = 10 open on the loop's gain (R23)
    * - R23
      - the loop gain spreads 3.6× over corners, N and the lock window's ends, and the loop is too narrow for the noise
      - high
