@@ -198,28 +198,57 @@ PLACED = {"xvco": ("hk_vco_core", "vdd 0 ib_vco ca cb band0 band1 band2 band3 ck
           "xv2i": ("hk_v2i", "vdd 0 ib_v2i vp vcm ca cb")}
 
 
+def series_merged(res, body, ports):
+    """res: (name, a, b, w, l) of one cell. The drawn core's resistors are strips in series joined by
+    metal through nets of their own (and their wiring capacitors): each such chain becomes one
+    resistor of the summed length."""
+    res = [list(r) for r in res]
+    # the extraction's capacitors touch the strips' nets too; only devices count
+    devices = "\n".join(x for x in body.splitlines() if not x.lstrip().startswith("c"))
+    while True:
+        uses = {}
+        for r in res:
+            for n in r[1:3]:
+                uses[n] = uses.get(n, 0) + 1
+        inner = [n for n, k in uses.items() if k == 2 and n not in ports
+                 and len(re.findall(rf"(?<!\S){re.escape(n)}(?!\S)", devices)) == 2]
+        if not inner:
+            return [tuple(r) for r in res]
+        n = inner[0]
+        r1, r2 = [r for r in res if n in r[1:3]]
+        if r1[3] != r2[3]:
+            raise BenchError(f"noise: resistors {r1[0]} and {r2[0]} in series differ in width")
+        ends = [x for x in r1[1:3] + r2[1:3] if x != n]
+        res.remove(r2)
+        r1[1], r1[2], r1[4] = ends[0], ends[1], f"{float(r1[4]) + float(r2[4]):g}"
+
+
 def xhigh_resistors(corner):
     """Every res_xhigh_po of the noise deck's blocks: (instance path, top-level nodes a and b, w, l),
-    read from the netlist under test. The drawn core's extraction renames its devices and names the
-    resistor by its width (res_xhigh_po_0p35): its filter resistor is the one from ib to nif, xri."""
+    read from the netlist under test. The drawn core's extraction renames its devices, names the
+    resistor by its width (res_xhigh_po_0p35) and cuts it in strips: its filter resistor is the
+    chain from ib to nif, xri."""
     txt = re.sub(r"\n\+", " ", open(corner.netlist).read())
     found = []
     for inst, (cell, top) in PLACED.items():
         m = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", txt, re.M | re.S | re.I)
         if m is None:
             raise BenchError(f"noise: {cell} not found in the netlist")
-        net = dict(zip(m.group(1).split(), top.split()))
+        ports = m.group(1).lower().split()
+        net = dict(zip(ports, top.split()))
+        res = []
         for r in re.finditer(r"^(x\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?\s+([^\n]*)",
                              m.group(2), re.M | re.I):
             par = dict(re.findall(r"(\w+)\s*=\s*(\S+)", r.group(6).lower()))
             w = par.get("w") or (f"{r.group(4)}.{r.group(5)}" if r.group(4) else None)
             if w is None or "l" not in par:
                 raise BenchError(f"noise: {cell}: no w or l for the resistor {r.group(1)}")
-            name = r.group(1).lower()
-            if inst == "xvco" and {r.group(2).lower(), r.group(3).lower()} == {"ib", "nif"}:
+            res.append((r.group(1).lower(), r.group(2).lower(), r.group(3).lower(), w, par["l"]))
+        for name, a, b, w, l in series_merged(res, m.group(2).lower(), ports):
+            if inst == "xvco" and {a, b} == {"ib", "nif"}:
                 name = "xri"
             node = lambda n: net.get(n, f"{inst}.{n}")
-            found.append((f"{inst}.{name}", node(r.group(2)), node(r.group(3)), w, par["l"]))
+            found.append((f"{inst}.{name}", node(a), node(b), w, l))
     if not any(f[0] == "xvco.xri" for f in found):
         raise BenchError("noise: hk_vco_core's filter resistor from ib to nif (res_xhigh_po) not found in the netlist")
     return found
