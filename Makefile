@@ -2,15 +2,15 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/haakclk.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYPKGS := numpy matplotlib
+PYPKGS := numpy matplotlib gdstk
 
-.PHONY: all deps check-env lock-typ test tables plots logic clean
+.PHONY: all deps check-env lock-typ test tables plots logic clean layout layout-plot
 
 all: test
 
 # python packages that the project imports, by name from the package registry
 deps:
-	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, matplotlib, gdstk" 2>/dev/null || \
 	 $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYPKGS)
 
 check-env: deps
@@ -20,24 +20,38 @@ check-env: deps
 	@command -v iverilog >/dev/null || { echo "error: iverilog is not on PATH"; exit 1; }
 	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH (the model bench compiles its oscillator)"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH (the project's sign-off tool)"; exit 1; }
-	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || { echo "error: $(PYTHON) lacks numpy or matplotlib (pip install numpy matplotlib)"; exit 1; }
+	@$(PYTHON) -c "import numpy, matplotlib, gdstk" 2>/dev/null || { echo "error: $(PYTHON) lacks numpy, matplotlib or gdstk (pip install numpy matplotlib gdstk)"; exit 1; }
 
 lock-typ: check-env
 	@out=$$(signoff sim $(CONFIG) loop --corner tt 2>&1); rc=$$?; echo "$$out"; \
 	 [ $$rc -eq 0 ] || { echo "error: the loop bench failed (exit $$rc)"; exit 1; }; \
 	 echo "$$out" | grep -q "locked=1" || { echo "error: the loop did not lock at tt"; exit 1; }
 
-# every configuration in signoff/, then the pending list; the test command of CI
-test: check-env
-	@rc=0; for cfg in $(CONFIGS); do \
-	   name=$$(basename $$cfg .toml); log=build-signoff-$$name.log; \
-	   echo "== signoff run $$cfg"; \
-	   signoff run $$cfg 2>&1 | tee $$log; [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
-	   last=$$(tail -n 1 $$log); rm -f $$log; \
+# the drawn VCO core's GDS (signoff/hk_vco_core.toml judges it)
+layout: build/gds/hk_vco_core.gds
+
+build/gds/hk_vco_core.gds: layout/hk_vco_core.py
+	$(PYTHON) layout/hk_vco_core.py $@
+
+# the layout's picture, by KLayout's Python module ($PYTHON_EXE has it)
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/hk_vco_core.gds doc/plots/layout.png
+
+# every configuration in signoff/ side by side (the drawn core's run is short beside haakclk's), each
+# log printed whole when all have ended, then the pending list; the test command of CI
+test: check-env layout
+	@rm -rf build/test-logs; mkdir -p build/test-logs; \
+	 for cfg in $(CONFIGS); do name=$$(basename $$cfg .toml); \
+	   { signoff run $$cfg > build/test-logs/$$name.log 2>&1; echo $$? > build/test-logs/$$name.rc; } & \
+	 done; wait; \
+	 rc=0; for cfg in $(CONFIGS); do \
+	   name=$$(basename $$cfg .toml); log=build/test-logs/$$name.log; \
+	   echo "== signoff run $$cfg"; cat $$log; \
+	   [ "$$(cat build/test-logs/$$name.rc)" = 0 ] || rc=1; \
+	   last=$$(tail -n 1 $$log); \
 	   case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "error: $$cfg: $$last"; rc=1;; esac; \
 	   echo; echo "== bench times of $$name (report.json)"; \
-	   $(PYTHON) tools/bench_times.py build/signoff/$$name/report.json || \
-	     { [ "$$name" != haakclk ] || rc=1; }; \
+	   $(PYTHON) tools/bench_times.py build/signoff/$$name/report.json || rc=1; \
 	 done; \
 	 echo; echo "== signoff/pending: open items"; cat signoff/pending; exit $$rc
 
