@@ -10,8 +10,9 @@ the locked window beside the pull-in, every transistor deck started in lock from
    (benches/balance.sp) gives the detectors' shared zero for the loop's own edges.
 3. First closed-loop pass (FIRST_CYCLES reference cycles from the preset of step 2), with the step deck
    (the same deck, ref 100 ps late after STEP_AFTER cycles) and the model's step run beside it. The
-   pass's vp_rest corrects the preset by vp_rest K_p / (Delta f an LSB), K_p the deck's own step times
-   the V2I's and the DAC's current ratio from the model's block measurements.
+   pass's vp_rest corrects the preset by (vp_rest - vp_lock) K_p / (Delta f an LSB), K_p the deck's own
+   step times the V2I's and the DAC's current ratio from the model's block measurements, vp_lock the
+   rest that the pump keeps at the BBPD's zero, R f_ref I_cp times the gap of its balance to that zero.
 4. Locked deck from the corrected preset (LOCK_LEAD cycles, then the locked window of LOCK_WIN cycles),
    and beside it the pull-in deck, the preset PULL_LSB above the corrected lock code, PULL_CYCLES cycles.
 5. Figures: locked (zero count error, both BBPD signs over the whole window, the ladder at its bottom,
@@ -392,14 +393,25 @@ def run(corner, argv=()):
     vp_rest = float(np.trapezoid((wf["vp"] - wf["vcm"])[sel], tf[sel]) / (tf[sel][-1] - tf[sel][0]))
     g = mb.gains(m, x0)
     kp = step * 1e6 * g["kp"] / g["kdac"]          # Hz/V: the deck's own step, the V2I against the DAC
-    corr = vp_rest * kp / (step * 1e6)
+    # in lock the BBPD holds fb at its zero, where the pump still carries the charge of the gap between
+    # the BBPD's zero and its own balance: vp rests there at R f_ref I_cp (zero - balance), not at vcm
+    zero, bal = zero_job.result()
+    dvp = m["rlpf"] * lb.F_REF * g["icp"]          # V a second of fb - ref
+    vp_lock = dvp * (zero - bal)
+    corr = (vp_rest - vp_lock) * kp / (step * 1e6)
     x1 = mean_code + corr
+    rf = measure.rising_edges(tf, wf["ref"], corner.vdd / 2)
+    _, off1 = measure.pair_edges(rf[(rf >= a) & (rf <= b)], measure.rising_edges(tf, wf["fb"], corner.vdd / 2),
+                                 (a, b))
     print(f"# first pass ({t_first:.0f} s): over its last {FIRST_WIN} cycles mean code {mean_code:.3f} (preset "
-          f"{first.x:.3f}), vp_rest {vp_rest * 1e3:.3f} mV; K_p {kp / 1e6:.1f} MHz/V (the model's "
-          f"{g['kp'] / 1e6:.1f}), the DAC's step {step:.4f} MHz: correction {corr:+.3f} LSB; lock code {x1:.3f}",
-          flush=True)
+          f"{first.x:.3f}), vp_rest {vp_rest * 1e3:.3f} mV, fb - ref {np.mean(off1) * 1e12:.1f} ps; vp at the BBPD's "
+          f"zero {vp_lock * 1e3:.3f} mV (R f_ref I_cp {dvp * 1e-9:.4f} mV a ps, the gap {(zero - bal) * 1e12:.1f} ps); "
+          f"K_p {kp / 1e6:.1f} MHz/V (the model's {g['kp'] / 1e6:.1f}), the DAC's step {step:.4f} MHz: correction "
+          f"{corr:+.3f} LSB; lock code {x1:.3f} (from fb's offset to the zero along the pump's gain it would be "
+          f"{mean_code + (np.mean(off1) - zero) * dvp * kp / (step * 1e6):.3f})", flush=True)
     emit("preset_lsb", first.x)
     emit("preset_corr_lsb", corr)
+    emit("vp_lock_mv", vp_lock * 1e3)
     # 4. the locked deck from the corrected preset, and the pull-in deck PULL_LSB above it, side by side
     lockd = Deck(corner, "lock", band, runs, cs, x1, LOCK_LEAD + LOCK_WIN, step)
     pull = Deck(corner, "pullin", band, runs, cs, x1 + PULL_LSB, PULL_CYCLES, step)
@@ -415,7 +427,6 @@ def run(corner, argv=()):
             jobs[k] = pool.submit(lb.timed, lb.drift_one, corner, band, code, [], byp)
     futs["lock"].result()
     print(f"# locked deck: {time.time() - t2:.0f} s", flush=True)
-    zero, bal = zero_job.result()
     for k in ("step", "pull"):
         futs[k].result()
     print("# deck times: " + ", ".join(f"{n} {dk.seconds:.0f} s for {dk.t_end * 1e6:.3f} us" for n, dk in
