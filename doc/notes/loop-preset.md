@@ -29,3 +29,27 @@
 - Run 2, the same command at commit c1f9f84 (1071 s, the pull-in deck moved beside the locked deck):
   the same open-loop check, first pass and locked deck to the last digit (the run is deterministic);
   first pass 179 s, step deck 169 s, locked deck 473 s, beside a lighter load.
+
+## ss: the pump's balance and the BBPD's zero apart
+
+- Run, `signoff sim signoff/haakclk.toml loop --corner ss` at commit c1f9f84 (1180 s): fit band 11,
+  code 687; the check at 686 to 689, step 0.3697 MHz between 688 and 689, lock code 688.456; fb's edge
+  at the pin 75 to 79 ps (10 to 90 %), 93.5 ps 0 to 100 %; the balance deck for it: the BBPD's zero
+  -20.1 ps, the pump's balance -27.4 ps, 7.3 ps apart (1.2 at tt). First pass from 688 + 117/256:
+  mean code 688.405, vp_rest +0.112 mV, fb about -26 ps, every decision early; correction +0.059 LSB,
+  lock code 688.463. Locked deck (688 + 119/256): fb -16 ps at ref's first edge, -38 to -44 ps from
+  cycle 6 with vp 0.2 to 0.3 mV below vcm, early 36 of 40; the ladder rose to level 1 near cycle 34
+  and brought fb back to -13 to -19 ps by cycles 42 to 46: locked = 0 (early 36, late 4, mean offset
+  -31.7 ps, -11.6 ps from the zero), phase_error 31.7 ps, spur -71.5 dBc, power 4.13 mW, residual
+  -0.090 LSB, step_match 13.5 %, lol 0 through the step; pull-in from 688.965: level 2, the code
+  -0.465 LSB, back within 10 ps of the zero at cycle 64: pullin_ok = 1; drift with the bypass
+  -0.0116 MHz/us, without -0.0002. Decks: first pass 219 s, step 194 s, locked 476 s, pull-in 745 s.
+- Cause: the correction took vp = vcm as the lock, but at the BBPD's zero the pump still carries
+  I_cp times the 7.3 ps gap, which R holds as vp = R f_ref I_cp x gap = +0.146 mV (0.02 mV a ps): the
+  lock code is that much lower, 0.076 LSB. Read from fb's own offset in the first pass (-26.4 ps, 6.3
+  ps before the zero, 96 ps an LSB) the lock code is 688.34; the locked deck's code after the ladder's
+  settling, 688.37 in the window's mean, agrees. The two decks, 2/256 LSB apart, also differ by 10 ps
+  from cycle 6 on (-28 against -38 ps): the first pass's 10 cycles read vp_rest to about 0.1 mV.
+- Fix (commit after c1f9f84): the correction is (vp_rest - vp_lock) K_p / (Delta f an LSB), vp_lock
+  = R f_ref I_cp (zero - balance) from the balance deck; the log prints beside it the code read from
+  fb's offset to the zero along the pump's gain.
