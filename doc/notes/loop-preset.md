@@ -50,6 +50,6 @@
   ps before the zero, 96 ps an LSB) the lock code is 688.34; the locked deck's code after the ladder's
   settling, 688.37 in the window's mean, agrees. The two decks, 2/256 LSB apart, also differ by 10 ps
   from cycle 6 on (-28 against -38 ps): the first pass's 10 cycles read vp_rest to about 0.1 mV.
-- Fix (commit after c1f9f84): the correction is (vp_rest - vp_lock) K_p / (Delta f an LSB), vp_lock
+- Fix (commit 953fa06): the correction is (vp_rest - vp_lock) K_p / (Delta f an LSB), vp_lock
   = R f_ref I_cp (zero - balance) from the balance deck; the log prints beside it the code read from
   fb's offset to the zero along the pump's gain.
