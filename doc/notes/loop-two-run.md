@@ -227,3 +227,34 @@ Each run is `signoff sim signoff/haakclk.toml loop --corner ff` from the worktre
   settling run's model misses it.
 - The runs' times stand close to the bench's 30 minutes with three corners at once; signoff's
   patience = 2 (signoff/haakclk.toml) keeps CI from judging them by the time alone (pending loop-run-time).
+
+## Branch loop: alike input buffers, the first pass, a window of 40 cycles, the pull-in (R21, R26)
+
+- Change: hk_inbuf on ref and fb into both detectors (doc/notes/loop-fb-edge.md); the lock code from
+  the DAC's own step and a first closed-loop pass that corrects it (doc/notes/loop-preset.md); the
+  locked window of 40 cycles judged as a whole, the offset judged against the shared zero; the pull-in
+  deck (doc/notes/loop-pullin.md); KLU in every transient deck.
+- Runs, `signoff sim signoff/haakclk.toml loop --corner C`, one corner at a time at commit c1f9f84:
+
+  | | tt | ss | ff |
+  |---|---|---|---|
+  | fit | band 9, code 638 (37 s) | band 11, 687 (53 s) | band 7, 774 (54 s) |
+  | open-loop check | 637 to 642, step 0.3322 MHz, lock code 641.186 (146 s) | 686 to 689, 0.3697 MHz, 688.456 (163 s) | 0.4368 MHz, 776.396 (194 s) |
+  | fb's edge at the pin, 10 to 90 % | 58 ps | 75 ps | 53 ps |
+  | shared zero: BBPD / pump | -11.3 / -12.5 ps | -20.1 / -27.4 ps | -8.5 / -6.9 ps |
+  | first pass: vp_rest, correction | -0.350 mV, -0.179 LSB | +0.112 mV, +0.059 LSB | +0.028 mV, +0.014 LSB |
+  | locked deck's preset | 641 + 4/256 | 688 + 119/256 | 776 + 106/256 |
+  | window of 40: early / late | 33 / 7 | 36 / 4 (ladder at level 1) | 11 / 29 |
+  | mean offset, against the zero | -12.4 ps, -1.1 ps | -31.7 ps, -11.6 ps | -2.5 ps, +6.0 ps |
+  | locked | 1 | 0 | 1 |
+  | residual, vp_rest | -0.041 LSB, -0.058 mV | -0.090 LSB, -0.053 mV | +0.009 LSB, +0.009 mV |
+  | spur, power | -73.1 dBc, 4.67 mW | -71.5 dBc, 4.13 mW | -59.6 dBc, 5.57 mW |
+  | lol through the step, step_match | 0, 12.9 % | 0, 13.5 % | 0, 14.3 % |
+  | pull-in: level, code moved, back at cycle | 1, -0.516 LSB, 59 | 2, -0.465 LSB, 64 | 2, -0.414 LSB, 64 |
+  | pullin_ok | 1 | 1 | 1 |
+  | decks: first pass, step, locked, pull-in | 179, 169, 473, 702 s | 219, 194, 476, 745 s | 277, 227, 529, 834 s |
+  | bench | 1071 s | 1180 s | 1359 s |
+
+  tt's figures are those of the run at df11c67 to the last digit, but for the pull-in (there started
+  0.67 LSB off beside the first pass, doc/notes/loop-pullin.md). ss's drift pair (R13): -0.0116 MHz/us
+  with the bypass, -0.0002 without, beside the locked and pull-in decks.
