@@ -239,7 +239,7 @@ Each run is `signoff sim signoff/haakclk.toml loop --corner ff` from the worktre
   | | tt | ss | ff |
   |---|---|---|---|
   | fit | band 9, code 638 (37 s) | band 11, 687 (53 s) | band 7, 774 (54 s) |
-  | open-loop check | 637 to 642, step 0.3322 MHz, lock code 641.186 (146 s) | 686 to 689, 0.3697 MHz, 688.456 (163 s) | 0.4368 MHz, 776.396 (194 s) |
+  | open-loop check | 637 to 642, step 0.3322 MHz, lock code 641.186 (146 s) | 686 to 689, 0.3697 MHz, 688.456 (163 s) | 773 to 777, 0.4368 MHz, 776.396 (194 s) |
   | fb's edge at the pin, 10 to 90 % | 58 ps | 75 ps | 53 ps |
   | shared zero: BBPD / pump | -11.3 / -12.5 ps | -20.1 / -27.4 ps | -8.5 / -6.9 ps |
   | first pass: vp_rest, correction | -0.350 mV, -0.179 LSB | +0.112 mV, +0.059 LSB | +0.028 mV, +0.014 LSB |
