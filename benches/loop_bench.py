@@ -50,7 +50,7 @@ SETTLE_VP = 0.5e-6           # vp read over the run's last half microsecond
 # about 80 ns (doc/notes/loop-two-run.md); the bias filter's node starts at its running value
 T_BYP = 20e-9
 T_OL = (80e-9, 140e-9)
-OL_ROUNDS = 2                # rounds of the check until two codes bracket the lock code
+OL_ROUNDS = 3                # rounds of the check until two codes bracket the lock code
 
 # transistor decks: the open-loop check's deck up to the close, T_LEAD before ref's first edge, where
 # the logic writes the preset and leaves open loop. ref's first edge on an fb edge of the check after
@@ -139,11 +139,22 @@ def lock_code(corner, band, code, slope, jobs):
             print(f"# lock code between {d} and {d + 1}: the DAC's own step {step:.4f} MHz there (the fit's "
                   f"slope {slope:.4f}); lock code {x:.3f}", flush=True)
             return x, step, runs
-        near = min(runs, key=lambda c: abs(runs[c][0] - target))
-        x = near + (target - runs[near][0]) / slope
+        below = [c for c in runs if runs[c][0] <= target]
+        above = [c for c in runs if runs[c][0] >= target]
+        if below and above:
+            # codes run on both sides: along the line between the nearest of each
+            a, b = max(below), min(above)
+            x = a + (target - runs[a][0]) * (b - a) / (runs[b][0] - runs[a][0])
+            how = f"between {a} and {b}"
+        else:
+            near = min(runs, key=lambda c: abs(runs[c][0] - target))
+            x = near + (target - runs[near][0]) / slope
+            how = f"along the fit's slope from {near}"
         d = int(math.floor(x))
-        want = [d, d + 1]
-        print(f"# lock code outside the codes run: {x:.2f} along the fit's slope from {near}", flush=True)
+        # the neighbours too: the step between codes moves by 10 % from code to code (ff's 739 to 744
+        # read 0.36 MHz a code where 737 to 739 read 0.335, and 744, 745 missed the lock code 743.6)
+        want = [d - 1, d, d + 1]
+        print(f"# lock code outside the codes run: {x:.2f} {how}", flush=True)
     raise BenchError(f"open-loop check: no two codes bracket {target:.0f} MHz after {OL_ROUNDS} rounds: "
                      + ", ".join(f"{c}: {runs[c][0]:.3f}" for c in sorted(runs)))
 
