@@ -53,3 +53,19 @@
 - Fix (commit 953fa06): the correction is (vp_rest - vp_lock) K_p / (Delta f an LSB), vp_lock
   = R f_ref I_cp (zero - balance) from the balance deck; the log prints beside it the code read from
   fb's offset to the zero along the pump's gain.
+- Run 2 at ss, the same command at commit e63d528 (964 s): the same check and first pass (vp_rest
+  +0.112 mV, fb -25.9 ps); vp at the BBPD's zero +0.178 mV (0.0245 mV a ps from the model's R and
+  I_cp, the gap 7.3 ps), correction -0.035 LSB, lock code 688.370 (688.330 from fb's offset along the
+  pump's gain). Locked deck (688 + 95/256): fb -16.9 to -22.0 ps over its first 11 cycles, at the zero
+  (-20.1 ps); at cycle 11 it stepped to -36.6 ps in one cycle and held -30 to -53 ps to the end, vp
+  0.2 mV below vcm: early 39 of 40, the ladder at level 1 in the last cycles: locked = 0, phase_error
+  39.3 ps, offset_vs_zero -19.2 ps, spur -58.8 dBc, power 4.13 mW, residual -0.046 LSB; step_match
+  13.5 %, lol 0; pull-in from 688.871: level 2, -0.372 LSB, back at cycle 67, pullin_ok = 1. Decks:
+  first pass 176 s, step 170 s, locked 423 s, pull-in 597 s.
+- Not mended: the preset now starts the deck at the zero, and the step of about -15 ps within one
+  cycle that holds for tens of cycles (cycle 11 here; cycles 6 and 21 in run 1, where the first pass,
+  2/256 LSB away, had none) is a frequency step, not the preset. The sigma-delta's codes run 687 to
+  690 at ss, across 687 to 688, where all five low binary bits of the DAC change; a pattern that
+  visits 687 at another rate then moves the mean frequency by that step's error. Not verified: the
+  next check is the whole deck open loop at 687, 688, 689 and 690, and the code sequence against fb's
+  offset around the step.
