@@ -258,3 +258,9 @@ Each run is `signoff sim signoff/haakclk.toml loop --corner ff` from the worktre
   tt's figures are those of the run at df11c67 to the last digit, but for the pull-in (there started
   0.67 LSB off beside the first pass, doc/notes/loop-pullin.md). ss's drift pair (R13): -0.0116 MHz/us
   with the bypass, -0.0002 without, beside the locked and pull-in decks.
+- ss again at commit e63d528 (the correction to the pump's rest at the BBPD's zero): preset 688 +
+  95/256, fb at the zero for 11 cycles, then a step to -37 ps that held: early 39, late 1, locked = 0,
+  -39.3 ps (-19.2 from the zero), spur -58.8 dBc, power 4.13 mW, step_match 13.5 %, pullin_ok = 1;
+  bench 964 s (doc/notes/loop-preset.md). tt and ff were not run again at e63d528: there the gap of
+  the pump's balance to the BBPD's zero is 1.2 and -1.6 ps, which moves their lock codes by -0.015
+  and +0.02 LSB.
