@@ -64,8 +64,9 @@
   first pass 176 s, step 170 s, locked 423 s, pull-in 597 s.
 - Not mended: the preset now starts the deck at the zero, and the step of about -15 ps within one
   cycle that holds for tens of cycles (cycle 11 here; cycles 6 and 21 in run 1, where the first pass,
-  2/256 LSB away, had none) is a frequency step, not the preset. The sigma-delta's codes run 687 to
-  690 at ss, across 687 to 688, where all five low binary bits of the DAC change; a pattern that
-  visits 687 at another rate then moves the mean frequency by that step's error. Not verified: the
-  next check is the whole deck open loop at 687, 688, 689 and 690, and the code sequence against fb's
-  offset around the step.
+  2/256 LSB away, had none) is a frequency step, not the preset. Its cause is not found. The DAC's
+  static steps are even there (the open-loop check: 0.383, 0.371 and 0.369 MHz from 686 to 689), so a
+  static DNL at the sigma-delta's codes (687 to 690, across 687 to 688, where the five low binary bits
+  change) does not explain it; a dynamic error of that carry, or a pattern of the MASH 1-1 that holds
+  the phase, is left to check: the code sequence against fb's offset around the step, and the whole
+  deck open loop with the DAC dithered between two codes.
