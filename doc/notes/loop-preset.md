@@ -67,6 +67,11 @@
   2/256 LSB away, had none) is a frequency step, not the preset. Its cause is not found. The DAC's
   static steps are even there (the open-loop check: 0.383, 0.371 and 0.369 MHz from 686 to 689), so a
   static DNL at the sigma-delta's codes (687 to 690, across 687 to 688, where the five low binary bits
-  change) does not explain it; a dynamic error of that carry, or a pattern of the MASH 1-1 that holds
-  the phase, is left to check: the code sequence against fb's offset around the step, and the whole
-  deck open loop with the DAC dithered between two codes.
+  change) does not explain it. The codes of run 2's locked deck, one a cycle, with fb's offset at the
+  next ref edge: 688, 689, 688, 689, 688, 689 (-19 to -22 ps), 687 (-18.9), 690 (-36.6), 687 (-33.8),
+  689 (-44.8), 689 (-48.1), 687 (-41.8), 689 (-50.3), 689 (-52.5); vp went from +0.15 to -0.4 mV over
+  them. A cycle at 690 or 689 advanced fb by 7 to 18 ps, about the static step's 6 to 15, but a cycle
+  at 687 delayed it by only 0 to 7 ps where the static step gives 13: the one-cycle visits to 687, the
+  carry of the five low bits, do not lower the frequency by their static step. Likely a dynamic error
+  of that carry in hk_dac (doc/notes/dac-settling.md), not verified: the next check is the whole deck
+  open loop with the DAC's code toggled 688, 687, 688 against 688, 689, 688.
