@@ -175,9 +175,10 @@ def side_by_side(jobs):
 
 
 def band_guess(b):
-    """A lower bound of f at D = 512 in band b: 400 MHz from band 7 up (ss, 125 C: 443 MHz at band 7),
-    a band's step of 1.2 or less below it."""
-    return 400e6 / 1.2 ** max(0, 7 - b)
+    """A lower bound of f at D = 512 in band b: 220 MHz from band 7 up, a band's step of 1.2 or less
+    below it. The drawn core runs at 0.60 to 0.70 of its schematic (doc/notes/vco-extracted.md): the
+    schematic's bound of 400 MHz (ss, 125 C: 443 MHz at band 7) left band 7's deck short at ss."""
+    return 220e6 / 1.2 ** max(0, 7 - b)
 
 
 def fit(corner, behav, on_band=None):
