@@ -188,8 +188,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - high
      - the preset from the DAC's own step and a first closed-loop pass on vp_rest; ref and fb through alike edges to both detectors; the offset judged against the detectors' shared zero; a locked window of 40 cycles or more with both signs; a pull-in run started half an LSB off
      - loop bench at every corner: both signs over the window, the preset's correction, the pull-in run's code and offset per cycle
-     - not yet run
-     - open (the drawn core's issue)
+     - schematic core (branch loop, c1f9f84 and e63d528): tt locked (early 33, late 7, −1.1 ps from the zero −11.3 ps), ff locked (11 / 29, +6.0 ps), ss not (39 / 1, −19.2 ps: a frequency step at one-cycle visits to code 687); pull-in right at every corner (code −0.37 to −0.52 LSB, back at cycle 59 to 67). Drawn core: tt (6d2f727) and ff (45bd049) locked = 0, late 40 of 40, +14.0 and +19.9 ps from the zero: the 18-cycle first pass misreads the preset by 0.2 to 0.5 LSB; with 34 cycles tt's preset lands at the pull-in's settled code (526.732 against 526.750, branch tt2) (doc/notes/loop-drawn-core.md, loop-preset.md)
+     - open: lock on the drawn core
    * - R22
      - the lock rule's run limit fails a healthy loop: about 60 % of windows pass on the model's
        loop, whose decisions stay correlated some 12 cycles
@@ -227,8 +227,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - low
      - KLU in every transient deck, all switched together; never in .noise
      - bench times in the CI log
-     - not yet run
-     - open (the drawn core's issue)
+     - KLU in every transient deck (3f0e672), the .noise deck at klu=0; a tt open-loop deck with Sparse against KLU: fb's and the tap's edges within 2.2 ps, f within 0.0025 % (branch loop); pfd, dac, bbpd and divider benches pass at tt with it
+     - fixed
    * - R27
      - the model's bandwidth and peaking at C = 0.5 read the measurement's noise, not the loop
      - medium

@@ -1,0 +1,29 @@
+# loop: the drawn core, and a first pass too short to read the preset
+
+The loop bench of branch loop (the preset from the DAC's own step, a first closed-loop pass, a window
+of 40 cycles, the pull-in deck; doc/notes/loop-preset.md, loop-pullin.md) locked at tt and ff on the
+schematic core. On the drawn core's extraction it did not.
+
+- Attempt 1, tt, `signoff sim signoff/haakclk.toml loop --corner tt` at commit 6d2f727 (branch loopx,
+  34 minutes beside three other loop runs): fit band 13, the check's lock code 526.800 (the DAC's step
+  0.2899 MHz); first pass of 18 cycles: vp_rest -0.453 mV, fb -31.2 ps from ref, correction -0.232 LSB,
+  lock code 526.568. Locked deck from 526 + 145/256: early 0, late 40, mean offset +2.0 ps at the pins,
+  +14.0 ps from the shared zero (-12.0 ps), the ladder to level 1 in its last window: locked = 0. The
+  pull-in deck from 527.066 came back to the zero by cycle 49 and settled at 526.750 over its last 4
+  cycles: the lock code lies near 526.75, and the first pass's correction overshot by about 0.2 LSB.
+  phase_error 2.0 ps, spur -71.1 dBc, power 5.95 mW, step_match 13.0 %, pullin_ok 1.
+- Attempt 1, ff, the same command at commit 45bd049 (46.5 minutes beside the CI run): fit band 9, the
+  check needed a third round (744, 745 missed the lock code 743.6, fixed in 45bd049 by running the
+  neighbours too); first pass: vp_rest +0.257 mV, correction +0.145 LSB, lock code 743.745. Locked deck:
+  early 0, late 40, +19.9 ps from the zero (-8.5 ps): locked = 0. The pull-in deck from 744.246 did not
+  move (its ladder stayed at the bottom, the offset within 10 ps of the zero throughout, -7.3 ps at its
+  end): it started at the lock code itself, so the first pass had under-corrected by about 0.5 LSB.
+  step_match 22.6 % (on the schematic 14.3 %), phase_error 11.4 ps, spur -64.5 dBc, power 6.59 mW.
+- Cause: the first pass reads vp_rest over its 8th to 18th cycles, while the start's own phase error
+  is still decaying through the proportional path (fb moved from -11 ps at ref's first edge to -31 ps
+  by the window at tt). On the schematic core the residue was small by chance; on the drawn core, at
+  0.6 of the schematic's speed and in higher bands, it is 0.2 to 0.5 LSB, either sign.
+- Attempt 2, tt, the same command on branch tt2 at commit f020394 (the first pass at 34 cycles, its window the
+  last 10): vp_rest -0.109 mV, fb -18.4 ps, correction -0.068 LSB, lock code 526.732, where the pull-in
+  of attempt 1 settled (526.750). The locked and pull-in decks were still running when the CI run
+  started; their figures are not in this note, and the change is not on main.
