@@ -122,6 +122,8 @@ figure not met yet, and every block or fault of the specification not built yet,
 - `doc/plots/lock_tt.png`: the lock transient of the loop bench at tt, N = 16: the ref-to-fb offset
   at each reference edge, the DAC code, the ladder's level and vp (tools/plot_lock.py; its run is in
   its title).
+- `doc/plots/layout.png`: the drawn VCO core, 104.2 x 167.8 um, from the GDS that layout/hk_vco_core.py
+  builds (layout/plot_layout.py, KLayout; doc/notes/vco-layout.md).
 - `doc/plots/phase_noise_tt.png`: the closed loop's phase noise by source at tt from the noise budget
   (model/noise.py and tools/plot_noise.py; its run is in its title). The jitter it integrates is an
   estimate.
@@ -129,15 +131,18 @@ figure not met yet, and every block or fault of the specification not built yet,
 ## Set-up
 
 The project needs the sky130A kit under `PDK_ROOT`, ngspice 45, Icarus Verilog (for hk_ctrl in
-ngspice's d_cosim), Yosys, Python 3 with numpy and matplotlib, and **signoff**, the machine's
+ngspice's d_cosim), Yosys, Magic and netgen (the drawn core's DRC, LVS and extraction, through
+signoff), Python 3 with numpy, matplotlib and gdstk, and **signoff**, the machine's
 sign-off tool: it is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off
 (`SIGNOFF OPEN` means that every failure stands on the pending list). OpenVAF compiles the model's
 oscillator. Both commands below install the Python packages by name when they are missing.
 
     make lock-typ     # the transistor loop at tt, N = 16: lock and its figures
-    make test         # signoff run of every configuration in signoff/, then the pending list (the test command of CI)
+    make test         # the core's GDS, then signoff run of every configuration in signoff/ side by side,
+                      # then the pending list (the test command of CI)
 
-Also: `make tables` (the sizing tables of `sizing/`), `make plots` (the plots of `doc/plots/`),
+Also: `make layout` (build/gds/hk_vco_core.gds from layout/hk_vco_core.py), `make layout-plot`
+(doc/plots/layout.png), `make tables` (the sizing tables of `sizing/`), `make plots` (the plots of `doc/plots/`),
 `make logic` (the SystemVerilog tests alone), `make crossings` (each block's bench at the crossings of
 the specification's ranges that the three corners leave out; run outside CI, doc/notes/crossings.md). `.ci/run` installs what the project uses and runs
 `make test`.
@@ -150,6 +155,7 @@ the specification's ranges that the three corners leave out; run outside CI, doc
 | `rtl/` | hk_ctrl and its submodules (SystemVerilog), hk_pll (the SoC-facing top) with the front end's behavioural model, and their tests in `rtl/tests/` |
 | `model/` | the model: the behavioural loop (`hk_model.spice`, `behav.spice`), the OpenVAF oscillator (`hk_osc.va`), the noise budget (`noise.py`), hk_ctrl's co-simulation (`cosim/`) |
 | `benches/` | every bench's driver: `pll.py`, the command of the benches vco, model and loop (`vco_bench.py`, `model_bench.py`, `loop_bench.py` with its decks in `loop_decks.py`); plain ngspice decks: pfd, dac, bbpd, divider, dca, dcd, bias; the crossings' configuration |
+| `layout/` | the drawn VCO core's gdstk script, its plot and its ring nodes' capacitance from the extraction |
 | `sizing/` | gm/ID and delay sweeps and their generated tables |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
 | `doc/` | the interfaces of the blocks, the review table, design notes, plots |
