@@ -25,5 +25,11 @@ schematic core. On the drawn core's extraction it did not.
   0.6 of the schematic's speed and in higher bands, it is 0.2 to 0.5 LSB, either sign.
 - Attempt 2, tt, the same command on branch tt2 at commit f020394 (the first pass at 34 cycles, its window the
   last 10): vp_rest -0.109 mV, fb -18.4 ps, correction -0.068 LSB, lock code 526.732, where the pull-in
-  of attempt 1 settled (526.750). The locked and pull-in decks were still running when the CI run
-  started; their figures are not in this note, and the change is not on main.
+  of attempt 1 settled (526.750). Its locked and pull-in decks, run at nice 19 beside the clean-clone
+  CI run of 60a7883, reached signoff's 60-minute cap unfinished: no locked figure, and the change is
+  not on main. The next run: this first pass at every corner, alone, with the pull-in deck started
+  beside it so that the run's length does not grow.
+- ss on the drawn core (clean-clone CI run of 60a7883): first pass vp_rest -0.064 mV, correction
+  -0.112 LSB, lock code 913.993; locked deck early 33, late 7, -1.2 ps from the zero (-20.8 ps), but
+  the ladder rose to level 1 at 0.788 us: locked = 0. Pull-in from 914.492: level 2, code -0.493 LSB,
+  back at cycle 64: right. step_match 18.4 %, phase_error 22.0 ps, spur -78.4 dBc.
