@@ -55,8 +55,8 @@ xlvc lvc lvc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 xldc ldc ldc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 iload vcm 0 dc 0
 
-* KLU in every transient deck of the project (the design review, R26)
-.options klu
+* Sparse, not KLU (the design review, R26, switches the decks that compare fb's edges): under KLU the
+* start-up transient diverged at tt -40 and 125 C and ss -40 C (doc/notes/bias-klu.md)
 .control
 set num_threads=1
 set fail = 0

@@ -227,8 +227,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - low
      - KLU in every transient deck, all switched together; never in .noise
      - bench times in the CI log
-     - KLU in every transient deck (3f0e672), the .noise deck at klu=0; a tt open-loop deck with Sparse against KLU: fb's and the tap's edges within 2.2 ps, f within 0.0025 % (branch loop); pfd, dac, bbpd and divider benches pass at tt with it
-     - fixed
+     - KLU in every transient deck (3f0e672), the .noise deck at klu=0; a tt open-loop deck with Sparse against KLU: fb's and the tap's edges within 2.2 ps, f within 0.0025 % (branch loop); pfd, dac, bbpd and divider benches pass at tt with it; the bias bench's start-up diverged under KLU at three of its six corners (clean-clone CI run of 4ce96a1) and stays on Sparse (doc/notes/bias-klu.md)
+     - fixed, but for the bias bench
    * - R27
      - the model's bandwidth and peaking at C = 0.5 read the measurement's noise, not the loop
      - medium
