@@ -1,3 +1,4 @@
+// run.py: include rtl/tests
 `timescale 1ns / 1ps
 
 // hk_lock alone: the lock rule (architecture section 6, the design review R22) against decision
@@ -22,20 +23,7 @@ module tb_hk_lock;
     int checks = 0, failures = 0;
     int unsigned rng = 32'h1d872b41;
 
-    function automatic int unsigned rand32();
-        rng ^= rng << 13;
-        rng ^= rng >> 17;
-        rng ^= rng << 5;
-        return rng;
-    endfunction
-
-    task automatic check(input string what, input bit ok);
-        checks++;
-        if (!ok) begin
-            failures++;
-            if (failures < 20) $display("  FAIL %s", what);
-        end
-    endtask
+    `include "tb_checks.svh"
 
     task automatic group(input string name, input int c0, input int f0);
         $display("%-60s checks %5d  failures %0d", name, checks - c0, failures - f0);

@@ -1,3 +1,4 @@
+// run.py: include rtl/tests
 `timescale 1ns / 1ps
 
 // every output of hk_ctrl, and of hk_pll around the behavioural front end, known (no x, no z) from
@@ -31,13 +32,8 @@ module tb_hk_reset;
                             dcc, dcd_clk, lock, lol, vco_byp};
     wire [11:0] pll_out = {p_prdata, p_pready, p_pslverr, p_lock, p_lol};
 
-    task automatic check(input string what, input bit ok);
-        checks++;
-        if (!ok) begin
-            failures++;
-            if (failures < 20) $display("  FAIL %s", what);
-        end
-    endtask
+    int unsigned rng = 32'd1;   // tb_checks.svh's stream, unused here
+    `include "tb_checks.svh"
 
     // x or z on any bit: the reduction xor is x
     task automatic known(input string when);
