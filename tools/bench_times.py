@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Print each bench run's wall time from a signoff run folder (R9: each bench's time in the CI log).
 
-A run's time is the span from its header (written first) to its newest file (the log, written last).
+A run's time is the span from its first file (a command bench's header, a deck bench's deck) to its
+newest (the log, written last).
 Usage: bench_times.py build/signoff/haakclk/report.json
 Exits non-zero when the run folder or its runs are missing.
 """
@@ -20,11 +21,12 @@ def main(report):
             continue
         for run in sorted(os.listdir(bdir)):
             rdir = os.path.join(bdir, run)
-            head = os.path.join(rdir, "header.spice")
-            if not os.path.isfile(head):
+            heads = [os.path.join(rdir, f) for f in ("header.spice", "run.sp")]
+            heads = [h for h in heads if os.path.isfile(h)]
+            if not heads:
                 continue
             files = [os.path.join(dp, f) for dp, _, fs in os.walk(rdir) for f in fs]
-            span = max(os.path.getmtime(f) for f in files) - os.path.getmtime(head)
+            span = max(os.path.getmtime(f) for f in files) - min(os.path.getmtime(h) for h in heads)
             rows.append((bench, run, span))
             total += span
     if not rows:
