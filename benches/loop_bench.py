@@ -8,7 +8,7 @@ the locked window beside the pull-in, every transistor deck started in lock from
    (the fit's slope crossed the MSB boundary at 640 at tt). The run nearest the lock code is the start
    of every transistor deck. fb's edge at the pin is read from it, and the balance deck
    (benches/balance.sp) gives the detectors' shared zero for the loop's own edges.
-3. First closed-loop pass (FIRST_CYCLES reference cycles from the preset of step 2), with the step deck
+3. First closed-loop pass (FIRST_PASS_CYCLES reference cycles from the preset of step 2), with the step deck
    (the same deck, ref 100 ps late after STEP_AFTER cycles) and the model's step run beside it. The
    pass's vp_rest corrects the preset by (vp_rest - vp_lock) K_p / (Delta f an LSB), K_p the deck's own
    step times the V2I's and the DAC's current ratio from the model's block measurements, vp_lock the
@@ -64,7 +64,11 @@ T_PE = 5e-9
 STEP_AFTER = 2               # reference cycles in lock before the step
 STEP_CYCLES = lb.STEP_CYCLES
 STEP_PS = lb.STEP_PS
-FIRST_CYCLES = STEP_AFTER + 1 + STEP_CYCLES     # the first pass and the step deck
+FIRST_CYCLES = STEP_AFTER + 1 + STEP_CYCLES     # the step deck
+# the first pass runs on to 34 cycles: over its 8th to 18th cycle the start's phase error was still
+# decaying, and vp_rest read there overshot the lock code by 0.2 LSB on the drawn core at tt
+# (doc/notes/loop-preset.md)
+FIRST_PASS_CYCLES = 34
 FIRST_WIN = 10               # the first pass's last cycles, over which vp_rest is read
 LOCK_LEAD = 8                # the locked deck: cycles before its window (the start's own settling)
 LOCK_WIN = 40                # the locked window: the limit cycle shows both signs over 40 or more (R21)
@@ -386,7 +390,7 @@ def run(corner, argv=()):
     # run and the settling run beside them
     t1 = time.time()
     m = jobs["model"].result()
-    first = Deck(corner, "first", band, runs, cs, x0, FIRST_CYCLES, step)
+    first = Deck(corner, "first", band, runs, cs, x0, FIRST_PASS_CYCLES, step)
     stepd = Deck(corner, "step", band, runs, cs, x0, FIRST_CYCLES, step, step=True)
     for name, dk in (("first pass", first), ("step deck", stepd)):
         print(f"# {name}: {dk.describe()}", flush=True)
@@ -398,7 +402,7 @@ def run(corner, argv=()):
     # the preset's correction from the first pass: vp_rest over its last FIRST_WIN cycles moves the
     # frequency by K_p vp_rest; the code makes it up at the DAC's own step an LSB
     tf, wf = first.waves()
-    a, b = first.ref0 + (FIRST_CYCLES - FIRST_WIN - 0.95) * T_REF, first.ref0 + (FIRST_CYCLES - 0.95) * T_REF
+    a, b = first.ref0 + (FIRST_PASS_CYCLES - FIRST_WIN - 0.95) * T_REF, first.ref0 + (FIRST_PASS_CYCLES - 0.95) * T_REF
     sel = (tf >= a) & (tf <= b)
     mean_code = float(np.trapezoid(wf["code"][sel], tf[sel]) / (tf[sel][-1] - tf[sel][0]))
     vp_rest = float(np.trapezoid((wf["vp"] - wf["vcm"])[sel], tf[sel]) / (tf[sel][-1] - tf[sel][0]))
@@ -472,8 +476,8 @@ def run(corner, argv=()):
     fbf = measure.rising_edges(tf, wf["fb"], half)
     _, offf = measure.pair_edges(reff, fbf, (first.ref0 - 1e-9, first.t_end))
     rs, ds = measure.pair_edges(measure.rising_edges(ts, ws["ref"], half), measure.rising_edges(ts, ws["fb"], half),
-                                (t_sw, first.t_end))
-    rl, dl = measure.pair_edges(reff, fbf, (t_sw, first.t_end))
+                                (t_sw, stepd.t_end))
+    rl, dl = measure.pair_edges(reff, fbf, (t_sw, stepd.t_end))
     if len(rs) != STEP_CYCLES or len(rl) != STEP_CYCLES or np.max(np.abs(rs - rl - STEP_PS * 1e-12)) > 1e-12:
         raise BenchError(f"step: {len(rs)} and {len(rl)} reference edges after the step, {STEP_CYCLES} needed")
     resp = (ds - dl) * 1e12
