@@ -35,7 +35,7 @@ class Corner:
         self.temp = float(e.get("SIGNOFF_TEMP", "27"))
         self.dir = e["SIGNOFF_DIR"]
         self.header = e["SIGNOFF_HEADER"]
-        self.netlist = e["SIGNOFF_NETLIST"]
+        self.netlist = parallel_merged(e["SIGNOFF_NETLIST"], self.dir)
         self.ndiv = int(float(e.get("SIGNOFF_NDIV", "16")))
         self.seed = e.get("SIGNOFF_SEED") or "1"
 
@@ -46,6 +46,68 @@ class Corner:
             lines.append(f".include {os.path.join(ROOT, 'spice', 'hk_afe.spice')}")
         lines.append(f".temp {self.temp:g}")
         return "\n".join(lines) + "\n"
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if m is None:
+        raise BenchError(f"not a number: {text}")
+    return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
+
+
+def parallel_merged(netlist, folder):
+    """The netlist with each extracted cell's parallel transistors as one instance with m = n.
+
+    Magic lists every drawn finger and unit; devices on the same four nets with the same model, w and
+    l are one device of m = n, their junction areas and perimeters the group's mean (the junction's
+    charge is linear in both, so the sum holds). Schematic cells, which carry their own m, are left
+    as they are. The drawn core's 437 transistors become 172, and its decks run about twice as fast."""
+    text = open(netlist).read()
+    if "extracted by" not in text:
+        return netlist
+    out, extracted, groups, order = [], False, {}, []
+
+    def flush():
+        for key in order:
+            insts = groups[key]
+            name, nets, model, par = insts[0]
+            if len(insts) > 1:
+                for k, swap in (("ad", "as"), ("as", "ad"), ("pd", "ps"), ("ps", "pd")):
+                    if k in par:
+                        # a device drawn the other way round brings its source's junction to the drain
+                        par[k] = f"{sum(spice_number(i[3][k if i[1][0] == nets[0] else swap]) for i in insts) / len(insts):.6g}"
+                par["m"] = str(sum(int(float(i[3].get("m", "1"))) for i in insts))
+            out.append(" ".join([name, *nets, model] + [f"{k}={v}" for k, v in par.items()]))
+        groups.clear()
+        order.clear()
+
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        low = line.strip().lower()
+        if low.startswith("*") and "extracted by" in low:
+            extracted = True
+        elif low.startswith(".ends"):
+            flush()
+            extracted = False
+        if extracted and low.startswith("x"):
+            t = line.split()
+            if len(t) > 5 and re.match(r"sky130_fd_pr__[np]fet", t[5]) and all("=" in x for x in t[6:]):
+                par = dict(x.split("=", 1) for x in t[6:])
+                d, g, s_, b = t[1:5]
+                key = (tuple(sorted((d, s_))), g, b, t[5], par.get("w"), par.get("l"), par.get("nf", "1"))
+                if key not in groups:
+                    order.append(key)
+                    groups[key] = []
+                groups[key].append((t[0], t[1:5], t[5], par))
+                continue
+        out.append(line)
+    path = os.path.join(folder, "cells_merged.spice")
+    with open(path, "w") as fh:
+        fh.write("* the netlist under test with each extracted cell's parallel transistors merged "
+                 "(benches/common.py, parallel_merged)\n" + "\n".join(out) + "\n")
+    return path
 
 
 ERROR_RE = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|no such vector|"
