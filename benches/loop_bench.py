@@ -1,29 +1,5 @@
-"""The loop bench at every corner (architecture section 7, the design review R16, R20, R21): the fit, the
-open-loop check at the codes that bracket the lock code, a first closed-loop pass beside the step, then
-the locked window beside the pull-in, every transistor deck started in lock from the check's own deck.
-
-1. Fit (loop_decks.fit): the band, a predicted code and the local slope, from VCO-only decks.
-2. Open-loop check: the whole deck open loop and without ref at the fit's code and its neighbours, side
-   by side; the lock code is read along the DAC's own step between the two codes that bracket it
-   (the fit's slope crossed the MSB boundary at 640 at tt). The run nearest the lock code is the start
-   of every transistor deck. fb's edge at the pin is read from it, and the balance deck
-   (benches/balance.sp) gives the detectors' shared zero for the loop's own edges.
-3. First closed-loop pass (FIRST_PASS_CYCLES reference cycles from the preset of step 2), with the step deck
-   (the same deck, ref 100 ps late after STEP_AFTER cycles) and the model's step run beside it. The
-   pass's vp_rest corrects the preset by (vp_rest - vp_lock) K_p / (Delta f an LSB), K_p the deck's own
-   step times the V2I's and the DAC's current ratio from the model's block measurements, vp_lock the
-   rest that the pump keeps at the BBPD's zero, R f_ref I_cp times the gap of its balance to that zero.
-4. Locked deck from the corrected preset (LOCK_LEAD cycles, then the locked window of LOCK_WIN cycles),
-   and beside it the pull-in deck, the preset PULL_LSB above the corrected lock code, PULL_CYCLES cycles.
-5. Figures: locked (zero count error, both BBPD signs over the whole window, the ladder at its bottom,
-   the rail margin), phase_error_ps (fb - ref at the pins), offset_vs_zero_ps (the same against the
-   detectors' shared zero), spur_dbc, power_mw, residual_lsb, vp_rest_mv from the locked deck;
-   preset_corr_lsb; lol_after_step and the step response from the step deck against the first pass
-   (one run up to the step); step_match_pct against the model's step run; pullin_ok (the ladder
-   climbed, the code moved toward the lock code and fb's offset came back within PULL_TOL_PS of the
-   zero) with the pull-in's code, level and offset printed per cycle; settle_us from the settling run
-   of the behavioural loop (model/hk_model.spice), which runs beside step 3.
-"""
+"""The transistor loop at every corner, each deck started in lock from the open-loop check's own deck
+(architecture section 7; the design review, R16, R20, R21)."""
 import concurrent.futures, copy, math, os, re, sys, threading, time
 
 import numpy as np
@@ -72,7 +48,7 @@ FIRST_PASS_CYCLES = 34
 FIRST_WIN = 10               # the first pass's last cycles, over which vp_rest is read
 LOCK_LEAD = 8                # the locked deck: cycles before its window (the start's own settling)
 LOCK_WIN = 40                # the locked window: the limit cycle shows both signs over 40 or more (R21)
-PULL_LSB = 0.5               # the pull-in deck's start above the lock code
+PULL_LSB = 0.5               # the pull-in deck's start above the open-loop check's lock code
 PULL_CYCLES = 76             # 32 equal decisions raise the ladder, level 1 (P 1/8, s 1/64 LSB) takes the rest,
                              # and the phase follows about 14 cycles later
 PULL_TOL_PS = 10.0           # the pull-in's offset back within this of the shared zero, in the mean of
@@ -386,15 +362,16 @@ def run(corner, argv=()):
     trf = runs[cs][2] / 0.8
     print(f"# open-loop check: {time.time() - t1:.0f} s; the decks start from its run at code {cs}", flush=True)
     zero_job = pool.submit(shared_zero, corner, trf)
-    # 3. the first closed-loop pass and the step deck side by side, the model's step
-    # run and the settling run beside them
+    # 3. the first closed-loop pass, the step deck and the pull-in deck side by side, the model's step
+    # run and the settling run beside them; the pull-in is judged against the corrected lock code
     t1 = time.time()
     m = jobs["model"].result()
     first = Deck(corner, "first", band, runs, cs, x0, FIRST_PASS_CYCLES, step)
     stepd = Deck(corner, "step", band, runs, cs, x0, FIRST_CYCLES, step, step=True)
-    for name, dk in (("first pass", first), ("step deck", stepd)):
+    pull = Deck(corner, "pullin", band, runs, cs, x0 + PULL_LSB, PULL_CYCLES, step)
+    for name, dk in (("first pass", first), ("step deck", stepd), ("pull-in deck", pull)):
         print(f"# {name}: {dk.describe()}", flush=True)
-    futs = {k: pool.submit(dk.run) for k, dk in (("first", first), ("step", stepd))}
+    futs = {k: pool.submit(dk.run) for k, dk in (("first", first), ("pull", pull), ("step", stepd))}
     mstep = pool.submit(lb.model_step, corner, band, first.d, first.frac, m=m)
     settle_job = pool.submit(settle, corner, m, band, x0)
     futs["first"].result()
@@ -427,13 +404,10 @@ def run(corner, argv=()):
     emit("preset_lsb", first.x)
     emit("preset_corr_lsb", corr)
     emit("vp_lock_mv", vp_lock * 1e3)
-    # 4. the locked deck from the corrected preset, and the pull-in deck PULL_LSB above it, side by side
+    # 4. the locked deck from the corrected preset, beside the pull-in deck's end
     lockd = Deck(corner, "lock", band, runs, cs, x1, LOCK_LEAD + LOCK_WIN, step)
-    pull = Deck(corner, "pullin", band, runs, cs, x1 + PULL_LSB, PULL_CYCLES, step)
-    for name, dk in (("locked deck", lockd), ("pull-in deck", pull)):
-        print(f"# {name}: {dk.describe()}", flush=True)
+    print(f"# locked deck: {lockd.describe()}", flush=True)
     t2 = time.time()
-    futs["pull"] = pool.submit(pull.run)
     futs["lock"] = pool.submit(lockd.run)
     # the drift pair (R13) beside them, once both hold their ngspice slots
     if corner.name in lb.DRIFT_CORNERS:
