@@ -1,82 +1,46 @@
-* hk_dca: duty-cycle adjuster of haakclk's output path, 84 MOSFET instances (1,552 unit devices with m).
-* ports: vdd vss ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 ck
-*
-* ckp, ckn: ring A's tap buffers, rail to rail, complementary, 500 to 800 MHz, duty not 50 %.
-* d7..d0: the duty code, offset binary (d7, d6 coarse; d5..d0 fine): 128 leaves the duty about as it
-* is, a higher code lengthens ck's high phase by the same step at every code. ck: in phase with ckp.
-*
-* 1. Input: an = not ckp takes the clock; ap = not ckn is its twin, a dummy that loads ckn as an loads
-*    ckp (the rings see equal taps). Skew between ckp and ckn is a duty error that the code corrects.
-* 2. Four slow-rise stages in series: each pulls its node up through res_high_po and down through a
-*    strong nfet, so only its rising edge is slow (t ~ R C(node)); a nfet-heavy inverter after each
-*    node squares the ramp up. Nodes nl1, nl2 rise slowly after ckp's rising edge and set ck's rising
-*    edge; ns1, ns2 (after the restoring inverter) rise slowly after ckp's fall and set ck's fall.
-* 3. Banks: MOS varactors (pfet W 0.42 L 0.15, gate on the node, source/drain on a control line,
-*    body vdd): about 0.56 fF with the line high, 0.19 fF with it low. Bit i has 2^i units on the
-*    rising-edge nodes, on while di = 0 (they count 255 - d), and 2^i on the falling-edge nodes, on
-*    while di = 1 (they count d). So ck's high time is H = T/2 + k (C_fall - C_rise) + skew: it
-*    grows linearly with d, both sides adding to each step, and at d = 128 the two sides carry
-*    127 and 128 units, so the chain's own skew is small and tracks the corners.
-*    Each side's units are split equally over its two nodes (bit 0's single unit on the first):
-*    every node carries half the load, so each ramp is short enough for 800 MHz at ss (a single
-*    node per side swallowed the pulse there, doc/notes/dca-800mhz-window.md); the weights stay
-*    exact because a bit's units are spread in the same proportion over nodes of equal R.
-* 4. Each bit drives its lines through two inverters of m = 2^i unit cells: a bit is exactly 2^i
-*    copies of the unit (varactor + its share of the inverter that holds the line), so the weights
-*    are exact on the schematic and the code is monotonic by construction. The logic sees CMOS gates.
-*
-* Sizes (runs/dcc design runs: capchar3.sp, ccorner.py, vm.py, dca_sweep2.py, dca_duty.py, gen_v8.py
-* with res_high_po, 2026-12-22; doc/notes/dca-*.md):
-*  - R: res_high_po 0.35 x 7 um, ~7.7 kOhm at tt with the stage pfet: ~2 ps per fF at tt; the step is
-*    ~2.6 ps (ff) to ~4.2 ps (ss) an LSB, both sides together. The ss/ff ratio (~1.6) is mostly R's
-*    corner spread (1.35). res_xhigh_po (same spread) gave a false DC solution (a node at 194 V) in one
-*    variant, so the linear res_high_po is used (doc/notes/dca-xhigh-dc.md).
-*  - the squaring inverters are nfet-heavy (Wn 3, Wp 0.42): switching point 0.42 to 0.44 vdd at every
-*    corner (vm.py), where a 1/0.5 inverter moved from 0.46 (ff) to 0.53 (ss) vdd and raised the
-*    ss/ff step ratio from 1.56 to 1.8 (doc/notes/dca-corner-ratio.md).
 .subckt hk_dca vdd vss ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 ck
-* ---- input ------------------------------------------------------------------------------------------
-* an drives stage l1's 8 um pfet and 2 um nfet (~15 fF): 2x the table inverter (delay.csv inv Wn 1 Wp 2,
-* 20 fF: 70.7 ps at tt, so ~45 ps here)
+* four slow-rise stages: nl1, nl2 set ck's rising edge, ns1, ns2 its fall; each node rises through R
+* and falls through a strong nfet, and the varactor banks on the nodes set the ramps (d = 128 leaves
+* the duty about as it is, a higher code lengthens ck's high phase)
+* input: an drives stage l1 (~15 fF), 2x the table inverter
 xpb an ckp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xnb an ckp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-* twin on ckn: equal tap loads for the two rings, so its output carries an's load too (left open, the
-* loop deck at ff -40 C needed a third more Newton iterations)
+* twin on ckn with an's load: equal taps for the two rings. Left open, the loop deck at ff -40 C
+* needed a third more Newton iterations.
 xpa ap ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xna ap ckn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 cap ap vss 15f
-* stage l1: node nl1, slow rise
-xpl1 rl1 an vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15      $ gmid.csv pfet L=0.15 Vgs=1.8: 145 uA/um, ~0.3 kOhm: small beside R
-xrl1 rl1 nl1 vss sky130_fd_pr__res_high_po w=0.35 l=7               $ ~7.4 kOhm: sets the step (see above)
-xnl1 nl1 an vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      $ gmid.csv nfet L=0.15 Vgs=1.8: 440 uA/um: fast fall of ~100 fF
-xphl1 hl1 nl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15  $ squaring inverter, switching point ~0.43 vdd
+* stage l1
+xpl1 rl1 an vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15      $ ~0.3 kohm, small beside R
+xrl1 rl1 nl1 vss sky130_fd_pr__res_high_po w=0.35 l=7               $ ~7.4 kohm: ~2 ps per fF, sets the step; xhigh_po gave a false DC root (doc/notes/dca-xhigh-dc.md)
+xnl1 nl1 an vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      $ fast fall of ~100 fF
+xphl1 hl1 nl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15  $ nfet-heavy squaring inverter, ~0.43 vdd at every corner (doc/notes/dca-corner-ratio.md)
 xnhl1 hl1 nl1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
-* stage l2: node nl2, slow rise
+* stage l2
 xpl2 rl2 hl1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 xrl2 rl2 nl2 vss sky130_fd_pr__res_high_po w=0.35 l=7
 xnl2 nl2 hl1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xphl2 hl2 nl2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xnhl2 hl2 nl2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
-* restoring inverter: the next pair ramps on the other edge; drives ~15 fF (2x table inverter)
+* restoring inverter, ~15 fF: the next pair ramps on the other edge
 xpr hr hl2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xnr hr hl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-* stage s1: node ns1, slow rise
+* stage s1
 xps1 rs1 hr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 xrs1 rs1 ns1 vss sky130_fd_pr__res_high_po w=0.35 l=7
 xns1 ns1 hr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xphs1 hs1 ns1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xnhs1 hs1 ns1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
-* stage s2: node ns2, slow rise
+* stage s2, its squaring inverter drives ck
 xps2 rs2 hs1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 xrs2 rs2 ns2 vss sky130_fd_pr__res_high_po w=0.35 l=7
 xns2 ns2 hs1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xphs2 ck ns2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xnhs2 ck ns2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
-* (stage s2's squaring inverter drives ck: hk_outbuf's first stage, ~3 fF, plus wire)
-* ---- code: bit i = 2^i unit cells --------------------------------------------------------------
-* unit inverter, minimum devices: holds its line against one unit varactor's channel charge
-* (~0.3 fC a swing), tau ~ 5 kOhm x 0.6 fF = 3 ps, far under the 0.2 to 0.6 ns ramps.
-*   csi = not di: rising-edge nodes (on while di = 0);  cli = di: falling-edge nodes (on while di = 1)
+* code: bit i is 2^i unit cells (a varactor and its share of the minimum inverters that hold its
+* line), so the weights are exact and the code monotonic. Rising-edge nodes count 255 - d (csi = not
+* di), falling-edge nodes count d (cli = di); each side's units split equally over its two nodes, or
+* one node swallowed the pulse at 800 MHz, ss (doc/notes/dca-800mhz-window.md).
 * bit 0: weight 1, its unit on the first node of each side
 xpi0 cs0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xni0 cs0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -1,32 +1,10 @@
-* hk_pcount: static CMOS program counter, P = 5 + p prescaler cycles a period, p = 2*p1 + p0.
-* ports: vdd vss q p0 p1 ld fb
-*
-* A Johnson (twisted-ring) counter of static master-slave flip-flops, clocked by q's falling edge
-* (hk_presc samples mc on the ck edge that makes q fall; counting on that edge gives mc a whole
-* q cycle to settle). The ring is 3 flops (F2 F3 F4) for p1 = 0 or 4 (F1 F2 F3 F4) for p1 = 1, and
-* p0 picks the even length (2 x ring) or the odd one (2 x ring - 1):
-*   P = 5: 100 110 011 001 000          P = 7: 1000 1100 1110 0111 0011 0001 0000
-*   P = 6: 100 110 111 011 001 000      P = 8: the 8 states of the 4-flop ring
-* fb = F2's output is high for floor(P/2) q cycles, i.e. 2*floor(P/2) or that + 1 VCO cycles:
-* floor(N/2) - 1 to floor(N/2) + 1 for N = 2P + S.
-* ld = q3 and not q4 is high for the second q cycle after fb rises. p0, p1 go through latches that
-* are open only in the q-low part of that cycle, and close on q's rising edge inside it, one ck
-* cycle before the first decision that uses p (the decisions before it are the same for every p);
-* hk_scount latches s the same way on the same edge. The capture comes about 3 ck cycles after fb
-* rises (3.5 ns at 800 MHz), clear of the logic's update just after ref's edge when locked. p and s
-* may change at any other time: each fb period runs with the p and s latched at its ld, never a mix
-* of two settings (R10). Changes within about 5 ps of the capture can still be taken per bit
-* (runs/div aperture sweep, doc/notes/div-mixed-load.md). 108 MOSFETs.
-*
-* Sizes: L = 0.15 um; min width (0.42 um nmos) where a node loads one or two gates, pmos 2x the
-* nmos as in the delay table's inverter (sizing/delay.csv inv: Wn 1, Wp 2 um, 34.5 ps at 5 fF tt),
-* stacks widened by their depth. q's rate is at most 600 MHz (1.2 GHz ck), so these nodes have
-* over 800 ps to settle; checked at ss 1.71 V 125 C with ck at 1.2 GHz (doc/notes/div-mixed-load.md).
 .subckt hk_pcount vdd vss q p0 p1 ld fb
-* ---- clock: q (from hk_presc) and qn; every flop takes both -----------------------------------
+* P = 5 + p prescaler cycles a period, p = 2 p1 + p0; fb is high for floor(P/2) of them
+* clock
 xnk1 qn q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15          $ qn: 16 min gates (~10 fF): delay.csv inv (Wn 1, Wp 2) 10 fF, 46.8 ps
-xpk1 qn q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15          $   
-* ---- the Johnson ring: F1 -> (mux) -> F2 -> F3 -> F4, feedback dfb ----------------------------
+xpk1 qn q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+* johnson ring F1 -> (mux) -> F2 -> F3 -> F4, on q's falling edge: static master-slave flops,
+* minimum where a node loads one or two gates, pmos 2x the nmos as in delay.csv's inverter
 * F1: q1 <- dfb (in the ring only when p1 = 1)
 xn1a m1 q dfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       $ master TG, open while q high: min width, drives one inverter gate
 xp1a m1 qn dfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $   (pmos half of the TG, min width)
@@ -34,93 +12,93 @@ xn1b mb1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ master inverter:
 xp1b mb1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     $   pmos 2x nmos, as the table inverter
 xp1c fp1 mb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    $ master keeper (clocked inverter), on while q low: min size,
 xp1d m1 q fp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       $   it only holds m; the TG never fights it
-xn1c m1 qn fn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $   
-xn1d fn1 mb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15    $   
+xn1c m1 qn fn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xn1d fn1 mb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xn1e sl1 qn mb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ slave TG, open while q low: min width
 xp1e sl1 q mb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $   (pmos half)
 xn1f q1 sl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ slave output inverter: drives the next flop's TG and logic gates
 xp1f q1 sl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     $   pmos 2x nmos
 xp1g gp1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $ slave keeper (clocked inverter), on while q high: min size
-xp1h sl1 qn gp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $   
-xn1g sl1 q gn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $   
-xn1h gn1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $   
+xp1h sl1 qn gp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn1g sl1 q gn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xn1h gn1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * F2: fb <- p1 ? q1 : dfb; fb is this flop's output, so its rising edge comes a fixed
 *     qn-to-output delay after q's falling edge, whatever p and s are
-xn2a m2 q dm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        $ master TG, open while q high: min width, drives one inverter gate
-xp2a m2 qn dm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       $   (pmos half of the TG, min width)
-xn2b mb2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ master inverter: min nmos, ~2 fF (delay.csv inv 5 fF: 34.5 ps at 2.4x this width)
-xp2b mb2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     $   pmos 2x nmos, as the table inverter
-xp2c fp2 mb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    $ master keeper (clocked inverter), on while q low: min size,
-xp2d m2 q fp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       $   it only holds m; the TG never fights it
-xn2c m2 qn fn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $   
-xn2d fn2 mb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15    $   
-xn2e sl2 qn mb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ slave TG, open while q low: min width
-xp2e sl2 q mb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $   (pmos half)
+xn2a m2 q dm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp2a m2 qn dm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn2b mb2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp2b mb2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xp2c fp2 mb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xp2d m2 q fp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn2c m2 qn fn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xn2d fn2 mb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xn2e sl2 qn mb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp2e sl2 q mb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xn2f fb sl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15        $ fb output inverter: the interface's 10 fF plus F3 and logic: table inverter (46.8 ps at 10 fF)
 xp2f fb sl2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15        $   Wp 2 um as the table inverter
-xp2g gp2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $ slave keeper (clocked inverter), on while q high: min size
-xp2h sl2 qn gp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $   
-xn2g sl2 q gn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $   
-xn2h gn2 fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $   
+xp2g gp2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xp2h sl2 qn gp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn2g sl2 q gn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xn2h gn2 fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * F3: q3 <- fb
-xn3a m3 q fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        $ master TG, open while q high: min width, drives one inverter gate
-xp3a m3 qn fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       $   (pmos half of the TG, min width)
-xn3b mb3 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ master inverter: min nmos, ~2 fF (delay.csv inv 5 fF: 34.5 ps at 2.4x this width)
-xp3b mb3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     $   pmos 2x nmos, as the table inverter
-xp3c fp3 mb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    $ master keeper (clocked inverter), on while q low: min size,
-xp3d m3 q fp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       $   it only holds m; the TG never fights it
-xn3c m3 qn fn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $   
-xn3d fn3 mb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15    $   
-xn3e sl3 qn mb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ slave TG, open while q low: min width
-xp3e sl3 q mb3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $   (pmos half)
-xn3f q3 sl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ slave output inverter: drives the next flop's TG and logic gates
-xp3f q3 sl3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     $   pmos 2x nmos
-xp3g gp3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $ slave keeper (clocked inverter), on while q high: min size
-xp3h sl3 qn gp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $   
-xn3g sl3 q gn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $   
-xn3h gn3 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $   
+xn3a m3 q fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp3a m3 qn fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn3b mb3 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp3b mb3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xp3c fp3 mb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xp3d m3 q fp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn3c m3 qn fn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xn3d fn3 mb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xn3e sl3 qn mb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp3e sl3 q mb3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn3f q3 sl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp3f q3 sl3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xp3g gp3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xp3h sl3 qn gp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn3g sl3 q gn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xn3h gn3 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * F4: q4 <- q3
-xn4a m4 q q3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        $ master TG, open while q high: min width, drives one inverter gate
-xp4a m4 qn q3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       $   (pmos half of the TG, min width)
-xn4b mb4 m4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ master inverter: min nmos, ~2 fF (delay.csv inv 5 fF: 34.5 ps at 2.4x this width)
-xp4b mb4 m4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     $   pmos 2x nmos, as the table inverter
-xp4c fp4 mb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    $ master keeper (clocked inverter), on while q low: min size,
-xp4d m4 q fp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       $   it only holds m; the TG never fights it
-xn4c m4 qn fn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $   
-xn4d fn4 mb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15    $   
-xn4e sl4 qn mb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ slave TG, open while q low: min width
-xp4e sl4 q mb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $   (pmos half)
-xn4f q4 sl4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ slave output inverter: drives the next flop's TG and logic gates
-xp4f q4 sl4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     $   pmos 2x nmos
-xp4g gp4 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $ slave keeper (clocked inverter), on while q high: min size
-xp4h sl4 qn gp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $   
-xn4g sl4 q gn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $   
-xn4h gn4 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $   
-* ---- ring length: F1 bypassed (3 flops, P = 5, 6) when p1 = 0 ---------------------------------
-* min-width transmission gates: they feed F2's master TG, which settles in a q half period
+xn4a m4 q q3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp4a m4 qn q3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn4b mb4 m4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp4b mb4 m4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xp4c fp4 mb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xp4d m4 q fp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn4c m4 qn fn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xn4d fn4 mb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xn4e sl4 qn mb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp4e sl4 q mb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn4f q4 sl4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp4f q4 sl4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xp4g gp4 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xp4h sl4 qn gp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn4g sl4 q gn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xn4h gn4 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* ring length: F1 bypassed (3 flops, P = 5, 6) when p1 = 0
+* minimum: they feed F2's master TG, which settles in a q half period
 xnm1 dm p1i q1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       $ TG q1 -> dm while p1 = 1
-xpm1 dm p1b q1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $   
+xpm1 dm p1b q1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xnm2 dm p1b dfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ TG dfb -> dm while p1 = 0
-xpm2 dm p1i dfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $   
-* ---- feedback: dfb = not(q4 + q3*(p0b + q2b)), q2b = sl2 ------------------------------------
+xpm2 dm p1i dfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* feedback: dfb = not(q4 + q3*(p0b + q2b)), q2b = sl2
 * p0 = 1 gives the even length (2 x ring), p0 = 0 the odd one (2 x ring - 1); the q2b term removes
 * the lock-up cycles of the even ring (self-starting from any state: doc/notes/div-johnson-lockup.md).
 * one complex gate: nmos stacks of 2 at 2x min width, pmos stacks of 3 at ~2x the nmos
 xnf1 dfb q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ q4 alone: single nmos
 xnf2 dfb q3 nf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15     $ q3 in series with (p0b || q2b): 2x for the stack
-xnf3 nf1 p0b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15    $   
-xnf4 nf1 sl2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15    $   
+xnf3 nf1 p0b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xnf4 nf1 sl2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xpf1 pf1 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15     $ pull-up: q4 then (q3 || (p0b, q2b)): stack up to 3
-xpf2 dfb q3 pf1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15     $   
-xpf3 pf2 p0b pf1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15    $   
-xpf4 dfb sl2 pf2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15    $   
-* ---- ld = q3 and not q4 = nor(q3b, q4), q3b = sl3: high for the second q cycle after fb rises
+xpf2 dfb q3 pf1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+xpf3 pf2 p0b pf1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+xpf4 dfb sl2 pf2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+* ld = q3 and not q4 = nor(q3b, q4), q3b = sl3: high for the second q cycle after fb rises
 * (the only state with q3 = 1, q4 = 0 in every length)
 xnl1 ld sl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ NOR2: min nmos in parallel
-xnl2 ld q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $   
+xnl2 ld q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xpl1 pl1 sl3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15    $ pmos stack of 2: 3x min; ld drives ~4 gates (here and hk_scount)
-xpl2 ld q4 pl1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15      $   
-* ---- latch enable en = nor(mb3, m4, q): the masters hold the next state, so m3 and not m4 says
+xpl2 ld q4 pl1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+* latch enable en = nor(mb3, m4, q): the masters hold the next state, so m3 and not m4 says
 * the next state is the ld state; with q low this is the q-low part of the ld cycle. The masters
 * change only while q is high, so en has no glitch at either end (an enable from ld itself reopened
 * the latches after the ld cycle's last edge: doc/notes/div-mixed-load.md). The latches close on
@@ -128,29 +106,30 @@ xpl2 ld q4 pl1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15      $
 * with nor(ldb, q), the same q-driven pull-down at half size (one latch there, two here).
 xne1 en q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15       $ q pulls en down: the closing edge; 2x hk_scount's (two latches)
 xne2 en mb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $   mb3, m4 change only while q is high: min
-xne3 en m4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $   
+xne3 en m4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xpe1 pe1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15      $ pmos stack of 3 at 3x min: the opening edge, not timed
-xpe2 pe2 mb3 pe1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15    $   
-xpe3 en m4 pe2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15      $   
+xpe2 pe2 mb3 pe1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+xpe3 en m4 pe2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 xne4 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15     $ enb: 4 min gates of the two latches; 2x hk_scount's
-xpe4 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15     $   
-* ---- p latches: transparent while en, held by a clocked keeper otherwise ------------------------
+xpe4 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+* p latches: transparent while en, held by a clocked keeper otherwise. p and s close on the same
+* q edge, so each fb period runs with one setting, never a mix (R10; doc/notes/div-mixed-load.md)
 xnp1a lp1 en p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ TG p1 -> lp1 while en: min width
-xpp1a lp1 enb p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    $   
+xpp1a lp1 enb p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xnp1b p1b lp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $ p1b = not lp1: min inverter, 2 to 3 gates
-xpp1b p1b lp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   $   
+xpp1b p1b lp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xpp1c kp1 p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15   $ keeper (clocked inverter) on while en low: min size
-xpp1d lp1 en kp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    $   
-xnp1c lp1 enb kn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $   
-xnp1d kn1 p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $   
+xpp1d lp1 en kp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xnp1c lp1 enb kn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xnp1d kn1 p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xnp0a lp0 en p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ TG p0 -> lp0 while en: min width
-xpp0a lp0 enb p0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    $   
+xpp0a lp0 enb p0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xnp0b p0b lp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $ p0b = not lp0: min inverter, 2 to 3 gates
-xpp0b p0b lp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   $   
+xpp0b p0b lp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xpp0c kp0 p0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15   $ keeper (clocked inverter) on while en low: min size
-xpp0d lp0 en kp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    $   
-xnp0c lp0 enb kn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $   
-xnp0d kn0 p0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $   
+xpp0d lp0 en kp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xnp0c lp0 enb kn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xnp0d kn0 p0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xnp1e p1i p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $ p1 for the mux, so that lp1 loads only its inverter as lp0
 xpp1e p1i p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   $   and hk_scount's ls do (equal latches close together)
 .ends hk_pcount
