@@ -1,18 +1,6 @@
 haakclk balance deck: the PFD and pump's balance against the BBPD's zero, for given edges on ref and fb
-* A plain ngspice deck: the models, .param vdd, the temperature and the cells come from signoff.
-* ref and fb through their hk_inbuf copies into hk_pfd, hk_cp and hk_lpf to an ideal vcm, and into hk_bbpd,
-* wired as spice/hk_afe.spice wires them; dt and the edges are the pins'. ref and fb are
-* 50 MHz pulses with 0-100 % edges of trr and trf, their 50 % points dt apart (fb minus ref). The
-* charge into vp is taken over three cycles after four, so the detector and vp have left their start.
-* Figures:
-*   pump_balance_ps  dt at which the pump's charge a cycle is zero (linear between dt = -40 and +10 ps
-*                    of the edges' skew, where Q is straight: 0.09 fC a ps)
-*   bbpd_zero_ps     dt at which early flips, by bisection to 0.4 ps within -60 to +30 ps
-*   balance_gap_ps   bbpd_zero_ps - pump_balance_ps: the phase at which the BBPD holds the locked loop,
-*                    less the one at which the pump carries no current; times I_cp, the charge the
-*                    proportional path carries each cycle in lock
-* Edges as in the loop bench: ref 20 ps (its ideal source), fb 100 ps (hk_pcount's output, 79 ps
-* 10-90 % at tt): .param trr=20p trf=100p.
+* wired as spice/hk_afe.spice wires them, to an ideal vcm; dt is fb minus ref at the pins, and the
+* edges are the loop's: ref 20 ps (its ideal source), fb 100 ps (hk_pcount's)
 .param dt=0 trr=20p trf=100p
 vsup vdd 0 {vdd}
 iib vdd ib 20u
@@ -41,6 +29,7 @@ let ok = 0
 let vh = -1
 let k = 0
 let mid = 0
+* the pump's charge a cycle over three cycles after four, at two dt where it is straight
 alterparam dt = -40e-12
 reset
 tran 5p 142n 0 10p

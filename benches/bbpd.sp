@@ -1,17 +1,6 @@
 haakclk hk_bbpd bench: fb's edge swept across ref's rising edge by a vernier; aperture offset and resolve time
-* A plain ngspice deck: the models, .param vdd, the temperature and the cell come from signoff.
-* ref (period tref) and fb come through CMOS inverters, as from a buffer and a counter output, with
-* 10 fF of other loads on each pin; fb is a square wave of half period tref + dx, so it has one edge in
-* every ref cycle, rising and falling in turn, and that edge walks from x0 to x0 + ncyc*dx about ref's.
-* For fb rising, early = 1 while fb's edge is ahead of the aperture: the rising-edge decisions flip once.
-* For fb falling the decision is the opposite, so early changes in every cycle and each one times a decision.
-* Figures: bbpd_aperture_ps (signed fb phase at the rising-edge flip, fb minus ref at vdd/2 on the pins),
-* bbpd_offset_ps (its magnitude),
-* bbpd_resolve_ns (worst, over all cycles, of the time from ref's edge until early stays within 10 % of vdd
-* of its decided level), bbpd_flips (rising-edge decisions that differ from the one before: 1 when clean).
-* the window: fb's sine has half ref's slope at its crossings, so at ss the first inverter's threshold
-* puts fb's pin edges about 58 ps later than x0 says; x0 = -100 ps keeps an aperture near zero inside
-* it at every corner (rising edges 2 ps apart)
+* fb is a square wave of half period tref + dx: one edge in every ref cycle, rising and falling in
+* turn, walking from x0 by dx a cycle; x0 = -100 ps keeps the aperture inside the sweep at every corner
 .param tref=5n dx=1p x0=-100p ncyc=160 tr0=2n
 .csparam tref=tref
 .csparam dx=dx
@@ -20,10 +9,8 @@ vsup vdd 0 {vdd}
 * vcm from hk_bias's buffer, its output resistance stood in for by 500 ohm
 vcm0 vcm0 0 {vdd/2}
 rcm vcm0 vcm 500
-* sources: sine waves of 2 V amplitude about vdd/2, squared by four CMOS inverters each (0.42/0.84 um,
-* then 1/2 and 2/4 um at the pin: rise 50 to 55 ps, fall 32 ps, 10-90 %, at tt). Sines have no breakpoints: square pulses with a period of tref + dx stopped
-* ngspice at 277 ns with 'timestep too small' (doc/notes/bbpd-bench-breakpoints.md).
-* ref's rising zero crossings are at tr0 + k*tref; fb's at tr0 + x0 + 2k*(tref + dx), falling in between.
+* sines squared by four inverters each: square pulses of period tref + dx stopped ngspice at 277 ns
+* with 'timestep too small' (doc/notes/bbpd-bench-breakpoints.md)
 vrefi refi 0 sin({vdd/2} 2 {1/tref} 0 0 {-360*tr0/tref})
 vfbi fbi 0 sin({vdd/2} 2 {0.5/(tref+dx)} 0 0 {-180*(tr0+x0)/(tref+dx)})
 xr1n refa refi 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -42,11 +29,11 @@ xf3n fbc fbb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xf3p fbc fbb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xf4n fb fbc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xf4p fb fbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+* other loads on the pins
 cref ref 0 10f
 cfb fb 0 10f
 cearly early 0 10f
 xdut vdd 0 ref fb vcm early hk_bbpd
-* KLU in every transient deck of the project (the design review, R26)
 .options klu
 .control
 set num_threads=1

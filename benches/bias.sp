@@ -1,32 +1,6 @@
 haakclk hk_bias bench: output current and its temperature slope, vcm under load, start-up, power, en low
-* A plain ngspice deck: the models, .param vdd, the temperature and the cell come from signoff.
-* hk_bias by name, fed from {vdd}; each ib output into the NMOS diode of the block that takes it
-* (hk_cp's own, hk_v2i w=8 l=2 m=8, hk_dac w=0.42 l=18 m=341, hk_vco_core w=4 l=1; ib_dcc is
-* spare and gets the core's diode), each through a 0 V source that reads its current; an ideal
-* current source iload on vcm (positive: vcm sources it).
-* Figures:
-*   ib_vco_ua      I(ib_vco) at the corner's temperature, en high.
-*   ib_spread_pct  (max - min) of the five outputs over their mean, in %.
-*   ib_tc_ppm_k    (I(125 C) - I(-40 C)) / I(27 C) / 165 K of ib_vco, from a .dc temperature sweep
-*                  (5 K steps) at the corner's supply and models, in ppm/K.
-*   ib_m40_ua, ib_125_ua  I(ib_vco) at -40 and 125 C from that sweep.
-*   vcm_q_mv       vcm - vdd/2 unloaded, in mV.
-*   vcm_err_mv     the worst |vcm - vdd/2| over iload from -100 to +100 uA (.dc, 5 uA steps), in mV.
-*   p_bias_mw      supply power with en high and vcm unloaded, in mW (the 100 uA of outputs included).
-*   startup_us     en rises at 0.1 us (edge 0.1 ns): the last time I(ib_vco) is more than 1 % from its
-*                  value at 1.9 us, less 0.1 us; transient to 3 us, maximum step 1 ns.
-*   stop_us        en falls at 2 us: the time I(ib_vco) takes to fall below 1 % of its value at 1.9 us.
-*   en_low_ua      supply current with en low (operating point), in uA.
-*   vcm_pulse_mv   hk_cp (fed by ib_cp, its own supply vcp) pumps into vp, hk_lpf from vp to vcm, both
-*                  by name; ideal up/dn pulses at 50 MHz ending together as hk_pfd's do: both 200 ps
-*                  (0 to 0.3 us), up 1.2 ns (0.3 to 0.8 us), dn 1.2 ns (0.8 to 1.3 us), both 200 ps
-*                  (to 1.6 us). The worst |vcm - rest| from 0.3 to 1.6 us, rest = its mean over 0.2 to
-*                  0.3 us, in mV; transient at a 50 ps maximum step, reltol 1e-4.
-*   vcm_ret_mv     the worst |vcm - rest| 18.3 ns after each pulse's end (just before the next), in mV.
-*   ib_pulse_ppm   the worst change of I(ib_vco) averaged over each 20 ns reference cycle (ib_vco is
-*                  low-passed at ~30 kHz inside the core), 0.3 to 1.6 us, against its rest, in ppm.
-* Guards: every figure comes from an analysis whose vectors exist with the expected length; if one
-* is missing the deck prints the failure and no figure.
+* each ib into the diode of the block that takes it, through a 0 V source that reads it; iload on vcm
+* (positive: vcm sources it)
 vsup vdd 0 {vdd}
 ven enp 0 dc {vdd} pwl(0 0 100n 0 100.1n {vdd} 2u {vdd} 2.0001u 0)
 * pat high: the pulse pattern runs and en stays high; pat low: no pulses, en follows ven
@@ -55,12 +29,12 @@ xlvc lvc lvc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 xldc ldc ldc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 iload vcm 0 dc 0
 
-* Sparse, not KLU (the design review, R26, switches the decks that compare fb's edges): under KLU the
-* start-up transient diverged at tt -40 and 125 C and ss -40 C (doc/notes/bias-klu.md)
+* Sparse, not KLU: under KLU the start-up transient diverged at tt -40 and 125 C and ss -40 C
+* (doc/notes/bias-klu.md)
 .control
 set num_threads=1
 set fail = 0
-* ---- operating point, en high ----
+* operating point, en high
 op
 if length(i(vmvc)) = 1
   let ib5 = vector(5)
@@ -84,7 +58,7 @@ if length(i(vmvc)) = 1
 else
   set fail = 1
 end
-* ---- vcm under load ----
+* vcm under load
 dc iload -100u 100u 5u
 if length(v(vcm)) = 41
   let err = vecmax(abs(v(vcm) - $vhs))*1e3
@@ -92,7 +66,7 @@ if length(v(vcm)) = 41
 else
   set fail = 1
 end
-* ---- start-up and power-down ----
+* start-up and power-down: en rises at 0.1 us and falls at 2 us
 tran 1n 3u 0 1n
 if length(time) > 100
   let ion = 0
@@ -110,7 +84,7 @@ if length(time) > 100
 else
   set fail = 1
 end
-* ---- en low ----
+* en low
 alter ven dc = 0
 op
 if length(i(vsup)) = 1
@@ -120,7 +94,7 @@ else
   set fail = 1
 end
 alter ven dc = $vds
-* ---- charge-pump pulses into vcm ----
+* pump pulses into vcm: both 200 ps, then up 1.2 ns, dn 1.2 ns, both 200 ps
 alter vpat dc = 1
 option reltol=1e-4
 tran 10p 1.6u 0 50p
@@ -157,7 +131,7 @@ else
   set fail = 1
 end
 alter vpat dc = 0
-* ---- temperature slope, last (it sweeps the circuit's temperature) ----
+* temperature slope, last (it sweeps the circuit's temperature)
 dc temp -40 125 5
 if length(i(vmvc)) = 34
   let it = i(vmvc)

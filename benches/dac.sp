@@ -1,17 +1,9 @@
 haakclk hk_dac bench: static transfer over all 1024 codes, C at the ends and mid code, a major-carry glitch
-* A plain ngspice deck: the models, .param vdd, the temperature and the cell come from signoff.
-* The VCO core is stood in for by one PMOS diode on each of ca and cb (pfet l=0.15 w=4x10 um: vdd - 0.74 V
-* at 50 uA, tt, runs/bbpd/pd.sp) with 200 fF of mirror gates, and 12 uA sunk from each standing in for
-* hk_v2i at rest, so C = I(diode a) / (I(diode a) + I(diode b)) includes it (doc/interfaces.md).
-* Figures: dac_dnl_lsb (worst |DNL|), dac_inl_lsb (worst |INL|, end points), dac_monotonic (1 if every
-* step is positive), dac_c_lo, dac_c_mid, dac_c_hi (C at D = 0, 512, 1023), dac_fs_ua (steered full
-* scale, 60 nominal), dac_sum_var_pct (max - min of the DAC's own I(ca) + I(cb) over all codes, in % of
-* its mean), dac_settle_ns (511 -> 512 -> 511: last time I(diode a) is more than 0.5 LSB from its final
-* value, after the inputs' edge), all from DC operating points at each code and one transient.
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9 klu
 vsup vdd 0 {vdd}
 iib vdd ib 20u
-* core stand-in and V2I at rest
+* the core stood in for by a pmos diode on each of ca and cb (vdd - 0.74 V at 50 uA, tt) with 200 fF
+* of mirror gates, and hk_v2i at rest by 12 uA from each, which C includes
 vsa vdd sa 0
 vsb vdd sb 0
 xpa na na sa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4

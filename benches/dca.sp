@@ -1,31 +1,11 @@
 haakclk dca bench (R6): duty adjuster code range, step and monotonicity; duty at code 128
-* A plain ngspice deck: the models, .param vdd, the temperature and the cells come from signoff.
-* hk_dca is driven by ideal complementary clocks (ckp, ckn: 50 % duty, 30 ps edges) and drives
-* hk_outbuf into 250 fF; H is the output's high time at vdd/2.
-*
-* 1. 500 MHz, one transient: the code counts up from 62 to 193 (132 codes), three periods a code;
-*    the code changes 1.6 ns after the first period's rising input edge and H is measured on the
-*    third period, so every edge that H depends on is made with the new code and the slow nodes
-*    have settled from the period the change cut (doc/notes/dca-bench-code-timing.md). The span holds the three
-*    coarse transitions (63/64, 127/128, 191/192) and every carry of the fine bits in between.
-* 2. 500 MHz, codes 0, 1, 254 and 255 held static, one short transient each (the ends of the range
-*    and their steps).
-* 3. 800 MHz, code 128 held static: the duty at the midpoint code.
-* Figures:
-*   dca_range_lo_ps   H(128) - H(0): how far code 0 shortens the high time (positive), 500 MHz
-*   dca_range_hi_ps   H(255) - H(128): how far code 255 lengthens it, 500 MHz
-*   dca_step_ps       largest step H(c+1) - H(c) over the measured adjacent pairs (62..193, 0/1, 254/255)
-*   dca_step_min_ps   smallest such step
-*   dca_step_sweep_ps, dca_step_01_ps, dca_step_254_ps   the largest step of the sweep, and the two end steps
-*   dca_monotonic     1 if every measured step is positive, else 0
-*   dca_h128_ps       H at code 128, 500 MHz (1000 for no skew)
-*   duty_at_128_pct   output duty at code 128, 800 MHz
-* Every measure below must succeed: a failed one is an ngspice error and voids the run.
-
 vsup vdd 0 {vdd}
+* ideal complementary clocks, 50 % duty
 vp ckp 0 pulse(0 {vdd} 0.2n 30p 30p 0.97n 2n)
 vn ckn 0 pulse({vdd} 0 0.2n 30p 30p 0.97n 2n)
-* code counter from 62: slot j (code 62 + j) starts at 4 + 6j ns, its code is set at 4 + 6j + 1.6 ns
+* code counter from 62: slot j (code 62 + j) starts at 4 + 6j ns, its code is set at 4 + 6j + 1.6 ns,
+* and H is read on the slot's third period, when the slow nodes have settled from the change
+* (doc/notes/dca-bench-code-timing.md)
 vd0 d0 0 pulse(0 {vdd} 11.6n 20p 20p 5.98n 12n)
 vd1 d1 0 pulse({vdd} 0 17.6n 20p 20p 11.98n 24n)
 vd2 d2 0 pulse({vdd} 0 17.6n 20p 20p 23.98n 48n)
@@ -38,7 +18,6 @@ xdca vdd 0 ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 ck hk_dca
 xbuf vdd 0 ck out hk_outbuf
 cload out 0 250f
 
-* KLU in every transient deck of the project (the design review, R26)
 .options klu
 .control
 set num_threads=1
@@ -48,7 +27,7 @@ set vd = $&vdv
 let vhv = v(vdd)/2
 set vh = $&vhv
 destroy all
-* ---- 1. the counting sweep --------------------------------------------------------------------
+* the counting sweep at 500 MHz, codes 62 to 193
 tran 2p 800n 0 10p
 let nsw = 132
 let hs = vector(132)
@@ -69,7 +48,7 @@ let smax = vecmax(steps)
 let smin = vecmin(steps)
 set smaxs = $&smax
 set smins = $&smin
-* ---- 2. the ends of the range, static codes (each transient is a new plot: results kept in variables)
+* the ends of the range, static codes (each transient is a new plot: results kept in variables)
 * code 0
 alter @vd0[pulse] = [ 0 0 0 20p 20p 1n 2n ]
 alter @vd1[pulse] = [ 0 0 0 20p 20p 1n 2n ]
@@ -156,7 +135,7 @@ set stepmins = $&stepmin
 set s01s = $&s01
 set s254s = $&s254
 set monos = $&mono
-* ---- 3. 800 MHz at code 128 -------------------------------------------------------------------
+* 800 MHz at code 128
 alter @vd0[pulse] = [ 0 0 0 20p 20p 1n 2n ]
 alter @vd1[pulse] = [ 0 0 0 20p 20p 1n 2n ]
 alter @vd2[pulse] = [ 0 0 0 20p 20p 1n 2n ]

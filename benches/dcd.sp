@@ -1,30 +1,18 @@
 haakclk dcd bench: duty detector decision against the duty of an ideal 800 MHz clkout
-* A plain ngspice deck: the models, .param vdd, the temperature and the cells come from signoff.
-* clkout: an ideal 800 MHz clock (20 ps edges) of duty {duty}; clk: 50 MHz, first rising edge at 10 ns.
-* The RC nodes start at vdd/2 (.ic) and settle in ~60 ns; cmp is read at 129 ns (the decision of
-* clk's 110 ns edge) and at 149 ns (the 130 ns edge); the second is the result, the first must agree.
-* Runs: duty 49, 49.5, 50.5, 51 %, then a bisection (6 halvings) of the interval where cmp flips,
-* each a 150 ns transient (alterparam, reset).
-* Figures:
-*   dcd_cmp_49, dcd_cmp_49p5, dcd_cmp_50p5, dcd_cmp_51   cmp (0 or 1) at those duties
-*   dcd_error_pct     the duty (in %) at which cmp flips, minus 50, to 1/64 of the bracket
-*   dcd_consistent    1 if cmp is 0 at 49 and 49.5 %, 1 at 50.5 and 51 %, and the 110 and 130 ns
-*                     decisions agree at those four duties; else 0 (near the flip point, inside the
-*                     bisection, the two decisions may differ: there only the 130 ns one is used)
 .param duty=50
 vsup vdd 0 {vdd}
 vck clkout 0 pulse(0 {vdd} 0 20p 20p {duty/100*1.25n-20p} 1.25n)
 vclk clk 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 xdcd vdd 0 clkout clk cmp hk_dcd
 ccmp cmp 0 10f
+* the RC nodes start at vdd/2 and settle in ~60 ns
 .ic v(xdcd.a1)={vdd/2} v(xdcd.avg)={vdd/2} v(xdcd.r1)={vdd/2} v(xdcd.vref)={vdd/2}
 
-* KLU in every transient deck of the project (the design review, R26)
 .options klu
 .control
 set num_threads=1
 set ok = 1
-* ---- the four duties of the row -----------------------------------------------------------------
+* the four duties of the row; cmp after clk's 110 ns and 130 ns edges must agree
 foreach dv 49 49.5 50.5 51
   alterparam duty=$dv
   reset
@@ -51,7 +39,7 @@ end
 if $c51 ne 1
   set ok = 0
 end
-* ---- bisection of the bracket where cmp flips ---------------------------------------------------
+* bisection of the bracket where cmp flips, on the 130 ns decision only
 let lo = 49.5
 let hi = 50.5
 if $c49.5 eq 1

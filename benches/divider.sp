@@ -1,18 +1,4 @@
 divider bench (R10): hk_presc + hk_scount + hk_pcount at 800 MHz with p and s changed every 20.37 ns, hk_presc alone at 1.2 GHz
-* The divider of haakclk, driven by an ideal rail-to-rail clock, as the VCO's ck tap drives it.
-* p0, p1, s step through these N:
-*   16, 10, 11, 10, 12, 10, 13, 10, 14, 10, 15, 10, 16, 11, 12, 11, 13, 11, 14,
-*   11, 15, 11, 16, 12, 13, 12, 14, 12, 15, 12, 16, 13, 14, 13, 15, 13, 16, 14, 15, 14, 16,
-*   15, 16:
-* an Euler circuit over N = 10..16, so every ordered pair of different N follows once (42 transitions).
-* They change about every 20.37 ns, longer than the longest period (16 x 1.25 ns), so every setting
-* is latched by at least one ld, at times that drift against ld (not aligned with it): each change
-* starts 0.70 ns after a ck rising edge, so it is about 0.5 ns from every capture (the q rising edge
-* inside ld, 0.08 to 0.12 ns after a ck rising edge at the corners).
-* A second run drives a second hk_presc at 1.2 GHz, with mc switched by a slow square wave.
-* The deck writes edge waveforms into the run folder; benches/divider_post.py reads them and prints
-* div_count_errors, div_periods, presc_fmax_ok, the fb delay from ck and fb's high time.
-* signoff supplies the models, the temperature, .param vdd and the cells.
 .param tck=1.25n tck2={1/1.2g}
 
 vdd vdd 0 {vdd}
@@ -23,6 +9,10 @@ xsc  vdd 0 q ld s mc hk_scount
 xpc  vdd 0 q p0 p1 ld fb hk_pcount
 * fb drives hk_pfd and hk_bbpd: the interface's 10 fF
 cfb fb 0 10f
+* N steps through an Euler circuit over 10..16, so every ordered pair of different N follows once:
+* 16 10 11 10 12 10 13 10 14 10 15 10 16 11 12 11 13 11 14 11 15 11 16 12 13 12 14 12 15 12 16 13 14
+* 13 15 13 16 14 15 14 16 15 16. Each change starts 0.70 ns after a ck rising edge, about 0.5 ns from
+* every capture, and 20.37 ns apart, so each setting is latched by at least one ld.
 vp0 p0 0 pwl(
 + 0.00n {vdd}  52.45n {vdd}  52.50n 0  113.70n 0  113.75n {vdd}  133.70n {vdd}  133.75n 0  
 + 153.70n 0  153.75n {vdd}  173.70n {vdd}  173.75n 0  276.20n 0  276.25n {vdd}  296.20n {vdd}  
@@ -69,6 +59,7 @@ set wr_vecnames
 * run 1: the divider at 800 MHz, ck2 held low
 alter @vck2[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 tran 5p 930n 0 20p
+* benches/divider_post.py reads these
 wrdata div_edges.txt v(fb) v(ld) v(q) v(p0) v(p1) v(s)
 * run 2: the second hk_presc at 1.2 GHz, ck held low
 alter @vck[pulse] = [ 0 0 0 1n 1n 1u 2u ]

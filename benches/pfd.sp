@@ -1,33 +1,6 @@
 haakclk pfd bench: hk_pfd into hk_cp, net charge per reference cycle against phase; en low; pump mismatch
-* A plain ngspice deck: the models, .param vdd, the temperature and the cells come from signoff.
-* xpfd drives xcp, whose output vp is held at vdd/2 by vvp; ib is an ideal 20 uA. ref and fb are 50 MHz
-* pulses with 50 ps edges, fb's edges later than ref's by dt. en rises at 0.5 ns, so each run starts
-* from the detector's reset state; the first edges come at tb, and one event (the pair of edges, the
-* pump's pulses, the reset and the settling) is measured per run.
-* Charge: Q(dt) = integral of the pump's current into vp from tb - 0.5 ns to tb + 5 ns (the trapezoid
-* sum over the transient's own points, as meas integ does, without its printout).
-* Figures:
-*   dead_zone_ps   dt at 0, +-2 ... +-12, +-16, +-20, +-30, +-40, +-60 ps. The pump's gain at dt is
-*                  (Q(dt) - Q(0)) / (I_cp dt), I_cp the mean of xcpm's up and dn currents at vcm;
-*                  Q(0), the static offset (printed as q_offset_fc), is taken out because it only
-*                  moves the lock point. dead_zone_ps is the largest |dt| of the grid below which, on
-*                  either side of zero, every point's gain is under 0.5 (0 when the +-2 ps points
-*                  already reach it; resolution 2 ps near zero; with reltol 1e-5 the charge moves
-*                  0.005 fC from 1e-6, against 0.16 fC per 2 ps). The difference-detector PFD's 16 ps ("A
-*                  Difference Detector PFD for Low Jitter PLL", sections 1 and 3) is the comparison.
-*   gain_min, gain_max   the least and largest gain over the grid but zero (1 for an ideal pump).
-*   q_offset_fc    Q(0), in fC.
-*   en_low_pulses  en held low from t = 0 and dt swept over the whole cycle (-10 to +10 ns, 9
-*                  points): rising crossings of vdd/2 by up or dn, summed over the runs (must be 0).
-*   en_low_charge_fc  the largest |charge| into vp over those runs (0.5 to 23 ns), in fC (about 0).
-*   cp_mismatch_pct   xcpm, a second pump with its switches held by DC sources: |I_up - I_dn| / I_cp
-*                  at vp = vcm - 0.3, vcm, vcm + 0.3 V (I_cp the mean of the two at that vp), worst.
-*   i_cp_ua        the mean of I_up and I_dn at vcm.
-*   lpf_r_kohm, lpf_tau_ns   hk_lpf alone, driven by a 1 A ac current at 10 MHz: Z = R / (1 + j w tau),
-*                  so w tau = -Im Z / Re Z and R = Re Z (1 + (w tau)^2).
-* Guards: each result starts at a value no run can give and is written only from a transient that
-* reached its stop time; unless every result was written, no figure is printed, only the failure (a
-* check that can't run fails).
+* vp held at vdd/2; fb's edges later than ref's by dt; en rises at 0.5 ns, so each run starts from the
+* detector's reset state, and one event a run is measured
 .option reltol=1e-5 klu
 .param dt=0 tb=2n en_on=1 upm=1 dnm=0
 vsup vdd 0 {vdd}
@@ -53,9 +26,8 @@ xlpf vl 0 hk_lpf
 
 .control
 set num_threads=1
-* Every result lives in the constants plot, made before the first analysis, and starts at a value
-* that no run can give (a charge of 1 C, a count of -1, a negative current); a failed expression
-* leaves its target at that value. Figures are printed only if no result is left at its start value.
+* results live in the constants plot and start at values no run gives; figures are printed only
+* when none is left there
 let cpmm = -1
 let icp = -1
 let rl = -1
@@ -72,7 +44,7 @@ let nel = length(elv)
 let pv = vector(nel) * 0 - 1
 let qe = vector(nel) * 0 + 1
 let k = 0
-* ---- pump mismatch: DC sweep of vp over vcm - 0.3 .. + 0.3 V with up on, then dn on ----
+* pump mismatch: vp over vcm - 0.3 .. + 0.3 V with up on, then dn on
 dc vdv -0.3 0.3 0.3
 let iup = i(vdv)
 alterparam upm = 0
@@ -84,14 +56,15 @@ let icpv = (dc1.iup + idn) / 2
 let mm = abs(dc1.iup - idn) / icpv * 100
 let const.cpmm = vecmax(mm)
 let const.icp = icpv[1]
-* ---- the loop filter ----
+* the loop filter: Z = R / (1 + j w tau) at 10 MHz
 ac lin 1 10meg 10meg
 let wt = -imag(v(vl)) / real(v(vl))
 let const.rl = real(v(vl)) * (1 + wt * wt) / 1e3
 let const.taul = real(wt) / (2 * 3.14159265 * 1e7) * 1e9
 * back to both switches off for the transients
 alterparam dnm = 0
-* ---- phase sweep near zero, one event a run ----
+* phase sweep near zero: the pump's charge from tb - 0.5 ns to tb + 5 ns, trapezoids over the
+* transient's own points
 let const.k = 0
 while const.k < const.ndt
   let dtk = const.dtv[const.k]
@@ -107,7 +80,7 @@ while const.k < const.ndt
   end
   let const.k = const.k + 1
 end
-* ---- en low: dt over the whole cycle ----
+* en low: dt over the whole cycle; no pulse on up or dn, no charge
 alterparam en_on = 0
 alterparam tb = 11n
 let const.k = 0
@@ -133,7 +106,10 @@ while const.k < const.nel
   let const.k = const.k + 1
 end
 setplot const
-* ---- figures ----
+* figures: dead_zone_ps is the largest |dt| of the grid below which, on either side of zero, every
+* point's gain (Q(dt) - Q(0)) / (I_cp dt) is under 0.5; Q(0) only moves the lock point. The
+* difference-detector PFD's 16 ps ("A Difference Detector PFD for Low Jitter PLL", sections 1 and 3)
+* is the comparison.
 set done = 0
 if cpmm >= 0
  if icp > 10e-6
