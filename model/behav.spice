@@ -1,9 +1,3 @@
-* haakclk behavioural blocks: the leaves' ports and functions with ideal elements, B-sources and
-* XSPICE gates, named hkb_<leaf>. The loop bench's first closure (and any swap back) uses them; they
-* are never a listed cell. Each reads like its equation in architecture sections 2 and 3.
-* Parameters (set by the deck): vdd; the VCO fit: vco_td8 (stage delay at band 8, s) and
-* vco_step (frequency ratio between adjacent bands); the divider: ndiv.
-
 .model hkb_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model hkb_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
 .model hkb_dff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)

@@ -1,9 +1,3 @@
-* haakclk behavioural loop (architecture sections 3 and 7): the blocks as the model bench fits them
-* at its corner. Digital nodes end in d; currents of the mixing nodes are carried as voltages in uA.
-* Parameters set by the deck (benches/model_bench.py): vdd ndiv; iup idn trst (charge against phase);
-* rlpf c2; v2i polynomials ga1 ga2 ga3 gb1 gb2 gb3 and rest currents ia0 ib0; DAC lines da0 da1 db0
-* db1; BBPD aperture ap; VCO filter tauf; the oscillator's model card hkosc.
-
 .model hkm_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model hkm_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5p t_fall=5p)
 .model hkm_one d_pullup(load=0)
@@ -46,7 +40,8 @@ r1 vp vcm {rlpf}
 c1 vp vcm {c2}
 .ends hkm_lpf
 
-* V-to-I: the currents out of ca and cb (uA) against vp - vcm, cubic fits of the DC sweep
+* V-to-I: the currents out of ca and cb against vp - vcm, cubic fits of the DC sweep. The mixing
+* nodes' currents are carried as voltages in uA.
 .subckt hkm_v2i vp vcm iap ibp
 ba iap 0 v = ia0 + ga1*(v(vp)-v(vcm)) + ga2*pwr(v(vp)-v(vcm),2) + ga3*pwr(v(vp)-v(vcm),3)
 bb ibp 0 v = ib0 + gb1*(v(vp)-v(vcm)) + gb2*pwr(v(vp)-v(vcm),2) + gb3*pwr(v(vp)-v(vcm),3)

@@ -1,12 +1,3 @@
-// hk_osc: the two-ring VCO as a bounded quadrature oscillator whose frequency follows the law
-// measured at the corner (architecture section 7, R11):
-//   ln f = L(C) + boff(band) + dT(C, T) + alpha ln(bias),   f = exp(ln f) (1 + fm)
-//   dx/dt = w (-y + mu (1 - x^2 - y^2) x),   dy/dt = w (x + mu (1 - x^2 - y^2) y),   w = 2 pi f
-// L(C): ln f of the lock band through seven measured points (piecewise linear in C, its end
-// segments extended); boff: ln f(band, D = 512) less the lock band's; dT: the refits at the ends of
-// -40 to 125 C, piecewise linear on the same points and linear in T; bias: the stage bias through
-// the VCO's filter, 1 when settled; fm, a relative frequency noise. Outputs: ckp, ckn (vdd levels),
-// fo = f in GHz.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -17,6 +8,8 @@ module hk_osc(ckp, ckn, fo, c, bnd, bias, fm, tk);
     electrical x, y;
 
     parameter real vdd = 1.8;
+    // L(C): ln f of the lock band at seven points of C; dT: the refits at -40 and 125 C on the same
+    // points; boff: ln f(band, D = 512) less the lock band's
     parameter real c1 = 0.2, c2 = 0.3, c3 = 0.4, c4 = 0.5, c5 = 0.6, c6 = 0.7, c7 = 0.8;
     parameter real l1 = 20.0, l2 = 20.0, l3 = 20.0, l4 = 20.0, l5 = 20.0, l6 = 20.0, l7 = 20.0;
     parameter real dl1 = 0, dl2 = 0, dl3 = 0, dl4 = 0, dl5 = 0, dl6 = 0, dl7 = 0;
@@ -47,6 +40,7 @@ module hk_osc(ckp, ckn, fo, c, bnd, bias, fm, tk);
     endfunction
 
     analog begin
+        // ln f = L(C) + boff(band) + dT(C, T) + alpha ln(bias), f = exp(ln f) (1 + fm)
         cc = V(c);
         lf = pwl7(cc, c1, c2, c3, c4, c5, c6, c7, l1, l2, l3, l4, l5, l6, l7);
         tt = V(tk);
@@ -75,11 +69,13 @@ module hk_osc(ckp, ckn, fo, c, bnd, bias, fm, tk);
         f = exp(lf + bo + alpha * ln(s)) * (1 + V(fm));
         w = 2 * `M_PI * f;
         r2 = V(x) * V(x) + V(y) * V(y);
-        // two integrators with amplitude control; a start that decays in 0.1 ns leaves the rest point
+        // dx/dt = w (-y + mu (1 - r2) x), dy/dt = w (x + mu (1 - r2) y); a start that decays in
+        // 0.1 ns leaves the rest point
         I(x) <+ cs * ddt(V(x)) - cs * w * (-V(y) + mu * (1 - r2) * V(x)) - cs * 1e9 * 0.05 * exp(-$abstime / 1e-10);
         I(y) <+ cs * ddt(V(y)) - cs * w * (V(x) + mu * (1 - r2) * V(y));
         V(ckp) <+ vdd * (0.5 + 0.5 * tanh(kc * V(x)));
         V(ckn) <+ vdd * (0.5 - 0.5 * tanh(kc * V(x)));
+        // fo: f in GHz
         V(fo) <+ f * 1e-9;
         // the divider's bridge reads ckp only at time points: each step at most half the time to
         // the next rising edge (x = 0, y < 0), down to 0.25 ps, so every rising edge falls on a point
