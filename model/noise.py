@@ -1,31 +1,3 @@
-"""The noise budget of haakclk (architecture sections 4 and 7; design review R8, R15): an estimate.
-
-    dx/dt = sum_j h_j(t) i_j(t)                      x: excess delay of the VCO's edges (s)
-    h_j(t) = dx / dq_j                               impulse sensitivity of ring node j (s/C)
-    S_dx/dt(f) = sum_d [ (mean_m sqrt P_d,m(f))^2 + mean_m P_d,m(f_w) - (mean_m sqrt P_d,m(f_w))^2 ]
-    P_d,m(f) = |sum_j h_j(t_m) H_d->j(t_m, f)|^2 S_d(t_m, f)
-    S_x,vco(f) = S_dx/dt(f) / (2 pi f)^2
-    G(s) = [K_p I_cp Z(s) / s + K_dac k_i K_bb / s^2] / N,  Z = R / (1 + s R C2),  K_bb = sqrt(2/pi) / sigma_theta
-    S_x,out = |1/(1+G)|^2 (S_x,vco + S_x,fm) + |G/(1+G)|^2 S_x,in + |G_I/(1+G)|^2 S_bb / K_bb^2
-    L(f) = 10 log10( (2 pi f_out)^2 S_x,out / 2 ),   sigma_x^2 = int S_x,out df, 10 kHz .. 25 MHz
-
-h_j: one transient of hk_vco_core with its bias, DAC and V2I at the lock's band and code, 39 charge
-kicks of KICK_Q, 13 on each of the three stages of ring A a golden fraction of a cycle apart, each
-read from the step it leaves in the edge times of a3p - a3n; the n nodes and ring B take the same
-function of the phase from their own rising crossing (the rings are symmetric, B a quarter cycle
-behind A).
-P_d,m: .noise at M_PHASES points of one cycle, with the twelve ring nodes held at their transient
-values by sources and the output y = sum_j h_j(t_m) i(hold_j); ngspice's summary gives each device's
-share. A device keeps its sign over the cycle (its noise current always enters its node the same way),
-so its low-frequency part adds coherently over the cycle (first term: flicker, the references and the
-control path); its white part folds down from the harmonics (second term, f_w = the VCO's frequency).
-Check: y's response to a current steered from ca to cb, over the cycle, is the VCO's df/dI, which
-the DAC's measured step per LSB gives independently (df_di_hz_per_a).
-The deck carries hk_bias, hk_dac, hk_v2i and hk_lpf as in the loop, so those devices get lines of
-their own; the charge pump's noise is read with both switches on and weighted by the time they are on.
-The sigma-delta, the bang-bang dither, the divider, PFD and BBPD and the reference are lines from
-their models. Closed loop: the linear loop of architecture section 3 from the measured numbers.
-"""
 import math, os, re, sys
 
 import numpy as np
@@ -84,6 +56,10 @@ def core_lines(lpf):
             "xldc ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1\n")
 
 
+# impulse sensitivity: dx/dt = sum_j h_j(t) i_j(t), h_j = dx/dq_j, x the excess delay of the edges.
+# 13 kicks on each stage of ring A, a golden fraction of a cycle apart, each read from the step it
+# leaves in a3p - a3n's edges; the n nodes and ring B take the same function of the phase from their
+# own crossing (the rings are symmetric, B a quarter cycle behind A).
 def kick_times(f_out):
     per = 1.0 / f_out
     n = 3 * KICKS_PER_STAGE
@@ -254,6 +230,12 @@ def xhigh_resistors(corner):
     return found
 
 
+# P_d,m(f) = |sum_j h_j(t_m) H_d->j(t_m, f)|^2 S_d(t_m, f), .noise at M_PHASES points of the cycle.
+# A device keeps its sign over the cycle, so its low-frequency part adds coherently and its white part
+# folds down from the harmonics:
+#   S_dx/dt(f) = sum_d [ (mean_m sqrt P_d,m(f))^2 + mean_m P_d,m(f_w) - (mean_m sqrt P_d,m(f_w))^2 ]
+# Check: y's response to a current steered from ca to cb is the VCO's df/dI, which the DAC's measured
+# step per LSB gives independently (df_di_hz_per_a).
 def noise_deck(corner, band, code, holds, weights, ibias_cp):
     """.noise at each phase: ring nodes held, y = sum_j h_j i(hold_j); then the charge pump alone with
     both switches on and vp held at vcm, its output current as v(ycp)."""
@@ -359,6 +341,7 @@ def loglog(f_from, y_from, f_to):
     return np.exp(np.interp(np.log(f_to), np.log(f_from), np.log(y)))
 
 
+# G(s) = [K_p I_cp Z(s) / s + K_dac k_i K_bb / s^2] / N,  Z = R / (1 + s R C2),  K_bb = sqrt(2/pi) / sigma_theta
 def loop_gains(loop, f):
     """G(s), its integral part and the bang-bang gain, from the measured loop numbers."""
     s = 2j * math.pi * f
@@ -410,6 +393,10 @@ def simulate(corner, band, code, f_out):
             "spectra": spectra, "fz": fz, "cp": cp}
 
 
+# S_x,vco = S_dx/dt / (2 pi f)^2
+# S_x,out = |1/(1+G)|^2 (S_x,vco + S_x,fm) + |G/(1+G)|^2 S_x,in + |G_I/(1+G)|^2 S_bb / K_bb^2
+# L(f) = 10 log10((2 pi f_out)^2 S_x,out / 2),  sigma_x^2 = int S_x,out df over 10 kHz .. 25 MHz
+# The sigma-delta, the bang-bang dither, the divider, PFD, BBPD and reference are lines from their models.
 def budget(corner, workdir, loop, sim=None):
     """The jitter estimate and L(f) by source (architecture section 7); writes workdir/phase_noise.csv.
     sim: simulate()'s decks at the loop's band and code, when already run."""

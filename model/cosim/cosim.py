@@ -1,30 +1,11 @@
 #!/usr/bin/env python3
-"""hk_ctrl in ngspice's d_cosim (Icarus Verilog through ivlng): set-up for the loop, model and dcc benches.
-
-    write_init(folder, regs)   writes folder/hk_ctrl_init.vh, the APB writes the wrapper makes at boot
-    compile(folder, regs)      writes it and compiles folder/hk_ctrl_cosim.vvp; raises CosimError
-    netlist(...)               the deck's lines: input bridges, the d_cosim instance, output bridges
-    smoke(folder)              compiles and runs smoke.sp there, checks the DAC code against early
-
-The same logic under Verilator (hk_ctrl_vl.sv), called only at the deck's input events:
-    build_vl(folder)           builds folder/hk_ctrl_vl.so with ngspice's vlnggen, once a run
-    write_mem(folder, regs)    writes folder/hk_ctrl_init.mem, which that build reads at each deck's start
-    netlist(..., so=path)      the deck's lines for it
-
-    python3 model/cosim/cosim.py smoke [--vl] [FOLDER]   (default $SIGNOFF_DIR/cosim-smoke, else build/cosim-smoke)
-
-regs is a dict of register values by name: NDIV (10..16), BAND (0..15), FRAC (0..255, the accumulator's
-fraction in 1/256 LSB, taken with the next DAC write), DAC (0..1023; written as DACH then DACL, which
-presets the accumulator), DCC (0..255), GEAR (gear(start, k)), CTRL (ctrl(...)). The writes go in that
-order whatever the dict's order, CTRL last, so that enable follows the presets.
-ngspice must run with the folder as its working directory (the model line names the vvp by its
-file name): see hk_ctrl_cosim.sv for the boot and the port order.
-"""
+"""usage: python3 model/cosim/cosim.py smoke [--vl] [FOLDER]   (default $SIGNOFF_DIR/cosim-smoke, else build/cosim-smoke)"""
 import glob, os, re, shutil, subprocess, sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 WRAPPER = os.path.join(HERE, "hk_ctrl_cosim.sv")
+# ngspice runs with the folder as its working directory: the model line names the vvp by its file name
 VVP = "hk_ctrl_cosim.vvp"
 INIT = "hk_ctrl_init.vh"
 VL_WRAPPER = os.path.join(HERE, "hk_ctrl_vl.sv")
@@ -32,6 +13,9 @@ APB_TASKS = "hk_apb_tasks.svh"   # the APB tasks both wrappers include
 VL_SO = "hk_ctrl_vl.so"
 MEM = "hk_ctrl_init.mem"
 
+# regs, by name: NDIV (10..16), BAND (0..15), FRAC (0..255, 1/256 LSB, taken with the next DAC write),
+# DAC (0..1023, written as DACH then DACL, which presets the accumulator), DCC (0..255), GEAR, CTRL;
+# written in ORDER whatever the dict's, CTRL last, so that enable follows the presets
 ADDR = {"CTRL": 0x0, "NDIV": 0x1, "BAND": 0x2, "DACH": 0x3, "DACL": 0x4, "DCC": 0x5, "GEAR": 0x6,
         "FRAC": 0xC}
 ORDER = ("NDIV", "BAND", "FRAC", "DAC", "DCC", "GEAR", "CTRL")
@@ -253,7 +237,7 @@ def netlist(nodes=None, vdd=1.8, prefix="hk", vvp=VVP, so=None, bridged=None):
     ]) + "\n"
 
 
-# ---- smoke test: smoke.sp with a known early pattern ----
+# smoke test: smoke.sp with a known early pattern
 
 SMOKE_REGS = {"NDIV": 13, "BAND": 5, "DAC": 600, "DCC": 100, "GEAR": gear(START_ACQ, 2),
               "CTRL": ctrl(enable=True)}

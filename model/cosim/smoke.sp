@@ -1,9 +1,5 @@
-* hk_ctrl in d_cosim: smoke test of the logic's co-simulation (model/cosim/cosim.py smoke runs it).
-* Run with ngspice's working directory a folder that holds hk_ctrl_cosim.vvp compiled with the
-* init of cosim.SMOKE_REGS: NDIV 13, BAND 5, DAC 600, DCC 100, GEAR ladder from its top, CTRL enable.
-* The reference (50 MHz, first rising edge at 10 ns, after the wrapper's boot) and early (high from
-* 0.505 to 1.105 us) are pulse sources; in 2 us the DAC code and the ladder level must follow the
-* acquisition ladder's equations, early taken on the falling ref edge (cosim.expected).
+haakclk cosim smoke deck: hk_ctrl in d_cosim, its DAC code and ladder level against the acquisition ladder's equations
+* run in a folder that holds hk_ctrl_cosim.vvp compiled with cosim.SMOKE_REGS' init (cosim.py smoke)
 
 .param vdd=1.8
 vref  clk_ref 0 pulse(0 {vdd} 10n 20p 20p 9.98n 20n)
