@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Delay tables for the VCO and logic stages: sky130 tt, 27 C, 1.8 V.
-
-Two tables into sizing/delay.csv:
-  kind = inv      plain inverter (Wn = 1 um, Wp = 2 um, L = 0.15 um), delay against load
-  kind = starved  lightly starved inverter (Wn = 2, Wp = 4 um, L = 0.3 um) with its source current
-                  limited by mirrors of a bias current, delay against load and bias current
-Each point is the mean of the rising and falling 50 % delays, driven by a copy of the stage,
-with the average supply current of the chain at the toggle rate
-(500 MHz; 250 MHz for a bias under 200 uA, 125 MHz under 50 uA). Run by `make tables`.
-"""
+"""Each point is the mean of the rising and falling 50 % delays of a stage driven by a copy of itself."""
 import csv, os, subprocess, sys, tempfile
 
 PDK_ROOT = os.environ.get("PDK_ROOT")
@@ -16,6 +7,7 @@ if not PDK_ROOT:
     sys.exit("delay.py: PDK_ROOT is not set")
 LIB = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
 HERE = os.path.dirname(os.path.abspath(__file__))
+# inv: Wn 1, Wp 2, L 0.15; starved: Wn 2, Wp 4, L 0.3, its current limited by mirrors of the bias
 LOADS_FF = [5, 10, 20, 40]
 BIAS_UA = [25, 50, 100, 200, 400]
 

@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""gm/ID sizing tables for sky130 nfet_01v8 and pfet_01v8 (tt, 27 C, 1.8 V).
-
-Sweeps V_GS from 0.2 to 1.8 V at |V_DS| = 0.9 V for L = 0.15, 0.3, 0.5 and 1 um at W = 2 um,
-and writes sizing/gmid.csv: per point gm/ID (1/V), ID/W (uA/um), gm/gds and fT (GHz, gm/(2 pi Cgg)).
-Run by `make tables`; the CSV says in its first line that this script generated it.
-"""
 import csv, os, subprocess, sys, tempfile
 
 PDK_ROOT = os.environ.get("PDK_ROOT")
