@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Print each bench run's wall time from a signoff run folder (R9: each bench's time in the CI log).
-
-A run's time is the span from its first file (a command bench's header, a deck bench's deck) to its
-newest (the log, written last).
-Usage: bench_times.py build/signoff/haakclk/report.json
-Exits non-zero when the run folder or its runs are missing.
-"""
+"""A run's time spans its first file (a command bench's header, a deck bench's deck) to its newest, the log."""
 import os, sys
 
 

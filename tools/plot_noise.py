@@ -1,10 +1,4 @@
-"""L(f) by source, closed loop, from the noise budget's phase_noise.csv (model/noise.py).
-
-    python3 tools/plot_noise.py PHASE_NOISE_CSV "TITLE NAMING THE RUN" [OUT_PNG]
-
-The integration band of the jitter estimate (10 kHz to 25 MHz) is shaded; the sources whose line
-stays below -170 dBc/Hz everywhere are left out of the legend's clutter and listed in the caption.
-"""
+"""usage: python3 tools/plot_noise.py PHASE_NOISE_CSV "TITLE NAMING THE RUN" [OUT_PNG]"""
 import csv, os, sys
 
 import matplotlib
@@ -13,6 +7,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# sources below this everywhere leave the legend and are named in the caption
 FLOOR = -170.0
 
 

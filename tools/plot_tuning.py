@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Tuning curves of the VCO at one corner, from the vco bench's CSV (benches/vco_bench.py).
-
-    python3 tools/plot_tuning.py RUN_DIR/vco_tuning.csv doc/plots/tuning_tt.png "vco bench, tt 27 C, DATE"
-
-Every band's frequency at DAC codes 0 and 1023 (and 512 for bands 0, 8, 15) against the
-measured C, the band-8 law sweep (ideal ca, cb) and the equation
-f = (pi/2 + atan(C/(1-C)))/(2 pi)/(3 td) with the stage bench's td (C = 1, the three-stage loop).
-"""
+'''usage: python3 tools/plot_tuning.py RUN_DIR/vco_tuning.csv doc/plots/tuning_tt.png "vco bench, tt 27 C, DATE"'''
 import csv, math, sys, textwrap
 
 import matplotlib

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Write the README's table of results from a signoff run.
-
-Reads signoff's spec/values.csv of the run folders (default build/signoff/haakclk and
-build/signoff/hk_vco_core, left by `make test`) and the rows of signoff/haakclk.toml,
-signoff/hk_vco_core.toml and their locked limits, and replaces the part of README.md
-between the markers <!-- results: begin --> and <!-- results: end --> with one line a row: the row,
-its bench and figure, its limit, the worst value and where (corner and conditions), met or not. The
-run is named by the commit it ran on (HEAD when this runs, and whether the tree was clean) and the
-date of values.csv. Rows with no value say so; nothing is filled in.
-
-    python3 tools/results.py [RUN_FOLDER [CORE_RUN_FOLDER]]
-"""
+"""Rows with no value say so; nothing is filled in."""
 import csv, datetime, os, subprocess, sys, tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
