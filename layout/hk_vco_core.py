@@ -1,14 +1,3 @@
-"""hk_vco_core drawn (spice/hk_vco_core.spice, architecture section 8): writes build/gds/hk_vco_core.gds.
-
-Rows, top to bottom: the resistors and the R8 capacitor; two rows of bias PMOS; three of bias NMOS;
-the rings' heads; the rings' switching PMOS and NMOS; the rings' feet with the ramp capacitors. Each row
-has its rail and well tap along one side (PMOS in an n-well tied to vdd, the rest on the substrate
-tied to vss). A device's gate and drain leave on metal2 towards one channel and its source towards
-the other; a net takes a metal3 track in a channel and a metal4 spine where it spans channels. The
-heads' row and the switching PMOS row are turned upside down, so that the switching PMOS and NMOS
-face one channel and each ring node is one track there. Ring B is ring A's mirror image about the
-centre line. vdd rails meet on a metal2 bar at the left edge, vss rails on one at the right.
-"""
 import itertools
 import os
 import sys
@@ -35,7 +24,7 @@ class Shapes:
         self.rects.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
-# ---- devices: each returns shapes in its own frame (diffusion from x = 0, y = 0) and its pins ----
+# devices: each returns shapes in its own frame (diffusion from x = 0, y = 0) and its pins
 
 E = 0.31      # diffusion beyond the outer gates (contact, 0.08 to the gate)
 S = 0.33      # between gates (licon 0.17, 0.08 each side)
@@ -170,7 +159,7 @@ def mim(w, l, nets, pitch=0.4, down=False):
     return sh, pins, w, y0 + l + 1.3, 0
 
 
-# ---- the netlist, subcircuit by subcircuit, as spice/hk_vco_core.spice states it ----
+# the netlist, subcircuit by subcircuit, as spice/hk_vco_core.spice states it
 
 def half(x, ip, in_, op, on, pg, ng):
     return {"H": [(x + ".xh", 40, 0.3, 8, (x + ".vh", pg, "vdd"))],
@@ -337,6 +326,10 @@ def stage_width(st, kinds):
     return sum(max(make("n", st[k][j], g)[2] for k in kinds if j < len(st[k])) + GAP_RING for j in range(n))
 
 
+# rows, top to bottom: the resistors and the R8 capacitor; two of bias pmos; three of bias nmos; the
+# rings' heads; the rings' switching pmos and nmos; the rings' feet with the ramp capacitors. The heads'
+# row and the switching pmos row are upside down, so that the switching pmos and nmos face one channel
+# and each ring node is one track there; ring B is ring A's mirror image about the centre line.
 def floorplan():
     pa, na = line_ab("a")
     pb, nb = line_ab("b")
@@ -510,6 +503,9 @@ def mirrored_tracks(spans, order):
     raise RuntimeError("no mirrored track assignment")
 
 
+# each row has its rail and well tap along one side; a device's gate and drain leave on metal2 towards
+# one channel and its source towards the other; a net takes a metal3 track in a channel and a metal4
+# spine where it spans channels; vdd rails meet on a metal2 bar at the left edge, vss at the right
 def build(path):
     rows, xc = floorplan()
     nrow = len(rows)

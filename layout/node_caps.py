@@ -1,8 +1,4 @@
-"""The wiring capacitance of each ring node in an extracted hk_vco_core (signoff extract's netlist):
-every extracted capacitor that touches the node, to any net, and the part to its complement.
-
-    python3 layout/node_caps.py [build/extracted/hk_vco_core.spice]
-"""
+"""A ring node's wiring capacitance: every extracted capacitor that touches it, to any net, and the part to its complement."""
 import sys
 
 RING = [f"{r}{i}{p}" for r in "ab" for i in "123" for p in "pn"]

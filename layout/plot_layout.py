@@ -1,7 +1,4 @@
-"""Generates doc/plots/layout.png: build/gds/hk_vco_core.gds drawn by KLayout with the kit's layer colours.
-
-Run with the Python that has the klayout module: $PYTHON_EXE layout/plot_layout.py [GDS] [PNG]
-"""
+"""Run with the Python that has the klayout module: $PYTHON_EXE layout/plot_layout.py [GDS] [PNG]"""
 import os
 import sys
 
