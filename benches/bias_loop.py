@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""hk_bias's Vgs/R loop broken at xpb's gate: a copy of the cell with that gate on gb, held at g's DC
-level by a 1 GH inductor and driven through a 1 kF capacitor; T = -v(g) / v(gb), each output into the
-diode of the block that takes it. Exits non-zero when the run or a measure fails.
-"""
+"""The loop broken at xpb's gate: gb held at g's DC level by a 1 GH inductor, driven through 1 kF; T = -v(g) / v(gb)."""
 import os
 import re
 import subprocess

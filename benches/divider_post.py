@@ -1,30 +1,12 @@
 #!/usr/bin/env python3
-"""Post script of benches/divider.sp (R10): reads the waveforms the deck wrote into its run folder
-and prints the divider's figures.
-
-    div_count_errors   fb periods whose length in VCO cycles is not the N = 2(5 + p) + s latched
-                       at that period's ld (must be 0)
-    div_periods        fb periods checked (must be >= 14)
-    presc_fmax_ok      1 if the 1.2 GHz prescaler divided by exactly 2 with mc low and by 3 with mc
-                       high in every q period, and both occurred
-    div_fb_delay_ps    fb's rising edge after the ck rising edge that caused it (mean), and its
-    div_fb_delay_spread_ps   spread (max - min) over all periods, all N and transitions
-and, as '#' lines, fb's high time in VCO cycles against floor(N/2), and the transitions seen.
-
-Latching: ld is high for one q cycle; p and s are taken on the q rising edge inside it (the
-capture). The period that holds a capture must be 2(5 + p) + s of the bits at that capture. A bit
-that changes within 0.15 ns of the capture may be taken either way, so such a period may have the
-N before or after the change, but nothing else (never a mix of the two settings).
-
-Usage: divider_post.py [RUN_FOLDER]   (default $SIGNOFF_DIR, else the working directory).
-Exits non-zero when a file is missing or unreadable, or when the run holds no usable edges.
-"""
 import os
 import sys
 
 import numpy as np
 
-WINDOW = 0.15e-9   # s: a setting change this close to a capture may be latched either way
+# a period that holds a capture (the q rising edge inside ld) must be 2 (5 + p) + s of the bits at that
+# capture; a bit that changes within WINDOW of it may be taken either way, never a mix of two settings
+WINDOW = 0.15e-9   # s
 SETTLE = 20e-9     # s: periods that start before this are the counter's start-up, not checked
 
 
@@ -67,7 +49,7 @@ def main():
     thr = vdd / 2
     v = lambda n: col[f"v({n})"]
 
-    # ---- the divider at 800 MHz --------------------------------------------------------------
+    # the divider at 800 MHz
     fb_r = edges(t, v("fb"), thr, True)
     fb_f = edges(t, v("fb"), thr, False)
     q_f = edges(t, v("q"), thr, False)
@@ -133,7 +115,7 @@ def main():
     dev = max(abs(x - n // 2) for n, x in highs)
     print(f"# fb high time differs from floor(N/2) by at most {dev:.2f} VCO cycles")
 
-    # ---- the prescaler at 1.2 GHz ------------------------------------------------------------
+    # the prescaler at 1.2 GHz: by exactly 2 with mc low and 3 with mc high in every q period
     t2, q2, mc2 = col2["time"], col2["v(q2)"], col2["v(mc2)"]
     q2_r = edges(t2, q2, thr, True)
     q2_f = edges(t2, q2, thr, False)

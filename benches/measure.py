@@ -1,9 +1,4 @@
-"""Edge-time measures of the loop bench, from ngspice `wrdata` tables.
-
-The transient's signals are read as (t, v) arrays; crossings of vdd/2 are found by linear
-interpolation between the saved points (50 or more points a VCO cycle). Each function states the
-figure it makes; none returns a default when its input is short: it raises BenchError.
-"""
+"""No measure returns a default when its input is short: it raises BenchError."""
 import math
 import numpy as np
 

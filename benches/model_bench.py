@@ -1,31 +1,3 @@
-"""The model bench (architecture section 7): the blocks measured on transistors at the corner, the
-behavioural loop of model/hk_model.spice around the OpenVAF oscillator model/hk_osc.va, and hk_ctrl
-in d_cosim (the product's own RTL).
-
-Measured through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, short decks, up to three at a time (SLOTS):
-  bands     every band at D = 512 (C near 0.5), the ring from its kick (vco_bench.run_bands)
-  law       the lock band (calibration's: the highest below N f_ref at D = 512) at seven codes, at
-            the corner's temperature and at -40 and 125 C (R5, R11)
-  blocks    hk_pfd into hk_cp, vp held at vcm: charge against phase Q(dt); hk_v2i's DC sweep of vp
-            over vcm +- 0.3 V; hk_lpf's impedance (R, C2)
-  bbpd      the aperture (benches/bbpd.sp's vernier, 3 ps steps)
-  filter    the VCO's R8 filter (vco_bench.filter_deck): its time constant, the settling of S1
-The behavioural loop's figures:
-  bw_mhz peaking_db zeta   the jitter transfer with the lock at each end of the window that
-            calibration can leave, C = 0.5 and 0.75 (R11, R17): three tones of 0.67 ps on ref a run
-            (2 ps peak), the VCO's seeded noise on, each run against one with the same noise and no
-            tones, read off the VCO's phase; the type-2 second order fitted to the complex points
-            gives -3 dB, peaking and zeta; H(s) of architecture section 3 with the measured gains and
-            the run's sigma_theta is printed beside it (R7). bw_mhz is the lower of the two ends,
-            peaking_db the higher, zeta the fit at the end with more peaking; each end has its row.
-  lock_time_us   from reset, calibration included (CTRL auto band), to hk_ctrl's lock flag
-  lock_res_m76, lock_res_p76   calibration's hand-over 76 LSB below and above the lock code: 1 when
-            lock rises within T_ACQ_MAX (R4, R18)
-  temp_ramp_lock   warm start at -40 C, the law ramped to 125 C over 8 us from lock's rise: 1 when lock
-            rose within 8 us and holds, and lol stays 0 (R5)
-  jitter_ps      model/noise.py's budget at the lock code (an estimate)
-step_response() serves the loop bench: the model at its lock point, noise off, after a 100 ps step.
-"""
 import concurrent.futures as cf
 import copy, functools, heapq, itertools, math, os, re, shutil, subprocess, sys, threading, time
 
@@ -126,7 +98,7 @@ def spice(corner, name, deck, **kw):
     return SLOTS.run(name, run_ngspice, corner, name, deck, **kw)
 
 
-# ---------------------------------------------------------------- measurements
+# measurements on transistors at the corner
 
 def f_guess(band):
     return 300e6 * math.sqrt(vco_bench.units(band) / 5.0)
@@ -327,7 +299,7 @@ def gains(m, code):
             "wc": icp * m["rlpf"] * kp / m["ndiv"]}
 
 
-# ---------------------------------------------------------------- the behavioural deck
+# the behavioural deck
 
 _OSDI = set()
 
@@ -931,6 +903,8 @@ def run(corner, argv=()):
     lo, hi = res["tf50"], res["tf75"]
     for line in lo["lines"] + hi["lines"]:
         print(line)
+    # the two ends of the window that calibration can leave (R11, R17): the lower bandwidth, the higher
+    # peaking, zeta at the end with more peaking
     emit("bw_mhz", min(lo["bw"], hi["bw"]) / 1e6)
     emit("peaking_db", max(lo["pk"], hi["pk"]))
     emit("zeta", lo["zeta"] if lo["pk"] >= hi["pk"] else hi["zeta"])

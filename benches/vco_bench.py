@@ -1,34 +1,3 @@
-"""The vco bench (architecture section 7): hk_bias, hk_dac, hk_v2i and hk_vco_core on transistors.
-
-Decks, all at the corner and temperature of $SIGNOFF_HEADER, one ngspice process each, run in turn:
-  vco_ends   bands 0 and 15 at DAC codes 0 and 1023, vp tied to vcm (the proportional path at rest);
-             the DAC's inputs are sources at 0 / vdd, set by `alter`. Each run starts from a kick
-             (.ic: every ring node at the rail it holds in the wanted order) and runs for its own
-             length: SETTLE period to settle, then 1.5 to MEASURE periods measured. A run that
-             shows too few periods is run again, 2.5x longer (_more1, 2); one that still shows too
-             few fails the bench (BenchError): the ring did not oscillate.
-  vco_mid    bands 7 and 8 at codes 0 and 1023, then
-  vco_bands  the other bands at codes 0 and 1023 and bands 0, 8, 15 at code 512; each run's length
-             from the measured bands on either side (log f interpolated in the band's current).
-  vco_law    band 8 with ideal sinks on ca and cb (their total as the DAC and V2I draw at this
-             corner) at C = 0, 1/8, .. 1: the tuning curve.
-  vco_stage  the stage bench: a chain of the core's own stage cells (hk_vco_inv; the mux's two
-             hk_vco_half fed the same input, with its hk_vco_keep; hk_vco_inv, hk_vco_inv) on the
-             core's bias nodes at band 8 and C = 1 (the three-stage loop of the law's upper end,
-             f = 1/(6 td)), with the ring's loads, driven at the ring's own frequency at C = 1; td
-             is the mean 50 % delay of the three stages.
-             The law: f = (pi/2 + atan(C/(1-C)))/(2 pi)/(3 td).
-  vco_mode   the second oscillation order: bands 0, 8, 15 at codes 0, 512, 1023 started from the
-             unwanted order (ring B 90 degrees ahead of ring A, built from the wanted run's own
-             waveform), and band 0 at code 1023 also from ring B 20 degrees ahead (the case and
-             state that the first core held, doc/notes/vco-second-mode.md). A run is a mode error
-             unless its last periods are within 5 % of the wanted run's frequency (MODE_TOL) with
-             B lagging A by 90 +- 10 degrees.
-  vco_filter the R8 filter: a small .ac from ib_vco to the filtered gate in the core.
-Figures: fmin_mhz fmax_mhz overlap_pct law_error_pct ref_filter_khz mode_errors, and td_ps,
-power_800_mw (core power at the band and code nearest 800 MHz), the bands as comments.
-A CSV of every point goes to $SIGNOFF_DIR/vco_tuning.csv for tools/plot_tuning.py.
-"""
 import csv, math, os, re
 
 import numpy as np
@@ -44,15 +13,14 @@ MODE_BANDS = (0, 8, 15)
 MODE_CODES = (0, 512, 1023)
 SETTLE = 1             # periods after the kick before the measured ones
 MEASURE = 2            # periods measured at most, on rising and on falling crossings (>= 1.5 periods)
-MODE_SETTLE = 3        # periods a start in the unwanted order gets to return (it took 2 to 3, runs/vco2 va)
+MODE_SETTLE = 3        # periods a start in the unwanted order gets to return (it took 2 to 3)
 MODE_TOL = 0.05        # a returned start is within 5 % of the wanted run: the bypassed bias lines settle
                        # over tens of ns after a start, so two starts in the same order read up to 4 %
                        # apart within these few periods (band 0, ff); every wrong state seen was >= 6 %
                        # off in frequency or >= 11 degrees off in lag (doc/notes/vco-second-mode.md)
 RING = ["a1p", "a1n", "a2p", "a2n", "a3p", "a3n", "b1p", "b1n", "b2p", "b2n", "b3p", "b3n"]
 # the kick: every ring node at the rail it holds just after a3p rises in the wanted order (B lagging
-# A by 90 degrees; the phases of the ring's nodes in that order, runs/vco2 diffcheck.py), so the ring
-# starts next to its cycle and settles within a period
+# A by 90 degrees), so the ring starts next to its cycle and settles within a period
 KICK = (".ic " + " ".join(f"v(xvco.{n})={{vdd*{v}}}" for n, v in
         (("a1p", 1), ("a1n", 0), ("a2p", 0), ("a2n", 1), ("a3p", 1), ("a3n", 0),
          ("b1p", 0), ("b1n", 1), ("b2p", 1), ("b2n", 0), ("b3p", 0), ("b3n", 1))) + "\n")
@@ -368,7 +336,8 @@ def filter_deck(corner):
 def run(corner):
     vdd = corner.vdd
     res = {}
-    # ---- the end bands, then every other band with run lengths from them ----
+    # the end bands, then every other band with run lengths from them; a run that shows too few
+    # periods is run again longer, and fails the bench if it still does
     run_bands(corner, "vco_ends", [(b, c, PER_GUESS[b]) for b in (0, 15) for c in END_CODES], res)
 
     def est(band, code):
@@ -406,7 +375,7 @@ def run(corner):
     p800 = res[near][3] * 1e3
     i_tot = float(np.mean([v[4] for v in res.values()]))
 
-    # ---- the tuning law: band 8, C from 0 to 1, ideal ca and cb ----
+    # the tuning law: band 8, C from 0 to 1, ideal ca and cb
     # run lengths from a straight line through codes 0 and 1023 (C near 0.2 and 0.8), +15 %, and
     # above C = 0.8 from the curve's rise there (C = 1 runs 1.3 to 1.5x C = 0.8)
     f0, f1, c0, c1 = f[(LAW_BAND, 0)], f[(LAW_BAND, 1023)], c_of[(LAW_BAND, 0)], c_of[(LAW_BAND, 1023)]
@@ -420,7 +389,8 @@ def run(corner):
         if per is None:
             raise BenchError(f"law: C = {c:g}: the ring did not oscillate")
         flaw.append(1e-6 / per)
-    # ---- the stage bench, C = 1, at the ring's own frequency there ----
+    # the stage bench: the core's own stage cells on its bias at band 8 and C = 1, driven at the ring's
+    # own frequency there; td is the mean 50 % delay of the three stages
     per1 = 1e-6 / flaw[-1]
     deck, tstop = stage_deck(corner, i_tot, per1)
     run_ngspice(corner, "vco_stage", deck)
@@ -429,7 +399,8 @@ def run(corner):
     feq = [g(c) / (3 * td) * 1e-6 for c in LAW_C]
     law_err = max(abs(a - b) / b * 100 for a, b in zip(flaw, feq))
 
-    # ---- the second order: start each case in the unwanted order ----
+    # the second order: start each case in the unwanted order (ring B ahead of A), and at band 0 code
+    # 1023 also 20 degrees ahead, the state that the first core held (doc/notes/vco-second-mode.md)
     cases = []
     for band in MODE_BANDS:
         for code in MODE_CODES:
@@ -455,11 +426,11 @@ def run(corner):
         errors += 0 if ok else 1
         mode_rows.append((band, code, start, fm, lag if lag is not None else float("nan"), ok))
 
-    # ---- the R8 filter ----
+    # the R8 filter
     fo = run_ngspice(corner, "vco_filter", filter_deck(corner))
     fc = need(figures(fo), "filter_hz") / 1e3
 
-    # ---- figures ----
+    # figures
     emit("fmin_mhz", fmin)
     emit("fmax_mhz", fmax)
     emit("overlap_pct", min(ovl))
