@@ -94,7 +94,7 @@ module tb_hk_ctrl;
     endtask
 
     initial begin
-        // ---- reset values ----
+        // reset values
         c0 = checks; f0 = failures;
         repeat (3) cycle();
         rst_n = 1'b1;
@@ -120,7 +120,7 @@ module tb_hk_ctrl;
               && lock === 0 && lol === 0 && vco_byp === 0 && pready === 1 && pslverr === 0 && prdata === 0);
         group("reset values and outputs", c0, f0);
 
-        // ---- NDIV: 10..16 accepted and decoded, everything else refused ----
+        // NDIV: 10..16 accepted and decoded, everything else refused
         c0 = checks; f0 = failures;
         for (n = 10; n <= 16; n++) begin
             apb_write(NDIV, 8'(n), err);
@@ -141,7 +141,7 @@ module tb_hk_ctrl;
         end
         group("NDIV 10..16 accepted, others refused (pslverr)", c0, f0);
 
-        // ---- read-only and unused addresses refuse writes and keep their value ----
+        // read-only and unused addresses refuse writes and keep their value
         c0 = checks; f0 = failures;
         for (int a = 7; a < 16; a++) begin
             if (a == 12) continue;
@@ -155,7 +155,7 @@ module tb_hk_ctrl;
         expect_reg(DCCRB, 8'h80, "DCCRB after a write");
         group("writes to read-only addresses refused", c0, f0);
 
-        // ---- read/write registers, read-back of what is applied ----
+        // read/write registers, read-back of what is applied
         c0 = checks; f0 = failures;
         apb_write(CTRL, 8'h00, err);                 // auto band off: band from the register
         for (int v = 0; v < 16; v++) begin
@@ -184,7 +184,7 @@ module tb_hk_ctrl;
         expect_reg(CTRL, 8'h00, "CTRL cleared");
         group("BAND, DCC, GEAR, CTRL written and read back", c0, f0);
 
-        // ---- DAC override: DACH waits for DACL, DACL presets the code ----
+        // DAC override: DACH waits for DACL, DACL presets the code
         c0 = checks; f0 = failures;
         apb_write(DACH, 8'h03, err);
         check("DACH alone does not move the code", dac_code() == 512);
@@ -203,7 +203,7 @@ module tb_hk_ctrl;
         end
         group("DAC override, preset and code read-back", c0, f0);
 
-        // ---- enable: bias with the bypass closed, 64-cycle wait, then prop_en and the ladder ----
+        // enable: bias with the bypass closed, 64-cycle wait, then prop_en and the ladder
         c0 = checks; f0 = failures;
         dac_write(512);
         apb_write(GEAR, 8'h02, err);                 // the acquisition ladder from its top, k 2
@@ -249,7 +249,7 @@ module tb_hk_ctrl;
         check($sformatf("seen one edge later (%0d -> %0d)", n, dut.acc), dut.acc < n);
         group("enable, bypass, bias wait, early on the falling edge", c0, f0);
 
-        // ---- GEAR starts, FRAC preset ----
+        // GEAR starts, FRAC preset
         c0 = checks; f0 = failures;
         apb_write(GEAR, 8'h12, err);                 // tracking from the bottom, k 2
         expect_reg(LADDER, 8'h00, "LADDER: a GEAR write restarts the ladder at its start");
@@ -277,7 +277,7 @@ module tb_hk_ctrl;
         check($sformatf("flat: 200 x 15/1024 LSB (%0d)", dac_code()), dac_code() == 602 || dac_code() == 603);
         group("GEAR start modes, FRAC preset, LADDER read-back", c0, f0);
 
-        // ---- open loop, then disable ----
+        // open loop, then disable
         c0 = checks; f0 = failures;
         apb_write(CTRL, 8'h11, err);
         repeat (2) cycle();

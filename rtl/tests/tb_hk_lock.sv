@@ -1,9 +1,8 @@
 // run.py: include rtl/tests
 `timescale 1ns / 1ps
 
-// hk_lock alone: the lock rule (architecture section 6, the design review R22) against decision
-// patterns of a healthy loop, a slewing loop, and the count, ladder and rail tests
 module tb_hk_lock;
+    // the lock rule of architecture section 6 and the design review, R22
     logic       clk = 1'b0, fb = 1'b0, rst_n = 1'b0, rst_fb_n = 1'b0, active = 1'b0;
     logic [7:0] fb_cnt = '0;
     logic       dn = 1'b0, acq = 1'b0;

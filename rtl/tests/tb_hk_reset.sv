@@ -1,9 +1,8 @@
 // run.py: include rtl/tests
 `timescale 1ns / 1ps
 
-// every output of hk_ctrl, and of hk_pll around the behavioural front end, known (no x, no z) from
-// the reset on: with the reset held low from time zero, and with fb and cmp never moving
 module tb_hk_reset;
+    // with the reset held low from time zero and fb and cmp never moving, every output is still known
     logic        clk_ref = 1'b0, rst_n = 1'b0, fb = 1'b0, early = 1'b0, cmp = 1'b0;
     logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
     logic [3:0]  paddr = '0;
