@@ -32,8 +32,7 @@ xkn2 on op vl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3
 * head and foot as hk_vco_half
 xh vh pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3
 xf vl ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3
-* inverters twice the mux's: they only square up its ramp and must stay fast at band 15 (1x saturated
-* at 930 MHz)
+* inverters twice the mux's: they only square up its ramp and must stay fast at band 15
 xp1 op ip vh vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
 xn1 op ip vl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 xp2 on in vh vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15

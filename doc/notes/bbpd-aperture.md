@@ -1,7 +1,7 @@
 # hk_bbpd: aperture offset, a floating output and a decision with memory
 
-Three failures met while sizing `spice/hk_bbpd.spice` with `benches/bbpd.sp` (scratch copies under
-runs/bbpd, ngspice 45, 2026-12-22). The figure is the rising-edge aperture: fb's phase at the pins, minus
+Three failures met while sizing `spice/hk_bbpd.spice` with `benches/bbpd.sp` (scratch copies, not kept,
+ngspice 45, 2026-12-22). The figure is the rising-edge aperture: fb's phase at the pins, minus
 ref's, at which `early` flips; the limit is 15 ps.
 
 ## 1. Aperture offset of +48 to +79 ps
@@ -38,9 +38,9 @@ ref's, at which `early` flips; the limit is 15 ps.
 - Fix: each of op and on drives one identical inverter, whose state is the same at every decision (both
   inputs precharged high), and a NOR SR latch behind them. Check: the rising-edge aperture with the state
   before each decision held at 1 (the bench as committed) is +7.1 ps, with it held at 0 (fb's falling
-  edge moved by a 30 mV offset on its source, runs/bbpd/hyst_tt.sp) +7.0 ps, both at 1 ps steps.
+  edge moved by a 30 mV offset on its source, scratch hyst_tt.sp) +7.0 ps, both at 1 ps steps.
 
-## Final (benches/bbpd.sp, scratch wrapper runs/bbpd/wrap.sh, 2026-12-22)
+## Final (benches/bbpd.sp, scratch wrapper wrap.sh, 2026-12-22)
 
 | corner | aperture offset | worst resolve |
 |---|---|---|

@@ -1,7 +1,7 @@
 # hk_dac: what NMOS-only steering with a fixed reference gate costs, and where it stops
 
 Met while replacing the PMOS switches to cb (dac-cold-cb.md) by an NMOS switch MB to cb with its gate at a
-fixed vr, the input-gated NMOS MA to ca kept (scratch variants runs/dac2 v1 to v5, ngspice 45, one thread,
+fixed vr, the input-gated NMOS MA to ca kept (scratch variants v1 to v5, ngspice 45, one thread,
 kit models at tt 1.8 V, ss 1.71 V, ff 1.89 V, each at -40 and 125 C; benches/dac.sp and copies of it whose
 core stand-in is the core's cascoded W = 80 diode, ideal holds at vdd - 0.95 V and vdd - 0.6 V, or the
 bench's diode with its gate shifted so that ca sits at either end).
@@ -14,7 +14,7 @@ bench's diode with its gate shifted so that ca sits at either end).
   conducting one by exactly that swing dV, so MB leaks about exp(-dV / (n kT/q)) of the cell. With vr at
   0.85 vdd the leak gave DNL 2 LSB and a non-monotonic step at ss -40 C (v3c, binary switch bodies
   still on s, see below).
-- Fix: units at l = 18 (half the drain sensitivity of l = 12 at ss -40 C, runs/dac2/unit.sh; l = 19.9 and
+- Fix: units at l = 18 (half the drain sensitivity of l = 12 at ss -40 C, scratch unit.sh; l = 19.9 and
   20 found no operating point at ss -40 C) and vr = 0.8 vdd (dV 0.23 to 0.32 V): 0.19 to 0.41 %, DNL at
   most 0.06 LSB, leak at most 0.18 % of a cell.
 - Seen, switch bodies: with MA's and MB's bodies on s (as the previous binary cells had them), the 1-LSB
@@ -31,5 +31,5 @@ bench's diode with its gate shifted so that ca sits at either end).
 - Not a finding: with ca and cb on ideal voltage sources, the transient's I(vsa) alternates by about 55 nA
   between time points (trap ringing of a source driving the nodes' capacitance), so "settle" read 9 to 14 ns
   there; with a diode hold (any level above) it is 1.9 to 4.3 ns.
-- Runs: runs/dac2 (run.sh, mkbench.py, gen.py, unit.sh); committed bench: signoff sim signoff/haakclk.toml
+- Runs: scratch scripts, not kept (run.sh, mkbench.py, gen.py, unit.sh); committed bench: signoff sim signoff/haakclk.toml
   dac --corner tt|ss|ff --at temp=-40|125.

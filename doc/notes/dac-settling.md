@@ -1,6 +1,6 @@
 # hk_dac: slow settling after a major carry, and the total current at ss
 
-Met while sizing `spice/hk_dac.spice` with `benches/dac.sp` (scratch variants under runs/bbpd, ngspice 45,
+Met while sizing `spice/hk_dac.spice` with `benches/dac.sp` (scratch variants, not kept, ngspice 45,
 2026-12-22). Settling is judged on the current in the core stand-in's PMOS diode on ca after the inputs'
 50 ps edges of 511 -> 512 and 512 -> 511: the last time it is more than 0.5 LSB (29 nA) from its final
 value. The requirement is 5 ns.

@@ -2,7 +2,7 @@
 
 **Seen.** A scratch sweep counting the code every two 500 MHz periods gave steps of -7.4 and +15.6 ps
 around codes 190/191/192 at ss (and smaller errors at 159, 175, 207, 223), where static runs of the
-same codes stepped smoothly by 4.0 to 4.2 ps (runs/dcc longsweep.py and dca_sweep.py, 2026-12-22).
+same codes stepped smoothly by 4.0 to 4.2 ps (scratch longsweep.py and dca_sweep.py, 2026-12-22).
 
 **Cause.** The code changed 0.4 ns after the slot's first rising input edge; the output lags the
 input by 1.3 to 1.6 ns at ss, so the previous slot's measured falling edge was still propagating
@@ -25,3 +25,5 @@ change cut when the second period, the measured one, began: its H carried part o
 **Fix.** Three periods a code (6 ns slots, 800 ns): the code still changes 1.6 ns into the slot and H
 is taken on the third period. ss_cold: dca_step_ps 4.98 (sweep 3.47 to 4.70, ends 4.28 and 4.98);
 run time 55 s. `signoff sim benches/crossings.toml dca --corner ss_cold`, commit 091d44e.
+
+Scratch runs named here were decks and scripts outside the repository; they were not kept.

@@ -2,7 +2,7 @@
 
 **Seen.** A variant of the adjuster with four slow stages on res_xhigh_po (0.69 x 2.6 um) stopped
 at 0.97 ns with "Timestep too small ... trouble with node vd7#branch" at tt and ss; the operating
-point had node ns1 at 194 V (runs/dcc gen_v8.py, v8, 2026-12-22). The same resistor in the
+point had node ns1 at 194 V (scratch gen_v8.py, v8, 2026-12-22). The same resistor in the
 two-stage variant had run.
 
 **Cause.** The kit's res_xhigh_po body is a behavioural resistance that depends on its own voltage
@@ -12,3 +12,5 @@ two-stage variant had run.
 variant then ran at every corner (v9, then spice/hk_dca.spice).
 
 **Shown by.** benches/dca.sp at tt, ss, ff, 2026-12-22: no solver error.
+
+Scratch runs named here were decks and scripts outside the repository; they were not kept.

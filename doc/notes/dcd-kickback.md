@@ -2,7 +2,7 @@
 
 **Seen.** The first detector (one RC mean of clkout, a plain divider with one cap for vdd/2) showed
 62 mV peak-to-peak at the comparator's inputs, mostly at clk's edges, with the two inputs moving by
-different amounts (e.g. +36 and +34 mV, then recovering at different rates) (runs/dcc dcd_tb.py,
+different amounts (e.g. +36 and +34 mV, then recovering at different rates) (scratch dcd_tb.py,
 kick.txt, 2026-12-22, tt).
 
 **Cause.** The StrongARM's precharge and evaluation couple through the input pair's gate capacitance
@@ -14,3 +14,5 @@ at the next sample.
 C2 (both 20 kOhm, 400 fF). Kickback is common mode; the inputs differ by < 0.1 mV at 50 % duty.
 
 **Shown by.** benches/dcd.sp, 2026-12-22: dcd_error_pct +0.023 (tt), +0.008 (ss), +0.023 (ff).
+
+Scratch runs named here were decks and scripts outside the repository; they were not kept.

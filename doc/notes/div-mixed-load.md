@@ -27,7 +27,7 @@ setting is a mix.
 
 ## 3. What is left: the sampling window
 
-- Run: runs/div/ap_sweep.sh, tt, N 15 to 12 with all three bits switched in 20 ps at a swept
+- Run: scratch ap_sweep.sh, tt, N 15 to 12 with all three bits switched in 20 ps at a swept
   time near one capture (q's rising edge at 40.5954 ns), in 2 ps steps: changes starting up to
   40.600 ns gave 12, from 40.606 ns on 15, and at 40.602 and 40.604 ns 16 (p0 new, p1 old).
 - Cause: any two samplers of asynchronous bits differ by a few picoseconds (here rising and
@@ -40,6 +40,8 @@ setting is a mix.
 
 ## Figures after the fixes
 
-benches/divider.sp through `signoff sim` (runs/div/div.toml), 2026-12-22: div_count_errors 0 over
-55 to 56 periods and all 42 transitions at tt, ss and ff. The same deck with ck at 1.2 GHz (runs/div
+benches/divider.sp through `signoff sim` (scratch div.toml), 2026-12-22: div_count_errors 0 over
+55 to 56 periods and all 42 transitions at tt, ss and ff. The same deck with ck at 1.2 GHz (scratch
 div12.sp, ss 1.71 V 125 C): 0 errors over 84 periods.
+
+Scratch runs named here were decks and scripts outside the repository; they were not kept.

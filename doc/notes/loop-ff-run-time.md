@@ -5,7 +5,7 @@
   12.9 CPU minutes at the stop), once with bypass off (ffb0). The CI run before had stopped the same
   way. At tt and ss the bench takes 15 to 18 minutes.
 - Cause: at -40 C every Newton solve of the ring takes about twice the iterations. Over 40 ns of the
-  open-loop deck (runs/lead scr_ff): ff -40 C 20419 iterations for 1891 accepted points, 35.5 s;
+  open-loop deck (scratch scr_ff): ff -40 C 20419 iterations for 1891 accepted points, 35.5 s;
   tt 27 C 8203 for 1662, 16.3 s. The VCO-only fit deck shows the same (ff -40 C 18677 iterations
   for 1822 points; ff at 27 C 7747 for 1610; tt at -40 C 15414 for 1758): it is the temperature,
   not the process, and it stays when the bias, the V-to-I or the DAC is behavioural, and when the
@@ -66,3 +66,5 @@
 - The excess iterations at cold came from unloaded dummy outputs (hk_vco_core's five dummy taps,
   hk_dca's input twin); loaded as the nodes they stand for, the 30 ns open-loop deck at ff, -40 C
   went from 18025 to 7542 iterations (note "loop: Newton iterations at ff, -40 C").
+
+Scratch runs named here were decks and scripts outside the repository; they were not kept.

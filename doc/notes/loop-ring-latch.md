@@ -8,7 +8,9 @@
   ring settled into a latched state from there. The vco bench had moved to a start state with all
   twelve nodes at the rails they hold in the wanted order.
 - Fix: the loop bench's fit decks and loop deck take the vco bench's start state
-  (benches/vco_bench.py KICK); the VCO runs from it (30 edges in the 45 ns start run, runs/lead/b8).
+  (benches/vco_bench.py KICK); the VCO runs from it (30 edges in the 45 ns start run, scratch b8).
 - Open: a latched state exists. Whether the core always starts from its power-up (bias enable
   rising, the rings at arbitrary levels) is not shown by any bench yet; it is on signoff/pending as
   vco-startup.
+
+Scratch runs named here were decks and scripts outside the repository; they were not kept.

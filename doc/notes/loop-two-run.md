@@ -199,7 +199,7 @@ Each run is `signoff sim signoff/haakclk.toml loop --corner ff` from the worktre
 
 - Change: main merged in (the model bench's decks side by side), the drift pair at ss side by side
   (a fourth ngspice run), the dummy taps' and hk_dca's twin's outputs loaded (doc/notes/loop-ff-newton.md).
-- Runs, `signoff sim signoff/haakclk.toml loop --corner C --out /tmp/...` at d80962d, the three
+- Runs, `signoff sim signoff/haakclk.toml loop --corner C --out build/loop-C` at d80962d, the three
   corners side by side with a model run beside them (load 11 on 8 cores):
 
   | | tt | ss | ff |

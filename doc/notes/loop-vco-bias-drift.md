@@ -3,13 +3,13 @@
 - Seen: `make lock-typ` at tt (2026-12-22) gave locked = 0 with a phase error of 2736 ps: the fit had
   chosen band 10 and code 583 from short runs, but in the loop the VCO ran slow and the integral
   path in tracking gear could not follow. A VCO-only deck at band 10, code 583 with the real
-  hk_bias (runs/lead/nif/vlong.sp) ran at 810 MHz at first and 790 MHz after 1.5 us; the R8-filtered
+  hk_bias (scratch vlong.sp) ran at 810 MHz at first and 790 MHz after 1.5 us; the R8-filtered
   node `nif` of hk_vco_core fell from its operating point, 0.7806 V, by 5.4 mV every 0.4 us, while
-  ib_vco on the other side of the 1.5 Mohm filter resistor stayed at 0.7806 V (runs/lead/nif/ib.sp).
+  ib_vco on the other side of the 1.5 Mohm filter resistor stayed at 0.7806 V (scratch ib.sp).
 - Cause: the simulator, not the circuit. `nif` reaches only gates and a MOS capacitor through
   1.5 Mohm; with ngspice's device bypass (`.options bypass=1`) the charge of the bypassed devices'
   capacitances is not conserved from step to step, and the small error at every step integrates on
-  this node. The same deck with bypass=0 held `nif` at 0.78065 V to 1 mV over 0.4 us (runs/lead/nif/a.sp);
+  this node. The same deck with bypass=0 held `nif` at 0.78065 V to 1 mV over 0.4 us (scratch a.sp);
   with bypass on and reltol 2e-4 it moved by +4 mV instead, and with gear integration by +77 mV.
   A real node holds its charge: no DC path is drawn from it.
 - First fix, not kept: the loop bench's decks with bypass=0. `nif` held, but the 0.4 us VCO-only
@@ -17,7 +17,7 @@
 - Fix: the filter capacitor is a MIM capacitor (cap_mim_m3_1, 41 x 41 um, 3.4 pF: the same corner)
   in place of the W = L = 20 MOS gate. A linear capacitor's charge is kept whatever the bypass; only
   the band mirrors' small gates (7 um2 against 400) still touch the node. With bypass on, `nif` moved
-  by 0.24 mV in 0.4 us (runs/lead/nif/m.sp, 43 s), against 5.4 mV with the MOS gate. The MIM sits
+  by 0.24 mV in 0.4 us (scratch m.sp, 43 s), against 5.4 mV with the MOS gate. The MIM sits
   over the core's devices, so it costs no active area. The loop decks keep bypass on.
 
 ## Second round: the MIM capacitor was not enough in the whole deck
@@ -29,12 +29,12 @@
   0.9 mV a microsecond (0.78079 V to 0.77899 V over 2.1 us) while ib_vco stayed at 0.78065 V: about
   4 nA leaves a node that has no DC path but gates, and the proportional path took it up as a slow
   frequency ramp (vp - vcm from -13 mV to +4.5 mV).
-- Cause: still the simulator. The VCO-only deck at tt, band 10, code 547, over 1 us (runs/lead
+- Cause: still the simulator. The VCO-only deck at tt, band 10, code 547, over 1 us (scratch
   scr_nif): bypass on, `nif` fell 0.10 mV; bypass on with vntol 1e-7, it rose 0.73 mV; bypass off,
   it moved 0.7 uV. The whole deck, with hundreds of switching devices around, drifts faster.
 - Fix: bypass off in every deck of the loop bench (the fit, the open-loop check and the loop), so
   that the three see the same numerics: bypass alone moved the ring's frequency by 0.6 % (746.2
-  against 750.9 MHz on 60 to 140 ns of the whole deck, runs/lead scr_bp), and costs about 25 % of
+  against 750.9 MHz on 60 to 140 ns of the whole deck, scratch scr_bp), and costs about 25 % of
   the run (53 s against 43 s for 140 ns). The bench's run time stays within R1's 23 minutes a corner
   (the times are in the CI log).
 

@@ -14,18 +14,18 @@
   (2) hk_ctrl's GEAR[2], the acquisition schedule of architecture section 6, in the logic: a
   32-cycle hold while the proportional path settles, 16 cycles of 1 LSB, 48 of 1/16 LSB, then the
   tracking gear; tests in rtl/tests/tb_hk_ctrl.sv.
-- Run: runs/lead/b1 (behavioural, tt): locked, 35 ps, spur -56 dBc.
+- Run: scratch b1 (behavioural, tt): locked, 35 ps, spur -56 dBc.
 
 ## Second round: gear 1 overshot from the warm start
 
 - Seen: with the schedule shortened for the run budget (hold 16, gear 1 LSB for 8, 1/16 LSB for 32
-  cycles), the behavioural loop ended 3.5 LSB above its lock code, fb 340 ps early (runs/lead/b6, tt).
+  cycles), the behavioural loop ended 3.5 LSB above its lock code, fb 340 ps early (scratch b6, tt).
 - Cause: the phase answers a code step only through the proportional path's time constant (about
   10 reference cycles), so 8 cycles of 1 LSB a cycle ran the code 8 LSB up before the BBPD's sign
   turned; 32 cycles of 1/16 LSB take back only 2 LSB.
 - Fix: from a warm start the 1 LSB gear is left out: hold 16 cycles, 1/16 LSB for 40, then tracking.
   The fit's frequency is measured over 20 VCO cycles from the sixth, and refined by two secant steps.
-- Run: runs/lead/b6 after the fix (behavioural, tt): locked, 9.7 ps, spur -62.5 dBc.
+- Run: scratch b6 after the fix (behavioural, tt): locked, 9.7 ps, spur -62.5 dBc.
 
 ## Third round: the loop closed while the VCO was still starting
 
@@ -42,3 +42,5 @@
   line of hk_ctrl_init.vh) and then writes CTRL out of open loop; the acquisition schedule starts
   at prop_en's rise, and ref's first edge is put on the first fb edge after it. The locked window
   moves to 1.0 to 1.6 us, the step to 1.6 us; the run still stops at 1.9 us.
+
+Scratch runs named here were decks and scripts outside the repository; they were not kept.

@@ -1,7 +1,7 @@
 # pfd: the charge pump's NMOS drain floated before its switch into vp closed
 
 - Seen: hk_pfd with upb and dnb taken straight from its NAND3 outputs and up, dn from one inverter each
-  put -10.2 fC into vp at zero phase error (runs/pfd/pfd_one.sp, tt, 2026-12-22; the spur budget is
+  put -10.2 fC into vp at zero phase error (scratch pfd_one.sp, tt, 2026-12-22; the spur budget is
   3 fC a cycle). The pump's current spiked to -222 uA as dn rose, and the sink's drain (ns) had fallen
   from 0.73 to 0.36 V just before.
 - Cause: dnb (the switch to the replica node) fell one inverter before dn (the switch into vp) rose, so
@@ -14,5 +14,7 @@
 - Fix: the switch to the replica node is always driven one inverter after the switch into vp (up from
   upb, dnb from dn), so it opens after the vp switch closes (no gap before vp takes the current) and
   closes after the vp switch opens (the gap then drains into the replica node).
-- Run: runs/pfd/pfd_one.sp at tt, the same 2026-12-22: -10.2 fC, then -5.2 fC with the fix (the rest is
+- Run: scratch pfd_one.sp at tt, the same 2026-12-22: -10.2 fC, then -5.2 fC with the fix (the rest is
   pfd-switch-edges.md).
+
+Scratch runs named here were decks and scripts outside the repository; they were not kept.

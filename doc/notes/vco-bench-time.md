@@ -8,10 +8,10 @@
 - Seen (2): that bench ran past its time at ff -40 C, and at ss -40 C band 0 at code 0 showed too
   few crossings in its fixed 20 ns and failed as "did not oscillate" (signoff sim vco,
   2026-12-22). The first bench of this round (per-band lengths, 8 periods a run) took 192 s at tt
-  -40 C and 197 s at ff -40 C (runs/vco2 b2_tt, b4_ff).
+  -40 C and 197 s at ff -40 C (scratch b2_tt, b4_ff).
 - Cause (2): one run length for every band and corner; and cold corners cost twice as much a
   simulated period: ngspice needs ~10 Newton iterations a time point at ff -40 C against ~5 at
-  ff 125 C, for the core alone with ideal currents as well (runs/vco2 iters.py; reltol, vntol,
+  ff 125 C, for the core alone with ideal currents as well (scratch iters.py; reltol, vntol,
   chgtol, gear and trtol did not change it). `reset` between runs re-read every model (~1 s a run)
   and each operating point first failed a plain Newton before gmin stepping (~0.25 s).
 - Fix (2): each run's length and maximum step follow its own period: bands 0 and 15 first (from
@@ -22,8 +22,10 @@
   run with too few periods is run again 2.5x longer (twice at most), then fails the bench as "did
   not oscillate" (BenchError). Band and DAC inputs change by `alter` (no `reset`) and the decks set
   `option noopiter`. Code 512 only for bands 0, 8, 15; the mode starts get 3 periods to return.
-- Run: signoff sim signoff/haakclk.toml vco --corner tt|ss|ff (runs/vco2 b10_*): 125 / 72 s (tt
+- Run: signoff sim signoff/haakclk.toml vco --corner tt|ss|ff (scratch b10_*): 125 / 72 s (tt
   -40 / 125 C), 79 / 54 s (ss), 143 / 59 s (ff), 70 s at tt 27 C, two corners' runs side by side;
   the frequencies moved by 0.5 % or less against the 8-period runs (b7_ff against b8_ff). A core
-  with band 0's base mirror cut to 1/140 (runs/vco2/fault) failed the bench: "band 0 code 0: the
+  with band 0's base mirror cut to 1/140 (scratch fault) failed the bench: "band 0 code 0: the
   ring did not oscillate (0 MHz seen in 162 ns)", exit 1.
+
+Scratch runs named here were decks and scripts outside the repository; they were not kept.

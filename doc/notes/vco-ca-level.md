@@ -2,7 +2,7 @@
 
 - Seen: at tt, -40 C the vco bench read C = 0.47, 0.70, 0.80 at DAC codes 0, 512, 1023 and
   I(ca) + I(cb) = 62 uA (120 uA at 125 C); band 0 at code 0 ran at 125 MHz (signoff sim vco tt,
-  -40 C). An operating point (runs/vco/dacop.sp, code 0) showed cb at 0.85 V and the DAC sinking
+  -40 C). An operating point (scratch dacop.sp, code 0) showed cb at 0.85 V and the DAC sinking
   20 uA of its 75 uA from cb.
 - Cause: the core's ca/cb diodes (pfet L = 0.15, W = 20) need |Vgs| ~ 0.95 V at -40 C, so ca and cb
   sit near vdd - 0.95 V, below the interface's vdd - 0.75 V; hk_dac's PMOS switches to cb (gate at
@@ -12,4 +12,6 @@
   vdd - 0.75 V at -40 C. Open for the lead: either hk_dac's switches accept ca, cb near
   vdd - 0.95 V (NMOS-only steering), or the core holds ca with a level-shifted diode (a PMOS whose
   gate is driven from ca through an NMOS follower), which needs a change of the interface's level.
-- Run: runs/vco/dacop.sp at -40, 27, 125 C (tt).
+- Run: scratch dacop.sp at -40, 27, 125 C (tt).
+
+Scratch runs named here were decks and scripts outside the repository; they were not kept.

@@ -4,7 +4,7 @@ Not a design failure of a limit (tuning_law is reported, with no limit); the att
 limits the figure.
 
 - Seen: law_error_pct 25 to 32 % with the first core (signoff sim vco, 2026-12-22), 32 to 37 %
-  after the mux keepers (runs/vco2 b10_*; 36.8 % at tt 27 C). At tt 27 C, band 8, ideal ca, cb:
+  after the mux keepers (scratch b10_*; 36.8 % at tt 27 C). At tt 27 C, band 8, ideal ca, cb:
   507, 539, 562, 583, 616, 667, 761, 899, 1205 MHz at C = 0, 1/8, .. 1, against the equation
   with td = 131 ps: 637 .. 1275 MHz. The curve is flat below C = 0.5 and steep above 0.8; the gap
   is largest at C = 0.5 (616 against 956 MHz).
@@ -25,5 +25,7 @@ limits the figure.
 - Not done: a current-mode mux (NMOS pairs steering C and 1 - C of one tail into a shared load,
   as in the paper) would follow the law, but needs a load whose swing tracks the band current
   and a level that the next CMOS stage switches on; not tried in this round.
-- Run: signoff sim signoff/haakclk.toml vco --corner tt --at temp=27 (runs/vco2 b10_tt27),
+- Run: signoff sim signoff/haakclk.toml vco --corner tt --at temp=27 (scratch b10_tt27),
   doc/plots/tuning_tt.png.
+
+Scratch runs named here were decks and scripts outside the repository; they were not kept.

@@ -4,7 +4,7 @@
   unwanted order (ring B 90 degrees ahead of ring A, sampled from the wanted run's own waveform).
   With the first core, band 0 at code 1023 (C = 0.8) stayed at 621 MHz with B lagging A by
   339 degrees, against 413 MHz in the wanted mode (signoff sim vco, tt 27 C, mode_errors = 1).
-  A wider scan of that core with ideal currents (runs/vco2 modetest.py core0, tt 27 C, starts with
+  A wider scan of that core with ideal currents (scratch modetest.py core0, tt 27 C, starts with
   B 90, 21 and 180 degrees ahead) found, at band 0 only, stable states with B lagging A by 43, 138,
   167 and 337 degrees at 535 to 610 MHz for C = 0.75 to 0.85; the bench's old test (lag within
   45 degrees of 90) passed some of them, so it now also asks for the wanted run's frequency.
@@ -26,7 +26,7 @@
   0.2x (W 8): ss 125 C clean, ff 125 C band 0 drifted 6 % fast at C = 0.8 and held no fixed order
   at C = 0.9 (va); 0.3x (W 12): every start returned (vf1). A start input (st) was not needed.
   Cost: the keeper makes the mux select more than mix (doc/notes/vco-law.md).
-- Run: runs/vco2 modeall.sh vf1 and modeall2.sh final (ideal currents): bands 0, 8, 15 at
+- Run: scratch modeall.sh vf1 and modeall2.sh final (ideal currents): bands 0, 8, 15 at
   C = 0.2, 0.5, 0.8, 0.9, starts with B 90, 21 and 180 degrees ahead, at tt 27 C and ss, tt, ff at
   -40 and 125 C, 36 starts each (252 for the committed core): every start back in the wanted order
   (B lagging A by 90 +- 10 degrees) within 2 to 3 periods; all but four within 1 % of the wanted
@@ -34,4 +34,6 @@
   settling of vco-settling.md) and one with too few crossings in the scan's window (running at
   195 MHz, 90 degrees). The vco bench (mode_errors, 10 starts a run, 5 % and 10 degrees): 0 at tt,
   ss, ff, -40 and 125 C and tt 27 C (signoff sim signoff/haakclk.toml vco --corner tt|ss|ff,
-  runs/vco2 b10_*).
+  scratch b10_*).
+
+Scratch runs named here were decks and scripts outside the repository; they were not kept.
