@@ -1,24 +1,24 @@
 .subckt hk_pcount vdd vss q p0 p1 ld fb
 * P = 5 + p prescaler cycles a period, p = 2 p1 + p0; fb is high for floor(P/2) of them
 * clock
-xnk1 qn q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15          $ qn: 16 min gates (~10 fF): delay.csv inv (Wn 1, Wp 2) 10 fF, 46.8 ps
+xnk1 qn q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15           $ qn: 16 minimum gates, ~10 fF
 xpk1 qn q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * johnson ring F1 -> (mux) -> F2 -> F3 -> F4, on q's falling edge: static master-slave flops,
 * minimum where a node loads one or two gates, pmos 2x the nmos as in delay.csv's inverter
 * F1: q1 <- dfb (in the ring only when p1 = 1)
-xn1a m1 q dfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       $ master TG, open while q high: min width, drives one inverter gate
-xp1a m1 qn dfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $   (pmos half of the TG, min width)
-xn1b mb1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ master inverter: min nmos, ~2 fF (delay.csv inv 5 fF: 34.5 ps at 2.4x this width)
-xp1b mb1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     $   pmos 2x nmos, as the table inverter
-xp1c fp1 mb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    $ master keeper (clocked inverter), on while q low: min size,
-xp1d m1 q fp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       $   it only holds m; the TG never fights it
+xn1a m1 q dfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        $ master tg, open while q is high
+xp1a m1 qn dfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn1b mb1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $ master inverter
+xp1b mb1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xp1c fp1 mb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $ master keeper, on while q is low; the tg never fights it
+xp1d m1 q fp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xn1c m1 qn fn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xn1d fn1 mb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xn1e sl1 qn mb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ slave TG, open while q low: min width
-xp1e sl1 q mb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $   (pmos half)
-xn1f q1 sl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ slave output inverter: drives the next flop's TG and logic gates
-xp1f q1 sl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     $   pmos 2x nmos
-xp1g gp1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $ slave keeper (clocked inverter), on while q high: min size
+xn1e sl1 qn mb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $ slave tg, open while q is low
+xp1e sl1 q mb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xn1f q1 sl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $ slave output
+xp1f q1 sl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xp1g gp1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $ slave keeper, on while q is high
 xp1h sl1 qn gp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xn1g sl1 q gn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xn1h gn1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -34,8 +34,8 @@ xn2c m2 qn fn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xn2d fn2 mb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xn2e sl2 qn mb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xp2e sl2 q mb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xn2f fb sl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15        $ fb output inverter: the interface's 10 fF plus F3 and logic: table inverter (46.8 ps at 10 fF)
-xp2f fb sl2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15        $   Wp 2 um as the table inverter
+xn2f fb sl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15         $ fb: the interface's 10 fF, F3 and the logic; delay.csv's inverter
+xp2f fb sl2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xp2g gp2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xp2h sl2 qn gp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xn2g sl2 q gn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -76,60 +76,56 @@ xn4g sl4 q gn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xn4h gn4 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ring length: F1 bypassed (3 flops, P = 5, 6) when p1 = 0
 * minimum: they feed F2's master TG, which settles in a q half period
-xnm1 dm p1i q1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       $ TG q1 -> dm while p1 = 1
+xnm1 dm p1i q1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       $ q1 -> dm while p1 = 1
 xpm1 dm p1b q1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xnm2 dm p1b dfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ TG dfb -> dm while p1 = 0
+xnm2 dm p1b dfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $ dfb -> dm while p1 = 0
 xpm2 dm p1i dfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * feedback: dfb = not(q4 + q3*(p0b + q2b)), q2b = sl2
-* p0 = 1 gives the even length (2 x ring), p0 = 0 the odd one (2 x ring - 1); the q2b term removes
-* the lock-up cycles of the even ring (self-starting from any state: doc/notes/div-johnson-lockup.md).
-* one complex gate: nmos stacks of 2 at 2x min width, pmos stacks of 3 at ~2x the nmos
-xnf1 dfb q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ q4 alone: single nmos
-xnf2 dfb q3 nf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15     $ q3 in series with (p0b || q2b): 2x for the stack
+* p0 = 1 gives the even length (2 x ring), p0 = 0 the odd one; the q2b term removes the even ring's
+* lock-up cycles (doc/notes/div-johnson-lockup.md); stacks widened by their depth
+xnf1 dfb q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xnf2 dfb q3 nf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xnf3 nf1 p0b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xnf4 nf1 sl2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xpf1 pf1 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15     $ pull-up: q4 then (q3 || (p0b, q2b)): stack up to 3
+xpf1 pf1 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 xpf2 dfb q3 pf1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 xpf3 pf2 p0b pf1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 xpf4 dfb sl2 pf2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 * ld = q3 and not q4 = nor(q3b, q4), q3b = sl3: high for the second q cycle after fb rises
 * (the only state with q3 = 1, q4 = 0 in every length)
-xnl1 ld sl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ NOR2: min nmos in parallel
+xnl1 ld sl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $ nor2
 xnl2 ld q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xpl1 pl1 sl3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15    $ pmos stack of 2: 3x min; ld drives ~4 gates (here and hk_scount)
+xpl1 pl1 sl3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15     $ ld drives ~4 gates, here and in hk_scount
 xpl2 ld q4 pl1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-* latch enable en = nor(mb3, m4, q): the masters hold the next state, so m3 and not m4 says
-* the next state is the ld state; with q low this is the q-low part of the ld cycle. The masters
-* change only while q is high, so en has no glitch at either end (an enable from ld itself reopened
-* the latches after the ld cycle's last edge: doc/notes/div-mixed-load.md). The latches close on
-* q's rising edge, one ck cycle before the first decision that uses p. hk_scount closes its s latch
-* with nor(ldb, q), the same q-driven pull-down at half size (one latch there, two here).
-xne1 en q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15       $ q pulls en down: the closing edge; 2x hk_scount's (two latches)
-xne2 en mb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $   mb3, m4 change only while q is high: min
+* latch enable en = nor(mb3, m4, q): open in the q-low part of the ld cycle, closed on q's rising edge.
+* The masters change only while q is high, so en has no glitch; an enable from ld itself reopened the
+* latches after the ld cycle's last edge (doc/notes/div-mixed-load.md).
+xne1 en q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15        $ q pulls en down: the closing edge, 2x hk_scount's for two latches
+xne2 en mb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $ mb3, m4 change only while q is high
 xne3 en m4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xpe1 pe1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15      $ pmos stack of 3 at 3x min: the opening edge, not timed
+xpe1 pe1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15       $ the opening edge, not timed
 xpe2 pe2 mb3 pe1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 xpe3 en m4 pe2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-xne4 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15     $ enb: 4 min gates of the two latches; 2x hk_scount's
+xne4 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15      $ enb: 4 gates, 2x hk_scount's
 xpe4 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 * p latches: transparent while en, held by a clocked keeper otherwise. p and s close on the same
 * q edge, so each fb period runs with one setting, never a mix (R10; doc/notes/div-mixed-load.md)
-xnp1a lp1 en p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ TG p1 -> lp1 while en: min width
+xnp1a lp1 en p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $ tg p1 -> lp1 while en
 xpp1a lp1 enb p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xnp1b p1b lp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $ p1b = not lp1: min inverter, 2 to 3 gates
+xnp1b p1b lp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xpp1b p1b lp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xpp1c kp1 p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15   $ keeper (clocked inverter) on while en low: min size
+xpp1c kp1 p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    $ keeper, on while en is low
 xpp1d lp1 en kp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xnp1c lp1 enb kn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xnp1d kn1 p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xnp0a lp0 en p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ TG p0 -> lp0 while en: min width
+xnp0a lp0 en p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $ tg p0 -> lp0 while en
 xpp0a lp0 enb p0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xnp0b p0b lp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $ p0b = not lp0: min inverter, 2 to 3 gates
+xnp0b p0b lp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xpp0b p0b lp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xpp0c kp0 p0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15   $ keeper (clocked inverter) on while en low: min size
+xpp0c kp0 p0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    $ keeper, on while en is low
 xpp0d lp0 en kp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xnp0c lp0 enb kn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xnp0d kn0 p0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xnp1e p1i p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $ p1 for the mux, so that lp1 loads only its inverter as lp0
-xpp1e p1i p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   $   and hk_scount's ls do (equal latches close together)
+xnp1e p1i p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15    $ p1 for the mux, so that lp1 loads only its inverter as lp0 and hk_scount's ls do
+xpp1e p1i p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ends hk_pcount

@@ -5,26 +5,26 @@
 * latch enable en = ld and not q = nor(ldb, q)
 * It also reopens for a moment after the ld cycle's last edge, before ld falls: harmless, as mc is
 * then ignored (q is low) and the next ld latches s again.
-xnl1 ldb ld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ ldb: min inverter, two NOR inputs
+xnl1 ldb ld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xpl1 ldb ld vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xne1 en q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       $ q pulls en down: the closing edge, half hk_pcount's
+xne1 en q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15    $ q pulls en down: the closing edge, half hk_pcount's
 xne2 en ldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xpe1 pe1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15      $ pmos stack of 2 at 3x min, as hk_pcount's stack of 3
+xpe1 pe1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 xpe2 en ldb pe1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-xne3 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ enb: 2 min gates of the latch
+xne3 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xpe3 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * s latch: transparent while en, held by a clocked keeper otherwise
-xnsa ls en s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        $ TG s -> ls while en: min width
+xnsa ls en s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     $ tg s -> ls while en
 xpsa ls enb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xnsb sb ls vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $ sb = not ls: min inverter, drives the keeper and the NOR
+xnsb sb ls vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xpsb sb ls vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xpsc ks sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $ keeper (clocked inverter) on while en low: min size
+xpsc ks sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15   $ keeper, on while en is low
 xpsd ls en ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xnsc ls enb kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xnsd kn sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * mc = ls and ld = nor(sb, ldb)
-xnm1 mc sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $ NOR2: min nmos in parallel; mc drives hk_presc's mc gates (~3 fF)
+xnm1 mc sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $ nor2; mc drives hk_presc's mc gates, ~3 fF
 xnm2 mc ldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xpm1 nm1 sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15     $ pmos stack of 2 at 3x min
+xpm1 nm1 sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 xpm2 mc ldb nm1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ends hk_scount
