@@ -9,18 +9,15 @@ XMN3 pg ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2
 * pmos diode: long, moderate inversion for output resistance (gm/gds 407); V_SG 1.14 V at tt
 XMP0 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=12
 
-* ---- the two sources ----
-* NMOS sink, 80 uA: 8 fingers = 4 x XMN0. Over vp = 0.6 to 1.2 V its drain (ns) moves 0.54 to 0.77 V
-* and the current 1.4 % (gmid.csv nfet L=1 Vgs=0.8: gm/gds 116; L = 2 halves gds, runs/pfd/cp_dc.sp)
+* nmos sink, 4x XMN0: over vp = 0.6 to 1.2 V the current moves 1.4 %; L = 2 halves gds
 XMN1 ns ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8
-* PMOS source, 80 uA: 49 fingers = 4.08 x XMP0, the 2 % over 4 paying for its lower V_SD (0.7 V
-* against the diode's 1.14 V) and the sink's higher V_DS: up - dn at vcm 0.5 / 1.6 / 0.1 % at tt / ss /
-* ff (runs/pfd/cp_mm.sp); gmid.csv pfet L=1 Vsg=1.1: gm/gds 407, 0.9 % over the 0.6 V swing of vp
+* pmos source, 4.08x XMP0: the 2 % over 4 pays for its lower V_SD and the sink's higher V_DS
+* (doc/notes/cp-sizing.md)
 XMP1 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=49
 
-* ---- switches: minimum length for speed and the least charge ----
-* PMOS pair, w=8: on with V_SG = V(ps) about 1.1 V it carries 80 uA at V_SD 0.2 V (gmid.csv pfet
-* L=0.15: 30 uA/um); ps stays 0.52 V below vdd at vp = 1.2 V, the source saturated
+* switches: minimum length for speed and the least charge
+* pmos pair: 80 uA at V_SD 0.2 V (gmid.csv pfet L=0.15: 30 uA/um); ps stays 0.52 V below vdd at
+* vp = 1.2 V, the source saturated
 XMPU  vp upb ps vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 XMPUB vx up  ps vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 * nmos pair: 80 uA at 0.17 V drop at vp = 0.9 V (gmid.csv nfet L=0.15: 117 uA/um)
