@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the lock transient of a loop-bench run: doc/plots/lock_tt.png.
-
-Reads the run folder's loop_waves.txt (written by benches/loop_decks.py; by default the folder that
-`make lock-typ` leaves) and draws, against time: the ref-to-fb offset at each reference edge, the
-DAC code (hk_integ's D), the ladder's level and the proportional node vp - vcm. The run it came from is named in the title.
-
-    python3 tools/plot_lock.py [RUN_FOLDER] [OUT.png] [RUN_LABEL]
-"""
+"""usage: plot_lock.py [RUN_FOLDER] [OUT.png] [RUN_LABEL]"""
 import os, sys
 
 import matplotlib
@@ -35,7 +28,8 @@ def main(folder=DEFAULT, out=os.path.join(ROOT, "doc/plots/lock_tt.png"), label=
     fig, ax = plt.subplots(4, 1, figsize=(6.4, 6.6), sharex=True)
     ax[0].plot(r * 1e6, d * 1e12, ".-", ms=2, lw=0.6)
     ax[0].set_ylabel("fb - ref (ps)")
-    ax[0].axvline(T_STEP * 1e6, color="gray", lw=0.5)
+    if T_STEP < t[-1]:
+        ax[0].axvline(T_STEP * 1e6, color="gray", lw=0.5)
     late = t > 20e-9                      # after the logic's boot has preset the code
     ax[1].plot(t[late] * 1e6, w["code"][late], lw=0.6)
     ax[1].set_ylabel("DAC code D")
@@ -44,7 +38,8 @@ def main(folder=DEFAULT, out=os.path.join(ROOT, "doc/plots/lock_tt.png"), label=
     ax[3].plot(t * 1e6, (w["vp"] - vdd / 2) * 1e3, lw=0.4)
     ax[3].set_ylabel("vp - vdd/2 (mV)")
     ax[3].set_xlabel("time (us)")
-    ax[0].set_title(f"haakclk lock transient, loop bench (run: {label or os.path.relpath(folder, ROOT)})", fontsize=8)
+    ax[0].set_title(f"haakclk lock transient, loop bench\n{label or os.path.relpath(folder, ROOT)}", fontsize=8)
+    ax[3].set_xlim(0, t[-1] * 1e6)
     for a in ax:
         a.grid(alpha=0.3)
     fig.tight_layout()

@@ -33,3 +33,14 @@ schematic core. On the drawn core's extraction it did not.
   -0.112 LSB, lock code 913.993; locked deck early 33, late 7, -1.2 ps from the zero (-20.8 ps), but
   the ladder rose to level 1 at 0.788 us: locked = 0. Pull-in from 914.492: level 2, code -0.493 LSB,
   back at cycle 64: right. step_match 18.4 %, phase_error 22.0 ps, spur -78.4 dBc.
+- Attempt 3, tt, `signoff sim signoff/haakclk.toml loop --corner tt --out build/loop_tt` at commit
+  059bb69 (the 34-cycle first pass of f020394 on main, and the extracted core's parallel transistors
+  merged, doc/notes/bench-parallel-merge.md; 1457 s alone): the check's lock code 526.862; first pass
+  (358 s) mean code 526.800, vp_rest -0.225 mV, fb -21.2 ps, correction -0.133 LSB, lock code 526.667.
+  Locked deck (483 s) from 526 + 171/256: windows of 10 early 8/5/4/0, late 2/5/6/10, the ladder at 0
+  throughout, count error 0: early 17, late 23, +1.0 ps from the shared zero (-11.7 ps): locked = 1.
+  phase_error 10.6 ps, spur -73.5 dBc, power 5.95 mW, residual -0.018 LSB, step_match 12.3 %. Pull-in
+  from 527.168 (837 s): level 2 from cycle 32, back within 10 ps of the zero at cycle 58, settled at
+  526.750 (moved -0.418 LSB): right. The pull-in's settled code is again 526.75, so the corrected code
+  is still 0.08 LSB low: the window's last ten cycles were all late while the integral path closed the
+  gap, inside the ladder's bottom.
