@@ -26,7 +26,7 @@ module hk_integ #(
     localparam logic [AW-1:0] ACC_MAX = '1;
     localparam logic [1:0] ST_ACQ = 2'd0, ST_TRACK = 2'd1, ST_HOLD = 2'd2;   // 3: flat tracking
     localparam logic [2:0] TOP_ACQ = 3'd7, TOP_TRACK = 3'd5;
-    localparam int DWELL = 8, RAISE = 32, HOLD = 32;
+    localparam int DWELL = 8, RAISE = 32, RAISE0 = 64, HOLD = 32;
 
     // level table (s, P) in LSB:
     //   level  s       P acquiring  P tracking
@@ -40,6 +40,8 @@ module hk_integ #(
     //   0      k/1024  0            0
     // acquiring, P = 2s: the ramp halves at each reversal after 8 cycles at a level;
     // tracking, P = 8s up to (2, 1/4): more damping against the 17 cycles of loop latency.
+    // tracking leaves the bottom after 64 equal decisions, not 32: the settled loop's own limit
+    // cycle holds one sign for 15 to 30 cycles, and at 32 the ladder rose in lock.
     // Acquisition first holds 32 cycles while the proportional path pulls the phase within fb's
     // high time: from a phase beyond it the BBPD's sign is the wrong one, and the ramp ran away.
     logic [13:0] s, p;
@@ -109,12 +111,13 @@ module hk_integ #(
     // ladder
     logic       last, seen;
     logic [3:0] dwell;
-    logic [4:0] same;
+    logic [5:0] same, run_max;
     logic       ladder_on, raise, drop;
 
     assign ladder_on = step_on && (start == ST_ACQ || start == ST_TRACK);
     assign reversal  = step_on && seen && (dn != last);
-    assign raise     = ladder_on && !reversal && (same == 5'(RAISE - 1))
+    assign run_max   = (level == 3'd0 && !acq) ? 6'(RAISE0 - 1) : 6'(RAISE - 1);
+    assign raise     = ladder_on && !reversal && (same == run_max)
                        && (level != (acq ? TOP_ACQ : TOP_TRACK));
     assign drop      = ladder_on && reversal && (level != 3'd0) && (!acq || dwell >= 4'(DWELL));
 
@@ -139,7 +142,7 @@ module hk_integ #(
                 if (drop && level == 3'd1) acq <= 1'b0;
             end else begin
                 if (dwell != 4'(DWELL)) dwell <= dwell + 4'd1;
-                same <= reversal ? 5'd1 : (same == 5'(RAISE - 1) ? same : same + 5'd1);
+                same <= reversal ? 6'd1 : (same == run_max ? same : same + 6'd1);
             end
         end
     end

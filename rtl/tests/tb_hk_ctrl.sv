@@ -258,7 +258,10 @@ module tb_hk_ctrl;
         early = 1'b0;
         repeat (31) cycle();
         check($sformatf("tracking: 2/1024 LSB a cycle (%0d -> %0d)", code0, dac_code()), dac_code() == code0);
-        expect_reg(LADDER, 8'h01, "LADDER: one level up after 32 equal decisions");
+        repeat (29) cycle();
+        expect_reg(LADDER, 8'h00, "LADDER: still at the bottom after some 60 equal decisions");
+        repeat (2) cycle();
+        expect_reg(LADDER, 8'h01, "LADDER: one level up after 64 equal decisions");
         apb_write(GEAR, 8'h20, err);                 // hold
         apb_write(FRAC, 8'h80, err);
         dac_write(600);

@@ -49,7 +49,7 @@ module tb_hk_integ;
     endfunction
 
     // the equations again: accumulator, P, sigma-delta and ladder
-    int r_acc, r_sd, r_sd2, r_c2, r_code, r_level, r_dwell, r_same, r_settle;
+    int r_acc, r_sd, r_sd2, r_c2, r_code, r_level, r_dwell, r_same, r_max, r_settle;
     bit r_acq, r_seen, r_last;
 
     function automatic int clampi(input int v);
@@ -96,7 +96,8 @@ module tb_hk_integ;
             if (start != 2'd2) r_settle--;
         end else if (step_on) begin
             rev = r_seen && (dn != r_last);
-            up = (start < 2) && !rev && r_same == 31 && r_level != (r_acq ? 7 : 5);
+            r_max = (r_level == 0 && !r_acq) ? 63 : 31;
+            up = (start < 2) && !rev && r_same == r_max && r_level != (r_acq ? 7 : 5);
             drop = (start < 2) && rev && r_level != 0 && (!r_acq || r_dwell >= 8);
             r_seen = 1; r_last = dn;
             if (up || drop) begin
@@ -105,7 +106,7 @@ module tb_hk_integ;
                 r_dwell = 0; r_same = 0;
             end else begin
                 if (r_dwell != 8) r_dwell++;
-                r_same = rev ? 1 : (r_same == 31 ? 31 : r_same + 1);
+                r_same = rev ? 1 : (r_same == r_max ? r_max : r_same + 1);
             end
         end
     endtask
@@ -173,14 +174,18 @@ module tb_hk_integ;
               level == 0 && !acq);
         group("acquisition ramp and halving", c0, f0);
 
-        // tracking: 32 equal decisions raise one level, up to 5; a reversal drops one
+        // tracking: 64 equal decisions leave the bottom, 32 raise each level above, up to 5; a reversal drops one
         c0 = checks; f0 = failures;
         dn = 1'b0; step("a reversal at the bottom");
         dn = 1'b1;
-        for (int i = 0; i < 31; i++) step("tracking, equal decisions");
-        check("31 equal decisions: still level 0", level == 0);
-        step("32nd equal decision");
-        check($sformatf("32 equal decisions: level 1 (%0d)", level), level == 1 && !acq);
+        for (int i = 0; i < 63; i++) step("tracking, equal decisions");
+        check("63 equal decisions: still level 0", level == 0);
+        step("64th equal decision");
+        check($sformatf("64 equal decisions: level 1 (%0d)", level), level == 1 && !acq);
+        for (int i = 0; i < 31; i++) step("tracking at level 1");
+        check("31 more at level 1: still level 1", level == 1);
+        step("32nd at level 1");
+        check($sformatf("32 equal decisions at level 1: level 2 (%0d)", level), level == 2);
         for (int i = 0; i < 32 * 6; i++) step("tracking, a long run");
         check($sformatf("a long run stops at level 5, (2, 1/4) (%0d)", level), level == 5);
         code0 = code;
@@ -193,7 +198,7 @@ module tb_hk_integ;
         check("each reversal drops one, with no wait", level == 3);
         repeat (4) begin dn = ~dn; step("dither"); end
         check("dither returns to the bottom", level == 0);
-        group("tracking ladder: raise at 32, top (2, 1/4), drop at reversal", c0, f0);
+        group("tracking ladder: leave the bottom at 64, raise at 32, top (2, 1/4), drop at reversal", c0, f0);
 
         // the other starts
         c0 = checks; f0 = failures;

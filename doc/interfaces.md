@@ -229,7 +229,9 @@ accumulator's within 1/4096 LSB (doc/notes/rtl-sigma-delta-tone.md). The DAC's i
 
 Acquiring (start 0) begins at level 7 with a hold of 32 cycles, in which the accumulator takes no step
 while the proportional path pulls the phase within fb's high time; then a reversal of the sign after
-at least 8 cycles at a level drops one level. Once level 0 is reached the ladder is tracking: each reversal drops one level, and 32 equal
-decisions in a row raise one, up to level 5, (P, s) = (2, 1/4). While acquiring, 32 equal decisions
+at least 8 cycles at a level drops one level. Once level 0 is reached the ladder is tracking: each reversal drops one level; 64 equal
+decisions in a row leave the bottom and 32 raise each level above it, up to level 5, (P, s) = (2, 1/4).
+The settled loop's limit cycle holds one sign for 15 to 30 cycles, so at 32 the bottom was left in lock
+(doc/notes/rtl-ladder-bottom.md). While acquiring, 32 equal decisions
 also raise one level, up to 7. P is twice s while acquiring, a ramp that halves; tracking keeps P at 8s
 to damp the 17 cycles of the loop's latency. Levels 6 and 7 are reached only while acquiring.
