@@ -84,9 +84,13 @@ T_STEP = 1.6e-6          # reference phase step (after the locked window)
 STEP_PS = 100.0
 STEP_CYCLES = 15         # reference cycles after the step: step_match's span
 T_STOP = T_STEP + (STEP_CYCLES + 1.75) / F_REF
+# each leaf of hk_afe on vdd takes its supply through a 0 V source of its own: power by block
+PWR = ["bias", "rbuf", "fbuf", "pfd", "cp", "v2i", "bbpd", "dac", "vco", "presc", "scount", "pcount", "dca", "buf",
+       "dcd"]
 SAVES = ["v(ref)", "v(fb)", "v(ckv)", "v(early)", "v(vp)", "i(vdd)", "v(code)", "v(prop_en)", "v(lvl)",
-         "v(lock)", "v(lol)", "v(vco_byp_q)", "v(vcm)"]
-WAVES = ["ref", "fb", "ckv", "early", "vp", "ivdd", "code", "prop_en", "lvl", "lock", "lol", "byp_q", "vcm"]
+         "v(lock)", "v(lol)", "v(vco_byp_q)", "v(vcm)"] + [f"i(v.xafe.vs_{b})" for b in PWR]
+WAVES = ["ref", "fb", "ckv", "early", "vp", "ivdd", "code", "prop_en", "lvl", "lock", "lol", "byp_q",
+         "vcm"] + [f"i_{b}" for b in PWR]
 TMAX = 25e-12            # maximum time step: 50 points a cycle at 800 MHz (toolnotes)
 LEAVES = ["hk_bias", "hk_inbuf", "hk_pfd", "hk_cp", "hk_lpf", "hk_v2i", "hk_bbpd", "hk_dac", "hk_vco_core",
           "hk_presc", "hk_pcount", "hk_scount", "hk_dca", "hk_outbuf", "hk_dcd"]
@@ -103,6 +107,10 @@ def afe_text(behav):
         src, n = re.subn(rf"(\s){leaf}\s*$", rf"\1hkb_{leaf[3:]}", src, flags=re.M)
         if n != 1:
             raise BenchError(f"hk_afe.spice: found {n} instances of {leaf}")
+    for b in PWR:
+        src, n = re.subn(rf"^x{b} vdd ", f"vs_{b} vdd vdd_{b} 0\nx{b} vdd_{b} ", src, flags=re.M)
+        if n != 1:
+            raise BenchError(f"hk_afe.spice: x{b} is not one instance on vdd")
     return src
 
 
@@ -452,6 +460,9 @@ def lock_figures(corner, t, w, window, n_win, t_close, t_end, band, code, frac):
     sel = (t >= w_start) & (t <= w_end)
     i_avg = np.trapezoid(w["ivdd"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
     power = -i_avg * corner.vdd * 1e3
+    blocks = {b: np.trapezoid(w[f"i_{b}"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * corner.vdd * 1e3 for b in PWR}
+    print("# power by block over the locked window (mW): " + ", ".join(f"{b} {v:.3f}" for b, v in blocks.items())
+          + f"; their sum {sum(blocks.values()):.3f} of {power:.3f}", flush=True)
     # the accumulator's value against the preset: the sigma-delta's mean code over the locked window
     mean_code = np.trapezoid(w["code"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
     residual = mean_code - (code + frac / 256)
@@ -471,6 +482,8 @@ def lock_figures(corner, t, w, window, n_win, t_close, t_end, band, code, frac):
     emit("phase_error_ps", phase_error)
     emit("spur_dbc", spur)
     emit("power_mw", power)
+    for b, v in blocks.items():
+        emit(f"power_{b}_mw", v)
     emit("lol_before_step", lol_before, "{:d}")
     emit("residual_lsb", residual)
     emit("vp_rest_mv", vp_rest * 1e3)
