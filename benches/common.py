@@ -1,9 +1,4 @@
-"""Shared plumbing of the benches that benches/pll.py runs: the corner from signoff's environment,
-decks written into $SIGNOFF_DIR, ngspice in batch mode, and 'name = value' figures.
-
-Every failure (ngspice's exit code, an error line, a failed measure that a figure needs, a figure
-that was not printed) raises BenchError, and benches/pll.py exits non-zero on it.
-"""
+"""Every failure of a deck (exit code, error line, a measure a figure needs) raises BenchError."""
 import contextlib, math, os, re, subprocess, sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
