@@ -49,8 +49,8 @@ FIRST_WIN = 10               # the first pass's last cycles, over which vp_rest 
 LOCK_LEAD = 8                # the locked deck: cycles before its window (the start's own settling)
 LOCK_WIN = 40                # the locked window: the limit cycle shows both signs over 40 or more (R21)
 PULL_LSB = 0.5               # the pull-in deck's start above the open-loop check's lock code
-PULL_CYCLES = 76             # 32 equal decisions raise the ladder, level 1 (P 1/8, s 1/64 LSB) takes the rest,
-                             # and the phase follows about 14 cycles later
+PULL_CYCLES = 112            # 64 equal decisions leave the ladder's bottom (0.125 LSB at 2/1024), levels 1 and 2
+                             # take the rest in some 30, and the phase follows about 14 cycles later
 PULL_TOL_PS = 10.0           # the pull-in's offset back within this of the shared zero, in the mean of
 PULL_END = 4                 # this many cycles, after the ladder has climbed
 TRR = 20e-12                 # ref's edge in the decks (0 to 100 %)
