@@ -46,6 +46,8 @@ FIRST_CYCLES = STEP_AFTER + 1 + STEP_CYCLES     # the step deck
 # (doc/notes/loop-preset.md)
 FIRST_PASS_CYCLES = 34
 FIRST_WIN = 10               # the first pass's last cycles, over which vp_rest is read
+SEC_FROM = 20                # the passes' cycles from this one to their end give the secant's points
+SEC_MIN_PS = 5.0             # the least difference of the two passes' offsets for a secant
 LOCK_LEAD = 8                # the locked deck: cycles before its window (the start's own settling)
 LOCK_WIN = 40                # the locked window: the limit cycle shows both signs over 40 or more (R21)
 PULL_LSB = 0.5               # the pull-in deck's start above the open-loop check's lock code
@@ -292,6 +294,21 @@ def cycles(t, w, r, half):
     return off, code, lvl
 
 
+def pass_point(dk, t, w):
+    """A pass's mean accumulator and mean fb - ref over its cycles SEC_FROM to the end. At the ladder's
+    bottom P = 0 and each decision moves the accumulator by k/1024 LSB (down on early), so it follows
+    from the preset and the decisions; the sigma-delta's code would carry its own residue."""
+    half = dk.c.vdd / 2
+    ref = measure.rising_edges(t, w["ref"], half)
+    r = ref[(ref >= dk.ref0 - 1e-9) & (ref < dk.t_end - lb.T_SAMPLE)]
+    off, _, lvl = cycles(t, w, r, half)
+    if lvl.max() != 0:
+        raise BenchError(f"{dk.c.dir}: the ladder left its bottom in the pass: no accumulator from the decisions")
+    early = lb.at_edges(t, w["early"], r, lb.T_SAMPLE) > half
+    acc = dk.x + np.concatenate([[0.0], np.cumsum(np.where(early, -1.0, 1.0))])[:len(r)] * lb.GEAR_K / 1024
+    return float(np.mean(acc[SEC_FROM:])), float(np.mean(off[SEC_FROM:]))
+
+
 def pull_in(dk, t, w, x_lock, zero):
     """The pull-in deck's figures: the ladder climbs, the code moves toward the lock code x_lock and fb's
     offset comes back within PULL_TOL_PS of the shared zero over its last PULL_END cycles."""
@@ -362,19 +379,23 @@ def run(corner, argv=()):
     trf = runs[cs][2] / 0.8
     print(f"# open-loop check: {time.time() - t1:.0f} s; the decks start from its run at code {cs}", flush=True)
     zero_job = pool.submit(shared_zero, corner, trf)
-    # 3. the first closed-loop pass, the step deck and the pull-in deck side by side, the model's step
-    # run and the settling run beside them; the pull-in is judged against the corrected lock code
+    # 3. two closed-loop passes, from the check's lock code and half an LSB above it, whose secant gives
+    # the lock code; the step deck and the pull-in deck beside them, and the model's step run and the
+    # settling run; the pull-in is judged against the lock code of the secant
     t1 = time.time()
     m = jobs["model"].result()
     first = Deck(corner, "first", band, runs, cs, x0, FIRST_PASS_CYCLES, step)
     stepd = Deck(corner, "step", band, runs, cs, x0, FIRST_CYCLES, step, step=True)
+    second = Deck(corner, "second", band, runs, cs, x0 + PULL_LSB, FIRST_PASS_CYCLES, step)
     pull = Deck(corner, "pullin", band, runs, cs, x0 + PULL_LSB, PULL_CYCLES, step)
-    for name, dk in (("first pass", first), ("step deck", stepd), ("pull-in deck", pull)):
+    for name, dk in (("first pass", first), ("second pass", second), ("step deck", stepd), ("pull-in deck", pull)):
         print(f"# {name}: {dk.describe()}", flush=True)
-    futs = {k: pool.submit(dk.run) for k, dk in (("first", first), ("pull", pull), ("step", stepd))}
+    futs = {k: pool.submit(dk.run) for k, dk in (("first", first), ("second", second), ("pull", pull),
+                                                 ("step", stepd))}
     mstep = pool.submit(lb.model_step, corner, band, first.d, first.frac, m=m)
     settle_job = pool.submit(settle, corner, m, band, x0)
     futs["first"].result()
+    futs["second"].result()
     t_first = time.time() - t1
     # the preset's correction from the first pass: vp_rest over its last FIRST_WIN cycles moves the
     # frequency by K_p vp_rest; the code makes it up at the DAC's own step an LSB
@@ -390,17 +411,29 @@ def run(corner, argv=()):
     zero, bal = zero_job.result()
     dvp = m["rlpf"] * lb.F_REF * g["icp"]          # V a second of fb - ref
     vp_lock = dvp * (zero - bal)
-    corr = (vp_rest - vp_lock) * kp / (step * 1e6)
-    x1 = mean_code + corr
+    corr_vp = (vp_rest - vp_lock) * kp / (step * 1e6)
+    # the lock code on the secant of the two passes: each pass's accumulator and fb's offset over the
+    # same cycles; where the line crosses the detectors' zero. It takes the loop's static gain from the
+    # transistors themselves: the vp estimate above reads it through K_p and R f_ref I_cp, and missed
+    # the pull-in's settled code by -0.08 (tt), +0.2 (ss) and -0.45 LSB (ff) (doc/notes/loop-drawn-core.md)
+    xa, oa = pass_point(first, tf, wf)
+    ts, ws = second.waves()
+    xb, ob = pass_point(second, ts, ws)
+    if abs(ob - oa) < SEC_MIN_PS * 1e-12:
+        raise BenchError(f"the two passes' offsets differ by {(ob - oa) * 1e12:.1f} ps: no secant")
+    x1 = xa + (xb - xa) * (zero - oa) / (ob - oa)
+    corr = x1 - mean_code
     rf = measure.rising_edges(tf, wf["ref"], corner.vdd / 2)
     _, off1 = measure.pair_edges(rf[(rf >= a) & (rf <= b)], measure.rising_edges(tf, wf["fb"], corner.vdd / 2),
                                  (a, b))
     print(f"# first pass ({t_first:.0f} s): over its last {FIRST_WIN} cycles mean code {mean_code:.3f} (preset "
           f"{first.x:.3f}), vp_rest {vp_rest * 1e3:.3f} mV, fb - ref {np.mean(off1) * 1e12:.1f} ps; vp at the BBPD's "
           f"zero {vp_lock * 1e3:.3f} mV (R f_ref I_cp {dvp * 1e-9:.4f} mV a ps, the gap {(zero - bal) * 1e12:.1f} ps); "
-          f"K_p {kp / 1e6:.1f} MHz/V (the model's {g['kp'] / 1e6:.1f}), the DAC's step {step:.4f} MHz: correction "
-          f"{corr:+.3f} LSB; lock code {x1:.3f} (from fb's offset to the zero along the pump's gain it would be "
-          f"{mean_code + (np.mean(off1) - zero) * dvp * kp / (step * 1e6):.3f})", flush=True)
+          f"K_p {kp / 1e6:.1f} MHz/V (the model's {g['kp'] / 1e6:.1f}), the DAC's step {step:.4f} MHz: along vp "
+          f"{mean_code + corr_vp:.3f}", flush=True)
+    print(f"# the secant over cycles {SEC_FROM} to {FIRST_PASS_CYCLES - 1}: first pass accumulator {xa:.3f}, fb "
+          f"{oa * 1e12:.1f} ps; second pass {xb:.3f}, {ob * 1e12:.1f} ps; {(ob - oa) * 1e12 / (xb - xa):.1f} ps an LSB; "
+          f"the zero {zero * 1e12:.1f} ps at {x1:.3f}: correction {corr:+.3f} LSB", flush=True)
     emit("preset_lsb", first.x)
     emit("preset_corr_lsb", corr)
     emit("vp_lock_mv", vp_lock * 1e3)
