@@ -41,7 +41,7 @@ module hk_ctrl (
     logic [1:0]  start;
     logic [2:0]  state, level;
     logic        early_f, acq, closed, cal_go, preset, cal_dac_phase, cal_done, cal_err, cal_load;
-    logic        loss, lol_q, rst_fb_n;
+    logic        loss, lol_q, rst_fb_n, lock_ref;
 
     hk_regs u_regs (
         .clk(clk_ref), .rst_n,
@@ -82,7 +82,7 @@ module hk_ctrl (
 
     hk_lock u_lock (
         .clk(clk_ref), .rst_n, .fb, .rst_fb_n, .active(closed), .fb_cnt, .dn(early_f),
-        .level, .acq, .code, .lock, .loss
+        .level, .acq, .code, .lock, .lock_ref, .loss
     );
 
     // loss of lock is sticky until the sequence starts again from off
@@ -104,5 +104,5 @@ module hk_ctrl (
     assign dcc     = dcc_ovr;
     assign dcd_clk = 1'b0;
     assign lol     = lol_q;
-    assign status  = {state == S_ERR, state, prop_en, bias_en, lol, lock};
+    assign status  = {state == S_ERR, state, prop_en, bias_en, lol, lock_ref};
 endmodule

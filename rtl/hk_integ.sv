@@ -46,37 +46,51 @@ module hk_integ #(
     assign s = (level == 3'd0) ? {8'd0, k, 2'b00} : 14'(4096 >> (3'd7 - level));
     assign p = (level == 3'd0) ? '0 : acq ? {s[12:0], 1'b0} : {s[10:0], 3'b000};
 
-    logic [AW:0]   sum_up, sum_dn, x_up, x_dn;
-    logic [AW-1:0] acc_n, x;
+    logic [AW-1:0] acc_n;
     logic [12:0]   sd_sum, sd2_sum;
     logic [11:0]   sd, sd2;
     logic          c2;
-    logic [11:0]   d_wide;
     logic [9:0]    d_n;
     logic [14:0]   t_n;
     logic          step_on;
     logic [5:0]    settle;
 
     assign step_on = run && (start != ST_HOLD) && !restart && (settle == 6'd0);
-    assign sum_up  = {1'b0, acc} + {{(AW-13){1'b0}}, s};
-    assign sum_dn  = {1'b0, acc} - {{(AW-13){1'b0}}, s};
-    assign acc_n   = load     ? {load_val, load_frac, 4'd0} :
-                     !step_on ? acc :
-                     dn       ? (sum_dn[AW] ? '0 : sum_dn[AW-1:0]) :
-                                (sum_up[AW] ? ACC_MAX : sum_up[AW-1:0]);
 
     // code = sigma-delta(acc -+ P), clamped at the rails. The sigma-delta is MASH 1-1: a first-order
     // one alone, at a fraction within 1/32 of an integer, gives the phase a sawtooth of 32 cycles or
     // more, and the BBPD runs of 16 equal signs on a settled loop (doc/notes/rtl-sigma-delta-tone.md)
-    assign x_up = {1'b0, acc_n} + {{(AW-13){1'b0}}, p};
-    assign x_dn = {1'b0, acc_n} - {{(AW-13){1'b0}}, p};
-    assign x    = (load || !step_on) ? acc_n :
-                  dn ? (x_dn[AW] ? '0 : x_dn[AW-1:0]) : (x_up[AW] ? ACC_MAX : x_up[AW-1:0]);
+    // Both outcomes of dn are worked out from the registers, and dn, taken half a cycle late on ref's
+    // falling edge (R14), only selects one (doc/notes/flow-integ-late-dn.md).
+    logic [AW-1:0] acc_o [2];
+    logic [12:0]   sd_o [2], sd2_o [2];
+    logic [9:0]    d_o [2];
 
-    assign sd_sum  = load ? 13'd0 : ({1'b0, sd} + {1'b0, x[11:0]});
-    assign sd2_sum = load ? 13'd0 : ({1'b0, sd2} + {1'b0, sd_sum[11:0]});
-    assign d_wide  = {2'b00, x[21:12]} + {11'd0, sd_sum[12]} + {11'd0, sd2_sum[12]} - {11'd0, c2 && !load};
-    assign d_n     = d_wide[11] ? 10'd0 : d_wide[10] ? 10'd1023 : d_wide[9:0];
+    for (genvar g = 0; g < 2; g++) begin : g_dn
+        localparam logic DN = (g == 1);
+        logic [AW:0]   a_sum, x_sum;
+        logic [AW-1:0] a, x;
+        logic [11:0]   d_wide;
+
+        assign a_sum = DN ? {1'b0, acc} - {{(AW-13){1'b0}}, s} : {1'b0, acc} + {{(AW-13){1'b0}}, s};
+        assign a     = load     ? {load_val, load_frac, 4'd0} :
+                       !step_on ? acc :
+                       a_sum[AW] ? (DN ? '0 : ACC_MAX) : a_sum[AW-1:0];
+        assign x_sum = DN ? {1'b0, a} - {{(AW-13){1'b0}}, p} : {1'b0, a} + {{(AW-13){1'b0}}, p};
+        assign x     = (load || !step_on) ? a :
+                       x_sum[AW] ? (DN ? '0 : ACC_MAX) : x_sum[AW-1:0];
+
+        assign sd_o[g]  = load ? 13'd0 : ({1'b0, sd} + {1'b0, x[11:0]});
+        assign sd2_o[g] = load ? 13'd0 : ({1'b0, sd2} + {1'b0, sd_o[g][11:0]});
+        assign d_wide   = {2'b00, x[21:12]} + {11'd0, sd_o[g][12]} + {11'd0, sd2_o[g][12]} - {11'd0, c2 && !load};
+        assign d_o[g]   = d_wide[11] ? 10'd0 : d_wide[10] ? 10'd1023 : d_wide[9:0];
+        assign acc_o[g] = a;
+    end
+
+    assign acc_n   = dn ? acc_o[1] : acc_o[0];
+    assign sd_sum  = dn ? sd_o[1]  : sd_o[0];
+    assign sd2_sum = dn ? sd2_o[1] : sd2_o[0];
+    assign d_n     = dn ? d_o[1]   : d_o[0];
 
     for (genvar i = 0; i < 15; i++) begin : g_therm
         assign t_n[i] = (d_n[9:6] > 4'(i));

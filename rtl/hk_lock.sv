@@ -10,6 +10,7 @@ module hk_lock (
     input  logic       acq,
     input  logic [9:0] code,
     output logic       lock,
+    output logic       lock_ref,     // lock as clk_ref's domain sees it, for the status register
     output logic       loss          // one cycle: lock was lost
 );
     localparam int WIN = 32, WINS = 4, MIN_SIGN = 4, MARGIN = 32;
@@ -120,4 +121,6 @@ module hk_lock (
 
     // the watchdog clears lock at once, without clk_ref
     assign lock = lock_q && !dead_fb;
+    // a bus read samples the watchdog through d1 and dead, never fb's domain itself
+    assign lock_ref = lock_q && !dead;
 endmodule

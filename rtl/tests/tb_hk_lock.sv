@@ -9,7 +9,7 @@ module tb_hk_lock;
     logic       dn = 1'b0, acq = 1'b0;
     logic [2:0] level = '0;
     logic [9:0] code = 10'd512;
-    logic       lock, loss;
+    logic       lock, lock_ref, loss;
 
     hk_lock dut (.*);
 

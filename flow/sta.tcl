@@ -1,0 +1,39 @@
+# one corner a session: its Liberty alone, the routed layout's parasitics, the constraints as committed
+read_db $::env(HK_ODB)
+if {$::env(HK_ROLE) eq "netlist"} {
+    # LVS's source: every cell with its supplies
+    write_verilog -include_pwr_gnd $::env(HK_NETLIST)
+    set block [ord::get_db_block]
+    set um [expr {double([$block getDefUnits])}]
+    set core [$block getCoreArea]
+    set n 0
+    set area 0.0
+    foreach inst [$block getInsts] {
+        set master [$inst getMaster]
+        if {[$master getType] in {CORE_SPACER CORE_WELLTAP}} continue
+        incr n
+        set area [expr {$area + [$master getWidth] * [$master getHeight] / $um / $um}]
+    }
+    puts [format "hk cells %d area_um2 %.0f core_um2 %.0f" $n $area [expr {[$core dx] * [$core dy] / $um / $um}]]
+    exit
+}
+read_liberty $::env(HK_LIB)
+read_spef $::env(HK_SPEF)
+set ::clock_tree_built 1
+read_sdc $::env(HK_SDC)
+
+if {$::env(HK_ROLE) eq "power"} {
+    # fb runs at the reference's rate once locked; OpenSTA's default activity: every input toggles in
+    # 10 % of the cycles of its clock, registers propagate what reaches them
+    create_clock -name fb -period 20 [get_ports fb]
+    set_propagated_clock [get_clocks fb]
+    report_power
+} else {
+    report_checks -path_delay max -group_path_count 3 -format end
+    report_checks -path_delay min -group_path_count 3 -format end
+    report_checks -path_delay max -digits 3
+    report_checks -path_delay min -digits 3
+    report_worst_slack -max -digits 4
+    report_worst_slack -min -digits 4
+    report_check_types -max_slew -max_capacitance -violators
+}
