@@ -158,6 +158,7 @@ the specification's ranges that the three corners leave out; run outside CI, doc
 | `model/` | the model: the behavioural loop (`hk_model.spice`, `behav.spice`), the OpenVAF oscillator (`hk_osc.va`), the noise budget (`noise.py`), hk_ctrl's co-simulation (`cosim/`) |
 | `benches/` | every bench's driver: `pll.py`, the command of the benches vco, model and loop (`vco_bench.py`, `model_bench.py`, `loop_bench.py` with its decks in `loop_decks.py`); plain ngspice decks: pfd, dac, bbpd, divider, dca, dcd, bias; the crossings' configuration |
 | `layout/` | the drawn VCO core's gdstk script, its plot and its ring nodes' capacitance from the extraction |
+| `flow/` | hk_ctrl through OpenROAD-flow-scripts (sky130hd): its make settings and RTL list, constraints, and `run.py`, the bench flow (timing, Magic DRC, netgen LVS, power) |
 | `sizing/` | gm/ID and delay sweeps and their generated tables |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
 | `doc/` | the interfaces of the blocks, the review table, design notes, plots |
