@@ -1,5 +1,9 @@
 gds readonly true
 gds read $::env(HK_GDS)
+if {[lsearch -exact [cellname list allcells] hk_ctrl] < 0} {
+    puts "hk_ctrl is not in $::env(HK_GDS)"
+    quit -noprompt
+}
 load hk_ctrl
 select top cell
 cd $::env(HK_EXT_DIR)

@@ -59,6 +59,12 @@ def main():
         text = step(f"timing at {corner}", ["openroad", "-no_init", "-no_splash", "-exit", os.path.join(FLOW, "sta.tcl")],
                     os.path.join(work, f"sta_{corner}.log"),
                     dict(sta_env, HK_ROLE="timing", HK_LIB=os.path.join(LIBS, lib)))
+        # a constraint that names nothing is a crossing left untimed
+        warned = re.findall(r"^\[(?:WARNING|ERROR) .*$", text, re.M)
+        if warned:
+            raise StepFailed(f"timing at {corner}: " + "; ".join(warned))
+        for line in re.findall(r"^Warning: .*$", text, re.M):
+            print(f"flow: {corner}: check_setup: {line[9:]}")
         setup[corner] = float(one(r"^worst slack max (\S+)", text, f"setup slack at {corner}"))
         hold[corner] = float(one(r"^worst slack min (\S+)", text, f"hold slack at {corner}"))
         print(f"flow: {corner}: setup slack {setup[corner]:.3f} ns, hold slack {hold[corner]:.3f} ns")

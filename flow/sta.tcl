@@ -29,6 +29,8 @@ if {$::env(HK_ROLE) eq "power"} {
     set_propagated_clock [get_clocks fb]
     report_power
 } else {
+    # cmp is asynchronous: bounded from its port, with no input delay
+    check_setup -verbose
     report_checks -path_delay max -group_path_count 3 -format end
     report_checks -path_delay min -group_path_count 3 -format end
     report_checks -path_delay max -digits 3

@@ -4,8 +4,9 @@
   early_f, taken on ref's falling edge (the design review, R14), through hk_integ's accumulator, its
   step P, both sigma-delta stages, the code's clamp and the thermometer decode to t[13], 22.6 ns of
   logic in the 10 ns that the falling edge leaves. The path from the accumulator's own register, a
-  full cycle, was as long and would have missed too. Run: ORFS on flow/config.mk at commit 059bb69
-  with the stock adder map, `report_checks -path_delay max` on 6_final.odb with the slow Liberty.
+  full cycle, was as long and would have missed too. Run: ORFS on the first cut of flow/config.mk (the stock adder
+  map) with the RTL of commit 059bb69, then `report_checks -path_delay max` on 6_final.odb with the
+  slow Liberty.
 - Cause: two things. The stock flow maps every adder to a ripple of full adders (0.8 ns a bit at the
   slow corner): two 22-bit saturating sums and three short ones in series. And dn entered at the top
   of that chain: the sum acc ± s and then ± P both wait for it.

@@ -8,4 +8,5 @@
   four passes of about 40 s each.
 - Fix: flow/fastroute.tcl leaves met1 half its tracks (adjustment 0.5, 0.2 above it): 1168 violations
   after the first pass, 0 after the fourth, 182 s for detailed routing and 290 s from synthesis to
-  route. The bench's whole time is in doc/notes/flow.md.
+  route (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flowdev3 route` with
+  FASTROUTE_TCL=flow/fastroute.tcl, the RTL of commit 411488f, before the DONT_USE_CELLS line). The bench's whole time is in doc/notes/flow.md.
