@@ -47,7 +47,8 @@ module hk_integ #(
     assign p = (level == 3'd0) ? '0 : acq ? {s[12:0], 1'b0} : {s[10:0], 3'b000};
 
     logic [AW-1:0] acc_n;
-    logic [12:0]   sd_sum, sd2_sum;
+    logic [11:0]   sd_sum;
+    logic [12:0]   sd2_sum;
     logic [11:0]   sd, sd2;
     logic          c2;
     logic [9:0]    d_n;
@@ -88,7 +89,7 @@ module hk_integ #(
     end
 
     assign acc_n   = dn ? acc_o[1] : acc_o[0];
-    assign sd_sum  = dn ? sd_o[1]  : sd_o[0];
+    assign sd_sum  = dn ? sd_o[1][11:0] : sd_o[0][11:0];
     assign sd2_sum = dn ? sd2_o[1] : sd2_o[0];
     assign d_n     = dn ? d_o[1]   : d_o[0];
 
