@@ -33,8 +33,9 @@ The RTL list is RTL in flow/config.mk, one file a line: hk_dcc.sv joins it as a 
 
 ## Figures
 
-Commit 411488f, `signoff sim signoff/haakclk.toml flow --out build/flowsim`, 2026-12-24, on 3 cores
-beside other work: 6 min 52 s in all (the flow 335 s, Magic's DRC 49 s, the rest under 20 s).
+Commit f9dfb76, `signoff sim signoff/haakclk.toml flow --out build/flowsim`, 2026-12-24, on 3 cores
+beside other work: 7 min 8 s in all (the flow 350 s, Magic's DRC 54 s, its extraction 15 s, the rest
+under 10 s). The runs of 411488f and f80ad9c gave the same figures in 6 min 52 s and 6 min 44 s.
 
 | figure | value |
 |---|---|
@@ -46,13 +47,16 @@ beside other work: 6 min 52 s in all (the flow 335 s, Magic's DRC 49 s, the rest
 | hold slack, slow / fast | 0.165 / 0.093 ns (fast: removal of u_lock.wd's clear from rst_fb_n) |
 | early (R14), slow / fast | setup 8.87 / 8.93 ns, hold 9.74 / 9.99 ns |
 | DRC (Magic, drc(full)) | 0 |
-| LVS (netgen) | 0: circuits match uniquely, 2863 devices, 2887 nets (cmp unconnected) |
+| LVS (netgen) | 0: circuits match uniquely, 2864 cells on each side (cmp unconnected) |
 | power, tt | 1.68 mW: sequential 0.69, clock 0.71, combinational 0.29 |
 
 Power is OpenSTA's report_power with its default activity: every input toggles in 10 % of its
 clock's cycles and the registers carry what reaches them; clk_ref and fb at 50 MHz (fb at lock). The
 architecture's budget for the logic (section 4) is 0.3 mW; the clock tree and the 314 flip-flops
 clocked every cycle take 1.4 mW of the 1.68.
+
+check_setup finds one thing at both corners: cmp has no input delay (it is asynchronous and bounded by
+set_max_delay from its port). A constraint that names nothing fails the bench.
 
 The parasitics are the flow's single OpenRCX set at both corners, not a max RC at slow and a min RC at
 fast; the 5 % derate on nets stands for that spread.
