@@ -1,4 +1,3 @@
-# hk_ctrl through OpenROAD-flow-scripts (sky130hd); flow/run.py runs it and reads the figures
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
 

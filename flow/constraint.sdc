@@ -1,8 +1,8 @@
-# hk_ctrl: clk_ref is the 50 MHz reference; fb is the divided VCO, asynchronous to it
 source /opt/signoff/sdc.tcl
 
 create_clock -name clk_ref -period 20 [get_ports clk_ref]
-# fb's fastest: the top band at ff, 1342 MHz, over N = 10 while calibration searches
+# fb, asynchronous to ref, at its fastest: the top band at ff, 1342 MHz, over N = 10 while
+# calibration searches
 create_clock -name fb -period 7 [get_ports fb]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]

@@ -1,4 +1,3 @@
-# one corner a session: its Liberty alone, the routed layout's parasitics, the constraints as committed
 read_db $::env(HK_ODB)
 if {$::env(HK_ROLE) eq "netlist"} {
     # LVS's source: every cell with its supplies
@@ -17,6 +16,7 @@ if {$::env(HK_ROLE) eq "netlist"} {
     puts [format "hk cells %d area_um2 %.0f core_um2 %.0f" $n $area [expr {[$core dx] * [$core dy] / $um / $um}]]
     exit
 }
+# one corner's Liberty a session
 read_liberty $::env(HK_LIB)
 read_spef $::env(HK_SPEF)
 set ::clock_tree_built 1

@@ -61,6 +61,12 @@ set_max_delay from its port). A constraint that names nothing fails the bench.
 The parasitics are the flow's single OpenRCX set at both corners, not a max RC at slow and a min RC at
 fast; the 5 % derate on nets stands for that spread.
 
+## Planted fault
+
+tests/faults/flow-integ-early-first.patch puts early back at the head of hk_integ's datapath. Applied
+to a copy of commit aa75ced (`patch -p1`, then `python3 flow/run.py`): setup slack −2.184 ns at slow
+(4.308 at fast), hold 0.094 ns, DRC 0, LVS 0, 1.54 mW, 2729 cells; 8 min 19 s on 3 cores.
+
 ## Design notes
 
 flow-integ-late-dn.md (the integrator's half-cycle path), flow-status-lock.md (STATUS's crossing),
