@@ -6,9 +6,10 @@ ROOT = os.path.dirname(FLOW)
 PDK = os.environ.get("PDK_ROOT", "")
 FLOW_HOME = os.environ.get("FLOW_HOME", "")
 LIBS = os.path.join(PDK, "sky130A/libs.ref/sky130_fd_sc_hd/lib")
-# the corners of config.mk; power at the typical one
-CORNERS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
-TYPICAL = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+RCX = os.path.join(PDK, "sky130A/libs.tech/openlane/rules.openrcx.sky130A.{}.calibre")
+# the corners of config.mk, each with its RC; power at the typical one
+CORNERS = {"slow": ("sky130_fd_sc_hd__ss_100C_1v60.lib", "max"), "fast": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", "min")}
+TYPICAL = ("sky130_fd_sc_hd__tt_025C_1v80.lib", "nom")
 
 
 class StepFailed(Exception):
@@ -48,17 +49,21 @@ def main():
          ["make", "-C", FLOW_HOME, f"DESIGN_CONFIG={FLOW}/config.mk", f"WORK_HOME={work}", "finish"],
          os.path.join(work, "orfs.log"), env)
     res = os.path.join(work, "results/sky130hd/hk_ctrl/base")
-    odb, gds, spef = (os.path.join(res, f) for f in ("6_final.odb", "6_final.gds", "6_final.spef"))
-    for f in (odb, gds, spef):
+    odb, gds = (os.path.join(res, f) for f in ("6_final.odb", "6_final.gds"))
+    for f in (odb, gds):
         if not os.path.isfile(f):
             raise StepFailed(f"the flow left no {f}")
 
-    sta_env = dict(env, HK_ODB=odb, HK_SPEF=spef, HK_SDC=os.path.join(FLOW, "constraint.sdc"))
+    sta_env = dict(env, HK_ODB=odb, HK_SDC=os.path.join(FLOW, "constraint.sdc"))
+
+    def corner_env(name, lib, rc):
+        return dict(sta_env, HK_LIB=os.path.join(LIBS, lib), HK_RCX=RCX.format(rc),
+                    HK_SPEF=os.path.join(work, f"hk_ctrl_{name}.spef"))
+
     setup, hold = {}, {}
-    for corner, lib in CORNERS.items():
-        text = step(f"timing at {corner}", ["openroad", "-no_init", "-no_splash", "-exit", os.path.join(FLOW, "sta.tcl")],
-                    os.path.join(work, f"sta_{corner}.log"),
-                    dict(sta_env, HK_ROLE="timing", HK_LIB=os.path.join(LIBS, lib)))
+    for corner, (lib, rc) in CORNERS.items():
+        text = step(f"timing at {corner}, {rc} RC", ["openroad", "-no_init", "-no_splash", "-exit", os.path.join(FLOW, "sta.tcl")],
+                    os.path.join(work, f"sta_{corner}.log"), dict(corner_env(corner, lib, rc), HK_ROLE="timing"))
         # a constraint that names nothing is a crossing left untimed
         warned = re.findall(r"^\[(?:WARNING|ERROR) .*$", text, re.M)
         if warned:
@@ -69,9 +74,10 @@ def main():
         hold[corner] = float(one(r"^worst slack min (\S+)", text, f"hold slack at {corner}"))
         print(f"flow: {corner}: setup slack {setup[corner]:.3f} ns, hold slack {hold[corner]:.3f} ns")
 
-    text = step("power at typical", ["openroad", "-no_init", "-no_splash", "-exit", os.path.join(FLOW, "sta.tcl")],
-                os.path.join(work, "power_typical.log"),
-                dict(sta_env, HK_ROLE="power", HK_LIB=os.path.join(LIBS, TYPICAL)))
+    text = step("power at typical, nominal RC", ["openroad", "-no_init", "-no_splash", "-exit", os.path.join(FLOW, "sta.tcl")],
+                os.path.join(work, "power_typical.log"), dict(corner_env("typical", *TYPICAL), HK_ROLE="power"))
+    if re.search(r"^\[(?:WARNING|ERROR) ", text, re.M):
+        raise StepFailed("power at typical: " + "; ".join(re.findall(r"^\[(?:WARNING|ERROR) .*$", text, re.M)))
     power_w = float(one(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%", text, "report_power's total"))
 
     netlist = os.path.join(work, "hk_ctrl_pwr.v")

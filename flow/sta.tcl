@@ -16,8 +16,11 @@ if {$::env(HK_ROLE) eq "netlist"} {
     puts [format "hk cells %d area_um2 %.0f core_um2 %.0f" $n $area [expr {[$core dx] * [$core dy] / $um / $um}]]
     exit
 }
-# one corner's Liberty a session
+# one corner a session: its Liberty, and the kit's OpenRCX rules for its RC (max at slow, min at fast)
 read_liberty $::env(HK_LIB)
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(HK_RCX)
+write_spef $::env(HK_SPEF)
 read_spef $::env(HK_SPEF)
 set ::clock_tree_built 1
 read_sdc $::env(HK_SDC)
