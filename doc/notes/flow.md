@@ -2,9 +2,10 @@
 
 flow/run.py runs OpenROAD-flow-scripts ($FLOW_HOME, sky130hd) from synthesis to the final GDS on
 flow/config.mk and flow/constraint.sdc, then reads the figures in sessions of its own: OpenSTA on
-6_final.odb with the flow's OpenRCX parasitics (6_final.spef) and one Liberty loaded at a time, the
-slow (ss, 100 °C, 1.60 V) and the fast (ff, −40 °C, 1.95 V) view, the constraints' 5 % derate on
-cells and nets; power at the typical view (tt, 25 °C, 1.80 V); Magic's full DRC on 6_final.gds with
+6_final.odb with one Liberty loaded at a time, the slow (ss, 100 °C, 1.60 V) and the fast (ff,
+−40 °C, 1.95 V) view, each with the block extracted afresh by OpenRCX on the kit's rules for its RC
+(rules.openrcx.sky130A.max.calibre at slow, .min at fast), the constraints' 5 % derate on cells and
+nets; power at the typical view (tt, 25 °C, 1.80 V) with the nominal rules; Magic's full DRC on 6_final.gds with
 the kit's sky130A tech; Magic's extraction of that GDS against the routed netlist with its supplies in
 netgen, with the kit's sky130A setup. The flow's own `make lvs` is not used (its deck cannot read a
 resistor of the cells' CDL). It prints setup_slack_ns and hold_slack_ns (the worse corner),
@@ -33,9 +34,11 @@ The RTL list is RTL in flow/config.mk, one file a line: hk_dcc.sv joins it as a 
 
 ## Figures
 
-Commit f9dfb76, `signoff sim signoff/haakclk.toml flow --out build/flowsim`, 2026-12-24, on 3 cores
-beside other work: 7 min 8 s in all (the flow 350 s, Magic's DRC 54 s, its extraction 15 s, the rest
-under 10 s). The runs of 411488f and f80ad9c gave the same figures in 6 min 52 s and 6 min 44 s.
+Commit f52ec89, `signoff sim signoff/haakclk.toml flow --out build/flowsim`, 2026-12-24, on 3 cores
+beside other work: 7 min 28 s in all (the flow 366 s, Magic's DRC 53 s, its extraction 18 s, the rest
+under 10 s). The runs of 411488f, f80ad9c, f9dfb76 and 1a521e8 timed the flow's own parasitics
+(the platform's one OpenRCX set at both corners) and read setup 1.544 / 4.293 ns and hold
+0.165 / 0.093 ns, the other figures the same, in 6 min 44 s to 7 min 43 s.
 
 | figure | value |
 |---|---|
@@ -43,9 +46,9 @@ under 10 s). The runs of 411488f and f80ad9c gave the same figures in 6 min 52 s
 | cell area | 23341 um2 |
 | core area | 70393 um2 (CORE_UTILIZATION 30, PLACE_DENSITY 0.45) |
 | utilisation | 33.2 % |
-| setup slack, slow / fast | 1.544 / 4.293 ns (clk_ref: u_integ.settle to t[6]) |
-| hold slack, slow / fast | 0.165 / 0.093 ns (fast: removal of u_lock.wd's clear from rst_fb_n) |
-| early (R14), slow / fast | setup 8.87 / 8.93 ns, hold 9.74 / 9.99 ns |
+| setup slack, slow / fast | 1.282 / 4.298 ns (clk_ref: u_integ.settle to t[6]) |
+| hold slack, slow / fast | 0.172 / 0.089 ns (fast: removal of u_lock.wd's clear from rst_fb_n) |
+| early (R14), slow / fast | setup 8.89 / 8.93 ns, hold 9.72 / 9.99 ns; early_f into hk_integ 5.01 / 8.32 ns |
 | DRC (Magic, drc(full)) | 0 |
 | LVS (netgen) | 0: circuits match uniquely, 2864 cells on each side (cmp unconnected) |
 | power, tt | 1.68 mW: sequential 0.69, clock 0.71, combinational 0.29 |
@@ -58,8 +61,8 @@ clocked every cycle take 1.4 mW of the 1.68.
 check_setup finds one thing at both corners: cmp has no input delay (it is asynchronous and bounded by
 set_max_delay from its port). A constraint that names nothing fails the bench.
 
-The parasitics are the flow's single OpenRCX set at both corners, not a max RC at slow and a min RC at
-fast; the 5 % derate on nets stands for that spread.
+The flow itself repairs against the platform's RC estimates and its one OpenRCX set; the bench's
+figures are the kit's RC corners, 0.26 ns less setup slack at slow than the flow's own parasitics.
 
 ## Planted fault
 
