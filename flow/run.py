@@ -84,6 +84,7 @@ def main():
     text = step("netlist with supplies", ["openroad", "-no_init", "-no_splash", "-exit", os.path.join(FLOW, "sta.tcl")],
                 os.path.join(work, "netlist.log"), dict(sta_env, HK_ROLE="netlist", HK_NETLIST=netlist))
     cells, area, core = one(r"^hk cells (\d+) area_um2 (\S+) core_um2 (\S+)", text, "the cell count")
+    antennas = int(one(r"^hk antennas (\d+)$", text, "the antenna check"))
     print(f"flow: {cells} cells (no fill, no taps), {area} um2 in a core of {core} um2, "
           f"utilisation {100 * float(area) / float(core):.1f} %")
 
@@ -91,6 +92,8 @@ def main():
     text = step("Magic DRC", ["magic", "-dnull", "-noconsole", "-rcfile", magicrc, os.path.join(FLOW, "magic_drc.tcl")],
                 os.path.join(work, "drc.log"), dict(env, HK_GDS=gds))
     drc = int(one(r"^hk drc_count (\d+)", text, "Magic's DRC count"))
+    print(f"flow: Magic DRC {drc}, antenna violations (OpenROAD's check_antennas) {antennas}")
+    drc += antennas
 
     ext = os.path.join(work, "ext")
     os.makedirs(ext)

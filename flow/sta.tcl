@@ -14,6 +14,8 @@ if {$::env(HK_ROLE) eq "netlist"} {
         set area [expr {$area + [$master getWidth] * [$master getHeight] / $um / $um}]
     }
     puts [format "hk cells %d area_um2 %.0f core_um2 %.0f" $n $area [expr {[$core dx] * [$core dy] / $um / $um}]]
+    # Magic's deck leaves antennas out
+    puts "hk antennas [check_antennas]"
     exit
 }
 # one corner a session: its Liberty, and the kit's OpenRCX rules for its RC (max at slow, min at fast)
