@@ -5,8 +5,9 @@ flow/config.mk and flow/constraint.sdc, then reads the figures in sessions of it
 6_final.odb with one Liberty loaded at a time, the slow (ss, 100 °C, 1.60 V) and the fast (ff,
 −40 °C, 1.95 V) view, each with the block extracted afresh by OpenRCX on the kit's rules for its RC
 (rules.openrcx.sky130A.max.calibre at slow, .min at fast), the constraints' 5 % derate on cells and
-nets; power at the typical view (tt, 25 °C, 1.80 V) with the nominal rules; Magic's full DRC on 6_final.gds with
-the kit's sky130A tech; Magic's extraction of that GDS against the routed netlist with its supplies in
+nets; power at the typical view (tt, 25 °C, 1.80 V) with the nominal rules; Magic's full DRC on
+6_final.gds with the kit's sky130A tech, and OpenROAD's antenna check on 6_final.odb (Magic's deck
+leaves antennas out); Magic's extraction of that GDS against the routed netlist with its supplies in
 netgen, with the kit's sky130A setup. The flow's own `make lvs` is not used (its deck cannot read a
 resistor of the cells' CDL). It prints setup_slack_ns and hold_slack_ns (the worse corner),
 drc_errors, lvs_errors and power_mw, and exits non-zero when any step fails, before any figure.
@@ -34,9 +35,10 @@ The RTL list is RTL in flow/config.mk, one file a line: hk_dcc.sv joins it as a 
 
 ## Figures
 
-Commit f52ec89, `signoff sim signoff/haakclk.toml flow --out build/flowsim`, 2026-12-24, on 3 cores
-beside other work: 7 min 28 s in all (the flow 366 s, Magic's DRC 53 s, its extraction 18 s, the rest
-under 10 s). The runs of 411488f, f80ad9c, f9dfb76 and 1a521e8 timed the flow's own parasitics
+Commit 5e1239d, `signoff sim signoff/haakclk.toml flow --out build/flowsim`, 2026-12-24, on 3 cores
+beside other work: 6 min 56 s in all (the flow 330 s, Magic's DRC 55 s, its extraction and the rest
+under 30 s); the run of f52ec89 gave the same figures in 7 min 28 s. The runs of 411488f, f80ad9c,
+f9dfb76 and 1a521e8 timed the flow's own parasitics
 (the platform's one OpenRCX set at both corners) and read setup 1.544 / 4.293 ns and hold
 0.165 / 0.093 ns, the other figures the same, in 6 min 44 s to 7 min 43 s.
 
@@ -49,7 +51,7 @@ under 10 s). The runs of 411488f, f80ad9c, f9dfb76 and 1a521e8 timed the flow's 
 | setup slack, slow / fast | 1.282 / 4.298 ns (clk_ref: u_integ.settle to t[6]) |
 | hold slack, slow / fast | 0.172 / 0.089 ns (fast: removal of u_lock.wd's clear from rst_fb_n) |
 | early (R14), slow / fast | setup 8.89 / 8.93 ns, hold 9.72 / 9.99 ns; early_f into hk_integ 5.01 / 8.32 ns |
-| DRC (Magic, drc(full)) | 0 |
+| DRC | 0: Magic's drc(full) 0, OpenROAD's check_antennas on the final layout 0 |
 | LVS (netgen) | 0: circuits match uniquely, 2864 cells on each side (cmp unconnected) |
 | power, tt | 1.68 mW: sequential 0.69, clock 0.71, combinational 0.29 |
 
