@@ -8,14 +8,14 @@ flow/config.mk and flow/constraint.sdc, then reads the figures in sessions of it
 nets; power at the typical view (tt, 25 °C, 1.80 V) with the nominal rules; Magic's full DRC on
 6_final.gds with the kit's sky130A tech, and OpenROAD's antenna check on 6_final.odb (Magic's deck
 leaves antennas out); Magic's extraction of that GDS against the routed netlist with its supplies in
-netgen, with the kit's sky130A setup. The flow's own `make lvs` is not used (its deck cannot read a
-resistor of the cells' CDL). It prints setup_slack_ns and hold_slack_ns (the worse corner),
+netgen, with the kit's sky130A setup. The flow's own `make lvs` is not used: it fails as installed
+(the tool notes, Other tools). It prints setup_slack_ns and hold_slack_ns (the worse corner),
 drc_errors, lvs_errors and power_mw, and exits non-zero when any step fails, before any figure.
 
     signoff sim signoff/haakclk.toml flow --out build/flowsim     # the bench, as CI runs it
     python3 flow/run.py                                           # the same, in build/flow
 
-The RTL list is RTL in flow/config.mk, one file a line: hk_dcc.sv joins it as a line of its own.
+The RTL files are listed once, as RTL in flow/config.mk, one a line: hk_dcc.sv joins as a line of its own.
 
 ## Constraints
 
@@ -38,9 +38,9 @@ The RTL list is RTL in flow/config.mk, one file a line: hk_dcc.sv joins it as a 
 Commit 5e1239d, `signoff sim signoff/haakclk.toml flow --out build/flowsim`, 2026-12-24, on 3 cores
 beside other work: 6 min 56 s in all (the flow 330 s, Magic's DRC 55 s, its extraction and the rest
 under 30 s); the run of f52ec89 gave the same figures in 7 min 28 s. The runs of 411488f, f80ad9c,
-f9dfb76 and 1a521e8 timed the flow's own parasitics
-(the platform's one OpenRCX set at both corners) and read setup 1.544 / 4.293 ns and hold
-0.165 / 0.093 ns, the other figures the same, in 6 min 44 s to 7 min 43 s.
+f9dfb76 and 1a521e8 timed the flow's own parasitics (the platform's one OpenRCX set at both corners)
+and read setup 1.544 / 4.293 ns and hold 0.165 / 0.093 ns, the other figures the same, in 6 min 44 s
+to 7 min 43 s.
 
 | figure | value |
 |---|---|
@@ -69,7 +69,8 @@ figures are the kit's RC corners, 0.26 ns less setup slack at slow than the flow
 ## Planted fault
 
 tests/faults/flow-integ-early-first.patch puts early back at the head of hk_integ's datapath. Applied
-to a copy of commit aa75ced (`patch -p1`, then `python3 flow/run.py`): setup slack −2.184 ns at slow
+to a copy of commit aa75ced (`patch -p1`, then `python3 flow/run.py`, timed on the flow's own
+parasitics): setup slack −2.184 ns at slow
 (4.308 at fast), hold 0.094 ns, DRC 0, LVS 0, 1.54 mW, 2729 cells; 8 min 19 s on 3 cores.
 
 ## Design notes
