@@ -72,6 +72,11 @@ tests/faults/flow-integ-early-first.patch puts early back at the head of hk_inte
 to a copy of commit aa75ced (`patch -p1`, then `python3 flow/run.py`, timed on the flow's own
 parasitics): setup slack −2.184 ns at slow
 (4.308 at fast), hold 0.094 ns, DRC 0, LVS 0, 1.54 mW, 2729 cells; 8 min 19 s on 3 cores.
+It is not among signoff's faults: the faults group runs after the rows, and a whole second flow run
+would add some 8 minutes to a CI run already near its 45. It was run once, by hand, as above; the
+patch stays for that command. The project's four planted faults that CI runs are the DAC's unary
+width, the BBPD's sign in the logic, the pump's current and hk_dcc's comparator sense (haakclk), and
+ring B's link in the layout (hk_vco_core).
 
 ## Design notes
 
