@@ -44,3 +44,30 @@ schematic core. On the drawn core's extraction it did not.
   526.750 (moved -0.418 LSB): right. The pull-in's settled code is again 526.75, so the corrected code
   is still 0.08 LSB low: the window's last ten cycles were all late while the integral path closed the
   gap, inside the ladder's bottom.
+- Attempt 4, the three corners side by side (`signoff sim signoff/haakclk.toml loop --corner C --out
+  build/loop2_C`, commit f4bd221: the pull-in deck beside the first pass, from half an LSB above the
+  check's code, and the ladder leaving its bottom after 64 equal decisions, doc/notes/rtl-ladder-bottom.md;
+  53 to 57 minutes each beside the other workers' runs, load 11 to 17 on 8 cores):
+  - tt: the same first pass (lock code 526.667); locked deck early 17, late 23, +1.0 ps: locked = 1;
+    phase_error 10.6 ps, spur -73.5 dBc, power 5.95 mW, step_match 12.3 %.
+  - ss: lock code 913.971; locked deck early 37, late 3, -1.3 ps from the zero, the ladder at its
+    bottom throughout: locked = 1 (at 32 it had risen in the window); phase_error 22.1 ps, spur
+    -80.4 dBc, power 5.17 mW, step_match 18.1 %.
+  - ff: K_p 205.0 MHz/V against the model's 164.6; the first pass's vp_rest +0.351 mV gave +0.193 LSB
+    and the lock code 743.798; locked deck late 40 of 40, +19.9 ps from the zero: locked = 0. The
+    pull-in deck from 744.133 drifted to 744.250 and sat 0.5 ps from the zero, as in attempt 1: the lock
+    code is near 744.2, and the vp estimate missed it by 0.45 LSB. step_match 15.0 %.
+  - The pull-in decks of 76 cycles climbed (tt, ss) and moved the right way (-0.61, -0.37 LSB) but
+    ended 75 and 47 ps from the zero: with the ladder leaving its bottom at 64 they need some 110
+    cycles. PULL_CYCLES is now 112.
+- Cause of the misses along vp: the estimate reads the loop's static gain through K_p (the model's
+  block ratios times the deck's DAC step) and R f_ref I_cp; the transistor loop's own gain, from the
+  pull-in's settled codes, was 1.6 (tt) to 3 (ff) times that. The estimate needs a gain that the loop
+  itself shows.
+- Fix, attempt 5: a second pass beside the first, from half an LSB above the check's code. Each
+  pass's accumulator follows from its preset and its decisions at the ladder's bottom (P = 0, 2/1024
+  LSB a decision), and fb's offset is read over the same cycles (20 to 33); the lock code is where the
+  secant of the two points meets the detectors' zero. Offline on attempt 4's first passes and the
+  first 34 cycles of its pull-in decks: tt 526.736 (pull-in settled 526.750), ss 913.922 (the locked
+  deck from 913.971 sat just early), ff 744.227 (settled near 744.2); 115 to 133, 71 to 77 and 43 to
+  44 ps an LSB.
