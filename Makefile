@@ -4,7 +4,7 @@ CONFIG := signoff/haakclk.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYPKGS := numpy matplotlib gdstk
 
-.PHONY: all deps check-env lock-typ test tables plots logic clean layout layout-plot
+.PHONY: all deps check-env lock-typ reset-start test tables plots logic clean layout layout-plot
 
 all: test
 
@@ -26,6 +26,14 @@ lock-typ: check-env
 	@out=$$(signoff sim $(CONFIG) loop --corner tt 2>&1); rc=$$?; echo "$$out"; \
 	 [ $$rc -eq 0 ] || { echo "error: the loop bench failed (exit $$rc)"; exit 1; }; \
 	 echo "$$out" | grep -q "locked=1" || { echo "error: the loop did not lock at tt"; exit 1; }
+
+# the start from reset on transistors at tt, N = 16: the datasheet's lock transient, outside CI (no
+# row uses the bench); one run of 2 to 3 hours alone (doc/notes/reset-start.md)
+reset-start: check-env layout
+	signoff sim $(CONFIG) reset --corner tt --at ndiv=16 --out build/reset
+	$(PYTHON) tools/plot_reset.py $$(dirname $$(ls build/reset/spec/reset/*/reset_trace.npz | head -n 1)) \
+	  doc/plots/lock_transient.png \
+	  "signoff sim $(CONFIG) reset --corner tt --at ndiv=16, commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 # the drawn VCO core's GDS (signoff/hk_vco_core.toml judges it)
 layout: build/gds/hk_vco_core.gds

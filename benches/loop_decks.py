@@ -287,11 +287,14 @@ def drift_one(corner, band, code, behav, byp):
 # ---------------------------------------------------------------- 2, 3. the loop deck
 
 def loop_deck(corner, band, code, frac, behav, t_stop, t_ref0, waves="loop_waves.txt", t_close=None, t_byp=None,
-              t_step=None, start_code=None, gate_at=None):
+              t_step=None, start_code=None, gate_at=None, from_reset=None):
     """The whole deck: open loop until t_close (T_CLOSE), then closed; ref's first rising edge at
     t_ref0, STEP_PS later from t_step (T_STEP) on; the bias filter bypassed until t_byp (T_BYP).
     start_code: the deck starts at that code (fraction 0) and the logic writes code and frac as the
-    loop closes. gate_at: the AFE's prop_en is the logic's from then on (low before it)."""
+    loop closes. gate_at: the AFE's prop_en is the logic's from then on (low before it).
+    from_reset: (rst_n's rise, control lines) for the start from reset (benches/reset_start.py): no
+    override and no preset, the SoC's writes on clk_ref after rst_n, bias_en and vco_byp the logic's,
+    band and code the reset's (pass 8 and 512); the control lines replace the run's tran and wrdata."""
     t_close = T_CLOSE if t_close is None else t_close
     t_byp = T_BYP if t_byp is None else t_byp
     t_step = T_STEP if t_step is None else t_step
@@ -299,8 +302,14 @@ def loop_deck(corner, band, code, frac, behav, t_stop, t_ref0, waves="loop_waves
     regs = {"NDIV": corner.ndiv, "BAND": band, "FRAC": first[1], "DAC": first[0], "DCC": 128,
             "GEAR": cosim.gear(GEAR_START, GEAR_K),
             "CTRL": cosim.ctrl(enable=True, open_loop=True)}
-    cosim.compile(corner.dir, regs, t_close * 1e12,
-                  then=None if start_code is None else {"FRAC": frac, "DAC": code})
+    if from_reset is None:
+        cosim.compile(corner.dir, regs, t_close * 1e12,
+                      then=None if start_code is None else {"FRAC": frac, "DAC": code})
+    else:
+        # the writes an SoC makes: N, then CTRL at its reset value with enable set (auto band, relock
+        # on loss, DCC on); GEAR stays at its reset value, the acquisition ladder from its top
+        regs = {"NDIV": corner.ndiv, "CTRL": cosim.ctrl(enable=True, auto_band=True, relock=True, dcc_en=True)}
+        cosim.compile(corner.dir, regs, after_reset=True)
     per = 1 / F_REF
     hi = per / 2 - 20e-12
     beh = ""
@@ -323,6 +332,9 @@ def loop_deck(corner, band, code, frac, behav, t_stop, t_ref0, waves="loop_waves
     preset.update({f"band{k}": (band >> k) & 1 for k in range(4)})
     preset.update({"p0": p & 1, "p1": (p >> 1) & 1, "s": sdiv, "prop_en": 0, "dcd_clk": 0})
     preset.update({f"d{k}": (128 >> k) & 1 for k in range(8)})
+    if from_reset is not None:
+        preset.update({"bias_en": 0, "vco_byp": 0})
+        ports = ports.replace("ref vdd ", "ref bias_en ", 1).replace(" byp", " vco_byp")
     nodes.update({n: n + "_q" for n in preset})
     hand = "\n".join(f"bh_{n} {n} 0 v = time < {T_HAND} ? {v * corner.vdd:g} : "
                      + (f"v({n}_q)*v(pen)" if gate_at is not None and n == "prop_en" else f"v({n}_q)")
@@ -330,6 +342,22 @@ def loop_deck(corner, band, code, frac, behav, t_stop, t_ref0, waves="loop_waves
     gate = "" if gate_at is None else f"""* the proportional path's enable: the logic's prop_en from {gate_at * 1e9:.3f} ns on
 vpen pen 0 pwl(0 0 {gate_at} 0 {gate_at + 20e-12} 1)
 """
+    if from_reset is None:
+        rst = "vrst rst_n 0 {vdd}"
+        supply = """* the bias runs from the operating point on (R1: the warm start begins with the bias settled);
+* hk_ctrl's own bias_en (node bias_en_q) is high from its boot at about 2 ns"""
+        byp = f"""* the VCO's bias filter bypassed for the first {t_byp * 1e9:g} ns, as calibration leaves it (R13); the
+* logic's own vco_byp (node vco_byp_q) opens within its boot, which runs the bias wait on the
+* co-simulation's boot clock in about a nanosecond
+vbyp byp 0 pwl(0 {{vdd}} {t_byp} {{vdd}} {t_byp + 1e-9} 0)"""
+        run = f"""save {' '.join(SAVES)}
+tran 5p {t_stop} 0 {TMAX}
+wrdata {waves} {' '.join(SAVES)}"""
+    else:
+        t_rst, run = from_reset
+        rst = f"vrst rst_n 0 pwl(0 0 {t_rst} 0 {t_rst + 100e-12} {{vdd}})"
+        supply = "* bias_en and vco_byp are the logic's, low from reset"
+        byp = "bband band 0 v = (8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0))/{vdd}"
     return f"""* loop: N = {corner.ndiv}, band {band}, code {code} + {frac}/256, behavioural: {','.join(behav) or 'none'}
 .include {corner.header}
 .include {corner.netlist}
@@ -340,15 +368,11 @@ vdd vdd 0 {{vdd}}
 vr1 r1 0 pulse(0 {{vdd}} {t_ref0} 20p 20p {hi} {per})
 vr2 r2 0 pulse(0 {{vdd}} {t_ref0 + STEP_PS * 1e-12} 20p 20p {hi} {per})
 bref ref 0 v = time < {t_step + per * 0.75} ? v(r1) : v(r2)
-{gate}vrst rst_n 0 {{vdd}}
-* the bias runs from the operating point on (R1: the warm start begins with the bias settled);
-* hk_ctrl's own bias_en (node bias_en_q) is high from its boot at about 2 ns
+{gate}{rst}
+{supply}
 xafe vdd 0 {ports} hk_afe
 cload clkout 0 250f
-* the VCO's bias filter bypassed for the first {t_byp * 1e9:g} ns, as calibration leaves it (R13); the
-* logic's own vco_byp (node vco_byp_q) opens within its boot, which runs the bias wait on the
-* co-simulation's boot clock in about a nanosecond
-vbyp byp 0 pwl(0 {{vdd}} {t_byp} {{vdd}} {t_byp + 1e-9} 0)
+{byp}
 * the DAC code as a number (hk_integ's D after the sigma-delta) and the ladder's level
 bcode code 0 v = (64*({'+'.join(f'v(t{i})' for i in range(15))}) + {'+'.join(f'{1 << k}*v(b{k})' for k in range(6))})/{{vdd}}
 blvl lvl 0 v = (4*v(lvl2) + 2*v(lvl1) + v(lvl0))/{{vdd}}
@@ -379,9 +403,7 @@ set num_threads=1
 * are present; xtrtol keeps the analog default: 35 % fewer iterations and 1813 -> 124 rejected
 * points a 100 ns of this deck (doc/notes/loop-run-time.md)
 set xtrtol=7
-save {' '.join(SAVES)}
-tran 5p {t_stop} 0 {TMAX}
-wrdata {waves} {' '.join(SAVES)}
+{run}
 .endc
 .end
 """
