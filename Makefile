@@ -29,11 +29,12 @@ lock-typ: check-env
 
 # the start from reset on transistors at tt, N = 16: the datasheet's lock transient, outside CI (no
 # row uses the bench); one run of 2 to 3 hours alone (doc/notes/reset-start.md)
+reset-start: RUN_COMMIT := $(shell git rev-parse --short HEAD)
 reset-start: check-env layout
 	signoff sim $(CONFIG) reset --corner tt --at ndiv=16 --out build/reset
 	$(PYTHON) tools/plot_reset.py $$(dirname $$(ls build/reset/spec/reset/*/reset_trace.npz | head -n 1)) \
 	  doc/plots/lock_transient.png \
-	  "signoff sim $(CONFIG) reset --corner tt --at ndiv=16, commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
+	  "signoff sim $(CONFIG) reset --corner tt --at ndiv=16, commit $(RUN_COMMIT), $$(date -u +%F)"
 
 # the drawn VCO core's GDS (signoff/hk_vco_core.toml judges it)
 layout: build/gds/hk_vco_core.gds
