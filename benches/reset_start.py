@@ -9,6 +9,7 @@ CHECK to print its progress and, every WRITE_EVERY halts, to write its waves; on
 ends AFTER later (at the next halt), or at T_MAX.
 
     signoff sim signoff/haakclk.toml reset --corner tt --out build/reset    (make reset-start)
+    python3 benches/reset_start.py --judge RUN_FOLDER    the figures again from a run's waves
     HK_RESET_STOP_US=1 signoff sim signoff/haakclk.toml reset --corner tt --out build/reset-trial
                                          a trial span: the run stops there, lock or not
 
@@ -93,12 +94,16 @@ def read_waves(path):
     return a[:, 0], {n: a[:, i + 1] for i, n in enumerate(WAVES)}
 
 
-def steps(t, v, sel):
-    """(time, value) at each change of the rounded v where sel holds, the first value included."""
-    r = np.rint(v)
-    i = np.nonzero(sel[1:] & (np.diff(r) != 0))[0] + 1
-    first = np.argmax(sel)
-    return [(t[first], int(r[first]))] + [(t[j], int(r[j])) for j in i if j > first]
+def cal_steps(t, w, half, t_from):
+    """(time, band, code) at the start and at each change of band or code while vco_byp is high after
+    t_from: the band search's trials at D = 512, then the DAC MSB search's (doc/interfaces.md)."""
+    sel = (w["byp"] > half) & (t > t_from)
+    if not np.any(sel):
+        return []
+    b, c = np.rint(w["band"]), np.rint(w["code"])
+    i = np.nonzero(sel[1:] & ((np.diff(b) != 0) | (np.diff(c) != 0)))[0] + 1
+    first = int(np.argmax(sel))
+    return [(t[j], int(b[j]), int(c[j])) for j in [first] + [j for j in i if j > first]]
 
 
 def judge(corner, t, w):
@@ -108,18 +113,19 @@ def judge(corner, t, w):
     t_bias = rise(w["bias_en"])
     t_prop = rise(w["prop_en"])
     t_lock = rise(w["lock"])
-    byp = w["byp"] > half
     print(f"# the run reached {t[-1] * 1e6:.3f} us", flush=True)
     if len(t_bias):
         emit("t_bias_en_us", (t_bias[0] - T_RST) * 1e6)
-        cal = byp & (t > t_bias[0])
-        # the band search at D = 512, then the DAC MSB search in the band found (doc/interfaces.md)
-        for k, (tb, b) in enumerate(steps(t, w["band"], cal & (np.rint(w["code"]) == 512))):
-            print(f"# band trial {k}: band {b} from {(tb - T_RST) * 1e6:.3f} us", flush=True)
-        t_dac = t[cal & (np.abs(w["code"] - 512) > 0.5)]
-        if len(t_dac):
-            for k, (tc, c) in enumerate(steps(t, w["code"], cal & (t >= t_dac[0] - 1e-12))):
-                print(f"# DAC trial {k}: code {c} from {(tc - T_RST) * 1e6:.3f} us", flush=True)
+        for k, (ts, b, c) in enumerate(cal_steps(t, w, half, t_bias[0])):
+            emit(f"cal_step{k}_us", (ts - T_RST) * 1e6)
+            emit(f"cal_step{k}_band", b, "{:d}")
+            emit(f"cal_step{k}_code", c, "{:d}")
+    # the VCO's frequency as fb shows it, N over each fb period, every 0.5 us
+    for a in np.arange(0.5e-6, t[-1], 0.5e-6):
+        e = fb[(fb > a - 0.25e-6) & (fb <= a)]
+        if len(e) >= 2:
+            print(f"# {(a - T_RST) * 1e6:.2f} us: N f_fb {corner.ndiv * (len(e) - 1) / (e[-1] - e[0]) / 1e6:.1f} MHz",
+                  flush=True)
     if len(t_prop):
         emit("t_closed_us", (t_prop[0] - T_RST) * 1e6)
         emit("cal_band", int(round(np.interp(t_prop[0] - 1e-9, t, w["band"]))), "{:d}")
@@ -170,9 +176,23 @@ def run(corner, argv):
     judge(corner, t, w)
 
 
+class Folder:
+    """A finished run's folder, judged again without simulating (--judge)."""
+
+    def __init__(self, folder):
+        self.dir = folder
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.ndiv = int(float(os.environ.get("SIGNOFF_NDIV", "16")))
+        self.name, self.temp = "tt", 27.0
+
+
 def main(argv):
     t0 = time.time()
     try:
+        if argv[1:2] == ["--judge"] and len(argv) == 3:
+            corner = Folder(argv[2])
+            judge(corner, *read_waves(os.path.join(argv[2], WAVE_FILE)))
+            return 0
         corner = Corner()
         run(corner, argv[1:])
     except BenchError as e:

@@ -54,11 +54,9 @@ def main(folder=DEFAULT, out=os.path.join(ROOT, "doc/plots/lock_transient.png"),
     ax[1].set_ylim(-0.5, 7.5)
     flags = [("bias_en", "bias_en"), ("byp", "vco_byp"), ("prop_en", "prop_en"), ("lock", "lock"), ("lol", "lol")]
     for k, (n, name) in enumerate(flags):
-        v = z[n] > 0.9
-        ax[2].plot(us, k * 1.5 + 1.1 * v, lw=0.9)
-        ax[2].text(us[0], k * 1.5 + 0.35, name, fontsize=7, va="center")
-    ax[2].set_yticks([])
-    ax[2].set_ylabel("flags")
+        ax[2].plot(us, k * 1.5 + 1.0 * (z[n] > 0.9), lw=0.9)
+    ax[2].set_yticks([k * 1.5 + 0.5 for k in range(len(flags))], [f[1] for f in flags], fontsize=7)
+    ax[2].set_ylim(-0.3, len(flags) * 1.5 - 0.2)
     pe = z["tf"][z["prop_en"] > 0.9]
     if len(pe):
         r, d = phase(z["ref"], z["fb"], pe[0])

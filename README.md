@@ -124,6 +124,9 @@ figure not met yet, and every block or fault of the specification not built yet,
 - `doc/plots/lock_tt.png`: the lock transient of the loop bench at tt, N = 16: the ref-to-fb offset
   at each reference edge, the DAC code, the ladder's level and vp (tools/plot_lock.py; its run is in
   its title).
+- `doc/plots/lock_transient.png`: the start from reset on transistors at tt, N = 16: band and DAC
+  code through calibration, the ladder's level, the sequence's flags and fb - ref once the loop has
+  closed (`make reset-start`, tools/plot_reset.py; its run is in its caption; doc/notes/reset-start.md).
 - `doc/plots/layout.png`: the drawn VCO core, 104.2 x 167.8 um, from the GDS that layout/hk_vco_core.py
   builds (layout/plot_layout.py, KLayout; doc/notes/vco-layout.md).
 - `doc/plots/phase_noise_tt.png`: the closed loop's phase noise by source at tt from the noise budget
@@ -145,7 +148,8 @@ oscillator. Both commands below install the Python packages by name when they ar
 
 Also: `make layout` (build/gds/hk_vco_core.gds from layout/hk_vco_core.py), `make layout-plot`
 (doc/plots/layout.png), `make tables` (the sizing tables of `sizing/`), `make plots` (the plots of `doc/plots/`),
-`make logic` (the SystemVerilog tests alone), `make crossings` (each block's bench at the crossings of
+`make logic` (the SystemVerilog tests alone), `make reset-start` (the start from reset on transistors
+at tt for the datasheet's lock transient, 2 to 3 hours, outside CI), `make crossings` (each block's bench at the crossings of
 the specification's ranges that the three corners leave out; run outside CI, doc/notes/crossings.md). `.ci/run` installs what the project uses and runs
 `make test`.
 
