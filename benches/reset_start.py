@@ -94,16 +94,19 @@ def read_waves(path):
     return a[:, 0], {n: a[:, i + 1] for i, n in enumerate(WAVES)}
 
 
-def cal_steps(t, w, half, t_from):
+def cal_steps(t, w, half, ref, t_from):
     """(time, band, code) at the start and at each change of band or code while vco_byp is high after
-    t_from: the band search's trials at D = 512, then the DAC MSB search's (doc/interfaces.md)."""
-    sel = (w["byp"] > half) & (t > t_from)
-    if not np.any(sel):
+    t_from, read as the logic holds them just before each ref falling edge (the bits of a step settle
+    at slightly different times): the band search's trials at D = 512, then the DAC MSB search's."""
+    r = ref[ref > t_from]
+    on = ld.at_edges(t, w["byp"], r, ld.T_SAMPLE) > half
+    r = r[: int(np.argmin(on))] if not on.all() else r
+    if len(r) == 0:
         return []
-    b, c = np.rint(w["band"]), np.rint(w["code"])
-    i = np.nonzero(sel[1:] & ((np.diff(b) != 0) | (np.diff(c) != 0)))[0] + 1
-    first = int(np.argmax(sel))
-    return [(t[j], int(b[j]), int(c[j])) for j in [first] + [j for j in i if j > first]]
+    b = np.rint(ld.at_edges(t, w["band"], r, ld.T_SAMPLE)).astype(int)
+    c = np.rint(ld.at_edges(t, w["code"], r, ld.T_SAMPLE)).astype(int)
+    i = [0] + [j for j in range(1, len(r)) if b[j] != b[j - 1] or c[j] != c[j - 1]]
+    return [(r[j], b[j], c[j]) for j in i]
 
 
 def judge(corner, t, w):
@@ -116,7 +119,7 @@ def judge(corner, t, w):
     print(f"# the run reached {t[-1] * 1e6:.3f} us", flush=True)
     if len(t_bias):
         emit("t_bias_en_us", (t_bias[0] - T_RST) * 1e6)
-        for k, (ts, b, c) in enumerate(cal_steps(t, w, half, t_bias[0])):
+        for k, (ts, b, c) in enumerate(cal_steps(t, w, half, ref, t_bias[0])):
             emit(f"cal_step{k}_us", (ts - T_RST) * 1e6)
             emit(f"cal_step{k}_band", b, "{:d}")
             emit(f"cal_step{k}_code", c, "{:d}")
