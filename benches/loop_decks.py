@@ -1,50 +1,4 @@
-"""The loop bench (architecture section 7, R1, R12, R13, R20): the first-cut fit at the corner, then the
-transistor loop from that warm start, hk_ctrl co-simulated.
-
-At every corner the bench makes the specification's two runs (benches/loop_bench.py, R16): the fit, an
-open-loop check, a settling run of the behavioural loop, then the locked window and the step as two
-transistor decks side by side, both started in lock. Steps 2 and 3 below are the single run, which
-the development options still make.
-
-1. Fit. The VCO (hk_bias, hk_dac, hk_v2i, hk_vco_core on transistors, the proportional path at rest)
-   is run at band candidates at D = 512, three at a time; as calibration does (R11), the highest
-   band below N f_ref is taken, then two or three codes in it by secant steps give the lock code and
-   the local slope. At ss the same deck runs open loop for a microsecond at that code, with the bias
-   filter's bypass closed for its first 100 ns and never closed, and prints the drift (R13).
-2. Open-loop check and start. The fit's code runs on the whole deck open loop (the real loads and
-   step pattern of the deck, which the VCO-only deck lacks); its frequency over 110 to 150 ns,
-   after the bypass has opened, corrects the code along the fit's slope to a code and a fraction of
-   1/256 LSB (FRAC, R20); a second run follows when the correction exceeds 1.5 codes, and the
-   fraction is read between runs at the two codes that bracket the lock code. The run
-   closes the loop at T_CLOSE
-   without ref and so gives the first fb edge after prop_en rises: ref's first edge is put there
-   (scaled to the integer code the DAC holds in open loop), since the PFD sees no edge before it.
-3. Transistor loop. spice/hk_afe.spice with every leaf on transistors (development option --behav:
-   chosen leaves replaced by model/behav.spice's hkb_ blocks), ref at 50 MHz, clkout into 250 fF.
-   hk_ctrl's registers take N, the band, the code and its fraction, and GEAR start 1 (the ladder
-   from its tracking bottom, k = 2), in open loop; the codes they hold are on the AFE's inputs from
-   the operating point on; the bias filter is bypassed for the first 100 ns;
-   the loop closes at T_CLOSE. The locked window is 1.0 to 1.6 us; at T_STEP ref steps 100 ps
-   late; the run stops 15 reference cycles later (R20: runs of 2 us at most).
-4. Figures, from the locked window's 3 windows of 10 reference cycles:
-   locked          1 when every window has zero count error, both BBPD signs (early as hk_ctrl
-                   samples it, on ref's falling edge), the ladder at its bottom level throughout,
-                   and the DAC code 32 LSB or more from either rail (R12)
-   phase_error_ps  |mean(t_fb - t_ref)| over the locked window
-   spur_dbc        the reference spur of the VCO tap's edge times (benches/measure.py)
-   power_mw        mean supply power over the locked window, times vdd
-   lol_after_step  1 if hk_ctrl's loss of lock rose from the step to the end (R3)
-   residual_lsb    the DAC's mean code over the locked window less the preset code and fraction
-   vp_rest_mv      mean(vp - vcm) over the locked window: the proportional path's static current
-                   times R, zero when the PFD's balance and the BBPD's zero coincide
-   step_match_pct  when model_bench has step_response: the largest difference, over the first 15
-                   reference cycles after the step, of the model's offset change and the
-                   transistors', in % of the step
-   and, for the datasheet: f_out_mhz, the fit's band, code and fraction, the step response.
-
-    --behav hk_vco_core,hk_dac,...   leaves to run as behavioural blocks (development only)
-    --stop US                        run length in us (default T_STOP)
-"""
+"""The loop bench's decks: the fit, the open-loop check, the whole transistor deck with hk_ctrl in d_cosim."""
 import concurrent.futures, copy, math, os, re, sys, threading, time
 
 import numpy as np
@@ -120,7 +74,7 @@ def dac_code_nodes(code):
     return [1 if msb > i else 0 for i in range(15)] + [(lsb >> k) & 1 for k in range(6)]
 
 
-# ---------------------------------------------------------------- 1. fit
+# fit
 
 def vco_deck(corner, band, code, behav, f_guess=400e6, byp=True, t_stop=None, waves=None):
     """A deck of the VCO with its control at rest: f of the prescaler tap at band and code. With
@@ -292,7 +246,7 @@ def drift_one(corner, band, code, behav, byp):
     emit(f"{name}_settle_mhz", f[-1] - f[0])
 
 
-# ---------------------------------------------------------------- 2, 3. the loop deck
+# the loop deck
 
 def loop_deck(corner, band, code, frac, behav, t_stop, t_ref0, waves="loop_waves.txt", t_close=None, t_byp=None,
               t_step=None, start_code=None, gate_at=None, from_reset=None):

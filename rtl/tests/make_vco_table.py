@@ -1,16 +1,9 @@
 #!/usr/bin/env python3
-"""The VCO law of the behavioural front end (rtl/hk_afe_model.sv), from the vco bench's measured tables.
+"""usage: python3 rtl/tests/make_vco_table.py VCO_TUNING_CSV RUN_NAME [OUT]
 
-    python3 rtl/tests/make_vco_table.py VCO_TUNING_CSV RUN_NAME [OUT]
-
-VCO_TUNING_CSV is the vco_tuning.csv that `signoff sim signoff/haakclk.toml vco --corner tt --at temp=27`
-writes under build/signoff/haakclk.sim.vco/spec/vco/; OUT defaults to tests/cases/vco_table_tt.hex.
-
-The bench measures each band at D = 0 and 1023 (and 512 in bands 0, 8 and 15) and the law of band 8
-at nine values of C. Every band takes band 8's law, ln f = ln law(C) + a + b (C - 0.5), with a and b
-fitted to that band's own codes (exact with two; with three, a term in (C - 0.5)^2 makes it exact). The table holds f in kHz at
-D = 0, 64, ..., 960, 1023 for bands 0 to 15 (17 words a band), for $readmemh.
-"""
+VCO_TUNING_CSV: the vco bench's vco_tuning.csv (`signoff sim signoff/haakclk.toml vco --corner tt --at
+temp=27`); OUT defaults to tests/cases/vco_table_tt.hex. Every band takes band 8's law, shifted and
+tilted to its own codes."""
 import csv, math, os, sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))

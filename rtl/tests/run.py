@@ -1,21 +1,6 @@
 #!/usr/bin/env python3
-"""haakclk logic tests: compile and run every self-checking bench rtl/tests/tb_*.sv with Icarus Verilog.
-
-    python3 rtl/tests/run.py          (signoff's bench 'logic' runs it with no arguments)
-
-Each bench is compiled with all of rtl/*.sv (iverilog -g2012, its own module as the only root, HK_ROOT
-defined as the repository's folder for the files a model reads), and
-with the files and include folders its header names ('// run.py: sources PATH...', '// run.py:
-include DIR...', relative to the repository), into
-a folder under $SIGNOFF_DIR when that is set, else under build/rtl-tests, and run with vvp. A bench
-ends by printing '<name>: checks = C failures = F'. The script prints each bench's result and last
-the total as 'failures = N'.
-
-A bench that did not run to its result line (a missing tool, a compile error, a crash, a non-zero
-exit, no result line, or no checks at all) counts as one failure at least, and the script then
-exits non-zero: a total of 0 is printed only when every bench ran and every check passed.
-Benches count by clock cycles with fixed seeds; there is no wall-clock limit.
-"""
+"""usage: python3 rtl/tests/run.py (signoff's bench logic). A bench's header may name more files:
+'// run.py: sources PATH...' and '// run.py: include DIR...'."""
 import glob, os, re, shutil, subprocess, sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
