@@ -27,11 +27,10 @@ module hk_ctrl (
 );
     localparam logic [2:0] S_OPEN = 3'd5, S_ERR = 3'd6;
 
-    logic        enable, auto_band, open_loop, relock;
+    logic        enable, auto_band, open_loop, relock, dcc_en;
     /* verilator lint_off UNUSEDSIGNAL */
-    logic        dcc_en, reversal, rail_lo, rail_hi, cal_busy;
+    logic        reversal, rail_lo, rail_hi, cal_busy;
     logic [21:0] acc;
-    logic        cmp_q;
     /* verilator lint_on UNUSEDSIGNAL */
     logic [4:0]  ndiv;
     logic [3:0]  band_ovr, k, cal_band;
@@ -91,18 +90,16 @@ module hk_ctrl (
         else if (loss)         lol_q <= 1'b1;
     end
 
-    // cmp waits for the duty counter
-    always_ff @(posedge clk_ref) begin
-        if (!rst_n) cmp_q <= 1'b0;
-        else        cmp_q <= cmp;
-    end
+    // the duty search follows lock; DCC off or open loop hands dcc to its register
+    hk_dcc u_dcc (
+        .clk(clk_ref), .rst_n, .byp(!dcc_en || open_loop), .run(lock), .cmp, .ovr(dcc_ovr),
+        .dcc, .dcd_clk
+    );
 
     // band follows calibration only with auto band, closed loop; div_p decodes NDIV (latched at ld)
     assign band    = (auto_band && !open_loop) ? cal_band : band_ovr;
     assign div_p   = 2'(ndiv[4:1] - 4'd5);
     assign div_s   = ndiv[0];
-    assign dcc     = dcc_ovr;
-    assign dcd_clk = 1'b0;
     assign lol     = lol_q;
     assign status  = {state == S_ERR, state, prop_en, bias_en, lol, lock};
 endmodule

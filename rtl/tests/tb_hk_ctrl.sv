@@ -167,7 +167,9 @@ module tb_hk_ctrl;
         end
         for (int v = 0; v < 256; v += 37) begin
             apb_write(DCC, 8'(v), err);
-            check($sformatf("dcc output %0d", v), err === 0 && dcc == v);
+            check($sformatf("dcc output %0d: not before the edge after the access", v), err === 0 && dcc != v);
+            cycle();
+            check($sformatf("dcc output %0d", v), dcc == v);
             expect_reg(DCCRB, 8'(v), "DCCRB");
         end
         apb_write(GEAR, 8'h13, err);
