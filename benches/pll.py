@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""haakclk: the one command of the benches vco, model and loop (architecture section 7).
+"""haakclk: the one command of the benches vco, model, loop and dcc (architecture section 7).
 
     python3 benches/pll.py vco     every band at C = 0.2, 0.5, 0.8 and the ends, the stage bench, the law
     python3 benches/pll.py model   the blocks measured at the corner, the behavioural loop (model/hk_model.spice,
                                  model/hk_osc.va, hk_ctrl in d_cosim): bandwidth, peaking, lock time, jitter
     python3 benches/pll.py loop    the first-cut fit at the corner, then the transistor loop from that warm start
                                  (development options: --behav LEAF,LEAF  --stop US)
+    python3 benches/pll.py dcc     hk_dca, hk_outbuf, hk_dcd with hk_dcc in d_cosim at the row's input duty and
+                                 frequency (SIGNOFF_DUTY_IN, SIGNOFF_FCLK_MHZ): duty_pct after the search
 
 signoff runs it once for each corner (SIGNOFF_* in the environment); decks go to $SIGNOFF_DIR,
 with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and spice/hk_afe.spice included. It prints 'name = value'
@@ -16,7 +18,7 @@ import os, sys, time
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import BenchError, Corner  # noqa: E402
 
-BENCHES = ("vco", "model", "loop")
+BENCHES = ("vco", "model", "loop", "dcc")
 
 
 def main(argv):

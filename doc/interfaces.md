@@ -97,18 +97,18 @@ edge that ends its access phase; what it drives follows one edge later.
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x0 | CTRL | RW | 0x0E | [0] enable [1] auto band: 1 runs calibration (band search, DAC MSB search) after the bias wait; 0 takes BAND and the DAC/FRAC preset from the registers (the benches' warm start) [2] relock on loss [3] DCC enable [4] open loop (band and DAC from the registers, proportional and integral paths off); [7:5] read 0 |
+| 0x0 | CTRL | RW | 0x0E | [0] enable [1] auto band: 1 runs calibration (band search, DAC MSB search) after the bias wait; 0 takes BAND and the DAC/FRAC preset from the registers (the benches' warm start) [2] relock on loss [3] DCC enable: the duty search after each lock, then tracking (hk_dcc); 0 gives dcc the DCC register [4] open loop (also the DCC register) (band and DAC from the registers, proportional and integral paths off); [7:5] read 0 |
 | 0x1 | NDIV | RW | 16 | N, 10..16; any other value is refused |
 | 0x2 | BAND | RW | 8 | [3:0] band override |
 | 0x3 | DACH | RW | 0x02 | [1:0] D[9:8]; taken with the next DACL write |
 | 0x4 | DACL | RW | 0x00 | [7:0] D[7:0]; writing it presets the accumulator to {DACH, DACL} + FRAC/256 and clears the sigma-delta |
-| 0x5 | DCC | RW | 0x80 | duty-corrector code (offset binary, 128 leaves the duty as it is) |
+| 0x5 | DCC | RW | 0x80 | duty-corrector code (offset binary, 128 leaves the duty as it is) while DCC is off or in open loop, and with DCC on until the first lock |
 | 0x6 | GEAR | RW | 0x02 | [3:0] k, the tracking step k/1024 LSB; [5:4] start: 0 the acquisition ladder from its top, 1 the tracking ladder from its bottom (warm start), 2 hold, 3 tracking at k/1024 with no ladder rise (tests only); [7:6] read 0. A write restarts the ladder at its start |
 | 0x7 | STATUS | RO | | [0] lock [1] loss of lock (sticky) [2] bias_en [3] prop_en [6:4] state [7] calibration error |
 | 0x8 | BANDRB | RO | | [3:0] band applied now |
 | 0x9 | CODEH | RO | | [1:0] D[9:8] now; the read takes a snapshot of D[7:0] |
 | 0xA | CODEL | RO | | D[7:0] as of the last CODEH read |
-| 0xB | DCCRB | RO | | duty-corrector code applied now |
+| 0xB | DCCRB | RO | | duty-corrector code applied now (the register's or the search's) |
 | 0xC | FRAC | RW | 0x00 | the accumulator's fraction, acc[11:4] (1/256 LSB); taken with the next DACL write (write FRAC, then DACH, DACL) |
 | 0xD | LADDER | RO | | [2:0] the ladder level now (0 = tracking bottom) |
 | 0xF | ID | RO | 0x12 | block 1 (clock generator), revision 2 |
@@ -157,6 +157,30 @@ ref returns, clk_ref's side sees the watchdog's flag and declares a loss.
 A lock on fb's falling edge reads lock = 1 too: with the BBPD's sign inverted the integral path settles
 where fb's falling edge meets ref's, some 10 ns off, held by the proportional path. The detector cannot
 tell it from the logic's inputs; the static phase error shows it (doc/notes/rtl-lock-falling-edge.md).
+
+### Duty corrector (hk_dcc, architecture sections 4 and 6)
+
+hk_dcc drives dcc[7:0] and dcd_clk. Bypassed (CTRL[3] DCC enable clear, or open loop CTRL[4]) it
+gives dcc the DCC register, one edge after the write, and dcd_clk stays low. With DCC on, dcc is the
+register until lock rises; each rise of lock (after calibration, or after a relock) starts a search,
+and so does leaving the bypass while locked. While lock is low after a search, dcc holds and dcd_clk
+stays low.
+
+A step: dcc changes on a clk_ref edge; dcd_clk is high for one cycle from the 4th edge after it (80 ns:
+hk_dcd's RC settles to 1 % of a step in about 60 ns); cmp passes two flops; the 7th edge acts on it.
+cmp = 1 (duty above 50 %) lowers the code, which shortens the high phase (hk_dca).
+
+- Search: a binary search MSB first from 128: bit 7 set; each step clears the bit under trial if
+  cmp = 1 and sets the next; 8 steps, 56 cycles (1.12 us, within the 1.5 us of architecture section 4).
+  It ends on the highest code with cmp = 0 (duty just at or below 50 %; 0 if every code reads 1, 255
+  if none).
+- Tracking: a decision every 16 cycles (dcd_clk 13 cycles after a change). Two equal decisions in a
+  row move the code by 1, never past 0 or 255. A move back to the code just left (the 50 % point lies
+  between the two) parks the code there.
+- Parked (the guard against dithering on one LSB): the decisions that point to the other code are
+  expected and only counted; after 64 of them (20 us) one probe moves there for one decision, and
+  comes back at once if that decision points back. Two decisions in a row that point away from the
+  other code (the duty has drifted) resume tracking, as does a probe whose decision points onward.
 
 ### Co-simulation wrapper (model/cosim/hk_ctrl_cosim.sv)
 
