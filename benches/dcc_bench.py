@@ -5,7 +5,7 @@ One deck at the corner, at the row's input duty (SIGNOFF_DUTY_IN, %) and frequen
 ckp and ckn are ideal complementary clocks of that duty through a copy of the ring's tap (hk_vco_tap's
 two inverters, the source impedance and edges that hk_dca sees in the front end); hk_dca, hk_outbuf into
 250 fF and hk_dcd; clk_ref 50 MHz; the lock input of hk_dcc rises at T_RUN, so the search starts on the
-next clk_ref edge from code 128, ends after 8 steps of 7 cycles, and tracking makes a decision every
+next clk_ref edge from code 128, ends after 8 steps (71 cycles), and tracking makes a decision every
 16 cycles. The run stops one cycle after the first tracking decision (two equal decisions move the code,
 so it cannot have moved yet), and duty_pct is clkout's duty at vdd/2 over the last N_PER whole periods
 before the stop, with the code read constant over them. The maximum step is a fiftieth of the period
@@ -32,7 +32,7 @@ T_CLK0 = 10e-9               # clk_ref's first rising edge; rst_n low over it
 T_RST = 25e-9                # rst_n released in clk_ref's low phase
 T_RUN = 45e-9                # the lock input, in the low phase before the edge at 50 ns
 T_HAND = 12e-9               # the logic's outputs drive the deck from here (the reset edge set them)
-SEARCH_CYCLES = 8 * 7
+SEARCH_CYCLES = sum(s + 3 for s in (8, 8, 7, 6, 5, 5, 4, 4))    # hk_dcc's settles, 3 cycles more a step
 TRACK_CYCLES = 16
 N_PER = 64                   # whole periods of clkout in the measured window
 EDGE = 60e-12                # the ideal clocks' edges, before the tap

@@ -9,9 +9,11 @@ module hk_dcc (
     output logic       dcd_clk
 );
     // a step: the code changes, hk_dcd's RC settles, one strobe, two synchroniser flops, the decision.
-    // hk_dcd settles to 1 % of a duty step in ~60 ns; 4 cycles (80 ns) leave a 64-code step at
-    // ~0.03 code. Search 8 x 7 cycles = 1.12 us of the 1.5 us budget.
-    localparam int SETTLE_SEARCH = 4, SETTLE_TRACK = 13;      // cycles before the strobe
+    // hk_dcd's average settled with a time constant of ~34 ns at ss, 125 C (not the 8 ns of its
+    // nominal poles): the settle falls from 8 cycles for the first, largest steps to 4 for the last;
+    // 71 cycles, 1.42 us of the 1.5 us budget. There a step leaves up to about an LSB, which
+    // tracking then takes out; at 8 ns it leaves none.
+    localparam int SETTLE_TRACK = 13;     // cycles before the strobe
     localparam int PROBE = 64;            // parked: decisions toward the other code before one probe
     localparam logic [2:0] S_IDLE = 3'd0, S_SEARCH = 3'd1, S_TRACK = 3'd2, S_PARK = 3'd3,
                            S_PROBE = 3'd4, S_HOLD = 3'd5;
@@ -33,7 +35,16 @@ module hk_dcc (
         else        {c1, c2} <= {cmp, c1};
     end
 
-    assign settle = (state == S_SEARCH) ? 5'(SETTLE_SEARCH) : 5'(SETTLE_TRACK);
+    always_comb begin
+        if (state != S_SEARCH) settle = 5'(SETTLE_TRACK);
+        else case (bitn)
+            3'd7, 3'd6: settle = 5'd8;
+            3'd5:       settle = 5'd7;
+            3'd4:       settle = 5'd6;
+            3'd3, 3'd2: settle = 5'd5;
+            default:    settle = 5'd4;
+        endcase
+    end
     assign strobe = (state == S_SEARCH || state == S_TRACK || state == S_PARK || state == S_PROBE)
                     && t == settle - 5'd1;
     assign decide = t == settle + 5'd2;

@@ -1,14 +1,15 @@
 // run.py: include rtl/tests
 `timescale 1ns / 1ps
 
-// hk_dca, hk_outbuf and hk_dcd as equations: duty = d_in + k (code - 128) %, averaged by two 8 ns
-// poles, compared with 50 % + offset on dcd_clk's rising edge, cmp valid 1.5 ns later
+// hk_dca, hk_outbuf and hk_dcd as equations: duty = d_in + k (code - 128) %, averaged by two poles
+// (8 and 8 ns, hk_dcd's nominal; or 8 and 34 ns, the tail its average showed at ss, 125 C), compared
+// with 50 % + offset on dcd_clk's rising edge, cmp valid 1.5 ns later
 module tb_hk_dcc_plant (
     input  logic       dcd_clk,
     input  logic [7:0] code,
     output logic       cmp
 );
-    real d_in = 50.0, k = 0.2, offset = 0.0;
+    real d_in = 50.0, k = 0.2, offset = 0.0, tau = 8.0;
     real a1 = 50.0, avg = 50.0;
     real duty;
 
@@ -18,7 +19,7 @@ module tb_hk_dcc_plant (
     initial forever begin
         #1;
         a1  = duty + (a1 - duty) * 0.8824969;           // exp(-1/8)
-        avg = a1 + (avg - a1) * 0.8824969;
+        avg = a1 + (avg - a1) * $exp(-1.0 / tau);
     end
 
     initial cmp = 1'b0;
@@ -37,7 +38,7 @@ module tb_hk_dcc;
     always #10 clk = ~clk;                  // clk_ref, 50 MHz
 
     localparam int BUDGET = 75;             // 1.5 us in clk_ref cycles (architecture section 4)
-    localparam int SEARCH_END = 56;         // 8 steps of 7 cycles
+    localparam int SEARCH_END = 71;         // 8 steps: settles of 8, 8, 7, 6, 5, 5, 4, 4 cycles, 3 more each
 
     int checks = 0, failures = 0;
     int unsigned rng = 32'h6b8b4567;
@@ -82,9 +83,9 @@ module tb_hk_dcc;
     end
     always @(negedge dcd_clk) if ($realtime - t_rise > 21.0) wide++;
 
-    // one search from a lock edge: within the budget and on the ideal code (or one above it, where
-    // tracking has begun); returns the cycles until the search ended
-    task automatic search(input string what, input real d_in, input real k, output int n);
+    // one search from a lock edge: within the budget and on the ideal code (within tol of it, where
+    // the average settles slowly); returns the cycles until the search ended
+    task automatic search(input string what, input real d_in, input real k, output int n, input int tol = 0);
         int c0, f0, want, s0;
         c0 = checks; f0 = failures;
         plant.d_in = d_in;
@@ -104,7 +105,7 @@ module tb_hk_dcc;
         want = ideal();
         check($sformatf("%s: search ended in %0d cycles (budget %0d)", what, n, BUDGET), n <= BUDGET);
         check($sformatf("%s: %0d decisions", what, strobes - s0), strobes - s0 == 8);
-        check($sformatf("%s: code %0d, ideal %0d", what, dcc, want), dcc == want);
+        check($sformatf("%s: code %0d, ideal %0d", what, dcc, want), dcc <= want + tol && dcc + tol >= want);
         check($sformatf("%s: strobes 80 ns or more after a code change (%0d early)", what, early_strobes),
               early_strobes == 0);
         $display("    %s: code %0d after %0d cycles, duty error %+.3f %%", what, dcc, n, err_pct(dcc));
@@ -140,6 +141,17 @@ module tb_hk_dcc;
         search("60 %, 800 MHz, 4.2 ps an LSB", 60.0, 0.336, n);
         search("50 %, 800 MHz, 3 ps an LSB", 50.0, 0.24, n);
         search("46.3 %, 650 MHz, 3.5 ps an LSB", 46.3, 0.227, n);
+        // the slow average: the search within an LSB, and tracking onto the edge
+        plant.tau = 34.0;
+        for (int i = 0; i < 3; i++) begin
+            c0 = checks; f0 = failures;
+            search($sformatf("%s, the ss average (34 ns)", i == 0 ? "40 %, 500 MHz" : i == 1 ? "60 %, 800 MHz"
+                             : "48.1 %, 500 MHz"), i == 0 ? 40.0 : i == 1 ? 60.0 : 48.1, i == 1 ? 0.336 : 0.21, n, 1);
+            track(8);
+            check($sformatf("... tracking: code %0d, ideal %0d", dcc, ideal()), dcc == ideal() || dcc == ideal() + 1);
+            group("    and 8 tracking decisions", c0, f0);
+        end
+        plant.tau = 8.0;
         plant.offset = 0.6;
         search("55 %, comparator offset +0.6 %", 55.05, 0.2, n);
         plant.offset = -0.6;

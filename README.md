@@ -156,7 +156,7 @@ the specification's ranges that the three corners leave out; run outside CI, doc
 | `spice/` | the leaves, one block a file, hand-written transistor subcircuits; `hk_afe.spice` wires them |
 | `rtl/` | hk_ctrl and its submodules (SystemVerilog), hk_pll (the SoC-facing top) with the front end's behavioural model, and their tests in `rtl/tests/` |
 | `model/` | the model: the behavioural loop (`hk_model.spice`, `behav.spice`), the OpenVAF oscillator (`hk_osc.va`), the noise budget (`noise.py`), hk_ctrl's co-simulation (`cosim/`) |
-| `benches/` | every bench's driver: `pll.py`, the command of the benches vco, model and loop (`vco_bench.py`, `model_bench.py`, `loop_bench.py` with its decks in `loop_decks.py`); plain ngspice decks: pfd, dac, bbpd, divider, dca, dcd, bias; the crossings' configuration |
+| `benches/` | every bench's driver: `pll.py`, the command of the benches vco, model, loop and dcc (`vco_bench.py`, `model_bench.py`, `loop_bench.py` with its decks in `loop_decks.py`, `dcc_bench.py`); plain ngspice decks: pfd, dac, bbpd, divider, dca, dcd, bias; the crossings' configuration |
 | `layout/` | the drawn VCO core's gdstk script, its plot and its ring nodes' capacitance from the extraction |
 | `sizing/` | gm/ID and delay sweeps and their generated tables |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |

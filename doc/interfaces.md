@@ -166,15 +166,17 @@ register until lock rises; each rise of lock (after calibration, or after a relo
 and so does leaving the bypass while locked. While lock is low after a search, dcc holds and dcd_clk
 stays low.
 
-A step: dcc changes on a clk_ref edge; dcd_clk is high for one cycle from the 4th edge after it (80 ns:
-hk_dcd's RC settles to 1 % of a step in about 60 ns); cmp passes two flops; the 7th edge acts on it.
-cmp = 1 (duty above 50 %) lowers the code, which shortens the high phase (hk_dca).
+A step: dcc changes on a clk_ref edge; dcd_clk is high for one cycle from the S-th edge after it, while
+hk_dcd's average settles; cmp passes two flops; the edge S + 3 acts on it. cmp = 1 (duty above 50 %)
+lowers the code, which shortens the high phase (hk_dca).
 
 - Search: a binary search MSB first from 128: bit 7 set; each step clears the bit under trial if
-  cmp = 1 and sets the next; 8 steps, 56 cycles (1.12 us, within the 1.5 us of architecture section 4).
-  It ends on the highest code with cmp = 0 (duty just at or below 50 %; 0 if every code reads 1, 255
-  if none).
-- Tracking: a decision every 16 cycles (dcd_clk 13 cycles after a change). Two equal decisions in a
+  cmp = 1 and sets the next; 8 steps with S = 8, 8, 7, 6, 5, 5, 4, 4 (the largest steps settle
+  longest: hk_dcd's average showed a ~34 ns time constant at ss, 125 C, doc/notes/dcc-dcd-settling.md),
+  71 cycles (1.42 us, within the 1.5 us of architecture section 4). It ends on the highest code with
+  cmp = 0 (duty just at or below 50 %; 0 if every code reads 1, 255 if none), or, where the average
+  settles that slowly, within about an LSB of it, which tracking takes out.
+- Tracking: a decision every 16 cycles (S = 13). Two equal decisions in a
   row move the code by 1, never past 0 or 255. A move back to the code just left (the 50 % point lies
   between the two) parks the code there.
 - Parked (the guard against dithering on one LSB): the decisions that point to the other code are
@@ -184,7 +186,7 @@ cmp = 1 (duty above 50 %) lowers the code, which shortens the high phase (hk_dca
 
 ### Co-simulation wrapper (model/cosim/hk_ctrl_cosim.sv)
 
-hk_ctrl in ngspice's d_cosim (Icarus Verilog through ivlng), for the loop, model and dcc benches.
+hk_ctrl in ngspice's d_cosim (Icarus Verilog through ivlng), for the loop and model benches.
 d_cosim maps the top module's ports in declaration order, inputs first, then outputs; a vector port's
 most significant bit first:
 
@@ -219,6 +221,11 @@ behavioural front end and hk_pll are left out):
 
 and in the deck, with RUN as ngspice's working directory:
 `.model hk_logic d_cosim simulation="ivlng" sim_args=["hk_ctrl_cosim.vvp"] delay=10p`.
+
+The dcc bench runs hk_dcc alone (model/cosim/hk_dcc_cosim.sv: DCC on, override 128): in (4) clk_ref
+rst_n run cmp, where run stands for lock; out (10) d7..d0 dcd_clk srch, srch high while the search
+runs (a hierarchical reference). Compiled by benches/dcc_bench.py into the run folder:
+`iverilog -g2012 -s hk_dcc_cosim -o RUN/hk_dcc_cosim.vvp model/cosim/hk_dcc_cosim.sv rtl/hk_dcc.sv`.
 
 ### SoC top and behavioural front end
 
