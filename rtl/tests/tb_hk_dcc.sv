@@ -35,6 +35,24 @@ module tb_hk_dcc;
     hk_dcc dut (.clk, .rst_n, .byp, .run, .cmp, .ovr, .dcc, .dcd_clk);
     tb_hk_dcc_plant plant (.dcd_clk, .code(dcc), .cmp);
 
+    // hk_dcc inside hk_ctrl: CTRL's DCC enable and open loop, lock, the DCC and DCCRB registers
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [3:0]  paddr = '0;
+    logic [7:0]  pwdata = '0, prdata;
+    logic        pready, pslverr, bias_en, prop_en, div_s, c_dcd_clk, c_cmp, lock, lol, vco_byp;
+    logic [3:0]  band;
+    logic [14:0] dac_t;
+    logic [5:0]  dac_b;
+    logic [1:0]  div_p;
+    logic [7:0]  c_dcc;
+
+    hk_ctrl ctrl (
+        .clk_ref(clk), .rst_n, .fb(1'b0), .early(1'b0), .cmp(c_cmp), .psel, .penable, .pwrite, .paddr,
+        .pwdata, .prdata, .pready, .pslverr, .bias_en, .prop_en, .band, .dac_t, .dac_b, .div_p, .div_s,
+        .dcc(c_dcc), .dcd_clk(c_dcd_clk), .lock, .lol, .vco_byp
+    );
+    tb_hk_dcc_plant c_plant (.dcd_clk(c_dcd_clk), .code(c_dcc), .cmp(c_cmp));
+
     always #10 clk = ~clk;                  // clk_ref, 50 MHz
 
     localparam int BUDGET = 75;             // 1.5 us in clk_ref cycles (architecture section 4)
@@ -112,12 +130,23 @@ module tb_hk_dcc;
         group(what, c0, f0);
     endtask
 
+    task automatic apb(input logic [3:0] a, input logic [7:0] d, input logic wr, output logic [7:0] q);
+        psel = 1'b1; penable = 1'b0; pwrite = wr; paddr = a; pwdata = d;
+        cycle();
+        penable = 1'b1;
+        #1;
+        q = prdata;
+        cycle();
+        psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    endtask
+
     // decisions of the tracking loop until the code has stayed n decisions
     task automatic track(input int n_dec);
         repeat (n_dec * 16) cycle();
     endtask
 
     int n, moves, at_park, code0, lo, hi;
+    logic [7:0] rd;
 
     initial begin
         int c0, f0;
@@ -253,6 +282,50 @@ module tb_hk_dcc;
         repeat (2) cycle();
         check("after reset: the register's code", dcc == 8'd99);
         group("reset", c0, f0);
+
+        // ---- in hk_ctrl: DCC on after the bias wait, lock forced (the loop is not simulated here) ----
+        c0 = checks; f0 = failures;
+        c_plant.d_in = 57.3;
+        c_plant.k = 0.25;
+        apb(4'h5, 8'd140, 1'b1, rd);                   // DCC register 140
+        apb(4'h0, 8'h09, 1'b1, rd);                    // enable, DCC on, no auto band
+        repeat (80) cycle();
+        check($sformatf("hk_ctrl: DCC on, not locked: dcc is the register (%0d)", c_dcc), c_dcc == 8'd140 && !lock);
+        check("hk_ctrl: no strobe before lock", c_dcd_clk === 1'b0);
+        force ctrl.lock = 1'b1;
+        cycle();
+        cycle();
+        check($sformatf("hk_ctrl: lock starts the search at 128 (%0d)", c_dcc), c_dcc == 8'd128);
+        repeat (SEARCH_END + 2) cycle();
+        apb(4'hB, 8'd0, 1'b0, rd);
+        check($sformatf("hk_ctrl: search ends on %0d (duty %+.2f %% from 50)", c_dcc,
+                        c_plant.d_in + c_plant.k * (int'(c_dcc) - 128) - 50.0),
+              c_plant.d_in + c_plant.k * (int'(c_dcc) - 128) <= 50.0 && c_plant.d_in + c_plant.k * (int'(c_dcc) + 1 - 128) > 50.0);
+        check($sformatf("hk_ctrl: DCCRB reads the code (%0d, %0d)", rd, c_dcc), rd == c_dcc);
+        code0 = c_dcc;
+        apb(4'h0, 8'h01, 1'b1, rd);                    // DCC off
+        cycle();
+        check($sformatf("hk_ctrl: DCC off: the register (%0d)", c_dcc), c_dcc == 8'd140);
+        n = 0;
+        for (int i = 0; i < 60; i++) begin cycle(); n += c_dcd_clk; end
+        check("hk_ctrl: DCC off: no strobe", n == 0);
+        apb(4'h0, 8'h09, 1'b1, rd);                    // on again while locked
+        cycle();
+        check($sformatf("hk_ctrl: DCC on while locked: a new search (%0d)", c_dcc), c_dcc == 8'd128);
+        repeat (SEARCH_END + 2) cycle();
+        check($sformatf("hk_ctrl: ... on the same code (%0d)", c_dcc), c_dcc == code0);
+        apb(4'h0, 8'h19, 1'b1, rd);                    // open loop
+        cycle();
+        check($sformatf("hk_ctrl: open loop: the register (%0d)", c_dcc), c_dcc == 8'd140);
+        apb(4'h0, 8'h09, 1'b1, rd);
+        repeat (SEARCH_END + 4) cycle();
+        release ctrl.lock;
+        repeat (3) cycle();
+        code0 = c_dcc;
+        c_plant.d_in = 45.0;
+        repeat (100) cycle();
+        check($sformatf("hk_ctrl: lock low: the code holds (%0d, %0d)", c_dcc, code0), c_dcc == code0 && !lock);
+        group("hk_dcc in hk_ctrl: DCC enable, open loop, lock, DCCRB", c0, f0);
 
         check($sformatf("every strobe one clk_ref cycle wide (%0d wider)", wide), wide == 0);
         $display("tb_hk_dcc: checks = %0d failures = %0d", checks, failures);
