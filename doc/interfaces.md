@@ -124,7 +124,9 @@ Enable → bias wait, 64 cycles, bias_en = 1 and vco_byp = 1 → with auto band:
 MSB search, vco_byp still 1 and prop_en 0 → vco_byp = 0, prop_en = 1, the integral path from the GEAR
 start. Without auto band the bias wait is followed at once by the loop, the accumulator preset from
 DAC and FRAC. Open loop (CTRL[4]) goes from the bias wait to state 5 (D follows DAC and FRAC, prop_en 0);
-clearing it closes the loop with no new preset. Every output into the front end is a flop.
+clearing it closes the loop with no new preset. Every output into the front end is a flop. With DCC on, each
+rise of lock starts the duty corrector's search (1.42 us), then its tracking (hk_dcc, below); STATUS has
+no bit for the search's end, which comes 72 cycles (1.44 us) after lock rises.
 
 Each search step sets its trial, waits 8 cycles, then counts fb's rising edges over 64 cycles; the
 target is 64 (f = N·f_ref). The band search, at D = 512, is binary over the 4 band bits and keeps the
