@@ -45,7 +45,8 @@ def compile_logic(folder):
     out = os.path.join(folder, VVP)
     if os.path.exists(out):
         os.remove(out)
-    cmd = ["iverilog", "-g2012", "-s", "hk_dcc_cosim", "-o", out, WRAPPER, os.path.join(ROOT, "rtl", "hk_dcc.sv")]
+    cmd = ["iverilog", "-g2012", "-s", "hk_dcc_cosim", "-o", out, WRAPPER,
+           os.path.join(ROOT, "rtl", "hk_dcc.sv"), os.path.join(ROOT, "rtl", "hk_sync.sv")]
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode != 0 or not os.path.isfile(out):
         raise BenchError("iverilog failed (exit %d): %s" % (r.returncode, r.stderr.strip()))

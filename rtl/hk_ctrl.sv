@@ -40,7 +40,7 @@ module hk_ctrl (
     logic [1:0]  start;
     logic [2:0]  state, level;
     logic        early_f, acq, closed, cal_go, preset, cal_dac_phase, cal_done, cal_err, cal_load;
-    logic        loss, lol_q, rst_fb_n;
+    logic        loss, lol_q, rst_fb_n, cmp_s;
 
     hk_regs u_regs (
         .clk(clk_ref), .rst_n,
@@ -57,7 +57,7 @@ module hk_ctrl (
         .state, .bias_en, .vco_byp, .prop_en, .cal_go, .preset, .closed
     );
 
-    hk_sync u_sync (.clk_ref, .rst_n, .fb, .arm(bias_en), .rst_fb_n, .fb_cnt);
+    hk_sync u_sync (.clk_ref, .rst_n, .fb, .arm(bias_en), .rst_fb_n, .fb_cnt, .cmp, .cmp_s);
 
     hk_cal u_cal (
         .clk(clk_ref), .rst_n, .go(cal_go), .fb_cnt,
@@ -92,7 +92,7 @@ module hk_ctrl (
 
     // the duty search follows lock; DCC off or open loop hands dcc to its register
     hk_dcc u_dcc (
-        .clk(clk_ref), .rst_n, .byp(!dcc_en || open_loop), .run(lock), .cmp, .ovr(dcc_ovr),
+        .clk(clk_ref), .rst_n, .byp(!dcc_en || open_loop), .run(lock), .cmp_s, .ovr(dcc_ovr),
         .dcc, .dcd_clk
     );
 

@@ -3,12 +3,12 @@ module hk_dcc (
     input  logic       rst_n,
     input  logic       byp,          // DCC off or open loop: the code is the override register
     input  logic       run,          // locked, DCC on: a rise starts a search
-    input  logic       cmp,          // hk_dcd, asynchronous: 1 when the duty is above 50 %
+    input  logic       cmp_s,        // hk_dcd's cmp through hk_sync: 1 when the duty is above 50 %
     input  logic [7:0] ovr,
     output logic [7:0] dcc,
     output logic       dcd_clk
 );
-    // a step: the code changes, hk_dcd's RC settles, one strobe, two synchroniser flops, the decision.
+    // a step: the code changes, hk_dcd's RC settles, one strobe, hk_sync's two flops, the decision.
     // hk_dcd's average settled with a time constant of ~34 ns at ss, 125 C (not the 8 ns of its
     // nominal poles): the settle falls from 8 cycles for the first, largest steps to 4 for the last;
     // 71 cycles, 1.42 us of the 1.5 us budget. There a step leaves up to about an LSB, which
@@ -21,7 +21,6 @@ module hk_dcc (
     logic [2:0] state;
     logic [4:0] t;
     logic [2:0] bitn;
-    logic       c1, c2;                   // cmp, synchronised
     logic       last, last_ok;            // previous decision (1 down), valid
     logic       dir;                      // last move (1 down)
     logic       moved;
@@ -29,11 +28,6 @@ module hk_dcc (
     logic       go, go_q;
     logic       strobe, decide, down, twice;
     logic [4:0] settle;
-
-    always_ff @(posedge clk) begin
-        if (!rst_n) {c1, c2} <= 2'b00;
-        else        {c1, c2} <= {cmp, c1};
-    end
 
     always_comb begin
         if (state != S_SEARCH) settle = 5'(SETTLE_TRACK);
@@ -49,7 +43,7 @@ module hk_dcc (
                     && t == settle - 5'd1;
     assign decide = t == settle + 5'd2;
     // cmp = 1: the high phase is too long, and a lower code shortens it (hk_dca)
-    assign down   = c2;
+    assign down   = cmp_s;
     assign go     = run && !byp;
     assign twice  = last_ok && last == down;
 

@@ -4,7 +4,9 @@ module hk_sync (
     input  logic       fb,
     input  logic       arm,          // bias on: fb can run
     output logic       rst_fb_n,     // fb's domain is cleared at once while arm is low, released on fb
-    output logic [7:0] fb_cnt        // fb's rising edges, binary, in clk_ref's domain
+    output logic [7:0] fb_cnt,       // fb's rising edges, binary, in clk_ref's domain
+    input  logic       cmp,          // hk_dcd's decision, set by dcd_clk's edge
+    output logic       cmp_s         // cmp after two flops
 );
     // fb's domain
     logic       r1;
@@ -41,6 +43,14 @@ module hk_sync (
             g2     <= g1;
             fb_cnt <= b_n;
         end
+    end
+
+    // the latch behind cmp can resolve late on a duty at its threshold
+    logic c1;
+
+    always_ff @(posedge clk_ref) begin
+        if (!rst_n) {c1, cmp_s} <= 2'b00;
+        else        {c1, cmp_s} <= {cmp, c1};
     end
 
     for (genvar i = 0; i < 8; i++) begin : g_bin

@@ -9,10 +9,16 @@ module hk_dcc_cosim (
     output wire       dcd_clk,
     output wire       srch
 );
-    // simulation only: hk_dcc for the dcc bench, with DCC on (no bypass) and the reset code 128;
-    // srch is high while the binary search runs (a hierarchical reference, not a port of hk_dcc)
+    // simulation only: hk_dcc and cmp's synchroniser for the dcc bench, with DCC on (no bypass) and
+    // the reset code 128; srch is high while the binary search runs (a hierarchical reference)
+    wire cmp_s;
+
+    hk_sync u_sync (
+        .clk_ref(clk_ref), .rst_n(rst_n), .fb(1'b0), .arm(1'b0), .rst_fb_n(), .fb_cnt(), .cmp(cmp),
+        .cmp_s(cmp_s)
+    );
     hk_dcc u_dcc (
-        .clk(clk_ref), .rst_n(rst_n), .byp(1'b0), .run(run), .cmp(cmp), .ovr(8'd128),
+        .clk(clk_ref), .rst_n(rst_n), .byp(1'b0), .run(run), .cmp_s(cmp_s), .ovr(8'd128),
         .dcc(dcc), .dcd_clk(dcd_clk)
     );
 

@@ -30,9 +30,10 @@ module tb_hk_dcc;
     logic       clk = 1'b0, rst_n = 1'b0, byp = 1'b0, run = 1'b0;
     logic [7:0] ovr = 8'd128;
     logic [7:0] dcc;
-    logic       dcd_clk, cmp;
+    logic       dcd_clk, cmp, cmp_s;
 
-    hk_dcc dut (.clk, .rst_n, .byp, .run, .cmp, .ovr, .dcc, .dcd_clk);
+    hk_sync sync (.clk_ref(clk), .rst_n, .fb(1'b0), .arm(1'b0), .rst_fb_n(), .fb_cnt(), .cmp, .cmp_s);
+    hk_dcc dut (.clk, .rst_n, .byp, .run, .cmp_s, .ovr, .dcc, .dcd_clk);
     tb_hk_dcc_plant plant (.dcd_clk, .code(dcc), .cmp);
 
     // hk_dcc inside hk_ctrl: CTRL's DCC enable and open loop, lock, the DCC and DCCRB registers

@@ -137,7 +137,8 @@ and no lock, until enable is cleared or NDIV is written. An accepted NDIV write,
 relock on loss (CTRL[2]), return the sequence to the bias wait, so calibration runs again.
 
 fb is counted in its own domain (hk_sync): an 8-bit Gray counter clocked by fb, read in clk_ref's domain
-through two flops and turned back to binary. The fb domain is cleared while bias_en is low.
+through two flops and turned back to binary. The fb domain is cleared while bias_en is low. cmp, hk_dcd's
+decision, passes two flops of clk_ref's domain there too.
 
 ### Lock (hk_lock)
 
@@ -169,7 +170,7 @@ and so does leaving the bypass while locked. While lock is low after a search, d
 stays low.
 
 A step: dcc changes on a clk_ref edge; dcd_clk is high for one cycle from the S-th edge after it, while
-hk_dcd's average settles; cmp passes two flops; the edge S + 3 acts on it. cmp = 1 (duty above 50 %)
+hk_dcd's average settles; cmp passes hk_sync's two flops; the edge S + 3 acts on it. cmp = 1 (duty above 50 %)
 lowers the code, which shortens the high phase (hk_dca).
 
 - Search: a binary search MSB first from 128: bit 7 set; each step clears the bit under trial if
@@ -224,10 +225,10 @@ behavioural front end and hk_pll are left out):
 and in the deck, with RUN as ngspice's working directory:
 `.model hk_logic d_cosim simulation="ivlng" sim_args=["hk_ctrl_cosim.vvp"] delay=10p`.
 
-The dcc bench runs hk_dcc alone (model/cosim/hk_dcc_cosim.sv: DCC on, override 128): in (4) clk_ref
+The dcc bench runs hk_dcc alone with cmp's synchroniser (model/cosim/hk_dcc_cosim.sv: DCC on, override 128): in (4) clk_ref
 rst_n run cmp, where run stands for lock; out (10) d7..d0 dcd_clk srch, srch high while the search
 runs (a hierarchical reference). Compiled by benches/dcc_bench.py into the run folder:
-`iverilog -g2012 -s hk_dcc_cosim -o RUN/hk_dcc_cosim.vvp model/cosim/hk_dcc_cosim.sv rtl/hk_dcc.sv`.
+`iverilog -g2012 -s hk_dcc_cosim -o RUN/hk_dcc_cosim.vvp model/cosim/hk_dcc_cosim.sv rtl/hk_dcc.sv rtl/hk_sync.sv`.
 
 ### SoC top and behavioural front end
 
