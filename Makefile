@@ -4,7 +4,7 @@ CONFIG := signoff/haakclk.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYPKGS := numpy matplotlib gdstk
 
-.PHONY: all deps check-env lock-typ test tables plots logic clean layout layout-plot
+.PHONY: all deps check-env lock-typ test tables plots logic clean layout layout-plot dcc-plot
 
 all: test
 
@@ -68,6 +68,14 @@ plots: check-env
 	$(PYTHON) tools/plot_tuning.py build/signoff/haakclk.sim.vco/spec/vco/tt_temp_27/vco_tuning.csv \
 	  doc/plots/tuning_tt.png "vco bench, tt 27 C, commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 	$(PYTHON) tools/plot_lock.py
+
+# the duty corrector's figures: the row duty at every corner, then tt's mismatch samples (58 dcc runs,
+# two at a time; outside CI)
+dcc-plot: check-env
+	signoff sim $(CONFIG) dcc --corner tt,ss,ff --samples 0 -j 2 --out build/dcc_rows
+	signoff sim $(CONFIG) dcc --corner tt --samples 20 --at duty_in=40,60 --at fclk_mhz=800 -j 2 --out build/dcc_mm
+	$(PYTHON) tools/plot_duty.py doc/plots/duty.png "dcc bench, every corner and tt mismatch, commit $$(git rev-parse --short HEAD), $$(date -u +%F)" \
+	  build/dcc_rows/spec/dcc build/dcc_mm/spec/dcc --table
 
 clean:
 	rm -rf build

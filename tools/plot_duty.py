@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """The duty corrector's output duty from dcc bench runs (benches/dcc_bench.py, `signoff sim ... dcc`).
 
-    python3 tools/plot_duty.py ROWS_DIR MISMATCH_DIR doc/plots/duty.png "TITLE" [--table]
+    python3 tools/plot_duty.py doc/plots/duty.png "TITLE" ROWS_DIR MISMATCH_DIR... [--table]
 
-ROWS_DIR and MISMATCH_DIR are the spec/dcc folders of two `signoff sim` runs: the corners at the
+ROWS_DIR and each MISMATCH_DIR are the spec/dcc folders of `signoff sim` runs: the corners at the
 inputs 40, 50, 60 % and 500, 800 MHz, and tt's mismatch samples. Left: clkout's duty after the
 search against the input duty, by corner and frequency, with the row's 48 to 52 %. Right: every
 mismatch sample at its input. --table prints the figures as markdown rows.
@@ -41,11 +41,12 @@ def runs(folder):
 def main(argv):
     table = "--table" in argv
     argv = [a for a in argv if a != "--table"]
-    if len(argv) != 5:
+    if len(argv) < 5:
         print(__doc__, file=sys.stderr)
         return 2
-    rows = [r for r in runs(argv[1]) if r["sample"] is None]
-    mm = [r for r in runs(argv[2]) if r["sample"] is not None]
+    out, title = argv[1], argv[2]
+    rows = [r for r in runs(argv[3]) if r["sample"] is None]
+    mm = [r for d in argv[4:] for r in runs(d) if r["sample"] is not None]
     fig, (ax, bx) = plt.subplots(1, 2, figsize=(7.6, 3.6), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
     colors = {"tt": "k", "ss": "tab:blue", "ff": "tab:red"}
     for corner in ("tt", "ss", "ff"):
@@ -70,9 +71,9 @@ def main(argv):
     bx.set_xticks(sorted({r["duty_in"] for r in mm}))
     bx.set_xlim(32, 68)
     bx.set_xlabel("input duty (%), tt, 800 MHz, mismatch")
-    fig.suptitle("\n".join(textwrap.wrap(argv[4], 110)), fontsize=7.5)
+    fig.suptitle("\n".join(textwrap.wrap(title, 110)), fontsize=7.5)
     fig.tight_layout()
-    fig.savefig(argv[3])
+    fig.savefig(out)
     if table:
         print("| corner | input % | MHz | sample | duty % | code | search us | ckp duty % | run s |")
         print("|---|---|---|---|---|---|---|---|---|")

@@ -126,6 +126,9 @@ figure not met yet, and every block or fault of the specification not built yet,
   its title).
 - `doc/plots/layout.png`: the drawn VCO core, 104.2 x 167.8 um, from the GDS that layout/hk_vco_core.py
   builds (layout/plot_layout.py, KLayout; doc/notes/vco-layout.md).
+- `doc/plots/duty.png`: clkout's duty after the duty corrector's search at every corner, input duty
+  and frequency of the row duty, and tt's mismatch samples (tools/plot_duty.py; its runs in
+  doc/notes/dcc-figures.md).
 - `doc/plots/phase_noise_tt.png`: the closed loop's phase noise by source at tt from the noise budget
   (model/noise.py and tools/plot_noise.py; its run is in its title). The jitter it integrates is an
   estimate.
