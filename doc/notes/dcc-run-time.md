@@ -20,5 +20,6 @@ number of points. Device bypass moved the result by 0.7 % of duty and a relaxed 
 **Fix, part.** The maximum step is a fiftieth of the period (25 ps at 800 MHz, 40 at 500: the tool
 notes' step for frequency) and the run stops one cycle after the first tracking decision. The 18 runs
 of the duty row (`signoff sim signoff/haakclk.toml dcc --corner tt,ss,ff --samples 0 -j 2`, commit
-707b260, beside the other workers' runs) took 88 to 122 s at 500 MHz and 124 to 160 s at 800 MHz: 58
-runs are about 2 core-hours against the plan's 44 core-minutes. Left open (pending, dcc-run-time).
+707b260, beside the other workers' runs) took 88 to 122 s at 500 MHz and 124 to 166 s at 800 MHz, and
+tt's 40 mismatch runs 133 to 186 s (doc/notes/dcc-figures.md): 58 runs are about 2.2 core-hours
+against the plan's 44 core-minutes. Left open (pending, dcc-run-time).
