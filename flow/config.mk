@@ -12,7 +12,8 @@ RTL = hk_ctrl.sv \
       hk_sync.sv \
       hk_cal.sv \
       hk_integ.sv \
-      hk_lock.sv
+      hk_lock.sv \
+      hk_dcc.sv
 export VERILOG_FILES      = $(addprefix $(RTL_DIR)/,$(RTL))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc

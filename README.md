@@ -129,6 +129,9 @@ figure not met yet, and every block or fault of the specification not built yet,
   closed (`make reset-start`, tools/plot_reset.py; its run is in its caption; doc/notes/reset-start.md).
 - `doc/plots/layout.png`: the drawn VCO core, 104.2 x 167.8 um, from the GDS that layout/hk_vco_core.py
   builds (layout/plot_layout.py, KLayout; doc/notes/vco-layout.md).
+- `doc/plots/duty.png`: clkout's duty after the duty corrector's search at every corner, input duty
+  and frequency of the row duty, and tt's mismatch samples (tools/plot_duty.py; its runs in
+  doc/notes/dcc-figures.md).
 - `doc/plots/phase_noise_tt.png`: the closed loop's phase noise by source at tt from the noise budget
   (model/noise.py and tools/plot_noise.py; its run is in its title). The jitter it integrates is an
   estimate.
@@ -160,7 +163,7 @@ the specification's ranges that the three corners leave out; run outside CI, doc
 | `spice/` | the leaves, one block a file, hand-written transistor subcircuits; `hk_afe.spice` wires them |
 | `rtl/` | hk_ctrl and its submodules (SystemVerilog), hk_pll (the SoC-facing top) with the front end's behavioural model, and their tests in `rtl/tests/` |
 | `model/` | the model: the behavioural loop (`hk_model.spice`, `behav.spice`), the OpenVAF oscillator (`hk_osc.va`), the noise budget (`noise.py`), hk_ctrl's co-simulation (`cosim/`) |
-| `benches/` | every bench's driver: `pll.py`, the command of the benches vco, model and loop (`vco_bench.py`, `model_bench.py`, `loop_bench.py` with its decks in `loop_decks.py`); plain ngspice decks: pfd, dac, bbpd, divider, dca, dcd, bias; the crossings' configuration |
+| `benches/` | every bench's driver: `pll.py`, the command of the benches vco, model, loop and dcc (`vco_bench.py`, `model_bench.py`, `loop_bench.py` with its decks in `loop_decks.py`, `dcc_bench.py`); plain ngspice decks: pfd, dac, bbpd, divider, dca, dcd, bias; the crossings' configuration |
 | `layout/` | the drawn VCO core's gdstk script, its plot and its ring nodes' capacitance from the extraction |
 | `flow/` | hk_ctrl through OpenROAD-flow-scripts (sky130hd): its make settings and RTL list, constraints, and `run.py`, the bench flow (timing, Magic DRC, netgen LVS, power) |
 | `sizing/` | gm/ID and delay sweeps and their generated tables |

@@ -97,18 +97,18 @@ edge that ends its access phase; what it drives follows one edge later.
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x0 | CTRL | RW | 0x0E | [0] enable [1] auto band: 1 runs calibration (band search, DAC MSB search) after the bias wait; 0 takes BAND and the DAC/FRAC preset from the registers (the benches' warm start) [2] relock on loss [3] DCC enable [4] open loop (band and DAC from the registers, proportional and integral paths off); [7:5] read 0 |
+| 0x0 | CTRL | RW | 0x0E | [0] enable [1] auto band: 1 runs calibration (band search, DAC MSB search) after the bias wait; 0 takes BAND and the DAC/FRAC preset from the registers (the benches' warm start) [2] relock on loss [3] DCC enable: the duty search after each lock, then tracking (hk_dcc); 0 gives dcc the DCC register [4] open loop (also the DCC register) (band and DAC from the registers, proportional and integral paths off); [7:5] read 0 |
 | 0x1 | NDIV | RW | 16 | N, 10..16; any other value is refused |
 | 0x2 | BAND | RW | 8 | [3:0] band override |
 | 0x3 | DACH | RW | 0x02 | [1:0] D[9:8]; taken with the next DACL write |
 | 0x4 | DACL | RW | 0x00 | [7:0] D[7:0]; writing it presets the accumulator to {DACH, DACL} + FRAC/256 and clears the sigma-delta |
-| 0x5 | DCC | RW | 0x80 | duty-corrector code (offset binary, 128 leaves the duty as it is) |
+| 0x5 | DCC | RW | 0x80 | duty-corrector code (offset binary, 128 leaves the duty as it is) while DCC is off or in open loop, and with DCC on until the first lock |
 | 0x6 | GEAR | RW | 0x02 | [3:0] k, the tracking step k/1024 LSB; [5:4] start: 0 the acquisition ladder from its top, 1 the tracking ladder from its bottom (warm start), 2 hold, 3 tracking at k/1024 with no ladder rise (tests only); [7:6] read 0. A write restarts the ladder at its start |
 | 0x7 | STATUS | RO | | [0] lock [1] loss of lock (sticky) [2] bias_en [3] prop_en [6:4] state [7] calibration error |
 | 0x8 | BANDRB | RO | | [3:0] band applied now |
 | 0x9 | CODEH | RO | | [1:0] D[9:8] now; the read takes a snapshot of D[7:0] |
 | 0xA | CODEL | RO | | D[7:0] as of the last CODEH read |
-| 0xB | DCCRB | RO | | duty-corrector code applied now |
+| 0xB | DCCRB | RO | | duty-corrector code applied now (the register's or the search's) |
 | 0xC | FRAC | RW | 0x00 | the accumulator's fraction, acc[11:4] (1/256 LSB); taken with the next DACL write (write FRAC, then DACH, DACL) |
 | 0xD | LADDER | RO | | [2:0] the ladder level now (0 = tracking bottom) |
 | 0xF | ID | RO | 0x12 | block 1 (clock generator), revision 2 |
@@ -124,7 +124,9 @@ Enable → bias wait, 64 cycles, bias_en = 1 and vco_byp = 1 → with auto band:
 MSB search, vco_byp still 1 and prop_en 0 → vco_byp = 0, prop_en = 1, the integral path from the GEAR
 start. Without auto band the bias wait is followed at once by the loop, the accumulator preset from
 DAC and FRAC. Open loop (CTRL[4]) goes from the bias wait to state 5 (D follows DAC and FRAC, prop_en 0);
-clearing it closes the loop with no new preset. Every output into the front end is a flop.
+clearing it closes the loop with no new preset. Every output into the front end is a flop. With DCC on, each
+rise of lock starts the duty corrector's search (1.42 us), then its tracking (hk_dcc, below); STATUS has
+no bit for the search's end, which comes 72 cycles (1.44 us) after lock rises.
 
 Each search step sets its trial, waits 8 cycles, then counts fb's rising edges over 64 cycles; the
 target is 64 (f = N·f_ref). The band search, at D = 512, is binary over the 4 band bits and keeps the
@@ -135,7 +137,8 @@ and no lock, until enable is cleared or NDIV is written. An accepted NDIV write,
 relock on loss (CTRL[2]), return the sequence to the bias wait, so calibration runs again.
 
 fb is counted in its own domain (hk_sync): an 8-bit Gray counter clocked by fb, read in clk_ref's domain
-through two flops and turned back to binary. The fb domain is cleared while bias_en is low.
+through two flops and turned back to binary. The fb domain is cleared while bias_en is low. cmp, hk_dcd's
+decision, passes two flops of clk_ref's domain there too.
 
 ### Lock (hk_lock)
 
@@ -158,9 +161,35 @@ A lock on fb's falling edge reads lock = 1 too: with the BBPD's sign inverted th
 where fb's falling edge meets ref's, some 10 ns off, held by the proportional path. The detector cannot
 tell it from the logic's inputs; the static phase error shows it (doc/notes/rtl-lock-falling-edge.md).
 
+### Duty corrector (hk_dcc, architecture sections 4 and 6)
+
+hk_dcc drives dcc[7:0] and dcd_clk. Bypassed (CTRL[3] DCC enable clear, or open loop CTRL[4]) it
+gives dcc the DCC register, one edge after the write, and dcd_clk stays low. With DCC on, dcc is the
+register until lock rises; each rise of lock (after calibration, or after a relock) starts a search,
+and so does leaving the bypass while locked. While lock is low after a search, dcc holds and dcd_clk
+stays low.
+
+A step: dcc changes on a clk_ref edge; dcd_clk is high for one cycle from the S-th edge after it, while
+hk_dcd's average settles; cmp passes hk_sync's two flops; the edge S + 3 acts on it. cmp = 1 (duty above 50 %)
+lowers the code, which shortens the high phase (hk_dca).
+
+- Search: a binary search MSB first from 128: bit 7 set; each step clears the bit under trial if
+  cmp = 1 and sets the next; 8 steps with S = 8, 8, 7, 6, 5, 5, 4, 4 (the largest steps settle
+  longest: hk_dcd's average showed a ~34 ns time constant at ss, 125 C, doc/notes/dcc-dcd-settling.md),
+  71 cycles (1.42 us, within the 1.5 us of architecture section 4). It ends on the highest code with
+  cmp = 0 (duty just at or below 50 %; 0 if every code reads 1, 255 if none), or, where the average
+  settles that slowly, within about an LSB of it, which tracking takes out.
+- Tracking: a decision every 16 cycles (S = 13). Two equal decisions in a
+  row move the code by 1, never past 0 or 255. A move back to the code just left (the 50 % point lies
+  between the two) parks the code there.
+- Parked (the guard against dithering on one LSB): the decisions that point to the other code are
+  expected and only counted; after 64 of them (20 us) one probe moves there for one decision, and
+  comes back at once if that decision points back. Two decisions in a row that point away from the
+  other code (the duty has drifted) resume tracking, as does a probe whose decision points onward.
+
 ### Co-simulation wrapper (model/cosim/hk_ctrl_cosim.sv)
 
-hk_ctrl in ngspice's d_cosim (Icarus Verilog through ivlng), for the loop, model and dcc benches.
+hk_ctrl in ngspice's d_cosim (Icarus Verilog through ivlng), for the loop and model benches.
 d_cosim maps the top module's ports in declaration order, inputs first, then outputs; a vector port's
 most significant bit first:
 
@@ -195,6 +224,11 @@ behavioural front end and hk_pll are left out):
 
 and in the deck, with RUN as ngspice's working directory:
 `.model hk_logic d_cosim simulation="ivlng" sim_args=["hk_ctrl_cosim.vvp"] delay=10p`.
+
+The dcc bench runs hk_dcc alone with cmp's synchroniser (model/cosim/hk_dcc_cosim.sv: DCC on, override 128): in (4) clk_ref
+rst_n run cmp, where run stands for lock; out (10) d7..d0 dcd_clk srch, srch high while the search
+runs (a hierarchical reference). Compiled by benches/dcc_bench.py into the run folder:
+`iverilog -g2012 -s hk_dcc_cosim -o RUN/hk_dcc_cosim.vvp model/cosim/hk_dcc_cosim.sv rtl/hk_dcc.sv rtl/hk_sync.sv`.
 
 ### SoC top and behavioural front end
 
