@@ -166,5 +166,10 @@ module hk_afe #(
     always @(posedge \ref ) early <= #(BBPD_DLY_PS) fb;
 
     assign clkout = ckv;
-    assign cmp = 1'b0;
+
+    // duty detector: the model's clock is 50 %, and code 128 leaves the duty as it is, so the
+    // output is above 50 % for codes over 128; taken at dcd_clk's rise as hk_dcd's latch does
+    reg cmp_q = 1'b0;
+    always @(posedge dcd_clk) cmp_q <= ({d7, d6, d5, d4, d3, d2, d1, d0} > 8'd128);
+    assign cmp = cmp_q;
 endmodule
