@@ -7,18 +7,8 @@ PLL: an analog proportional path (PFD, charge pump, R‖C, V-to-I) and a digital
 two identical three-stage multiplexer rings, after "A Novel 2GHz-Range Fully Differential GaAs
 MESFET Phase-Locked Loops" (section VCO). A duty-cycle corrector and a CMOS buffer drive the output.
 
-```
-ref ─┬─────────────► hk_pfd ─up,dn─► hk_cp ─► vp ─┬─ hk_lpf: R ‖ C2 to vcm
-     │        en ───────┘▲                        └─► hk_v2i ─────────────┐ ca,cb (proportional)
-     ├─► hk_bbpd ─early──┼─► hk_ctrl (SystemVerilog, clk = ref) ─t,b─► hk_dac ─┤ ca,cb (integral)
-     │       ▲           │      │ band[3:0] ────────────────────────────────┤
-     │       │ fb        │      │ p[1:0], s                                 ▼
-     │   fb ─┴───────────┴─ hk_pcount, hk_scount ◄─ q ─ hk_presc ◄─ ck ─ hk_vco_core
-     │                                  ▲ mc                              │ ckp,ckn
-     │                                                                    ▼
-     │            hk_ctrl ◄─ cmp ─ hk_dcd ◄─ clkout ◄─ hk_outbuf ◄─ ck ─ hk_dca ◄─ dcc[7:0] ─ hk_ctrl
-     └ hk_bias: currents to each block from one bias core; buffered vcm (vdd/2)
-```
+The datasheet, doc/datasheet.md, has the block diagram, pins, registers, operating conditions,
+figures by corner, area and power.
 
 ## Results
 
@@ -140,7 +130,8 @@ figure not met yet, and every block or fault of the specification not built yet,
 
 The project needs the sky130A kit under `PDK_ROOT`, ngspice 45, Icarus Verilog (for hk_ctrl in
 ngspice's d_cosim), Yosys, Magic and netgen (the drawn core's DRC, LVS and extraction, through
-signoff), Python 3 with numpy, matplotlib and gdstk, and **signoff**, the machine's
+signoff; the routed logic's DRC and LVS, through flow/run.py), OpenROAD-flow-scripts under `FLOW_HOME`
+(the logic's flow), Python 3 with numpy, matplotlib and gdstk, and **signoff**, the machine's
 sign-off tool: it is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off
 (`SIGNOFF OPEN` means that every failure stands on the pending list). OpenVAF compiles the model's
 oscillator. Both commands below install the Python packages by name when they are missing.
@@ -168,6 +159,6 @@ the specification's ranges that the three corners leave out; run outside CI, doc
 | `flow/` | hk_ctrl through OpenROAD-flow-scripts (sky130hd): its make settings and RTL list, constraints, and `run.py`, the bench flow (timing, Magic DRC, netgen LVS, power) |
 | `sizing/` | gm/ID and delay sweeps and their generated tables |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
-| `doc/` | the interfaces of the blocks, the review table, design notes, plots |
+| `doc/` | the datasheet, the interfaces of the blocks, the review table, design notes, plots |
 | `tools/` | the results table of this README, the bench times that `make test` prints, the plots of `doc/plots/` |
 | `tests/` | test inputs (`cases/`), the planted faults (`faults/`) |
