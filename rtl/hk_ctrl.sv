@@ -92,7 +92,7 @@ module hk_ctrl (
 
     // the duty search follows lock; DCC off or open loop hands dcc to its register
     hk_dcc u_dcc (
-        .clk(clk_ref), .rst_n, .byp(!dcc_en || open_loop), .run(lock), .cmp_s, .ovr(dcc_ovr),
+        .clk(clk_ref), .rst_n, .byp(!dcc_en || open_loop), .run(lock_ref), .cmp_s, .ovr(dcc_ovr),
         .dcc, .dcd_clk
     );
 

@@ -152,7 +152,7 @@ module tb_hk_dcc;
     initial begin
         int c0, f0;
 
-        // ---- reset ----
+        // reset
         c0 = checks; f0 = failures;
         repeat (3) cycle();
         check("in reset: code 128, no strobe", dcc == 8'd128 && dcd_clk === 1'b0);
@@ -164,7 +164,7 @@ module tb_hk_dcc;
         check("idle: no strobe", strobes == 0);
         group("reset, idle", c0, f0);
 
-        // ---- searches: 40 % and 60 % inputs at 500 MHz (ff) and 800 MHz (ss), and in between ----
+        // searches: 40 % and 60 % inputs at 500 MHz (ff) and 800 MHz (ss), and in between
         search("40 %, 500 MHz, 2.6 ps an LSB", 40.0, 0.13, n);
         search("60 %, 500 MHz, 2.6 ps an LSB", 60.0, 0.13, n);
         search("40 %, 800 MHz, 4.2 ps an LSB", 40.0, 0.336, n);
@@ -191,7 +191,7 @@ module tb_hk_dcc;
             search($sformatf("random input %0d", i), 38.0 + 24.0 * (rand32() % 1000) / 1000.0,
                    0.1 + 0.25 * (rand32() % 1000) / 1000.0, n);
 
-        // ---- ends of the range: the code stops at 0 or 255, never wraps ----
+        // ends of the range: the code stops at 0 or 255, never wraps
         c0 = checks; f0 = failures;
         search("out of range high (80 %): code 0", 80.0, 0.1, n);
         track(8);
@@ -201,7 +201,7 @@ module tb_hk_dcc;
         check($sformatf("20 %%: tracking stays at 255 (%0d)", dcc), dcc == 8'd255);
         group("ends of the range", c0, f0);
 
-        // ---- tracking: one step up, back, then parked; probes only every 64 decisions ----
+        // tracking: one step up, back, then parked; probes only every 64 decisions
         c0 = checks; f0 = failures;
         search("tracking from 44.1 %, 0.3 % an LSB", 44.1, 0.3, n);
         code0 = dcc;
@@ -222,7 +222,7 @@ module tb_hk_dcc;
         check("parked", dut.state == 3'd3 || dut.state == 3'd4);
         group("tracking, park and probe (dither guard)", c0, f0);
 
-        // ---- drift: the duty moves 2 % either way, and the code follows ----
+        // drift: the duty moves 2 % either way, and the code follows
         c0 = checks; f0 = failures;
         code0 = dcc;
         plant.d_in = 46.1;
@@ -235,7 +235,7 @@ module tb_hk_dcc;
               err_pct(dcc) <= plant.k && err_pct(dcc) > -plant.k);
         group("drift followed in tracking", c0, f0);
 
-        // ---- lock lost: the code holds and strobes stop; the next lock searches again ----
+        // lock lost: the code holds and strobes stop; the next lock searches again
         c0 = checks; f0 = failures;
         code0 = dcc;
         run = 1'b0;
@@ -248,7 +248,7 @@ module tb_hk_dcc;
         search("relock: a new search", 55.0, 0.3, n);
         group("lock lost and regained", c0, f0);
 
-        // ---- bypass: the code is the register at once, no strobe; leaving it starts a search ----
+        // bypass: the code is the register at once, no strobe; leaving it starts a search
         c0 = checks; f0 = failures;
         ovr = 8'd200;
         byp = 1'b1;
@@ -267,7 +267,7 @@ module tb_hk_dcc;
         check($sformatf("... ended on %0d, ideal %0d", dcc, ideal()), dcc == ideal());
         group("bypass to the override register", c0, f0);
 
-        // ---- reset in the middle of a search ----
+        // reset in the middle of a search
         c0 = checks; f0 = failures;
         run = 1'b0;
         repeat (2) cycle();
@@ -284,7 +284,7 @@ module tb_hk_dcc;
         check("after reset: the register's code", dcc == 8'd99);
         group("reset", c0, f0);
 
-        // ---- in hk_ctrl: DCC on after the bias wait, lock forced (the loop is not simulated here) ----
+        // in hk_ctrl: DCC on after the bias wait, lock forced (the loop is not simulated here)
         c0 = checks; f0 = failures;
         c_plant.d_in = 57.3;
         c_plant.k = 0.25;
@@ -293,7 +293,7 @@ module tb_hk_dcc;
         repeat (80) cycle();
         check($sformatf("hk_ctrl: DCC on, not locked: dcc is the register (%0d)", c_dcc), c_dcc == 8'd140 && !lock);
         check("hk_ctrl: no strobe before lock", c_dcd_clk === 1'b0);
-        force ctrl.lock = 1'b1;
+        force ctrl.lock_ref = 1'b1;
         cycle();
         cycle();
         check($sformatf("hk_ctrl: lock starts the search at 128 (%0d)", c_dcc), c_dcc == 8'd128);
@@ -320,7 +320,7 @@ module tb_hk_dcc;
         check($sformatf("hk_ctrl: open loop: the register (%0d)", c_dcc), c_dcc == 8'd140);
         apb(4'h0, 8'h09, 1'b1, rd);
         repeat (SEARCH_END + 4) cycle();
-        release ctrl.lock;
+        release ctrl.lock_ref;
         repeat (3) cycle();
         code0 = c_dcc;
         c_plant.d_in = 45.0;
