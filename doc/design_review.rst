@@ -186,10 +186,10 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
    * - R21
      - the transistor loop never shows its integral path settle: fb 24 to 38 ps before ref with one BBPD sign over 18-cycle decks at every corner
      - high
-     - the preset from the DAC's own step and a first closed-loop pass on vp_rest; ref and fb through alike edges to both detectors; the offset judged against the detectors' shared zero; a locked window of 40 cycles or more with both signs; a pull-in run started half an LSB off
-     - loop bench at every corner: both signs over the window, the preset's correction, the pull-in run's code and offset per cycle
-     - schematic core (branch loop, c1f9f84 and e63d528): tt locked (early 33, late 7, −1.1 ps from the zero −11.3 ps), ff locked (11 / 29, +6.0 ps), ss not (39 / 1, −19.2 ps: a frequency step at one-cycle visits to code 687); pull-in right at every corner (code −0.37 to −0.52 LSB, back at cycle 59 to 67). Drawn core: tt (6d2f727) and ff (45bd049) locked = 0, late 40 of 40, +14.0 and +19.9 ps from the zero: the 18-cycle first pass misreads the preset by 0.2 to 0.5 LSB; with 34 cycles tt's preset lands at the pull-in's settled code (526.732 against 526.750, branch tt2) (doc/notes/loop-drawn-core.md, loop-preset.md)
-     - open: lock on the drawn core
+     - the preset from the DAC's own step, then two closed-loop passes of 34 cycles (from the check's code and half an LSB above) whose secant meets the detectors' shared zero at the lock code; ref and fb through alike edges to both detectors; the offset judged against the shared zero; a locked window of 40 cycles or more with both signs; the tracking ladder leaves its bottom after 64 equal decisions (32 above), since the settled loop holds one sign for 15 to 30 cycles; a pull-in run started half an LSB off
+     - loop bench at every corner: both signs over the window, the secant and its correction, the pull-in run's code and offset per cycle
+     - drawn core: tt and ss locked with the first pass on vp (commit f4bd221: early 17 / late 23, +1.0 ps; 37 / 3, −1.3 ps), ff not (late 40, +19.9 ps: the vp estimate missed by 0.45 LSB); with the secant ff locked (commit 9fdd650, `signoff sim signoff/haakclk.toml loop --corner ff`: early 23 / late 17, +2.1 ps from the zero −8.5 ps, step_match 19.3 %); the pull-in's code moved the right way at every corner (−0.61, −0.37 LSB at tt, ss; ff started at the lock code). The clean-clone CI run's figures are in the README (doc/notes/loop-drawn-core.md, rtl-ladder-bottom.md)
+     - fixed on the drawn core; the 45-minute CI open (pending ci-time)
    * - R22
      - the lock rule's run limit fails a healthy loop: about 60 % of windows pass on the model's
        loop, whose decisions stay correlated some 12 cycles

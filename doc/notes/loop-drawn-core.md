@@ -71,3 +71,12 @@ schematic core. On the drawn core's extraction it did not.
   first 34 cycles of its pull-in decks: tt 526.736 (pull-in settled 526.750), ss 913.922 (the locked
   deck from 913.971 sat just early), ff 744.227 (settled near 744.2); 115 to 133, 71 to 77 and 43 to
   44 ps an LSB.
+- Attempt 5, ff, `signoff sim signoff/haakclk.toml loop --corner ff --out build/loop3_ff` at commit
+  9fdd650 (the secant; 46 minutes beside the model and other runs): the vp estimate 743.784; the secant
+  over cycles 20 to 33, first pass 743.676 at +14.6 ps, second pass 744.132 at -5.4 ps, 44.0 ps an
+  LSB, the zero -8.5 ps at 744.202 (correction +0.597 LSB). Locked deck: windows early 7/5/4/7, late
+  3/5/6/3, the ladder at its bottom, count error 0: early 23, late 17, -6.4 ps at the pins, +2.1 ps
+  from the zero: locked = 1. step_match 19.3 %. Power by block over the window (mW): vco 3.956,
+  buf 1.146, dca 0.766, cp 0.318, bias 0.223, presc 0.061, pfd 0.047, pcount 0.025, dcd 0.025, bbpd
+  0.008, dac 0.007, the rest under 0.005; 6.592 in all. The pull-in deck started 0.057 LSB below the
+  secant's code, so it had nothing to pull in: its ladder stayed at the bottom.
