@@ -50,7 +50,7 @@ SEC_FROM = 20                # the passes' cycles from this one to their end giv
 SEC_MIN_PS = 5.0             # the least difference of the two passes' offsets for a secant
 LOCK_LEAD = 8                # the locked deck: cycles before its window (the start's own settling)
 LOCK_WIN = 40                # the locked window: the limit cycle shows both signs over 40 or more (R21)
-PULL_LSB = 0.5               # the pull-in deck's start above the open-loop check's lock code
+PULL_LSB = 0.5               # the second pass's start above the check's code; the pull-in's above the lock code
 PULL_CYCLES = 112            # 64 equal decisions leave the ladder's bottom (0.125 LSB at 2/1024), levels 1 and 2
                              # take the rest in some 30, and the phase follows about 14 cycles later
 PULL_TOL_PS = 10.0           # the pull-in's offset back within this of the shared zero, in the mean of
@@ -380,18 +380,15 @@ def run(corner, argv=()):
     print(f"# open-loop check: {time.time() - t1:.0f} s; the decks start from its run at code {cs}", flush=True)
     zero_job = pool.submit(shared_zero, corner, trf)
     # 3. two closed-loop passes, from the check's lock code and half an LSB above it, whose secant gives
-    # the lock code; the step deck and the pull-in deck beside them, and the model's step run and the
-    # settling run; the pull-in is judged against the lock code of the secant
+    # the lock code; the step deck beside them, and the model's step run and the settling run
     t1 = time.time()
     m = jobs["model"].result()
     first = Deck(corner, "first", band, runs, cs, x0, FIRST_PASS_CYCLES, step)
     stepd = Deck(corner, "step", band, runs, cs, x0, FIRST_CYCLES, step, step=True)
     second = Deck(corner, "second", band, runs, cs, x0 + PULL_LSB, FIRST_PASS_CYCLES, step)
-    pull = Deck(corner, "pullin", band, runs, cs, x0 + PULL_LSB, PULL_CYCLES, step)
-    for name, dk in (("first pass", first), ("second pass", second), ("step deck", stepd), ("pull-in deck", pull)):
+    for name, dk in (("first pass", first), ("second pass", second), ("step deck", stepd)):
         print(f"# {name}: {dk.describe()}", flush=True)
-    futs = {k: pool.submit(dk.run) for k, dk in (("first", first), ("second", second), ("pull", pull),
-                                                 ("step", stepd))}
+    futs = {k: pool.submit(dk.run) for k, dk in (("first", first), ("second", second), ("step", stepd))}
     mstep = pool.submit(lb.model_step, corner, band, first.d, first.frac, m=m)
     settle_job = pool.submit(settle, corner, m, band, x0)
     futs["first"].result()
@@ -437,10 +434,14 @@ def run(corner, argv=()):
     emit("preset_lsb", first.x)
     emit("preset_corr_lsb", corr)
     emit("vp_lock_mv", vp_lock * 1e3)
-    # 4. the locked deck from the corrected preset, beside the pull-in deck's end
+    # 4. the locked deck from the secant's lock code, and beside it the pull-in deck from half an LSB
+    # above it: started from the check's code, the pull-in began 0.06 LSB from the lock code at ff
     lockd = Deck(corner, "lock", band, runs, cs, x1, LOCK_LEAD + LOCK_WIN, step)
-    print(f"# locked deck: {lockd.describe()}", flush=True)
+    pull = Deck(corner, "pullin", band, runs, cs, x1 + PULL_LSB, PULL_CYCLES, step)
+    for name, dk in (("locked deck", lockd), ("pull-in deck", pull)):
+        print(f"# {name}: {dk.describe()}", flush=True)
     t2 = time.time()
+    futs["pull"] = pool.submit(pull.run)
     futs["lock"] = pool.submit(lockd.run)
     # the drift pair (R13) beside them, once both hold their ngspice slots
     if corner.name in lb.DRIFT_CORNERS:
