@@ -169,7 +169,7 @@ Figures not met stand in signoff/pending with their reason and best value.
 | block | area | source |
 |---|---|---|
 | hk_vco_core (drawn) | 104.2 × 167.8 µm = 17,309 µm² against the plan's 25,000 | `signoff run signoff/hk_vco_core.toml`, row core_area |
-| hk_ctrl (routed, sky130hd) | 2864 cells, 23,341 µm² of cells in a core of 70,393 µm² (33 % utilisation) | bench flow, `signoff sim signoff/haakclk.toml flow`, commit 5e1239d (doc/notes/flow.md) |
+| hk_ctrl (routed, sky130hd) | 3285 cells, 26,291 µm² of cells in a core of 79,128 µm² (33 % utilisation) | bench flow, `signoff sim signoff/haakclk.toml flow`, commit 2ac84ad (doc/notes/flow.md) |
 | other analog leaves | not drawn: schematic only | |
 
 ## Power by block
@@ -177,8 +177,8 @@ Figures not met stand in signoff/pending with their reason and best value.
 | block | power | source |
 |---|---|---|
 | analog front end, locked at 800 MHz | 5.95 mW (tt), 5.17 (ss), 6.59 (ff) | loop bench, locked window, commit f4bd221 (doc/notes/loop-drawn-core.md, attempt 4) |
-| hk_ctrl, routed | 1.68 mW at tt (sequential 0.69, clock 0.71, combinational 0.29; OpenSTA's default activity) | bench flow, commit 5e1239d |
-| whole IP (goal ip_power_mw) | 7.63 mW at tt against 14 | the two above |
+| hk_ctrl, routed | 1.89 mW at tt (OpenSTA's default activity) | bench flow, commit 2ac84ad |
+| whole IP (goal ip_power_mw) | 7.84 mW at tt against 14 | the two above |
 
 
 ## Plots

@@ -9,3 +9,6 @@
 - Fix: hk_dcc runs on lock_ref, lock as clk_ref's domain sees it (the watchdog through its two flops),
   as STATUS does (doc/notes/flow-status-lock.md); tb_hk_dcc forces lock_ref. `python3 rtl/tests/run.py`:
   failures = 0.
+- After the fix, `signoff sim signoff/haakclk.toml flow --out build/flowsim3` at commit 2ac84ad: setup
+  slack 1.211 ns (slow; 4.240 fast), hold 0.155 ns (fast; 0.396 slow), DRC 0, LVS 0, 1.89 mW at tt;
+  3285 cells, 26,291 um2 of cells in a core of 79,128 um2.
