@@ -110,6 +110,18 @@ ERROR_RE = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix
 FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
+def ngspice(corner, sp, log):
+    try:
+        with SLOTS if SLOTS is not None else contextlib.nullcontext():
+            r = subprocess.run(NICE + ["ngspice", "-b", sp], cwd=corner.dir, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH")
+    out = r.stdout + r.stderr
+    with open(log, "w") as fh:
+        fh.write(out)
+    return r, out
+
+
 def run_ngspice(corner, name, deck, may_fail=(), tolerate=None):
     """Write deck to $SIGNOFF_DIR/name.sp, run it in batch mode, return its output as text.
 
@@ -119,14 +131,18 @@ def run_ngspice(corner, name, deck, may_fail=(), tolerate=None):
     log = os.path.join(corner.dir, name + ".log")
     with open(sp, "w") as fh:
         fh.write(deck)
-    try:
-        with SLOTS if SLOTS is not None else contextlib.nullcontext():
-            r = subprocess.run(NICE + ["ngspice", "-b", sp], cwd=corner.dir, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH")
-    out = r.stdout + r.stderr
-    with open(log, "w") as fh:
-        fh.write(out)
+    r, out = ngspice(corner, sp, log)
+    # a deck that stops at its initial timepoint under KLU runs once more on Sparse, and says so: the
+    # bias bench's start-up (doc/notes/bias-klu.md), and once the open-loop check at ss, code 915,
+    # under a load of 25, whose deck then ran through as it was (doc/notes/loop-initial-timepoint.md)
+    if (r.returncode != 0 and re.search(r"timestep too small; initial timepoint", out, re.I)
+            and re.search(r"^\.options\b.*\bklu\b", deck, re.M | re.I)):
+        os.replace(log, os.path.join(corner.dir, name + ".klu.log"))
+        deck = re.sub(r"^(\.options\b.*?)\s+klu\b", r"\1", deck, flags=re.M | re.I)
+        with open(sp, "w") as fh:
+            fh.write(deck)
+        print(f"# {name}: stopped at its initial timepoint under KLU ({name}.klu.log); run again on Sparse", flush=True)
+        r, out = ngspice(corner, sp, log)
     if r.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {r.returncode}; see {log}")
     # a singular matrix in the first Newton iterations of the operating point, which gmin or
