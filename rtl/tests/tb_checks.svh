@@ -1,4 +1,4 @@
-// a bench's check and its xorshift stream; the bench declares checks, failures and rng (its seed)
+// a bench's check, its group line and its xorshift stream; the bench declares checks, failures and rng (its seed)
     task automatic check(input string what, input bit ok);
         checks++;
         if (!ok) begin
@@ -13,3 +13,7 @@
         rng ^= rng << 5;
         return rng;
     endfunction
+
+    task automatic group(input string name, input int c0, input int f0);
+        $display("%-60s checks %5d  failures %0d", name, checks - c0, failures - f0);
+    endtask

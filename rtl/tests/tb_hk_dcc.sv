@@ -64,10 +64,6 @@ module tb_hk_dcc;
 
     `include "tb_checks.svh"
 
-    task automatic group(input string name, input int c0, input int f0);
-        $display("%-60s checks %5d  failures %0d", name, checks - c0, failures - f0);
-    endtask
-
     task automatic cycle();
         @(posedge clk);
         #1;

@@ -24,10 +24,6 @@ module tb_hk_lock;
 
     `include "tb_checks.svh"
 
-    task automatic group(input string name, input int c0, input int f0);
-        $display("%-60s checks %5d  failures %0d", name, checks - c0, failures - f0);
-    endtask
-
     // stimulus: decisions by pattern, and faults of count, ladder and rail
     localparam int P_RUNS = 0, P_AR1 = 1, P_SPLIT = 2, P_SCATTER = 3, P_SLEW = 4;
     int   pattern, run_min, run_max, n_major, n_minor;
