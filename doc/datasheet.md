@@ -180,6 +180,12 @@ Figures not met stand in signoff/pending with their reason and best value.
 | hk_ctrl, routed | 1.89 mW at tt (OpenSTA's default activity) | bench flow, commit 2ac84ad |
 | whole IP (goal ip_power_mw) | 7.84 mW at tt against 14 | the two above |
 
+The front end by block, over the locked window at ff, 800 MHz (each leaf's own supply current; a bias
+current counts where hk_bias sources it): VCO core 3.956 mW, output buffer 1.146, duty adjuster 0.766,
+charge pump 0.318, bias 0.223, prescaler 0.061, PFD 0.047, counters 0.028, duty detector 0.025, BBPD
+0.008, DAC 0.007, input buffers 0.006, V-to-I under 0.001; 6.592 mW in all (loop bench at ff, commit
+9fdd650, `signoff sim signoff/haakclk.toml loop --corner ff`).
+
 
 ## Plots
 
