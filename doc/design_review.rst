@@ -200,7 +200,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
        count, ladder and rail tests refuse); model: r18_lock_m76, r18_lock_p76, lock_time at every
        corner, N = 10 and 16
      - logic bench: 35 checks, 0 failures (9236f91); model (a140107, one run at a time): ±76 LSB lock at 8.87 µs (tt, N = 10), 11.43 (tt, 16), 6.30 (ss, 10), 9.50 / 8.87 (ss, 16), 8.87 (ff, 16), none within 12 µs at ff, N = 10; lock from reset 17.97 to 23.73 µs; ss, N = 16 now holds lock through the temperature ramp (doc/notes/rtl-lock-run-limit.md)
-     - fixed in the logic; ff, N = 10 open on the loop's gain (R23)
+     - fixed in the logic: with the tracking ladder leaving its bottom after 64 equal decisions (doc/notes/rtl-ladder-bottom.md) the model locks from ±76 LSB at every corner and N (commit 415ecc6, `signoff sim signoff/haakclk.toml model --corner tt,ss,ff`: 8.87 to 11.43 µs) and from reset in 17.97 to 22.45 µs
    * - R23
      - the loop gain spreads 3.6× over corners, N and the lock window's ends, and the loop is too narrow for the noise
      - high
