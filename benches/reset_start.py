@@ -131,8 +131,9 @@ def judge(corner, t, w):
                   flush=True)
     if len(t_prop):
         emit("t_closed_us", (t_prop[0] - T_RST) * 1e6)
-        emit("cal_band", int(round(np.interp(t_prop[0] - 1e-9, t, w["band"]))), "{:d}")
-        emit("cal_code", int(round(np.interp(t_prop[0] - 1e-9, t, w["code"]))), "{:d}")
+        # the search's result, which the logic applies on the edge that raises prop_en: 64 m + 32
+        emit("cal_band", int(round(np.interp(t_prop[0] + ld.T_SAMPLE, t, w["band"]))), "{:d}")
+        emit("cal_code", int(round(np.interp(t_prop[0] + ld.T_SAMPLE, t, w["code"]))), "{:d}")
         r = ref[ref > t_prop[0]]
         lvl = np.rint(ld.at_edges(t, w["lvl"], r, ld.T_SAMPLE))
         for level in range(int(lvl.max()) if len(lvl) else -1, -1, -1):

@@ -33,7 +33,8 @@ each 2 us at 750 to 840 MHz, about 10 minutes a simulated microsecond.
 | DAC trial 1 | 7.183 | 12 | 512 | 749.4 |
 | DAC trial 2 | 8.643 | 12 | 768 | 824.7 |
 | DAC trial 3 | 10.08 | 12 | 640 | 783.6 |
-| DAC trial 4 | 11.52 | 12 | 704 | |
+| DAC trial 4 | 11.52 | 12 | 704 | 803.0 |
+| loop closed: prop_en, vco_byp low, ladder at 7 | 12.96 | 12 | 672 = 64 x 10 + 32 | |
 
 Each trial lasts 72 cycles (1.44 us), as doc/interfaces.md gives; the first band trial's start is
 read from that length (its band and code are the reset's, as in the bias wait).
