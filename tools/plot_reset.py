@@ -8,7 +8,7 @@ reference edge once the loop has closed. The caption names the run.
 
     python3 tools/plot_reset.py [RUN_FOLDER] [OUT.png] [RUN_LABEL]
 """
-import os, sys
+import os, sys, textwrap
 
 import matplotlib
 matplotlib.use("Agg")
@@ -68,9 +68,9 @@ def main(folder=DEFAULT, out=os.path.join(ROOT, "doc/plots/lock_transient.png"),
     for a_ in ax:
         a_.grid(alpha=0.3)
     if label:
-        fig.text(0.01, 0.005, label, fontsize=7)
+        fig.text(0.01, 0.005, "\n".join(textwrap.wrap(label, 120)), fontsize=7)
     fig.suptitle("haakclk start from reset on transistors, N = 16 (800 MHz)", fontsize=10)
-    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    fig.tight_layout(rect=(0, 0.035, 1, 1))
     fig.savefig(out, dpi=90)
     print(f"plot_reset: {out}")
     return 0

@@ -39,7 +39,36 @@ each 2 us at 750 to 840 MHz, about 10 minutes a simulated microsecond.
 Each trial lasts 72 cycles (1.44 us), as doc/interfaces.md gives; the first band trial's start is
 read from that length (its band and code are the reset's, as in the bias wait).
 
-RESULT_PLACEHOLDER
+## Result: the run did not reach lock inside the session
+
+The run was still going when the session's report was due; its last written waves end at 18.0 us
+(07:01 UTC, 2 h 52 min after the start). Lock had not risen by then, and the figures lock_time_us,
+band, lock_code, phase_error_ps and power_mw at lock are not given. What the waves to 18 us show:
+
+| after rst_n (us) | ladder level | mean D | mean fb - ref (ps) |
+|---|---|---|---|
+| 12.96 | 7 (the 32-cycle hold) | 672 | loop closed |
+| 13.46 | 7 | 672 | 3348 |
+| 13.96 | 7 | 685.1 | 1823 |
+| 14.46 | 6 to 7 | 702.3 | -250 |
+| 14.96 | 5 to 6 | 691.5 | -8 |
+| 15.46 | 4 to 5 | 695.6 | -48 |
+| 15.96 | 3 | 694.4 | 9 |
+| 16.46 | 1 to 2 | 694.4 | -13 |
+| 16.96 | 0 to 1 | 694.5 | -13 |
+| 17.96 | 0 | 694.4 | -11 |
+
+(means over the 0.25 us before each time). The ladder reached each level first at 12.98 (7), 14.28,
+14.84, 15.28, 15.68, 16.04, 16.38 and 16.72 us (0, tracking: t_tracking_us = 16.72). From there the
+detector needs 4 windows of 32 cycles with the ladder at the bottom, 2.56 us and up to one window's
+alignment, so lock can rise at 19.3 to 19.9 us at the earliest. The first fb edge after closing was
+7.9 ns late; the proportional path and the acquisition ramp pulled it within 0.5 ns by 14.5 us.
+
+doc/plots/lock_transient.png is drawn from these waves (to 18 us) and says so in its caption:
+
+    python3 benches/reset_start.py --judge build/reset/spec/reset/tt_ndiv_16.0
+    python3 tools/plot_reset.py build/reset/spec/reset/tt_ndiv_16.0 doc/plots/lock_transient.png \
+      "partial run to 18 us (of a planned lock + 2.56 us): make reset-start = signoff sim signoff/haakclk.toml reset --corner tt --at ndiv=16, commit 294bdd7, 2026-12-24"
 
 ## Findings
 
