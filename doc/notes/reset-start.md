@@ -42,7 +42,7 @@ read from that length (its band and code are the reset's, as in the bias wait).
 ## Result: the run did not reach lock inside the session
 
 The run was still going when the session's report was due; its last written waves end at 18.0 us
-(07:01 UTC, 2 h 52 min after the start). Lock had not risen by then, and the figures lock_time_us,
+(07:01 UTC, 2 h 51 min after the start). Lock had not risen by then, and the figures lock_time_us,
 band, lock_code, phase_error_ps and power_mw at lock are not given. What the waves to 18 us show:
 
 | after rst_n (us) | ladder level | mean D | mean fb - ref (ps) |
