@@ -41,9 +41,9 @@ read from that length (its band and code are the reset's, as in the bias wait).
 
 ## Result: the run did not reach lock inside the session
 
-The run was still going when the session's report was due; its last written waves end at 18.0 us
-(07:01 UTC, 2 h 51 min after the start). Lock had not risen by then, and the figures lock_time_us,
-band, lock_code, phase_error_ps and power_mw at lock are not given. What the waves to 18 us show:
+The run was still going when the session's report was due; its last written waves end at 20.0 us
+(07:17 UTC, 3 h 7 min after the start). Lock had not risen by then, and the figures lock_time_us,
+band, lock_code, phase_error_ps and power_mw at lock are not given. What the waves to 20 us show:
 
 | after rst_n (us) | ladder level | mean D | mean fb - ref (ps) |
 |---|---|---|---|
@@ -58,17 +58,21 @@ band, lock_code, phase_error_ps and power_mw at lock are not given. What the wav
 | 16.96 | 0 to 1 | 694.5 | -13 |
 | 17.96 | 0 | 694.4 | -11 |
 
+From 16.76 to 19.96 us the ladder stayed at level 0, D between 693 and 696, lol low.
+
 (means over the 0.25 us before each time). The ladder reached each level first at 12.98 (7), 14.28,
 14.84, 15.28, 15.68, 16.04, 16.38 and 16.72 us (0, tracking: t_tracking_us = 16.72). From there the
 detector needs 4 windows of 32 cycles with the ladder at the bottom, 2.56 us and up to one window's
-alignment, so lock can rise at 19.3 to 19.9 us at the earliest. The first fb edge after closing was
+alignment, so lock could rise at 19.3 to 19.9 us at the earliest; it had not by 19.96 us.
+The deck saves no early, so these waves cannot say which of the detector's conditions (R12: each
+BBPD sign 4 times a window) held lock back; the rest of the run, or a rerun that saves early, will. The first fb edge after closing was
 7.9 ns late; the proportional path and the acquisition ramp pulled it within 0.5 ns by 14.5 us.
 
-doc/plots/lock_transient.png is drawn from these waves (to 18 us) and says so in its caption:
+doc/plots/lock_transient.png is drawn from these waves (to 20 us) and says so in its caption:
 
     python3 benches/reset_start.py --judge build/reset/spec/reset/tt_ndiv_16.0
     python3 tools/plot_reset.py build/reset/spec/reset/tt_ndiv_16.0 doc/plots/lock_transient.png \
-      "partial run to 18 us (of a planned lock + 2.56 us): make reset-start = signoff sim signoff/haakclk.toml reset --corner tt --at ndiv=16, commit 294bdd7, 2026-12-24"
+      "run to 20 us: make reset-start = signoff sim signoff/haakclk.toml reset --corner tt --at ndiv=16, commit 294bdd7, 2026-12-24"
 
 ## Findings
 
