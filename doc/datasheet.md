@@ -190,8 +190,15 @@ charge pump 0.318, bias 0.223, prescaler 0.061, PFD 0.047, counters 0.028, duty 
 ## Plots
 
 - doc/plots/tuning_tt.png: every band's frequency against C at tt, 27 °C (vco bench).
+- doc/plots/lock_transient.png: the start from reset on transistors at tt, N = 16, to 20 µs (`make
+  reset-start` at commit 294bdd7, doc/notes/reset-start.md): the bias wait, four band trials and four
+  DAC trials of 1.44 µs each, the loop closed at 12.96 µs in band 12 at D = 672, the acquisition ladder
+  from level 7 to the tracking bottom by 16.72 µs, fb − ref within 0.5 ns by 14.5 µs. Lock had not risen
+  by 20 µs, where the waves end; the model's lock from reset is 17.97 to 22.45 µs (row lock_time).
 - doc/plots/lock_tt.png: the locked deck on the drawn core at tt, N = 16: fb − ref at each reference
   edge, the DAC code, the ladder's level and vp (loop bench).
+- doc/plots/duty.png: clkout's duty after the duty corrector's search at every corner, input and
+  frequency, and tt's mismatch samples (dcc bench, doc/notes/dcc-figures.md).
 - doc/plots/phase_noise_tt.png: the closed loop's phase noise by source at tt (the noise budget,
   model/noise.py; an estimate).
 - doc/plots/layout.png: the drawn VCO core (KLayout, from the GDS that layout/hk_vco_core.py builds).
