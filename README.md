@@ -85,21 +85,22 @@ The drawn core alone (signoff/hk_vco_core.toml: Magic DRC, netgen LVS, the bench
 
 <!-- results: end -->
 
-The figures of each run on the drawn core, from command logs (build/signoff/haakclk/spec/BENCH/CORNER/
-command.log). The loop bench makes the specification's two runs at every corner: the open-loop check
-at the codes that bracket the lock code, a first closed-loop pass that corrects the preset, then the
-locked deck (40 reference cycles judged) and the pull-in deck started half an LSB above the lock code,
-side by side (doc/notes/loop-two-run.md, loop-drawn-core.md):
+The figures of each run on the drawn core, from the command logs of the clean-clone CI run of db4771f. The loop bench
+at every corner: the open-loop check at the codes that bracket the lock code, two closed-loop passes
+whose secant gives the lock code, then the locked deck (40 reference cycles judged) and the pull-in
+deck started half an LSB above the lock code, side by side (doc/notes/loop-drawn-core.md):
 
-| bench, corner | figures | run |
-|---|---|---|
-| loop, tt, N = 16 | locked 0 (early 0, late 40, +14.0 ps from the detectors' shared zero −12.0 ps), phase_error 2.0 ps, spur −71.1 dBc, power 5.95 mW, step_match 13.0 %, pull-in right (code −0.316 LSB, back at cycle 49) | commit 6d2f727, 34 min beside three loop runs |
-| loop, ss, N = 16 | locked 0 (early 33, late 7, −1.2 ps from the zero −20.8 ps; the ladder at level 1 once), phase_error 22.0 ps, spur −78.4 dBc, step_match 18.4 %, pull-in right (−0.493 LSB, cycle 64) | clean-clone CI run of 60a7883, 46.3 min |
-| loop, ff, N = 16 | locked 0 (early 0, late 40, +19.9 ps from the zero −8.5 ps), phase_error 11.4 ps, spur −64.5 dBc, power 6.59 mW, step_match 22.6 %; the pull-in started on the lock code and did not move | commit 45bd049, 46.5 min beside the CI run |
-| model, tt, N = 10 / 16 | bw at C = 0.5 / 0.75: 0.604 / 1.12 and 0.598 / 0.815 MHz; peaking 0.98 / 0.62 and 0.11 / 0.05 dB; lock from reset 18.0 and 19.9 µs; ±76 LSB lock at N = 10, not at 16; jitter estimate 43.7 ps | clean-clone CI run of 60a7883 |
-| model, ss, N = 10 / 16 | bw 0.878 / 0.981 and 0.618 / 0.809 MHz; peaking 3.68 / 0.03 and 1.13 / 1.37 dB; lock 21.2 µs; ±76 LSB lock at N = 10, not at 16; ramp held; jitter estimate 23.2 ps | the same |
-| model, ff, N = 10 / 16 | bw 0.565 / 1.27 and 0.488 / 0.843 MHz; peaking 1.31 / 0.41 and 0.69 / 0.65 dB; lock 21.8 and 21.2 µs; ±76 LSB: no lock; ramp lost; jitter estimate 52.9 ps | the same |
-| vco, every corner, −40 and 125 °C | fmin 135.6 to 283.3 MHz, fmax 826.5 (ss, 125 °C) to 1342 MHz, overlap ≥ 58.7 %, mode errors 0; the drawn core at 0.59 to 0.73 of its schematic | the same |
+| bench, corner | figures |
+|---|---|
+| loop, tt, N = 16 | locked 1 (early 6, late 34, +5.1 ps from the detectors' shared zero −11.7 ps), phase_error 6.5 ps, spur −74.1 dBc, power 5.95 mW, step_match 8.9 %, pull-in right (code −0.158 LSB, back at cycle 89) |
+| loop, ss, N = 16 | locked 1 (early 29, late 11, +0.8 ps from the zero −20.8 ps), phase_error 20.0 ps, spur −87.2 dBc, power 5.17 mW, step_match 17.2 %, pull-in right (−0.672 LSB, cycle 88) |
+| loop, ff, N = 16 | locked 1 (early 23, late 17, +2.1 ps from the zero −8.5 ps), phase_error 6.4 ps, spur −65.5 dBc, power 6.59 mW, step_match 19.3 %, pull-in right (−0.703 LSB, cycle 92) |
+| model, tt, N = 10 / 16 | bw at C = 0.5 / 0.75: 0.572 / 1.14 and 0.637 / 0.825 MHz; peaking 0.06 / 0.76 and 0.48 / 0.03 dB; lock from reset 18.0 and 21.2 µs; ±76 LSB lock at 8.9 and 10.8 to 11.4 µs; ramp held; jitter estimate 43.8 ps |
+| model, ss, N = 10 / 16 | bw 0.817 / 0.981 and 0.648 / 0.857 MHz; peaking 3.97 / 0.03 and 0.15 / 1.37 dB; lock 21.2 µs; ±76 LSB lock at 10.1 to 11.4 µs; ramp held; jitter estimate 23.2 ps |
+| model, ff, N = 10 / 16 | bw 0.549 / 1.13 and 0.458 / 0.878 MHz; peaking 1.31 / 0.88 and 0.33 / 0.50 dB; lock 22.5 and 21.2 µs; ±76 LSB lock at 11.4 µs; ramp lost at N = 16; jitter estimate 52.6 ps |
+| vco, every corner, −40 and 125 °C | fmin 135.6 to 283.8 MHz, fmax 826.5 (ss, 125 °C) to 1342 MHz, overlap ≥ 58.7 %, mode errors 0; the drawn core at 0.59 to 0.73 of its schematic |
+| dcc, every corner | duty 49.75 to 50.33 % over 40, 50, 60 % in at 500 and 800 MHz; the 40 mismatch samples at tt 49.65 to 50.85 % |
+| flow | setup slack 1.211 ns, hold 0.155 ns, DRC 0, LVS 0, 1.89 mW |
 
 The jitter is the noise budget's estimate (model/noise.py), not a jitter simulated in the time domain.
 
