@@ -207,8 +207,9 @@ current counts where hk_bias sources it), from the loop bench in the clean-clone
 - doc/plots/lock_transient.png: the start from reset on transistors at tt, N = 16, to 20 µs (`make
   reset-start` at commit 294bdd7, doc/notes/reset-start.md): the bias wait, four band trials and four
   DAC trials of 1.44 µs each, the loop closed at 12.96 µs in band 12 at D = 672, the acquisition ladder
-  from level 7 to the tracking bottom by 16.72 µs, fb − ref within 0.5 ns by 14.5 µs. Lock had not risen
-  by 20 µs, where the waves end; the model's lock from reset is 17.97 to 22.45 µs (row lock_time).
+  from level 7 to the tracking bottom by 16.72 µs, fb − ref within 0.5 ns by 14.5 µs. Lock rose between
+  19.96 and 20.46 µs after rst_n (the run's progress lines; its waves end at 20 µs, just before it);
+  the model's lock from reset is 17.97 to 22.45 µs (row lock_time).
 - doc/plots/lock_tt.png: the locked deck on the drawn core at tt, N = 16: fb − ref at each reference
   edge, the DAC code, the ladder's level and vp (loop bench).
 - doc/plots/duty.png: clkout's duty after the duty corrector's search at every corner, input and

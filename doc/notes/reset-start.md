@@ -97,3 +97,12 @@ doc/plots/lock_transient.png is drawn from these waves (to 20 us) and says so in
 - The first reading of the calibration listed bands 9 and 10 between 8 and 12: the deck's band node
   is a B-source sum of the four band bits, which change a few picoseconds apart. Fix: the steps are
   read at each ref edge plus 9 ns, as the logic holds them.
+
+## The run's end
+
+The run was stopped at about 07:31 UTC, at some 20.6 us of the deck, to free a core for the
+clean-clone CI run of db4771f. Its last progress lines (build/reset/spec/reset/tt_ndiv_16.0/reset.log,
+printed every 0.5 us of the deck) read lock 0 at 20.0 us and lock high at 20.5 us, band 12, code 694,
+level 0: lock rose between 19.96 and 20.46 us after rst_n's rise, within the specification's 40 us.
+The waves were last written at 20 us, so the plot ends just before it, and the exact time and the
+figures at lock (phase error, power) were not taken.
