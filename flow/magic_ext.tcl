@@ -1,11 +1,4 @@
-gds readonly true
-gds read $::env(HK_GDS)
-if {[lsearch -exact [cellname list allcells] hk_ctrl] < 0} {
-    puts "hk_ctrl is not in $::env(HK_GDS)"
-    quit -noprompt
-}
-load hk_ctrl
-select top cell
+source $::env(HK_FLOW_DIR)/magic_load.tcl
 cd $::env(HK_EXT_DIR)
 # connectivity alone: no capacitance, the slow part on a routed block
 extract do local

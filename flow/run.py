@@ -90,7 +90,7 @@ def main():
 
     magicrc = os.path.join(PDK, "sky130A/libs.tech/magic/sky130A.magicrc")
     text = step("Magic DRC", ["magic", "-dnull", "-noconsole", "-rcfile", magicrc, os.path.join(FLOW, "magic_drc.tcl")],
-                os.path.join(work, "drc.log"), dict(env, HK_GDS=gds))
+                os.path.join(work, "drc.log"), dict(env, HK_GDS=gds, HK_FLOW_DIR=FLOW))
     drc = int(one(r"^hk drc_count (\d+)", text, "Magic's DRC count"))
     print(f"flow: Magic DRC {drc}, antenna violations (OpenROAD's check_antennas) {antennas}")
     drc += antennas
@@ -99,7 +99,8 @@ def main():
     os.makedirs(ext)
     layout = os.path.join(ext, "hk_ctrl.spice")
     text = step("Magic extraction", ["magic", "-dnull", "-noconsole", "-rcfile", magicrc, os.path.join(FLOW, "magic_ext.tcl")],
-                os.path.join(work, "ext.log"), dict(env, HK_GDS=gds, HK_EXT_DIR=ext, HK_LAYOUT_SPICE=layout))
+                os.path.join(work, "ext.log"), dict(env, HK_GDS=gds, HK_FLOW_DIR=FLOW, HK_EXT_DIR=ext,
+                                                  HK_LAYOUT_SPICE=layout))
     one(r"^hk extracted$", text, "Magic's extraction")
     report = os.path.join(work, "lvs.rpt")
     text = step("netgen LVS", ["netgen", "-batch", "source", os.path.join(FLOW, "netgen_lvs.tcl")],
