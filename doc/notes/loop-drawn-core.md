@@ -80,3 +80,9 @@ schematic core. On the drawn core's extraction it did not.
   buf 1.146, dca 0.766, cp 0.318, bias 0.223, presc 0.061, pfd 0.047, pcount 0.025, dcd 0.025, bbpd
   0.008, dac 0.007, the rest under 0.005; 6.592 in all. The pull-in deck started 0.057 LSB below the
   secant's code, so it had nothing to pull in: its ladder stayed at the bottom.
+- A bench failure of attempt 5: its pull-in deck started from the check's code plus half an LSB, beside
+  the passes, and at ff the check's code was 0.56 LSB under the lock code, so the pull-in began 0.06
+  LSB from it and had nothing to pull in (it drifted -0.14 LSB). Cause: the pull-in's start was fixed
+  before the lock code was known. Fix (commit after 9fdd650): the pull-in starts half an LSB above the
+  secant's lock code, beside the locked deck. In the clean-clone CI run of db4771f it moved -0.16,
+  -0.67 and -0.70 LSB at tt, ss and ff and came back within 10 ps of the zero at cycles 89, 88 and 92.
