@@ -6,9 +6,9 @@ ckp and ckn are ideal complementary clocks of that duty through a copy of the ri
 two inverters, the source impedance and edges that hk_dca sees in the front end); hk_dca, hk_outbuf into
 250 fF and hk_dcd; clk_ref 50 MHz; the lock input of hk_dcc rises at T_RUN, so the search starts on the
 next clk_ref edge from code 128, ends after 8 steps (71 cycles), and tracking makes a decision every
-16 cycles. The run stops one cycle after the first tracking decision (two equal decisions move the code,
-so it cannot have moved yet), and duty_pct is clkout's duty at vdd/2 over the last N_PER whole periods
-before the stop, with the code read constant over them. The maximum step is a fiftieth of the period
+16 cycles. Two equal tracking decisions move the code, so the search's code holds for the first 32
+cycles of tracking: duty_pct is clkout's duty at vdd/2 over N_PER whole periods from T_POST after the
+search's end, with the code read constant over them, and the run stops there. The maximum step is a fiftieth of the period
 (the tool notes' step for frequency).
 
 Figures: duty_pct; code (at the end), search_us (from the lock input to the search's end), ckp_duty_pct
@@ -33,7 +33,7 @@ T_RST = 25e-9                # rst_n released in clk_ref's low phase
 T_RUN = 45e-9                # the lock input, in the low phase before the edge at 50 ns
 T_HAND = 12e-9               # the logic's outputs drive the deck from here (the reset edge set them)
 SEARCH_CYCLES = sum(s + 3 for s in (8, 8, 7, 6, 5, 5, 4, 4))    # hk_dcc's settles, 3 cycles more a step
-TRACK_CYCLES = 16
+T_POST = 5e-9                # hk_dca's settling after the search's last code, before the window
 N_PER = 64                   # whole periods of clkout in the measured window
 EDGE = 60e-12                # the ideal clocks' edges, before the tap
 
@@ -58,8 +58,8 @@ def deck(corner, duty, fclk):
     hi = duty / 100 * per - EDGE
     t_start = T_CLK0 + T_REF * round((T_RUN - T_CLK0) / T_REF + 0.5)      # the first edge after T_RUN
     t_srch = t_start + SEARCH_CYCLES * T_REF
-    t_stop = t_srch + (TRACK_CYCLES + 1) * T_REF
-    t_win = t_stop - 0.5e-9 - (N_PER + 1) * per
+    t_win = t_srch + T_POST
+    t_stop = t_win + (N_PER + 1) * per + 0.5e-9
     bits = [f"d{i}" for i in range(8)]
     preset = {b: (128 >> i) & 1 for i, b in enumerate(bits)}
     preset["dcd_clk"] = 0
@@ -179,6 +179,10 @@ def run(corner):
                                                     "code_min", "code_max", "search_us", "period_ps")
     if round(cmin) != round(cmax) or abs(cmin - round(cmin)) > 0.01 or abs(cmax - round(cmax)) > 0.01:
         raise BenchError(f"the code moved in the measured window ({cmin:.2f} to {cmax:.2f})")
+    t_win = t_stop - 0.5e-9 - (N_PER + 1) * 1e-6 / fclk
+    if t_start + srch * 1e-6 > t_win - 2e-9:
+        raise BenchError(f"the search ended at {(t_start + srch * 1e-6) * 1e6:.4f} us, inside the measured window "
+                         f"from {t_win * 1e6:.4f} us")
     if abs(per - 1e6 / fclk) > 0.01 * 1e6 / fclk:
         raise BenchError(f"clkout's period {per:.1f} ps is not the input's {1e6 / fclk:.1f}")
     mean, din = need(figs, "mean_pct", "dcd_in_mv")

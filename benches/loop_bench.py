@@ -51,8 +51,9 @@ SEC_MIN_PS = 5.0             # the least difference of the two passes' offsets f
 LOCK_LEAD = 8                # the locked deck: cycles before its window (the start's own settling)
 LOCK_WIN = 40                # the locked window: the limit cycle shows both signs over 40 or more (R21)
 PULL_LSB = 0.5               # the second pass's start above the check's code; the pull-in's above the lock code
-PULL_CYCLES = 112            # 64 equal decisions leave the ladder's bottom (0.125 LSB at 2/1024), levels 1 and 2
-                             # take the rest in some 30, and the phase follows about 14 cycles later
+PULL_CYCLES = 104            # 64 equal decisions leave the ladder's bottom (0.125 LSB at 2/1024), levels 1 and 2
+                             # take the rest in some 20, and the phase follows about 10 cycles later: back
+                             # at cycles 88 to 92 in the clean-clone CI run of db4771f
 PULL_TOL_PS = 10.0           # the pull-in's offset back within this of the shared zero, in the mean of
 PULL_END = 4                 # this many cycles, after the ladder has climbed
 TRR = 20e-12                 # ref's edge in the decks (0 to 100 %)

@@ -955,6 +955,8 @@ def run(corner, argv=()):
             print(f"# jitter by source: {src} {ps:.2f} ps")
         print(f"# L(1 MHz) of the VCO from the budget: {b.get('l_vco_1mhz_dbc', float('nan')):.1f} dBc/Hz; the loop's "
               f"seeded noise is sized from the target, {L_VCO_1M:g} dBc/Hz")
+        print(f"# the budget's K_bb from its own phase error at the BBPD: sigma_theta {b['sigma_theta_ps']:.2f} ps "
+              f"({b['bb_steps']} steps) against the seeded run's {b['sigma_theta_seeded_ps']:.2f} ps", flush=True)
         print("# jitter_ps is an estimate: the noise budget (impulse sensitivity, .noise at the cycle's bias "
               "points, closed-loop shaping), not a jitter simulated in the time domain")
         emit("jitter_ps", b["jitter_ps"])

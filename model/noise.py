@@ -20,6 +20,7 @@ STEPS_PER_CYCLE = 100
 M_PHASES = 16            # over the whole cycle: the deck's total repeats every quarter, but each device's
                          # own noise does not, and its coherent part needs its whole cycle
 F_MIN, F_MAX = 10e3, 25e6
+BB_ITER, BB_TOL = 60, 1e-4   # sigma_theta's fixed point: damped steps, relative tolerance
 K_T = 1.380649e-23
 
 
@@ -396,7 +397,8 @@ def simulate(corner, band, code, f_out):
 # S_x,vco = S_dx/dt / (2 pi f)^2
 # S_x,out = |1/(1+G)|^2 (S_x,vco + S_x,fm) + |G/(1+G)|^2 S_x,in + |G_I/(1+G)|^2 S_bb / K_bb^2
 # L(f) = 10 log10((2 pi f_out)^2 S_x,out / 2),  sigma_x^2 = int S_x,out df over 10 kHz .. 25 MHz
-# The sigma-delta, the bang-bang dither, the divider, PFD, BBPD and reference are lines from their models.
+# The sigma-delta, the bang-bang dither, the divider, PFD, BBPD and reference are lines from their models;
+# K_bb = sqrt(2/pi) / sigma_theta with sigma_theta the rms of this budget's own phase error at the BBPD.
 def budget(corner, workdir, loop, sim=None):
     """The jitter estimate and L(f) by source (architecture section 7); writes workdir/phase_noise.csv.
     sim: simulate()'s decks at the loop's band and code, when already run."""
@@ -440,19 +442,41 @@ def budget(corner, workdir, loop, sim=None):
     s_cp_eq = d * white + d * d * np.maximum(loglog(fc, s_cp, f) - white, 0)
     zz = loop["r_ohm"] / abs(1 + 2j * math.pi * f * loop["r_ohm"] * loop["c2_f"])
     sxy["charge pump"] = (loop["kvco_hz_per_v"] * zz) ** 2 * s_cp_eq / (f_out * 2 * math.pi * f) ** 2
-    # the sigma-delta's quantisation: first order, 1/12 LSB^2, held for a reference cycle
-    sf_q = (loop["kdac_hz_per_lsb"] ** 2 / 12 * 2 / f_ref * (2 * np.sin(math.pi * f / f_ref)) ** 2
+    # the sigma-delta's quantisation: MASH 1-1 (hk_integ), 1/12 LSB^2 shaped by (1 - z^-1)^2, held for a
+    # reference cycle
+    sf_q = (loop["kdac_hz_per_lsb"] ** 2 / 12 * 2 / f_ref * (2 * np.sin(math.pi * f / f_ref)) ** 4
             * np.sinc(f / f_ref) ** 2)
     sxy["sigma-delta quantisation"] = sf_q / (f_out * 2 * math.pi * f) ** 2
-    g, gi, kbb = loop_gains(loop, f)
+    # 4. the loop's input side: reference floor, divider/PFD/BBPD; the bang-bang dither
+    s_ref = 2 * 10 ** (-150 / 10) / (2 * math.pi * f_ref) ** 2
+    sig_g = gate_jitter(corner)
+    s_in = s_ref + 2 * sig_g ** 2 / f_ref
+    # K_bb from sigma_theta of the budget's own phase error at the BBPD, e = (x_in - x_vco) / (1 + G) less
+    # the dither's share: sigma^2 = int S_vco / |1 + G|^2 (every f: the samples' variance is the
+    # process's) + int over f_ref / 2 of S_in / |1 + G|^2 + |G_I / (1 + G)|^2 (pi - 2) sigma^2 / f_ref
+    s_vco = sum(sxy.values())
+    lo = f <= f_ref / 2
+    sig, seeded = float(loop["sigma_theta_s"]), float(loop["sigma_theta_s"])
+    for it in range(BB_ITER):
+        g, gi, kbb = loop_gains(dict(loop, sigma_theta_s=sig), f)
+        e2 = (np.trapezoid(s_vco / abs(1 + g) ** 2, f)
+              + np.trapezoid((s_in / abs(1 + g) ** 2 + abs(gi / (1 + g)) ** 2 * (math.pi - 2) * sig ** 2 / f_ref)[lo],
+                             f[lo]))
+        new = math.sqrt(e2)
+        if abs(new - sig) <= BB_TOL * sig:
+            sig = new
+            break
+        sig = 0.5 * (sig + new)
+    else:
+        raise BenchError(f"noise: sigma_theta did not settle in {BB_ITER} steps ({sig * 1e12:.3f} ps, last "
+                         f"{new * 1e12:.3f} ps)")
+    g, gi, kbb = loop_gains(dict(loop, sigma_theta_s=sig), f)
     vco_side = 1 / abs(1 + g) ** 2
     s_out = {k: v * vco_side for k, v in sxy.items()}
-    # 4. the loop's input side: reference floor, divider/PFD/BBPD, bang-bang dither
     h2 = abs(g / (1 + g)) ** 2
-    s_out["reference (-150 dBc/Hz floor)"] = h2 * 2 * 10 ** (-150 / 10) / (2 * math.pi * f_ref) ** 2
-    sig_g = gate_jitter(corner)
+    s_out["reference (-150 dBc/Hz floor)"] = h2 * s_ref
     s_out["divider/pfd/bbpd"] = h2 * 2 * sig_g ** 2 / f_ref
-    s_out["bang-bang dither"] = abs(gi / (1 + g)) ** 2 * (math.pi - 2) * loop["sigma_theta_s"] ** 2 / f_ref
+    s_out["bang-bang dither"] = abs(gi / (1 + g)) ** 2 * (math.pi - 2) * sig ** 2 / f_ref
     # 5. L(f) and the integral
     order = [n for n, _ in SOURCES if n in s_out] + ["charge pump", "sigma-delta quantisation",
              "bang-bang dither", "divider/pfd/bbpd", "reference (-150 dBc/Hz floor)"]
@@ -475,7 +499,8 @@ def budget(corner, workdir, loop, sim=None):
     top = [(pth, l_of(v)) for pth, v in sorted(dev1m, key=lambda x: -x[1])[:8]]
     return {"jitter_ps": jit, "top_devices_l1mhz": top, "rows": rows, "f_vco_mhz": f_vco / 1e6, "l_vco_1mhz_dbc": l1m,
             "isf_steps_ps": [x * 1e12 for x in isf.steps],
-            "df_di_hz_per_a": dfdi, "r_filter_ohm": r_xri, "csv": path, "estimate": True}
+            "df_di_hz_per_a": dfdi, "r_filter_ohm": r_xri, "csv": path, "estimate": True,
+            "sigma_theta_ps": sig * 1e12, "sigma_theta_seeded_ps": seeded * 1e12, "bb_steps": it + 1}
 
 
 def read_waves(path, names):

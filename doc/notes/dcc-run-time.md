@@ -23,3 +23,12 @@ of the duty row (`signoff sim signoff/haakclk.toml dcc --corner tt,ss,ff --sampl
 707b260, beside the other workers' runs) took 88 to 122 s at 500 MHz and 124 to 166 s at 800 MHz, and
 tt's 40 mismatch runs 133 to 186 s (doc/notes/dcc-figures.md): 58 runs are about 2.2 core-hours
 against the plan's 44 core-minutes. Left open (pending, dcc-run-time).
+
+**Fix, second part.** The run measured one tracking decision that could not move the code (hk_dcc
+moves it on two equal decisions, 16 cycles apart): the last 340 ns of a 1.81 us run. The window of
+N_PER periods now starts T_POST = 5 ns after the search's end and the run stops at its end (1.557 us at
+800 MHz, 1.606 us at 500 MHz); the bench fails if the search ends inside the window. In the clean-clone
+CI run of db4771f the search's code and the end code were equal in all 58 runs. `signoff sim
+signoff/haakclk.toml dcc --corner tt --at duty_in=40 --at fclk_mhz=800 --samples 0` (this change, the
+machine shared with two loop runs): duty_pct 50.16, code 173, search_us 1.42, as before; 120 s against
+134 s for the longer deck run alone beside it.
