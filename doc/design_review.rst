@@ -213,8 +213,8 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - high
      - RC filters on hk_dac's and hk_v2i's references, quieter control lines, the loop twice as wide
      - the noise budget's table by source at every corner
-     - not built (estimate 66.3 ps at tt, 47.1 ss, 53.0 ff: clean-clone CI of 5bd1492)
-     - open: the noise issue
+     - not built (estimate 66.3 ps at tt, 47.1 ss, 53.0 ff: clean-clone CI of 5bd1492); the budget's own part built: K_bb from the budget's own phase error at the BBPD and the MASH 1-1 line (doc/notes/noise-kbb-budget.md): sigma_theta 50.85 ps against the seeded 9.23, estimate 50.36 ps against 43.81 at tt, N = 16 (model bench, commit 4843fac)
+     - open: the filters, the control lines and the wider loop (the noise issue)
    * - R25
      - lock is lost as the die heats after lock (ss and ff, N = 16)
      - high
