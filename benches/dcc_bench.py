@@ -8,8 +8,8 @@ two inverters, the source impedance and edges that hk_dca sees in the front end)
 next clk_ref edge from code 128, ends after 8 steps (71 cycles), and tracking makes a decision every
 16 cycles. Two equal tracking decisions move the code, so the search's code holds for the first 32
 cycles of tracking: duty_pct is clkout's duty at vdd/2 over N_PER whole periods from T_POST after the
-search's end, with the code read constant over them, and the run stops there. The maximum step is a fiftieth of the period
-(the tool notes' step for frequency).
+search's end, with the code read constant over them, and the run stops there. The maximum step is a
+fiftieth of the period (the tool notes' step for frequency).
 
 Figures: duty_pct; code (at the end), search_us (from the lock input to the search's end), ckp_duty_pct
 (the duty hk_dca received).
@@ -157,7 +157,7 @@ echo mean_pct = $&mean_pct
 echo dcd_in_mv = $&dcd_in_mv
 .endc
 .end
-""", t_start, t_stop
+""", t_start, t_win, t_stop
 
 
 def condition(name):
@@ -172,14 +172,13 @@ def run(corner):
     duty = condition("SIGNOFF_DUTY_IN")
     fclk = condition("SIGNOFF_FCLK_MHZ")
     compile_logic(corner.dir)
-    text, t_start, t_stop = deck(corner, duty, fclk)
+    text, t_start, t_win, t_stop = deck(corner, duty, fclk)
     out = run_ngspice(corner, "dcc", text)
     figs = figures(out)
     d, pd, code, cs, cmin, cmax, srch, per = need(figs, "duty_pct", "ckp_duty_pct", "code", "code_search",
                                                     "code_min", "code_max", "search_us", "period_ps")
     if round(cmin) != round(cmax) or abs(cmin - round(cmin)) > 0.01 or abs(cmax - round(cmax)) > 0.01:
         raise BenchError(f"the code moved in the measured window ({cmin:.2f} to {cmax:.2f})")
-    t_win = t_stop - 0.5e-9 - (N_PER + 1) * 1e-6 / fclk
     if t_start + srch * 1e-6 > t_win - 2e-9:
         raise BenchError(f"the search ended at {(t_start + srch * 1e-6) * 1e6:.4f} us, inside the measured window "
                          f"from {t_win * 1e6:.4f} us")
