@@ -642,12 +642,15 @@ def step_response(corner, band, code, frac, cycles=30, m=None):
     return (d1[:cycles] - np.mean(d0)) * 1e12
 
 
-GROUPS = ((1, 4, 10), (2, 5, 16), (3, 6, 24))   # tones, multiples of 1/T_WIN (0.25 to 6 MHz), three a run
+TONES = (1, 2, 3, 4, 5, 6, 10, 16, 24)   # multiples of 1/T_WIN, 0.25 to 6 MHz, all nine in every tone run
+BINS = 30                                # the window's bins to 7.5 MHz; the 21 without a tone read the noise
 T_WIN = 4e-6
-T_PM0 = 0.4e-6                                    # the window starts after the loop settled with the tones
-TONE_PS = (1.2, 0.5, 0.3)                         # ps, 2 ps peak on ref; the lowest tone of a run the
-                                                  # largest: the paired runs part most slowly there
-L_VCO_1M = -96.0                                  # dBc/Hz at 1 MHz, the VCO's target (architecture section 4)
+T_PM0 = 0.4e-6                           # the tones rise over it (raised cosine) and the loop settles with them
+TONE_RUNS = 3                            # each tone's phase a third of a turn on from run to run
+SIGMA_RISE = 1.06                        # the tones' aim: sigma_theta 6 % over its value without them
+SIGMA_LIMIT = 1.10
+POINT_DB = 1.5                           # a point further than this from H(s) fails
+L_VCO_1M = -96.0                         # dBc/Hz at 1 MHz, the VCO's target (architecture section 4)
 
 
 def sigma_fm(f, l_dbc=L_VCO_1M, dt=1e-9):
@@ -656,11 +659,34 @@ def sigma_fm(f, l_dbc=L_VCO_1M, dt=1e-9):
     return math.sqrt(s_f / (2 * dt)) / f
 
 
-def transfer(corner, m, band, code, tag, seed):
-    """The jitter transfer at (band, code): one run with seeded noise and no tones, and one a group
-    of tones with the same noise; each tone is read off the output's extra delay (the VCO's phase,
-    its frequency integrated) against the run without tones. Returns (freqs, H, sigma_theta, mean
-    offset) with sigma_theta the rms of fb against ref in the run without tones."""
+def tone_amplitudes(hs, sigma):
+    """Peak amplitudes (s) on ref. At the detector each tone is (1 - H) of itself, and together they
+    add SIGMA_RISE's share to sigma_theta in quadrature; tone k's share goes as (|1 - H| / |H|)^(1/2), so
+    the tones far above the bandwidth, whose output is small, get more than an equal share."""
+    g, a = np.abs(1 - hs), np.abs(hs)
+    w = np.sqrt(g / a)
+    return np.sqrt(2 * (SIGMA_RISE ** 2 - 1) * sigma ** 2 * w / np.sum(w)) / g
+
+
+def lockin(t, x):
+    """Complex amplitude of x on bins 1 to BINS of 1/T_WIN over the window (whole periods of each, so
+    the bins are orthogonal), with the line through x fitted with them; sin + j cos."""
+    cols = [np.ones_like(t), t - t.mean()]
+    for k in range(1, BINS + 1):
+        w = 2 * math.pi * k / T_WIN
+        cols += [np.sin(w * t), np.cos(w * t)]
+    c = np.linalg.lstsq(np.vstack(cols).T, x, rcond=None)[0]
+    return c[2::2] + 1j * c[3::2]
+
+
+def transfer(corner, m, band, code, tag, seed, g):
+    """The jitter transfer at (band, code). A run with seeded noise and no tones gives sigma_theta; the
+    tones are then sized from it and H(s) of the gains g, and TONE_RUNS runs with the same noise carry
+    every tone, its phase a third of a turn on from run to run. Each point is the lock-in projection of
+    the output's delay onto its tone, the runs turned back by their phase steps and averaged: the noise
+    that the runs share (the VCO's seeded noise, with one seed) cancels, the noise in which they part
+    (their BBPD decisions, the sigma-delta's patterns) averages. Its noise is read off the bins beside
+    it: those without a tone, and the runs' scatter about the fit at the tones'."""
     f_nom = m["ndiv"] * F_REF
     lcorr = lock_point(corner, m, band, code, f"{tag}_osc")
     # the small-signal transfer in tracking at the ladder's bottom, held there (GEAR start 3): in one
@@ -668,41 +694,50 @@ def transfer(corner, m, band, code, tag, seed):
     regs = warm_regs(m["ndiv"], band, int(code), int(round((code - int(code)) * 256)) % 256, cosim.START_FLAT)
     t0 = aligned_start(corner, m, f"{tag}_start", regs, lcorr)
     t_stop = T_PM0 + T_WIN + 2 * T_REF
-    rng = np.random.default_rng(7)
     tk = t0 + np.arange(int((t_stop - t0) / T_REF) + 1) * T_REF
-    runs = [(f"{tag}_0", (), ())]
-    for gi, grp in enumerate(GROUPS):
-        fk = np.array(grp) / T_WIN
-        ph = rng.uniform(0, 2 * math.pi, len(grp))
-        runs.append((f"{tag}_{gi + 1}", fk, ph))
+    win = (T_PM0, T_PM0 + T_WIN)
     kws = dict(seed=seed, sigma_fm=sigma_fm(f_nom), lcorr=lcorr, f_nom=f_nom)
 
-    def edges(fk, ph):
-        if len(fk) == 0:
-            return list(tk)
-        return list(tk + 1e-12 * np.sum(np.array(TONE_PS) * np.sin(2 * math.pi * np.outer(tk, fk) + ph), axis=1))
-    res = parallel([(functools.partial(run_deck, fb_edges=len(fk) == 0, **kws),
-                     (corner, m, name, edges(fk, ph), t_stop, regs)) for name, fk, ph in runs])
-    tb, wb, te, we = res[0]
-    freqs, h, amps = [], [], []
-    for (name, fk, ph), (ta, wa, _, _) in zip(runs[1:], res[1:]):
-        n = min(len(ta), len(tb))
-        t = ta[:n]
-        x = -(wa["ph"][:n] - wb["ph"][:n]) / f_nom     # the output's extra delay from the tones
-        sel = (t >= T_PM0) & (t < T_PM0 + T_WIN)
-        t, x = t[sel], x[sel]
-        a = np.vstack([np.ones_like(t), t - t.mean()] +
-                      [g(2 * math.pi * f * t) for f in fk for g in (np.sin, np.cos)]).T
-        coef = np.linalg.lstsq(a, x, rcond=None)[0]
-        for i in range(len(fk)):
-            out = complex(coef[2 + 2 * i], coef[3 + 2 * i])
-            inp = TONE_PS[i] * 1e-12 * complex(math.cos(ph[i]), math.sin(ph[i]))
-            freqs.append(fk[i])
-            amps.append(TONE_PS[i])
-            h.append(out / inp)
-    o = np.argsort(freqs)
-    _, d = offsets(te, we, m["vdd"], (T_PM0, T_PM0 + T_WIN))
-    return np.array(freqs)[o], np.array(h)[o], float(np.std(d)), float(np.mean(d)), np.array(amps)[o]
+    def read(res):
+        t, w, te, we = res
+        sel = (t >= win[0]) & (t < win[1])
+        _, d = offsets(te, we, m["vdd"], win)
+        return t[sel], -w["ph"][sel] / f_nom, d
+    t, x0, d0 = read(run_deck(corner, m, f"{tag}_0", list(tk), t_stop, regs, **kws))
+    sigma = float(np.std(d0))
+    f = np.array(TONES) / T_WIN
+    hs = h_model(m, g, sigma, f)
+    amp = tone_amplitudes(hs, sigma)
+    ph = np.random.default_rng(7).uniform(0, 2 * math.pi, len(f))
+    env = np.clip((tk - t0) / (T_PM0 - t0), 0, 1)
+    env = 0.5 - 0.5 * np.cos(math.pi * env)
+    steps = [2 * math.pi * j / TONE_RUNS for j in range(TONE_RUNS)]
+
+    def edges(step):
+        return list(tk + env * np.sum(amp * np.sin(2 * math.pi * np.outer(tk, f) + ph + step), axis=1))
+    res = parallel([(functools.partial(run_deck, **kws), (corner, m, f"{tag}_{j + 1}", edges(s), t_stop, regs))
+                    for j, s in enumerate(steps)])
+    runs = [read(r) for r in res]
+    n = min([len(t)] + [len(r[0]) for r in runs])
+    if n < int(T_WIN / 1e-9) - 1:
+        raise BenchError(f"{tag}: {n} points in the window")
+    c = np.array([lockin(r[0][:n], r[1][:n]) for r in runs])           # runs x bins
+    rot = np.exp(-1j * np.array(steps))
+    est = np.mean(c * rot[:, None], axis=0)                              # the tones' share, turned back
+    common = np.mean(c, axis=0)
+    resid = c - common[None, :] - est[None, :] * np.conj(rot)[:, None]
+    # the variance of est at each bin: |est|^2 where no tone is, the scatter (1 complex degree of
+    # freedom left by common and est) over TONE_RUNS where one is
+    var = np.abs(est) ** 2
+    bins = np.array(TONES) - 1
+    var[bins] = np.sum(np.abs(resid[:, bins]) ** 2, axis=0) / (TONE_RUNS - 2) / TONE_RUNS
+    near = [np.argsort(np.abs(np.arange(BINS) - b), kind="stable")[:5] for b in bins]
+    noise = np.sqrt([np.mean(var[k]) for k in near])
+    inp = amp * np.exp(1j * ph)
+    h = est[bins] / inp
+    sig_t = [float(np.std(r[2])) for r in runs]
+    return {"f": f, "h": h, "hs": hs, "amp": amp, "herr": noise / amp, "sigma": sigma,
+            "mean": float(np.mean(d0)), "sigma_tones": sig_t}
 
 
 def h_model(m, g, sigma_theta, f):
@@ -725,26 +760,36 @@ def h2(f, z, fn):
     return (2 * z * s + 1) / (s * s + 2 * z * s + 1)
 
 
-def fit_h2(f, h, amp=None):
+FIT_Z = np.geomspace(0.2, 8, 120)
+FIT_FN = np.geomspace(0.05e6, 5e6, 160)
+
+
+def fit_h2(f, h, err):
     """zeta and f_n of the type-2 second order (2 zeta wn s + wn^2)/(s^2 + 2 zeta wn s + wn^2) that
-    fits the measured H best: least squares on the complex values, each weighted by its tone's
-    amplitude (the runs' own noise is the same for every tone, so a small tone's H is the less sure)."""
-    best = None
-    wgt = np.ones(len(f)) if amp is None else np.asarray(amp) ** 2
-    for z in np.geomspace(0.2, 8, 120):
-        for fn in np.geomspace(0.05e6, 5e6, 160):
-            e = np.sum(wgt * np.abs(h2(f, z, fn) - h) ** 2)
-            if best is None or e < best[0]:
-                best = (e, z, fn)
-    return best[1], best[2]
+    fits the measured H best: least squares on the complex values, each weighted by the inverse of
+    its variance (err, the rms error of each H). Also whether the best sits on the grid's edge: then
+    it is the grid's answer, not the fit's."""
+    wgt = 1 / np.asarray(err) ** 2
+    e = np.array([[np.sum(wgt * np.abs(h2(f, z, fn) - h) ** 2) for fn in FIT_FN] for z in FIT_Z])
+    i, j = np.unravel_index(np.argmin(e), e.shape)
+    edge = i in (0, len(FIT_Z) - 1) or j in (0, len(FIT_FN) - 1)
+    return float(FIT_Z[i]), float(FIT_FN[j]), edge
+
+
+def h_figures(f, hdb):
+    """-3 dB frequency and peaking of |H| in dB on a dense grid f."""
+    i = np.nonzero(hdb < -3)[0][0]
+    return float(f[i]), max(0.0, float(np.max(hdb)))
 
 
 def h2_figures(z, fn):
-    """-3 dB frequency and peaking of the fitted second order."""
     f = np.geomspace(fn / 100, fn * 100, 4000)
-    hdb = 20 * np.log10(np.abs(h2(f, z, fn)))
-    i = np.nonzero(hdb < -3)[0][0]
-    return float(f[i]), max(0.0, float(np.max(hdb)))
+    return h_figures(f, 20 * np.log10(np.abs(h2(f, z, fn))))
+
+
+def hs_figures(m, g, sigma):
+    f = np.geomspace(1e4, 1e8, 4000)
+    return h_figures(f, 20 * np.log10(np.abs(h_model(m, g, sigma, f))))
 
 
 def print_gains(m, code, tag=""):
@@ -763,26 +808,49 @@ def at_lock(m, g):
     return dict(g, f=g["f"] * k, kp=g["kp"] * k, kdac=g["kdac"] * k, wc=g["wc"] * k)
 
 
+def db(x):
+    return 20 * math.log10(abs(x))
+
+
 def window_end(corner, m, c, seed):
-    """The jitter transfer with the lock at C = c in the lock band: the fit, H(s), and the lines that
-    print the points."""
+    """The jitter transfer with the lock at C = c in the lock band: its points against H(s), the fit,
+    and whether the end's figures stand (every point within POINT_DB of H(s), sigma_theta within
+    SIGMA_LIMIT with the tones, the fit off its grid's edge)."""
     code = code_at_c(m, c)
-    f, h, sig, mean, amp = transfer(corner, m, m["band"], code, f"tf{int(c * 100)}", seed)
     g = at_lock(m, gains(m, code))
-    hm = h_model(m, g, sig, f)
-    z, fn = fit_h2(f, h, amp)
+    r = transfer(corner, m, m["band"], code, f"tf{int(c * 100)}", seed, g)
+    f, h, hs, err, sig = r["f"], r["h"], r["hs"], r["herr"], r["sigma"]
+    z, fn, edge = fit_h2(f, h, err)
     bw, pk = h2_figures(z, fn)
-    bwm, pkm = h2_figures(*fit_h2(f, hm))
+    bwm, pkm = hs_figures(m, g, sig)
+    bad = []
     lines = [f"# C = {c}: code {code:.1f}, d ln f/dC {g['dlnf_dc']:.3f}, K_p {g['kp'] / 1e6:.1f} MHz/V, K_dac "
              f"{g['kdac'] / 1e3:.1f} kHz/LSB, f_c {g['wc'] / 2 / math.pi / 1e6:.3f} MHz; sigma_theta "
-             f"{sig * 1e12:.2f} ps, mean offset {mean * 1e12:.1f} ps",
-             f"# C = {c}: |H| dB, model (H(s) of the measured gains, R7): " +
-             ", ".join(f"{a / 1e6:g} MHz {20 * math.log10(abs(b)):.2f} ({20 * math.log10(abs(x)):.2f})"
-                       for a, b, x in zip(f, h, hm)),
-             f"# C = {c}: fitted second order zeta {z:.2f}, f_n {fn / 1e6:.3f} MHz: -3 dB {bw / 1e6:.3f} MHz, "
-             f"peaking {pk:.2f} dB; H(s) {bwm / 1e6:.3f} MHz, {pkm:.2f} dB"]
+             f"{sig * 1e12:.2f} ps, mean offset {r['mean'] * 1e12:.1f} ps",
+             f"# C = {c}: sigma_theta with the tones " + ", ".join(f"{s * 1e12:.2f}" for s in r["sigma_tones"])
+             + f" ps ({', '.join(f'{(s / sig - 1) * 100:+.1f}' for s in r['sigma_tones'])} %, limit "
+             f"{(SIGMA_LIMIT - 1) * 100:+.0f} %); tones " + ", ".join(f"{a * 1e12:.2f}" for a in r["amp"])
+             + " ps peak"]
+    over = [s for s in r["sigma_tones"] if s > SIGMA_LIMIT * sig]
+    if over:
+        bad.append(f"the tones raise sigma_theta over {(SIGMA_LIMIT - 1) * 100:.0f} %")
+    for fk, hk, mk, ek in zip(f, h, hs, err):
+        d = db(hk) - db(mk)
+        # the noise as the point's own spread: |H| +- err
+        spread = db(1 + ek / abs(hk)) if ek < abs(hk) else float("inf")
+        ok = abs(d) <= POINT_DB
+        lines.append(f"# C = {c}: {fk / 1e6:g} MHz |H| {db(hk):.2f} dB, H(s) {db(mk):.2f} dB, difference {d:+.2f} dB, "
+                     f"noise +-{spread:.2f} dB" + ("" if ok else f": FAILED, more than {POINT_DB:g} dB from H(s)"))
+        if not ok:
+            bad.append(f"{fk / 1e6:g} MHz {d:+.2f} dB from H(s)")
+    lines.append(f"# C = {c}: fitted second order zeta {z:.2f}, f_n {fn / 1e6:.3f} MHz: -3 dB {bw / 1e6:.3f} MHz, "
+                 f"peaking {pk:.2f} dB; H(s) {bwm / 1e6:.3f} MHz, {pkm:.2f} dB")
+    if edge:
+        lines.append(f"# C = {c}: FAILED, the fit sits on its grid's edge (zeta {FIT_Z[0]:g} to {FIT_Z[-1]:g}, "
+                     f"f_n {FIT_FN[0] / 1e6:g} to {FIT_FN[-1] / 1e6:g} MHz)")
+        bad.append("the fit on its grid's edge")
     return {"bw": bw, "pk": pk, "zeta": z, "sigma": sig, "g": g, "code": code, "bw_hs": bwm, "pk_hs": pkm,
-            "lines": lines}
+            "bad": bad, "lines": lines}
 
 
 def has_rtl(name):
@@ -903,15 +971,27 @@ def run(corner, argv=()):
     lo, hi = res["tf50"], res["tf75"]
     for line in lo["lines"] + hi["lines"]:
         print(line)
+
+    def put(name, value, ends, hs=None):
+        """A figure of the transfer, or 'failed' when an end it rests on failed its checks (its value
+        and H(s)'s then printed beside the reasons)."""
+        bad = [f"C = {e}: {b}" for e, r in ends for b in r["bad"]]
+        if not bad:
+            emit(name, value)
+            return
+        print(f"# {name}: {value:.4g}" + ("" if hs is None else f" (H(s) {hs:.4g})") + ", not judged: "
+              + "; ".join(bad), flush=True)
+        print(f"{name} = failed", flush=True)
     # the two ends of the window that calibration can leave (R11, R17): the lower bandwidth, the higher
     # peaking, zeta at the end with more peaking
-    emit("bw_mhz", min(lo["bw"], hi["bw"]) / 1e6)
-    emit("peaking_db", max(lo["pk"], hi["pk"]))
-    emit("zeta", lo["zeta"] if lo["pk"] >= hi["pk"] else hi["zeta"])
-    emit("bw_c50_mhz", lo["bw"] / 1e6)
-    emit("bw_c75_mhz", hi["bw"] / 1e6)
-    emit("peaking_c50_db", lo["pk"])
-    emit("peaking_c75_db", hi["pk"])
+    both = [(0.5, lo), (0.75, hi)]
+    put("bw_mhz", min(lo["bw"], hi["bw"]) / 1e6, both, min(lo["bw_hs"], hi["bw_hs"]) / 1e6)
+    put("peaking_db", max(lo["pk"], hi["pk"]), both, max(lo["pk_hs"], hi["pk_hs"]))
+    put("zeta", lo["zeta"] if lo["pk"] >= hi["pk"] else hi["zeta"], both)
+    put("bw_c50_mhz", lo["bw"] / 1e6, both[:1], lo["bw_hs"] / 1e6)
+    put("bw_c75_mhz", hi["bw"] / 1e6, both[1:], hi["bw_hs"] / 1e6)
+    put("peaking_c50_db", lo["pk"], both[:1], lo["pk_hs"])
+    put("peaking_c75_db", hi["pk"], both[1:], hi["pk_hs"])
 
     nb = None
     if noise is not None:
