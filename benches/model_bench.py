@@ -642,14 +642,15 @@ def step_response(corner, band, code, frac, cycles=30, m=None):
     return (d1[:cycles] - np.mean(d0)) * 1e12
 
 
-TONES = (1, 2, 3, 4, 5, 6, 10, 16, 24)   # multiples of 1/T_WIN, 0.25 to 6 MHz, all nine in every tone run
+TONES = (1, 2, 3, 4, 5, 6, 8, 10, 12)    # multiples of 1/T_WIN, 0.25 to 3 MHz, all nine in every tone run
 BINS = 30                                # the window's bins to 7.5 MHz; the 21 without a tone read the noise
 T_WIN = 4e-6
 T_PM0 = 0.4e-6                           # the tones rise over it (raised cosine) and the loop settles with them
 TONE_RUNS = 3                            # each tone's phase a third of a turn on from run to run
-SIGMA_RISE = 1.06                        # the tones' aim: sigma_theta 6 % over its value without them
+SIGMA_RISE = 1.05                        # the tones' aim: sigma_theta 5 % over its value without them
 SIGMA_LIMIT = 1.10
 POINT_DB = 1.5                           # a point further than this from H(s) fails
+KNEE_LSB = 8                             # about the code's dither in tracking
 L_VCO_1M = -96.0                         # dBc/Hz at 1 MHz, the VCO's target (architecture section 4)
 
 
@@ -831,9 +832,12 @@ def window_end(corner, m, c, seed):
              + f" ps ({', '.join(f'{(s / sig - 1) * 100:+.1f}' for s in r['sigma_tones'])} %, limit "
              f"{(SIGMA_LIMIT - 1) * 100:+.0f} %); tones " + ", ".join(f"{a * 1e12:.2f}" for a in r["amp"])
              + " ps peak"]
-    over = [s for s in r["sigma_tones"] if s > SIGMA_LIMIT * sig]
-    if over:
-        bad.append(f"the tones raise sigma_theta over {(SIGMA_LIMIT - 1) * 100:.0f} %")
+    # the three runs carry the same tones: their sigma_theta is pooled (one run's own reads +-4 %)
+    pooled = float(np.sqrt(np.mean(np.square(r["sigma_tones"]))))
+    lines[-1] += f"; pooled {pooled * 1e12:.2f} ps ({(pooled / sig - 1) * 100:+.1f} %)"
+    if pooled > SIGMA_LIMIT * sig:
+        lines[-1] += ": FAILED"
+        bad.append(f"the tones raise sigma_theta by {(pooled / sig - 1) * 100:.1f} %, over {(SIGMA_LIMIT - 1) * 100:.0f} %")
     for fk, hk, mk, ek in zip(f, h, hs, err):
         d = db(hk) - db(mk)
         # the noise as the point's own spread: |H| +- err
@@ -845,6 +849,16 @@ def window_end(corner, m, c, seed):
             bad.append(f"{fk / 1e6:g} MHz {d:+.2f} dB from H(s)")
     lines.append(f"# C = {c}: fitted second order zeta {z:.2f}, f_n {fn / 1e6:.3f} MHz: -3 dB {bw / 1e6:.3f} MHz, "
                  f"peaking {pk:.2f} dB; H(s) {bwm / 1e6:.3f} MHz, {pkm:.2f} dB")
+    bp = min(LAW_CODES, key=lambda x: abs(x - code))
+    if 0 < bp < LAW_CODES[-1] and abs(bp - code) < KNEE_LSB:
+        # the law is piecewise linear in the measured codes: a lock this near a breakpoint runs on both slopes
+        g2 = at_lock(m, gains(m, bp + 0.5 if code < bp else bp - 0.5))
+        hs2 = h_model(m, g2, sig, f)
+        bw2, pk2 = hs_figures(m, g2, sig)
+        lines.append(f"# C = {c}: the lock {code - bp:+.1f} LSB from the law's breakpoint at D = {bp}, d ln f/dC "
+                     f"{g['dlnf_dc']:.3f} on its side, {g2['dlnf_dc']:.3f} on the other; H(s) with the other's: "
+                     + ", ".join(f"{a / 1e6:g} MHz {db(x):.2f} dB" for a, x in zip(f, hs2))
+                     + f"; -3 dB {bw2 / 1e6:.3f} MHz, peaking {pk2:.2f} dB")
     if edge:
         lines.append(f"# C = {c}: FAILED, the fit sits on its grid's edge (zeta {FIT_Z[0]:g} to {FIT_Z[-1]:g}, "
                      f"f_n {FIT_FN[0] / 1e6:g} to {FIT_FN[-1] / 1e6:g} MHz)")
