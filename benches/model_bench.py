@@ -722,17 +722,16 @@ def transfer(corner, m, band, code, tag, seed, g):
     n = min([len(t)] + [len(r[0]) for r in runs])
     if n < int(T_WIN / 1e-9) - 1:
         raise BenchError(f"{tag}: {n} points in the window")
-    c = np.array([lockin(t[:n], x0[:n])] + [lockin(r[0][:n], r[1][:n]) for r in runs])    # runs x bins
+    c = np.array([lockin(r[0][:n], r[1][:n]) for r in runs])           # runs x bins
     rot = np.exp(-1j * np.array(steps))
-    est = np.mean(c[1:] * rot[:, None], axis=0)                           # the tones' share, turned back
-    # the run without tones weighs nothing in est, but is one more reading of what the runs share
+    est = np.mean(c * rot[:, None], axis=0)                              # the tones' share, turned back
     common = np.mean(c, axis=0)
-    resid = c - common[None, :] - est[None, :] * np.concatenate([[0], np.conj(rot)])[:, None]
-    # the variance of est at each bin: |est|^2 where no tone is; where one is, the runs' scatter about
-    # common and est (two complex degrees of freedom left of four runs) over TONE_RUNS
+    resid = c - common[None, :] - est[None, :] * np.conj(rot)[:, None]
+    # the variance of est at each bin: |est|^2 where no tone is, the scatter (1 complex degree of
+    # freedom left by common and est) over TONE_RUNS where one is
     var = np.abs(est) ** 2
     bins = np.array(TONES) - 1
-    var[bins] = np.sum(np.abs(resid[:, bins]) ** 2, axis=0) / (TONE_RUNS + 1 - 2) / TONE_RUNS
+    var[bins] = np.sum(np.abs(resid[:, bins]) ** 2, axis=0) / (TONE_RUNS - 2) / TONE_RUNS
     near = [np.argsort(np.abs(np.arange(BINS) - b), kind="stable")[:5] for b in bins]
     noise = np.sqrt([np.mean(var[k]) for k in near])
     inp = amp * np.exp(1j * ph)
