@@ -702,9 +702,9 @@ def transfer(corner, m, band, code, tag, seed, g):
     def read(res):
         t, w, te, we = res
         sel = (t >= win[0]) & (t < win[1])
-        _, d = offsets(te, we, m["vdd"], win)
-        return t[sel], -w["ph"][sel] / f_nom, d
-    t, x0, d0 = read(run_deck(corner, m, f"{tag}_0", list(tk), t_stop, regs, **kws))
+        tr, d = offsets(te, we, m["vdd"], win)
+        return t[sel], -w["ph"][sel] / f_nom, d, tr
+    t, x0, d0, tr0 = read(run_deck(corner, m, f"{tag}_0", list(tk), t_stop, regs, **kws))
     sigma = float(np.std(d0))
     f = np.array(TONES) / T_WIN
     hs = h_model(m, g, sigma, f)
@@ -738,7 +738,8 @@ def transfer(corner, m, band, code, tag, seed, g):
     h = est[bins] / inp
     sig_t = [float(np.std(r[2])) for r in runs]
     return {"f": f, "h": h, "hs": hs, "amp": amp, "herr": noise / amp, "sigma": sigma,
-            "mean": float(np.mean(d0)), "sigma_tones": sig_t}
+            "mean": float(np.mean(d0)), "sigma_tones": sig_t,
+            "mean_ends": (float(np.mean(d0[tr0 < win[0] + 0.5e-6])), float(np.mean(d0[tr0 >= win[1] - 0.5e-6])))}
 
 
 def h_model(m, g, sigma_theta, f):
@@ -827,7 +828,8 @@ def window_end(corner, m, c, seed):
     bad = []
     lines = [f"# C = {c}: code {code:.1f}, d ln f/dC {g['dlnf_dc']:.3f}, K_p {g['kp'] / 1e6:.1f} MHz/V, K_dac "
              f"{g['kdac'] / 1e3:.1f} kHz/LSB, f_c {g['wc'] / 2 / math.pi / 1e6:.3f} MHz; sigma_theta "
-             f"{sig * 1e12:.2f} ps, mean offset {r['mean'] * 1e12:.1f} ps",
+             f"{sig * 1e12:.2f} ps, mean offset {r['mean'] * 1e12:.1f} ps ({r['mean_ends'][0] * 1e12:.1f} in the "
+             f"window's first 0.5 us, {r['mean_ends'][1] * 1e12:.1f} in its last)",
              f"# C = {c}: sigma_theta with the tones " + ", ".join(f"{s * 1e12:.2f}" for s in r["sigma_tones"])
              + f" ps ({', '.join(f'{(s / sig - 1) * 100:+.1f}' for s in r['sigma_tones'])} %, limit "
              f"{(SIGMA_LIMIT - 1) * 100:+.0f} %); tones " + ", ".join(f"{a * 1e12:.2f}" for a in r["amp"])
