@@ -232,10 +232,10 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
    * - R27
      - the model's bandwidth and peaking at C = 0.5 read the measurement's noise, not the loop
      - medium
-     - each transfer point a lock-in projection with its SNR, printed beside H(s); a point more than 1.5 dB off is a failed check; no bound for the fit to sit on
-     - model bench: per point, measured and H(s) with their difference
-     - not built
-     - open: the noise issue
+     - each transfer point a lock-in projection of the output's delay onto its tone over the 4 µs window: every tone (0.25 to 3 MHz) in three runs of one seed, its phase a third of a turn on from run to run, sized from the no-tone run's σ_θ to add 5 % to it; each point printed with H(s), the difference and its noise; a point more than 1.5 dB off, a pooled σ_θ over +10 % or a fit on its grid's edge prints the end's figures as failed; the same four runs a window end as before (doc/notes/model-transfer-lockin.md)
+     - model bench: per point, measured and H(s) with their difference and noise (``signoff sim signoff/haakclk.toml model --corner C --at ndiv=N``)
+     - commit 5e82daf: ss, N = 10, C = 0.75 every point within 1.04 dB, 1.236 MHz and 0.45 dB (H(s) 1.266, 0.48); C = 0.5 five points fail, the lock on the model law's breakpoint at D = 512 (2.5 and 3 MHz read H(s) of the slope over it); tt, N = 16: the 0.25 MHz point 1.7 and 1.6 dB under H(s) at both ends, the rest within 0.96 dB (0.598 / 0.793 MHz, H(s) 0.664 / 0.890); ff, N = 16: C = 0.5 the 0.25 MHz point 3.3 dB under, C = 0.75 noise ±1.5 to ±5.5 dB, eight points off; no fit on its edge
+     - built; the transfer's rows stay pending: the low end reads less peaking than H(s) (at tt, C = 0.75 the mean offset on the BBPD moves 26 ps through the window), C = 0.5 sits on the law's breakpoint
    * - S1
      - band search counts before the VCO's bias filter has settled
      - high
