@@ -36,7 +36,9 @@ vb2 b2 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 30n 0 30.05n {vdd})
 vb3 b3 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 30n 0 30.05n {vdd})
 vb4 b4 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 30n 0 30.05n {vdd})
 vb5 b5 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 30n 0 30.05n {vdd})
-xdut vdd 0 ib t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 ca cb hk_dac
+* byp low: the reference filter in, as after calibration, the state in which the codes step in lock
+vbyp byp 0 0
+xdut vdd 0 ib t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 ca cb byp hk_dac
 
 .control
 set num_threads=1

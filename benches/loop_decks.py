@@ -101,8 +101,8 @@ wrdata {waves} v(ck) v(xvco.nif) v(ca) v(cb)"""
     return corner.preamble(f"loop fit: band {band} code {code}") + beh + f"""
 vdd vdd 0 {{vdd}}
 xbias vdd 0 vdd ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm {sub('hk_bias')}
-xv2i vdd 0 ib_v2i vcm vcm ca cb {sub('hk_v2i')}
-xdac vdd 0 ib_dac {tv} ca cb {sub('hk_dac')}
+xv2i vdd 0 ib_v2i vcm vcm ca cb byp {sub('hk_v2i')}
+xdac vdd 0 ib_dac {tv} ca cb byp {sub('hk_dac')}
 xvco vdd 0 ib_vco ca cb {bb} ckp ckn ck byp {sub('hk_vco_core')}
 * the bias filter's bypass, closed for the first {T_BYP * 1e9:g} ns as in the loop deck
 vbyp byp 0 {vbyp}

@@ -134,7 +134,7 @@ def blocks_deck(corner):
              "vdv vpv vcm 0",
              f"vca ca 0 {vdd - 0.75:g}",
              f"vcb cb 0 {vdd - 0.75:g}",
-             "xv2i vdd 0 ibv vpv vcm ca cb hk_v2i",
+             "xv2i vdd 0 ibv vpv vcm ca cb 0 hk_v2i",
              "ilpf 0 vl dc 0 ac 1",
              "xlpf vl 0 hk_lpf"]
     ctl = [".control", "set num_threads=1", "option reltol=1e-5", "option klu",

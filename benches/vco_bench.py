@@ -135,8 +135,8 @@ def dut_lines(corner, title, params=None, core="hk_vco_core"):
             "vsc vddc 0 {vdd}",
             "xbias vdd 0 vdd ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm hk_bias",
             "xdac vdd 0 ib_dac " + " ".join(f"t{i}" for i in range(15)) + " "
-            + " ".join(f"b{k}" for k in range(6)) + " cax cbx hk_dac",
-            "xv2i vdd 0 ib_v2i vcm vcm cax cbx hk_v2i",
+            + " ".join(f"b{k}" for k in range(6)) + " cax cbx 0 hk_dac",
+            "xv2i vdd 0 ib_v2i vcm vcm cax cbx 0 hk_v2i",
             "vica ca cax 0", "vicb cb cbx 0",
             f"xvco vddc 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0 {core}"] \
         + [src(f"vband{k} band{k} 0", f"bb{k}") for k in range(4)] \

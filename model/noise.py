@@ -46,10 +46,10 @@ def core_lines(lpf):
     """The VCO with its bias and control; vp at vcm (transient) or through hk_lpf (noise)."""
     vp = "vp" if lpf else "vcm"
     return (f"xbias vdd 0 vdd ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm hk_bias\n"
-            f"xv2i vdd 0 ib_v2i {vp} vcm ca cb hk_v2i\n"
+            f"xv2i vdd 0 ib_v2i {vp} vcm ca cb 0 hk_v2i\n"
             + (f"xlpf vp vcm hk_lpf\n" if lpf else "")
             + "xdac vdd 0 ib_dac " + " ".join(f"t{i}" for i in range(15)) + " "
-            + " ".join(f"b{k}" for k in range(6)) + " ca cb hk_dac\n"
+            + " ".join(f"b{k}" for k in range(6)) + " ca cb 0 hk_dac\n"
             "xvco vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0 hk_vco_core\n"
             "* the taps' loads in the loop, and the bias outputs that no block here takes\n"
             "cck ck 0 9f\ncckp ckp 0 5f\ncckn ckn 0 5f\n"
@@ -171,8 +171,8 @@ CP_ON = {"tt": 182e-12, "ss": 230e-12, "ff": 148e-12}   # hk_pfd: the shorter of
 PLACED = {"xvco": ("hk_vco_core", "vdd 0 ib_vco ca cb band0 band1 band2 band3 ckp ckn ck 0"),
           "xbias": ("hk_bias", "vdd 0 vdd ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm"),
           "xdac": ("hk_dac", "vdd 0 ib_dac " + " ".join(f"t{i}" for i in range(15)) + " "
-                   + " ".join(f"b{k}" for k in range(6)) + " ca cb"),
-          "xv2i": ("hk_v2i", "vdd 0 ib_v2i vp vcm ca cb")}
+                   + " ".join(f"b{k}" for k in range(6)) + " ca cb 0"),
+          "xv2i": ("hk_v2i", "vdd 0 ib_v2i vp vcm ca cb 0")}
 
 
 def series_merged(res, body, ports):

@@ -11,10 +11,10 @@ xfbuf vdd vss fb fbd hk_inbuf
 xpfd vdd vss prop_en refd fbd up upb dn dnb hk_pfd
 xcp vdd vss ib_cp up upb dn dnb vp hk_cp
 xlpf vp vcm hk_lpf
-xv2i vdd vss ib_v2i vp vcm ca cb hk_v2i
+xv2i vdd vss ib_v2i vp vcm ca cb vco_byp hk_v2i
 * integral path, through the logic
 xbbpd vdd vss refd fbd vcm early hk_bbpd
-xdac vdd vss ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 ca cb hk_dac
+xdac vdd vss ib_dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 ca cb vco_byp hk_dac
 * vco
 xvco vdd vss ib_vco ca cb band0 band1 band2 band3 ckp ckn ckv vco_byp hk_vco_core
 * divider: N = 2 (5 + p) + s

@@ -29,19 +29,22 @@ directions of currents, senses, levels and the first-cut numbers each block is d
 ## Tuning: C, the DAC and the proportional path
 
 - C = I(ca) / (I(ca) + I(cb)). The total I(ca) + I(cb) = I_tot = 100 uA at tt and does not move with code or vp.
-- hk_dac sinks 76 uA in all: 8 uA fixed into each of ca and cb, and 60 uA steered by the 10-bit code
-  D (0 to 1023): D/1023 of it to ca, the rest to cb. Unary cells t0..t14 (each 64 LSB) and binary
+- hk_dac: `vdd vss ib t0 .. t14 b0 .. b5 ca cb byp`. It sinks 76 uA in all: 8 uA fixed into each of
+  ca and cb, and 60 uA steered by the 10-bit code D (0 to 1023): D/1023 of it to ca, the rest to cb. Unary cells t0..t14 (each 64 LSB) and binary
   cells b0..b5 (1 to 32 LSB); a cell's input high steers its current to ca. D = 64·(number of t high) + b.
   The logic drives t as a thermometer: t_i = (D[9:6] > i).
-- hk_v2i has a 24 uA tail, split equally at vp = vcm (12 uA into each of ca and cb), steering
+- hk_v2i: `vdd vss ib vp vcm ca cb byp`. It has a 24 uA tail, split equally at vp = vcm (12 uA into each of ca and cb), steering
   +30 uA/V to ca (and −30 uA/V from cb) for vp above vcm, linear over vcm ± 0.3 V.
+- Both low-pass their ib's mirror gate line, near 7 kHz (R24): hk_dac by a resistor into its cells'
+  gates, hk_v2i by a resistor and a MIM capacitor. byp high closes a switch across each resistor;
+  hk_afe wires both to vco_byp, as hk_vco_core's.
 - So with vp at vcm: C = 0.2 at D = 0, 0.5 at D = 512 (511.5), 0.8 at D = 1023; dC/dvp = 0.30 /V.
 - A higher C is a higher frequency (architecture section 2). up (ref leads fb) raises vp, raises C and
   the frequency: the proportional path is negative feedback.
 
 ## VCO core
 
-- hk_vco_core: `vdd vss ib ca cb band0 band1 band2 band3 ckp ckn ck`. band = 8·band3 + 4·band2 + 2·band1 + band0;
+- hk_vco_core: `vdd vss ib ca cb band0 band1 band2 band3 ckp ckn ck byp`. band = 8·band3 + 4·band2 + 2·band1 + band0;
   a higher band is a higher current in every stage and a higher frequency.
 - ib is ib_vco (20 uA, PTAT and CTAT mixed in hk_bias), low-passed inside the core (corner ≤ 50 kHz, R8)
   before it biases the inverters. ca and cb are not filtered: they carry the loop's proportional path.
@@ -83,8 +86,9 @@ directions of currents, senses, levels and the first-cut numbers each block is d
 ## Logic (hk_ctrl, clocked by ref)
 
 bias_en → hk_bias.en; prop_en → hk_pfd.en; band[3:0]; dac_t[14:0] → t0..t14; dac_b[5:0] → b0..b5;
-div_p[1:0] → p0, p1; div_s → s; dcc[7:0] → d0..d7; dcd_clk → hk_dcd.clk; lock, lol; vco_byp → the switch
-across the VCO bias filter's resistor (1 = closed, the filter bypassed).
+div_p[1:0] → p0, p1; div_s → s; dcc[7:0] → d0..d7; dcd_clk → hk_dcd.clk; lock, lol; vco_byp → the switches
+across the reference filters' resistors of hk_vco_core, hk_dac and hk_v2i (1 = closed, the filters
+bypassed).
 
 One clock (clk_ref), synchronous active-low reset. early is sampled on clk_ref's falling edge, half a
 cycle after the BBPD decided (R14), and the accumulator and the DAC outputs follow on the next rising
