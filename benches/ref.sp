@@ -28,7 +28,8 @@ vb2 b2 0 {vdd}
 vb3 b3 0 {vdd}
 vb4 b4 0 {vdd}
 vb5 b5 0 {vdd}
-* byp: low for the .ac (the filters in, as in lock); the transient opens it at 1 us with a 100 ps edge
+* byp: low for the first .ac (the filters in, as in lock), high for the last; the transient opens it at
+* 1 us with a 100 ps edge
 vbyp byp 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
 xdac vdd 0 ibd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 ca cb byp hk_dac
 xv2i vdd 0 ibv vcm vcm ca cb byp hk_v2i
@@ -37,6 +38,9 @@ xv2i vdd 0 ibv vcm vcm ca cb byp hk_v2i
 
 .control
 set num_threads=1
+op
+let vdv = v(vdd)
+set vd = $&vdv
 ac dec 40 100 1meg
 let hd = db(v(xdac.ig)/v(ibd))
 let hv = db(v(xv2i.ig)/v(ibv))
@@ -68,5 +72,16 @@ end
 echo ref_dac_kick_uv = $&kd
 echo ref_v2i_kick_uv = $&kv
 echo ref_kick_uv = $&kmax
+* bypass closed, as through calibration: the gates follow ib within tens of ns
+alter vbyp dc = $vd
+ac dec 20 1k 1g
+let hd = db(v(xdac.ig)/v(ibd))
+let hv = db(v(xv2i.ig)/v(ibv))
+meas ac fdb when hd=-3
+meas ac fvb when hv=-3
+let fdbm = fdb/1e6
+let fvbm = fvb/1e6
+echo ref_dac_byp_mhz = $&fdbm
+echo ref_v2i_byp_mhz = $&fvbm
 .endc
 .end

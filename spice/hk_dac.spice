@@ -8,9 +8,9 @@
 XMD   ib   ib   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=341
 * reference filter (R24), 6.8 kHz: 0.44 Mohm into the cells' own gates, ~53 pF over 1300 units
 XRF   ib   ig   vss sky130_fd_pr__res_xhigh_po w=0.35 l=60
-* bypass, held closed by byp through calibration as hk_vco_core's; ~0.4 kohm, so the gates follow ib
-* as fast as the diode lets them, and opening it moves ig by ~25 uV
-XSF   ib   byp  ig   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+* bypass, held closed by byp through calibration as hk_vco_core's: w 6 so that ig follows ib within
+* ~0.1 us at ss -40 C (w 2: 0.2 us); opening it moves ig by ~70 uV
+XSF   ib   byp  ig   vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
 * fixed 8 uA into each node: 136 units = 7.98 uA (136.4 exact); sets C = 0.2 at D = 0 with hk_v2i's 12 uA
 XMFA  ca   ig   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=136
 XMFB  cb   ig   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=136

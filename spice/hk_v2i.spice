@@ -7,8 +7,9 @@ XMN0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=8
 * a MOS gate, so that the node keeps its charge under the simulator's device bypass as hk_vco_core's nif
 XRF ib ig vss sky130_fd_pr__res_xhigh_po w=0.35 l=400
 XCF ig vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-* bypass, held closed by byp through calibration; minimum, opening it moves ig by ~30 uV
-XSF ib byp ig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* bypass, held closed by byp through calibration: w 1 so that ig follows ib within ~0.1 us at ss -40 C
+* (minimum: 0.2 us); opening it moves ig by ~80 uV
+XSF ib byp ig vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * tails: 12.5 uA at the diode's V_DS, about 12 uA at their own 0.3 V
 XMTA sa ig vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=5
 XMTB sb ig vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=5
