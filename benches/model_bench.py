@@ -134,6 +134,7 @@ def blocks_deck(corner):
              "vdv vpv vcm 0",
              f"vca ca 0 {vdd - 0.75:g}",
              f"vcb cb 0 {vdd - 0.75:g}",
+             "* byp low: the V2I's reference filter in, as in lock (a dc sweep: no matter)",
              "xv2i vdd 0 ibv vpv vcm ca cb 0 hk_v2i",
              "ilpf 0 vl dc 0 ac 1",
              "xlpf vl 0 hk_lpf"]

@@ -134,6 +134,7 @@ def dut_lines(corner, title, params=None, core="hk_vco_core"):
             "vsup vdd 0 {vdd}",
             "vsc vddc 0 {vdd}",
             "xbias vdd 0 vdd ib_cp ib_v2i ib_dac ib_vco ib_dcc vcm hk_bias",
+            "* every reference filter in (byp low), as in lock: each run starts from its operating point",
             "xdac vdd 0 ib_dac " + " ".join(f"t{i}" for i in range(15)) + " "
             + " ".join(f"b{k}" for k in range(6)) + " cax cbx 0 hk_dac",
             "xv2i vdd 0 ib_v2i vcm vcm cax cbx 0 hk_v2i",

@@ -212,9 +212,17 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the jitter is the design's: hk_bias's flicker reaches ca and cb through unfiltered references, and the VCO's control lines add 10 to 15 ps each
      - high
      - RC filters on hk_dac's and hk_v2i's references, quieter control lines, the loop twice as wide
-     - the noise budget's table by source at every corner
-     - not built (estimate 66.3 ps at tt, 47.1 ss, 53.0 ff: clean-clone CI of 5bd1492); the budget's own part built: K_bb from the budget's own phase error at the BBPD and the MASH 1-1 line (doc/notes/noise-kbb-budget.md): sigma_theta 50.85 ps against the seeded 9.23, estimate 50.36 ps against 43.81 at tt, N = 16 (model bench, commit 4843fac)
-     - open: the filters, the control lines and the wider loop (the noise issue)
+     - the noise budget's table by source at every corner; ref bench rows r24_ref_filter (the filters'
+       corner, bypass open) and r24_ref_kick (the step that opening the bypass leaves)
+     - the filters built (doc/notes/ref-filters.md): hk_dac 0.44 Mohm into its cells' 53 pF of gate,
+       hk_v2i 2.95 Mohm into 7.2 pF of MIM, each bypassed on vco_byp through calibration; corner 5.2
+       to 8.7 kHz, kick at most 114 uV, bypassed corner at least 3.1 MHz over tt, ss, ff at -40 and
+       125 °C (ref bench, commit 8c93226). Budget at N = 16 (model bench, commit 8bf2adc): tt 27.68 ps
+       against 50.36 before (01a5f6d), bias references 4.63 ps against 41.54, DAC 7.99 against 10.90,
+       V2I 7.14 against 7.94, VCO devices 24.85 now the leading line; ss 16.72 ps. The budget's own
+       part: K_bb from the budget's own phase error at the BBPD and the MASH 1-1 line
+       (doc/notes/noise-kbb-budget.md)
+     - filters built; open: the control lines and the wider loop (the noise issue)
    * - R25
      - lock is lost as the die heats after lock (ss and ff, N = 16)
      - high

@@ -10,34 +10,47 @@
 - Fix: a low-pass between each diode and its mirror gates, bypassed by a switch on vco_byp through the
   bias wait and the searches, as hk_vco_core's R8 filter (S1), so that calibration settles as before.
   - hk_dac: 0.44 Mohm of res_xhigh_po (w 0.35, l 60) into the gates of its 1300 l = 18 units (~53 pF):
-    no capacitor of its own. Switch w 2 / l 0.15 (~0.4 kohm). The gate line is a MOS charge only;
-    the loop decks and the ref bench run with device bypass off (doc/notes/loop-vco-bias-drift.md).
+    no capacitor of its own. Switch w 6 / l 0.15. The gate line holds MOS charge only; the loop decks
+    and the ref bench run with device bypass off (doc/notes/loop-vco-bias-drift.md).
   - hk_v2i: 2.95 Mohm of res_xhigh_po (w 0.35, l 400) into a 60 x 60 um MIM capacitor (7.2 pF) and the
-    tails' ~0.9 pF of gate. Switch at minimum.
+    tails' ~0.9 pF of gate. Switch w 1 / l 0.15.
   - byp on both ports, wired to vco_byp in hk_afe; driven low (filter in, as in lock) by the dac bench,
     the vco bench, the model bench's V2I deck and the noise budget's decks; the loop fit deck drives it
     as it drives hk_vco_core's. The DAC fault patch follows the renamed gate line.
   - hk_bias is unchanged: after the filters its references give 4.63 ps of the budget (below), no longer
     the leading line, so xpb keeps its one unit and hk_bias its start-up and power margins.
 
+## Failure: the first switches were too slow when cold
+
+- Seen: with the DAC's switch at w 2 and the V2I's at minimum (commit f7bb4b3), the gate lines
+  followed ib through the closed bypass with a corner of only 0.76 MHz (DAC) and 0.75 MHz (V2I) at ss
+  -40 C, about 0.2 us, against 2.7 and 3.5 MHz at tt (ref bench, `signoff sim signoff/haakclk.toml
+  ref --corner ss`). The bias wait is 1.28 us and hk_bias's start-up takes up to 0.75 us of it.
+- Cause: at ss -40 C the switches' sources sit at the diodes' gate voltage, 0.7 to 0.8 V, so 1.8 V on
+  byp leaves little overdrive; the DAC's line carries 53 pF.
+- Fix: the DAC's switch at w 6 and the V2I's at w 1 (commit 8c93226): bypassed corner at least 3.1 MHz
+  (51 ns) at every corner; the kick on opening rises from 18 to 48 uV to 56 to 114 uV, under the
+  300 uV row.
+
 ## Runs
 
-The new ref bench (benches/ref.sp: .ac from each ib with the bypass open, then the switch opened at 1 us,
-the step each line keeps 0.5 us later), `signoff sim signoff/haakclk.toml ref --corner tt` (and ss, ff),
-commit f7bb4b3, -40 and 125 C:
+The new ref bench (benches/ref.sp: .ac from each ib with the bypass open, then the switch opened at 1 us
+and the step each line keeps 0.5 us later, then .ac with the bypass closed), `signoff sim
+signoff/haakclk.toml ref --corner tt` (and ss, ff), commit 8c93226, each figure at -40 and 125 C:
 
-| corner | hk_dac corner (kHz) | hk_v2i corner (kHz) | kick dac / v2i (uV) |
-|---|---|---|---|
-| tt | 6.62 to 6.98 | 6.62 to 6.67 | 22.3 to 26.7 / 31.6 to 37.5 |
-| ss | 5.68 to 5.97 (the higher of the two) | | up to 28.4 (the larger) |
-| ff | 8.67 to 8.73 (the higher of the two) | | up to 48.2 (the larger) |
+| corner | hk_dac corner (kHz) | hk_v2i corner (kHz) | kick dac, v2i (uV) | bypassed corner dac, v2i (MHz) |
+|---|---|---|---|---|
+| tt | 6.62, 6.98 | 6.62, 6.67 | 68.0 and 80.7, 76.6 and 90.1 | 9.85 and 8.96, 10.6 and 9.96 |
+| ss | 5.68, 5.97 | 5.18, 5.23 | 55.8 and 67.6, 57.7 and 70.1 | 3.11 and 5.06, 3.70 and 5.80 |
+| ff | 7.87, 8.32 | 8.67, 8.73 | 80.8 and 94.2, 99.7 and 114.4 | 18.8 and 11.5, 19.9 and 15.6 |
 
-Rows r24_ref_filter (the higher corner, at most 12 kHz) and r24_ref_kick (at most 300 uV) are met at
-every corner.
+Rows r24_ref_filter (the higher corner, at most 12 kHz) and r24_ref_kick (the larger kick, at most
+300 uV) are met at every corner.
 
 The DAC, `signoff sim signoff/haakclk.toml dac --corner tt` (ss, ff), commit 8bf2adc, byp low: dnl
 0.036 LSB at tt (0.036 before, commit 01a5f6d), 0.041 at ss, 0.059 at ff; dac_sum 0.31 % at tt,
-0.23 ss, 0.41 ff; settling 2.2 to 3.4 ns; every row met.
+0.23 ss, 0.41 ff; settling 2.2 to 3.4 ns; every row met. At tt on commit 8c93226 the figures are the
+same to the digits printed.
 
 The VCO, `signoff sim signoff/haakclk.toml vco --corner tt --at temp=-40`, commit 8bf2adc: fmin 162.8
 MHz, fmax 1070, overlap 59.81 %, ref_filter 24.29 kHz, mode_errors 0; every row met.
@@ -52,11 +65,12 @@ table by source (ps):
 
 With the filters the budget's own phase error at the BBPD falls from 50.85 to 27.95 ps, so K_bb rises.
 The VCO's devices lead now; the DAC's and V2I's lines are mostly their own devices and the filter
-resistors' thermal noise. Re-read per device from the same run's .noise files (the budget's
-functions with each device of hk_dac, hk_v2i and hk_bias as a line of its own, at the bench's lock
-point, band 13, code 531, and its measured gains): hk_v2i's tail XMTA 5.5 ps, hk_bias's xpb 4.7, the
-V2I filter resistor 4.7, the DAC filter resistor 3.6, the DAC's fixed source XMFA 3.3, each of the
-DAC's eight unary sources that are on 2.2.
+resistors' thermal noise. Re-read per device from the same run's .noise files (model/noise.py's
+simulate() and budget() on the run's folder, each device of hk_dac, hk_v2i and hk_bias a line of its
+own, at the run's lock point, band 13, code 531, with the C = 0.5 gains the bench printed, K_p 130.6
+MHz/V and K_dac 254.8 kHz an LSB: 29.63 ps in all against the bench's 27.68 at the lock code's gains):
+hk_v2i's tail XMTA 5.5 ps, hk_bias's xpb 4.7, the V2I filter resistor 4.7, the DAC filter resistor
+3.6, the DAC's fixed source XMFA 3.3, each of the DAC's eight unary sources that are on 2.2.
 
 The jitter row stays pending: the VCO's control lines and the loop's width (the noise issue, parts 1
 and 2) are next.
