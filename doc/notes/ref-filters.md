@@ -55,22 +55,38 @@ same to the digits printed.
 The VCO, `signoff sim signoff/haakclk.toml vco --corner tt --at temp=-40`, commit 8bf2adc: fmin 162.8
 MHz, fmax 1070, overlap 59.81 %, ref_filter 24.29 kHz, mode_errors 0; every row met.
 
-The noise budget, `signoff sim signoff/haakclk.toml model --corner tt --at ndiv=16`, lines of its
-table by source (ps):
+The noise budget, `signoff sim signoff/haakclk.toml model --corner tt --at ndiv=16` (and ss, ff),
+lines of its table by source (ps); "before" is commit 01a5f6d, "after" 8bf2adc at tt and f7bb4b3 (the
+same circuits) at ss and ff; sigma_theta is the budget's own phase error at the BBPD:
 
-| commit | jitter | VCO devices | bias references | DAC | V2I | VCO filter R | sigma-delta | dither |
-|---|---|---|---|---|---|---|---|---|
-| 01a5f6d (before) | 50.36 | 24.78 | 41.54 | 10.90 | 7.94 | 3.14 | 1.90 | 1.27 |
-| 8bf2adc | 27.68 | 24.85 | 4.63 | 7.99 | 7.14 | 2.72 | 1.90 | 1.01 |
+| corner | commit | jitter | VCO devices | bias references | DAC | V2I | VCO filter R | sigma-delta | dither | sigma_theta |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 50.36 | 24.78 | 41.54 | 10.90 | 7.94 | 3.14 | 1.90 | 1.27 | 50.85 |
+| tt | after | 27.68 | 24.85 | 4.63 | 7.99 | 7.14 | 2.72 | 1.90 | 1.01 | 27.95 |
+| ss | before | 25.56 | 15.84 | 18.39 | 6.78 | 3.32 | 1.81 | 1.71 | 0.87 | 25.71 |
+| ss | after | 16.72 | 15.34 | 1.84 | 5.11 | 3.01 | 1.56 | 1.71 | 0.72 | 16.84 |
+| ff | before | 62.97 | 42.59 | 43.48 | 10.52 | 7.44 | 9.35 | 2.20 | 1.52 | 63.79 |
+| ff | after | 48.00 | 44.13 | 10.78 | 8.59 | 8.25 | 9.59 | 2.20 | 1.38 | 48.67 |
 
-With the filters the budget's own phase error at the BBPD falls from 50.85 to 27.95 ps, so K_bb rises.
-The VCO's devices lead now; the DAC's and V2I's lines are mostly their own devices and the filter
-resistors' thermal noise. Re-read per device from the same run's .noise files (model/noise.py's
+The VCO's devices lead now at every corner. The DAC's and V2I's lines are their own devices and the
+filter resistors' thermal noise; at ff the V2I's line rose (7.44 to 8.25 ps): its filter resistor
+adds more than its diode's noise, which the filter now removes, took away. Above the corner the
+resistor's noise on the line goes as sqrt(4kT/R) / (2 pi f C), so a larger C (or R) lowers it. Re-read per device from the same run's .noise files (model/noise.py's
 simulate() and budget() on the run's folder, each device of hk_dac, hk_v2i and hk_bias a line of its
 own, at the run's lock point, band 13, code 531, with the C = 0.5 gains the bench printed, K_p 130.6
 MHz/V and K_dac 254.8 kHz an LSB: 29.63 ps in all against the bench's 27.68 at the lock code's gains):
 hk_v2i's tail XMTA 5.5 ps, hk_bias's xpb 4.7, the V2I filter resistor 4.7, the DAC filter resistor
 3.6, the DAC's fixed source XMFA 3.3, each of the DAC's eight unary sources that are on 2.2.
+
+A rerun at tt on commit 8c46ebc (the wider bypass switches) gave the same table to the digits
+printed: 27.68 ps; doc/plots/phase_noise_tt.png is its phase noise by source (`python3
+tools/plot_noise.py` on that run's phase_noise.csv).
+
+At ff, read the same way (band 9, code 737, K_p 180.8 MHz/V and K_dac 355 kHz an LSB interpolated
+between the bench's two ends, R 4186 ohm, C2 0.883 pF: 44.15 ps in all): VCO devices 40.7 ps,
+hk_bias's xpb 8.7 (through ib_vco and the R8 filter), the VCO filter resistor 8.6, XMTA 5.0, the V2I
+filter resistor 4.9, the DAC filter resistor 4.0. hk_bias's xpb is thus no longer a leading line,
+and keeps its one unit (its start-up and power margins, doc/notes/noise-bias-flicker.md).
 
 The jitter row stays pending: the VCO's control lines and the loop's width (the noise issue, parts 1
 and 2) are next.
