@@ -47,18 +47,18 @@ c1 vp vcm 1p
 .ends hkb_lpf
 
 * V-to-I: pulls 12 uA out of each of ca and cb, and 30 uA/V more out of ca for vp above vcm (tail 24 uA)
-.subckt hkb_v2i vdd vss ib vp vcm ca cb
+.subckt hkb_v2i vdd vss ib vp vcm ca cb byp
 rib ib vss 30k
-* byp (the bias filter's bypass) has no effect here: the behavioural ring has no filter
+* byp (the reference filter's bypass) has no effect here: the behavioural block has no filter
 rbyp byp vss 1g
 ba ca vss i = 12u + 12u*tanh(2.5*(v(vp)-v(vcm)))
 bb cb vss i = 12u - 12u*tanh(2.5*(v(vp)-v(vcm)))
 .ends hkb_v2i
 
 * integral DAC: 8 uA fixed and D/1023 of 60 uA out of ca, the rest out of cb
-.subckt hkb_dac vdd vss ib t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 ca cb
+.subckt hkb_dac vdd vss ib t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 ca cb byp
 rib ib vss 30k
-* byp (the bias filter's bypass) has no effect here: the behavioural ring has no filter
+* byp (the reference filter's bypass) has no effect here: the behavioural block has no filter
 rbyp byp vss 1g
 bcode code vss v = 64*((v(t0)>v(vdd)/2)+(v(t1)>v(vdd)/2)+(v(t2)>v(vdd)/2)+(v(t3)>v(vdd)/2)+(v(t4)>v(vdd)/2)
 + +(v(t5)>v(vdd)/2)+(v(t6)>v(vdd)/2)+(v(t7)>v(vdd)/2)+(v(t8)>v(vdd)/2)+(v(t9)>v(vdd)/2)+(v(t10)>v(vdd)/2)
