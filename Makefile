@@ -91,7 +91,7 @@ clean:
 
 # the blocks' benches at the crossings of benches/crossings.toml, one signoff sim per bench and
 # crossing, two at a time; CI does not run it (doc/notes/crossings.md holds the results)
-XBENCHES := pfd dac bbpd divider dca dcd bias
+XBENCHES := pfd dac ref bbpd divider dca dcd bias
 XCORNERS := ss_cold ff_hot_lv ss_rclow ff_rchigh
 XJOBS ?= 2
 XRUNS := $(foreach b,$(XBENCHES),$(foreach c,$(XCORNERS),build/crossings/$(b).$(c).log))

@@ -16,17 +16,20 @@ Each row is the block row of signoff/haakclk.toml at the crossing's own temperat
 (a typical-corner target) and the PFD's dead zone are printed, not judged.
 
 `make crossings` runs them: one `signoff sim benches/crossings.toml BENCH --corner CROSSING` per
-bench and crossing, two at a time, 28 runs. The table holds the runs of commit 091d44e (bias at
-f9490d1 and dca at 091d44e; pfd, dac, bbpd, divider and dcd have not changed since 673b79f).
+bench and crossing, two at a time, 32 runs. The table holds the runs of commit 091d44e (bias at
+f9490d1 and dca at 091d44e; pfd, bbpd, divider and dcd have not changed since 673b79f); dac and ref
+(hk_dac's and hk_v2i's reference filters, doc/notes/ref-filters.md) ran at commit 4233af4.
 
 | row | limit | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|
 | dead_zone (ps) | reported | 0 | 0 | 0 | 0 |
 | r2_en_low | 0 | 0 | 0 | 0 | 0 |
 | cp_mismatch (%) | printed | 1.78 | 3.77 | 3.32 | 1.45 |
-| dac_dnl (LSB) | <= 0.5 | 0.019 | 0.092 | 0.041 | 0.026 |
+| dac_dnl (LSB) | <= 0.5 | 0.020 | 0.092 | 0.043 | 0.026 |
 | dac_monotonic | 1 | 1 | 1 | 1 | 1 |
 | dac_sum (%) | <= 0.5 | 0.23 | 0.27 | 0.19 | 0.41 |
+| r24_ref_filter (kHz) | <= 12 | 5.68 | 8.73 | 8.72 | 5.82 |
+| r24_ref_kick (uV) | <= 300 | 57.7 | 96.0 | 85.3 | 82.0 |
 | bbpd_aperture (ps) | <= 15 | 7.1 | 9.0 | 10.1 | 4.2 |
 | bbpd_resolve (ns) | <= 2 | 0.80 | 0.37 | 0.56 | 0.31 |
 | r10_divider | 0 | 0 | 0 | 0 | 0 |

@@ -45,7 +45,9 @@ signoff/haakclk.toml ref --corner tt` (and ss, ff), commit 8c93226, each figure 
 | ff | 7.87, 8.32 | 8.67, 8.73 | 80.8 and 94.2, 99.7 and 114.4 | 18.8 and 11.5, 19.9 and 15.6 |
 
 Rows r24_ref_filter (the higher corner, at most 12 kHz) and r24_ref_kick (the larger kick, at most
-300 uV) are met at every corner.
+300 uV) are met at every corner. At the four crossings of benches/crossings.toml (`signoff sim benches/crossings.toml ref
+--corner ss_rclow --out build/crossings/ref.ss_rclow`, and the others; commit 4233af4) the higher
+corner is 5.68 to 8.73 kHz and the larger kick 57.7 to 96.0 uV (doc/notes/crossings.md).
 
 The DAC, `signoff sim signoff/haakclk.toml dac --corner tt` (ss, ff), commit 8bf2adc, byp low: dnl
 0.036 LSB at tt (0.036 before, commit 01a5f6d), 0.041 at ss, 0.059 at ff; dac_sum 0.31 % at tt,
