@@ -18,7 +18,7 @@ Each row is the block row of signoff/haakclk.toml at the crossing's own temperat
 `make crossings` runs them: one `signoff sim benches/crossings.toml BENCH --corner CROSSING` per
 bench and crossing, two at a time, 32 runs. The table holds the runs of commit 091d44e (bias at
 f9490d1 and dca at 091d44e; pfd, bbpd, divider and dcd have not changed since 673b79f); dac and ref
-(hk_dac's and hk_v2i's reference filters, doc/notes/ref-filters.md) ran at commit 4233af4.
+(hk_dac's and hk_v2i's reference filters, doc/notes/ref-filters.md) ran at commit 4bae2fc.
 
 | row | limit | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|

@@ -46,7 +46,7 @@ signoff/haakclk.toml ref --corner tt` (and ss, ff), commit 8c93226, each figure 
 
 Rows r24_ref_filter (the higher corner, at most 12 kHz) and r24_ref_kick (the larger kick, at most
 300 uV) are met at every corner. At the four crossings of benches/crossings.toml (`signoff sim benches/crossings.toml ref
---corner ss_rclow --out build/crossings/ref.ss_rclow`, and the others; commit 4233af4) the higher
+--corner ss_rclow --out build/crossings/ref.ss_rclow`, and the others; commit 4bae2fc) the higher
 corner is 5.68 to 8.73 kHz and the larger kick 57.7 to 96.0 uV (doc/notes/crossings.md).
 
 The DAC, `signoff sim signoff/haakclk.toml dac --corner tt` (ss, ff), commit 8bf2adc, byp low: dnl
