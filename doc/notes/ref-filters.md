@@ -29,8 +29,8 @@
 - Cause: at ss -40 C the switches' sources sit at the diodes' gate voltage, 0.7 to 0.8 V, so 1.8 V on
   byp leaves little overdrive; the DAC's line carries 53 pF.
 - Fix: the DAC's switch at w 6 and the V2I's at w 1 (commit 8c93226): bypassed corner at least 3.1 MHz
-  (51 ns) at every corner; the kick on opening rises from 18 to 48 uV to 56 to 114 uV, under the
-  300 uV row.
+  (51 ns) at every corner; the kick on opening rises from 18..48 uV to 56..114 uV, under the 300 uV
+  row.
 
 ## Runs
 
@@ -44,10 +44,11 @@ signoff/haakclk.toml ref --corner tt` (and ss, ff), commit 8c93226, each figure 
 | ss | 5.68, 5.97 | 5.18, 5.23 | 55.8 and 67.6, 57.7 and 70.1 | 3.11 and 5.06, 3.70 and 5.80 |
 | ff | 7.87, 8.32 | 8.67, 8.73 | 80.8 and 94.2, 99.7 and 114.4 | 18.8 and 11.5, 19.9 and 15.6 |
 
-Rows r24_ref_filter (the higher corner, at most 12 kHz) and r24_ref_kick (the larger kick, at most
-300 uV) are met at every corner. At the four crossings of benches/crossings.toml (`signoff sim benches/crossings.toml ref
---corner ss_rclow --out build/crossings/ref.ss_rclow`, and the others; commit 4bae2fc) the higher
-corner is 5.68 to 8.73 kHz and the larger kick 57.7 to 96.0 uV (doc/notes/crossings.md).
+Rows r24_ref_filter (the higher corner, at most 12 kHz) and r24_ref_kick (the larger kick, at most 300
+uV) are met at every corner. At the four crossings of benches/crossings.toml (`signoff sim
+benches/crossings.toml ref --corner ss_rclow --out build/crossings/ref.ss_rclow`, and the others; commit
+4bae2fc) the higher corner is 5.68 to 8.73 kHz and the larger kick 57.7 to 96.0 uV
+(doc/notes/crossings.md).
 
 The DAC, `signoff sim signoff/haakclk.toml dac --corner tt` (ss, ff), commit 8bf2adc, byp low: dnl
 0.036 LSB at tt (0.036 before, commit 01a5f6d), 0.041 at ss, 0.059 at ff; dac_sum 0.31 % at tt,
@@ -71,14 +72,15 @@ same circuits) at ss and ff; sigma_theta is the budget's own phase error at the 
 | ff | after | 48.00 | 44.13 | 10.78 | 8.59 | 8.25 | 9.59 | 2.20 | 1.38 | 48.67 |
 
 The VCO's devices lead now at every corner. The DAC's and V2I's lines are their own devices and the
-filter resistors' thermal noise; at ff the V2I's line rose (7.44 to 8.25 ps): its filter resistor
-adds more than its diode's noise, which the filter now removes, took away. Above the corner the
-resistor's noise on the line goes as sqrt(4kT/R) / (2 pi f C), so a larger C (or R) lowers it. Re-read per device from the same run's .noise files (model/noise.py's
-simulate() and budget() on the run's folder, each device of hk_dac, hk_v2i and hk_bias a line of its
-own, at the run's lock point, band 13, code 531, with the C = 0.5 gains the bench printed, K_p 130.6
-MHz/V and K_dac 254.8 kHz an LSB: 29.63 ps in all against the bench's 27.68 at the lock code's gains):
-hk_v2i's tail XMTA 5.5 ps, hk_bias's xpb 4.7, the V2I filter resistor 4.7, the DAC filter resistor
-3.6, the DAC's fixed source XMFA 3.3, each of the DAC's eight unary sources that are on 2.2.
+filter resistors' thermal noise; at ff the V2I's line rose (7.44 to 8.25 ps): its filter resistor adds
+more than its diode's noise, which the filter now removes, took away. Above the corner the resistor's
+noise on the line goes as sqrt(4kT/R) / (2 pi f C), so a larger C (or R) lowers it. Re-read per device
+from the same run's .noise files (model/noise.py's simulate() and budget() on the run's folder, each
+device of hk_dac, hk_v2i and hk_bias a line of its own, at the run's lock point, band 13, code 531, with
+the C = 0.5 gains the bench printed, K_p 130.6 MHz/V and K_dac 254.8 kHz an LSB: 29.63 ps in all against
+the bench's 27.68 at the lock code's gains): hk_v2i's tail XMTA 5.5 ps, hk_bias's xpb 4.7, the V2I
+filter resistor 4.7, the DAC filter resistor 3.6, the DAC's fixed source XMFA 3.3, each of the DAC's
+eight unary sources that are on 2.2.
 
 A rerun at tt on commit 8c46ebc (the wider bypass switches) gave the same table to the digits
 printed: 27.68 ps; doc/plots/phase_noise_tt.png is its phase noise by source (`python3
@@ -86,7 +88,7 @@ tools/plot_noise.py` on that run's phase_noise.csv).
 
 At ff, read the same way (band 9, code 737, K_p 180.8 MHz/V and K_dac 355 kHz an LSB interpolated
 between the bench's two ends, R 4186 ohm, C2 0.883 pF: 44.15 ps in all): VCO devices 40.7 ps,
-hk_bias's xpb 8.7 (through ib_vco and the R8 filter), the VCO filter resistor 8.6, XMTA 5.0, the V2I
+hk_bias's xpb 8.7, the VCO filter resistor 8.6, XMTA 5.0, the V2I
 filter resistor 4.9, the DAC filter resistor 4.0. hk_bias's xpb is thus no longer a leading line,
 and keeps its one unit (its start-up and power margins, doc/notes/noise-bias-flicker.md).
 
