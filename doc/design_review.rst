@@ -217,10 +217,12 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the filters built (doc/notes/ref-filters.md): hk_dac 0.44 Mohm into its cells' 53 pF of gate,
        hk_v2i 2.95 Mohm into 7.2 pF of MIM, each bypassed on vco_byp through calibration; corner 5.2
        to 8.7 kHz, kick at most 114 uV, bypassed corner at least 3.1 MHz over tt, ss, ff at -40 and
-       125 °C (ref bench, commit 8c93226). Budget at N = 16 (model bench, commit 8bf2adc): tt 27.68 ps
-       against 50.36 before (01a5f6d), bias references 4.63 ps against 41.54, DAC 7.99 against 10.90,
-       V2I 7.14 against 7.94, VCO devices 24.85 now the leading line; ss 16.72 ps. The budget's own
-       part: K_bb from the budget's own phase error at the BBPD and the MASH 1-1 line
+       125 °C (ref bench, commit 8c93226). Budget at N = 16 (model bench, commit 8bf2adc at tt,
+       f7bb4b3 at ss and ff, against 01a5f6d): tt 27.68 ps against 50.36, ss 16.72 against 25.56,
+       ff 48.00 against 62.97; bias references 4.63, 1.84 and 10.78 ps against 41.54, 18.39 and
+       43.48; the VCO's devices (24.85, 15.34, 44.13 ps) now lead. The loop at tt on 8c93226: locked,
+       phase error 4.13 ps, the pull-in within 10 ps of the zero at cycle 94 (loop bench). The
+       budget's own part: K_bb from the budget's own phase error at the BBPD and the MASH 1-1 line
        (doc/notes/noise-kbb-budget.md)
      - filters built; open: the control lines and the wider loop (the noise issue)
    * - R25

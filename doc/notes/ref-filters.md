@@ -92,5 +92,18 @@ hk_bias's xpb 8.7, the VCO filter resistor 8.6, XMTA 5.0, the V2I
 filter resistor 4.9, the DAC filter resistor 4.0. hk_bias's xpb is thus no longer a leading line,
 and keeps its one unit (its start-up and power margins, doc/notes/noise-bias-flicker.md).
 
+The transistor loop, `signoff sim signoff/haakclk.toml loop --corner tt` (the drawn core's
+extraction, the filters bypassed for the first 100 ns as calibration leaves them):
+
+| commit | locked | phase_error | step_match | spur | fit's lock code | pull-in: within 10 ps of the zero at cycle | run |
+|---|---|---|---|---|---|---|---|
+| 8bf2adc | 1 | 10.11 ps | 8.43 % | -62.99 dBc | 527.3 | 90 (ladder level 1) | 1965 s |
+| 8c93226 | 1 | 4.13 ps | 4.15 % | -64.38 dBc | 528.3 | 94 (ladder level 2) | 1889 s |
+
+The fit's lock code rose by 1 LSB (0.26 MHz) with the wider switches, the only change between the two
+runs: their larger kick lowers the DAC's
+and the V2I's currents by about 0.03 % of the VCO's frequency when the bypass opens, and the line
+returns over its 23 us time constant, which the integral path follows. Power 5.946 mW in both.
+
 The jitter row stays pending: the VCO's control lines and the loop's width (the noise issue, parts 1
 and 2) are next.
