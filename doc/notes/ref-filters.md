@@ -55,6 +55,10 @@ The DAC, `signoff sim signoff/haakclk.toml dac --corner tt` (ss, ff), commit 8bf
 0.23 ss, 0.41 ff; settling 2.2 to 3.4 ns; every row met. At tt on commit 8c93226 the figures are the
 same to the digits printed.
 
+hk_bias, unchanged, `signoff sim signoff/haakclk.toml bias --corner tt`, commit 79b2ddb: startup 0.476
+us, power 0.229 mW, vcm 17.2 mV, vcm pulses 9.02 mV, ib pulses 4.5 ppm (worst of -40 and 125 C);
+every row met.
+
 The VCO, `signoff sim signoff/haakclk.toml vco --corner tt --at temp=-40`, commit 8bf2adc: fmin 162.8
 MHz, fmax 1070, overlap 59.81 %, ref_filter 24.29 kHz, mode_errors 0; every row met.
 
