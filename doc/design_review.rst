@@ -212,9 +212,19 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the jitter is the design's: hk_bias's flicker reaches ca and cb through unfiltered references, and the VCO's control lines add 10 to 15 ps each
      - high
      - RC filters on hk_dac's and hk_v2i's references, quieter control lines, the loop twice as wide
-     - the noise budget's table by source at every corner
-     - not built (estimate 66.3 ps at tt, 47.1 ss, 53.0 ff: clean-clone CI of 5bd1492); the budget's own part built: K_bb from the budget's own phase error at the BBPD and the MASH 1-1 line (doc/notes/noise-kbb-budget.md): sigma_theta 50.85 ps against the seeded 9.23, estimate 50.36 ps against 43.81 at tt, N = 16 (model bench, commit 4843fac)
-     - open: the filters, the control lines and the wider loop (the noise issue)
+     - the noise budget's table by source at every corner; ref bench rows r24_ref_filter (the filters'
+       corner, bypass open) and r24_ref_kick (the step that opening the bypass leaves)
+     - the filters built (doc/notes/ref-filters.md): hk_dac 0.44 Mohm into its cells' 53 pF of gate,
+       hk_v2i 2.95 Mohm into 7.2 pF of MIM, each bypassed on vco_byp through calibration; corner 5.2
+       to 8.7 kHz, kick at most 114 uV, bypassed corner at least 3.1 MHz over tt, ss, ff at -40 and
+       125 °C (ref bench, commit 8c93226). Budget at N = 16 (model bench, commit 8bf2adc at tt,
+       f7bb4b3 at ss and ff, against 01a5f6d): tt 27.68 ps against 50.36, ss 16.72 against 25.56,
+       ff 48.00 against 62.97; bias references 4.63, 1.84 and 10.78 ps against 41.54, 18.39 and
+       43.48; the VCO's devices (24.85, 15.34, 44.13 ps) now lead. The loop at tt on 8c93226: locked,
+       phase error 4.13 ps, the pull-in within 10 ps of the zero at cycle 94 (loop bench). The
+       budget's own part: K_bb from the budget's own phase error at the BBPD and the MASH 1-1 line
+       (doc/notes/noise-kbb-budget.md)
+     - filters built; open: the control lines and the wider loop (the noise issue)
    * - R25
      - lock is lost as the die heats after lock (ss and ff, N = 16)
      - high
