@@ -381,16 +381,14 @@ def run(corner, argv=()):
     print(f"# open-loop check: {time.time() - t1:.0f} s; the decks start from its run at code {cs}", flush=True)
     zero_job = pool.submit(shared_zero, corner, trf)
     # 3. two closed-loop passes, from the check's lock code and half an LSB above it, whose secant gives
-    # the lock code; the step deck beside them, and the model's step run and the settling run
+    # the lock code; the settling run beside them
     t1 = time.time()
     m = jobs["model"].result()
     first = Deck(corner, "first", band, runs, cs, x0, FIRST_PASS_CYCLES, step)
-    stepd = Deck(corner, "step", band, runs, cs, x0, FIRST_CYCLES, step, step=True)
     second = Deck(corner, "second", band, runs, cs, x0 + PULL_LSB, FIRST_PASS_CYCLES, step)
-    for name, dk in (("first pass", first), ("second pass", second), ("step deck", stepd)):
+    for name, dk in (("first pass", first), ("second pass", second)):
         print(f"# {name}: {dk.describe()}", flush=True)
-    futs = {k: pool.submit(dk.run) for k, dk in (("first", first), ("second", second), ("step", stepd))}
-    mstep = pool.submit(lb.model_step, corner, band, first.d, first.frac, m=m)
+    futs = {k: pool.submit(dk.run) for k, dk in (("first", first), ("second", second))}
     settle_job = pool.submit(settle, corner, m, band, x0)
     futs["first"].result()
     futs["second"].result()
@@ -436,14 +434,19 @@ def run(corner, argv=()):
     emit("preset_corr_lsb", corr)
     emit("vp_lock_mv", vp_lock * 1e3)
     # 4. the locked deck from the secant's lock code, and beside it the pull-in deck from half an LSB
-    # above it: started from the check's code, the pull-in began 0.06 LSB from the lock code at ff
+    # above it (started from the check's code, the pull-in began 0.06 LSB from the lock code at ff),
+    # the step deck from the lock code as the locked deck, and the model's step run from its own lock
+    # there: from the check's code the step began 0.69 LSB off lock at ff, where the model's is locked
     lockd = Deck(corner, "lock", band, runs, cs, x1, LOCK_LEAD + LOCK_WIN, step)
     pull = Deck(corner, "pullin", band, runs, cs, x1 + PULL_LSB, PULL_CYCLES, step)
-    for name, dk in (("locked deck", lockd), ("pull-in deck", pull)):
+    stepd = Deck(corner, "step", band, runs, cs, x1, FIRST_CYCLES, step, step=True)
+    for name, dk in (("locked deck", lockd), ("pull-in deck", pull), ("step deck", stepd)):
         print(f"# {name}: {dk.describe()}", flush=True)
     t2 = time.time()
     futs["pull"] = pool.submit(pull.run)
     futs["lock"] = pool.submit(lockd.run)
+    futs["step"] = pool.submit(stepd.run)
+    mstep = pool.submit(lb.model_step, corner, band, lockd.d, lockd.frac, m=m)
     # the drift pair (R13) beside them, once both hold their ngspice slots
     if corner.name in lb.DRIFT_CORNERS:
         time.sleep(10)
@@ -477,13 +480,12 @@ def run(corner, argv=()):
     emit("shared_zero_ps", zero * 1e12)
     emit("offset_vs_zero_ps", (mean_off - zero) * 1e12)
     emit("fb_edge_ps", runs[cs][2] * 1e12)
-    # the step: the step deck against the first pass, one run up to the step
+    # the step: the step deck against the locked deck, one run up to the step
     ts, ws = stepd.waves()
-    t_sw = first.ref0 + (STEP_AFTER + 0.65) * T_REF
+    t_sw = lockd.ref0 + (STEP_AFTER + 0.65) * T_REF
     emit("lol_after_step", int(np.max(ws["lol"][ts >= t_sw]) > half), "{:d}")
-    reff = measure.rising_edges(tf, wf["ref"], half)
-    fbf = measure.rising_edges(tf, wf["fb"], half)
-    _, offf = measure.pair_edges(reff, fbf, (first.ref0 - 1e-9, first.t_end))
+    reff, fbf = ref, fb
+    _, offf = measure.pair_edges(reff, fbf, (lockd.ref0 - 1e-9, lockd.t_end))
     rs, ds = measure.pair_edges(measure.rising_edges(ts, ws["ref"], half), measure.rising_edges(ts, ws["fb"], half),
                                 (t_sw, stepd.t_end))
     rl, dl = measure.pair_edges(reff, fbf, (t_sw, stepd.t_end))
@@ -491,7 +493,7 @@ def run(corner, argv=()):
         raise BenchError(f"step: {len(rs)} and {len(rl)} reference edges after the step, {STEP_CYCLES} needed")
     resp = (ds - dl) * 1e12
     print(f"# step response (ps, fb offset change at each reference cycle after the {STEP_PS:g} ps ref step, "
-          "against the first pass): " + " ".join(f"{v:.1f}" for v in resp), flush=True)
+          "against the locked deck): " + " ".join(f"{v:.1f}" for v in resp), flush=True)
     print(f"# the step deck's offset change against its {STEP_AFTER + 1} edges before the step (ps): "
           + " ".join(f"{v:.1f}" for v in (ds - np.mean(offf[:STEP_AFTER + 1])) * 1e12), flush=True)
     pct = lb.compare_steps(mstep.result(), resp)
@@ -503,6 +505,6 @@ def run(corner, argv=()):
     pool.shutdown()
     print("# figures: locked, phase_error_ps, offset_vs_zero_ps, spur_dbc, power_mw, residual_lsb from the locked "
           "deck; preset_corr_lsb from the first pass; lol_after_step and the step response from the step deck "
-          "against the first pass; step_match_pct: the model's step run against that response"
+          "against the locked deck; step_match_pct: the model's step run against that response"
           f"{'' if pct is not None else ' (no value)'}; pullin_* from the pull-in deck; settle_us from the "
           f"settling run; {time.time() - t0:.0f} s", flush=True)

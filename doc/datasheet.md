@@ -222,8 +222,12 @@ Each plot names its run in its title.
 
 ## Limitations
 
-- Integrated jitter, the loop's bandwidth at the low-gain end of the lock window and its peaking do
-  not meet the specification yet (signoff/pending: jitter, bandwidth, peaking, r11_*): the loop is
-  narrow for its noise, and the bias references and the VCO's control lines lead the noise budget.
+- Integrated jitter does not meet the specification yet (signoff/pending: jitter): the loop is narrow
+  for its noise, and with hk_dac's and hk_v2i's reference lines filtered (design review R24) the VCO's
+  own devices and its control lines lead the noise budget.
+- The loop's bandwidth and peaking are read from a lock-in measurement of the model's jitter transfer
+  and judged against H(s) of the measured gains point by point (design review R27); where a point
+  lies more than 1.5 dB from H(s) the row has no value and stands in signoff/pending (bandwidth,
+  peaking, r11_*), with the fitted and H(s) figures.
 - Only the VCO core is drawn; every other block is simulated from its schematic.
 - Integer-N only; fractional-N is later work (the counters already latch p and s at ld).
