@@ -67,7 +67,8 @@ def table(config, vals):
         v = vals.get(r["name"])
         kind = "stretch, " if r.get("stretch") else ""
         if not v:
-            lines.append(f"| {r['name']} | {r['figure']} | {limit(r)} | — | — | {kind}not measured: see signoff/pending |")
+            why = "its bench's log says why" if r.get("stretch") else "see signoff/pending"
+            lines.append(f"| {r['name']} | {r['figure']} | {limit(r)} | — | — | {kind}not measured: {why} |")
             continue
         where, x, unit = worst(r, v)
         status = ("met" if met(r, x) else "not met") if ("min" in r or "max" in r) else "reported"
@@ -85,7 +86,7 @@ def by_corner(config, vals):
         bench = r["figure"].split(".")[0]
         src = SOURCE.get(bench, "schematic")
         if not v:
-            lines.append(f"| {r['name']} | {limit(r)} | — | — | — | not measured (signoff/pending) |")
+            lines.append(f"| {r['name']} | {limit(r)} | — | — | — | not measured ({'its bench' + chr(39) + 's log' if r.get('stretch') else 'signoff/pending'}) |")
             continue
         unit = v[0][2]
         cells = []
