@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Rows with no value say so; nothing is filled in."""
-import csv, datetime, os, subprocess, sys, tomllib
+"""Rows with no value say so, a known miss in its pending row's words; nothing is filled in."""
+import csv, datetime, fnmatch, os, subprocess, sys, tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
@@ -19,6 +19,20 @@ def rows_of(config):
     for path in ([inc] if isinstance(inc, str) else inc or []):
         rows += rows_of(path)
     return rows + cfg.get("spec", [])
+
+
+def pending_status(config, row):
+    """A row with no value and a known miss: its pending row's first sentence, where that says 'not met'."""
+    name = os.path.basename(config)[:-len(".toml")]
+    with open(os.path.join(ROOT, "signoff", "pending")) as fh:
+        for line in fh:
+            if not line.strip() or line.startswith("#"):
+                continue
+            key, _, reason = line.strip().partition(" ")
+            if fnmatch.fnmatchcase(f"{name}:spec:{row}", key):
+                first = reason.strip().split(". ")[0].rstrip(".")
+                return first if first.startswith("not met") else None
+    return None
 
 
 def limit(r):
@@ -68,7 +82,8 @@ def table(config, vals):
         kind = "stretch, " if r.get("stretch") else ""
         if not v:
             why = "its bench's log says why" if r.get("stretch") else "see signoff/pending"
-            lines.append(f"| {r['name']} | {r['figure']} | {limit(r)} | — | — | {kind}not measured: {why} |")
+            status = pending_status(config, r["name"]) or f"not measured: {why}"
+            lines.append(f"| {r['name']} | {r['figure']} | {limit(r)} | — | — | {kind}{status} |")
             continue
         where, x, unit = worst(r, v)
         status = ("met" if met(r, x) else "not met") if ("min" in r or "max" in r) else "reported"
@@ -86,7 +101,9 @@ def by_corner(config, vals):
         bench = r["figure"].split(".")[0]
         src = SOURCE.get(bench, "schematic")
         if not v:
-            lines.append(f"| {r['name']} | {limit(r)} | — | — | — | not measured ({'its bench' + chr(39) + 's log' if r.get('stretch') else 'signoff/pending'}) |")
+            why = "its bench's log" if r.get("stretch") else "signoff/pending"
+            status = pending_status(config, r["name"]) or f"not measured ({why})"
+            lines.append(f"| {r['name']} | {limit(r)} | — | — | — | {status} |")
             continue
         unit = v[0][2]
         cells = []
