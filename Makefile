@@ -22,7 +22,7 @@ check-env: deps
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH (the project's sign-off tool)"; exit 1; }
 	@$(PYTHON) -c "import numpy, matplotlib, gdstk" 2>/dev/null || { echo "error: $(PYTHON) lacks numpy, matplotlib or gdstk (pip install numpy matplotlib gdstk)"; exit 1; }
 
-lock-typ: check-env
+lock-typ: check-env layout
 	@out=$$(signoff sim $(CONFIG) loop --corner tt 2>&1); rc=$$?; echo "$$out"; \
 	 [ $$rc -eq 0 ] || { echo "error: the loop bench failed (exit $$rc)"; exit 1; }; \
 	 echo "$$out" | grep -q "locked=1" || { echo "error: the loop did not lock at tt"; exit 1; }
