@@ -55,3 +55,20 @@
   the spec group failed. Cause: the machine's load from run to run, not the design; the model run
   at tt, N = 16 takes 10 minutes alone and 24.8 to over 30 in CI. Fix: patience = 2 again, with
   pending loop-run-time and model-run-time giving the runs' times against their 30 minutes.
+
+## The clean-clone CI run of b7e6811 failed on this machine's speed (2026-12-25)
+
+- Seen: `git clone . /tmp/x && cd /tmp/x && bash .ci/run` with an empty HOME on 8 cores (Intel Xeon at
+  2.0 GHz) ran 112 minutes and ended with SIGNOFF FAIL haakclk and SIGNOFF PASS hk_vco_core, faults
+  4 of 4. The loop bench had not finished after its 90 minutes (30, patience 3) at tt, ss or ff:
+  the locked deck alone took 2220 s (tt), 2064 (ss) and 2034 (ff), and each run was stopped in its
+  pull-in deck. So lock_typ, lock, phase_error, spur, step_match and power had no value, and the goal
+  ip_power_mw had no figure.
+- The bench times summed to 780 core-minutes against 467 in the clean-clone CI run of 6e9fffe, about
+  1.67 times slower. The model runs took 15.2 to 39.6 minutes (10.7 to 24.1 in that run) and the dcc
+  runs 3.5 to 6.9 (2.1 to 4.9 in db4771f's).
+- Cause: the machine, not the design. b7e6811 changes documents and tools/results.py alone after
+  0aadbc6, whose CI passed at landing in 4060 s. The model figures read from the run are as in
+  6e9fffe's run (jitter 27.68, 16.72 and 48 ps; ff, N = 10, C = 0.5 0.494 MHz, H(s) 0.4858).
+- What follows: no clean-clone CI passed here this session. The fix is the one that pending ci-time
+  and loop-run-time name: the loop's runs must be shorter.
