@@ -72,3 +72,6 @@
   6e9fffe's run (jitter 27.68, 16.72 and 48 ps; ff, N = 10, C = 0.5 0.494 MHz, H(s) 0.4858).
 - What follows: no clean-clone CI passed here this session. The fix is the one that pending ci-time
   and loop-run-time name: the loop's runs must be shorter.
+- `make lock-typ` on a clean clone of 9b3b5dc with an empty HOME, alone on the same machine: 83
+  minutes, within the bench's 90 (locked deck 1518 s, then the pull-in deck). locked = 1, phase_error
+  4.131 ps, spur -64.38 dBc, step_match 10.05 %, power 5.946 mW, each as in 6e9fffe's run.
