@@ -228,7 +228,8 @@ Each plot names its run in its title.
   for its noise, and with hk_dac's and hk_v2i's reference lines filtered (design review R24) the VCO's
   own devices and its control lines lead the noise budget.
 - Bandwidth does not meet the specification at ff, N = 10, at the lock window's low end (C = 0.5):
-  0.494 MHz fitted and 0.486 MHz from H(s) of the measured gains, against 0.5 MHz. The loop's
+  0.494 MHz fitted and 0.486 MHz from H(s) of the measured gains, against 0.5 MHz (model bench at
+  commit 16c6eb9). The loop's
   bandwidth and peaking are read from a lock-in measurement of the model's jitter transfer
   and judged against H(s) of the measured gains point by point (design review R27); where a point
   lies more than 1.5 dB from H(s) the row has no value and stands in signoff/pending (bandwidth,
