@@ -4,7 +4,7 @@ CONFIG := signoff/haakclk.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYPKGS := numpy matplotlib gdstk
 
-.PHONY: all deps check-env lock-typ reset-start test tables plots logic clean layout layout-plot dcc-plot
+.PHONY: all deps check-env lock-typ pull-in reset-start test tables plots logic clean layout layout-plot dcc-plot
 
 all: test
 
@@ -18,6 +18,7 @@ check-env: deps
 	@test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "error: no sky130A kit under PDK_ROOT=$$PDK_ROOT"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "error: iverilog is not on PATH"; exit 1; }
+	@command -v verilator >/dev/null || { echo "error: verilator is not on PATH (hk_ctrl in the model and loop decks)"; exit 1; }
 	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH (the model bench compiles its oscillator)"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH (the project's sign-off tool)"; exit 1; }
 	@$(PYTHON) -c "import numpy, matplotlib, gdstk" 2>/dev/null || { echo "error: $(PYTHON) lacks numpy, matplotlib or gdstk (pip install numpy matplotlib gdstk)"; exit 1; }
@@ -26,6 +27,11 @@ lock-typ: check-env layout
 	@out=$$(signoff sim $(CONFIG) loop --corner tt 2>&1); rc=$$?; echo "$$out"; \
 	 [ $$rc -eq 0 ] || { echo "error: the loop bench failed (exit $$rc)"; exit 1; }; \
 	 echo "$$out" | grep -q "locked=1" || { echo "error: the loop did not lock at tt"; exit 1; }
+
+# the loop's pull-in from half an LSB above the lock code at every corner (R21), outside CI (no row
+# uses the bench); about an hour a corner alone, the three side by side
+pull-in: check-env layout
+	signoff sim $(CONFIG) pullin --corner tt,ss,ff --at ndiv=16 -j 3 --out build/pullin
 
 # the start from reset on transistors at tt, N = 16: the datasheet's lock transient, outside CI (no
 # row uses the bench); one run of 2 to 3 hours alone (doc/notes/reset-start.md)

@@ -87,12 +87,12 @@ def rise_time(t, v, vdd, window):
     return float(np.mean(tr))
 
 
-def open_loop(corner, band, code):
+def open_loop(corner, band, code, so):
     """The whole deck at code, open loop and without ref, in its own folder: f (MHz) over T_OL, after
     the ring has settled from its start; the fb edges; fb's 10 to 90 % rise time at the pin."""
     c = sub(corner, f"ol_{code}")
     deck = lb.loop_deck(c, band, code, 0, [], T_OL[1], 1.0, "ol_waves.txt", t_close=10e-6, t_byp=T_BYP,
-                        t_step=1.0, gate_at=1.0)
+                        t_step=1.0, gate_at=1.0, so=so)
     run_ngspice(c, "ol", deck, tolerate=lb.boot_reversal(10e-6))
     t, w = measure.read_wrdata(os.path.join(c.dir, "ol_waves.txt"), lb.WAVES)
     ck = measure.rising_edges(t, w["ckv"], corner.vdd / 2)
@@ -100,7 +100,7 @@ def open_loop(corner, band, code):
             rise_time(t, w["fb"], corner.vdd, T_OL))
 
 
-def lock_code(corner, band, code, slope, jobs):
+def lock_code(corner, band, code, slope, so):
     """The open-loop check: the fit's code and its neighbours side by side, a second round when the
     lock code lies outside them; the lock code along the DAC's own step between the two codes that
     bracket it. Returns the lock code, the step (MHz a code) and the runs by code."""
@@ -110,7 +110,7 @@ def lock_code(corner, band, code, slope, jobs):
     for k in range(OL_ROUNDS):
         t1 = time.time()
         want = [c for c in want if c not in runs and 0 <= c <= 1023]
-        runs.update(zip(want, lb.side_by_side([(open_loop, (corner, band, c)) for c in want])))
+        runs.update(zip(want, lb.side_by_side([(open_loop, (corner, band, c, so)) for c in want])))
         print(f"# open-loop check, round {k + 1} ({time.time() - t1:.0f} s): " + ", ".join(
             f"code {c}: {runs[c][0]:.3f} MHz" for c in sorted(runs)) + f"; fb's edge at the pin "
             + ", ".join(f"{runs[c][2] * 1e12:.1f}" for c in sorted(runs)) + " ps (10 to 90 %)", flush=True)
@@ -203,13 +203,13 @@ def split(x):
     return d, frac
 
 
-def transistor_deck(c, band, code, d, frac, t_close, ref0, n_edges, step=False):
+def transistor_deck(c, band, code, d, frac, t_close, ref0, n_edges, so, step=False):
     """The transistor deck: the open-loop check's deck up to t_close (its start code, the same logic
     writes), the preset d + frac/256 from there, ref's first edge at ref0, prop_en from ref0 - T_PE,
     n_edges reference edges; step: ref is STEP_PS late from its edge STEP_AFTER + 1 on."""
     t_step = ref0 + (STEP_AFTER - 0.1) * T_REF if step else 1.0
     return lb.loop_deck(c, band, d, frac, [], ref0 + after(n_edges), ref0, t_close=t_close, t_byp=T_BYP,
-                        t_step=t_step, start_code=code, gate_at=ref0 - T_PE)
+                        t_step=t_step, start_code=code, gate_at=ref0 - T_PE, so=so)
 
 
 def start(fb_ol, f, f_new, n_div):
@@ -235,8 +235,9 @@ class Deck:
     """One transistor deck from the open-loop check's start: its folder, preset, close and ref's first
     edge (the DAC holds the preset's integer code from the close to ref's first edge)."""
 
-    def __init__(self, corner, name, band, runs, cs, x, n_edges, dstep, step=False):
+    def __init__(self, corner, name, band, runs, cs, x, n_edges, dstep, so, step=False):
         self.c = sub(corner, name)
+        self.so = so
         self.band, self.cs, self.n_edges, self.step = band, cs, n_edges, step
         self.d, self.frac = split(x)
         self.x = self.d + self.frac / 256
@@ -248,7 +249,7 @@ class Deck:
 
     def run(self):
         deck = transistor_deck(self.c, self.band, self.cs, self.d, self.frac, self.t_close, self.ref0,
-                               self.n_edges, self.step)
+                               self.n_edges, self.so, self.step)
         t0 = time.time()
         try:
             run_ngspice(self.c, "loop", deck, tolerate=lb.boot_reversal(self.ref0))
@@ -361,13 +362,17 @@ def sub(corner, name):
     return c
 
 
-def run(corner, argv=()):
+def run(corner, argv=(), pull=False):
+    """The loop at the corner; pull: the pull-in deck in place of the locked and step decks."""
     if argv or corner.name not in CORNERS:
         return lb.single_run(corner, argv, SIMS)
     t0 = time.time()
     common.SLOTS = threading.BoundedSemaphore(SIMS)
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=8)
     jobs = {}
+    # hk_ctrl under Verilator for every deck with logic, built beside the fit, which has none: 161 s of
+    # a 150 ns locked deck under Icarus took 128 (doc/notes/loop-verilator.md)
+    vl_job = pool.submit(mb.logic_build, corner)
     # 1. fit (bands three at a time); the model's measurements from the band's choice on
     band, code, tried, slope = lb.fit(corner, [], on_band=lambda b: jobs.update(
         model=pool.submit(prepare_model, corner, b)))
@@ -375,7 +380,8 @@ def run(corner, argv=()):
           flush=True)
     # 2. the open-loop check
     t1 = time.time()
-    x0, step, runs = lock_code(corner, band, code, slope, jobs)
+    so = vl_job.result()
+    x0, step, runs = lock_code(corner, band, code, slope, so)
     cs = min(runs, key=lambda c: abs(c - x0))
     trf = runs[cs][2] / 0.8
     print(f"# open-loop check: {time.time() - t1:.0f} s; the decks start from its run at code {cs}", flush=True)
@@ -384,8 +390,8 @@ def run(corner, argv=()):
     # the lock code; the settling run beside them
     t1 = time.time()
     m = jobs["model"].result()
-    first = Deck(corner, "first", band, runs, cs, x0, FIRST_PASS_CYCLES, step)
-    second = Deck(corner, "second", band, runs, cs, x0 + PULL_LSB, FIRST_PASS_CYCLES, step)
+    first = Deck(corner, "first", band, runs, cs, x0, FIRST_PASS_CYCLES, step, so)
+    second = Deck(corner, "second", band, runs, cs, x0 + PULL_LSB, FIRST_PASS_CYCLES, step, so)
     for name, dk in (("first pass", first), ("second pass", second)):
         print(f"# {name}: {dk.describe()}", flush=True)
     futs = {k: pool.submit(dk.run) for k, dk in (("first", first), ("second", second))}
@@ -433,17 +439,27 @@ def run(corner, argv=()):
     emit("preset_lsb", first.x)
     emit("preset_corr_lsb", corr)
     emit("vp_lock_mv", vp_lock * 1e3)
-    # 4. the locked deck from the secant's lock code, and beside it the pull-in deck from half an LSB
-    # above it (started from the check's code, the pull-in began 0.06 LSB from the lock code at ff),
-    # the step deck from the lock code as the locked deck, and the model's step run from its own lock
-    # there: from the check's code the step began 0.69 LSB off lock at ff, where the model's is locked
-    lockd = Deck(corner, "lock", band, runs, cs, x1, LOCK_LEAD + LOCK_WIN, step)
-    pull = Deck(corner, "pullin", band, runs, cs, x1 + PULL_LSB, PULL_CYCLES, step)
-    stepd = Deck(corner, "step", band, runs, cs, x1, FIRST_CYCLES, step, step=True)
-    for name, dk in (("locked deck", lockd), ("pull-in deck", pull), ("step deck", stepd)):
+    # 4. the locked deck from the secant's lock code, the step deck from there as the locked deck, and
+    # the model's step run from its own lock there (from the check's code the step began 0.69 LSB off
+    # lock at ff, where the model's is locked); or, for the pull-in bench, the pull-in deck from half an
+    # LSB above it (started from the check's code, the pull-in began 0.06 LSB from the lock code at ff)
+    if pull:
+        pulld = Deck(corner, "pullin", band, runs, cs, x1 + PULL_LSB, PULL_CYCLES, step, so)
+        print(f"# pull-in deck: {pulld.describe()}", flush=True)
+        pulld.run()
+        print(f"# deck times: first pass {first.seconds:.0f} s for {first.t_end * 1e6:.3f} us, pull-in "
+              f"{pulld.seconds:.0f} s for {pulld.t_end * 1e6:.3f} us", flush=True)
+        tp, wp = pulld.waves()
+        pull_in(pulld, tp, wp, x1, zero)
+        pool.shutdown()
+        print(f"# figures: preset_corr_lsb from the first pass; pullin_* from the pull-in deck; "
+              f"{time.time() - t0:.0f} s", flush=True)
+        return
+    lockd = Deck(corner, "lock", band, runs, cs, x1, LOCK_LEAD + LOCK_WIN, step, so)
+    stepd = Deck(corner, "step", band, runs, cs, x1, FIRST_CYCLES, step, so, step=True)
+    for name, dk in (("locked deck", lockd), ("step deck", stepd)):
         print(f"# {name}: {dk.describe()}", flush=True)
     t2 = time.time()
-    futs["pull"] = pool.submit(pull.run)
     futs["lock"] = pool.submit(lockd.run)
     futs["step"] = pool.submit(stepd.run)
     mstep = pool.submit(lb.model_step, corner, band, lockd.d, lockd.frac, m=m)
@@ -454,11 +470,9 @@ def run(corner, argv=()):
             jobs[k] = pool.submit(lb.timed, lb.drift_one, corner, band, code, [], byp)
     futs["lock"].result()
     print(f"# locked deck: {time.time() - t2:.0f} s", flush=True)
-    for k in ("step", "pull"):
-        futs[k].result()
+    futs["step"].result()
     print("# deck times: " + ", ".join(f"{n} {dk.seconds:.0f} s for {dk.t_end * 1e6:.3f} us" for n, dk in
-                                        (("first pass", first), ("step", stepd), ("pull-in", pull),
-                                         ("locked", lockd))), flush=True)
+                                        (("first pass", first), ("step", stepd), ("locked", lockd))), flush=True)
     for k in ("drift_byp", "drift_nobyp"):
         if k in jobs:
             print(f"# {k}: {jobs[k].result():.0f} s", flush=True)
@@ -497,14 +511,11 @@ def run(corner, argv=()):
     print(f"# the step deck's offset change against its {STEP_AFTER + 1} edges before the step (ps): "
           + " ".join(f"{v:.1f}" for v in (ds - np.mean(offf[:STEP_AFTER + 1])) * 1e12), flush=True)
     pct = lb.compare_steps(mstep.result(), resp)
-    # the pull-in
-    tp, wp = pull.waves()
-    pull_in(pull, tp, wp, x1, zero)
     acc, _, t_set = settle_job.result()
     emit("settle_us", t_set * 1e6)
     pool.shutdown()
     print("# figures: locked, phase_error_ps, offset_vs_zero_ps, spur_dbc, power_mw, residual_lsb from the locked "
           "deck; preset_corr_lsb from the first pass; lol_after_step and the step response from the step deck "
           "against the locked deck; step_match_pct: the model's step run against that response"
-          f"{'' if pct is not None else ' (no value)'}; pullin_* from the pull-in deck; settle_us from the "
+          f"{'' if pct is not None else ' (no value)'}; settle_us from the "
           f"settling run; {time.time() - t0:.0f} s", flush=True)

@@ -249,14 +249,16 @@ def drift_one(corner, band, code, behav, byp):
 # the loop deck
 
 def loop_deck(corner, band, code, frac, behav, t_stop, t_ref0, waves="loop_waves.txt", t_close=None, t_byp=None,
-              t_step=None, start_code=None, gate_at=None, from_reset=None):
+              t_step=None, start_code=None, gate_at=None, from_reset=None, so=None):
     """The whole deck: open loop until t_close (T_CLOSE), then closed; ref's first rising edge at
     t_ref0, STEP_PS later from t_step (T_STEP) on; the bias filter bypassed until t_byp (T_BYP).
     start_code: the deck starts at that code (fraction 0) and the logic writes code and frac as the
     loop closes. gate_at: the AFE's prop_en is the logic's from then on (low before it).
     from_reset: (rst_n's rise, control lines) for the start from reset (benches/reset_start.py): no
     override and no preset, the SoC's writes on clk_ref after rst_n, bias_en and vco_byp the logic's,
-    band and code the reset's (pass 8 and 512); the control lines replace the run's tran and wrdata."""
+    band and code the reset's (pass 8 and 512); the control lines replace the run's tran and wrdata.
+    so: hk_ctrl's Verilator build (model_bench.logic_build), in place of Icarus, for a deck with no
+    start from reset; every output the cells take is bridged, as under Icarus."""
     t_close = T_CLOSE if t_close is None else t_close
     t_byp = T_BYP if t_byp is None else t_byp
     t_step = T_STEP if t_step is None else t_step
@@ -264,9 +266,13 @@ def loop_deck(corner, band, code, frac, behav, t_stop, t_ref0, waves="loop_waves
     regs = {"NDIV": corner.ndiv, "BAND": band, "FRAC": first[1], "DAC": first[0], "DCC": 128,
             "GEAR": cosim.gear(GEAR_START, GEAR_K),
             "CTRL": cosim.ctrl(enable=True, open_loop=True)}
-    if from_reset is None:
-        cosim.compile(corner.dir, regs, t_close * 1e12,
-                      then=None if start_code is None else {"FRAC": frac, "DAC": code})
+    if from_reset is not None and so is not None:
+        raise BenchError("the start from reset runs hk_ctrl under Icarus (its writes follow rst_n)")
+    then = None if start_code is None else {"FRAC": frac, "DAC": code}
+    if from_reset is None and so is not None:
+        cosim.write_mem(corner.dir, regs, t_close * 1e12, then=then)
+    elif from_reset is None:
+        cosim.compile(corner.dir, regs, t_close * 1e12, then=then)
     else:
         # the writes an SoC makes: N, then CTRL at its reset value with enable set (auto band, relock
         # on loss, DCC on); GEAR stays at its reset value, the acquisition ladder from its top
@@ -338,7 +344,7 @@ cload clkout 0 250f
 * the DAC code as a number (hk_integ's D after the sigma-delta) and the ladder's level
 bcode code 0 v = (64*({'+'.join(f'v(t{i})' for i in range(15))}) + {'+'.join(f'{1 << k}*v(b{k})' for k in range(6))})/{{vdd}}
 blvl lvl 0 v = (4*v(lvl2) + 2*v(lvl1) + v(lvl0))/{{vdd}}
-{cosim.netlist(nodes, vdd=corner.vdd)}
+{cosim.netlist(nodes, vdd=corner.vdd, so=so, bridged=cosim.OUT_PORTS if so else None)}
 * the registers' codes from the operating point on, the logic's from T_HAND (its boot has set them by then)
 {hand}
 * start: every ring node at the rail it holds in the wanted order, as the vco bench starts it (a

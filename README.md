@@ -90,7 +90,8 @@ The drawn core alone (signoff/hk_vco_core.toml: Magic DRC, netgen LVS, the bench
 The figures of each run on the drawn core, from the command logs of the clean-clone CI run of db4771f. The loop bench
 at every corner: the open-loop check at the codes that bracket the lock code, two closed-loop passes
 whose secant gives the lock code, then the locked deck (40 reference cycles judged) and the pull-in
-deck started half an LSB above the lock code, side by side (doc/notes/loop-drawn-core.md); '(not met)'
+deck started half an LSB above the lock code, side by side (doc/notes/loop-drawn-core.md; the pull-in
+deck now runs in a bench of its own outside CI, `make pull-in`, doc/notes/loop-verilator.md); '(not met)'
 marks a figure outside the specification's limit:
 
 | bench, corner | figures |
@@ -132,8 +133,9 @@ figure not met yet, and every block or fault of the specification not built yet,
 
 ## Set-up
 
-The project needs the sky130A kit under `PDK_ROOT`, ngspice 45, Icarus Verilog (for hk_ctrl in
-ngspice's d_cosim), Yosys, Magic and netgen (the drawn core's DRC, LVS and extraction, through
+The project needs the sky130A kit under `PDK_ROOT`, ngspice 45, Verilator (hk_ctrl in ngspice's
+d_cosim, in the model and loop benches), Icarus Verilog (the logic's tests, hk_dcc in the dcc bench, the
+start from reset), Yosys, Magic and netgen (the drawn core's DRC, LVS and extraction, through
 signoff; the routed logic's DRC and LVS, through flow/run.py), OpenROAD-flow-scripts under `FLOW_HOME`
 (the logic's flow), Python 3 with numpy, matplotlib and gdstk, and **signoff**, the machine's
 sign-off tool: it is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off
@@ -146,7 +148,8 @@ oscillator. Both commands below install the Python packages by name when they ar
 
 Also: `make layout` (build/gds/hk_vco_core.gds from layout/hk_vco_core.py), `make layout-plot`
 (doc/plots/layout.png), `make tables` (the sizing tables of `sizing/`), `make plots` (the plots of `doc/plots/`),
-`make logic` (the SystemVerilog tests alone), `make reset-start` (the start from reset on transistors
+`make logic` (the SystemVerilog tests alone), `make pull-in` (the loop's pull-in from half an LSB above
+the lock code at every corner, about an hour, outside CI), `make reset-start` (the start from reset on transistors
 at tt for the datasheet's lock transient, 2 to 3 hours, outside CI), `make crossings` (each block's bench at the crossings of
 the specification's ranges that the three corners leave out; run outside CI, doc/notes/crossings.md). `.ci/run` installs what the project uses and runs
 `make test`.
