@@ -26,3 +26,11 @@
   runs the bench pullin (the loop bench's fit, check and passes, then the pull-in deck from half an
   LSB above the secant's lock code) at every corner, outside CI. The loop bench's chain is now the fit,
   the check, the passes and the locked deck.
+- Run: `signoff sim signoff/haakclk.toml loop --corner ff` at commit 03fd538's benches, beside the
+  pullin bench for its first 20 minutes and a clean-clone CI run (load 18 to 24) for its last 30:
+  3317 s; first pass 884 s, locked deck 1928 s, step deck 608 s. locked = 1 (early 17, late 23 over
+  the 40 cycles, +1.9 ps from the detectors' shared zero −8.5 ps), phase_error 6.55 ps, spur
+  −66.05 dBc, power 6.59 mW, step_match 15.78 %, lol_after_step 0. The secant's lock code 745.667
+  against 745.717 under Icarus (clean-clone CI run of b7e6811): the first pass read the same
+  accumulator and offset (745.078, 23.6 ps), the second pass, started 0.007 LSB higher from the
+  check's code, −3.0 ps against −1.1.
