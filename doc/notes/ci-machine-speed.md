@@ -75,3 +75,19 @@
 - `make lock-typ` on a clean clone of 9b3b5dc with an empty HOME, alone on the same machine: 83
   minutes, within the bench's 90 (locked deck 1518 s, then the pull-in deck). locked = 1, phase_error
   4.131 ps, spur -64.38 dBc, step_match 10.05 %, power 5.946 mW, each as in 6e9fffe's run.
+
+## The clean-clone CI run of 03fd538 passed on this machine (2026-12-25, next session)
+
+- Seen: `git clone . /tmp/x && cd /tmp/x && bash .ci/run` at 03fd538 (hk_ctrl under Verilator in the
+  loop decks, the pull-in deck in a bench of its own outside CI; doc/notes/loop-verilator.md), empty
+  HOME, 8 cores, Intel Xeon at 2.0 GHz: 94 minutes, rc 0. SIGNOFF OPEN haakclk (spec 45 of 53
+  items, the rest on the pending list; goal ip_power_mw 7.837 mW; faults 4 of 4), SIGNOFF PASS
+  hk_vco_core. A standalone loop run at ff ran beside it for its first 30 minutes.
+- Loop runs 62.9 (tt), 59.5 (ss) and 64.4 minutes (ff), within their 90: fit 213 to 382 s, the
+  open-loop check 537 to 628 s (two rounds at each corner), first pass 1308 to 1452 s, locked deck
+  1401 to 1601 s. Each locked = 1: tt early 31 / late 9, −2.4 ps from the detectors' shared zero,
+  phase_error 13.73 ps, step_match 8.36 %; ss 36 / 4, −1.8 ps, 22.2 ps, 15.57 %; ff 17 / 23,
+  +1.9 ps, 6.55 ps, 15.78 %.
+- Bench times (tools/bench_times.py): 664 core-minutes against 780 in the run of b7e6811: loop 187,
+  dcc 226 (58 runs of 2.6 to 6.8 minutes), model 174 (17.9 to 38.5 minutes a run), vco 35, flow 16.
+  Every figure of the other benches is as in the clean-clone CI run of 6e9fffe.
