@@ -189,7 +189,7 @@ figure or a margin moves and a gate would not see it; *low*, cost or record only
      - the preset from the DAC's own step, then two closed-loop passes of 34 cycles (from the check's code and half an LSB above) whose secant meets the detectors' shared zero at the lock code; ref and fb through alike edges to both detectors; the offset judged against the shared zero; a locked window of 40 cycles or more with both signs; the tracking ladder leaves its bottom after 64 equal decisions (32 above), since the settled loop holds one sign for 15 to 30 cycles; a pull-in run started half an LSB off
      - loop bench at every corner: both signs over the window, the secant and its correction; pullin bench (``make pull-in``, outside CI, doc/notes/loop-verilator.md): the pull-in run's code and offset per cycle
      - drawn core: tt and ss locked with the first pass on vp (commit f4bd221: early 17 / late 23, +1.0 ps; 37 / 3, −1.3 ps), ff not (late 40, +19.9 ps: the vp estimate missed by 0.45 LSB); with the secant ff locked (commit 9fdd650, `signoff sim signoff/haakclk.toml loop --corner ff`: early 23 / late 17, +2.1 ps from the zero −8.5 ps, step_match 19.3 %); the pull-in's code moved the right way at every corner (−0.61, −0.37 LSB at tt, ss; ff started at the lock code). In the clean-clone CI run of db4771f: tt locked (6 / 34, +5.1 ps), ss locked (29 / 11, +0.8 ps), ff locked (23 / 17, +2.1 ps), step_match 8.9 / 17.2 / 19.3 %, pull-in right at every corner (−0.16, −0.67, −0.70 LSB, back at cycles 88 to 92) (doc/notes/loop-drawn-core.md, rtl-ladder-bottom.md). With hk_dac's and hk_v2i's reference filters (R24) and the step deck started from the secant's lock code as the locked deck (doc/notes/loop-step-from-lock.md; at ff the step had begun 0.69 LSB off lock, step_match 22.81 %): tt, ss, ff locked, step_match 10.05 / 15.97 / 10.52 %, the pull-in back at cycles 94, 91, 99 (`signoff sim signoff/haakclk.toml loop --corner C`, commit d08c35f)
-     - fixed on the drawn core; the 45-minute CI open (pending ci-time: 65 minutes)
+     - fixed on the drawn core; the 45-minute CI open (pending ci-time: 94 minutes in the clean-clone CI run of 03fd538)
    * - R22
      - the lock rule's run limit fails a healthy loop: about 60 % of windows pass on the model's
        loop, whose decisions stay correlated some 12 cycles
